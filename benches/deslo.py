@@ -71,16 +71,26 @@ def own_header(corner, path):
     return path
 
 
-def own_netlist(path):
-    """Every listed leaf cell, in the order signoff/deslo.toml gives."""
+def own_netlist(path, partial=False):
+    """Every listed leaf cell, in the order signoff/deslo.toml gives.
+
+    partial=True (the `deck` command, while blocks are still being written)
+    leaves out a cell whose file is not there yet and says so on stderr; the
+    model and loop benches never do.
+    """
+    import sys
     text = ["* The listed cells of deslo, read from blocks/"]
     for cell in cells():
-        text.append((ROOT / "blocks" / f"{cell}.spice").read_text())
+        f = ROOT / "blocks" / f"{cell}.spice"
+        if partial and not f.exists():
+            print(f"deslo: note: blocks/{cell}.spice is not written yet; left out", file=sys.stderr)
+            continue
+        text.append(f.read_text())
     path.write_text("\n".join(text) + "\n")
     return path
 
 
-def inputs(corner, workdir):
+def inputs(corner, workdir, partial=False):
     """Header and netlist: signoff's where this run is signoff's corner, else our own."""
     workdir.mkdir(parents=True, exist_ok=True)
     if os.environ.get("SIGNOFF_HEADER") and os.environ.get("SIGNOFF_CORNER") == corner:
@@ -88,7 +98,7 @@ def inputs(corner, workdir):
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
         netlist.read_text()  # the netlist is what is simulated: it must be there
         return header, netlist
-    return own_header(corner, workdir / "header.spice"), own_netlist(workdir / "cells.spice")
+    return own_header(corner, workdir / "header.spice"), own_netlist(workdir / "cells.spice", partial)
 
 
 def vdd_of(corner):
@@ -111,14 +121,14 @@ def compose(deck, header, netlist, params=None, extra=""):
     return "\n".join([title, f".include {header}", f".include {netlist}", extra] + body)
 
 
-def run(deck, corner, workdir, params=None, extra="", timeout=3600, want=()):
+def run(deck, corner, workdir, params=None, extra="", timeout=3600, want=(), partial=False):
     """Run one deck at one corner in its own folder; return the printed figures.
 
     Fails (BenchError) on an ngspice error, a time-out, or a figure in `want`
     that was not printed or is not a number.
     """
     workdir = Path(workdir)
-    header, netlist = inputs(corner, workdir)
+    header, netlist = inputs(corner, workdir, partial)
     name = Path(deck).stem if isinstance(deck, Path) else "deck"
     text = compose(deck, header, netlist, params, extra)
     spfile = workdir / f"{name}.sp"
@@ -147,6 +157,660 @@ def run(deck, corner, workdir, params=None, extra="", timeout=3600, want=()):
     return figures
 
 
+# ---------------------------------------------------------------------------
+# Frequency plan (architecture, Frequency plan)
+
+F_REF = 150e6                 # reference, Hz
+T_REF = 1.0 / F_REF           # detector period, s
+WORD_BITS = 16
+
+
+def word_of(fcw):
+    """The 16-bit word the modulator is given, and the fraction it stands for."""
+    word = int(round(fcw * (1 << WORD_BITS)))
+    return word, word / (1 << WORD_BITS)
+
+
+def target(fcw):
+    """Output frequency and mean total ratio for a word: f = 300 MHz (11 + FCW)."""
+    _, frac = word_of(fcw)
+    nbar = 2.0 * (11.0 + frac)
+    return nbar * F_REF, nbar
+
+
+# ---------------------------------------------------------------------------
+# Block benches: every block measured through the corner's header and netlist
+
+BLOCK_DECKS = ["ldo", "bias", "osc", "cml_div2", "outbuf", "mmd", "lshift", "modreg",
+               "pfd", "lpf", "vwin"]
+
+
+def workroot(corner, bench):
+    """The run folder: signoff's $SIGNOFF_DIR under signoff, else build/bench/BENCH/CORNER."""
+    if os.environ.get("SIGNOFF_DIR") and os.environ.get("SIGNOFF_CORNER") == corner:
+        return Path(os.environ["SIGNOFF_DIR"])
+    return ROOT / "build/bench" / bench / corner
+
+
+def deck_path(name):
+    path = ROOT / "benches" / f"{name}.sp"
+    if not path.exists():
+        raise BenchError(f"benches/{name}.sp is missing")
+    return path
+
+
+def has_param(path, name):
+    return re.search(rf"(?im)^\s*\.param\s+{name}\s*=", path.read_text()) is not None
+
+
+def run_block(name, corner, base, vreg=None, params=None):
+    path = deck_path(name)
+    p = dict(params or {})
+    if vreg is not None and has_param(path, "vreg"):
+        p["vreg"] = f"{vreg:.6g}"
+    figs = run(path, corner, base / name, p)
+    if not figs:
+        raise BenchError(f"benches/{name}.sp printed no figure at {corner}; see {base / name}")
+    return figs
+
+
+def jobs():
+    """Decks run side by side inside one bench: DESLO_JOBS, default 2 (each ngspice single-threaded)."""
+    return max(1, int(os.environ.get("DESLO_JOBS", "2")))
+
+
+def measure_blocks(corner, base, names=BLOCK_DECKS):
+    """The regulator first (its VREG feeds every other deck), then the rest side by side."""
+    from concurrent.futures import ThreadPoolExecutor
+    out = {}
+    if "ldo" in names:
+        out["ldo"] = run_block("ldo", corner, base)
+    vreg = regulated(out) if "ldo" in out else None
+    rest = [n for n in names if n != "ldo"]
+    with ThreadPoolExecutor(max_workers=jobs()) as pool:
+        futures = {n: pool.submit(run_block, n, corner, base, vreg) for n in rest}
+        errors = []
+        for n, fut in futures.items():
+            try:
+                out[n] = fut.result()
+            except BenchError as exc:
+                errors.append(str(exc))
+    if errors:
+        raise BenchError("; ".join(errors))
+    return out
+
+
+def regulated(blocks):
+    """The corner's VREG: the regulator bench's output, mid-way between no load and 12 mA
+    (the loop draws about 6-8 mA)."""
+    f = blocks["ldo"]
+    return 0.5 * (f["vreg_0ma_v"] + f["vreg_12ma_v"])
+
+
+# ---------------------------------------------------------------------------
+# Oscillator: the loaded tank's grid, its fit and the oscillator rows
+
+GRID_PCT = [15, 25, 35, 45, 50, 55, 65, 75, 85]
+BANDS = 16
+SPAN = (3.41e9, 3.54e9)        # the specification's output range
+
+
+def osc_grid(figs, vreg):
+    """f[band][point] in Hz from the oscillator bench's f_bB_pP lines."""
+    grid = {}
+    for b in range(BANDS):
+        row = []
+        for p in GRID_PCT:
+            key = f"f_b{b}_p{p}"
+            if key not in figs:
+                raise BenchError(f"the oscillator bench printed no {key}")
+            row.append(figs[key] * 1e9)
+        grid[b] = row
+    volts = [p / 100.0 * vreg for p in GRID_PCT]
+    return volts, grid
+
+
+def fit_bands(volts, grid):
+    """f(VCTRL) for each band: a cubic in VCTRL through the nine grid points (least squares)."""
+    import numpy as np
+    fits = {}
+    for b, row in grid.items():
+        coef = np.polyfit(volts, row, 3)
+        fits[b] = coef
+    return fits
+
+
+def fit_error_pct(volts, grid, fits):
+    import numpy as np
+    worst = 0.0
+    for b, row in grid.items():
+        model = np.polyval(fits[b], volts)
+        worst = max(worst, float(np.max(np.abs(model / np.array(row) - 1))) * 100)
+    return worst
+
+
+def osc_rows(volts, grid):
+    """The oscillator rows recomputed from the grid, as the rows' texts define them."""
+    import numpy as np
+    lo = min(grid[b][0] for b in grid)
+    hi = max(grid[b][-1] for b in grid)
+    ranges = sorted((min(r[0], r[-1]), max(r[0], r[-1])) for r in grid.values())
+    overlap = min((ranges[i][1] - ranges[i + 1][0]) / ranges[i + 1][0] * 100 for i in range(len(ranges) - 1))
+    i25, i75 = GRID_PCT.index(25), GRID_PCT.index(75)
+    windows = sorted((grid[b][i25], grid[b][i75]) for b in grid)
+    covered = 0.0
+    start, stop = SPAN
+    edge = start
+    for a, z in windows:                      # union of windows, clipped to the span
+        a, z = max(a, edge), min(z, stop)
+        if z > a:
+            covered += z - a
+            edge = z
+    return {"fosc_low_ghz": lo / 1e9, "fosc_high_ghz": hi / 1e9,
+            "band_overlap_min_pct": overlap,
+            "window_cover_pct": covered / (stop - start) * 100}
+
+
+def lock_point(fits, f_out, vreg):
+    """The band whose lock point for f_out lies nearest the middle of VREG, and that point."""
+    import numpy as np
+    from scipy.optimize import brentq
+    best = None
+    for b, coef in fits.items():
+        lo, hi = 0.15 * vreg, 0.85 * vreg
+        g = lambda v: np.polyval(coef, v) - f_out
+        if g(lo) * g(hi) > 0:
+            continue
+        v = brentq(g, lo, hi, xtol=1e-9)
+        score = abs(v / vreg - 0.5)
+        if best is None or score < best[2]:
+            best = (b, v, score)
+    if best is None:
+        raise BenchError(f"no band reaches {f_out/1e9:.5f} GHz within 15-85 % of VREG")
+    b, v, _ = best
+    kvco = float(np.polyval(np.polyder(fits[b]), v))
+    return b, v, kvco
+
+
+# ---------------------------------------------------------------------------
+# Behavioural settle: pfd and lpf on transistors, oscillator and dividers behavioural
+
+def lpf_internal_nodes():
+    """The loop filter's internal nets (not ports), read from blocks/lpf.spice."""
+    text = (ROOT / "blocks/lpf.spice").read_text()
+    body = re.search(r"(?ims)^\.subckt\s+lpf\s+([^\n]*)\n(.*?)^\.ends", text)
+    if not body:
+        raise BenchError("blocks/lpf.spice has no .subckt lpf")
+    ports = {p.lower() for p in body[1].split()}
+    nets = []
+    for line in body[2].split("\n"):
+        line = line.split(";")[0].strip()
+        if not line or line[0] in "*.+":
+            continue
+        words = line.split()
+        if words[0][0].lower() == "x":
+            pins = [w for w in words[1:-1] if "=" not in w]
+            # the last bare word before params is the subcircuit's name
+            names = [w for w in words[1:] if "=" not in w]
+            pins = names[:-1]
+        else:
+            pins = words[1:3]
+        for n in pins:
+            if n.lower() not in ports and n.lower() not in nets and n != "0":
+                nets.append(n.lower())
+    return nets
+
+
+def bits(band):
+    return [(band >> i) & 1 for i in range(4)]
+
+
+def mash_sequence(fcw, cycles):
+    """y[k], k = 0 ... cycles-1: the modulator's output from reset and a word write on
+    the first REF edge (the RTL's own reference model, model/mash_ref.py)."""
+    import sys
+    sys.path.insert(0, str(ROOT / "model"))
+    import mash_ref
+    word, _ = word_of(fcw)
+    return mash_ref.sequence(word, cycles)
+
+
+def settle_deck(fits, band, vreg, fcw, e_start, cycles, tstep, cvctrl, vinit, lpf_nodes):
+    """The behavioural loop: the oscillator's phase is integrated from the fitted f(VCTRL);
+    the divider is the phase-domain count of the modulator's moduli."""
+    import numpy as np
+    f_out, nbar = target(fcw)
+    y = mash_sequence(fcw, cycles + 2)
+    n = 2.0 * (11 + np.asarray(y, float))                       # VCO cycles per REF period
+    x = np.concatenate([[0.0], np.cumsum(n - nbar)])            # excursion X_k, VCO cycles
+    s = np.arange(len(x)) * nbar + x                            # thresholds S_k
+    pwl = []
+    for k in range(cycles + 1):
+        t = k * T_REF + 10e-12                                  # REF's mid-point
+        if k == 0:
+            pwl.append(f"0 {s[0]:.9f}")
+        else:
+            pwl.append(f"{t - 1e-12:.6e} {s[k-1]:.9f} {t + 1e-12:.6e} {s[k]:.9f}")
+    c3, c2, c1, c0 = fits[band]
+    # excess phase phx (VCO cycles) integrates f - f_out; phase = f_out t + phx
+    phx0 = -f_out * e_start
+    ic = " ".join(f"v(xlpf.{nn})={vinit:.6f}" for nn in lpf_nodes)
+    return f"""deslo behavioural settle (pfd and lpf on transistors; oscillator and dividers behavioural)
+.param vreg={vreg:.6f}
+Vreg vreg 0 {{vreg}}
+Vref ref 0 pulse(0 {{vdd}} 0 20p 20p {T_REF/2 - 20e-12:.6e} {T_REF:.6e})
+Vsearch search 0 0
+Xpfd vreg 0 ref div search up pfd
+Xlpf up vctrl 0 lpf
+* the oscillator's capacitance at VCTRL (varactors), measured on the loaded tank
+Cvco vctrl 0 {cvctrl:.4e}
+* oscillator: f(VCTRL) = cubic fitted to the loaded tank's bench at this corner (band {band})
+Bphx 0 phx I = 1e-9*({c0:.9e} + {c1:.9e}*v(vctrl) + {c2:.9e}*v(vctrl)^2 + {c3:.9e}*v(vctrl)^3 - {f_out:.9e})
+Cphx phx 0 1e-9 ic={phx0:.9f}
+* divider: rises when the oscillator's phase reaches S_k = k N + X_k (the moduli applied)
+Vs thr 0 pwl({' '.join(pwl)})
+Bdiv div 0 V = {{vreg}}*0.5*(1+tanh(({f_out:.9e}*time + v(phx) - v(thr))/0.03))
+.ic v(vctrl)={vinit:.6f} {ic} v(phx)={phx0:.9f}
+.option method=trap
+.control
+set num_threads=1
+tran {tstep:.4e} {cycles*T_REF:.6e} 0 {tstep:.4e}
+set wr_singlescale
+set wr_vecnames
+wrdata settle.dat v(ref) v(div) v(vctrl) {' '.join(f'v(xlpf.{nn})' for nn in lpf_nodes)} v(up)
+echo "settle_done = 1"
+.endc
+.end
+""", x
+
+
+def read_data(path):
+    import numpy as np
+    with open(path) as fh:
+        names = fh.readline().split()
+    data = np.loadtxt(path, skiprows=1)
+    return {n: data[:, i] for i, n in enumerate(names)}
+
+
+def rising_edges(t, v, level):
+    """Times where v crosses level upward, by linear interpolation."""
+    import numpy as np
+    above = v >= level
+    idx = np.nonzero(~above[:-1] & above[1:])[0]
+    t0, t1, v0, v1 = t[idx], t[idx + 1], v[idx], v[idx + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def ref_edges(t_end, delay=0.0):
+    """The ideal REF source's rising mid-points: delay + k T (20 ps edges, centred)."""
+    import numpy as np
+    k = np.arange(0, int(t_end / T_REF) + 2)
+    return delay + k * T_REF
+
+
+def detector_errors(tref, tdiv):
+    """Phase error of each REF edge: time to the next DIV rising edge, within one period."""
+    import numpy as np
+    out = []
+    for tr in tref:
+        nxt = tdiv[(tdiv > tr) & (tdiv <= tr + T_REF)]
+        out.append(nxt[0] - tr if len(nxt) else np.nan)
+    return np.array(out)
+
+
+def subckt_nodes(file, name):
+    """Ports and instance lines of one subcircuit in a block file."""
+    text = (ROOT / "blocks" / file).read_text()
+    text = re.sub(r"\n\+", " ", text)
+    m = re.search(rf"(?ims)^\.subckt\s+{name}\s+([^\n]*)\n(.*?)^\.ends", text)
+    if not m:
+        raise BenchError(f"blocks/{file} has no .subckt {name}")
+    ports = [p for p in m[1].split() if "=" not in p and p.lower() != "params:"]
+    return ports, [l.strip() for l in m[2].split("\n") if l.strip() and l.strip()[0] not in "*."]
+
+
+def tank_nodes():
+    """The tank's internal TP and TN nets (the vco instance's last two pins)."""
+    _, lines = subckt_nodes("tank.spice", "tank")
+    for line in lines:
+        words = [w for w in line.split() if "=" not in w]
+        if words[0].lower().startswith("x") and words[-1].lower() == "vco":
+            return words[-3].lower(), words[-2].lower()
+    raise BenchError("blocks/tank.spice instantiates no vco")
+
+
+def settle(corner, base, fits, band, vlock, vreg, fcw, cvctrl, cycles=240):
+    """Settle the behavioural loop from the preset band with a 30 degree phase error."""
+    import numpy as np
+    f_out, nbar = target(fcw)
+    tstep = 1.0 / (50 * f_out)
+    lpf_nodes = lpf_internal_nodes()
+    e_lock_est = vlock / vreg * T_REF                    # UP dc = (e / T) VREG
+    e_start = e_lock_est + T_REF / 12                    # 30 degrees late
+    text, x = settle_deck(fits, band, vreg, fcw, e_start, cycles, tstep, cvctrl, vlock, lpf_nodes)
+    wd = base / "settle"
+    run(text, corner, wd, want=("settle_done",))
+    d = read_data(wd / "settle.dat")
+    t = d["time"]
+    tref = np.arange(cycles) * T_REF + 10e-12
+    tdiv = rising_edges(t, d["v(div)"], vreg / 2)
+    e = detector_errors(tref, tdiv)
+    ep = e - x[:cycles] / f_out                          # less the modulator's own excursion
+    if np.isnan(ep).any():
+        raise BenchError(f"behavioural settle: a REF edge found no divider edge (loop lost); see {wd}")
+    tail = slice(cycles - 32, cycles)
+    e_final = float(np.mean(ep[tail]))
+    deg = (ep - e_final) / T_REF * 360
+    outside = np.nonzero(np.abs(deg) > 1.0)[0]
+    settle_us = float(tref[outside[-1] + 1] / 1e-6) if len(outside) else 0.0
+    # state at the last REF edges, averaged over 16 cycles: what the transistor run is held at
+    idx = [int(np.searchsorted(t, tr)) for tr in tref[cycles - 16:]]
+    state = {"vctrl": float(np.mean(d["v(vctrl)"][idx]))}
+    for nn in lpf_nodes:
+        state[nn] = float(np.mean(d[f"v(xlpf.{nn})"][idx]))
+    return {"e_lock": float(np.mean(e[tail])), "ep_final": e_final, "deg": deg, "tref": tref,
+            "settle_1deg_us": settle_us, "start_deg": float(deg[0]), "state": state,
+            "vctrl_mean": float(np.mean(d["v(vctrl)"][t > tref[cycles - 32]])),
+            "residual_deg": float(np.max(np.abs(deg[tail])))}
+
+
+def tr_deck(fcw, band, vdd, ref_delay, t_rel, t_h, t_stop, state, f_out, tag):
+    """The whole loop on transistors, the modulator through d_cosim. The bench holds the
+    filter's nets at the settled lock state until t_h (switches outside the design)."""
+    word, _ = word_of(fcw)
+    tp, _tn = tank_nodes()
+    tstep = 1.0 / (50 * f_out)
+    b = bits(band)
+    holds = []
+    for i, (net, v) in enumerate(state.items()):
+        node = "vctrl" if net == "vctrl" else f"xdut.xlpf.{net}"
+        holds.append(f"Sh{i} {node} fv{i} hold 0 swhold\nVfv{i} fv{i} 0 {v:.6f}")
+    rst = f"pwl(0 0 {t_rel:.4e} 0 {t_rel + 20e-12:.4e} {{vdd}})" if t_rel is not None else "0"
+    return f"""deslo whole loop on transistors ({tag})
+.include $ROOT/blocks/tank.spice
+.include $ROOT/blocks/mmd.spice
+.include $ROOT/blocks/deslo.spice
+.include $ROOT/model/mash_cosim.spice
+Vdd vdd 0 {{vdd}}
+Vref ref 0 pulse(0 {{vdd}} {ref_delay:.6e} 20p 20p {T_REF/2 - 20e-12:.6e} {T_REF:.6e})
+Ven en 0 {{vdd}}
+Vsearch search 0 0
+Vgate gate 0 {{vdd}}
+Vb0 b0 0 {{{b[0]}*vdd}}
+Vb1 b1 0 {{{b[1]}*vdd}}
+Vb2 b2 0 {{{b[2]}*vdd}}
+Vb3 b3 0 {{{b[3]}*vdd}}
+Vrst rstn 0 {rst}
+Xmash ref rstn c0 c1 c2 mash_cosim fcw={word}
+Xdut vdd 0 ref en en search gate c0 c1 c2 b0 b1 b2 b3 div s0 s1 s2 lo hi clkout vctrl deslo
+* bench only: hold the filter at the settled lock state until the handover
+Vhold hold 0 pwl(0 1 {t_h:.6e} 1 {t_h + 1e-12:.6e} 0)
+.model swhold sw vt=0.5 vh=0.1 ron=1 roff=1e12
+{chr(10).join(holds)}
+* bench only: a short kick so the oscillator starts the same way every run
+Ikick xdut.xtank.{tp} 0 pulse(0 200u 100p 10p 10p 100p 1)
+.option method=trap
+.control
+set num_threads=1
+tran {tstep:.4e} {t_stop:.6e} 0 {tstep:.4e}
+set wr_singlescale
+set wr_vecnames
+wrdata {tag}.dat v(xdut.divr) v(xdut.ck) v(vctrl) v(c0) v(c1) v(c2) i(vdd) v(xdut.vreg)
+echo "{tag}_done = 1"
+.endc
+.end
+"""
+
+
+def tr_run(corner, base, tag, **kw):
+    import numpy as np
+    text = tr_deck(tag=tag, **kw)
+    wd = base / tag
+    run(text, corner, wd, want=(f"{tag}_done",))
+    d = read_data(wd / f"{tag}.dat")
+    t = d["time"]
+    vreg = float(np.median(d["v(xdut.vreg)"]))
+    tdiv = rising_edges(t, d["v(xdut.divr)"], vreg / 2)
+    tck = rising_edges(t, d["v(xdut.ck)"], vreg / 2)
+    return d, t, vreg, tdiv, tck
+
+
+def applied_moduli(d, t, tref, tdiv, f_vco, first, count, vdd):
+    """The modulator's moduli (from its C outputs, read 1 ns after each REF edge), aligned to
+    the divider periods they set; also the count of periods that disagree."""
+    import numpy as np
+    def c_at(tt):
+        i = int(np.searchsorted(t, tt))
+        return sum(int(d[f"v(c{j})"][i] > vdd / 2) << j for j in range(3))
+    c = np.array([c_at(tr + 1e-9) for tr in tref])
+    n_mod = 2 * (8 + c)                                   # VCO cycles per REF period
+    periods = np.diff(tdiv) * f_vco
+    best = None
+    for lag in range(0, 8):                               # the pipeline's lag, REF periods
+        wrong = 0
+        for k in range(first, first + count):
+            j = int(np.searchsorted(tdiv, tref[k]))       # the DIV edge after REF k
+            if j + 1 >= len(tdiv) or k - lag < 0:
+                wrong += 1
+                continue
+            wrong += int(round(periods[j]) != n_mod[k - lag])
+        if best is None or wrong < best[1]:
+            best = (lag, wrong)
+    return n_mod, best[0], best[1]
+
+
+def transistor_lock(corner, base, fcw, band, s, vreg_model):
+    """Ten reference cycles all on transistors, started in the behavioural lock."""
+    import numpy as np
+    f_out, nbar = target(fcw)
+    vdd = vdd_of(corner)
+    t_rel = 2e-9                     # modulator out of reset: its first word applies ~5 REF edges on
+    k_h = 14                         # handover at REF edge 14 (93 ns): start-up and 8 held cycles before it
+    cycles = 10
+    delay = 0.0
+    e_target = s["e_lock"]           # mean detector phase error in the settled lock
+    log = []
+    for attempt in range(5):
+        t_h = k_h * T_REF + delay + 10e-12
+        d, t, vreg, tdiv, tck = tr_run(corner, base, f"pre{attempt}", fcw=fcw, band=band, vdd=vdd,
+                                       ref_delay=delay, t_rel=t_rel, t_h=t_h,
+                                       t_stop=t_h + 0.5e-9, state=s["state"], f_out=f_out)
+        tref = np.arange(k_h + 1) * T_REF + delay + 10e-12
+        window = detector_errors(tref, tdiv)[k_h - 6:k_h + 1]
+        log.append((delay, [float(w) for w in window]))
+        if np.isnan(window).any() or window.min() < 0.05 * T_REF or window.max() > 0.95 * T_REF:
+            # outside the hand-off window the moduli may land one period off: recentre, run again
+            good = window[~np.isnan(window)]
+            shift = float(np.mean(good) - e_target) if len(good) else T_REF / 2
+            delay = (delay + shift) % T_REF
+            continue
+        shift = float(np.mean(window) - e_target)   # REF later by `shift` shortens the error by it
+        if abs(shift) < 0.3e-12:
+            break
+        delay = (delay + shift) % T_REF
+    else:
+        raise BenchError(f"transistor loop: REF could not be placed at the settled phase in 5 runs: {log}")
+    t_h = k_h * T_REF + delay + 10e-12
+    t_stop = t_h + (cycles + 0.6) * T_REF
+    d, t, vreg, tdiv, tck = tr_run(corner, base, "lock", fcw=fcw, band=band, vdd=vdd, ref_delay=delay,
+                                   t_rel=t_rel, t_h=t_h, t_stop=t_stop, state=s["state"], f_out=f_out)
+    tref = np.arange(k_h + cycles + 1) * T_REF + delay + 10e-12
+    e = detector_errors(tref, tdiv)
+    span = slice(k_h, k_h + cycles + 1)
+    if np.isnan(e[span]).any():
+        raise BenchError(f"transistor loop: a REF edge found no divider edge; see {base / 'lock'}")
+    ck_w = tck[(tck > tref[k_h - 6]) & (tck < tref[k_h])]
+    f_vco = 2.0 * (len(ck_w) - 1) / (ck_w[-1] - ck_w[0])
+    n_mod, lag, wrong = applied_moduli(d, t, tref, tdiv, f_vco, k_h, cycles, vdd)
+    # excursion from the moduli applied: X_k = sum (N - Nbar), in VCO cycles
+    x = np.concatenate([[0.0], np.cumsum([n_mod[k - lag] - nbar for k in range(k_h, k_h + cycles)])])
+    ep = e[span] - x / f_out
+    drift = (ep - ep[0]) / T_REF * 360
+    mask = (t > tref[k_h]) & (t < tref[k_h + cycles])
+    idd = -float(np.trapezoid(d["i(vdd)"][mask], t[mask]) / (t[mask][-1] - t[mask][0]))
+    return {"lock_drift_deg": float(np.max(np.abs(drift[1:]))), "drift": drift,
+            "e_handover_deg": float((e[k_h] - e_target) / T_REF * 360),
+            "handover_err_deg": float((np.mean(e[k_h - 6:k_h + 1]) - e_target) / T_REF * 360),
+            "loop_wrong_moduli": wrong, "modulus_lag": lag, "f_vco_hold_ghz": f_vco / 1e9,
+            "idd_ma": idd * 1e3, "vreg_loop_v": vreg, "ref_delay": delay, "attempts": log,
+            "e_deg": e[span] / T_REF * 360}
+
+
+def emit(name, value, fmt="{:.6g}"):
+    """One figure, as signoff reads it: `name = number`."""
+    print(f"{name} = {fmt.format(value)}", flush=True)
+
+
+def note(text):
+    import sys
+    print(f"deslo: {text}", file=sys.stderr, flush=True)
+
+
+ROW_FIGURES = ["fosc_low_ghz", "fosc_high_ghz", "band_overlap_min_pct", "window_cover_pct"]
+
+
+def model_figures(corner, base, blocks):
+    """Print every block's figures (prefixed by its bench) and the oscillator rows, which are
+    recomputed from the loaded tank's grid and must agree with what the deck printed."""
+    vreg = regulated(blocks)
+    volts, grid = osc_grid(blocks["osc"], vreg)
+    rows = osc_rows(volts, grid)
+    for key, value in rows.items():
+        printed = blocks["osc"].get(key)
+        if printed is None:
+            raise BenchError(f"the oscillator bench printed no {key}")
+        if abs(printed - value) > 1e-3 * max(1.0, abs(value)):
+            raise BenchError(f"{key}: the oscillator bench printed {printed}, its grid gives {value}")
+    fits = fit_bands(volts, grid)
+    emit("vreg_v", vreg)
+    for key in ROW_FIGURES:
+        emit(key, rows[key])
+    emit("osc_fit_err_max_pct", fit_error_pct(volts, grid, fits))
+    for deck, figs in blocks.items():
+        for key, value in figs.items():
+            if deck == "osc" and (key in ROW_FIGURES or re.match(r"f_b\d+_p\d+$", key)):
+                continue
+            emit(f"{deck}_{key}", value)
+    return volts, grid, fits, vreg
+
+
+def tuning_plot(volts, grid, vreg, corner, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(6, 4), dpi=90)
+    for b, row in grid.items():
+        ax.plot([v / vreg * 100 for v in volts], [f / 1e9 for f in row], lw=1)
+    ax.axhspan(SPAN[0] / 1e9, SPAN[1] / 1e9, color="0.9", zorder=0, label="3.41-3.54 GHz")
+    ax.axvspan(25, 75, color="0.95", zorder=0)
+    ax.set_xlabel("VCTRL, % of VREG")
+    ax.set_ylabel("output, GHz")
+    ax.set_title(f"deslo loaded tank, 16 bands, {corner} (benches/osc.sp via make model)")
+    ax.legend(loc="upper left", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
+def lock_plot(s, lk, corner, fcw, path):
+    import numpy as np
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(6, 4), dpi=90)
+    ax.plot(s["tref"] * 1e6, s["deg"], lw=1, label="behavioural oscillator and dividers")
+    t0 = s["tref"][-1] + T_REF
+    k = np.arange(len(lk["drift"]))
+    ax.plot((t0 + k * T_REF) * 1e6, lk["drift"], "o-", ms=3, label="all transistors, 10 cycles")
+    ax.axhline(5, color="r", lw=0.8, ls="--")
+    ax.axhline(-5, color="r", lw=0.8, ls="--")
+    ax.set_xlabel("time, us")
+    ax.set_ylabel("phase error less modulator excursion, deg")
+    ax.set_title(f"deslo lock, {corner}, FCW {fcw} (make loop)")
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
+def cmd_model(corner, fcw, plot=None):
+    base = workroot(corner, "model")
+    blocks = measure_blocks(corner, base)
+    volts, grid, fits, vreg = model_figures(corner, base, blocks)
+    if plot:
+        tuning_plot(volts, grid, vreg, corner, plot)
+    return blocks, volts, grid, fits, vreg
+
+
+def osc_point(corner, base, band, vctrl, vreg, tag):
+    figs = run(deck_path("osc_point"), corner, base / tag,
+               {"band": band, "vctrl": f"{vctrl:.6f}", "vreg": f"{vreg:.6f}"}, want=("fosc_ghz",))
+    return figs
+
+
+def cmd_loop(corner, fcw, plot=None, tuning=None):
+    import numpy as np
+    from scipy.optimize import brentq
+    base = workroot(corner, "loop")
+    blocks = measure_blocks(corner, base)
+    volts, grid, fits, vreg = model_figures(corner, base, blocks)
+    if tuning:
+        tuning_plot(volts, grid, vreg, corner, tuning)
+    f_out, nbar = target(fcw)
+    band, vlock, kvco = lock_point(fits, f_out, vreg)
+    # The fit at the lock point, against the loaded tank run there (design review R5)
+    pt = osc_point(corner, base, band, vlock, vreg, "osc_point1")
+    err1 = (np.polyval(fits[band], vlock) / (pt["fosc_ghz"] * 1e9) - 1) * 100
+    # correct the band's curve by that point, find the lock point again, and check it there
+    fits[band] = fits[band] * (pt["fosc_ghz"] * 1e9 / np.polyval(fits[band], vlock))
+    vlock = brentq(lambda v: np.polyval(fits[band], v) - f_out, 0.1 * vreg, 0.9 * vreg, xtol=1e-9)
+    pt2 = osc_point(corner, base, band, vlock, vreg, "osc_point2")
+    err2 = (np.polyval(fits[band], vlock) / (pt2["fosc_ghz"] * 1e9) - 1) * 100
+    kvco = float(np.polyval(np.polyder(fits[band]), vlock))
+    cvctrl = blocks["osc"].get("cvctrl_ff")
+    if cvctrl is None:
+        raise BenchError("the oscillator bench printed no cvctrl_ff (the varactors' capacitance at VCTRL)")
+    emit("lock_band", band)
+    emit("vctrl_lock_v", vlock)
+    emit("lock_duty_pct", vlock / vreg * 100)
+    emit("kvco_lock_mhz_per_v", kvco / 1e6)
+    emit("fit_err_lock_pct", err1)
+    emit("fit_err_lock_corrected_pct", err2)
+    s = settle(corner, base, fits, band, vlock, vreg, fcw, cvctrl * 1e-15)
+    emit("settle_start_deg", s["start_deg"])
+    emit("settle_1deg_us", s["settle_1deg_us"])
+    emit("settle_residual_deg", s["residual_deg"])
+    emit("settle_phase_err_deg", s["e_lock"] / T_REF * 360)
+    emit("settle_vctrl_v", s["vctrl_mean"])
+    lk = transistor_lock(corner, base, fcw, band, s, vreg)
+    emit("lock_drift_deg", lk["lock_drift_deg"])
+    emit("handover_err_deg", lk["handover_err_deg"])
+    emit("loop_wrong_moduli", lk["loop_wrong_moduli"])
+    emit("f_vco_hold_ghz", lk["f_vco_hold_ghz"])
+    emit("f_target_ghz", f_out / 1e9)
+    emit("idd_ma", lk["idd_ma"])
+    emit("vreg_loop_v", lk["vreg_loop_v"])
+    note("drift each cycle, deg: " + " ".join(f"{v:.2f}" for v in lk["drift"]))
+    if plot:
+        lock_plot(s, lk, corner, fcw, plot)
+    return lk
+
+
+FCW_MIN, FCW_MAX = 0.368, 0.789   # the specification's word range
+
+
+def check_fcw(text):
+    """A word the user typed: a number within 0.368-0.789, else a clear error."""
+    try:
+        word = float(text)
+    except (TypeError, ValueError):
+        raise BenchError(f"FCW={text!r} is not a number: give a word within {FCW_MIN}-{FCW_MAX}") from None
+    if not (FCW_MIN <= word <= FCW_MAX) or not math.isfinite(word):
+        raise BenchError(f"FCW={text} is outside {FCW_MIN}-{FCW_MAX} "
+                         f"(output 300 MHz x (11 + FCW) = 3.41-3.54 GHz): nothing was run")
+    return word
+
+
 def main(argv=None):
     import argparse
     import sys
@@ -157,13 +821,34 @@ def main(argv=None):
     d.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     d.add_argument("--set", action="append", default=[], help="name=value for a .param line")
     d.add_argument("--dir", default=None, help="run folder (default build/run/DECK/CORNER)")
+    for name in ("model", "loop"):
+        m = sub.add_parser(name, help=f"bench {name}")
+        m.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+        m.add_argument("--fcw", default="0.58")
+        m.add_argument("--plot", default=None, help="PNG of the lock transient (loop) or tuning curves (model)")
+        m.add_argument("--tuning", default=None, help="loop: also a PNG of the tuning curves")
+    a = sub.add_parser("args", help="check CORNER and FCW, run nothing")
+    a.add_argument("--corner", required=True)
+    a.add_argument("--fcw", required=True)
     args = ap.parse_args(argv)
     try:
+        if args.cmd == "args":
+            check_corner(args.corner)
+            check_fcw(args.fcw)
+            return 0
+        if args.cmd in ("model", "loop"):
+            check_corner(args.corner)
+            fcw = check_fcw(args.fcw)
+            if args.cmd == "model":
+                cmd_model(args.corner, fcw, args.plot)
+            else:
+                cmd_loop(args.corner, fcw, args.plot, args.tuning)
+            return 0
         if args.cmd == "deck":
             deck = Path(args.deck).resolve()
             params = dict(kv.split("=", 1) for kv in args.set)
             workdir = Path(args.dir) if args.dir else ROOT / "build/run" / deck.stem / args.corner
-            figures = run(deck, args.corner, workdir, params)
+            figures = run(deck, args.corner, workdir, params, partial=True)
             for k, v in figures.items():
                 print(f"{k} = {v:.6g}")
             if not figures:

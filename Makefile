@@ -1,0 +1,59 @@
+# deslo: fractional-N clock generator, IHP SG13G2.
+#
+#   make loop CORNER=tt FCW=0.58   settle the loop on the behavioural oscillator and
+#                                  dividers fitted at CORNER, then ten reference
+#                                  cycles all on transistors; prints the drift
+#   make model CORNER=tt           every block bench and the oscillator rows
+#   make test                      pytest, then signoff run signoff/deslo.toml
+#   make cosim                     compiles the modulator for ngspice's d_cosim
+#
+# Later work (relock, budget, layout, datasheet) is not built yet: those
+# targets say so and fail.
+
+CORNER ?= tt
+FCW    ?= 0.58
+PYTHON ?= python3
+COSIM  := build/cosim/mash_cosim.vvp
+RTL    := rtl/mash111.sv model/mash_cosim.sv
+
+.PHONY: all loop model test pytest signoff cosim args relock budget layout datasheet clean
+
+all: loop
+
+# Bad input stops here, before anything is built or run.
+args:
+	@$(PYTHON) benches/deslo.py args --corner '$(CORNER)' --fcw '$(FCW)'
+
+cosim: $(COSIM)
+
+$(COSIM): $(RTL)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $(RTL)
+
+loop:
+	@$(MAKE) --no-print-directory args
+	@$(MAKE) --no-print-directory cosim
+	$(PYTHON) benches/deslo.py loop --corner $(CORNER) --fcw $(FCW) --plot docs/lock_transient.png
+
+model:
+	@$(MAKE) --no-print-directory args
+	@$(MAKE) --no-print-directory cosim
+	$(PYTHON) benches/deslo.py model --corner $(CORNER) --fcw $(FCW)
+
+pytest: cosim
+	$(PYTHON) -m pytest -q tests
+
+signoff: cosim
+	signoff run signoff/deslo.toml
+
+# The README's test command: the project's tests, then the sign-off run, whose
+# last line is the verdict (only SIGNOFF PASS is signed off).
+test:
+	@$(MAKE) --no-print-directory pytest
+	@$(MAKE) --no-print-directory signoff
+
+relock budget layout datasheet:
+	@echo "deslo: make $@ is not built yet (see signoff/pending)" >&2; exit 1
+
+clean:
+	rm -rf build
