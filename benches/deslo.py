@@ -105,10 +105,28 @@ def vdd_of(corner):
     return float(check_corner(corner)["vdd"])
 
 
+def inline(text, seen=()):
+    """$ROOT filled in, and the project's own .include files read in (so that a $ROOT inside
+    them, e.g. the modulator's compiled model, is filled in too), as signoff does."""
+    text = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), text)
+    out = []
+    for line in text.split("\n"):
+        m = re.match(r"""\s*\.inc\w*\s+['"]?([^'"\s]+)""", line, re.I)
+        if m and Path(m[1]).is_absolute() and Path(m[1]).resolve().is_relative_to(ROOT):
+            path = Path(m[1]).resolve()
+            if path in seen:
+                continue
+            out.append(f"* --- {path.relative_to(ROOT)} ---")
+            out.append(inline(path.read_text(), (*seen, path)))
+            continue
+        out.append(line)
+    return "\n".join(out)
+
+
 def compose(deck, header, netlist, params=None, extra=""):
     """The deck with header and netlist in front, $ROOT filled in and params set."""
     text = deck.read_text() if isinstance(deck, Path) else deck
-    text = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), text)
+    text = inline(text)
     lines = text.split("\n")
     title, body = lines[0], lines[1:]
     for name, value in (params or {}).items():
@@ -127,12 +145,19 @@ def run(deck, corner, workdir, params=None, extra="", timeout=3600, want=(), par
     Fails (BenchError) on an ngspice error, a time-out, or a figure in `want`
     that was not printed or is not a number.
     """
-    workdir = Path(workdir)
+    workdir = Path(workdir).resolve()
     header, netlist = inputs(corner, workdir, partial)
     name = Path(deck).stem if isinstance(deck, Path) else "deck"
     text = compose(deck, header, netlist, params, extra)
     spfile = workdir / f"{name}.sp"
     spfile.write_text(text)
+    if "mash_cosim.vvp" in text:
+        # ngspice lowercases a .model's strings, so d_cosim's compiled modulator is given by a
+        # path relative to the run folder, and copied here
+        vvp = ROOT / "build/cosim/mash_cosim.vvp"
+        if not vvp.exists():
+            raise BenchError("build/cosim/mash_cosim.vvp is missing: run `make cosim` first")
+        shutil.copy(vvp, workdir / "mash_cosim.vvp")
     shutil.copy(SPICEINIT, workdir / ".spiceinit")
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
     log = workdir / f"{name}.log"
@@ -148,7 +173,7 @@ def run(deck, corner, workdir, params=None, extra="", timeout=3600, want=(), par
         if m:
             figures[m[1]] = float(m[2])
     bad = [l for l in (proc.stdout + proc.stderr).splitlines()
-           if re.search(r"(?i)^\s*error|fatal|aborted|timestep too small|no such vector|singular matrix", l)]
+           if re.search(r"(?i)^\s*error|fatal|aborted|timestep too small|no such vector|singular matrix|unable to open input file|mismatched xspice/co-simulator", l)]
     if proc.returncode != 0 or bad:
         raise BenchError(f"{spfile}: ngspice failed (exit {proc.returncode}): {'; '.join(bad[:3])}; see {log}")
     missing = [w for w in want if w not in figures or not math.isfinite(figures[w])]

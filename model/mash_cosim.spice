@@ -1,0 +1,67 @@
+* mash_cosim - deslo's MASH 1-1-1 (rtl/mash111.sv) in ngspice through d_cosim and
+* Icarus Verilog (ivlng), for decks that run the divider with its modulator.
+*
+*   .subckt mash_cosim CLK RSTN C0 C1 C2 params: fcw=38011
+*   CLK   REF, 0..1.2 V; the modulator clocks on its rising edge (0.6 V)
+*   RSTN  synchronous active-low reset, 0..1.2 V; low over >= 1 REF edge (C = 3 after it)
+*   C2:0  modulus code c = y + 3 (MMD /8+c), 0..1.2 V, 30 ps edges, changing
+*         0.1 ns after the REF edge (d_cosim delay) - a logic output that
+*         mod_reg rank 1 samples on the NEXT REF edge
+*   fcw   16-bit word, round(FCW x 65536); 38011 = 0.580
+* The word is taken by a ld that model/mash_cosim.sv fires on the first REF
+* edge after RSTN rises (y then follows 4 edges later, as rtl/mash111.sv says).
+* A later word write: bring node ld (tied low here) and the fcw bit nodes out as ports.
+* Timing: REF at 0.6 V -> adc_bridge 1 ps -> d_cosim 0.1 ns -> dac_bridge ramp
+* 30 ps, so C crosses 0.6 V about 116 ps after REF does.
+* Input load: the bridges' own 1 fF per input pin; no analog load on C.
+*
+* USE, in the deck:
+*   .include $ROOT/model/mash_cosim.spice
+*   Xmash REF RSTN C0 C1 C2 mash_cosim fcw=38011
+* The compiled modulator is named relative to the run folder (ngspice lowercases
+* a .model's strings, so an absolute path with capitals would not be found):
+* benches/deslo.py copies build/cosim/mash_cosim.vvp into the run folder of
+* every deck that names it.
+* Build the .vvp first (from the project root):
+*   mkdir -p build/cosim && iverilog -g2012 -s mash_cosim \
+*     -o build/cosim/mash_cosim.vvp model/mash_cosim.sv rtl/mash111.sv
+* A missing .vvp does NOT stop ngspice (it warns "input counts 19/0" and C
+* stays 0): check that C moves.
+* Status: first cut. Checked by tests/test_mash111.py::test_cosim_mean_of_c (tt,
+* REF 150 MHz, 200 cycles): mean C 3.5794 for word 0.58 (+3 = 3.58), C within
+* 1 ... 6, REF -> C 118.5 ps, and C equal to model/mash_ref.py edge by edge.
+
+.model mash_cosim_vvp d_cosim simulation="ivlng" delay=0.1n sim_args=["mash_cosim.vvp"]
+
+.subckt mash_cosim CLK RSTN C0 C1 C2 params: fcw=38011
+* The word's bits as constant levels (bit i = floor(fcw / 2^i) mod 2), 0/1.2 V
+VF15 f15 0 {1.2*(floor(fcw/32768) - 2*floor(fcw/65536))}
+VF14 f14 0 {1.2*(floor(fcw/16384) - 2*floor(fcw/32768))}
+VF13 f13 0 {1.2*(floor(fcw/8192)  - 2*floor(fcw/16384))}
+VF12 f12 0 {1.2*(floor(fcw/4096)  - 2*floor(fcw/8192))}
+VF11 f11 0 {1.2*(floor(fcw/2048)  - 2*floor(fcw/4096))}
+VF10 f10 0 {1.2*(floor(fcw/1024)  - 2*floor(fcw/2048))}
+VF9  f9  0 {1.2*(floor(fcw/512)   - 2*floor(fcw/1024))}
+VF8  f8  0 {1.2*(floor(fcw/256)   - 2*floor(fcw/512))}
+VF7  f7  0 {1.2*(floor(fcw/128)   - 2*floor(fcw/256))}
+VF6  f6  0 {1.2*(floor(fcw/64)    - 2*floor(fcw/128))}
+VF5  f5  0 {1.2*(floor(fcw/32)    - 2*floor(fcw/64))}
+VF4  f4  0 {1.2*(floor(fcw/16)    - 2*floor(fcw/32))}
+VF3  f3  0 {1.2*(floor(fcw/8)     - 2*floor(fcw/16))}
+VF2  f2  0 {1.2*(floor(fcw/4)     - 2*floor(fcw/8))}
+VF1  f1  0 {1.2*(floor(fcw/2)     - 2*floor(fcw/4))}
+VF0  f0  0 {1.2*(fcw              - 2*floor(fcw/2))}
+* Later word write: none in this cut
+VLD ld 0 0
+* Analog in at 0.6 V, 1 ps (the XSPICE default would be 1 ns)
+Ain [CLK RSTN ld f15 f14 f13 f12 f11 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0]
++   [dclk drstn dld d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] mash_adc
+.model mash_adc adc_bridge in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p
+* The modulator: one input vector {clk, rst_n, ld, fcw[15:0]}, one output c[2:0]
+* (MSB first); its model mash_cosim_vvp is above, outside the subcircuit
+Amash [dclk drstn dld d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0]
++     [dc2 dc1 dc0] mash_cosim_vvp
+* Analog out 0..1.2 V, 30 ps edges; x (before the first reset edge) at 0.6 V
+Aout [dc2 dc1 dc0] [C2 C1 C0] mash_dac
+.model mash_dac dac_bridge out_low=0 out_high=1.2 out_undef=0.6 t_rise=30p t_fall=30p
+.ends mash_cosim
