@@ -82,6 +82,8 @@ def own_netlist(path, partial=False):
     text = ["* The listed cells of deslo, read from blocks/"]
     for cell in cells():
         f = ROOT / "blocks" / f"{cell}.spice"
+        if not f.exists() and not partial:
+            raise BenchError(f"blocks/{cell}.spice is missing")
         if partial and not f.exists():
             print(f"deslo: note: blocks/{cell}.spice is not written yet; left out", file=sys.stderr)
             continue
@@ -400,14 +402,29 @@ def mash_sequence(fcw, cycles):
     return mash_ref.sequence(word, cycles)
 
 
-def settle_deck(fits, band, vreg, fcw, e_start, cycles, tstep, cvctrl, vinit, lpf_nodes):
-    """The behavioural loop: the oscillator's phase is integrated from the fitted f(VCTRL);
-    the divider is the phase-domain count of the modulator's moduli."""
+def pfd_line(blocks, vreg):
+    """The detector's transfer UP dc = a + b (e / T), from its bench's 5 % and 95 % points."""
+    f = blocks["pfd"]
+    b = (f["up_dc_95"] - f["up_dc_5"]) / 0.90
+    a = f["up_dc_5"] - b * 0.05
+    return a, b
+
+
+def settle_deck(fits, band, vreg, fcw, e_start, cycles, tstep, cvctrl, vinit, lpf_nodes, pfd):
+    """The behavioural loop. The oscillator's phase is integrated from the fitted f(VCTRL);
+    the divider is the phase-domain count of the modulator's moduli; the detector is the
+    pfd bench's straight line: UP is high (b volts) from each REF edge until the divider's
+    edge, a/b of a period longer. The filter is the lpf cell on the kit's devices."""
     import numpy as np
     f_out, nbar = target(fcw)
-    y = mash_sequence(fcw, cycles + 2)
+    a, b = pfd
+    # the modulator has been running for 64 REF periods when the settle starts, so the 30
+    # degrees are the only disturbance (its first edges after reset give modulus 11)
+    y = mash_sequence(fcw, 4096 + 64)[64:]
     n = 2.0 * (11 + np.asarray(y, float))                       # VCO cycles per REF period
     x = np.concatenate([[0.0], np.cumsum(n - nbar)])            # excursion X_k, VCO cycles
+    xbar = float(np.mean(x))                                    # its long-run mean
+    x = x[:cycles + 2]
     s = np.arange(len(x)) * nbar + x                            # thresholds S_k
     pwl = []
     for k in range(cycles + 1):
@@ -415,26 +432,28 @@ def settle_deck(fits, band, vreg, fcw, e_start, cycles, tstep, cvctrl, vinit, lp
         if k == 0:
             pwl.append(f"0 {s[0]:.9f}")
         else:
-            pwl.append(f"{t - 1e-12:.6e} {s[k-1]:.9f} {t + 1e-12:.6e} {s[k]:.9f}")
+            pwl.append(f"{t - 10e-12:.6e} {s[k-1]:.9f} {t + 10e-12:.6e} {s[k]:.9f}")
     c3, c2, c1, c0 = fits[band]
-    # excess phase phx (VCO cycles) integrates f - f_out; phase = f_out t + phx
-    phx0 = -f_out * e_start
+    # excess phase (VCO cycles; phase = f_out t + phx), set so that the first edge is
+    # e_start after REF, less the excursion about its mean
+    phx0 = -f_out * e_start + xbar
+    w_off = a / b * f_out * T_REF                                # the detector's offset, VCO cycles
     ic = " ".join(f"v(xlpf.{nn})={vinit:.6f}" for nn in lpf_nodes)
-    return f"""deslo behavioural settle (pfd and lpf on transistors; oscillator and dividers behavioural)
+    text = f"""deslo behavioural settle (oscillator, dividers and detector behavioural; filter on the kit's devices)
 .param vreg={vreg:.6f}
-Vreg vreg 0 {{vreg}}
-Vref ref 0 pulse(0 {{vdd}} 0 20p 20p {T_REF/2 - 20e-12:.6e} {T_REF:.6e})
-Vsearch search 0 0
-Xpfd vreg 0 ref div search up pfd
 Xlpf up vctrl 0 lpf
 * the oscillator's capacitance at VCTRL (varactors), measured on the loaded tank
 Cvco vctrl 0 {cvctrl:.4e}
 * oscillator: f(VCTRL) = cubic fitted to the loaded tank's bench at this corner (band {band})
 Bphx 0 phx I = 1e-9*({c0:.9e} + {c1:.9e}*v(vctrl) + {c2:.9e}*v(vctrl)^2 + {c3:.9e}*v(vctrl)^3 - {f_out:.9e})
-Cphx phx 0 1e-9 ic={phx0:.9f}
-* divider: rises when the oscillator's phase reaches S_k = k N + X_k (the moduli applied)
+Cphx phx 0 1e-9
+* divider: its edge k comes when the oscillator's phase reaches S_k = k N + X_k, the moduli
+* applied; u = phase - S_k is negative from REF edge k (where S steps) to that edge
 Vs thr 0 pwl({' '.join(pwl)})
-Bdiv div 0 V = {{vreg}}*0.5*(1+tanh(({f_out:.9e}*time + v(phx) - v(thr))/0.03))
+Bu u 0 V = {f_out:.9e}*time + v(phx) - v(thr)
+Bdiv div 0 V = {{vreg}}*0.5*(1+tanh(v(u)/0.03))
+* detector: the pfd bench's line, UP dc = {a:.5f} + {b:.5f} (e/T)
+Bup up 0 V = {b:.6f}*0.5*(1-tanh((v(u)-{w_off:.6f})/0.03))
 .ic v(vctrl)={vinit:.6f} {ic} v(phx)={phx0:.9f}
 .option method=trap
 .control
@@ -442,11 +461,12 @@ set num_threads=1
 tran {tstep:.4e} {cycles*T_REF:.6e} 0 {tstep:.4e}
 set wr_singlescale
 set wr_vecnames
-wrdata settle.dat v(ref) v(div) v(vctrl) {' '.join(f'v(xlpf.{nn})' for nn in lpf_nodes)} v(up)
+wrdata settle.dat v(div) v(vctrl) {' '.join(f'v(xlpf.{nn})' for nn in lpf_nodes)} v(up)
 echo "settle_done = 1"
 .endc
 .end
-""", x
+"""
+    return text, x - xbar
 
 
 def read_data(path):
@@ -504,15 +524,15 @@ def tank_nodes():
     raise BenchError("blocks/tank.spice instantiates no vco")
 
 
-def settle(corner, base, fits, band, vlock, vreg, fcw, cvctrl, cycles=240):
+def settle(corner, base, fits, band, vlock, vreg, fcw, cvctrl, pfd, cycles=240):
     """Settle the behavioural loop from the preset band with a 30 degree phase error."""
     import numpy as np
     f_out, nbar = target(fcw)
     tstep = 1.0 / (50 * f_out)
     lpf_nodes = lpf_internal_nodes()
-    e_lock_est = vlock / vreg * T_REF                    # UP dc = (e / T) VREG
+    e_lock_est = (vlock - pfd[0]) / pfd[1] * T_REF       # UP dc = a + b e / T
     e_start = e_lock_est + T_REF / 12                    # 30 degrees late
-    text, x = settle_deck(fits, band, vreg, fcw, e_start, cycles, tstep, cvctrl, vlock, lpf_nodes)
+    text, x = settle_deck(fits, band, vreg, fcw, e_start, cycles, tstep, cvctrl, vlock, lpf_nodes, pfd)
     wd = base / "settle"
     run(text, corner, wd, want=("settle_done",))
     d = read_data(wd / "settle.dat")
@@ -527,7 +547,8 @@ def settle(corner, base, fits, band, vlock, vreg, fcw, cvctrl, cycles=240):
     e_final = float(np.mean(ep[tail]))
     deg = (ep - e_final) / T_REF * 360
     outside = np.nonzero(np.abs(deg) > 1.0)[0]
-    settle_us = float(tref[outside[-1] + 1] / 1e-6) if len(outside) else 0.0
+    # first REF edge after which the error stays within 1 degree (the run's length if never)
+    settle_us = float((tref[outside[-1]] + T_REF) / 1e-6) if len(outside) else 0.0
     # state at the last REF edges, averaged over 16 cycles: what the transistor run is held at
     idx = [int(np.searchsorted(t, tr)) for tr in tref[cycles - 16:]]
     state = {"vctrl": float(np.mean(d["v(vctrl)"][idx]))}
@@ -801,7 +822,7 @@ def cmd_loop(corner, fcw, plot=None, tuning=None):
     emit("kvco_lock_mhz_per_v", kvco / 1e6)
     emit("fit_err_lock_pct", err1)
     emit("fit_err_lock_corrected_pct", err2)
-    s = settle(corner, base, fits, band, vlock, vreg, fcw, cvctrl * 1e-15)
+    s = settle(corner, base, fits, band, vlock, vreg, fcw, cvctrl * 1e-15, pfd_line(blocks, vreg))
     emit("settle_start_deg", s["start_deg"])
     emit("settle_1deg_us", s["settle_1deg_us"])
     emit("settle_residual_deg", s["residual_deg"])
@@ -852,6 +873,9 @@ def main(argv=None):
         m.add_argument("--fcw", default="0.58")
         m.add_argument("--plot", default=None, help="PNG of the lock transient (loop) or tuning curves (model)")
         m.add_argument("--tuning", default=None, help="loop: also a PNG of the tuning curves")
+    b = sub.add_parser("bench", help="one block's deck at the corner's VREG (from the regulator's bench), as a signoff bench")
+    b.add_argument("name")
+    b.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     a = sub.add_parser("args", help="check CORNER and FCW, run nothing")
     a.add_argument("--corner", required=True)
     a.add_argument("--fcw", required=True)
@@ -868,6 +892,14 @@ def main(argv=None):
                 cmd_model(args.corner, fcw, args.plot)
             else:
                 cmd_loop(args.corner, fcw, args.plot, args.tuning)
+            return 0
+        if args.cmd == "bench":
+            check_corner(args.corner)
+            base = workroot(args.corner, args.name)
+            blocks = measure_blocks(args.corner, base, ["ldo", args.name])
+            emit("vreg_v", regulated(blocks))
+            for key, value in blocks[args.name].items():
+                emit(key, value)
             return 0
         if args.cmd == "deck":
             deck = Path(args.deck).resolve()

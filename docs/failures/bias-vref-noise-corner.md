@@ -1,0 +1,20 @@
+# bias: VREF filter at ~5 kHz cannot meet the regulator's noise budget
+
+Seen: .noise on benches/bias.sp's circuit at tt: VREF_RAW (unfiltered core
+output) 960 nV/rtHz at 10 kHz, 290 nV/rtHz white (amplifier flicker and thermal
+noise times the core's gain of about 5.5, mirror current noise into R3). With a
+0.48 kHz filter (3.2 Mohm, 103 pF) VREF was still 44 nV/rtHz at 10 kHz, i.e.
+48 nV/rtHz at VREG before the regulator's own noise; the budget is 35.
+
+Cause: a single pole at fc passes sqrt(1 + (f/fc)^2)^-1 of the core noise; at
+the architecture's ~5 kHz that is 45 % at 10 kHz (430 nV/rtHz). The filter's own
+resistor noise at 10 kHz, sqrt(4kTR)/sqrt(1+(f/fc)^2) with R = 1/(2 pi fc C),
+needs C > 400 pF at 5 kHz for 16 nV/rtHz.
+
+Fix (first cut): corner moved to 0.2 kHz (8 Mohm rhigh, same 103 pF): VREF is
+18 nV/rtHz at 10 kHz at tt. Start-up is unchanged (the filter is bypassed by the
+follower). Price: 8 mV of VREF error per nA leaked into VREF, so VREF has no
+pull-down device and its only switch sees no voltage when off; leakage at 125 C
+has not been simulated. The architecture's "corner ~5 kHz" is therefore not
+followed: reported to the lead. A quieter core (more amplifier current, larger
+mirrors) would allow a higher corner.

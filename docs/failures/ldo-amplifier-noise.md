@@ -1,0 +1,23 @@
+# ldo: error amplifier noise above budget below 1 MHz
+
+Seen: benches/ldo.sp at tt, VREG noise at 6 mA (bias included):
+- current-mirror OTA, all branches 5 uA, 4/1 um mirrors: 187 / 66 / 38 / 37
+  nV/rtHz at 10 k / 100 k / 1 M / 2 MHz. Per-device .noise: the four mirror
+  devices gave 75-83 nV/rtHz each at 10 kHz, the input pair 37.
+- input pair 20 uA per side (80/2 um), 1 : 4 output mirrors with 1.5-3 um gates:
+  86 / 37 / 31 / 31, but the mirror poles (about 30 MHz) took the phase margin to
+  24 deg at 12 mA, where the loop's unity gain is 28 MHz.
+- the same with 0.5 um loads and 8/1 um output mirrors (the state of the cell):
+  171 / 59 / 33 / 31 nV/rtHz; margin 45.8 deg.
+(An intermediate try had 1.5 um loads with Vsg 0.57 V: the input pair sat at
+VDS 45 mV, in triode, and everything got worse; loads widened for Vov 0.14 V.)
+
+Cause: the loop needs about 25 MHz of unity gain at 6-12 mA (for supply
+rejection) and so mirror poles above about 150 MHz, i.e. short gates, whose
+flicker noise then dominates up to about 1 MHz. The 1 : 4 output mirrors needed
+for G_m = 0.15 mS carry noise that refers to the input as 4kT gm_o / G_m^2.
+
+Fix: not yet. Unmet: 10 kHz-1 MHz (about 171-33 nV/rtHz against 35). Options:
+a larger G_m with a larger lag cap (R_Z / 4, C_Z x 4: output-branch noise
+halves), chopping the input pair, or a preamplifier with long-gate loads ahead
+of a fast low-gm stage; each costs quiescent current (now 0.184 of 0.2 mA).

@@ -1,0 +1,29 @@
+# outbuf: 10-90 % edge at FAR stays at ~90 ps at 3.41 GHz
+
+Seen: benches/outbuf.sp at tt (0.35 V peak a side). With the driver at
+26 um / 64 um the far end gives trise 89.6 ps, tfall 90.2 ps at 3.41 GHz
+(86.7 / 87.0 ps at 3.54 GHz) for 2.86 mA; at 0.5 V peak 90.5 / 90.8 ps for
+2.97 mA; at 0.3 V peak 89.2 / 89.5 ps. Earlier tries with the same chain: a
+30 % larger driver and stage 3 (34 / 84 um) gave 89.9 / 88.2 ps at 3.41 GHz
+for 3.22 mA (over the 3 mA budget); 28 / 72 um gave 89.8 / 89.4 ps for
+3.005 mA. The edge hardly moves with the driver.
+
+Cause: the spine (4 x 50 ohm, 4 x 100 fF) never settles within half a period
+at 3.4-3.5 GHz, so its far end is close to a sine, whose 10-90 % time is
+0.295 of a period (86.5 ps at 3.41 GHz). A scratch study (an ideal pulse
+through a resistor into blocks/spine.spice, 10-90 % of the far-end swing)
+gave at 3.41 GHz: 81 ps behind 0 ohm, 86-88 ps behind 20 ohm, 89-93 ps
+behind 40 ohm; at 3.54 GHz 80, 84-88 and 86-90 ps. Measured rail to rail
+(0.12-1.08 V) no driver passes at all: the far end does not reach those
+levels. The 72 ps of design review R9 is the spine's settled step response,
+which a 3.5 GHz clock never shows. An effective driver of ~20 ohm would hold
+~87 ps, but in this process that is about three times the present driver,
+and its gates alone would take the current past 3 mA (the spine itself
+takes ~1.4 mA at 3.4 GHz).
+
+Fix: none within both budgets. The cell keeps the driver that meets 3 mA
+(2.86 mA at 0.35 V, 2.97 mA at 0.5 V) and sits on the 90 ps edge budget at
+3.41 GHz (89.6-90.8 ps over 0.3-0.5 V peak; met at 3.54 GHz with ~3 ps to
+spare). Reported to the lead as a conflict between the R9 edge budget and
+the outbuf current budget for this spine model; the edge is printed as
+10-90 % of the far end's own swing, with that swing (far_vpp_v) beside it.
