@@ -28,7 +28,7 @@ cosim: $(COSIM)
 
 $(COSIM): $(RTL)
 	@mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ $(RTL)
+	iverilog -g2012 -s mash_cosim -o $@ $(RTL)
 
 loop:
 	@$(MAKE) --no-print-directory args

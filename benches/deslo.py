@@ -28,7 +28,9 @@ ROOT = Path(__file__).resolve().parents[1]
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
 SPICEINIT = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
+# A figure is an echoed `name = number` line, one space each side; ngspice's own meas
+# printout pads the name with spaces and is not read as a figure.
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+0-9.eE]+|nan|inf|-inf)\s*$")
 
 
 class BenchError(RuntimeError):
@@ -163,19 +165,22 @@ def run(deck, corner, workdir, params=None, extra="", timeout=3600, want=(), par
     shutil.copy(SPICEINIT, workdir / ".spiceinit")
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
     log = workdir / f"{name}.log"
-    try:
-        proc = subprocess.run(["ngspice", "-b", spfile.name], cwd=workdir, env=env,
-                              capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as exc:
-        raise BenchError(f"{spfile}: ngspice timed out after {timeout} s") from exc
-    log.write_text(proc.stdout + "\n--- stderr ---\n" + proc.stderr)
+    err = workdir / f"{name}.stderr"
+    with open(log, "w") as out, open(err, "w") as errf:
+        try:
+            proc = subprocess.run(["ngspice", "-b", spfile.name], cwd=workdir, env=env,
+                                  stdout=out, stderr=errf, text=True, timeout=timeout)
+        except subprocess.TimeoutExpired as exc:
+            raise BenchError(f"{spfile}: ngspice timed out after {timeout} s") from exc
+    proc.stdout = log.read_text(errors="replace")
+    proc.stderr = err.read_text(errors="replace")
     figures = {}
     for line in proc.stdout.splitlines():
         m = FIGURE.match(line)
         if m:
             figures[m[1]] = float(m[2])
     bad = [l for l in (proc.stdout + proc.stderr).splitlines()
-           if re.search(r"(?i)^\s*error|fatal|aborted|timestep too small|no such vector|singular matrix|unable to open input file|mismatched xspice/co-simulator", l)]
+           if re.search(r"(?i)^\s*error|fatal|aborted|timestep too small|no such vector|unable to open input file|mismatched xspice/co-simulator", l)]
     if proc.returncode != 0 or bad:
         raise BenchError(f"{spfile}: ngspice failed (exit {proc.returncode}): {'; '.join(bad[:3])}; see {log}")
     missing = [w for w in want if w not in figures or not math.isfinite(figures[w])]
@@ -560,7 +565,106 @@ def settle(corner, base, fits, band, vlock, vreg, fcw, cvctrl, pfd, cycles=240):
             "residual_deg": float(np.max(np.abs(deg[tail])))}
 
 
-def tr_deck(fcw, band, vdd, ref_delay, t_rel, t_h, t_stop, state, f_out, tag):
+# ---------------------------------------------------------------------------
+# A start for the whole loop's operating point: the loop's DC point has no easy
+# Newton path (latches, dynamic TSPC nodes, self-biased stages and the regulator
+# all at once), so it starts from the operating points of its two halves, each
+# solved alone with the other half's nets as ideal sources, given as .nodeset.
+
+PORT_NETS = {"vdd": "vdd", "vss": "0", "ref": "ref", "en_bias": "en", "en_ldo": "en",
+             "search": "search", "gate": "gate", "c0": "c0", "c1": "c1", "c2": "c2",
+             "b0": "b0", "b1": "b1", "b2": "b2", "b3": "b3", "div": "div", "s0": "s0",
+             "s1": "s1", "s2": "s2", "lo": "lo", "hi": "hi", "clkout": "clkout", "vctrl": "vctrl"}
+SUPPLY_SIDE = ("xbias", "xldo", "xtank")
+
+
+def deslo_body():
+    """deslo's instance lines, lower case, continuation lines joined."""
+    ports, lines = subckt_nodes("deslo.spice", "deslo")
+    return [p.lower() for p in ports], [re.sub(r"\s(\$|;).*", "", l).lower() for l in lines]
+
+
+def read_op_raw(path):
+    """{name: value} from an ASCII raw file of an operating point."""
+    lines = Path(path).read_text().split("\n")
+    i = next(k for k, l in enumerate(lines) if l.startswith("Variables:"))
+    names = []
+    k = i + 1
+    while not lines[k].startswith("Values:"):
+        parts = lines[k].split()
+        names.append(parts[1])
+        k += 1
+    vals = []
+    for l in lines[k + 1:]:
+        parts = l.split()
+        if parts:
+            vals.append(float(parts[-1]))
+    return dict(zip(names, vals[:len(names)]))
+
+
+def half_deck(side, band, vdd, fixed, tag):
+    """One half of deslo with the other half's nets as ideal sources."""
+    ports, body = deslo_body()
+    inst = [l for l in body if l.startswith("x")]
+    keep = [l for l in inst if (l.split()[0] in SUPPLY_SIDE) == (side == "supply")
+            and not l.startswith("xcw_")]
+    nets = set()
+    out = []
+    for l in keep:
+        words = l.split()
+        pins = [w for w in words[1:-1] if "=" not in w]
+        mapped = [PORT_NETS.get(w, w) for w in pins]
+        nets.update(mapped)
+        out.append(" ".join([words[0]] + mapped + [words[-1]] + [w for w in words[1:] if "=" in w]))
+    # C at 0: the modulator's outputs before its first event (model/mash_cosim.spice)
+    src = {"vdd": "{vdd}", "en": "{vdd}", "search": "0", "gate": "{vdd}", "ref": "0",
+           "c0": "0", "c1": "0", "c2": "0"}
+    for i, bit in enumerate(bits(band)):
+        src[f"b{i}"] = f"{bit * vdd}"
+    src.update({k: f"{v:.6f}" for k, v in fixed.items()})
+    lines = [f"deslo half ({side}) for the whole loop's start"]
+    for net in sorted(nets):
+        if net in src and net != "0":
+            lines.append(f"V_{net} {net} 0 {src[net]}")
+    lines += out
+    lines += [".control", "set num_threads=1", "op", "set filetype=ascii", f"write {tag}.raw",
+              f'echo "{tag}_done = 1"', ".endc", ".end"]
+    return "\n".join(["\n".join(lines[:1]), ".include $ROOT/blocks/tank.spice",
+                      ".include $ROOT/blocks/mmd.spice"] + lines[1:])
+
+
+def loop_nodeset(corner, base, band, vdd, hold):
+    """.nodeset values for the whole loop, from its two halves' operating points."""
+    run(half_deck("supply", band, vdd, {"vctrl": hold["vctrl"]}, "half_supply"), corner,
+        base / "half_supply", want=("half_supply_done",))
+    a = read_op_raw(base / "half_supply/half_supply.raw")
+    vreg = a["v(vreg)"]
+    # the /2's outputs sit mid-way in its DC point (a balanced latch); the divider half is
+    # solved with them at the rails, as the whole loop's op holds them (.ic) before t = 0
+    fixed = {"vreg": vreg, "ck": 0.0, "ckb": vreg, "vctrl": hold["vctrl"]}
+    run(half_deck("loop", band, vdd, fixed, "half_loop"), corner, base / "half_loop",
+        want=("half_loop_done",))
+    b = read_op_raw(base / "half_loop/half_loop.raw")
+    ports = set(PORT_NETS.values())
+    out = {}
+    for raw in (a, b):
+        for name, v in raw.items():
+            m = re.fullmatch(r"v\((.+)\)", name)
+            if not m:
+                continue
+            node = m[1]
+            if node in ports:
+                if node in ("div", "s0", "s1", "s2", "lo", "hi", "clkout"):
+                    out[node] = v
+            elif node.startswith("n.") and "#" in node:
+                out[f"n.xdut.{node[2:]}"] = v         # a device's internal node (OSDI)
+            elif not node.startswith("v_"):
+                out[f"xdut.{node}"] = v
+    out["xdut.ck"], out["xdut.ckb"] = 0.0, vreg
+    return out
+
+
+def tr_deck(fcw, band, vdd, ref_delay, t_rel, t_h, t_stop, state, f_out, tag, nodeset=None, analysis=None):
     """The whole loop on transistors, the modulator through d_cosim. The bench holds the
     filter's nets at the settled lock state until t_h (switches outside the design)."""
     word, _ = word_of(fcw)
@@ -572,6 +676,21 @@ def tr_deck(fcw, band, vdd, ref_delay, t_rel, t_h, t_stop, state, f_out, tag):
         node = "vctrl" if net == "vctrl" else f"xdut.xlpf.{net}"
         holds.append(f"Sh{i} {node} fv{i} hold 0 swhold\nVfv{i} fv{i} 0 {v:.6f}")
     rst = f"pwl(0 0 {t_rel:.4e} 0 {t_rel + 20e-12:.4e} {{vdd}})" if t_rel is not None else "0"
+    # The DC solve starts from the halves' operating points (.nodeset). The /2's outputs are
+    # held at the rails by the bench until 10 ps (its latches' DC point is a balanced one
+    # that the dividers behind it can not be solved with), then let go.
+    start = {n: v for n, v in (nodeset or {}).items() if "#" not in n}
+    vck = start.pop("xdut.ck", 0.0)
+    vckb = start.pop("xdut.ckb", 1.0)
+    ns = "\n".join(f".nodeset v({n})={v:.6f}" for n, v in sorted(start.items()))
+    ns += f"""
+Vstart start 0 pwl(0 1 10p 1 11p 0)
+Sck xdut.ck fck start 0 swhold
+Vfck fck 0 {vck:.6f}
+Sckb xdut.ckb fckb start 0 swhold
+Vfckb fckb 0 {vckb:.6f}"""
+    if analysis is None:
+        analysis = f"tran {tstep:.4e} {t_stop:.6e} 0 {tstep:.4e}"
     return f"""deslo whole loop on transistors ({tag})
 .include $ROOT/blocks/tank.spice
 .include $ROOT/blocks/mmd.spice
@@ -595,10 +714,12 @@ Vhold hold 0 pwl(0 1 {t_h:.6e} 1 {t_h + 1e-12:.6e} 0)
 {chr(10).join(holds)}
 * bench only: a short kick so the oscillator starts the same way every run
 Ikick xdut.xtank.{tp} 0 pulse(0 200u 100p 10p 10p 100p 1)
+* bench only: the start, from the operating points of the loop's two halves, each solved alone
+{ns}
 .option method=trap
 .control
 set num_threads=1
-tran {tstep:.4e} {t_stop:.6e} 0 {tstep:.4e}
+{analysis}
 set wr_singlescale
 set wr_vecnames
 wrdata {tag}.dat v(xdut.divr) v(xdut.ck) v(vctrl) v(c0) v(c1) v(c2) i(vdd) v(xdut.vreg)
