@@ -193,6 +193,8 @@ def run(deck, corner, workdir, params=None, extra="", timeout=3600, want=(), par
 # Frequency plan (architecture, Frequency plan)
 
 F_REF = 150e6                 # reference, Hz
+TSTEP = 5.2e-12               # max step of every oscillator and loop run: 50 steps a cycle up to
+                              # 3.85 GHz (the top band); the loaded tank's benches use the same
 T_REF = 1.0 / F_REF           # detector period, s
 WORD_BITS = 16
 
@@ -214,7 +216,10 @@ def target(fcw):
 # Block benches: every block measured through the corner's header and netlist
 
 BLOCK_DECKS = ["ldo", "bias", "osc", "cml_div2", "outbuf", "mmd", "lshift", "modreg",
-               "pfd", "lpf", "vwin"]
+               "ckgate", "pfd", "lpf", "vwin"]
+# The loop bench measures again what its behavioural loop is made of: the regulator (VREG),
+# the loaded tank (the fit) and the detector (its line); the filter is its own cell in it.
+LOOP_DECKS = ["ldo", "osc", "pfd"]
 
 
 def workroot(corner, bench):
@@ -533,7 +538,7 @@ def settle(corner, base, fits, band, vlock, vreg, fcw, cvctrl, pfd, cycles=240):
     """Settle the behavioural loop from the preset band with a 30 degree phase error."""
     import numpy as np
     f_out, nbar = target(fcw)
-    tstep = 1.0 / (50 * f_out)
+    tstep = TSTEP
     lpf_nodes = lpf_internal_nodes()
     e_lock_est = (vlock - pfd[0]) / pfd[1] * T_REF       # UP dc = a + b e / T
     e_start = e_lock_est + T_REF / 12                    # 30 degrees late
@@ -669,7 +674,7 @@ def tr_deck(fcw, band, vdd, ref_delay, t_rel, t_h, t_stop, state, f_out, tag, no
     filter's nets at the settled lock state until t_h (switches outside the design)."""
     word, _ = word_of(fcw)
     tp, _tn = tank_nodes()
-    tstep = 1.0 / (50 * f_out)
+    tstep = TSTEP
     b = bits(band)
     holds = []
     for i, (net, v) in enumerate(state.items()):
@@ -742,86 +747,117 @@ def tr_run(corner, base, tag, **kw):
     return d, t, vreg, tdiv, tck
 
 
-def applied_moduli(d, t, tref, tdiv, f_vco, first, count, vdd):
-    """The modulator's moduli (from its C outputs, read 1 ns after each REF edge), aligned to
-    the divider periods they set; also the count of periods that disagree."""
+def align_moduli(tdiv, f_vco, fcw, first_edge, last_edge):
+    """The modulator's own sequence (model/mash_ref.py, equal to the RTL) aligned to the
+    divider periods that the transistors divided: lag L such that the period after DIV
+    edge j held 2 (11 + y[j - L]) VCO cycles. Returns L, the centred excursion x_c(j)
+    (VCO cycles, less its long-run mean) at each DIV edge j, and the periods that
+    disagree with the sequence over first_edge ... last_edge."""
     import numpy as np
-    def c_at(tt):
-        i = int(np.searchsorted(t, tt))
-        return sum(int(d[f"v(c{j})"][i] > vdd / 2) << j for j in range(3))
-    c = np.array([c_at(tr + 1e-9) for tr in tref])
-    n_mod = 2 * (8 + c)                                   # VCO cycles per REF period
-    periods = np.diff(tdiv) * f_vco
+    f_out, nbar = target(fcw)
+    y = np.asarray(mash_sequence(fcw, 4096 + len(tdiv)), float)
+    n_seq = 2.0 * (11 + y)
+    x_seq = np.concatenate([[0.0], np.cumsum(n_seq - nbar)])
+    xbar = float(np.mean(x_seq[:4096]))
+    measured = np.rint(np.diff(tdiv) * f_vco)
     best = None
-    for lag in range(0, 8):                               # the pipeline's lag, REF periods
-        wrong = 0
-        for k in range(first, first + count):
-            j = int(np.searchsorted(tdiv, tref[k]))       # the DIV edge after REF k
-            if j + 1 >= len(tdiv) or k - lag < 0:
-                wrong += 1
-                continue
-            wrong += int(round(periods[j]) != n_mod[k - lag])
-        if best is None or wrong < best[1]:
-            best = (lag, wrong)
-    return n_mod, best[0], best[1]
+    for lag in range(-4, len(tdiv)):
+        js = range(first_edge, min(last_edge, len(measured)))
+        bad = sum(1 for j in js if j - lag < 0 or measured[j] != n_seq[j - lag])
+        if best is None or bad < best[1]:
+            best = (lag, bad)
+    lag, bad = best
+    xc = np.array([x_seq[j - lag] - xbar if j - lag >= 0 else np.nan for j in range(len(tdiv))])
+    return lag, xc, bad
 
 
-def transistor_lock(corner, base, fcw, band, s, vreg_model):
-    """Ten reference cycles all on transistors, started in the behavioural lock."""
+def place_errors(tref, tdiv, xc, f_out):
+    """Per REF edge: the detector's error e and e' = e less the centred excursion, with the
+    index of the DIV edge each REF edge met."""
+    import numpy as np
+    e, ep, idx = [], [], []
+    for tr in tref:
+        j = int(np.searchsorted(tdiv, tr))
+        if j < len(tdiv) and tdiv[j] - tr <= T_REF:
+            e.append(tdiv[j] - tr)
+            ep.append(tdiv[j] - tr - xc[j] / f_out)
+            idx.append(j)
+        else:
+            e.append(np.nan)
+            ep.append(np.nan)
+            idx.append(-1)
+    return np.array(e), np.array(ep), idx
+
+
+def transistor_lock(corner, base, fcw, band, s):
+    """Ten reference cycles all on transistors, started in the behavioural lock.
+
+    The bench holds the filter's nets at the settled state; the oscillator and dividers run
+    from their start with the modulator applying its moduli. A first run to the handover
+    finds where the divider's edges fall; REF is then placed so that the detector's error,
+    less the modulator's centred excursion, is the settled one, and the filter is let go at
+    the handover. The hand-off keeps the moduli in place as REF moves inside the window
+    (design review R4), so the divider's edges before the handover repeat; the second run
+    checks that they do."""
     import numpy as np
     f_out, nbar = target(fcw)
     vdd = vdd_of(corner)
-    t_rel = 2e-9                     # modulator out of reset: its first word applies ~5 REF edges on
-    k_h = 14                         # handover at REF edge 14 (93 ns): start-up and 8 held cycles before it
+    t_rel = 1e-9                     # modulator out of reset; its word shows 5 REF edges on
+    k_h = 10                         # handover at REF edge 10 (67 ns): start-up, then moduli
     cycles = 10
-    delay = 0.0
-    e_target = s["e_lock"]           # mean detector phase error in the settled lock
-    log = []
-    for attempt in range(5):
+    e_target = s["ep_final"]         # settled error less the centred excursion
+    nodeset = loop_nodeset(corner, base, band, vdd, s["state"])
+    delay, log = 0.0, []
+    for attempt in range(4):
         t_h = k_h * T_REF + delay + 10e-12
         d, t, vreg, tdiv, tck = tr_run(corner, base, f"pre{attempt}", fcw=fcw, band=band, vdd=vdd,
-                                       ref_delay=delay, t_rel=t_rel, t_h=t_h,
-                                       t_stop=t_h + 0.5e-9, state=s["state"], f_out=f_out)
+                                       ref_delay=delay, t_rel=t_rel, t_h=t_h, t_stop=t_h + 0.5e-9,
+                                       state=s["state"], f_out=f_out, nodeset=nodeset)
         tref = np.arange(k_h + 1) * T_REF + delay + 10e-12
-        window = detector_errors(tref, tdiv)[k_h - 6:k_h + 1]
-        log.append((delay, [float(w) for w in window]))
-        if np.isnan(window).any() or window.min() < 0.05 * T_REF or window.max() > 0.95 * T_REF:
-            # outside the hand-off window the moduli may land one period off: recentre, run again
-            good = window[~np.isnan(window)]
-            shift = float(np.mean(good) - e_target) if len(good) else T_REF / 2
-            delay = (delay + shift) % T_REF
+        ck_w = tck[(tck > tref[k_h - 4]) & (tck < tref[k_h])]
+        f_vco = 2.0 * (len(ck_w) - 1) / (ck_w[-1] - ck_w[0])
+        first = int(np.searchsorted(tdiv, tref[k_h - 6]))
+        lag, xc, bad = align_moduli(tdiv, f_vco, fcw, first, len(tdiv) - 1)
+        e, ep, _ = place_errors(tref, tdiv, xc, f_out)
+        window = e[k_h - 4:k_h + 1]
+        log.append({"delay_ps": delay * 1e12, "e_pct": [float(v) for v in window / T_REF * 100],
+                    "lag": lag, "misaligned": bad})
+        if np.isnan(window).any() or window.min() < 0.07 * T_REF or window.max() > 0.93 * T_REF:
+            # outside the hand-off window the moduli may land a period off: move REF, again
+            good = ep[k_h - 4:k_h + 1]
+            good = good[~np.isnan(good)]
+            delay = (delay + (float(np.mean(good)) - e_target if len(good) else T_REF / 2)) % T_REF
             continue
-        shift = float(np.mean(window) - e_target)   # REF later by `shift` shortens the error by it
-        if abs(shift) < 0.3e-12:
-            break
-        delay = (delay + shift) % T_REF
+        delay = (delay + float(np.mean(ep[k_h - 4:k_h + 1])) - e_target) % T_REF
+        break
     else:
-        raise BenchError(f"transistor loop: REF could not be placed at the settled phase in 5 runs: {log}")
+        raise BenchError(f"transistor loop: REF could not be placed in the hand-off window: {log}")
+    pre = tdiv[tdiv < tref[k_h] - 0.5e-9]
     t_h = k_h * T_REF + delay + 10e-12
     t_stop = t_h + (cycles + 0.6) * T_REF
     d, t, vreg, tdiv, tck = tr_run(corner, base, "lock", fcw=fcw, band=band, vdd=vdd, ref_delay=delay,
-                                   t_rel=t_rel, t_h=t_h, t_stop=t_stop, state=s["state"], f_out=f_out)
+                                   t_rel=t_rel, t_h=t_h, t_stop=t_stop, state=s["state"],
+                                   f_out=f_out, nodeset=nodeset)
+    same = tdiv[:len(pre)]
+    repeat_ps = float(np.max(np.abs(same - pre)) * 1e12) if len(same) == len(pre) else float("inf")
     tref = np.arange(k_h + cycles + 1) * T_REF + delay + 10e-12
-    e = detector_errors(tref, tdiv)
-    span = slice(k_h, k_h + cycles + 1)
-    if np.isnan(e[span]).any():
-        raise BenchError(f"transistor loop: a REF edge found no divider edge; see {base / 'lock'}")
-    ck_w = tck[(tck > tref[k_h - 6]) & (tck < tref[k_h])]
+    ck_w = tck[(tck > tref[k_h - 4]) & (tck < tref[k_h])]
     f_vco = 2.0 * (len(ck_w) - 1) / (ck_w[-1] - ck_w[0])
-    n_mod, lag, wrong = applied_moduli(d, t, tref, tdiv, f_vco, k_h, cycles, vdd)
-    # excursion from the moduli applied: X_k = sum (N - Nbar), in VCO cycles
-    x = np.concatenate([[0.0], np.cumsum([n_mod[k - lag] - nbar for k in range(k_h, k_h + cycles)])])
-    ep = e[span] - x / f_out
-    drift = (ep - ep[0]) / T_REF * 360
+    first = int(np.searchsorted(tdiv, tref[k_h - 6]))
+    lag, xc, wrong = align_moduli(tdiv, f_vco, fcw, first, len(tdiv) - 1)
+    e, ep, _ = place_errors(tref, tdiv, xc, f_out)
+    span = slice(k_h, k_h + cycles + 1)
+    if np.isnan(ep[span]).any():
+        raise BenchError(f"transistor loop: a REF edge found no divider edge; see {base / 'lock'}")
+    drift = (ep[span] - ep[k_h]) / T_REF * 360
     mask = (t > tref[k_h]) & (t < tref[k_h + cycles])
     idd = -float(np.trapezoid(d["i(vdd)"][mask], t[mask]) / (t[mask][-1] - t[mask][0]))
+    note(f"REF placement runs: {log}; edges before the handover repeat to {repeat_ps:.3f} ps")
     return {"lock_drift_deg": float(np.max(np.abs(drift[1:]))), "drift": drift,
-            "e_handover_deg": float((e[k_h] - e_target) / T_REF * 360),
-            "handover_err_deg": float((np.mean(e[k_h - 6:k_h + 1]) - e_target) / T_REF * 360),
+            "handover_err_deg": float((ep[k_h] - e_target) / T_REF * 360),
             "loop_wrong_moduli": wrong, "modulus_lag": lag, "f_vco_hold_ghz": f_vco / 1e9,
             "idd_ma": idd * 1e3, "vreg_loop_v": vreg, "ref_delay": delay, "attempts": log,
-            "e_deg": e[span] / T_REF * 360}
-
+            "repeat_ps": repeat_ps, "e_deg": e[span] / T_REF * 360}
 
 def emit(name, value, fmt="{:.6g}"):
     """One figure, as signoff reads it: `name = number`."""
@@ -837,6 +873,7 @@ ROW_FIGURES = ["fosc_low_ghz", "fosc_high_ghz", "band_overlap_min_pct", "window_
 
 
 def model_figures(corner, base, blocks):
+    # (the loop bench passes only LOOP_DECKS' figures; the rows need the tank's alone)
     """Print every block's figures (prefixed by its bench) and the oscillator rows, which are
     recomputed from the loaded tank's grid and must agree with what the deck printed."""
     vreg = regulated(blocks)
@@ -919,7 +956,7 @@ def cmd_loop(corner, fcw, plot=None, tuning=None):
     import numpy as np
     from scipy.optimize import brentq
     base = workroot(corner, "loop")
-    blocks = measure_blocks(corner, base)
+    blocks = measure_blocks(corner, base, LOOP_DECKS)
     volts, grid, fits, vreg = model_figures(corner, base, blocks)
     if tuning:
         tuning_plot(volts, grid, vreg, corner, tuning)
@@ -934,25 +971,28 @@ def cmd_loop(corner, fcw, plot=None, tuning=None):
     pt2 = osc_point(corner, base, band, vlock, vreg, "osc_point2")
     err2 = (np.polyval(fits[band], vlock) / (pt2["fosc_ghz"] * 1e9) - 1) * 100
     kvco = float(np.polyval(np.polyder(fits[band]), vlock))
-    cvctrl = blocks["osc"].get("cvctrl_ff")
+    cvctrl = pt2.get("cvctrl_ff")
     if cvctrl is None:
-        raise BenchError("the oscillator bench printed no cvctrl_ff (the varactors' capacitance at VCTRL)")
+        raise BenchError("the loaded tank's point run printed no cvctrl_ff (its capacitance at VCTRL)")
     emit("lock_band", band)
     emit("vctrl_lock_v", vlock)
     emit("lock_duty_pct", vlock / vreg * 100)
     emit("kvco_lock_mhz_per_v", kvco / 1e6)
     emit("fit_err_lock_pct", err1)
     emit("fit_err_lock_corrected_pct", err2)
+    emit("fit_err_lock_abs_pct", abs(err2))
+    emit("cvctrl_lock_ff", cvctrl)
     s = settle(corner, base, fits, band, vlock, vreg, fcw, cvctrl * 1e-15, pfd_line(blocks, vreg))
     emit("settle_start_deg", s["start_deg"])
     emit("settle_1deg_us", s["settle_1deg_us"])
     emit("settle_residual_deg", s["residual_deg"])
     emit("settle_phase_err_deg", s["e_lock"] / T_REF * 360)
     emit("settle_vctrl_v", s["vctrl_mean"])
-    lk = transistor_lock(corner, base, fcw, band, s, vreg)
+    lk = transistor_lock(corner, base, fcw, band, s)
     emit("lock_drift_deg", lk["lock_drift_deg"])
     emit("handover_err_deg", lk["handover_err_deg"])
     emit("loop_wrong_moduli", lk["loop_wrong_moduli"])
+    emit("handover_repeat_ps", lk["repeat_ps"])
     emit("f_vco_hold_ghz", lk["f_vco_hold_ghz"])
     emit("f_target_ghz", f_out / 1e9)
     emit("idd_ma", lk["idd_ma"])

@@ -80,7 +80,8 @@ XRchk rchk 0 0 rppd w=0.5u l=24.5u
 .control
 set num_threads=1
 save vctrl i(vrchk) xt0.tp xt0.tn xt8.tp xt8.tn xt8.xvco.tl @n.xt8.xvco.xmp1.nsg13_lv_pmos[ids] @n.xt8.xvco.xmp2.nsg13_lv_pmos[ids]
-tran 2p 218.55n 0 5.7p
+* max step 5.2 ps: 50 steps a cycle up to 3.85 GHz, as every loop run of benches/deslo.py
+tran 2p 218.55n 0 5.2p
 * measurement slots: band B2..B0 code, point index (into pct), end of hold
 compose pct values 15 25 35 45 50 55 65 75 85
 compose sg values 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 3 3 3 3 3 3 3 3 3 2 2 2 2 2 2 2 2 2 6 6 6 6 6 6 6 6 6 7 7 7 7 7 7 7 7 7 5 5 5 5 5 5 5 5 5 4 4 4 4 4 4 4 4 4

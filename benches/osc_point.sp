@@ -12,9 +12,9 @@ osc_point: loaded-tank oscillator at one band and one control voltage
 * vtank_pp_v (differential peak-to-peak) and vtank_cm_v (common mode), all
 * over the same 200 periods; cvctrl_ff, the oscillating tank's capacitance at
 * VCTRL (the filter's last C sees it): the charge that a 20 mV step of VCTRL
-* draws over 10 ns (three of the varactors' gate-bias time constants; less the
-* mean current of the 10 ns before, which the oscillation's ripple sets), taken
-* after the frequency window so it does not disturb it.
+* draws over 35 whole tank periods from just before it (about three of the
+* varactors' 3 ns gate-bias time constants), less that of 35 whole periods
+* before the step; taken after the frequency window so it does not disturb it.
 .param vreg=1.0
 .param band=8
 .param vctrl=0.5
@@ -41,8 +41,9 @@ XRchk rchk 0 0 rppd w=0.5u l=24.5u
 .control
 set num_threads=1
 save vctrl i(vc) i(vrchk) xt.tp xt.tn xt.xvco.tl @n.xt.xvco.xmp1.nsg13_lv_pmos[ids] @n.xt.xvco.xmp2.nsg13_lv_pmos[ids]
-let tstop = tset + 81n
-tran 2p $&tstop 0 5.7p
+let tstop = tset + 82n
+* max step 5.2 ps: 50 steps a cycle up to 3.85 GHz, as every loop run of benches/deslo.py
+tran 2p $&tstop 0 5.2p
 let vd = v(xt.tp) - v(xt.tn)
 let t1 = -1
 let t2 = -1
@@ -74,17 +75,27 @@ if (t1 > tset) & (t2 > t1)
     echo "vtank_pp_v = $&vpp"
     echo "vtank_cm_v = $&cm"
   end
-  let ta = tset + 60n
-  let tb = tset + 70n
-  let tc = tset + 80n
-  let i0 = 0
-  let qs = 0
-  meas tran i0 avg i(vc) from=$&ta to=$&tb
-  let iq = i(vc) - i0
-  meas tran qs integ iq from=$&tb to=$&tc
-  let cv = -qs/0.02*1e15
-  if cv > 0
-    echo "cvctrl_ff = $&cv"
+  * the step's charge: the current of 35 whole tank periods that hold the step, less that
+  * of 35 whole periods before it (whole periods, so the varactors' 2f current cancels)
+  let tw1 = tset + 55n
+  let tw2 = tset + 69n
+  let ta = -1
+  let tb = -1
+  let tc = -1
+  let tdd = -1
+  meas tran ta when vd=0 rise=1 td=$&tw1
+  meas tran tb when vd=0 rise=36 td=$&tw1
+  meas tran tc when vd=0 rise=1 td=$&tw2
+  meas tran tdd when vd=0 rise=36 td=$&tw2
+  if (ta > tw1) & (tb > ta) & (tc > tw2) & (tdd > tc)
+    let q1 = 0
+    let q2 = 0
+    meas tran q1 integ i(vc) from=$&ta to=$&tb
+    meas tran q2 integ i(vc) from=$&tc to=$&tdd
+    let cv = -(q2 - q1)/0.02*1e15
+    if cv > 0
+      echo "cvctrl_ff = $&cv"
+    end
   end
 else
   echo "osc_point: no 200 periods after $&tset s (no oscillation?)"

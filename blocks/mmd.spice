@@ -8,9 +8,10 @@
 *   cycle, on a CK edge (to retime).
 *   S[2:0] = the cells' states (CKOUT of cells 0, 1, 2). With P = 0 they are
 *   a ripple DOWN count of CK: each CK rising edge takes S = 4 S2 + 2 S1 + S0
-*   to S - 1 (mod 8), and OUT rises on the edge that takes S from 2 to 1 (cycle
-*   model of the cell equations; transistor check: see the block report).
-*   S1 and S2 settle one and two cell delays (~0.15 ns each) after S0.
+*   to S - 1 (mod 8), and OUT rises on the edge that takes S from 2 to 1
+*   (cell equations; seen on transistors at tt with CK at 0.5 GHz).
+*   S is a ripple count: S0 settles ~0.23 ns after CK, S1 and S2 each ~0.25 ns
+*   later, so S is read only once CK has stopped (gate shut) for >= 1 ns.
 *   So for a gate window of E CK edges, E = S_before - S_after (mod 8), and
 *   the OUT (and DIV) rising edges in the window count the 2 -> 1 steps:
 *   E = 8 q + ((S_before - S_after) mod 8), q = (OUT edges) - 1 when the
