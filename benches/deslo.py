@@ -669,11 +669,13 @@ def loop_nodeset(corner, base, band, vdd, hold):
     return out
 
 
-def tr_deck(fcw, band, vdd, ref_delay, t_rel, t_h, t_stop, state, f_out, tag, nodeset=None, analysis=None):
+def tr_deck(fcw, band, vdd, ref_delay, t_rel, t_h, t_stop, state, f_out, tag, nodeset=None,
+            analysis=None, vreg_hold=None, preload=0.0):
     """The whole loop on transistors, the modulator through d_cosim. The bench holds the
     filter's nets at the settled lock state until t_h (switches outside the design)."""
     word, _ = word_of(fcw)
     tp, _tn = tank_nodes()
+    supply = ""
     tstep = TSTEP
     b = bits(band)
     holds = []
@@ -681,6 +683,17 @@ def tr_deck(fcw, band, vdd, ref_delay, t_rel, t_h, t_stop, state, f_out, tag, no
         node = "vctrl" if net == "vctrl" else f"xdut.xlpf.{net}"
         holds.append(f"Sh{i} {node} fv{i} hold 0 swhold\nVfv{i} fv{i} 0 {v:.6f}")
     rst = f"pwl(0 0 {t_rel:.4e} 0 {t_rel + 20e-12:.4e} {{vdd}})" if t_rel is not None else "0"
+    if vreg_hold is not None:
+        # the first run: regulator off, VREG an ideal source at the model's VREG, whose
+        # current is the loop's load on the regulator
+        supply = (f"* bench only: VREG held at the model's {vreg_hold:.4f} V, the regulator off\n"
+                  f"Vvreg xdut.vreg 0 {vreg_hold:.6f}")
+    else:
+        # the regulator's DC point carries the running loop's load: the oscillator and
+        # dividers draw `preload` more than at rest, which a bench sink stands for until
+        # they run (let go over 0.2-1.2 ns, as the kicked oscillator takes it over)
+        supply = (f"* bench only: the running loop's extra load on VREG in the DC point, let go as it starts\n"
+                  f"Ipre xdut.vreg 0 pwl(0 {preload:.6e} 0.2n {preload:.6e} 1.2n 0)")
     # The DC solve starts from the halves' operating points (.nodeset). The /2's outputs are
     # held at the rails by the bench until 10 ps (its latches' DC point is a balanced one
     # that the dividers behind it can not be solved with), then let go.
@@ -704,6 +717,7 @@ Vfckb fckb 0 {vckb:.6f}"""
 Vdd vdd 0 {{vdd}}
 Vref ref 0 pulse(0 {{vdd}} {ref_delay:.6e} 20p 20p {T_REF/2 - 20e-12:.6e} {T_REF:.6e})
 Ven en 0 {{vdd}}
+Venl enl 0 {"0" if vreg_hold is not None else "{vdd}"}
 Vsearch search 0 0
 Vgate gate 0 {{vdd}}
 Vb0 b0 0 {{{b[0]}*vdd}}
@@ -712,13 +726,15 @@ Vb2 b2 0 {{{b[2]}*vdd}}
 Vb3 b3 0 {{{b[3]}*vdd}}
 Vrst rstn 0 {rst}
 Xmash ref rstn c0 c1 c2 mash_cosim fcw={word}
-Xdut vdd 0 ref en en search gate c0 c1 c2 b0 b1 b2 b3 div s0 s1 s2 lo hi clkout vctrl deslo
+Xdut vdd 0 ref en enl search gate c0 c1 c2 b0 b1 b2 b3 div s0 s1 s2 lo hi clkout vctrl deslo
 * bench only: hold the filter at the settled lock state until the handover
 Vhold hold 0 pwl(0 1 {t_h:.6e} 1 {t_h + 1e-12:.6e} 0)
 .model swhold sw vt=0.5 vh=0.1 ron=1 roff=1e12
 {chr(10).join(holds)}
-* bench only: a short kick so the oscillator starts the same way every run
-Ikick xdut.xtank.{tp} 0 pulse(0 200u 100p 10p 10p 100p 1)
+* bench only: a 16 ps differential kick (0.9 V across the tank, about its swing), so the
+* oscillator starts at full swing at once, the same way every run
+Ikick xdut.xtank.{_tn} xdut.xtank.{tp} pulse(0 46m 10p 2p 2p 16p 1)
+{supply}
 * bench only: the start, from the operating points of the loop's two halves, each solved alone
 {ns}
 .option method=trap
@@ -727,7 +743,7 @@ set num_threads=1
 {analysis}
 set wr_singlescale
 set wr_vecnames
-wrdata {tag}.dat v(xdut.divr) v(xdut.ck) v(vctrl) v(c0) v(c1) v(c2) i(vdd) v(xdut.vreg)
+wrdata {tag}.dat v(xdut.divr) v(xdut.ck) v(vctrl) v(c0) v(c1) v(c2) i(vdd) v(xdut.vreg) {"i(vvreg)" if vreg_hold is not None else ""}
 echo "{tag}_done = 1"
 .endc
 .end
@@ -789,16 +805,17 @@ def place_errors(tref, tdiv, xc, f_out):
     return np.array(e), np.array(ep), idx
 
 
-def transistor_lock(corner, base, fcw, band, s):
+def transistor_lock(corner, base, fcw, band, s, vreg):
     """Ten reference cycles all on transistors, started in the behavioural lock.
 
     The bench holds the filter's nets at the settled state; the oscillator and dividers run
-    from their start with the modulator applying its moduli. A first run to the handover
-    finds where the divider's edges fall; REF is then placed so that the detector's error,
-    less the modulator's centred excursion, is the settled one, and the filter is let go at
-    the handover. The hand-off keeps the moduli in place as REF moves inside the window
-    (design review R4), so the divider's edges before the handover repeat; the second run
-    checks that they do."""
+    from their start with the modulator applying its moduli. A first run to the handover,
+    with VREG an ideal source at the model's VREG, finds where the divider's edges fall and
+    the load that the running loop puts on the regulator; REF is then placed so that the
+    detector's error, less the modulator's centred excursion, is the settled one. The last
+    run has the regulator on, its DC point carrying that load, and lets the filter go at the
+    handover. The hand-off keeps the moduli in place as REF moves inside the window (design
+    review R4), so the divider's edges before the handover repeat; the last run checks it."""
     import numpy as np
     f_out, nbar = target(fcw)
     vdd = vdd_of(corner)
@@ -810,9 +827,12 @@ def transistor_lock(corner, base, fcw, band, s):
     delay, log = 0.0, []
     for attempt in range(4):
         t_h = k_h * T_REF + delay + 10e-12
-        d, t, vreg, tdiv, tck = tr_run(corner, base, f"pre{attempt}", fcw=fcw, band=band, vdd=vdd,
-                                       ref_delay=delay, t_rel=t_rel, t_h=t_h, t_stop=t_h + 0.5e-9,
-                                       state=s["state"], f_out=f_out, nodeset=nodeset)
+        d, t, _v, tdiv, tck = tr_run(corner, base, f"pre{attempt}", fcw=fcw, band=band, vdd=vdd,
+                                     ref_delay=delay, t_rel=t_rel, t_h=t_h, t_stop=t_h + 0.5e-9,
+                                     state=s["state"], f_out=f_out, nodeset=nodeset, vreg_hold=vreg)
+        iload = -d["i(vvreg)"]
+        late = (t > t_h - 2 * T_REF) & (t < t_h)
+        preload = float(np.trapezoid(iload[late], t[late]) / (t[late][-1] - t[late][0]) - iload[0])
         tref = np.arange(k_h + 1) * T_REF + delay + 10e-12
         ck_w = tck[(tck > tref[k_h - 4]) & (tck < tref[k_h])]
         f_vco = 2.0 * (len(ck_w) - 1) / (ck_w[-1] - ck_w[0])
@@ -821,7 +841,7 @@ def transistor_lock(corner, base, fcw, band, s):
         e, ep, _ = place_errors(tref, tdiv, xc, f_out)
         window = e[k_h - 4:k_h + 1]
         log.append({"delay_ps": delay * 1e12, "e_pct": [float(v) for v in window / T_REF * 100],
-                    "lag": lag, "misaligned": bad})
+                    "lag": lag, "misaligned": bad, "preload_ma": preload * 1e3})
         if np.isnan(window).any() or window.min() < 0.07 * T_REF or window.max() > 0.93 * T_REF:
             # outside the hand-off window the moduli may land a period off: move REF, again
             good = ep[k_h - 4:k_h + 1]
@@ -835,9 +855,9 @@ def transistor_lock(corner, base, fcw, band, s):
     pre = tdiv[tdiv < tref[k_h] - 0.5e-9]
     t_h = k_h * T_REF + delay + 10e-12
     t_stop = t_h + (cycles + 0.6) * T_REF
-    d, t, vreg, tdiv, tck = tr_run(corner, base, "lock", fcw=fcw, band=band, vdd=vdd, ref_delay=delay,
-                                   t_rel=t_rel, t_h=t_h, t_stop=t_stop, state=s["state"],
-                                   f_out=f_out, nodeset=nodeset)
+    d, t, _v, tdiv, tck = tr_run(corner, base, "lock", fcw=fcw, band=band, vdd=vdd, ref_delay=delay,
+                                 t_rel=t_rel, t_h=t_h, t_stop=t_stop, state=s["state"],
+                                 f_out=f_out, nodeset=nodeset, preload=preload)
     same = tdiv[:len(pre)]
     repeat_ps = float(np.max(np.abs(same - pre)) * 1e12) if len(same) == len(pre) else float("inf")
     tref = np.arange(k_h + cycles + 1) * T_REF + delay + 10e-12
@@ -852,11 +872,14 @@ def transistor_lock(corner, base, fcw, band, s):
     drift = (ep[span] - ep[k_h]) / T_REF * 360
     mask = (t > tref[k_h]) & (t < tref[k_h + cycles])
     idd = -float(np.trapezoid(d["i(vdd)"][mask], t[mask]) / (t[mask][-1] - t[mask][0]))
+    vreg_run = float(np.mean(d["v(xdut.vreg)"][mask]))
+    vreg_span = float(np.ptp(d["v(xdut.vreg)"][mask]))
     note(f"REF placement runs: {log}; edges before the handover repeat to {repeat_ps:.3f} ps")
     return {"lock_drift_deg": float(np.max(np.abs(drift[1:]))), "drift": drift,
             "handover_err_deg": float((ep[k_h] - e_target) / T_REF * 360),
             "loop_wrong_moduli": wrong, "modulus_lag": lag, "f_vco_hold_ghz": f_vco / 1e9,
-            "idd_ma": idd * 1e3, "vreg_loop_v": vreg, "ref_delay": delay, "attempts": log,
+            "idd_ma": idd * 1e3, "vreg_loop_v": vreg_run, "vreg_span_mv": vreg_span * 1e3,
+            "preload_ma": preload * 1e3, "ref_delay": delay, "attempts": log,
             "repeat_ps": repeat_ps, "e_deg": e[span] / T_REF * 360}
 
 def emit(name, value, fmt="{:.6g}"):
@@ -988,7 +1011,7 @@ def cmd_loop(corner, fcw, plot=None, tuning=None):
     emit("settle_residual_deg", s["residual_deg"])
     emit("settle_phase_err_deg", s["e_lock"] / T_REF * 360)
     emit("settle_vctrl_v", s["vctrl_mean"])
-    lk = transistor_lock(corner, base, fcw, band, s)
+    lk = transistor_lock(corner, base, fcw, band, s, vreg)
     emit("lock_drift_deg", lk["lock_drift_deg"])
     emit("handover_err_deg", lk["handover_err_deg"])
     emit("loop_wrong_moduli", lk["loop_wrong_moduli"])
@@ -997,6 +1020,8 @@ def cmd_loop(corner, fcw, plot=None, tuning=None):
     emit("f_target_ghz", f_out / 1e9)
     emit("idd_ma", lk["idd_ma"])
     emit("vreg_loop_v", lk["vreg_loop_v"])
+    emit("vreg_loop_span_mv", lk["vreg_span_mv"])
+    emit("vreg_preload_ma", lk["preload_ma"])
     note("drift each cycle, deg: " + " ".join(f"{v:.2f}" for v in lk["drift"]))
     if plot:
         lock_plot(s, lk, corner, fcw, plot)
