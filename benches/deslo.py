@@ -215,8 +215,10 @@ def target(fcw):
 # ---------------------------------------------------------------------------
 # Block benches: every block measured through the corner's header and netlist
 
-BLOCK_DECKS = ["ldo", "bias", "osc", "cml_div2", "outbuf", "mmd", "lshift", "modreg",
-               "ckgate", "pfd", "lpf", "vwin"]
+BLOCK_DECKS = ["ldo", "bias", "osc", "cml_div2", "outbuf", "mmd", "lshift", "ckgate",
+               "pfd", "lpf", "vwin"]
+# mod_reg and the modulus hand-off (benches/modreg.sp, design review R4) are measured by
+# their own short bench, handoff (`deslo.py bench modreg`), which its planted fault reruns.
 # The loop bench measures again what its behavioural loop is made of: the regulator (VREG),
 # the loaded tank (the fit) and the detector (its line); the filter is its own cell in it.
 LOOP_DECKS = ["ldo", "osc", "pfd"]
@@ -621,9 +623,9 @@ def half_deck(side, band, vdd, fixed, tag):
         mapped = [PORT_NETS.get(w, w) for w in pins]
         nets.update(mapped)
         out.append(" ".join([words[0]] + mapped + [words[-1]] + [w for w in words[1:] if "=" in w]))
-    # C at 0: the modulator's outputs before its first event (model/mash_cosim.spice)
+    # C at 3 (011): the modulator's outputs before its first event (model/mash_cosim.spice)
     src = {"vdd": "{vdd}", "en": "{vdd}", "search": "0", "gate": "{vdd}", "ref": "0",
-           "c0": "0", "c1": "0", "c2": "0"}
+           "c0": "{vdd}", "c1": "{vdd}", "c2": "0"}
     for i, bit in enumerate(bits(band)):
         src[f"b{i}"] = f"{bit * vdd}"
     src.update({k: f"{v:.6f}" for k, v in fixed.items()})
@@ -740,6 +742,7 @@ Ikick xdut.xtank.{_tn} xdut.xtank.{tp} pulse(0 46m 10p 2p 2p 16p 1)
 .option method=trap
 .control
 set num_threads=1
+save v(xdut.divr) v(xdut.ck) v(vctrl) v(c0) v(c1) v(c2) i(vdd) v(xdut.vreg) {"i(vvreg)" if vreg_hold is not None else ""}
 {analysis}
 set wr_singlescale
 set wr_vecnames
@@ -819,19 +822,20 @@ def transistor_lock(corner, base, fcw, band, s, vreg):
     import numpy as np
     f_out, nbar = target(fcw)
     vdd = vdd_of(corner)
-    t_rel = 1e-9                     # modulator out of reset; its word shows 5 REF edges on
-    k_h = 10                         # handover at REF edge 10 (67 ns): start-up, then moduli
+    k_h = 12                         # handover at REF edge 12 (80 ns): the modulator's moduli reach
+                                     # the divider from about edge 7, so 5 periods before it
     cycles = 10
     e_target = s["ep_final"]         # settled error less the centred excursion
     nodeset = loop_nodeset(corner, base, band, vdd, s["state"])
     delay, log = 0.0, []
     for attempt in range(4):
         t_h = k_h * T_REF + delay + 10e-12
+        t_rel = delay + 0.5e-9       # the modulator's reset spans REF edge 0; edge 1 writes the word
         d, t, _v, tdiv, tck = tr_run(corner, base, f"pre{attempt}", fcw=fcw, band=band, vdd=vdd,
-                                     ref_delay=delay, t_rel=t_rel, t_h=t_h, t_stop=t_h + 0.5e-9,
+                                     ref_delay=delay, t_rel=t_rel, t_h=t_h, t_stop=t_h + 0.2e-9,
                                      state=s["state"], f_out=f_out, nodeset=nodeset, vreg_hold=vreg)
         iload = -d["i(vvreg)"]
-        late = (t > t_h - 2 * T_REF) & (t < t_h)
+        late = (t > t_h - 3 * T_REF) & (t < t_h)
         preload = float(np.trapezoid(iload[late], t[late]) / (t[late][-1] - t[late][0]) - iload[0])
         tref = np.arange(k_h + 1) * T_REF + delay + 10e-12
         ck_w = tck[(tck > tref[k_h - 4]) & (tck < tref[k_h])]
@@ -839,21 +843,22 @@ def transistor_lock(corner, base, fcw, band, s, vreg):
         first = int(np.searchsorted(tdiv, tref[k_h - 6]))
         lag, xc, bad = align_moduli(tdiv, f_vco, fcw, first, len(tdiv) - 1)
         e, ep, _ = place_errors(tref, tdiv, xc, f_out)
-        window = e[k_h - 4:k_h + 1]
+        window = e[k_h - 5:k_h]              # the last five edges before the handover
         log.append({"delay_ps": delay * 1e12, "e_pct": [float(v) for v in window / T_REF * 100],
                     "lag": lag, "misaligned": bad, "preload_ma": preload * 1e3})
         if np.isnan(window).any() or window.min() < 0.07 * T_REF or window.max() > 0.93 * T_REF:
             # outside the hand-off window the moduli may land a period off: move REF, again
-            good = ep[k_h - 4:k_h + 1]
+            good = ep[k_h - 5:k_h]
             good = good[~np.isnan(good)]
             delay = (delay + (float(np.mean(good)) - e_target if len(good) else T_REF / 2)) % T_REF
             continue
-        delay = (delay + float(np.mean(ep[k_h - 4:k_h + 1])) - e_target) % T_REF
+        delay = (delay + float(np.mean(ep[k_h - 5:k_h])) - e_target) % T_REF
         break
     else:
         raise BenchError(f"transistor loop: REF could not be placed in the hand-off window: {log}")
     pre = tdiv[tdiv < tref[k_h] - 0.5e-9]
     t_h = k_h * T_REF + delay + 10e-12
+    t_rel = delay + 0.5e-9
     t_stop = t_h + (cycles + 0.6) * T_REF
     d, t, _v, tdiv, tck = tr_run(corner, base, "lock", fcw=fcw, band=band, vdd=vdd, ref_delay=delay,
                                  t_rel=t_rel, t_h=t_h, t_stop=t_stop, state=s["state"],

@@ -61,9 +61,13 @@ Ain [CLK RSTN ld f15 f14 f13 f12 f11 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0]
 * (MSB first); its model mash_cosim_vvp is above, outside the subcircuit
 Amash [dclk drstn dld d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0]
 +     [dc2 dc1 dc0] mash_cosim_vvp
-* Analog out 0..1.2 V, 30 ps edges; x (before the first digital event, as in the
-* DC operating point) at 0 V, a defined logic level: a mid-rail 0.6 V there left
-* mod_reg's inputs in their high-gain region and the whole loop's DC solve failed
-Aout [dc2 dc1 dc0] [C2 C1 C0] mash_dac
-.model mash_dac dac_bridge out_low=0 out_high=1.2 out_undef=0 t_rise=30p t_fall=30p
+* Analog out 0..1.2 V, 30 ps edges. Before the first digital event (as in the DC
+* operating point) the outputs stand at the reset value c = 3 (011): a mid-rail
+* 0.6 V there left mod_reg's inputs in their high-gain region and the whole loop's
+* DC solve failed, and a 0 (modulus 8) made the divider's first periods depend on
+* when the first REF edge came.
+Aout01 [dc1 dc0] [C1 C0] mash_dac1
+Aout2 [dc2] [C2] mash_dac0
+.model mash_dac1 dac_bridge out_low=0 out_high=1.2 out_undef=1.2 t_rise=30p t_fall=30p
+.model mash_dac0 dac_bridge out_low=0 out_high=1.2 out_undef=0 t_rise=30p t_fall=30p
 .ends mash_cosim
