@@ -609,8 +609,9 @@ def read_op_raw(path):
     return dict(zip(names, vals[:len(names)]))
 
 
-def half_deck(side, band, vdd, fixed, tag):
-    """One half of deslo with the other half's nets as ideal sources."""
+def half_deck(side, band, vdd, fixed, tag, preload=0.0):
+    """One half of deslo with the other half's nets as ideal sources (and, on the supply
+    half, the running loop's extra load on VREG as a sink)."""
     ports, body = deslo_body()
     inst = [l for l in body if l.startswith("x")]
     keep = [l for l in inst if (l.split()[0] in SUPPLY_SIDE) == (side == "supply")
@@ -634,24 +635,26 @@ def half_deck(side, band, vdd, fixed, tag):
         if net in src and net != "0":
             lines.append(f"V_{net} {net} 0 {src[net]}")
     lines += out
+    if side == "supply" and preload:
+        lines.append(f"I_pre vreg 0 {preload:.6e}")
     lines += [".control", "set num_threads=1", "op", "set filetype=ascii", f"write {tag}.raw",
               f'echo "{tag}_done = 1"', ".endc", ".end"]
     return "\n".join(["\n".join(lines[:1]), ".include $ROOT/blocks/tank.spice",
                       ".include $ROOT/blocks/mmd.spice"] + lines[1:])
 
 
-def loop_nodeset(corner, base, band, vdd, hold):
+def loop_nodeset(corner, base, band, vdd, hold, preload=0.0, tag=""):
     """.nodeset values for the whole loop, from its two halves' operating points."""
-    run(half_deck("supply", band, vdd, {"vctrl": hold["vctrl"]}, "half_supply"), corner,
-        base / "half_supply", want=("half_supply_done",))
-    a = read_op_raw(base / "half_supply/half_supply.raw")
+    run(half_deck("supply", band, vdd, {"vctrl": hold["vctrl"]}, "half_supply", preload), corner,
+        base / f"half_supply{tag}", want=("half_supply_done",))
+    a = read_op_raw(base / f"half_supply{tag}/half_supply.raw")
     vreg = a["v(vreg)"]
     # the /2's outputs sit mid-way in its DC point (a balanced latch); the divider half is
     # solved with them at the rails, as the whole loop's op holds them (.ic) before t = 0
     fixed = {"vreg": vreg, "ck": 0.0, "ckb": vreg, "vctrl": hold["vctrl"]}
-    run(half_deck("loop", band, vdd, fixed, "half_loop"), corner, base / "half_loop",
+    run(half_deck("loop", band, vdd, fixed, "half_loop"), corner, base / f"half_loop{tag}",
         want=("half_loop_done",))
-    b = read_op_raw(base / "half_loop/half_loop.raw")
+    b = read_op_raw(base / f"half_loop{tag}/half_loop.raw")
     ports = set(PORT_NETS.values())
     out = {}
     for raw in (a, b):
@@ -727,7 +730,19 @@ Vb1 b1 0 {{{b[1]}*vdd}}
 Vb2 b2 0 {{{b[2]}*vdd}}
 Vb3 b3 0 {{{b[3]}*vdd}}
 Vrst rstn 0 {rst}
-Xmash ref rstn c0 c1 c2 mash_cosim fcw={word}
+Xmash ref rstn cs0 cs1 cs2 mash_cosim fcw={word}
+* bench only: in the DC point C stands at the modulator's reset value 3 from ideal sources
+* (its co-simulated outputs there hold the DC solve back); from 11 ps on, the modulator
+Vrun run 0 pwl(0 0 10p 0 11p 1)
+Vcf0 cf0 0 {{vdd}}
+Vcf1 cf1 0 {{vdd}}
+Vcf2 cf2 0 0
+Sca0 c0 cf0 start 0 swhold
+Sca1 c1 cf1 start 0 swhold
+Sca2 c2 cf2 start 0 swhold
+Scb0 c0 cs0 run 0 swhold
+Scb1 c1 cs1 run 0 swhold
+Scb2 c2 cs2 run 0 swhold
 Xdut vdd 0 ref en enl search gate c0 c1 c2 b0 b1 b2 b3 div s0 s1 s2 lo hi clkout vctrl deslo
 * bench only: hold the filter at the settled lock state until the handover
 Vhold hold 0 pwl(0 1 {t_h:.6e} 1 {t_h + 1e-12:.6e} 0)
@@ -857,6 +872,8 @@ def transistor_lock(corner, base, fcw, band, s, vreg):
     else:
         raise BenchError(f"transistor loop: REF could not be placed in the hand-off window: {log}")
     pre = tdiv[tdiv < tref[k_h] - 0.5e-9]
+    # the regulator's DC point with the running loop's load
+    nodeset = loop_nodeset(corner, base, band, vdd, s["state"], preload, "_loaded")
     t_h = k_h * T_REF + delay + 10e-12
     t_rel = delay + 0.5e-9
     t_stop = t_h + (cycles + 0.6) * T_REF
