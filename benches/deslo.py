@@ -498,11 +498,28 @@ def rising_edges(t, v, level):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def ref_edges(t_end, delay=0.0):
-    """The ideal REF source's rising mid-points: delay + k T (20 ps edges, centred)."""
+REF_FIXED = 3   # the loop deck's first REF edges, at fixed times in every run
+
+
+def ref_edges(count, delay=0.0):
+    """The loop deck's REF rising mid-points: 10 ps + k T for the first REF_FIXED edges (reset,
+    word write, and the edge whose moduli load the modulus register from its DC state, so
+    that the divider's first periods are the same in every run), then delay later."""
     import numpy as np
-    k = np.arange(0, int(t_end / T_REF) + 2)
-    return delay + k * T_REF
+    k = np.arange(count)
+    return 10e-12 + k * T_REF + np.where(k >= REF_FIXED, delay, 0.0)
+
+
+def ref_pwl(t_stop, delay, vdd):
+    """REF as a PWL: 20 ps edges at ref_edges, 50 % duty."""
+    edges = ref_edges(int(t_stop / T_REF) + 3, delay)
+    pts = [] if edges[0] - 10e-12 <= 0 else ["0 0"]
+    for tm in edges:
+        if tm - 10e-12 > t_stop:
+            break
+        pts.append(f"{tm - 10e-12:.6e} 0 {tm + 10e-12:.6e} {vdd:.4f} "
+                   f"{tm + T_REF / 2 - 10e-12:.6e} {vdd:.4f} {tm + T_REF / 2 + 10e-12:.6e} 0")
+    return "pwl(" + " ".join(pts) + ")"
 
 
 def detector_errors(tref, tdiv):
@@ -720,7 +737,7 @@ Vfckb fckb 0 {vckb:.6f}"""
 .include $ROOT/blocks/deslo.spice
 .include $ROOT/model/mash_cosim.spice
 Vdd vdd 0 {{vdd}}
-Vref ref 0 pulse(0 {{vdd}} {ref_delay:.6e} 20p 20p {T_REF/2 - 20e-12:.6e} {T_REF:.6e})
+Vref ref 0 {ref_pwl(t_stop, ref_delay, vdd)}
 Ven en 0 {{vdd}}
 Venl enl 0 {"0" if vreg_hold is not None else "{vdd}"}
 Vsearch search 0 0
@@ -826,14 +843,16 @@ def place_errors(tref, tdiv, xc, f_out):
 def transistor_lock(corner, base, fcw, band, s, vreg):
     """Ten reference cycles all on transistors, started in the behavioural lock.
 
-    The bench holds the filter's nets at the settled state; the oscillator and dividers run
-    from their start with the modulator applying its moduli. A first run to the handover,
-    with VREG an ideal source at the model's VREG, finds where the divider's edges fall and
-    the load that the running loop puts on the regulator; REF is then placed so that the
-    detector's error, less the modulator's centred excursion, is the settled one. The last
-    run has the regulator on, its DC point carrying that load, and lets the filter go at the
-    handover. The hand-off keeps the moduli in place as REF moves inside the window (design
-    review R4), so the divider's edges before the handover repeat; the last run checks it."""
+    The bench holds the filter's nets at the settled state until the handover; the
+    oscillator (kicked) and dividers run from their DC point with the modulator applying its
+    moduli. A short first run, with VREG an ideal source at the model's VREG, gives the
+    load that the running loop puts on the regulator; every later run starts the regulator's
+    DC point with that load, let go as the oscillator starts. A run to the handover finds
+    where the divider's edges fall; REF (after its first three edges, which stay put) is then
+    placed so that the detector's error, less the modulator's centred excursion, is the
+    settled one, and the last run lets the filter go at the handover. Inside the hand-off
+    window (design review R4) REF's place does not move the moduli, so the divider's edges
+    before the handover repeat; the last run checks that they do."""
     import numpy as np
     f_out, nbar = target(fcw)
     vdd = vdd_of(corner)
@@ -841,26 +860,30 @@ def transistor_lock(corner, base, fcw, band, s, vreg):
                                      # the divider from about edge 7, so 5 periods before it
     cycles = 10
     e_target = s["ep_final"]         # settled error less the centred excursion
+    t_rel = 0.5e-9                   # the modulator's reset spans REF edge 0; edge 1 writes the word
     nodeset = loop_nodeset(corner, base, band, vdd, s["state"])
+    d, t, _v, tdiv, tck = tr_run(corner, base, "load", fcw=fcw, band=band, vdd=vdd, ref_delay=0.0,
+                                 t_rel=t_rel, t_h=16e-9, t_stop=16e-9, state=s["state"],
+                                 f_out=f_out, nodeset=nodeset, vreg_hold=vreg)
+    iload = -d["i(vvreg)"]
+    late = (t > 8e-9) & (t < 16e-9)
+    preload = float(np.trapezoid(iload[late], t[late]) / (t[late][-1] - t[late][0]) - iload[0])
+    nodeset = loop_nodeset(corner, base, band, vdd, s["state"], preload, "_loaded")
     delay, log = 0.0, []
     for attempt in range(4):
-        t_h = k_h * T_REF + delay + 10e-12
-        t_rel = delay + 0.5e-9       # the modulator's reset spans REF edge 0; edge 1 writes the word
+        t_h = float(ref_edges(k_h + 1, delay)[k_h])
         d, t, _v, tdiv, tck = tr_run(corner, base, f"pre{attempt}", fcw=fcw, band=band, vdd=vdd,
                                      ref_delay=delay, t_rel=t_rel, t_h=t_h, t_stop=t_h + 0.2e-9,
-                                     state=s["state"], f_out=f_out, nodeset=nodeset, vreg_hold=vreg)
-        iload = -d["i(vvreg)"]
-        late = (t > t_h - 3 * T_REF) & (t < t_h)
-        preload = float(np.trapezoid(iload[late], t[late]) / (t[late][-1] - t[late][0]) - iload[0])
-        tref = np.arange(k_h + 1) * T_REF + delay + 10e-12
+                                     state=s["state"], f_out=f_out, nodeset=nodeset, preload=preload)
+        tref = ref_edges(k_h + 1, delay)
         ck_w = tck[(tck > tref[k_h - 4]) & (tck < tref[k_h])]
         f_vco = 2.0 * (len(ck_w) - 1) / (ck_w[-1] - ck_w[0])
         first = int(np.searchsorted(tdiv, tref[k_h - 6]))
         lag, xc, bad = align_moduli(tdiv, f_vco, fcw, first, len(tdiv) - 1)
         e, ep, _ = place_errors(tref, tdiv, xc, f_out)
         window = e[k_h - 5:k_h]              # the last five edges before the handover
-        log.append({"delay_ps": delay * 1e12, "e_pct": [float(v) for v in window / T_REF * 100],
-                    "lag": lag, "misaligned": bad, "preload_ma": preload * 1e3})
+        log.append({"delay_ps": round(delay * 1e12, 2), "e_pct": [round(float(v), 2) for v in window / T_REF * 100],
+                    "lag": lag, "misaligned": bad})
         if np.isnan(window).any() or window.min() < 0.07 * T_REF or window.max() > 0.93 * T_REF:
             # outside the hand-off window the moduli may land a period off: move REF, again
             good = ep[k_h - 5:k_h]
@@ -872,33 +895,45 @@ def transistor_lock(corner, base, fcw, band, s, vreg):
     else:
         raise BenchError(f"transistor loop: REF could not be placed in the hand-off window: {log}")
     pre = tdiv[tdiv < tref[k_h] - 0.5e-9]
-    # the regulator's DC point with the running loop's load
-    nodeset = loop_nodeset(corner, base, band, vdd, s["state"], preload, "_loaded")
-    t_h = k_h * T_REF + delay + 10e-12
-    t_rel = delay + 0.5e-9
-    t_stop = t_h + (cycles + 0.6) * T_REF
-    d, t, _v, tdiv, tck = tr_run(corner, base, "lock", fcw=fcw, band=band, vdd=vdd, ref_delay=delay,
-                                 t_rel=t_rel, t_h=t_h, t_stop=t_stop, state=s["state"],
-                                 f_out=f_out, nodeset=nodeset, preload=preload)
-    same = tdiv[:len(pre)]
-    repeat_ps = float(np.max(np.abs(same - pre)) * 1e12) if len(same) == len(pre) else float("inf")
-    tref = np.arange(k_h + cycles + 1) * T_REF + delay + 10e-12
-    ck_w = tck[(tck > tref[k_h - 4]) & (tck < tref[k_h])]
-    f_vco = 2.0 * (len(ck_w) - 1) / (ck_w[-1] - ck_w[0])
-    first = int(np.searchsorted(tdiv, tref[k_h - 6]))
-    lag, xc, wrong = align_moduli(tdiv, f_vco, fcw, first, len(tdiv) - 1)
-    e, ep, _ = place_errors(tref, tdiv, xc, f_out)
+    for final in range(3):
+        t_h = float(ref_edges(k_h + 1, delay)[k_h])
+        t_stop = t_h + (cycles + 0.6) * T_REF
+        tag = "lock" if final == 0 else f"lock{final}"
+        d, t, _v, tdiv, tck = tr_run(corner, base, tag, fcw=fcw, band=band, vdd=vdd, ref_delay=delay,
+                                     t_rel=t_rel, t_h=t_h, t_stop=t_stop, state=s["state"],
+                                     f_out=f_out, nodeset=nodeset, preload=preload)
+        same = tdiv[:len(pre)]
+        repeat_ps = float(np.max(np.abs(same - pre)) * 1e12) if len(same) == len(pre) else float("inf")
+        tref = ref_edges(k_h + cycles + 1, delay)
+        ck_w = tck[(tck > tref[k_h - 4]) & (tck < tref[k_h])]
+        f_vco = 2.0 * (len(ck_w) - 1) / (ck_w[-1] - ck_w[0])
+        first = int(np.searchsorted(tdiv, tref[k_h - 6]))
+        lag, xc, wrong = align_moduli(tdiv, f_vco, fcw, first, len(tdiv) - 1)
+        e, ep, _ = place_errors(tref, tdiv, xc, f_out)
+        held = ep[k_h - 5:k_h]
+        miss = float(np.mean(held) - e_target) if not np.isnan(held).any() else float("nan")
+        log.append({"final": tag, "delay_ps": round(delay * 1e12, 2), "repeat_ps": round(repeat_ps, 3),
+                    "placement_err_deg": round(miss / T_REF * 360, 3)})
+        if abs(miss) <= T_REF / 360 * 0.5:           # REF within half a degree of its place
+            break
+        # the moduli moved with REF (edges did not repeat): place again from this run
+        delay = (delay + miss) % T_REF
+        pre = tdiv[tdiv < tref[k_h] - 0.5e-9]
+    else:
+        raise BenchError(f"transistor loop: REF could not be placed at the settled phase: {log}")
     span = slice(k_h, k_h + cycles + 1)
-    if np.isnan(ep[span]).any():
-        raise BenchError(f"transistor loop: a REF edge found no divider edge; see {base / 'lock'}")
     drift = (ep[span] - ep[k_h]) / T_REF * 360
+    if np.isnan(drift).any():
+        # a REF edge met no divider edge within its period: the loop slipped a cycle
+        note("transistor loop: a REF edge met no divider edge (a cycle slip); drift set to 360 deg")
+        drift = np.where(np.isnan(drift), 360.0, drift)
     mask = (t > tref[k_h]) & (t < tref[k_h + cycles])
     idd = -float(np.trapezoid(d["i(vdd)"][mask], t[mask]) / (t[mask][-1] - t[mask][0]))
     vreg_run = float(np.mean(d["v(xdut.vreg)"][mask]))
     vreg_span = float(np.ptp(d["v(xdut.vreg)"][mask]))
     note(f"REF placement runs: {log}; edges before the handover repeat to {repeat_ps:.3f} ps")
     return {"lock_drift_deg": float(np.max(np.abs(drift[1:]))), "drift": drift,
-            "handover_err_deg": float((ep[k_h] - e_target) / T_REF * 360),
+            "handover_err_deg": float(miss / T_REF * 360),
             "loop_wrong_moduli": wrong, "modulus_lag": lag, "f_vco_hold_ghz": f_vco / 1e9,
             "idd_ma": idd * 1e3, "vreg_loop_v": vreg_run, "vreg_span_mv": vreg_span * 1e3,
             "preload_ma": preload * 1e3, "ref_delay": delay, "attempts": log,
