@@ -43,11 +43,11 @@ XR1 UP N1 VSS rppd w=1u l=15.1u
 * C1: 5.75 pF with R1 gives tau1 = 23 ns; two 43.7 x 43.7 um plates
 * (1.5 fF/um2), bottom plate on VSS
 XC1A N1 VSS cap_cmim w=43.7u l=43.7u
-XC1B N1 VSS cap_cmim w=43.7u l=43.7u
+XC1B N1 VSS cap_cmim w=43.7u l=43.7u  $ second plate of C1, same size as XC1A
 * R2: 8.8 x R1 keeps the sections' interaction small enough for a pole
 * ratio of ~2; 35.2k as two 67.4 um x 1 um runs
 XR2A N1 N2 VSS rppd w=1u l=67.4u
-XR2B N2 VCTRL VSS rppd w=1u l=67.4u
+XR2B N2 VCTRL VSS rppd w=1u l=67.4u  $ second half of R2, same run as XR2A
 * C2: 0.385 pF MIM + ~35 fF (vwin's two preamp gates 20-27f, wire 10f) +
 * the varactor (50-300 fF): last C 0.47-0.72 pF; 16 um square
 XC2 VCTRL VSS cap_cmim w=16u l=16u

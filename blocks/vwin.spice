@@ -36,52 +36,52 @@
 * ---- tap ladder: 4 x 50k rppd (5 uA from VREG); equal devices, so the
 * taps are 25 % and 75 % by ratio; 0.5 um wide, 96 um long each
 XRL1 VREG T75 VSS rppd w=0.5u l=96u
-XRL2 T75 TM VSS rppd w=0.5u l=96u
-XRL3 TM T25 VSS rppd w=0.5u l=96u
-XRL4 T25 VSS VSS rppd w=0.5u l=96u
+XRL2 T75 TM VSS rppd w=0.5u l=96u  $ equal to XRL1: ratio sets the taps
+XRL3 TM T25 VSS rppd w=0.5u l=96u  $ equal to XRL1
+XRL4 T25 VSS VSS rppd w=0.5u l=96u  $ equal to XRL1
 
 * tap caps 100 fF (8.1 um squares): hold the taps against what the preamps'
 * gates couple back
 XCT75 T75 VSS cap_cmim w=8.1u l=8.1u
-XCT25 T25 VSS cap_cmim w=8.1u l=8.1u
+XCT25 T25 VSS cap_cmim w=8.1u l=8.1u  $ as XCT75
 
 * ---- HI preamp: NMOS pair, tail and loads rppd; ~5 uA a side at 0.75 V in
 * pair 2/0.5 um: near weak inversion; 1 um2 for offset; small gate load on
 * VCTRL
 XMP1 HPC1 VCTRL HPS VSS sg13_lv_nmos w=2u l=0.5u ng=1
-XMP2 HPC2 T75 HPS VSS sg13_lv_nmos w=2u l=0.5u ng=1
+XMP2 HPC2 T75 HPS VSS sg13_lv_nmos w=2u l=0.5u ng=1  $ reference side of the pair, same 2/0.5 um
 * cascodes 2 um, gate at VDD: the StrongARM's kicks on HPO1/2 stop at their
 * sources (~0.75 V, low impedance) instead of reaching VCTRL through the
 * pair's Cgd
 XMP3 HPO1 VDD HPC1 VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XMP4 HPO2 VDD HPC2 VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XMP4 HPO2 VDD HPC2 VSS sg13_lv_nmos w=2u l=0.13u ng=1  $ cascode 2u, as XMP3
 * tail 30k: source sits ~0.3 V above VSS -> ~10 uA
 XRHT HPS VSS VSS rppd w=0.5u l=57u
 * loads 60k to VDD: gain 4.9, output common mode ~0.85 V
 XRHL1 VDD HPO1 VSS rppd w=0.5u l=115u
-XRHL2 VDD HPO2 VSS rppd w=0.5u l=115u
+XRHL2 VDD HPO2 VSS rppd w=0.5u l=115u  $ load 60k, as XRHL1
 
 * ---- LO preamp: PMOS pair, tail and loads rppd; ~5 uA a side at 0.25 V in
 * pair 8/0.5 um p: deeper in weak inversion for gm at the p's lower mobility
 XMQ1 LPC1 VCTRL LPS VDD sg13_lv_pmos w=8u l=0.5u ng=2
-XMQ2 LPC2 T25 LPS VDD sg13_lv_pmos w=8u l=0.5u ng=2
+XMQ2 LPC2 T25 LPS VDD sg13_lv_pmos w=8u l=0.5u ng=2  $ reference side of the pair, same 8/0.5 um
 * cascodes 4 um p, gate at VSS (sources ~0.5 V): as on the HI side
 XMQ3 LPO1 VSS LPC1 VDD sg13_lv_pmos w=4u l=0.13u ng=1
-XMQ4 LPO2 VSS LPC2 VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XMQ4 LPO2 VSS LPC2 VDD sg13_lv_pmos w=4u l=0.13u ng=1  $ cascode 4u p, as XMQ3
 * tail 45k from VDD: source sits ~0.75 V -> ~10 uA
 XRLT VDD LPS VSS rppd w=0.5u l=86u
 * loads 60k to VSS: gain 4.8, output common mode ~0.27 V, 0.25 V below the
 * cascodes' sources, so the StrongARM's kicks never turn a cascode round (at
 * 90k, 0.45 V, they did, and the kick reached VCTRL: 0.23 fC, 0.36 mV)
 XRLL1 LPO1 VSS VSS rppd w=0.5u l=115u
-XRLL2 LPO2 VSS VSS rppd w=0.5u l=115u
+XRLL2 LPO2 VSS VSS rppd w=0.5u l=115u  $ load 60k, as XRLL1
 
 * ---- clock buffer: REF sees one small inverter
 * 0.5/1 um input, 1/2 um second stage (drives both comparators' clocks)
 XMC1N CKB REF VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMC1P CKB REF VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XMC2N CK CKB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMC2P CK CKB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XMC1P CKB REF VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1  $ p 2x n: mid-rail threshold
+XMC2N CK CKB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ second stage n 1u
+XMC2P CK CKB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1  $ p 2x n
 
 * ==== HI: NMOS StrongARM, HPO2 (+) against HPO1 (-): VCTRL > T75 makes
 * HPO1 < HPO2; evaluates while CK high
@@ -91,41 +91,41 @@ XMHT HS CK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 * input pair 1/0.13 um: small, so it kicks the preamp's outputs little; its
 * offset is divided by the preamp's gain
 XMH1 HDP HPO2 HS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMH2 HDN HPO1 HS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMH2 HDN HPO1 HS VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ input pair, as XMH1
 * cross-coupled pair, 1 um each: regeneration
 XMH3 HOP HON HDP VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMH4 HON HOP HDN VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMH5 HOP HON VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XMH6 HON HOP VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMH4 HON HOP HDN VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ cross-coupled n 1u, as XMH3
+XMH5 HOP HON VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1  $ cross-coupled p 1u
+XMH6 HON HOP VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1  $ cross-coupled p 1u
 * precharge to VDD while CK low, 0.5 um: outputs and the pair's drains
 XMH7 HOP CK VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMH8 HON CK VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMH9 HDP CK VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMH10 HDN CK VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMH8 HON CK VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1  $ precharge 0.5u, as XMH7
+XMH9 HDP CK VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1  $ precharge 0.5u, as XMH7
+XMH10 HDN CK VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1  $ precharge 0.5u, as XMH7
 * output inverters 0.5/1 um, the same on both sides: the StrongARM sees a
 * fixed load whatever the latch holds (driving the latch directly, its
 * state-dependent Miller load gave 11 mV of hysteresis:
 * docs/failures/vwin-latch-load-hysteresis.md)
 XMHI1N HOPB HOP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMHI1P HOPB HOP VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XMHI2N HONB HON VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMHI2P HONB HON VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMHI1P HOPB HOP VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1  $ p 2x n
+XMHI2N HONB HON VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ same as XMHI1N: symmetric load
+XMHI2P HONB HON VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1  $ p 2x n
 * NOR SR latch: HOPB rises when HPO2 > HPO1 (VCTRL > T75) -> HQB = 0,
 * HQ = 1; holds while both are low. n 0.5 um, p 1 um stacked
 XMHL1 HQB HOPB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMHL2 HQB HQ VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMHL3 HQB HOPB HLX1 VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XMHL4 HLX1 HQ VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XMHL5 HQ HONB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMHL6 HQ HQB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMHL7 HQ HONB HLX2 VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XMHL8 HLX2 HQB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMHL2 HQB HQ VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ NOR n 0.5u
+XMHL3 HQB HOPB HLX1 VDD sg13_lv_pmos w=1u l=0.13u ng=1  $ NOR stacked p 1u
+XMHL4 HLX1 HQ VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1  $ NOR stacked p 1u
+XMHL5 HQ HONB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ NOR n 0.5u
+XMHL6 HQ HQB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ NOR n 0.5u
+XMHL7 HQ HONB HLX2 VDD sg13_lv_pmos w=1u l=0.13u ng=1  $ NOR stacked p 1u
+XMHL8 HLX2 HQB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1  $ NOR stacked p 1u
 * output: HI = not HQB = HQ; 1/2 um drives the logic's 20 fF wire
 XMHON HI HQB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMHOP HI HQB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XMHOP HI HQB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1  $ p 2x n
 * dummy load on HQ, the same inverter, keeps the latch symmetric
 XMHDN HQD HQ VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMHDP HQD HQ VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XMHDP HQD HQ VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1  $ p 2x n, as XMHOP
 
 * ==== LO: PMOS StrongARM, LPO2 (+) against LPO1 (-): VCTRL < T25 makes
 * LPO1 > LPO2; evaluates while CK high
@@ -135,36 +135,36 @@ XMLT LS CKB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 * input pair 1/0.13 um p: minimum-ish, for little kick on the preamp's
 * outputs; its offset is divided by the preamp's gain
 XML1 LDP LPO2 LS VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XML2 LDN LPO1 LS VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XML2 LDN LPO1 LS VDD sg13_lv_pmos w=1u l=0.13u ng=1  $ input pair, as XML1
 * cross-coupled pair: p 2 um, n 0.5 um
 XML3 LOP LON LDP VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XML4 LON LOP LDN VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XML5 LOP LON VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XML6 LON LOP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XML4 LON LOP LDN VDD sg13_lv_pmos w=2u l=0.13u ng=1  $ cross-coupled p 2u, as XML3
+XML5 LOP LON VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ cross-coupled n 0.5u
+XML6 LON LOP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ cross-coupled n 0.5u
 * discharge to VSS while CK low (CKB high), 0.5 um n
 XML7 LOP CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XML8 LON CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XML9 LDP CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XML10 LDN CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XML8 LON CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ discharge 0.5u, as XML7
+XML9 LDP CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ discharge 0.5u, as XML7
+XML10 LDN CKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ discharge 0.5u, as XML7
 * output inverters 0.5/1 um, as on the HI side
 XMLI1N LOPB LOP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMLI1P LOPB LOP VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XMLI2N LONB LON VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMLI2P LONB LON VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMLI1P LOPB LOP VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1  $ p 2x n
+XMLI2N LONB LON VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ same as XMLI1N: symmetric load
+XMLI2P LONB LON VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1  $ p 2x n
 * NAND SR latch: LOPB falls when LPO2 < LPO1 (VCTRL < T25) -> LQ = 1;
 * holds while both are high. 0.5/0.5 um
 XMLL1 LQ LOPB LLX1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMLL2 LLX1 LQB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMLL3 LQ LOPB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMLL4 LQ LQB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMLL5 LQB LONB LLX2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMLL6 LLX2 LQ VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMLL7 LQB LONB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMLL8 LQB LQ VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMLL2 LLX1 LQB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ NAND stacked n 0.5u
+XMLL3 LQ LOPB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1  $ NAND p 0.5u
+XMLL4 LQ LQB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1  $ NAND p 0.5u
+XMLL5 LQB LONB LLX2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ NAND stacked n 0.5u
+XMLL6 LLX2 LQ VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ NAND stacked n 0.5u
+XMLL7 LQB LONB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1  $ NAND p 0.5u
+XMLL8 LQB LQ VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1  $ NAND p 0.5u
 * output: LO = not LQB = LQ; 1/2 um drives the logic's 20 fF wire
 XMLON LO LQB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMLOP LO LQB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XMLOP LO LQB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1  $ p 2x n
 * dummy load on LQ keeps the latch symmetric
 XMLDN LQD LQ VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XMLDP LQD LQ VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XMLDP LQD LQ VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1  $ p 2x n, as XMLOP
 .ends vwin

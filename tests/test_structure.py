@@ -83,7 +83,7 @@ def test_block_devices_are_kit_and_commented(cell):
     ports, body = subckts((ROOT / "blocks" / f"{cell}.spice").read_text())[cell]
     for line, prev in devices(body):
         kind = line[0].lower()
-        words = [w for w in re.split(r"\s+", re.sub(r"\s(\$|;).*", "", line)) if "=" not in w]
+        words = [w for w in re.sub(r"\s(\$|;).*", "", line).split() if "=" not in w]
         if cell in MODELS:
             assert kind in "rlc", f"{cell}: a model holds plain R, L, C only: {line}"
         else:
