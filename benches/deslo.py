@@ -305,6 +305,13 @@ def osc_grid(figs, vreg):
                 raise BenchError(f"the oscillator bench printed no {key}")
             row.append(figs[key] * 1e9)
         grid[b] = row
+    # A band that does not oscillate steadily gives frequencies out of order:
+    # say so, rather than fit them
+    for b, row in grid.items():
+        if any(z <= a for a, z in zip(row, row[1:])):
+            raise BenchError(f"band {b}: the loaded tank's frequency does not rise with VCTRL "
+                             f"({', '.join(f'{f / 1e9:.4f}' for f in row)} GHz at "
+                             f"{', '.join(map(str, GRID_PCT))} % of VREG): no steady oscillation")
     volts = [p / 100.0 * vreg for p in GRID_PCT]
     return volts, grid
 
@@ -374,6 +381,11 @@ def lock_point(fits, f_out, vreg):
 # ---------------------------------------------------------------------------
 # Behavioural settle: pfd and lpf on transistors, oscillator and dividers behavioural
 
+def uncomment(line):
+    """A netlist line without its trailing '$' or ';' comment, stripped."""
+    return re.sub(r"\s[;$].*", "", " " + line).strip()
+
+
 def lpf_internal_nodes():
     """The loop filter's internal nets (not ports), read from blocks/lpf.spice."""
     text = (ROOT / "blocks/lpf.spice").read_text()
@@ -383,7 +395,7 @@ def lpf_internal_nodes():
     ports = {p.lower() for p in body[1].split()}
     nets = []
     for line in body[2].split("\n"):
-        line = line.split(";")[0].strip()
+        line = uncomment(line)
         if not line or line[0] in "*.+":
             continue
         words = line.split()
@@ -540,7 +552,8 @@ def subckt_nodes(file, name):
     if not m:
         raise BenchError(f"blocks/{file} has no .subckt {name}")
     ports = [p for p in m[1].split() if "=" not in p and p.lower() != "params:"]
-    return ports, [l.strip() for l in m[2].split("\n") if l.strip() and l.strip()[0] not in "*."]
+    lines = [uncomment(l) for l in m[2].split("\n")]
+    return ports, [l for l in lines if l and l[0] not in "*."]
 
 
 def tank_nodes():
