@@ -1158,7 +1158,10 @@ def main(argv=None):
                 emit(key, value)
             return 0
         if args.cmd == "deck":
+            check_corner(args.corner)
             deck = Path(args.deck).resolve()
+            if not deck.is_file():
+                raise BenchError(f"no deck {args.deck} (give its path, e.g. benches/osc_point.sp)")
             params = dict(kv.split("=", 1) for kv in args.set)
             workdir = Path(args.dir) if args.dir else ROOT / "build/run" / deck.stem / args.corner
             figures = run(deck, args.corner, workdir, params, partial=True)

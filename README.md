@@ -43,7 +43,24 @@ Each figure names the run that made it. "make loop" is `make loop CORNER=tt
 FCW=0.58` (benches/deslo.py loop, the same script as signoff's bench loop);
 "make model" is `make model CORNER=tt`.
 
-RESULTS_TABLE
+| figure at tt | value | run |
+|---|---|---|
+| output range, 16 bands, VCTRL 15-85 % of VREG | 3.243-3.760 GHz (the specification's 3.41-3.54 GHz inside) | make model |
+| smallest overlap of neighbouring bands | 1.07 % (row band_overlap, min 1.0 %) | make model |
+| lock window (25-75 % of VREG) covering 3.41-3.54 GHz | 100 % | make model |
+| band step | 0.77-0.97 % | make model |
+| Kvco at 25 / 50 / 75 % of VREG, band 8 | 97.6 / 115.8 / 99.0 MHz/V | make model |
+| lock point at FCW 0.58 (3.474 GHz) | band 7, VCTRL 0.357 V (35.7 % of VREG) | make loop |
+| Kvco at the lock point | 102.3 MHz/V | make loop |
+| fit error at the lock point, against the loaded tank run there | -0.027 % (-0.0017 % after the correction) | make loop |
+| behavioural settle from 29.3 deg | within 1 deg after 0.59 us | make loop |
+| lock drift, ten reference cycles all on transistors | 0.79 deg (row lock_tt, max 5 deg) | make loop |
+| current from the 1.2 V supply, whole loop in lock | 6.54 mA | make loop |
+| VREG in the running loop | 0.997 V, 1.2 mV span over the ten cycles | make loop |
+| wrong moduli, divider edge at 7 % and 93 % of T | 0 (row mod_handoff) | bench handoff (`python3 benches/deslo.py bench modreg`) |
+| largest modulator spur, six words | -68.4 dBc (row mash_spur, max -60 dBc) | bench mash (`python3 model/mash_spectrum.py`) |
+| regulator output noise at 10 kHz / 1 MHz | 171.5 / 33.3 nV/rtHz (budget 35: a miss, on the pending list) | make model |
+| output edges at the spine's far end, 3.41 GHz | rise 89.6 ps, fall 90.2 ps (budget 90 ps: fall misses) | make model |
 
 Not met, or not built yet: see `signoff/pending`, which CI prints in full.
 

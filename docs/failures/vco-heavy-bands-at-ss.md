@@ -7,10 +7,17 @@ order along VCTRL (band 10: 3.246, 3.290, 3.299, 3.207, 3.357 ... GHz from
 15 % up), so the rows at ss can't be computed. At tt and ff every band tunes
 in order.
 
-Cause: not found yet. The bands that fail are those with most of the bank
-switched in, where the tank's loss is highest and its swing smallest; whether
-the core fails to start at ss, starts too slowly for the bench's schedule, or
-settles into a squegging amplitude has not been looked at.
+Cause, as far as one run shows: the core does not start. The loaded tank's
+point run at ss, band 12, VCTRL 0.5 V, VREG 0.99 V
+(`python3 benches/deslo.py deck benches/osc_point.sp --corner ss --set band=12
+--set vctrl=0.5 --set vreg=0.99 --set tset=40n`) ends with 15 uV across the
+tank after 40 ns and 0.46 mA in the core at rest (1.81 mA oscillating at
+tt, band 8). The core has no
+tail: both pairs' gate-source voltages come from one 1.0 V supply split at
+the 0.49 V common mode, so at ss the complementary pair's gm falls below
+what the tank's loss needs where most of the bank is switched in. Bands 0-9
+start; 10-15 do not. Not yet run: the other heavy bands alone, and the
+start-up margin against band at ss.
 
 Fix: none yet. The bench now stops on a band whose frequency does not rise
 with VCTRL and names it (it first stopped on a mismatch between the deck's

@@ -1,0 +1,16 @@
+# loop bench: no DC point for the whole loop at ff
+
+Seen: signoff's bench loop at ff in `make test` (benches/deslo.py loop at
+ff, FCW 0.58): the block benches, the fit, the point runs and the
+behavioural settle run (lock band chosen, VCTRL 0.614 V), then the first
+transistor run ("load": VREG an ideal source, 16 ns) stops: its operating
+point ends in NaN ("trouble with xdut.xbias.xqa ... pnpmpa"), so no
+transistor cycle runs and the row lock gets no value at ff.
+
+Cause: not found yet. The run starts from the .nodeset that the bench
+builds from the loop's two halves solved alone; at ff (-40 C) that start,
+or the bias core's second state (the note on the bias core latched with PG near VSS), is suspect. Not
+yet run: the halves' own points at ff against the whole deck's.
+
+Fix: none yet; the row lock at ff stands on the pending list with this
+reason. The typical corner is not affected (lock drift 0.79 deg at tt).
