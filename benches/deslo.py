@@ -242,9 +242,22 @@ def has_param(path, name):
     return re.search(rf"(?im)^\s*\.param\s+{name}\s*=", path.read_text()) is not None
 
 
+# Per-corner settings of a deck. modreg: the CK delays that put the divider's
+# earliest judged edge at 7 % of T and its latest at 93 % (the deck's own rule:
+# tdck += (target - printed phase) x T, from the run at tt's delays at that
+# corner in make test: ss printed 8.680 %/94.625 %, ff 5.639 %/91.586 %).
+CORNER_PARAMS = {
+    "modreg": {
+        "ss": {"tdck7": "44.638e-9", "tdck93": "49.462e-9"},
+        "ff": {"tdck7": "44.841e-9", "tdck93": "49.664e-9"},
+    },
+}
+
+
 def run_block(name, corner, base, vreg=None, params=None):
     path = deck_path(name)
-    p = dict(params or {})
+    p = dict(CORNER_PARAMS.get(name, {}).get(corner, {}))
+    p.update(params or {})
     if vreg is not None and has_param(path, "vreg"):
         p["vreg"] = f"{vreg:.6g}"
     figs = run(path, corner, base / name, p)

@@ -13,11 +13,12 @@ modreg bench - modulus hand-off (design review R4): divpath with the MASH runnin
 * restarts the co-simulator wrongly), sharing REF and the modulator: copy 7's
 * CK is delayed so that its earliest judged divider edge (DIV rising) falls
 * at 7 % of T after REF, copy 93's so that its latest falls at 93 %. The
-* delays are calibrated at tt (tdck7, tdck93); the deck measures and prints
-* the placement it got beside the hand-off figures, and its error
-* (placement_error_pct, 0 at tt; at another corner recalibrate tdck7 and
-* tdck93 from the printed phases: tdck += (target - phase) x T; a faulty
-* hand-off also moves the phases, since a wrong modulus is a phase step). The MMD's and rank
+* delays (tdck7, tdck93) below are tt's; benches/deslo.py passes ss's and
+* ff's (its CORNER_PARAMS). The deck measures and prints the placement it
+* got beside the hand-off figures, and its error (placement_error_pct: at
+* most 0.03 % at tt, ss and ff). To recalibrate: tdck += (target - printed
+* phase) x T; a faulty hand-off also moves the phases, since a wrong modulus
+* is a phase step. The MMD's and rank
 * 2's start state is set by .ic so that every run starts alike.
 * Judging: each DIV period (CK periods, whole within 0.1) must equal 8 + C,
 * C being the code rank 1 took on REF edge j - m (j: the REF cycle in which
