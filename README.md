@@ -13,7 +13,9 @@ SPICE subcircuits on the kit's devices (blocks/), the logic is SystemVerilog
 Status: first cut, typical corner. Every analog block exists as the kit's
 transistors and the whole loop locks on transistors at tt; the control logic
 beyond the modulator, the fitted model's own runs, the corners and the layout
-are later work (signoff/pending lists all of it).
+are later work (signoff/pending lists all of it). At ss the oscillator's heavy
+bands 10-15 do not start, and at ff the whole loop's first transistor run
+finds no DC point; both stand on the pending list with their figures.
 
 ## Block diagram
 
@@ -57,7 +59,7 @@ FCW=0.58` (benches/deslo.py loop, the same script as signoff's bench loop);
 | lock drift, ten reference cycles all on transistors | 0.79 deg (row lock_tt, max 5 deg) | make loop |
 | current from the 1.2 V supply, whole loop in lock | 6.54 mA | make loop |
 | VREG in the running loop | 0.997 V, 1.2 mV span over the ten cycles | make loop |
-| wrong moduli, divider edge at 7 % and 93 % of T | 0 (row mod_handoff) | bench handoff (`python3 benches/deslo.py bench modreg`) |
+| wrong moduli, divider edge at 7 % and 93 % of T | 0 (row mod_handoff; 0 at ss and ff too) | bench handoff (`python3 benches/deslo.py bench modreg`) |
 | largest modulator spur, six words | -68.4 dBc (row mash_spur, max -60 dBc) | bench mash (`python3 model/mash_spectrum.py`) |
 | regulator output noise at 10 kHz / 1 MHz | 171.5 / 33.3 nV/rtHz (budget 35: a miss, on the pending list) | make model |
 | output edges at the spine's far end, 3.41 GHz | rise 89.6 ps, fall 90.2 ps (budget 90 ps: fall misses) | make model |
