@@ -66,6 +66,11 @@ FCW=0.58` (benches/deslo.py loop, the same script as signoff's bench loop);
 
 Not met, or not built yet: see `signoff/pending`, which CI prints in full.
 
+Plots (committed, each made by the run named): docs/tuning_curves_tt.png,
+the loaded tank's 16 bands at tt (make model CORNER=tt);
+docs/lock_transient_tt.png, the settle on the behavioural loop and the ten
+cycles on transistors (make loop CORNER=tt FCW=0.58).
+
 ## Set-up
 
     make loop CORNER=tt FCW=0.58    # the main job: settle on the fitted behavioural loop, then ten cycles on transistors
