@@ -895,7 +895,10 @@ def transistor_lock(corner, base, fcw, band, s, vreg):
     late = (t > 8e-9) & (t < 16e-9)
     preload = float(np.trapezoid(iload[late], t[late]) / (t[late][-1] - t[late][0]) - iload[0])
     nodeset = loop_nodeset(corner, base, band, vdd, s["state"], preload, "_loaded")
-    delay, log = 0.0, []
+    # first guess for REF's shift: half a period, so that the first run's edges fall
+    # mid-way in the hand-off window whatever the divider's start (at 0 they fell
+    # at 5-18 % of T at tt, off the window's 7 % edge, and cost a second run)
+    delay, log = 0.5 * T_REF, []
     for attempt in range(4):
         t_h = float(ref_edges(k_h + 1, delay)[k_h])
         d, t, _v, tdiv, tck = tr_run(corner, base, f"pre{attempt}", fcw=fcw, band=band, vdd=vdd,
