@@ -56,7 +56,7 @@ FCW=0.58` (benches/deslo.py loop, the same script as signoff's bench loop);
 | Kvco at the lock point | 102.3 MHz/V | make loop |
 | fit error at the lock point, against the loaded tank run there | -0.027 % (-0.0017 % after the correction) | make loop |
 | behavioural settle from 29.3 deg | within 1 deg after 0.59 us | make loop |
-| lock drift, ten reference cycles all on transistors | 0.79 deg (row lock_tt, max 5 deg) | make loop |
+| lock drift, ten reference cycles all on transistors | 0.80 deg (row lock_tt, max 5 deg) | make test (signoff's bench loop at tt); make loop gave 0.79 deg when its first placement run started REF unshifted |
 | current from the 1.2 V supply, whole loop in lock | 6.54 mA | make loop |
 | VREG in the running loop | 0.997 V, 1.2 mV span over the ten cycles | make loop |
 | wrong moduli, divider edge at 7 % and 93 % of T | 0 (row mod_handoff; 0 at ss and ff too) | bench handoff (`python3 benches/deslo.py bench modreg`) |
@@ -69,7 +69,8 @@ Not met, or not built yet: see `signoff/pending`, which CI prints in full.
 Plots (committed, each made by the run named): docs/tuning_curves_tt.png,
 the loaded tank's 16 bands at tt (make model CORNER=tt);
 docs/lock_transient_tt.png, the settle on the behavioural loop and the ten
-cycles on transistors (make loop CORNER=tt FCW=0.58).
+cycles on transistors (make loop CORNER=tt FCW=0.58, run before the first
+placement run started REF half a period in: 0.79 deg).
 
 ## Set-up
 

@@ -15,7 +15,7 @@ the row says so.
 | R2 bandwidth and Kvco window | rows bandwidth_min, bandwidth_max, peaking at every corner and word; Kvco printed at every lock point | waits for the fitted model's bandwidth runs; on the pending list. Kvco at the lock point and at 25/50/75 % is printed now (at tt: 102.3 MHz/V at the lock point of FCW 0.58 (band 7, 35.7 % of VREG), make loop; 97.6/115.8/99.0 MHz/V at 25/50/75 % in band 8 and 76.8-134.6 MHz/V over all bands, make model: the spread misses the architecture's 85-120 MHz/V and is on the pending list) |
 | R3 lock flag as a frequency comparator | row lock_flag; a logic-bench case where the divider slips one count a window; a planted patch widening the tolerance | waits for lockdet and its bench; on the pending list |
 | R4 modulus hand-off race | bench handoff (benches/modreg.sp through `benches/deslo.py bench modreg`): the modulator running (RTL through d_cosim), the divider edge forced to 7 % and 93 % of T, wrong moduli counted; project row mod_handoff; planted fault tests/faults/r4_rank2_raw_edge.patch (rank 2 clocked from the raw MMD edge) | shown at tt: 0 wrong moduli with the edge placed at 7.06 % and 93.01 % of T (signoff's bench handoff in make test); with the planted patch the same bench counts 1 wrong modulus at each corner and row mod_handoff fails (signoff's fault run in make test). At ss and ff the bench first counted 0 with the edge at 8.68 %/94.62 % (ss) and 5.64 %/91.59 % (ff), the delays being tt's; with each corner's own delays it counts 0 with the edge at 7.00 %/93.00 % (ss) and 7.00 %/92.99 % (ff) (`python3 benches/deslo.py bench modreg --corner ss`, and ff) |
-| R5 oscillator fit omits the tank's loads | the oscillator bench is the loaded tank (blocks/tank.spice: vco + coil + cml_div2 + outbuf + spine + wire loads), the same subcircuit the whole loop uses; the loop bench prints the fit error at the lock point against a run of the loaded tank there; row lock | shown at tt: the cubic fit of the loaded tank is within -0.027 % of the loaded tank run at the lock point (-0.0017 % after the correction the loop bench applies), make loop; the lock drift over ten cycles on transistors is 0.79 deg against 5 deg (row lock_tt) |
+| R5 oscillator fit omits the tank's loads | the oscillator bench is the loaded tank (blocks/tank.spice: vco + coil + cml_div2 + outbuf + spine + wire loads), the same subcircuit the whole loop uses; the loop bench prints the fit error at the lock point against a run of the loaded tank there; row lock | shown at tt: the cubic fit of the loaded tank is within -0.027 % of the loaded tank run at the lock point (-0.0017 % after the correction the loop bench applies), make loop; the lock drift over ten cycles on transistors is 0.80 deg against 5 deg (row lock_tt, signoff's bench loop at tt in make test) |
 | R6 model against transistors compared the model with itself | row model_match: the 30 degree step on the all-transistor deck for at least 1 us against the model; a planted patch scaling the fitted Kvco by 1.3 | waits for the fitted model and the long transistor step (issue "Logic, model and corners"); on the pending list |
 | R7 regulator and bias noise had no budget | the ldo bench's printed output noise density, 10 kHz-2 MHz, with the bias's VREF noise in it | shown at tt, and a miss: 171.5 nV/rtHz at 10 kHz, 59.1 at 100 kHz, 33.3 at 1 MHz, 31.4 at 2 MHz (make model) against the architecture's 35 nV/rtHz over 10 kHz-2 MHz; the low-frequency part is the bias's VREF filter and the error amplifier's flicker noise; on the pending list (budget.ldo_noise) |
 | R8 divider signal faster and narrower than budgeted | the lshift bench: a 0.5 ns pulse at 4.2 ns spacing | shown at tt: 12 pulses in, 12 out, 0 missed, output 611 ps wide (make model). The logic bench's /16 case and the flow's divider-domain timing wait for deslo_ctrl and its flow |
