@@ -14,7 +14,7 @@ Status: first cut, typical corner. Every analog block exists as the kit's
 transistors and the whole loop locks on transistors at tt; the control logic
 beyond the modulator, the fitted model's own runs, the corners and the layout
 are later work (signoff/pending lists all of it). At ss the oscillator's heavy
-bands 10-15 do not start, and at ff the whole loop's first transistor run
+bands 10-15 give no steady oscillation (band 12, run alone, does not start), and at ff the whole loop's first transistor run
 finds no DC point; both stand on the pending list with their figures.
 
 ## Block diagram

@@ -16,7 +16,7 @@ tt, band 8). The core has no
 tail: both pairs' gate-source voltages come from one 1.0 V supply split at
 the 0.49 V common mode, so at ss the complementary pair's gm falls below
 what the tank's loss needs where most of the bank is switched in. Bands 0-9
-start; 10-15 do not. Not yet run: the other heavy bands alone, and the
+tune in order; of 10-15, only band 12 was run alone. Not yet run: the other heavy bands alone, and the
 start-up margin against band at ss.
 
 Fix: none yet. The bench now stops on a band whose frequency does not rise
