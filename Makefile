@@ -33,12 +33,12 @@ $(COSIM): $(RTL)
 loop:
 	@$(MAKE) --no-print-directory args
 	@$(MAKE) --no-print-directory cosim
-	$(PYTHON) benches/deslo.py loop --corner $(CORNER) --fcw $(FCW) --plot docs/lock_transient_$(CORNER).png
+	$(PYTHON) benches/deslo.py loop --corner $(CORNER) --fcw $(FCW) --plot doc/lock_transient_$(CORNER).png
 
 model:
 	@$(MAKE) --no-print-directory args
 	@$(MAKE) --no-print-directory cosim
-	$(PYTHON) benches/deslo.py model --corner $(CORNER) --fcw $(FCW) --plot docs/tuning_curves_$(CORNER).png
+	$(PYTHON) benches/deslo.py model --corner $(CORNER) --fcw $(FCW) --plot doc/tuning_curves_$(CORNER).png
 
 pytest: cosim
 	$(PYTHON) -m pytest -q tests

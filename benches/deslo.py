@@ -56,9 +56,16 @@ def cells():
     return conf["library"]["cells"]
 
 
+# A crossing of the corners for a run outside signoff (the `deck` command's --process,
+# --temp, --vdd, --res, --cap, --hbt): e.g. slow devices at -40 C, or the kit's R and C
+# corner against the transistor corner opposite. Empty: the corner as the limits give it.
+CROSSING = {}
+
+
 def own_header(corner, path):
     """The model header for a corner, for runs outside signoff."""
-    c = check_corner(corner)
+    c = dict(check_corner(corner))
+    c.update(CROSSING)
     p, res, cap, hbt = c["process"], c.get("res", "typ"), c.get("cap", "typ"), c.get("hbt", "typ")
     lines = [f"* {corner}",
              f".lib {MODELS}/cornerMOSlv.lib mos_{p}",
@@ -106,7 +113,7 @@ def inputs(corner, workdir, partial=False):
 
 
 def vdd_of(corner):
-    return float(check_corner(corner)["vdd"])
+    return float(CROSSING.get("vdd", check_corner(corner)["vdd"]))
 
 
 def inline(text, seen=()):
@@ -1139,6 +1146,8 @@ def main(argv=None):
     d.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     d.add_argument("--set", action="append", default=[], help="name=value for a .param line")
     d.add_argument("--dir", default=None, help="run folder (default build/run/DECK/CORNER)")
+    for key in ("process", "temp", "vdd", "res", "cap", "hbt"):
+        d.add_argument(f"--{key}", default=None, help=f"crossing: {key} other than the corner's")
     for name in ("model", "loop"):
         m = sub.add_parser(name, help=f"bench {name}")
         m.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -1175,6 +1184,20 @@ def main(argv=None):
             return 0
         if args.cmd == "deck":
             check_corner(args.corner)
+            for key, allowed in (("process", ("tt", "ss", "ff", "sf", "fs")), ("res", ("typ", "bcs", "wcs")),
+                                 ("cap", ("typ", "bcs", "wcs")), ("hbt", ("typ", "bcs", "wcs"))):
+                val = getattr(args, key)
+                if val is not None:
+                    if val not in allowed:
+                        raise BenchError(f"--{key} {val}: give one of {', '.join(allowed)}")
+                    CROSSING[key] = val
+            for key, lo, hi in (("temp", -40.0, 125.0), ("vdd", 1.14, 1.26)):
+                val = getattr(args, key)
+                if val is not None:
+                    v = float(val)
+                    if not lo <= v <= hi:
+                        raise BenchError(f"--{key} {val}: the specification's range is {lo} to {hi}")
+                    CROSSING[key] = v
             deck = Path(args.deck).resolve()
             if not deck.is_file():
                 raise BenchError(f"no deck {args.deck} (give its path, e.g. benches/osc_point.sp)")

@@ -20,7 +20,7 @@
 * review R7) is 35 nV/rtHz at VREG from 10 kHz, and VREG = VREF / 0.9. The core
 * here makes about 960 nV/rtHz at 10 kHz; a 5 kHz pole passes 45 % of it there,
 * and even its own resistor would need > 400 pF. 0.2 kHz with 103 pF gives
-* 18 nV/rtHz at 10 kHz (docs/failures/bias-vref-noise-corner.md). Start-up is
+* 18 nV/rtHz at 10 kHz (doc/failures/bias-vref-noise-corner.md). Start-up is
 * not slowed: the filter is bypassed by the follower. Cost: VREF moves by
 * 8 mV per nA leaked into it, hence the T-switch (no voltage across its off
 * gate) and no pull-down device on VREF.
@@ -79,7 +79,7 @@ XMOC D D VDD VDD sg13_lv_pmos w=2u l=2u ng=1  $ mirror load (diode side)
 XMOD PG D VDD VDD sg13_lv_pmos w=2u l=2u ng=1  $ mirror load (output side, drives PG)
 XMOT T NB VSS VSS sg13_lv_nmos w=2u l=2u ng=1           $ tail 4 uA, mirror of XMND
 XMNS NR ENB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1       $ EN low: no current in XRNB
-XRNB NR NB VSS rhigh w=0.5u l=64u                        $ 190 kohm: tail bias independent of PG (a PG-fed tail latched: docs/failures/bias-core-latch.md)
+XRNB NR NB VSS rhigh w=0.5u l=64u                        $ 190 kohm: tail bias independent of PG (a PG-fed tail latched: doc/failures/bias-core-latch.md)
 XMND NB NB VSS VSS sg13_lv_nmos w=2u l=2u ng=1           $ tail diode, about 4 uA from XRNB
 
 * ---- start-up: pulls PG down while the core is off ----
@@ -104,7 +104,7 @@ XCF VREF VSS cap_cmim w=70u l=70u m=14  $ 14 x 7.35 pF = 103 pF: resistor noise 
 
 * ---- start-up follower: charges VREF to VREF_RAW while P is high ----
 * Two stages: a one-stage follower left 14-23 mV (its output sat 0.3 V from
-* its mirror's level; docs/failures/bias-precharge-offset.md). Here the second
+* its mirror's level; doc/failures/bias-precharge-offset.md). Here the second
 * stage's gate sits at the mirror's own level, so there is no systematic offset.
 XMBA BD VREF BT VSS sg13_lv_nmos w=2u l=1u ng=1  $ inverting input (feedback from VREF); strong inversion for slew (I/gm 0.13 V)
 XMBB OB1 VR BT VSS sg13_lv_nmos w=2u l=1u ng=1  $ non-inverting input VREF_RAW; gate adds only 3 fF to VR

@@ -23,7 +23,7 @@
 * noise below about 1 MHz (171 nV/rtHz at 10 kHz: flicker of the amplifier's
 * mirrors, which must stay short for their poles) and PSRR (15 dB: the pass
 * device's 8 mS output conductance at 0.2 V headroom against 400 pF); see
-* docs/failures/ldo-amplifier-noise.md and ldo-psrr.md.
+* doc/failures/ldo-amplifier-noise.md and ldo-psrr.md.
 * Areas: output cap 397 pF cap_cmim, 54 x 70 um x 70 um = 0.26 mm2;
 * lag cap C_Z a PMOS gate (inversion, S/D/B on VDD), 1400 um2 (MOS gate: no
 * accuracy needed, and a MIM cap of the same value would be 10x larger).
@@ -52,7 +52,7 @@ XMNG NB EN NBD VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ EN high: tail gate NB = NBD
 * white noise; the 1 : 4 output mirrors keep G_m = 0.15 mS for the loop. The
 * mirrors are short (0.5-1 um) so their poles stay above 150 MHz: with 1.5-3 um
 * gates the margin fell to 24 deg at 12 mA. Their flicker sets the noise below
-* 1 MHz (docs/failures/ldo-amplifier-noise.md).
+* 1 MHz (doc/failures/ldo-amplifier-noise.md).
 XMA1 D1 VREF TL VSS sg13_lv_nmos w=80u l=2u ng=8  $ VREF input; weak inversion, gm about 0.6 mS; 160 um2 for flicker
 XMA2 D2 FB TL VSS sg13_lv_nmos w=80u l=2u ng=8  $ FB input (FB up -> X up -> pass less on)
 XMAT TL NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1 m=4  $ tail 40 uA

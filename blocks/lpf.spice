@@ -32,7 +32,7 @@
 *   p2 7.67 / 11.43. The pole windows (+-14 % about their centres) are
 *   narrower than the kit's correlated RC spread (-19 %/+24 %) alone: no
 *   fixed rppd/cap_cmim filter meets them at both corners
-*   (docs/failures/lpf-corner-spread.md).
+*   (doc/failures/lpf-corner-spread.md).
 * First-cut status: tt simulated (benches/lpf.sp); ss/ff not run.
 *
 * Ports: UP (from pfd, 0..VREG pulses), VCTRL (to vco and vwin), VSS.

@@ -18,11 +18,11 @@
 * its 10-90 % time (of its own swing) is 80-81 ps even behind an ideal 0 ohm
 * driver, 86-88 ps behind 20 ohm, 89-93 ps behind 40 ohm. The driver here is
 * where the 90 ps edge and the 3 mA budgets meet (~2.9 mA); a 30 % larger one
-* takes 3.2 mA and gains < 1 ps (docs/failures/outbuf-edge-budget.md).
+* takes 3.2 mA and gains < 1 ps (doc/failures/outbuf-edge-budget.md).
 *
 * Works (tt, benches/outbuf.sp) from 0.3 to 0.5 V peak a side at 3.41 and
 * 3.54 GHz; at 0.25 V it misses edges at 3.54 GHz and at 0.2 V it stops
-* (docs/failures/outbuf-low-swing.md).
+* (doc/failures/outbuf-low-swing.md).
 *
 * Status: first cut, simulated at tt only (the corrector is meant to hold
 * the duty at ss and ff too; not yet run there); edges at the budget's

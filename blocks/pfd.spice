@@ -43,7 +43,7 @@ XMDI2P DIVI DIVB VREG VREG sg13_lv_pmos w=2u l=0.13u ng=1  $ as XMRI2P: same del
 * delay chain of three inverters at l=0.18u: 0.16 ns in all, 2x the latch's
 * hold time; gates of the same kind set both, so the ratio holds over
 * corners (a NAND latch needed 0.15 ns against 0.14 ns pulses:
-* docs/failures/pfd-latch-pulse-margin.md)
+* doc/failures/pfd-latch-pulse-margin.md)
 XMRD1N RD1 REFI VSS VSS sg13_lv_nmos w=0.5u l=0.18u ng=1
 XMRD1P RD1 REFI VREG VREG sg13_lv_pmos w=1u l=0.18u ng=1  $ p 2x n, l=0.18u: slow stage of the delay
 XMRD2N RD2 RD1 VSS VSS sg13_lv_nmos w=0.5u l=0.18u ng=1  $ n 0.5u, l=0.18u: second delay stage
@@ -150,7 +150,7 @@ XMMOP2 M MB VREG VREG sg13_lv_pmos w=2u l=0.13u ng=1  $ output NAND p 2u
 * Sharp edges into the driver keep its delay independent of the load current
 * (which moves with VCTRL: 0.24 mA at the range's ends); driven straight from
 * the mux, the delays moved by 30 ps over 5-95 % and the gain read +1 %
-* (docs/failures/pfd-driver-load-sensitivity.md); now +0.6 %.
+* (doc/failures/pfd-driver-load-sensitivity.md); now +0.6 %.
 * pre-driver 3/7 um: fan-out 2 into the driver
 XMO1N MD M VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1
 XMO1P MD M VREG VREG sg13_lv_pmos w=7u l=0.13u ng=2  $ p 7u (2 fingers): ~2.3x n for equal edges

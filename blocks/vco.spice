@@ -26,7 +26,7 @@
 *   constants are 3 ns (see the resistors).
 *   Measured, tt (benches/osc.sp): 3.242-3.759 GHz; step 0.77-0.97 %; least
 *   overlap 1.065 %; Kvco at the lock bands 88.7-119.6 MHz/V; 1.82 mA.
-*   Misses: span >= step + 1.2 % in bands 8-14 (docs/failures/
+*   Misses: span >= step + 1.2 % in bands 8-14 (doc/failures/
 *   vco-band-span-vs-kvco.md).
 *   Seen at VCTRL with the tank running (band 8): about 500, 330 and 130 fF
 *   at 15, 50 and 85 % of VREG; dc current a few nA.

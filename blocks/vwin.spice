@@ -13,12 +13,12 @@
 * preamp (gain ~5) sits between VCTRL and each StrongARM: the clocked nodes
 * never touch VCTRL, so the kick-back into the filter is 0.04 fC a cycle, and
 * it holds no memory of the last decision (an RC-isolated StrongARM had
-* 19 mV of hysteresis: docs/failures/vwin-kickback-memory.md). The HI side
+* 19 mV of hysteresis: doc/failures/vwin-kickback-memory.md). The HI side
 * (0.75 V inputs) uses an NMOS pair, the LO side (0.25 V inputs) a PMOS pair,
 * each with ~0.3 V of headroom at its threshold; each preamp's output
 * common mode (0.85 V, 0.27 V) suits its StrongARM's input pair. The
 * StrongARM outputs drive equal inverters, not the latch, so its load does
-* not depend on the held state (docs/failures/vwin-latch-load-hysteresis.md).
+* not depend on the held state (doc/failures/vwin-latch-load-hysteresis.md).
 * Budget (architecture.md, row vwin): thresholds within +-1 % of VREG;
 * outputs at 1.2 V (VDD) logic levels, held between decisions; kick-back into
 * VCTRL small (charge per REF cycle and its step on the last C reported).
@@ -105,7 +105,7 @@ XMH10 HDN CK VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1  $ precharge 0.5u, as XMH7
 * output inverters 0.5/1 um, the same on both sides: the StrongARM sees a
 * fixed load whatever the latch holds (driving the latch directly, its
 * state-dependent Miller load gave 11 mV of hysteresis:
-* docs/failures/vwin-latch-load-hysteresis.md)
+* doc/failures/vwin-latch-load-hysteresis.md)
 XMHI1N HOPB HOP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMHI1P HOPB HOP VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1  $ p 2x n
 XMHI2N HONB HON VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ same as XMHI1N: symmetric load

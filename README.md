@@ -66,9 +66,9 @@ FCW=0.58` (benches/deslo.py loop, the same script as signoff's bench loop);
 
 Not met, or not built yet: see `signoff/pending`, which CI prints in full.
 
-Plots (committed, each made by the run named): docs/tuning_curves_tt.png,
+Plots (committed, each made by the run named): doc/tuning_curves_tt.png,
 the loaded tank's 16 bands at tt (make model CORNER=tt);
-docs/lock_transient_tt.png, the settle on the behavioural loop and the ten
+doc/lock_transient_tt.png, the settle on the behavioural loop and the ten
 cycles on transistors (make loop CORNER=tt FCW=0.58, run before the first
 placement run started REF half a period in: 0.79 deg).
 
@@ -98,4 +98,4 @@ pending list.
     model/       the modulator's reference model, spectrum check and d_cosim include
     signoff/     deslo.toml (configuration), deslo.limits.toml (locked copy), pending
     tests/       pytest, the modulator's SystemVerilog bench, planted faults
-    docs/        review.md (the review table), failures/ (each design failure), plots
+    doc/        review.md (the review table), failures/ (each design failure), plots
