@@ -43,6 +43,7 @@ modreg bench - modulus hand-off (design review R4): divpath with the MASH runnin
 .param tdck7=44.75e-9
 .param tdck93=49.57e-9
 .include $ROOT/blocks/mmd.spice
+.include $ROOT/blocks/divpath.spice
 .include $ROOT/model/mash_cosim.spice
 
 .param tref={1/150e6}

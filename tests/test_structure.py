@@ -37,7 +37,7 @@ PORTS = {
 MODELS = {"coil", "spine"}            # the only cells that are models, not kit devices
 KIT = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rhigh", "rsil", "cap_cmim", "cparasitic",
        "npn13g2", "pnpmpa"}
-PARENTS = {"mmd.spice": ["mmd", "divpath"], "tank.spice": ["tank"], "deslo.spice": ["deslo"]}
+PARENTS = {"mmd.spice": ["mmd"], "divpath.spice": ["divpath"], "tank.spice": ["tank"], "deslo.spice": ["deslo"]}
 
 
 def listed():
@@ -109,7 +109,7 @@ def instantiated(name, subs, seen=None):
 
 def test_whole_loop_instantiates_every_block_and_the_modulator():
     subs = {}
-    for f in ["deslo.spice", "tank.spice", "mmd.spice"] + [f"{c}.spice" for c in PORTS]:
+    for f in ["deslo.spice", "tank.spice", "mmd.spice", "divpath.spice"] + [f"{c}.spice" for c in PORTS]:
         subs.update(subckts((ROOT / "blocks" / f).read_text()))
     reached = instantiated("deslo", subs)
     missing = set(PORTS) - reached
