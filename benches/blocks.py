@@ -1,0 +1,82 @@
+"""deslo's block benches: which decks, one deck at the corner's VREG, all of them."""
+from concurrent.futures import ThreadPoolExecutor
+
+from spice import BenchError, deck_path, has_param, run
+
+BLOCK_DECKS = ["ldo", "bias", "osc", "cml_div2", "outbuf", "mmd", "lshift", "ckgate",
+               "pfd", "lpf", "vwin"]
+# mod_reg and the modulus hand-off (benches/modreg.sp, design review R4) are measured by
+# their own short bench, handoff (`deslo.py bench modreg`), which its planted fault reruns.
+# The loop bench measures again what its behavioural loop is made of: the regulator (VREG),
+# the loaded tank (the fit) and the detector (its line); the filter is its own cell in it.
+LOOP_DECKS = ["ldo", "osc", "pfd"]
+
+# Per-corner settings of a deck. modreg: the CK delays that put the divider's
+# earliest judged edge at 7 % of T and its latest at 93 % (the deck's own rule:
+# tdck += (target - printed phase) x T, from the run at tt's delays at that
+# corner in make test: ss printed 8.680 %/94.625 %, ff 5.639 %/91.586 %).
+CORNER_PARAMS = {
+    "modreg": {
+        "ss": {"tdck7": "44.638e-9", "tdck93": "49.462e-9"},
+        "ff": {"tdck7": "44.841e-9", "tdck93": "49.664e-9"},
+    },
+}
+
+
+def run_block(name, corner, base, vreg=None, params=None):
+    path = deck_path(name)
+    p = dict(CORNER_PARAMS.get(name, {}).get(corner, {}))
+    p.update(params or {})
+    if vreg is not None and has_param(path, "vreg"):
+        p["vreg"] = f"{vreg:.6g}"
+    figs = run(path, corner, base / name, p)
+    if not figs:
+        raise BenchError(f"benches/{name}.sp printed no figure at {corner}; see {base / name}")
+    return figs
+
+
+def jobs():
+    """Decks run side by side inside one bench: DESLO_JOBS, default 2 (each ngspice single-threaded)."""
+    return max(1, int(os.environ.get("DESLO_JOBS", "2")))
+
+
+def measure_blocks(corner, base, names=BLOCK_DECKS):
+    """The regulator first (its VREG feeds every other deck), then the rest side by side."""
+    out = {}
+    if "ldo" in names:
+        out["ldo"] = run_block("ldo", corner, base)
+    vreg = regulated(out) if "ldo" in out else None
+    rest = [n for n in names if n != "ldo"]
+    with ThreadPoolExecutor(max_workers=jobs()) as pool:
+        futures = {n: pool.submit(run_block, n, corner, base, vreg) for n in rest}
+        errors = []
+        for n, fut in futures.items():
+            try:
+                out[n] = fut.result()
+            except BenchError as exc:
+                errors.append(str(exc))
+    if errors:
+        raise BenchError("; ".join(errors))
+    return out
+
+
+def regulated(blocks):
+    """The corner's VREG: the regulator bench's output, mid-way between no load and 12 mA
+    (the loop draws about 6-8 mA)."""
+    f = blocks["ldo"]
+    return 0.5 * (f["vreg_0ma_v"] + f["vreg_12ma_v"])
+
+
+
+def pfd_line(blocks):
+    """The detector's transfer UP dc = a + b (e / T), from its bench's 5 % and 95 % points."""
+    f = blocks["pfd"]
+    b = (f["up_dc_95"] - f["up_dc_5"]) / 0.90
+    a = f["up_dc_5"] - b * 0.05
+    return a, b
+
+
+def osc_point(corner, base, band, vctrl, vreg, tag):
+    """The loaded tank at one band and one control voltage (benches/osc_point.sp)."""
+    return run(deck_path("osc_point"), corner, base / tag,
+               {"band": band, "vctrl": f"{vctrl:.6f}", "vreg": f"{vreg:.6f}"}, want=("fosc_ghz",))
