@@ -1,0 +1,373 @@
+// tb_deslo_ctrl - deslo_ctrl in its loop (tests/loop_model.sv), self-checking
+//
+// +case=NAME runs one case (default: all); +word=W sets the word of case nearer.
+`timescale 1ps/1fs
+module tb_deslo_ctrl;
+    localparam real T_REF = 1.0e12 / 150.0e6;     // ps
+    localparam real F_REF = 150.0e6;
+
+    logic        clk_ref = 1'b0;
+    logic        rst_n = 1'b0;
+    logic        reg_we = 1'b0;
+    logic [1:0]  reg_addr = 2'd0;
+    logic [15:0] reg_wdata = 16'd0;
+    wire  [15:0] reg_rdata;
+    wire         div, lo, hi;
+    wire  [2:0]  s, c;
+    wire  [3:0]  b;
+    wire         search, gate, en_ldo, en_bias, lock;
+
+    deslo_ctrl dut (
+        .clk_ref(clk_ref), .rst_n(rst_n), .reg_we(reg_we), .reg_addr(reg_addr),
+        .reg_wdata(reg_wdata), .reg_rdata(reg_rdata), .div(div), .s(s), .lo(lo), .hi(hi),
+        .c(c), .b(b), .search(search), .gate(gate), .en_ldo(en_ldo), .en_bias(en_bias),
+        .lock(lock));
+
+    loop_model m (
+        .ref_clk(clk_ref), .c(c), .b(b), .search(search), .gate(gate), .en_ldo(en_ldo),
+        .en_bias(en_bias), .div(div), .s(s), .lo(lo), .hi(hi));
+
+    integer failures = 0;
+    integer case_fail;
+    string  only;
+
+    // REF at exact multiples of half a period
+    initial begin
+        real k;
+        k = 1.0;
+        forever begin
+            #(k * T_REF / 2.0 - $realtime);
+            clk_ref = ~clk_ref;
+            k = k + 1.0;
+        end
+    end
+
+    // phase and VCTRL at every REF edge: 16-cycle mean frequency, 64-cycle mean VCTRL
+    real    ph  [0:16];
+    real    vc  [0:63];
+    integer nref = 0;
+    real    vsum = 0.0;
+    always @(posedge clk_ref) begin
+        m.advance();
+        ph[nref % 17] = m.phi;
+        vsum = vsum - vc[nref % 64] + m.x2;
+        vc[nref % 64] = m.x2;
+        nref = nref + 1;
+    end
+    initial for (int i = 0; i < 64; i++) vc[i] = 0.0;
+
+    function automatic real f16();
+        f16 = (ph[(nref - 1) % 17] - ph[(nref - 17) % 17]) / (16.0 / F_REF);
+    endfunction
+
+    function automatic real f_word(input integer w);
+        f_word = 300.0e6 * (11.0 + w / 65536.0);
+    endfunction
+
+    // the lock flag's rising edges: error of the output and the lock point then
+    integer n_rise = 0;
+    real    rise_t, rise_ppm, rise_pt;
+    integer word_now = 38011;
+    always @(posedge lock) begin
+        n_rise   = n_rise + 1;
+        rise_t   = $realtime;
+        rise_ppm = (f16() / f_word(word_now) - 1.0) * 1.0e6;
+        rise_pt  = 100.0 * vsum / 64.0 / 1.0;
+    end
+    integer n_fall = 0;
+    always @(negedge lock) if (rst_n) n_fall = n_fall + 1;
+
+    // every gated window: the logic's count against the CK edges the model passed
+    integer n_win = 0, last_count = 0;
+    always @(posedge clk_ref) if (rst_n && dut.u_search.st == dut.u_search.DECIDE) begin
+        n_win = n_win + 1;
+        last_count = dut.u_search.cnt;
+        if (dut.u_search.cnt != m.win_count) begin
+            $display("  FAIL window %0d at band %0d: logic counts %0d, CK passed %0d",
+                     n_win, dut.u_search.code, dut.u_search.cnt, m.win_count);
+            case_fail = case_fail + 1;
+        end
+    end
+
+    // shortest div period and pulse seen
+    real div_rise = 0.0, div_per_min = 1.0e9, div_pw_min = 1.0e9;
+    always @(posedge div) begin
+        if (div_rise > 0.0 && $realtime - div_rise < div_per_min) div_per_min = $realtime - div_rise;
+        div_rise = $realtime;
+    end
+    always @(negedge div) if ($realtime - div_rise < div_pw_min) div_pw_min = $realtime - div_rise;
+
+    task automatic check(input bit ok, input string what);
+        if (!ok) begin
+            $display("  FAIL %s", what);
+            case_fail = case_fail + 1;
+        end
+    endtask
+
+    task automatic cycles(input integer n);
+        repeat (n) @(posedge clk_ref);
+    endtask
+
+    task automatic wr(input logic [1:0] a, input logic [15:0] d);
+        @(negedge clk_ref);
+        reg_we = 1'b1; reg_addr = a; reg_wdata = d;
+        @(negedge clk_ref);
+        reg_we = 1'b0; reg_addr = 2'd2;
+    endtask
+
+    task automatic rd(input logic [1:0] a, output logic [15:0] d);
+        @(negedge clk_ref);
+        reg_addr = a;
+        @(negedge clk_ref);
+        d = reg_rdata;
+        reg_addr = 2'd2;
+    endtask
+
+    // a fresh start: model state, reset held for 8 REF cycles
+    task automatic power_up(input integer word);
+        rst_n = 1'b0;
+        m.restart();
+        n_rise = 0; n_fall = 0; n_win = 0;
+        div_rise = 0.0; div_per_min = 1.0e9; div_pw_min = 1.0e9;
+        cycles(8);
+        @(negedge clk_ref) rst_n = 1'b1;
+        m.restart();
+        cycles(3);
+        if (word >= 0) begin
+            wr(2'd0, 16'(word));
+            word_now = word;
+        end else word_now = 38011;
+    endtask
+
+    // wait for a lock rise, at most n REF cycles; 1 if it rose
+    task automatic wait_lock(input integer n, output bit rose);
+        integer k;
+        rose = 1'b0;
+        for (k = 0; k < n && !rose; k++) begin
+            @(posedge clk_ref);
+            #1;
+            rose = lock;
+        end
+    endtask
+
+    task automatic wait_search(output integer band_found);
+        while (!(dut.u_search.done === 1'b1)) @(posedge clk_ref);
+        #1;
+        band_found = dut.u_search.band;
+    endtask
+
+    // nearest band to the target at VCTRL 50 % by the model's curves (-1 when two are too
+    // close to call at the count's resolution)
+    function automatic integer nearer(input integer word);
+        real ft, d, best, second;
+        integer k, bk;
+        ft = f_word(word);
+        best = 1.0e30; second = 1.0e30; bk = -1;
+        for (k = 0; k < 16; k++) begin
+            d = m.fosc(0.5, k) - ft;
+            if (d < 0.0) d = -d;
+            if (d < best) begin second = best; best = d; bk = k; end
+            else if (d < second) second = d;
+        end
+        nearer = ((second - best) / ft < 0.003) ? -1 : bk;
+    endfunction
+
+    logic [15:0] rdat;
+    logic [15:0] words [4] = '{16'd24116, 16'd24117, 16'd51708, 16'd51709};
+    logic [15:0] bad [2] = '{16'd24116, 16'd51709};
+    logic [15:0] last_taken = 16'd38011;
+    integer word_arg = 38011;
+
+    task automatic cold(input integer word, input string name);
+        bit rose;
+        integer bs, exp_b;
+        real t0;
+        power_up(word);
+        t0 = $realtime;
+        exp_b = nearer(word);
+        wait_search(bs);
+        check(exp_b < 0 || bs == exp_b, $sformatf("%s: search ends on band %0d, the nearer is %0d", name, bs, exp_b));
+        wait_lock(3000, rose);
+        check(rose, $sformatf("%s: no lock within 20 us", name));
+        if (rose) begin
+            $display("  %s: band %0d, lock %.2f us after reset, %.2f ppm, lock point %.1f %%",
+                     name, b, (rise_t - t0) / 1.0e6, rise_ppm, rise_pt);
+            check(rise_ppm < 10.0 && rise_ppm > -10.0, $sformatf("%s: output %.2f ppm off when lock rose", name, rise_ppm));
+            check(rise_pt >= 25.0 && rise_pt <= 75.0, $sformatf("%s: lock point %.1f %%", name, rise_pt));
+            cycles(450);
+            check(lock && n_fall == 0, $sformatf("%s: lock fell after rising", name));
+        end
+    endtask
+
+    task automatic relock(input integer word, input string name, input integer n_wait);
+        bit rose;
+        real t0;
+        integer nr;
+        nr = n_rise;
+        t0 = $realtime;
+        wr(2'd0, 16'(word));
+        word_now = word;
+        cycles(4);
+        #1;
+        check(!lock, $sformatf("%s: lock still high 4 REF cycles after the word write", name));
+        wait_lock(n_wait, rose);
+        check(rose, $sformatf("%s: no lock within %.1f us of the word write", name, n_wait * T_REF / 1.0e6));
+        if (rose) begin
+            $display("  %s: band %0d, lock %.2f us after the write, %.2f ppm, lock point %.1f %%",
+                     name, b, (rise_t - t0) / 1.0e6, rise_ppm, rise_pt);
+            check(rise_ppm < 10.0 && rise_ppm > -10.0, $sformatf("%s: output %.2f ppm off when lock rose", name, rise_ppm));
+            check(rise_pt >= 25.0 && rise_pt <= 75.0, $sformatf("%s: lock point %.1f %%", name, rise_pt));
+        end
+    endtask
+
+    task automatic run_case(input string name);
+        bit rose;
+        integer bs, b0, k, nf;
+        logic [3:0] bl;
+        logic [15:0] st0, st1;
+        case_fail = 0;
+        $display("case %s", name);
+        m.tank = 1.0; m.f_fixed = 0.0; m.slip = 0; m.v_start = 0; m.rank2_start = 7; m.div_pw = 500.0;
+        if (name == "range") begin
+            power_up(-1);
+            foreach (words[i]) begin
+                wr(2'd0, words[i]);
+                rd(2'd0, rdat);
+                rd(2'd2, st0);
+                $display("  word %0d %s (held %0d)", words[i], st0[4] ? "refused" : "taken", rdat);
+                check(st0[4] == (words[i] < 24117 || words[i] > 51708),
+                      $sformatf("word %0d: refused bit %0d", words[i], st0[4]));
+                check(rdat == ((words[i] < 24117 || words[i] > 51708) ? last_taken : words[i]),
+                      $sformatf("word %0d: register holds %0d", words[i], rdat));
+                if (!(words[i] < 24117 || words[i] > 51708)) last_taken = words[i];
+            end
+            wr(2'd1, 16'h001b);
+            rd(2'd1, rdat);
+            check(rdat == 16'h001b, $sformatf("override reads %h", rdat));
+        end else if (name == "cold_0368") begin
+        cold(24117, name);
+        end else if (name == "cold_058") begin
+         cold(38011, name);
+        end else if (name == "cold_0789") begin
+        cold(51708, name);
+        end else if (name == "relock") begin
+            cold(24117, "relock: cold 0.368");
+            relock(51708, "relock: 0.368 -> 0.789", 900);
+            relock(24117, "relock: 0.789 -> 0.368", 900);
+        end else if (name == "refuse") begin
+            cold(38011, "refuse: cold 0.58");
+            bl = b;
+            rd(2'd2, st0);
+            foreach (bad[i]) begin
+                wr(2'd0, bad[i]);
+                rd(2'd0, rdat);
+                rd(2'd2, st1);
+                check(st1[4], $sformatf("refuse: word %0d not flagged", bad[i]));
+                check(rdat == 16'd38011, $sformatf("refuse: word %0d: register holds %0d", bad[i], rdat));
+                check(dut.u_mash.w == 16'd38011, $sformatf("refuse: word %0d reached the modulator", bad[i]));
+                cycles(300);
+                check(lock && b == bl && n_fall == 0, $sformatf("refuse: word %0d moved lock or band", bad[i]));
+                check(st1[3:0] == st0[3:0] && st1[12:5] == st0[12:5], $sformatf("refuse: status %h -> %h", st0, st1));
+            end
+        end else if (name == "calfail_slow" || name == "calfail_fast") begin
+            // the tuning moved 10 %: the target lies beyond every band
+            m.tank = (name == "calfail_slow") ? 0.90 : 1.10;
+            power_up((name == "calfail_slow") ? 51708 : 24117);
+            wait_lock(4500, rose);
+            check(!rose, "calfail: lock rose");
+            rd(2'd2, st0);
+            $display("  status %h: calibration failed %0d, why %0d", st0, st0[1], st0[3:2]);
+            check(st0[1] && st0[3:2] == ((name == "calfail_slow") ? 2'd1 : 2'd2),
+                  $sformatf("calfail: status %h does not say why", st0));
+        end else if (name == "slip") begin
+            // the divider drops one pulse every 64 REF cycles once the loop is closed
+            m.slip = 64;
+            power_up(38011);
+            wait_lock(4500, rose);
+            check(!rose, "slip: lock rose with the divider slipping one count a window");
+            $display("  lock rises %0d times in 30 us", n_rise);
+        end else if (name == "r8") begin
+            // every band at 3.8095 GHz: div every 4.2 ns (16 oscillator periods), 0.5 ns pulses
+            m.f_fixed = 3.8095e9;
+            m.div_pw = 500.0;
+            power_up(51708);
+            wait_search(bs);
+            nf = 256.0 * 3.8095e9 / (2.0 * F_REF);
+            $display("  %0d windows, last (256 cycles) %0d CK, expected %0d +-1; div period %.1f ps, pulse %.1f ps",
+                     n_win, last_count, nf, div_per_min, div_pw_min);
+            check(n_win == 4, "r8: not four windows");
+            check(last_count >= nf - 1 && last_count <= nf + 1, "r8: last window count");
+            check(div_per_min < 4210.0 && div_pw_min <= 500.5, "r8: the divider ran slower or wider than the case");
+            cycles(4);
+            rd(2'd2, st0);
+            check(st0[1] && st0[3:2] == 2'd2, $sformatf("r8: status %h", st0));
+        end else if (name == "r18_drift") begin
+            // locked at word 43000 on band 7 (lock point 57 %), then the tank drifts 1.5 % slower
+            // over 15 us: band 6 would lock at 78 %, band 5 at 51 %
+            cold(43000, "r18_drift: cold 0.656");
+            b0 = b;
+            nf = n_rise;
+            for (k = 0; k < 2250; k++) begin
+                @(posedge clk_ref);
+                m.advance();
+                m.tank = 1.0 - 0.015 * (k + 1) / 2250.0;
+            end
+            wait_lock(1500, rose);
+            $display("  drift 1.5 %%: band %0d -> %0d, lock rose %0d times, last %.2f ppm, lock point %.1f %%",
+                     b0, b, n_rise - nf, rise_ppm, rise_pt);
+            check(rose && lock, "r18_drift: not locked after the drift");
+            check(b == b0 - 2, "r18_drift: not two band steps");
+            check(rise_ppm < 10.0 && rise_ppm > -10.0, "r18_drift: ppm at lock");
+            check(rise_pt >= 25.0 && rise_pt <= 75.0, "r18_drift: lock point");
+            // the table shifted by two: 0.58 lands on band 5 (lock point 32 % on the moved tank)
+            relock(38011, "r18_drift: then 0.58", 900);
+            check(b == 5, $sformatf("r18_drift: 0.58 on band %0d: 5 expected (its band in the table, 7, less the two steps)", b));
+            check(dut.u_seq.steps == 0, "r18_drift: 0.58 needed a band step");
+        end else if (name == "r18_jump") begin
+            // the table filled at word 43000 on band 7; the tank then 1.5 % slower and the word
+            // written again: the table's band 7 cannot reach it, band 6 locks at 78 %, band 5 at 51 %
+            cold(43000, "r18_jump: cold 0.656");
+            b0 = b;
+            m.advance();
+            m.tank = 0.985;
+            relock(43000, "r18_jump: the same word after the jump", 1500);
+            check(b == b0 - 2, $sformatf("r18_jump: band %0d -> %0d, not two steps", b0, b));
+        end else if (name == "states") begin
+            // the divider started in each of its 8 states, rank 2 holding each modulus once
+            b0 = -1;
+            for (k = 0; k < 8; k++) begin
+                m.v_start = k;
+                m.rank2_start = (5 * k + 3) % 8;
+                power_up(38011);
+                wait_search(bs);
+                $display("  start state %0d, rank 2 %0d: band %0d", k, m.rank2_start, bs);
+                if (b0 < 0) b0 = bs;
+                check(bs == b0, "states: the search picked another band");
+                check(nearer(38011) < 0 || bs == nearer(38011), "states: not the nearer band");
+            end
+        end else if (name == "nearer") begin
+            power_up(word_arg);
+            wait_search(bs);
+            $display("  search band = %0d", bs);
+            check(nearer(word_arg) < 0 || bs == nearer(word_arg),
+                  $sformatf("nearer: band %0d, the nearer is %0d", bs, nearer(word_arg)));
+        end else begin
+            $display("  FAIL unknown case %s", name);
+            case_fail = case_fail + 1;
+        end
+        $display("  case %s: %0d failed checks", name, case_fail);
+        failures = failures + case_fail;
+    endtask
+
+    string cases [13] = '{"range", "cold_0368", "cold_058", "cold_0789", "relock", "refuse",
+                          "calfail_slow", "calfail_fast", "slip", "r8", "r18_drift", "r18_jump", "states"};
+
+    initial begin
+        void'($value$plusargs("word=%d", word_arg));
+        if ($value$plusargs("case=%s", only)) run_case(only);
+        else foreach (cases[i]) run_case(cases[i]);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule
