@@ -11,7 +11,6 @@ module bandsearch #(
     input  logic [2:0]  s,              // divider state, synchronised, read only with CK stopped
     output logic        gate,
     output logic [3:0]  code,           // band under test
-    output logic        busy,
     output logic        done,           // strobe
     output logic [3:0]  band,
     output logic        fail,
@@ -68,7 +67,6 @@ module bandsearch #(
             n_fail2   <= 12'd0;
             gate      <= 1'b0;
             code      <= 4'd8;
-            busy      <= 1'b0;
             done      <= 1'b0;
             band      <= 4'd0;
             fail      <= 1'b0;
@@ -82,7 +80,6 @@ module bandsearch #(
             case (st)
                 IDLE: if (start) begin
                     st       <= TANK;
-                    busy     <= 1'b1;
                     t        <= 3'd0;
                     acc      <= 4'd0;
                     code     <= 4'd8;
@@ -145,7 +142,6 @@ module bandsearch #(
                     end
                 end
                 FIN: begin
-                    busy <= 1'b0;
                     done <= 1'b1;
                     st   <= IDLE;
                     if (has_pass && has_fail) begin

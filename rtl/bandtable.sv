@@ -11,7 +11,6 @@ module bandtable (
     input  logic [15:0] fcw,
     input  logic        shift_we,       // the sequencer stepped the band
     input  logic        shift_up,       // to the next code (slower), else to the one before
-    output logic        busy,
     output logic        done,           // strobe: band holds the pick
     output logic [3:0]  band,
     output logic        ready           // filled since the last clear
@@ -30,7 +29,7 @@ module bandtable (
     logic [3:0]         div_code;
     logic [57:0]        rem;
     logic [57:0]        dsh;
-    logic [17:0]        quo;
+    logic [16:0]        quo;               // quotient bits so far; the last comes with the write
     logic [4:0]         dstep;
     logic [17:0]        q_word;
     logic               fill_pend, pick_pend;
@@ -106,7 +105,7 @@ module bandtable (
             div_code  <= 4'd0;
             rem       <= 58'd0;
             dsh       <= 58'd0;
-            quo       <= 18'd0;
+            quo       <= 17'd0;
             dstep     <= 5'd0;
             q_word    <= 18'd0;
             fill_pend <= 1'b0;
@@ -140,8 +139,8 @@ module bandtable (
                             div_meas <= 1'b1;
                             div_code <= meas_code;
                             rem      <= 58'd1 << 56;
-                            dsh      <= {x2_meas, 17'd0};
-                            quo      <= 18'd0;
+                            dsh      <= {1'b0, x2_meas, 17'd0};
+                            quo      <= 17'd0;
                             dstep    <= 5'd0;
                             st       <= DIV;
                         end else if (fill_pend || fill) begin
@@ -152,8 +151,8 @@ module bandtable (
                             pick_pend <= 1'b0;
                             div_meas  <= 1'b0;
                             rem       <= 58'd1 << 56;
-                            dsh       <= {x2_word, 17'd0};
-                            quo       <= 18'd0;
+                            dsh       <= {1'b0, x2_word, 17'd0};
+                            quo       <= 17'd0;
                             dstep     <= 5'd0;
                             st        <= DIV;
                         end
@@ -162,9 +161,9 @@ module bandtable (
                         // restoring division, one quotient bit a cycle, 18 bits
                         if (rem >= dsh) begin
                             rem <= rem - dsh;
-                            quo <= {quo[16:0], 1'b1};
+                            quo <= {quo[15:0], 1'b1};
                         end else begin
-                            quo <= {quo[16:0], 1'b0};
+                            quo <= {quo[15:0], 1'b0};
                         end
                         dsh   <= dsh >> 1;
                         dstep <= dstep + 5'd1;
@@ -199,18 +198,16 @@ module bandtable (
             end
             // results written one cycle after their last step
             if (st == DIV && dstep == 5'd17 && div_meas) begin
-                q_meas[div_code] <= (rem >= dsh) ? {quo[16:0], 1'b1} : {quo[16:0], 1'b0};
+                q_meas[div_code] <= (rem >= dsh) ? {quo, 1'b1} : {quo, 1'b0};
                 valid[div_code]  <= 1'b1;
             end
             if (st == DIV && dstep == 5'd17 && !div_meas)
-                q_word <= (rem >= dsh) ? {quo[16:0], 1'b1} : {quo[16:0], 1'b0};
+                q_word <= (rem >= dsh) ? {quo, 1'b1} : {quo, 1'b0};
             if (st == SCAN && k == 4'd15) begin
                 band <= (pick_sh < 0) ? 4'd0 : (pick_sh > 6'sd15) ? 4'd15 : 4'(pick_sh);
                 done <= 1'b1;
             end
         end
     end
-
-    assign busy = (st != IDLE) || fill_pend || pick_pend;
 
 endmodule

@@ -64,19 +64,18 @@ module deslo_ctrl (
     logic [15:0] fcw;
     logic        fcw_new, ovr_en, ovr_new;
     logic [3:0]  ovr_band;
-    logic        srch_start, srch_gate, srch_busy, srch_done, srch_fail;
+    logic        srch_start, srch_gate, srch_done, srch_fail;
     logic [1:0]  srch_why;
     logic [3:0]  srch_code, srch_band;
     logic        meas_we;
     logic [3:0]  meas_code;
     logic [11:0] meas_count;
-    logic        tab_clear, tab_fill, tab_pick, tab_shift, tab_shift_up, tab_busy, tab_done, tab_ready;
+    logic        tab_clear, tab_fill, tab_pick, tab_shift, tab_shift_up, tab_done, tab_ready;
     logic [3:0]  tab_band;
     logic        ld_run, ld_start, win_end, out_lo, out_hi, out_in, slip_dn, slip_up, det_lock;
     logic        q_bias, q_ldo, q_search, pgate, closed, mash_ld, q_lock, cal_fail;
     logic [1:0]  why;
     logic [3:0]  state, band;
-    logic signed [3:0] y;
     logic [2:0]  mash_c;
     logic [3:0]  b_next;
 
@@ -102,14 +101,14 @@ module deslo_ctrl (
 
     bandsearch u_search (
         .clk(clk_ref), .rst_n(rst_i), .start(srch_start), .fcw(fcw), .edges(edges), .s(s2),
-        .gate(srch_gate), .code(srch_code), .busy(srch_busy), .done(srch_done),
+        .gate(srch_gate), .code(srch_code), .done(srch_done),
         .band(srch_band), .fail(srch_fail), .why(srch_why), .meas_we(meas_we),
         .meas_code(meas_code), .meas_count(meas_count));
 
     bandtable u_table (
         .clk(clk_ref), .rst_n(rst_i), .clear(tab_clear), .meas_we(meas_we),
         .meas_code(meas_code), .meas_count(meas_count), .fill(tab_fill), .pick(tab_pick),
-        .fcw(fcw), .shift_we(tab_shift), .shift_up(tab_shift_up), .busy(tab_busy),
+        .fcw(fcw), .shift_we(tab_shift), .shift_up(tab_shift_up),
         .done(tab_done), .band(tab_band), .ready(tab_ready));
 
     lockdet u_lock (
@@ -118,7 +117,7 @@ module deslo_ctrl (
         .out_hi(out_hi), .out_in(out_in), .slip_dn(slip_dn), .slip_up(slip_up));
 
     mash111 u_mash (
-        .clk(clk_ref), .rst_n(rst_i), .fcw(fcw), .ld(mash_ld), .y(y), .c(mash_c));
+        .clk(clk_ref), .rst_n(rst_i), .fcw(fcw), .ld(mash_ld), .y(), .c(mash_c));
 
     // outputs from flops; mod_reg rank 1 takes C on the next REF edge
     always_ff @(posedge clk_ref or negedge rst_i)

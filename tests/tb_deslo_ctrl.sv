@@ -156,8 +156,9 @@ module tb_deslo_ctrl;
         band_found = dut.u_search.band;
     endtask
 
-    // nearest band to the target at VCTRL 50 % by the model's curves (-1 when two are too
-    // close to call at the count's resolution)
+    // nearest band to the target at VCTRL 50 % by the model's curves; -1 when the two
+    // distances differ by less than 0.2 %, what a 64-cycle count (4 in 256) and a 256-cycle
+    // count (1 in 256) can get wrong between them
     function automatic integer nearer(input integer word);
         real ft, d, best, second;
         integer k, bk;
@@ -169,7 +170,7 @@ module tb_deslo_ctrl;
             if (d < best) begin second = best; best = d; bk = k; end
             else if (d < second) second = d;
         end
-        nearer = ((second - best) / ft < 0.003) ? -1 : bk;
+        nearer = ((second - best) / ft < 0.002) ? -1 : bk;
     endfunction
 
     logic [15:0] rdat;
@@ -345,10 +346,18 @@ module tb_deslo_ctrl;
                 check(bs == b0, "states: the search picked another band");
                 check(nearer(38011) < 0 || bs == nearer(38011), "states: not the nearer band");
             end
+        end else if (name == "nearer_7" || name == "nearer_8") begin
+            // the target a quarter of the way from band 7 to band 8 (7.3 and 21.8 MHz away at
+            // VCTRL 50 %), then three quarters: the faster band is the nearer, then the slower
+            k = (name == "nearer_7") ? 39524 : 36346;
+            power_up(k);
+            wait_search(bs);
+            $display("  word %0d: search band %0d", k, bs);
+            check(bs == ((name == "nearer_7") ? 7 : 8), $sformatf("%s: the search ends on band %0d", name, bs));
         end else if (name == "nearer") begin
             power_up(word_arg);
             wait_search(bs);
-            $display("  search band = %0d", bs);
+            $display("  word %0d: search band %0d", word_arg, bs);
             check(nearer(word_arg) < 0 || bs == nearer(word_arg),
                   $sformatf("nearer: band %0d, the nearer is %0d", bs, nearer(word_arg)));
         end else begin
@@ -359,8 +368,9 @@ module tb_deslo_ctrl;
         failures = failures + case_fail;
     endtask
 
-    string cases [13] = '{"range", "cold_0368", "cold_058", "cold_0789", "relock", "refuse",
-                          "calfail_slow", "calfail_fast", "slip", "r8", "r18_drift", "r18_jump", "states"};
+    string cases [15] = '{"range", "cold_0368", "cold_058", "cold_0789", "relock", "refuse",
+                          "calfail_slow", "calfail_fast", "slip", "r8", "r18_drift", "r18_jump", "states",
+                          "nearer_7", "nearer_8"};
 
     initial begin
         void'($value$plusargs("word=%d", word_arg));
