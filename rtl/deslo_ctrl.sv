@@ -70,7 +70,7 @@ module deslo_ctrl (
     logic        meas_we;
     logic [3:0]  meas_code;
     logic [11:0] meas_count;
-    logic        tab_clear, tab_fill, tab_pick, tab_shift, tab_shift_up, tab_done, tab_ready;
+    logic        tab_clear, tab_pick, tab_shift, tab_shift_up, tab_done, tab_ready;
     logic [3:0]  tab_band;
     logic        ld_run, ld_start, win_end, out_lo, out_hi, out_in, slip_dn, slip_up, det_lock;
     logic        q_bias, q_ldo, q_search, pgate, closed, mash_ld, q_lock, cal_fail;
@@ -91,7 +91,7 @@ module deslo_ctrl (
         .clk(clk_ref), .rst_n(rst_i), .fcw_new(fcw_new), .ovr_new(ovr_new), .ovr_en(ovr_en),
         .srch_start(srch_start), .srch_done(srch_done), .srch_fail(srch_fail),
         .srch_why(srch_why), .srch_band(srch_band), .tab_clear(tab_clear),
-        .tab_fill(tab_fill), .tab_pick(tab_pick), .tab_shift(tab_shift),
+        .tab_pick(tab_pick), .tab_shift(tab_shift),
         .tab_shift_up(tab_shift_up), .tab_done(tab_done), .tab_ready(tab_ready),
         .tab_band(tab_band), .ld_run(ld_run), .ld_start(ld_start), .win_end(win_end),
         .out_lo(out_lo), .out_hi(out_hi), .out_in(out_in), .slip_dn(slip_dn),
@@ -107,7 +107,7 @@ module deslo_ctrl (
 
     bandtable u_table (
         .clk(clk_ref), .rst_n(rst_i), .clear(tab_clear), .meas_we(meas_we),
-        .meas_code(meas_code), .meas_count(meas_count), .fill(tab_fill), .pick(tab_pick),
+        .meas_code(meas_code), .meas_count(meas_count), .pick(tab_pick),
         .fcw(fcw), .shift_we(tab_shift), .shift_up(tab_shift_up),
         .done(tab_done), .band(tab_band), .ready(tab_ready));
 

@@ -20,7 +20,6 @@ module seq #(
     input  logic [1:0] srch_why,
     input  logic [3:0] srch_band,
     output logic       tab_clear,
-    output logic       tab_fill,
     output logic       tab_pick,
     output logic       tab_shift,
     output logic       tab_shift_up,
@@ -82,7 +81,6 @@ module seq #(
             word_pend    <= 1'b0;
             srch_start   <= 1'b0;
             tab_clear    <= 1'b0;
-            tab_fill     <= 1'b0;
             tab_pick     <= 1'b0;
             tab_shift    <= 1'b0;
             tab_shift_up <= 1'b0;
@@ -99,7 +97,6 @@ module seq #(
         end else begin
             srch_start <= 1'b0;
             tab_clear  <= 1'b0;
-            tab_fill   <= 1'b0;
             tab_pick   <= 1'b0;
             tab_shift  <= 1'b0;
             ld_start   <= 1'b0;
@@ -135,7 +132,6 @@ module seq #(
                 S_SEARCH: begin
                     if (fcw_new) word_pend <= 1'b1;
                     if (srch_done) begin
-                        tab_fill <= 1'b1;
                         steps    <= 2'd0;
                         if (srch_fail) begin
                             cal_fail <= 1'b1;
