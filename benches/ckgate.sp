@@ -1,38 +1,42 @@
-ckgate bench - GATE opened and closed at every eighth of the CK phase: no runt, no stray edge
-* ckgate on an ideal CK (0..vreg, 1.77 GHz, 20 ps edges), CKG loaded like
-* cell 0 of the MMD (5 fF wire + ~20 fF of clock gates: modelled by a
-* tspc_div23 cell held at divide-by-2). GATE (0..vdd, 50 ps edges, changes
-* asynchronously to CK) toggles every 10.125 CK periods, so its 16 edges land
-* at 16 different CK phases (each eighth of the period twice, open and close).
-* A CKG pulse is judged good when it starts within 200 ps after a CK rising
-* edge, is at least 0.8 of CK's high time wide (at VREG/2) and reaches 0.9
-* VREG; anything else crossing VREG/2 is a runt or a stray edge. The gate
-* must pass every CK pulse that starts more than 0.1 ns after GATE rises and
-* before GATE falls (within one CK period of each GATE edge either way is
-* allowed).
-* Prints: ckg_pulses, runt_pulses, stray_pulses, missed_pulses,
-* tpd_ck_to_ckg_ps (CK rising to CKG rising at VREG/2, mean).
+ckgate bench - GATE opened and closed at sixteen phases of CK: no runt, no stray edge
 .param vreg=1.0
-.param fck=1.77e9
+.param fck=2.0e9
 .param tck={1/fck}
-.param tg={10.125/fck}
+.param tg={10.0625/fck}
 VDD  vdd  0 {vdd}
 VREG vreg 0 {vreg}
-VCK ck 0 pulse(0 {vreg} {0.5*tck} 20p 20p {0.5*tck-20p} {tck})
-VG gate 0 pulse(0 {vdd} {tg} 50p 50p {tg-50p} {2*tg})
+* CK from the /2's output stage (predriver and driver at VREG), GATE from a logic inverter pair at VDD
+VCKI cki 0 pulse(0 {vreg} {0.5*tck} 40p 40p {0.5*tck-40p} {tck})
+XDN1 ck1 cki 0    0    sg13_lv_nmos w=2u l=0.13u ng=2   $ the /2's predriver
+XDP1 ck1 cki vreg vreg sg13_lv_pmos w=4u l=0.13u ng=2   $ the /2's predriver
+XDN2 ck  ck1 0    0    sg13_lv_nmos w=3u l=0.13u ng=2   $ the /2's CK driver
+XDP2 ck  ck1 vreg vreg sg13_lv_pmos w=6u l=0.13u ng=2   $ the /2's CK driver
+XCCK ck  0 cparasitic c=20f                             $ CK wire, /2 to divider path
+XCRT ck  0 cparasitic c=3f                              $ retime's clock buffer input
+VGI gi 0 pulse(0 {vdd} {tg} 50p 50p {tg-50p} {2*tg})
+XGN1 g1 gi 0   0   sg13_lv_nmos w=0.5u l=0.13u ng=1     $ logic output stage
+XGP1 g1 gi vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1       $ logic output stage
+XGN2 gate g1 0   0   sg13_lv_nmos w=1u l=0.13u ng=1     $ logic output stage
+XGP2 gate g1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1     $ logic output stage
+XCG gate 0 cparasitic c=20f                             $ GATE wire from the logic
 XG vreg 0 ck gate ckg ckgate
-XCW ckg 0 cparasitic c=5f
-XL vreg 0 ckg 0 vreg q mo tspc_div23
+XCW ckg 0 cparasitic c=5f                               $ CKG wire to cell 0
+XL vreg 0 ckg 0 vreg q mo tspc_div23                    $ cell 0 as the load, held at /2
 XCQ q 0 cparasitic c=10f
 .option method=trap
 .control
 set num_threads=1
-let tck_v = 1/1.77e9
-let tg_v = 10.125*tck_v
-let tstop = 17*tg_v
-let tmax = tck_v/50
+let nwin = 16
+let tstop = (2*nwin + 1)*10.0625/2.0e9
+let tmax = 1/(50*2.0e9)
 tran $&tmax $&tstop 0 $&tmax
 let vh = 0.5*v(vreg)[0]
+* CK's period and rising edges (tck0 + k tck), measured at the gate's input
+meas tran tck2 when v(ck)=$&vh rise=2
+meas tran tck3 when v(ck)=$&vh rise=3
+let tck_v = tck3 - tck2
+let tck0 = tck2 - tck_v
+let tg_v = 10.0625*tck_v
 let above = v(ckg) gt vh
 let npts = length(above)
 let rises = above[1,npts-1] gt above[0,npts-2]
@@ -52,9 +56,8 @@ while k <= njudge
   meas tran tr when v(ckg)=$&vh rise=$&k > /dev/null
   meas tran tf when v(ckg)=$&vh fall=$&k > /dev/null
   meas tran pk max v(ckg) from=$&tr to=$&tf > /dev/null
-  * the CK rising edge before it: CK crosses vreg/2 at (m + 0.5) tck + 10 ps
-  let m = floor((tr - 0.5*tck_v - 10p)/tck_v)
-  let d = tr - (m + 0.5)*tck_v - 10p
+  let m = floor((tr - tck0)/tck_v)
+  let d = tr - tck0 - m*tck_v
   if d > 200p
     let strays = strays + 1
   else
@@ -71,14 +74,14 @@ while k <= njudge
   end
   let k = k + 1
 end
-* expected: CK pulses inside each open window, +-1 at each end
+* whole pulses expected: the CK edges inside each open window, two fewer to one more
 let expect_min = 0
 let expect_max = 0
 let w = 1
-while w < 17
-  let t_open = w*tg_v + 25p
-  let t_close = (w + 1)*tg_v + 25p
-  let n = floor((t_close - 0.5*tck_v - 10p)/tck_v) - floor((t_open - 0.5*tck_v - 10p)/tck_v)
+while w < 2*nwin
+  let t_open = w*tg_v + 75p
+  let t_close = (w + 1)*tg_v + 75p
+  let n = floor((t_close - tck0)/tck_v) - floor((t_open - tck0)/tck_v)
   let expect_min = expect_min + n - 2
   let expect_max = expect_max + n + 1
   let w = w + 2

@@ -1,45 +1,39 @@
-* ckgate - glitch-free clock gate in front of deslo's multi-modulus divider.
-*
-* What it does: CKG = CK . L, where L is GATE caught by a static latch that is
-* transparent only while CK is low (the usual latch-and-AND clock gate). L can
-* change only while CK is low, when the AND output is low anyway, so opening
-* or closing the gate at any phase of CK makes no runt and no extra edge: CKG
-* passes whole CK high phases or none. With GATE low, CKG is low and still.
-* GATE is 1.2 V logic that changes on REF (asynchronous to CK); it enters
-* through an inverter at VREG (a 1.2 V gate level only turns its pmos off
-* harder). A GATE edge inside the latch's ~20 ps aperture at the CK rising
-* edge can leave L metastable; it then has the CK high phase (>= 250 ps, tau
-* ~ 10 ps) to settle, so a runt needs an edge within ~1e-10 s of it.
-* Budget (architecture, ckgate row): glitch-free; adds no edge outside the
-* window. Delay CK -> CKG is on the MMD's path to retime (setup on CKB), so
-* the AND is a fast NAND2 + inverter.
-* CK load: ~4.9 um of gate (~10 fF).
-* Status: first cut, simulated at tt only (benches/ckgate.sp).
+* ckgate - clock gate: GATE through two latches (CK high, then CK low), AND with CK
 
 .subckt ckgate VREG VSS CK GATE CKG
-* local clock complement for the latch
-XN1  ckn  CK    VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1  $ drives only 2 latch gates: small, light on CK
-XP1  ckn  CK    VREG VREG sg13_lv_pmos w=0.6u l=0.13u ng=1  $ 2x n for a balanced edge
-* GATE (1.2 V) into the VREG domain
-XN2  gi   GATE  VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1  $ GATE moves at 150 MHz: near-minimum
-XP2  gi   GATE  VREG VREG sg13_lv_pmos w=0.6u l=0.13u ng=1  $ off at GATE = 1.2 V (Vgs +0.2 V)
-* latch input stage: clocked inverter, on while CK is low: la = GATE
-XP3  l1   gi    VREG VREG sg13_lv_pmos w=0.6u l=0.13u ng=1  $ data p
-XP4  la   CK    l1   VREG sg13_lv_pmos w=0.6u l=0.13u ng=1  $ clock p (on while CK low)
-XN3  la   ckn   l2   VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1  $ clock n (on while CK low)
-XN4  l2   gi    VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1  $ data n
-* latch keeper: lb = /la, clocked inverter back onto la while CK is high
-XN5  lb   la    VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1  $ keeper inverter, minimum-ish
-XP5  lb   la    VREG VREG sg13_lv_pmos w=0.6u l=0.13u ng=1  $ keeper inverter
-XP6  k1   lb    VREG VREG sg13_lv_pmos w=0.3u l=0.13u ng=1  $ feedback p, weak: the input stage wins
-XP7  la   ckn   k1   VREG sg13_lv_pmos w=0.3u l=0.13u ng=1  $ feedback clock p (on while CK high)
-XN6  la   CK    k2   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 $ feedback clock n (on while CK high)
-XN7  k2   lb    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 $ feedback n, weak
-* AND: nd = /(CK . la), CKG = /nd
-XN8  nd   CK    n1   VSS  sg13_lv_nmos w=2u l=0.13u ng=2    $ 2-high stack, CK on top (late input): nd falls in ~25 ps
-XN9  n1   la    VSS  VSS  sg13_lv_nmos w=2u l=0.13u ng=2    $ 2-high stack, la is static: wider foot
-XP8  nd   CK    VREG VREG sg13_lv_pmos w=2u l=0.13u ng=2    $ nd rises (CKG falls) as fast as it falls: keeps CKG's duty for the TSPC precharge
-XP9  nd   la    VREG VREG sg13_lv_pmos w=0.5u l=0.13u ng=1  $ parallel p: holds nd high while the gate is shut, small
-XN10 CKG  nd    VSS  VSS  sg13_lv_nmos w=3u l=0.13u ng=3    $ falling CKG as fast as rising: cell 0's TSPC precharge needs the low phase
-XP10 CKG  nd    VREG VREG sg13_lv_pmos w=4u l=0.13u ng=4    $ rising CKG is timed (MMD -> retime): 4u p
+XN1  ckn  CK    VSS  VSS  sg13_lv_nmos w=1u l=0.13u ng=1    $ drives ckp's inverter and 3.6 um of latch clocks
+XP1  ckn  CK    VREG VREG sg13_lv_pmos w=2u l=0.13u ng=1    $ 2x n
+XN2  ckp  ckn   VSS  VSS  sg13_lv_nmos w=0.6u l=0.13u ng=1  $ drives latch 1's 2.2 um of clocks
+XP2  ckp  ckn   VREG VREG sg13_lv_pmos w=1.2u l=0.13u ng=1  $ 2x n
+XN3  gi   GATE  VSS  VSS  sg13_lv_nmos w=0.4u l=0.13u ng=1  $ GATE moves at 150 MHz: small
+XP3  gi   GATE  VREG VREG sg13_lv_pmos w=0.8u l=0.13u ng=1  $ off at GATE = 1.2 V (Vgs +0.2 V)
+* latch 1, open while ckp is high: ma = GATE, caught at ckp falling
+XP4  m1   gi    VREG VREG sg13_lv_pmos w=1.5u l=0.13u ng=1  $ data p: ma follows GATE within a CK high phase at ss
+XP5  ma   ckn   m1   VREG sg13_lv_pmos w=1.5u l=0.13u ng=1  $ clock p next to ma
+XN4  ma   ckp   m2   VSS  sg13_lv_nmos w=1u l=0.13u ng=1    $ clock n next to ma
+XN5  m2   gi    VSS  VSS  sg13_lv_nmos w=1u l=0.13u ng=1    $ data n
+XN6  mb   ma    VSS  VSS  sg13_lv_nmos w=0.4u l=0.13u ng=1  $ loop inverter, small: light on ma
+XP6  mb   ma    VREG VREG sg13_lv_pmos w=0.8u l=0.13u ng=1  $ 2x n
+XP7  m3   mb    VREG VREG sg13_lv_pmos w=1.2u l=0.13u ng=1  $ keeper near the input's strength: off while open, it resolves ma fast
+XP8  ma   ckp   m3   VREG sg13_lv_pmos w=1.2u l=0.13u ng=1  $ keeper clock p, on while ckp is low
+XN7  ma   ckn   m4   VSS  sg13_lv_nmos w=0.6u l=0.13u ng=1  $ keeper clock n
+XN8  m4   mb    VSS  VSS  sg13_lv_nmos w=0.6u l=0.13u ng=1  $ keeper data n
+* latch 2, open while CK is low (shut before latch 1 opens), ma straight in: lx = /GATE
+XP9  l1   ma    VREG VREG sg13_lv_pmos w=1.5u l=0.13u ng=1  $ data p: lx and en settle within a CK low phase at ss
+XP10 lx   CK    l1   VREG sg13_lv_pmos w=1.5u l=0.13u ng=1  $ clock p next to lx
+XN9  lx   ckn   l2   VSS  sg13_lv_nmos w=1u l=0.13u ng=1    $ clock n next to lx
+XN10 l2   ma    VSS  VSS  sg13_lv_nmos w=1u l=0.13u ng=1    $ data n
+XN11 en   lx    VSS  VSS  sg13_lv_nmos w=0.8u l=0.13u ng=1  $ en = GATE: loop inverter, drives the AND's 2.5 um
+XP11 en   lx    VREG VREG sg13_lv_pmos w=1.6u l=0.13u ng=1  $ 2x n
+XP12 l3   en    VREG VREG sg13_lv_pmos w=0.3u l=0.13u ng=1  $ keeper, weak: lx only holds
+XP13 lx   ckn   l3   VREG sg13_lv_pmos w=0.3u l=0.13u ng=1  $ keeper clock p, on while CK is high
+XN12 lx   CK    l4   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 $ keeper clock n
+XN13 l4   en    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 $ keeper data n
+* AND: nd = /(CK . en), CKG = /nd
+XN14 nd   CK    n1   VSS  sg13_lv_nmos w=2u l=0.13u ng=2    $ CK on top (late input): nd falls in ~25 ps
+XN15 n1   en    VSS  VSS  sg13_lv_nmos w=2u l=0.13u ng=2    $ en is static: wide foot
+XP14 nd   CK    VREG VREG sg13_lv_pmos w=2u l=0.13u ng=2    $ CKG falls as fast as it rises: cell 0 needs its low phase
+XP15 nd   en    VREG VREG sg13_lv_pmos w=0.5u l=0.13u ng=1  $ holds nd high while shut
+XN16 CKG  nd    VSS  VSS  sg13_lv_nmos w=3u l=0.13u ng=3    $ falling CKG as fast as rising
+XP16 CKG  nd    VREG VREG sg13_lv_pmos w=4u l=0.13u ng=4    $ rising CKG is timed (MMD to retime)
 .ends ckgate
