@@ -1,0 +1,329 @@
+"""Known answers for the behavioural model's parameters and measurements (model/run.py)."""
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+import run as M  # noqa: E402
+
+CASES = ROOT / "tests/cases"
+
+
+GRID = [15, 25, 35, 45, 50, 55, 65, 75, 85]
+
+
+def blocks_case():
+    """Block figures of a made-up corner with round numbers: VREG 1.0 V, a linear tank
+    (3.5 GHz less 0.8 % a band, 100 MHz/V about half of VREG), an ideal detector line."""
+    osc = {f"f_b{b}_p{p}": 3.5 * (1 - 0.008 * b) + 0.1 * (p / 100 - 0.5) for b in range(16) for p in GRID}
+    return {
+        "ldo": {"vreg_0ma_v": 1.01, "vreg_12ma_v": 0.99, "vreg_settle_us": 0.3, "psrr_10m_db": 20.0},
+        "bias": {"vref_settle_us": 0.8},
+        "osc": osc,
+        "pfd": {"up_dc_5": 0.05, "up_dc_95": 0.95, "tset_ps": 500.0, "trst_ps": 480.0},
+        "vwin": {"lo_thresh_pct": 27.0, "hi_thresh_pct": 73.0},
+        "mmd": {"tpd_ck_to_out_ps": 100.0},
+        "osc_point": {"cvctrl_ff": 250.0, "push_mhz_per_v": -20.0},
+    }
+
+
+# ---- parameters from the block figures
+
+def test_params_from_the_case_figures():
+    p = M.params_for(blocks_case(), "tt")
+    assert p["vreg"] == pytest.approx(1.0)
+    # UP dc 0.05 ... 0.95 V over 5-95 %: slope 1.0 V per unit duty, intercept 0
+    assert p["kup"] == pytest.approx(1.0)
+    assert p["trst_eff"] == pytest.approx(p["tset"])
+    assert p["tset"] == pytest.approx(500e-12)
+    assert p["lo_frac"] == pytest.approx(0.27) and p["hi_frac"] == pytest.approx(0.73)
+    assert p["kpush"] == pytest.approx(-20e6)
+    # 20 dB of rejection: a tenth of the ripple reaches VREG
+    assert p["rip_gain"] == pytest.approx(0.1)
+    assert p["cvar"] == pytest.approx(250e-15 + M.VWIN_INPUT_F + M.WIRE_VCTRL_F)
+    # the case's tank is linear: 3.5 GHz - 0.8 % a band, 100 MHz/V about 50 % of VREG
+    assert M.f_of(p, 0, 0.5) == pytest.approx(3.5e9, rel=1e-9)
+    assert M.kvco_of(p, 3, 0.3) == pytest.approx(100e6, rel=1e-6)
+    assert p["fit_err_pct"] < 1e-6
+
+
+def test_detector_offset_moves_the_reset_delay():
+    b = blocks_case()
+    # the line 0.1 V higher: 10 % of T more UP, so the reset comes 0.1 T later
+    b["pfd"]["up_dc_5"] += 0.1
+    b["pfd"]["up_dc_95"] += 0.1
+    p = M.params_for(b, "tt")
+    assert p["trst_eff"] - p["tset"] == pytest.approx(0.1 * M.T_REF)
+
+
+def test_ripple_5m_figure_is_taken_before_the_psrr_bound():
+    b = blocks_case()
+    b["ldo"]["ripple_5m_db"] = -26.0
+    p = M.params_for(b, "tt")
+    assert p["rip_gain"] == pytest.approx(10 ** (-26 / 20))
+    assert p["ripple_from_psrr"] == 0.0
+
+
+@pytest.mark.parametrize("bench,name", [("pfd", "tset_ps"), ("vwin", "lo_thresh_pct"),
+                                        ("osc_point", "push_mhz_per_v"), ("osc", "f_b7_p45"),
+                                        ("ldo", "vreg_12ma_v")])
+def test_a_missing_figure_is_named(bench, name):
+    b = blocks_case()
+    del b[bench][name]
+    with pytest.raises(M.ModelError, match=name):
+        M.params_for(b, "tt")
+
+
+def test_a_garbled_figure_fails():
+    b = blocks_case()
+    b["pfd"]["tset_ps"] = "5oo"
+    with pytest.raises(M.ModelError, match="tset_ps"):
+        M.params_for(b, "tt")
+
+
+def test_an_unknown_corner_fails():
+    with pytest.raises(Exception, match="nokit|unknown corner"):
+        M.params_for(blocks_case(), "nokit")
+
+
+def test_a_garbled_block_file_fails(tmp_path):
+    bad = tmp_path / "b.json"
+    bad.write_text("{ldo: 1")
+    with pytest.raises(M.ModelError):
+        M.load_blocks(bad)
+
+
+def test_a_garbled_data_file_fails():
+    with pytest.raises(M.ModelError):
+        M.read_dat(CASES / "model_garbled.dat")
+
+
+# ---- the linearised loop: bandwidth and peaking against closed forms
+
+def second_order(k, p):
+    """T = K p / (s^2 + p s + K p): -3 dB bandwidth (Hz) and peaking (dB) in closed form."""
+    wn = math.sqrt(k * p)
+    z = p / (2 * wn)
+    w3 = wn * math.sqrt(1 - 2 * z * z + math.sqrt(4 * z ** 4 - 4 * z * z + 2))
+    pk = 20 * math.log10(1 / (2 * z * math.sqrt(1 - z * z))) if z < 1 / math.sqrt(2) else 0.0
+    return w3 / (2 * math.pi), pk
+
+
+@pytest.mark.parametrize("k,p", [(2 * math.pi * 0.7e6, 2 * math.pi * 5e6),
+                                 (2 * math.pi * 1.0e6, 2 * math.pi * 1.5e6),
+                                 (2 * math.pi * 0.5e6, 2 * math.pi * 0.8e6)])
+def test_bandwidth_and_peaking_of_a_second_order_loop(k, p):
+    # G = K / (s (1 + s/p)) with K = kvco vpd / n: kvco 1 Hz/V, vpd 1 V, n = 1
+    n = 20.0
+    filt = M.two_pole_filter(p / (2 * math.pi), 1e15)
+    f = np.logspace(3, 8, 20000)
+    h = M.closed_loop(k * n, 1.0, n, filt, f, zoh=False)
+    bw, pk = M.bandwidth_peaking(h, f)
+    bw0, pk0 = second_order(k, p)
+    assert bw == pytest.approx(bw0, rel=2e-3)
+    assert pk == pytest.approx(pk0, abs=0.01)
+
+
+def test_bandwidth_of_a_first_order_loop_doubles_with_the_gain():
+    f = np.logspace(3, 9, 20000)
+    one = M.two_pole_filter(1e15, 1e16)
+    bw1, pk1 = M.bandwidth_peaking(M.closed_loop(1e6 * 2 * math.pi, 1.0, 1.0, one, f, zoh=False), f)
+    bw2, _ = M.bandwidth_peaking(M.closed_loop(2e6 * 2 * math.pi, 1.0, 1.0, one, f, zoh=False), f)
+    assert bw1 == pytest.approx(1e6, rel=2e-3)
+    assert bw2 / bw1 == pytest.approx(2.0, rel=2e-3)
+    assert pk1 == 0.0
+
+
+def test_a_loop_that_never_falls_3_db_fails():
+    f = np.logspace(3, 5, 100)
+    with pytest.raises(M.ModelError):
+        M.bandwidth_peaking(np.ones(len(f)), f)
+
+
+def test_filter_poles_from_a_known_two_pole_filter():
+    p1, p2 = M.filter_poles(M.two_pole_filter(2.2e6, 4.4e6))
+    assert p1 == pytest.approx(2.2e6, rel=1e-6)
+    assert p2 == pytest.approx(4.4e6, rel=1e-6)
+
+
+# ---- settling, frequency per cycle, worst of
+
+def test_settle_time_of_a_known_exponential():
+    t = np.arange(2000) * M.T_REF
+    tau = 0.5e-6
+    err = 1000.0 * np.exp(-t / tau)            # ppm
+    got = M.settle_time(err, t, 10.0, 0.0)
+    want = tau * math.log(1000.0 / 10.0)
+    assert got == pytest.approx(want, abs=M.T_REF)
+    # from a later start, less that start
+    assert M.settle_time(err, t, 10.0, 1e-7) == pytest.approx(want - 1e-7, abs=M.T_REF)
+
+
+def test_settle_time_counts_the_last_excursion():
+    t = np.arange(100) * M.T_REF
+    err = np.zeros(100)
+    err[[5, 60]] = 20.0                        # out at 5 and again at 60
+    assert M.settle_time(err, t, 10.0) == pytest.approx(t[61])
+    err[99] = 20.0                             # still out at the end: no answer
+    with pytest.raises(M.ModelError):
+        M.settle_time(err, t, 10.0)
+
+
+def test_cycle_frequency_from_phase():
+    fref = 3.474e9
+    tref = np.arange(50) * M.T_REF
+    t = np.linspace(0, tref[-1], 5001)
+    for df in (1e3, 2e3):                      # 1 kHz and twice it above fref
+        fk = M.cycle_freqs(t, df * t, fref, tref)
+        assert np.allclose(fk, fref + df, rtol=0, atol=1e-3)
+    w = M.window_freqs(np.arange(20.0), 16)
+    assert len(w) == 5 and w[0] == pytest.approx(7.5) and w[-1] == pytest.approx(11.5)
+
+
+@pytest.mark.parametrize("vals", [[1.0, 3.0, 2.0], [3.0, 2.0, 1.0], [2.0, 1.0, 3.0]])
+def test_worst_picks_in_any_order(vals):
+    assert M.worst(vals, max) == 3.0
+    assert M.worst(vals, min) == 1.0
+
+
+def test_worst_of_nothing_or_nan_fails():
+    with pytest.raises(M.ModelError):
+        M.worst([], max)
+    with pytest.raises(M.ModelError):
+        M.worst([1.0, float("nan")], max)
+
+
+# ---- spurs
+
+def test_reference_spur_of_a_known_ripple():
+    # 1 mV at 150 MHz on 100 MHz/V: beta = 6.67e-4, sideband -69.54 dBc
+    assert M.narrowband_spur_dbc(100e6, 1e-3, 150e6) == pytest.approx(20 * math.log10(1e5 / 3e8), abs=1e-9)
+    assert M.narrowband_spur_dbc(100e6, 2e-3, 150e6) - M.narrowband_spur_dbc(100e6, 1e-3, 150e6) == \
+        pytest.approx(20 * math.log10(2), abs=1e-9)
+
+
+def test_tone_amplitude_of_a_known_sine():
+    t = np.linspace(0, 20 / 150e6, 20001)
+    v = 0.3 + 2e-3 * np.sin(2 * np.pi * 150e6 * t + 0.4) + 1e-3 * np.sin(2 * np.pi * 300e6 * t)
+    assert M.tone_amplitude(t, v, 150e6, t[0], t[-1]) == pytest.approx(2e-3, rel=1e-4)
+
+
+def test_reference_spur_from_the_detector_pulse():
+    # UP 1 V at 50 %: fundamental 2/pi V; a flat filter of 1e-3 passes 0.6366 mV
+    p = {"kup": 1.0, "vreg": 1.0, "a0_0": 3.5e9, "a1_0": 100e6, "a2_0": 0.0, "a3_0": 0.0}
+    r = M.ref_spur(p, lambda f: 1e-3, 0.58, 0, 0.5)
+    assert r["vripple_v"] == pytest.approx(2 / math.pi * 1e-3)
+    assert r["spur_dbc"] == pytest.approx(M.narrowband_spur_dbc(100e6, 2 / math.pi * 1e-3, 150e6))
+
+
+@pytest.mark.parametrize("amp", [1e-3, 2e-3])
+def test_a_spur_of_known_size_in_a_synthetic_spectrum(amp):
+    n = 1 << 17
+    k = np.arange(n)
+    rng = np.random.default_rng(7)
+    f0 = 4096 * 150e6 / n                      # on a bin, 4.69 MHz
+    theta = amp * np.cos(2 * np.pi * f0 * k / 150e6) + 1e-7 * rng.standard_normal(n)
+    r = M.spur_level(theta)
+    assert r["found_dbc"] == pytest.approx(20 * math.log10(amp / 2), abs=0.3)
+
+
+def test_a_spectrum_with_no_spur_reads_its_floor():
+    rng = np.random.default_rng(3)
+    r = M.spur_level(1e-6 * rng.standard_normal(1 << 15))
+    assert r["found_dbc"] == -np.inf
+    assert r["spur_dbc"] == r["floor_dbc"]
+
+
+# ---- judging a run from reset: lock flag, its error, relock
+
+def synthetic_run(err_ppm_of_t, t_lock, fcw0=0.58, t_stop=6e-6):
+    f_t = M.tuning.target(fcw0)[0]
+    t = np.linspace(0, t_stop, 60001)
+    dt = t[1] - t[0]
+    ph = np.concatenate([[0.0], np.cumsum(f_t * err_ppm_of_t(t[:-1]) * M.PPM * dt)])
+    data = {"time": t, "ph": ph, "lock": (t >= t_lock).astype(float), "vctrl": 0.4 + 0 * t,
+            "vreg": 1.0 + 0 * t, "b0": 1.0 + 0 * t, "b1": 0 * t, "b2": 1.0 + 0 * t, "b3": 0 * t}
+    tref = M.ref_edges(int(t_stop / M.T_REF) - 1, 0.0)
+    return data, tref, f_t
+
+
+def test_judge_a_run_from_reset():
+    tau = 0.4e-6
+    data, tref, f_t = synthetic_run(lambda t: 1000 * np.exp(-(t - 1e-6).clip(0) / tau) * (t > 1e-6), 3e-6)
+    recs = M.judge_logic_run({}, data, tref, 0.0, [(1e-6, 0.58)], 6e-6)
+    r = recs[0]
+    assert r["band"] == 5
+    assert r["duty_pct"] == pytest.approx(40.0)
+    assert r["lock_t"] == pytest.approx(3e-6, abs=1e-9)
+    # the 16-cycle average before LOCK: 1000 exp(-t/tau) averaged over its last 16 periods
+    k = np.arange(16)
+    tm = 3e-6 - (k + 0.5) * M.T_REF - 1e-6
+    assert r["lock_err_ppm"] == pytest.approx(np.mean(1000 * np.exp(-tm / tau)), rel=0.02)
+    # within 10 ppm: the 16-cycle window (ending t) reads ~10 ppm at t = tau ln(100) + 8 T
+    want = tau * math.log(1000 / 10) + 8 * M.T_REF
+    assert r["settle_us"] * 1e-6 == pytest.approx(want, abs=2 * M.T_REF)
+
+
+def test_no_lock_flag_reads_never():
+    data, tref, f_t = synthetic_run(lambda t: 0 * t, 1.0)
+    r = M.judge_logic_run({}, data, tref, 0.0, [(1e-6, 0.58)], 6e-6)[0]
+    assert r["lock_t"] == float("inf")
+    assert math.isnan(r["lock_err_ppm"])
+
+
+# ---- stimulus
+
+def test_stimulus_edges_and_files(tmp_path):
+    edges = M.stimulus(tmp_path / "stim.txt", 100e-9, 0.4e-9, writes=[(5, 0, 38011)], step_at=10,
+                       step_s=0.5e-9)
+    assert edges[1] - edges[0] == pytest.approx(M.T_REF)
+    assert edges[11] - edges[10] == pytest.approx(M.T_REF)
+    assert edges[10] - edges[9] == pytest.approx(M.T_REF + 0.5e-9)
+    ctrl = (tmp_path / "stim.txt").read_text().split("\n")
+    data = (tmp_path / "data.txt").read_text().split("\n")
+    assert all(len(l.split()) == 6 for l in ctrl if l)          # time + 5 columns
+    assert all(len(l.split()) == 17 for l in data if l)         # time + 16 (a d_source takes 20)
+    word = [l for l in data if l and not l.startswith("0 ")][0].split()[1:]
+    assert int("".join(w[0] for w in word), 2) == 38011
+
+
+def test_stimulus_refuses_an_event_too_early(tmp_path):
+    with pytest.raises(M.ModelError):
+        M.stimulus(tmp_path / "stim.txt", 50e-9, 0.1e-9)
+
+
+# ---- the command: bad input stops before anything runs
+
+@pytest.mark.parametrize("args,msg", [(["--fcw", "0.9"], "outside"), (["--fcw", "abc"], "not a number"),
+                                      (["--fcw", "0.5", "--corner", "nokit"], "unknown corner")])
+def test_relock_command_refuses_bad_input(tmp_path, args, msg):
+    r = subprocess.run([sys.executable, str(ROOT / "model/run.py"), "relock", "--dir", str(tmp_path / "x"),
+                        *args], capture_output=True, text=True, timeout=60)
+    assert r.returncode != 0
+    assert msg in r.stderr
+    assert not (tmp_path / "x").exists()
+
+
+# ---- the model itself: a short run on a preset band
+
+@pytest.mark.skipif(not (shutil.which("ngspice") and shutil.which("openvaf") and shutil.which("verilator")),
+                    reason="needs ngspice, openvaf and verilator")
+def test_preset_run_holds_the_word(tmp_path):
+    """Started at the lock point, the loop's output averages the word's frequency."""
+    pytest.importorskip("scipy")
+    p = M.params_for(blocks_case(), "tt")
+    fcw = 0.58
+    f_out, _ = M.tuning.target(fcw)
+    band, v = M.nearest_band(p, f_out)
+    data, tref, secs = M.preset_run(p, fcw, band, tmp_path / "run", "tt", 160)
+    fk = M.cycle_freqs(data["time"], data["ph"], f_out, tref[:160])
+    assert abs(np.mean(fk[40:]) / f_out - 1) < 20e-6
+    # the divider's mean ratio: one threshold step per REF period, 2 (11 + FCW) VCO cycles
+    tdiv = M.div_edges(data, p, fcw)
+    assert len(tdiv) == pytest.approx(160, abs=2)
