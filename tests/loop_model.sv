@@ -1,14 +1,4 @@
-// loop_model - deslo's loop around deslo_ctrl, as equations: oscillator bands, detector, filter, divider, vwin
-//
-// typed in from the figures of `make model CORNER=tt` in the README's results table at tt
-// (the fitted model does not exist yet): 16 bands over 3.243-3.760 GHz across VCTRL 15-85 %
-// of VREG, Kvco 97.6 / 115.8 / 99.0 MHz/V at 25 / 50 / 75 % in band 8, VREG 1.0 V.
-// from the architecture: detector gain VREG / 2 pi per radian (UP = duty x VREG),
-// filter poles 2 and 4 MHz, vwin at 27 % and 73 % of VREG.
-// band centres: 1/f^2 linear in the code (binary capacitor bank); Kvco scales as f^3;
-// bell over VCTRL: K(v) = K0 (1 - 2.42 (v - 0.5)^2), 2.42 from 97.6-99.0 against 115.8.
-// the two end centres are solved in init() so that band 0 ends at 3.760 GHz at 85 % and
-// band 15 at 3.243 GHz at 15 %.
+// loop_model - deslo's loop around deslo_ctrl: oscillator bands, detector, filter, divider, vwin
 `timescale 1ps/1fs
 module loop_model (
     input  logic       ref_clk,
@@ -23,16 +13,18 @@ module loop_model (
     output logic       lo,
     output logic       hi
 );
-    localparam real F_TOP   = 3.760e9;   // band 0 at 85 %
-    localparam real F_BOT   = 3.243e9;   // band 15 at 15 %
-    localparam real K8      = 115.8e6;   // Hz/V, band 8 at 50 %
-    localparam real BELL    = 2.42;
-    localparam real VREG    = 1.0;
-    localparam real P1      = 2.0e6;     // filter poles, Hz
-    localparam real P2      = 4.0e6;
-    localparam real V_LO    = 0.27;
-    localparam real V_HI    = 0.73;
-    localparam real PI      = 3.14159265358979;
+    // typed in from the results of `make model CORNER=tt` in the README (no fitted model yet)
+    localparam real F_TOP = 3.760e9;     // band 0 at 85 % of VREG
+    localparam real F_BOT = 3.243e9;     // band 15 at 15 %
+    localparam real K8    = 115.8e6;     // Hz/V, band 8 at 50 %
+    localparam real BELL  = 2.42;        // 97.6 and 99.0 MHz/V at 25 and 75 %: K8 (1 - 2.42 (v - 0.5)^2)
+    localparam real VREG  = 1.0;
+    // the loop's design values
+    localparam real P1    = 2.0e6;       // filter poles, Hz
+    localparam real P2    = 4.0e6;
+    localparam real V_LO  = 0.27;        // vwin taps, of VREG
+    localparam real V_HI  = 0.73;
+    localparam real PI    = 3.14159265358979;
 
     // knobs the bench sets per case
     real    tank      = 1.0;             // every band's frequency times this
@@ -41,6 +33,7 @@ module loop_model (
     integer slip      = 0;               // > 0: one div pulse dropped every slip REF cycles (closed loop)
     integer v_start   = 0;               // divider state at start
     integer rank2_start = 7;             // modulus held by mod_reg rank 2 at start
+    real    mis [0:15];                  // each band's frequency off the 1/f^2 law, fraction
 
     real    inv_a, inv_b;                // 1/f^2 = inv_a + inv_b x code at 50 %
     real    x1, x2;                      // filter states, x2 = VCTRL (V)
@@ -60,6 +53,8 @@ module loop_model (
     integer win_count;                   // gated edges of the last window
     real    phi_next;
 
+    // band centres at 50 %: 1/f^2 linear in the code; Kvco as f^3; init() solves the two
+    // end centres so that the ends fall on F_TOP and F_BOT
     function real fc(input integer code);
         fc = 1.0 / $sqrt(inv_a + inv_b * code);
     endfunction
@@ -88,13 +83,13 @@ module loop_model (
             if (u < 0.0) u = 0.0;
             if (u > 1.0) u = 1.0;
             x = u - 0.5;
-            fosc = tank * (fc_t[code] + kv_t[code] * VREG * (x - BELL * x * x * x / 3.0));
+            fosc = tank * (1.0 + mis[code]) * (fc_t[code] + kv_t[code] * VREG * (x - BELL * x * x * x / 3.0));
         end
     endfunction
 
     task init();
         real f0, f15;
-        f0 = 3.715e9; f15 = 3.274e9;
+        f0 = 3.715e9; f15 = 3.274e9;            // first guesses
         for (int i = 0; i < 60; i++) begin
             inv_a = 1.0 / (f0 * f0);
             inv_b = (1.0 / (f15 * f15) - inv_a) / 15.0;
@@ -106,6 +101,7 @@ module loop_model (
         for (int k = 0; k < 16; k++) begin
             fc_t[k] = fc(k);
             kv_t[k] = kv(k);
+            mis[k]  = 0.0;
         end
     endtask
 
@@ -148,7 +144,8 @@ module loop_model (
         end
     end
 
-    // detector: REF sets UP, DIV resets it; SEARCH makes UP = REF/2. vwin: clocked by REF.
+    // detector: REF sets UP, DIV resets it (VREG / 2 pi a radian); SEARCH makes UP = REF/2.
+    // vwin: clocked by REF
     always @(posedge ref_clk) begin
         advance();
         if (search) up = ~up;
@@ -181,7 +178,8 @@ module loop_model (
             if (gate && !gate_en) gated = 0;
             if (!gate && gate_en) win_count = gated;
             gate_en = gate;
-            // MMD on the gated CK: counts up to its modulus, OUT for one CK period from the wrap
+            // MMD on the gated CK: counts up to its modulus, OUT for one CK period from the wrap;
+            // s is the cells' ripple down count, OUT rising on its step from 2 to 1
             if (gate_en) begin
                 gated = gated + 1;
                 v = v + 1;

@@ -189,8 +189,9 @@ module tb_deslo_ctrl;
         wait_search(bs);
         check(exp_b < 0 || bs == exp_b, $sformatf("%s: search ends on band %0d, the nearer is %0d", name, bs, exp_b));
         wait_lock(3000, rose);
-        check(rose, $sformatf("%s: no lock within 20 us", name));
+        check(rose, $sformatf("%s: no lock", name));
         if (rose) begin
+            check(rise_t - t0 <= 20.0e6, $sformatf("%s: lock %.2f us after reset", name, (rise_t - t0) / 1.0e6));
             $display("  %s: band %0d, lock %.2f us after reset, %.2f ppm, lock point %.1f %%",
                      name, b, (rise_t - t0) / 1.0e6, rise_ppm, rise_pt);
             check(rise_ppm < 10.0 && rise_ppm > -10.0, $sformatf("%s: output %.2f ppm off when lock rose", name, rise_ppm));
@@ -214,6 +215,7 @@ module tb_deslo_ctrl;
         wait_lock(n_wait, rose);
         check(rose, $sformatf("%s: no lock within %.1f us of the word write", name, n_wait * T_REF / 1.0e6));
         if (rose) begin
+            check(rise_t - t0 <= n_wait * T_REF, $sformatf("%s: lock %.2f us after the write", name, (rise_t - t0) / 1.0e6));
             $display("  %s: band %0d, lock %.2f us after the write, %.2f ppm, lock point %.1f %%",
                      name, b, (rise_t - t0) / 1.0e6, rise_ppm, rise_pt);
             check(rise_ppm < 10.0 && rise_ppm > -10.0, $sformatf("%s: output %.2f ppm off when lock rose", name, rise_ppm));
@@ -229,6 +231,7 @@ module tb_deslo_ctrl;
         case_fail = 0;
         $display("case %s", name);
         m.tank = 1.0; m.f_fixed = 0.0; m.slip = 0; m.v_start = 0; m.rank2_start = 7; m.div_pw = 500.0;
+        for (k = 0; k < 16; k++) m.mis[k] = 0.0;
         if (name == "range") begin
             power_up(-1);
             foreach (words[i]) begin
@@ -253,8 +256,8 @@ module tb_deslo_ctrl;
         cold(51708, name);
         end else if (name == "relock") begin
             cold(24117, "relock: cold 0.368");
-            relock(51708, "relock: 0.368 -> 0.789", 900);
-            relock(24117, "relock: 0.789 -> 0.368", 900);
+            relock(51708, "relock: 0.368 -> 0.789", 600);
+            relock(24117, "relock: 0.789 -> 0.368", 600);
         end else if (name == "refuse") begin
             cold(38011, "refuse: cold 0.58");
             bl = b;
@@ -287,7 +290,7 @@ module tb_deslo_ctrl;
             wait_lock(4500, rose);
             check(!rose, "slip: lock rose with the divider slipping one count a window");
             $display("  lock rises %0d times in 30 us", n_rise);
-        end else if (name == "r8") begin
+        end else if (name == "div_4p2ns") begin
             // every band at 3.8095 GHz: div every 4.2 ns (16 oscillator periods), 0.5 ns pulses
             m.f_fixed = 3.8095e9;
             m.div_pw = 500.0;
@@ -296,16 +299,16 @@ module tb_deslo_ctrl;
             nf = 256.0 * 3.8095e9 / (2.0 * F_REF);
             $display("  %0d windows, last (256 cycles) %0d CK, expected %0d +-1; div period %.1f ps, pulse %.1f ps",
                      n_win, last_count, nf, div_per_min, div_pw_min);
-            check(n_win == 4, "r8: not four windows");
-            check(last_count >= nf - 1 && last_count <= nf + 1, "r8: last window count");
-            check(div_per_min < 4210.0 && div_pw_min <= 500.5, "r8: the divider ran slower or wider than the case");
+            check(n_win == 4, "div_4p2ns: not four windows");
+            check(last_count >= nf - 1 && last_count <= nf + 1, "div_4p2ns: last window count");
+            check(div_per_min < 4210.0 && div_pw_min <= 500.5, "div_4p2ns: the divider ran slower or wider than the case");
             cycles(4);
             rd(2'd2, st0);
-            check(st0[1] && st0[3:2] == 2'd2, $sformatf("r8: status %h", st0));
-        end else if (name == "r18_drift") begin
+            check(st0[1] && st0[3:2] == 2'd2, $sformatf("div_4p2ns: status %h", st0));
+        end else if (name == "tank_drift") begin
             // locked at word 43000 on band 7 (lock point 57 %), then the tank drifts 1.5 % slower
             // over 15 us: band 6 would lock at 78 %, band 5 at 51 %
-            cold(43000, "r18_drift: cold 0.656");
+            cold(43000, "tank_drift: cold 0.656");
             b0 = b;
             nf = n_rise;
             for (k = 0; k < 2250; k++) begin
@@ -316,23 +319,23 @@ module tb_deslo_ctrl;
             wait_lock(1500, rose);
             $display("  drift 1.5 %%: band %0d -> %0d, lock rose %0d times, last %.2f ppm, lock point %.1f %%",
                      b0, b, n_rise - nf, rise_ppm, rise_pt);
-            check(rose && lock, "r18_drift: not locked after the drift");
-            check(b == b0 - 2, "r18_drift: not two band steps");
-            check(rise_ppm < 10.0 && rise_ppm > -10.0, "r18_drift: ppm at lock");
-            check(rise_pt >= 25.0 && rise_pt <= 75.0, "r18_drift: lock point");
+            check(rose && lock, "tank_drift: not locked after the drift");
+            check(b == b0 - 2, "tank_drift: not two band steps");
+            check(rise_ppm < 10.0 && rise_ppm > -10.0, "tank_drift: ppm at lock");
+            check(rise_pt >= 25.0 && rise_pt <= 75.0, "tank_drift: lock point");
             // the table shifted by two: 0.58 lands on band 5 (lock point 32 % on the moved tank)
-            relock(38011, "r18_drift: then 0.58", 900);
-            check(b == 5, $sformatf("r18_drift: 0.58 on band %0d: 5 expected (its band in the table, 7, less the two steps)", b));
-            check(dut.u_seq.steps == 0, "r18_drift: 0.58 needed a band step");
-        end else if (name == "r18_jump") begin
+            relock(38011, "tank_drift: then 0.58", 900);
+            check(b == 5, $sformatf("tank_drift: 0.58 on band %0d: 5 expected (its band in the table, 7, less the two steps)", b));
+            check(dut.u_seq.steps == 0, "tank_drift: 0.58 needed a band step");
+        end else if (name == "tank_jump") begin
             // the table filled at word 43000 on band 7; the tank then 1.5 % slower and the word
             // written again: the table's band 7 cannot reach it, band 6 locks at 78 %, band 5 at 51 %
-            cold(43000, "r18_jump: cold 0.656");
+            cold(43000, "tank_jump: cold 0.656");
             b0 = b;
             m.advance();
             m.tank = 0.985;
-            relock(43000, "r18_jump: the same word after the jump", 1500);
-            check(b == b0 - 2, $sformatf("r18_jump: band %0d -> %0d, not two steps", b0, b));
+            relock(43000, "tank_jump: the same word after the jump", 1500);
+            check(b == b0 - 2, $sformatf("tank_jump: band %0d -> %0d, not two steps", b0, b));
         end else if (name == "states") begin
             // the divider started in each of its 8 states, rank 2 holding each modulus once
             b0 = -1;
@@ -346,6 +349,29 @@ module tb_deslo_ctrl;
                 check(bs == b0, "states: the search picked another band");
                 check(nearer(38011) < 0 || bs == nearer(38011), "states: not the nearer band");
             end
+        end else if (name == "override") begin
+            // band 8 forced in lock at 0.58 (lock point 63 %), then released back to the table's band
+            cold(38011, "override: cold 0.58");
+            b0 = b;
+            wr(2'd1, 16'h0018);
+            cycles(4);
+            check(b == 4'd8 && !lock, $sformatf("override: band %0d, lock %0d after forcing band 8", b, lock));
+            wait_lock(900, rose);
+            check(rose && b == 4'd8, "override: no lock on band 8");
+            if (rose) $display("  band 8 forced: lock %.2f ppm, lock point %.1f %%", rise_ppm, rise_pt);
+            wr(2'd1, 16'h0008);
+            cycles(4);
+            check(b == b0, $sformatf("override: band %0d after release, %0d before", b, b0));
+            wait_lock(900, rose);
+            check(rose, "override: no lock after release");
+        end else if (name == "bank_mismatch") begin
+            // bands off the 1/f^2 law as a binary bank's mismatch would put them: the table's
+            // interpolation is then off, and vwin's steps must make up for it
+            for (k = 0; k < 16; k++) m.mis[k] = 0.0025 * k[3] - 0.0012 * k[2] + 0.0006 * k[1];
+            cold(24117, "bank_mismatch: cold 0.368");
+            relock(51708, "bank_mismatch: 0.368 -> 0.789", 1200);
+            relock(38011, "bank_mismatch: 0.789 -> 0.58", 1200);
+            relock(24117, "bank_mismatch: 0.58 -> 0.368", 1200);
         end else if (name == "nearer_7" || name == "nearer_8") begin
             // the target a quarter of the way from band 7 to band 8 (7.3 and 21.8 MHz away at
             // VCTRL 50 %), then three quarters: the faster band is the nearer, then the slower
@@ -368,9 +394,9 @@ module tb_deslo_ctrl;
         failures = failures + case_fail;
     endtask
 
-    string cases [15] = '{"range", "cold_0368", "cold_058", "cold_0789", "relock", "refuse",
-                          "calfail_slow", "calfail_fast", "slip", "r8", "r18_drift", "r18_jump", "states",
-                          "nearer_7", "nearer_8"};
+    string cases [17] = '{"range", "cold_0368", "cold_058", "cold_0789", "relock", "refuse",
+                          "calfail_slow", "calfail_fast", "slip", "div_4p2ns", "tank_drift", "tank_jump", "states",
+                          "nearer_7", "nearer_8", "override", "bank_mismatch"};
 
     initial begin
         void'($value$plusargs("word=%d", word_arg));

@@ -3,7 +3,7 @@
 Seen: `python3 benches/logic.py` with the first sequencer (LOCK after two good 64-cycle windows
 that began 0.64 us after a word write, 0.21 us after a band step): LOCK rose 1.76 us after a
 word write at 12.7 ppm (0.368 -> 0.789) and 38.1 ppm (0.789 -> 0.368); 1.07 us after the
-second of two band steps at 72.9-92.1 ppm (cases r18_drift and r18_jump). After the cold
+second of two band steps at 72.9-92.1 ppm (cases tank_drift and tank_jump). After the cold
 start, 2.35 us after the loop closed, it was within 3 ppm.
 
 Cause: the loop's own pace. At the bench's figures (Kvco 116 MHz/V, VREG 1.0 V, N about 23,

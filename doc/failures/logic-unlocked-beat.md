@@ -1,6 +1,6 @@
 # logic: no band step when the band cannot reach the word
 
-Seen: case r18_jump of tests/tb_deslo_ctrl.sv (`python3 benches/logic.py`): the table filled at
+Seen: case tank_jump of tests/tb_deslo_ctrl.sv (`python3 benches/logic.py`): the table filled at
 word 43000 (band 7, lock point 57 %), the tank then 1.5 % slower and the word written again.
 The table's band 7 reaches only 3.482 GHz at full VCTRL against 3.497 GHz: no band step was
 ever taken and LOCK never rose in 20 us.
