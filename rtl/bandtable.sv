@@ -17,8 +17,10 @@ module bandtable #(
     output logic        ready           // a band has been measured since the last clear
 );
 
-    // q = 2^56 / x^2 with x in 1/256 counts, i.e. 2^40 / count^2: linear in the code
-    typedef enum logic [1:0] {IDLE, DIV, SCAN} st_t;
+    // q = 2^56 / x^2 with x in 1/256 counts, i.e. 2^40 / count^2: linear in the code.
+    // a word's band: the code where the line through the two measured bands around its q
+    // (or the two nearest on one side) meets it, rounded to the nearer code
+    typedef enum logic [2:0] {IDLE, SQ, DIV, SEG, QDIV, FIN} st_t;
 
     st_t                st;
     logic [SLOTS-1:0]   valid;
@@ -29,90 +31,78 @@ module bandtable #(
 
     logic               div_meas;       // the quotient goes to a slot, else to the word
     logic [3:0]         div_code;
-    logic [19:0]        x;
-    logic [39:0]        x2;
-    logic [40:0]        r;              // partial remainder over the quotient bit's weight
+    logic [19:0]        x;              // from the held inputs: a measured count or the word
+    logic [39:0]        x2;             // x^2, one bit of x a cycle; then the line's divisor
+    logic [40:0]        r;              // partial remainder over the quotient bit's weight; then the line's dividend
     logic [16:0]        quo;            // quotient bits so far; the last comes with the write
     logic [4:0]         dstep;
     logic               qbit;
     logic [17:0]        q_new;
     logic [17:0]        q_word;
-    logic [3:0]         k;
-    logic [3:0]         best;
-    logic [19:0]        best_err;
 
-    assign x2    = x * x;
+    // the line: k = code_p + (q_word - q_p) (code_r - code_p) / (q_r - q_p), rounded
+    logic [3:0]         code_p;
+    logic               neg;
+    logic [6:0]         t2;             // twice the code offset, floored
+    logic               one;            // one band measured: its code
+
+    assign x     = div_meas ? {meas_count, 8'd0} : 20'd720896 + {4'd0, fcw};
     assign qbit  = r >= {1'b0, x2};
     assign q_new = {quo, qbit};
 
-    function automatic logic [16:0] recip(input logic [3:0] dd);
-        case (dd)
-            4'd1:  recip = 17'd65536;  4'd2:  recip = 17'd32768;  4'd3:  recip = 17'd21845;
-            4'd4:  recip = 17'd16384;  4'd5:  recip = 17'd13107;  4'd6:  recip = 17'd10923;
-            4'd7:  recip = 17'd9362;   4'd8:  recip = 17'd8192;   4'd9:  recip = 17'd7282;
-            4'd10: recip = 17'd6554;   4'd11: recip = 17'd5958;   4'd12: recip = 17'd5461;
-            4'd13: recip = 17'd5041;   4'd14: recip = 17'd4681;   4'd15: recip = 17'd4369;
-            default: recip = 17'd0;
-        endcase
-    endfunction
-
-    // q at code kk: the measured value, else the line through the measured pair around kk,
-    // else through the two nearest on the one side that has them
-    function automatic logic signed [19:0] interp(input logic [3:0] kk);
-        int lo1, lo2, hi1, hi2, hit, p, r_;
-        logic signed [19:0] qp, qr, dq;
-        logic signed [5:0]  dk;
-        logic signed [42:0] prod;
-        lo1 = -1; lo2 = -1; hi1 = -1; hi2 = -1; hit = -1;
-        for (int j = 0; j < SLOTS; j++) begin
-            if (valid[j]) begin
-                if (code_s[j] == kk) hit = j;
-                if (code_s[j] < kk) begin
-                    if (lo1 < 0 || code_s[j] > code_s[lo1]) begin lo2 = lo1; lo1 = j; end
-                    else if (lo2 < 0 || code_s[j] > code_s[lo2]) lo2 = j;
-                end
-                if (code_s[j] > kk) begin
-                    if (hi1 < 0 || code_s[j] < code_s[hi1]) begin hi2 = hi1; hi1 = j; end
-                    else if (hi2 < 0 || code_s[j] < code_s[hi2]) hi2 = j;
-                end
-            end
-        end
-        if (lo1 >= 0 && hi1 >= 0) begin p = lo1; r_ = hi1; end
-        else if (lo2 >= 0)        begin p = lo2; r_ = lo1; end
-        else if (hi2 >= 0)        begin p = hi1; r_ = hi2; end
-        else                      begin p = (lo1 >= 0) ? lo1 : hi1; r_ = -1; end
-        if (hit >= 0) begin
-            interp = $signed({2'b00, q_s[hit]});
-        end else if (p < 0) begin
-            interp = 20'sd0;
-        end else if (r_ < 0) begin
-            interp = $signed({2'b00, q_s[p]});
-        end else begin
-            qp   = $signed({2'b00, q_s[p]});
-            qr   = $signed({2'b00, q_s[r_]});
-            dq   = qr - qp;
-            dk   = $signed({2'b00, kk}) - $signed({2'b00, code_s[p]});
-            prod = dq * dk * $signed({1'b0, recip(code_s[r_] - code_s[p])});
-            interp = qp + 20'(prod >>> 16);
-        end
-    endfunction
-
-    logic signed [19:0] err_s;
-    logic [19:0]        err;
-    logic [3:0]         best_n;
-    logic signed [5:0]  pick_sh;
-    logic [2:0]         slot;           // where a measurement goes: its code's slot, else a free one
-
-    assign err_s   = interp(k) - $signed({2'b00, q_word});
-    assign err     = err_s[19] ? 20'(-err_s) : 20'(err_s);
-    assign best_n  = (err < best_err) ? k : best;
-    assign pick_sh = $signed({2'b00, best_n}) + $signed({shift[4], shift});
-
+    logic [2:0] slot;                   // where a measurement goes: its code's slot, else a free one
     always_comb begin
         slot = 3'(SLOTS - 1);
         for (int j = SLOTS - 1; j >= 0; j--) if (!valid[j]) slot = 3'(j);
         for (int j = SLOTS - 1; j >= 0; j--) if (valid[j] && code_s[j] == div_code) slot = 3'(j);
     end
+
+    // the pair: around q_word if it has both sides, else the two nearest on the one side
+    typedef struct packed {
+        logic        v;
+        logic [3:0]  c;
+        logic [17:0] q;
+    } ent_t;
+    ent_t lo, hi, mn1, mn2, mx1, mx2, pe, re, e;
+    always_comb begin
+        lo = '0; hi = '0; mn1 = '0; mn2 = '0; mx1 = '0; mx2 = '0;
+        for (int j = 0; j < SLOTS; j++) begin
+            e = {valid[j], code_s[j], q_s[j]};
+            if (e.v) begin
+                if (e.q <= q_word && (!lo.v || e.q > lo.q)) lo = e;
+                if (e.q >  q_word && (!hi.v || e.q < hi.q)) hi = e;
+                if (!mn1.v || e.q < mn1.q) begin mn2 = mn1; mn1 = e; end
+                else if (!mn2.v || e.q < mn2.q) mn2 = e;
+                if (!mx1.v || e.q > mx1.q) begin mx2 = mx1; mx1 = e; end
+                else if (!mx2.v || e.q > mx2.q) mx2 = e;
+            end
+        end
+        if (lo.v && hi.v) begin pe = lo;  re = hi;  end
+        else if (!lo.v)   begin pe = mn1; re = mn2; end
+        else              begin pe = mx2; re = mx1; end
+        if (!pe.v) begin pe = re; re = '0; end
+    end
+
+    logic signed [19:0] dqw;            // q_word - q_p
+    logic signed [5:0]  dc;             // code_r - code_p
+    logic signed [25:0] nraw;
+    logic [18:0]        dqr;            // q_r - q_p
+    always_comb begin
+        dqw  = $signed({2'b00, q_word}) - $signed({2'b00, pe.q});
+        dc   = re.v ? $signed({2'b00, re.c}) - $signed({2'b00, pe.c}) : 6'sd0;
+        dqr  = re.v ? {1'b0, re.q} - {1'b0, pe.q} : 19'd0;
+        nraw = dqw * dc;
+    end
+
+    logic [22:0]       num2;
+    logic              sat;             // the offset is past any code
+    logic [7:0]        tr;              // the offset rounded: (t2 + 1) / 2
+    logic signed [8:0] koff;
+    logic signed [8:0] kb;
+    assign num2 = nraw < 0 ? 23'(-nraw) << 1 : 23'(nraw) << 1;
+    assign tr   = sat ? 8'd64 : ({1'b0, t2} + 8'd1) >> 1;
+    assign koff = one ? 9'sd0 : (neg ? -$signed({1'b0, tr}) : $signed({1'b0, tr}));
+    assign kb   = $signed({5'b00000, code_p}) + koff + $signed({{4{shift[4]}}, shift});
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -122,14 +112,16 @@ module bandtable #(
             pick_pend <= 1'b0;
             div_meas  <= 1'b0;
             div_code  <= 4'd0;
-            x         <= 20'd0;
+            x2        <= 40'd0;
             r         <= 41'd0;
             quo       <= 17'd0;
             dstep     <= 5'd0;
             q_word    <= 18'd0;
-            k         <= 4'd0;
-            best      <= 4'd0;
-            best_err  <= 20'd0;
+            code_p    <= 4'd0;
+            neg       <= 1'b0;
+            t2        <= 7'd0;
+            one       <= 1'b0;
+            sat       <= 1'b0;
             done      <= 1'b0;
             band      <= 4'd0;
             ready     <= 1'b0;
@@ -150,20 +142,25 @@ module bandtable #(
             end else begin
                 case (st)
                     IDLE: begin
+                        x2    <= 40'd0;
+                        r     <= 41'd1 << 39;
+                        dstep <= 5'd0;
                         if (meas_we) begin
                             div_meas <= 1'b1;
                             div_code <= meas_code;
-                            x        <= {meas_count, 8'd0};
-                            r        <= 41'd1 << 39;
-                            dstep    <= 5'd0;
-                            st       <= DIV;
+                            st       <= SQ;
                         end else if ((pick_pend || pick) && ready) begin
                             pick_pend <= 1'b0;
                             div_meas  <= 1'b0;
-                            x         <= 20'd720896 + {4'd0, fcw};
-                            r         <= 41'd1 << 39;
-                            dstep     <= 5'd0;
-                            st        <= DIV;
+                            st        <= SQ;
+                        end
+                    end
+                    SQ: begin
+                        x2    <= (x2 << 1) + (x[5'd19 - dstep] ? {20'd0, x} : 40'd0);
+                        dstep <= dstep + 5'd1;
+                        if (dstep == 5'd19) begin
+                            dstep <= 5'd0;
+                            st    <= DIV;
                         end
                     end
                     DIV: begin
@@ -179,22 +176,38 @@ module bandtable #(
                                 ready        <= 1'b1;
                                 st           <= IDLE;
                             end else begin
-                                q_word   <= q_new;
-                                k        <= 4'd0;
-                                best_err <= 20'hfffff;
-                                st       <= SCAN;
+                                q_word <= q_new;
+                                st     <= SEG;
                             end
                         end
                     end
-                    SCAN: begin
-                        best_err <= (err < best_err) ? err : best_err;
-                        best     <= best_n;
-                        k        <= k + 4'd1;
-                        if (k == 4'd15) begin
-                            band <= (pick_sh < 0) ? 4'd0 : (pick_sh > 6'sd15) ? 4'd15 : 4'(pick_sh);
-                            done <= 1'b1;
-                            st   <= IDLE;
+                    SEG: begin
+                        one    <= !re.v || (dqr == 19'd0);
+                        code_p <= pe.c;
+                        neg    <= nraw < 0;
+                        r      <= 41'(num2);
+                        x2     <= 40'({dqr, 6'd0});
+                        sat    <= {3'd0, num2} >= {dqr, 7'd0};
+                        t2     <= 7'd0;
+                        dstep  <= 5'd0;
+                        st     <= QDIV;
+                    end
+                    QDIV: begin
+                        // t2 = floor(2 |q_word - q_p| |code_r - code_p| / (q_r - q_p)), 7 bits
+                        if (r >= {1'b0, x2}) begin
+                            r  <= r - {1'b0, x2};
+                            t2 <= {t2[5:0], 1'b1};
+                        end else begin
+                            t2 <= {t2[5:0], 1'b0};
                         end
+                        x2    <= x2 >> 1;
+                        dstep <= dstep + 5'd1;
+                        if (dstep == 5'd6) st <= FIN;
+                    end
+                    FIN: begin
+                        band <= (kb < 0) ? 4'd0 : (kb > 9'sd15) ? 4'd15 : 4'(kb);
+                        done <= 1'b1;
+                        st   <= IDLE;
                     end
                     default: st <= IDLE;
                 endcase
