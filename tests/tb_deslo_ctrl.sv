@@ -176,6 +176,7 @@ module tb_deslo_ctrl;
     logic [15:0] rdat;
     logic [15:0] words [4] = '{16'd24116, 16'd24117, 16'd51708, 16'd51709};
     logic [15:0] bad [2] = '{16'd24116, 16'd51709};
+    logic [15:0] spread [6] = '{16'd24117, 16'd29000, 16'd33500, 16'd43000, 16'd47500, 16'd51708};
     logic [15:0] last_taken = 16'd38011;
     integer word_arg = 38011;
 
@@ -372,6 +373,16 @@ module tb_deslo_ctrl;
             relock(51708, "bank_mismatch: 0.368 -> 0.789", 1200);
             relock(38011, "bank_mismatch: 0.789 -> 0.58", 1200);
             relock(24117, "bank_mismatch: 0.58 -> 0.368", 1200);
+        end else if (name == "table") begin
+            // the table from one search at 0.58 (bands 4, 6, 7 and 8 measured): words across
+            // the range land on the nearer band with no step
+            cold(38011, "table: cold 0.58");
+            foreach (spread[i]) begin
+                relock(spread[i], $sformatf("table: word %0d", spread[i]), 600);
+                check(dut.u_seq.steps == 0, $sformatf("table: word %0d needed a band step", spread[i]));
+                check(nearer(spread[i]) < 0 || b == nearer(spread[i]),
+                      $sformatf("table: word %0d on band %0d, the nearer is %0d", spread[i], b, nearer(spread[i])));
+            end
         end else if (name == "nearer_7" || name == "nearer_8") begin
             // the target a quarter of the way from band 7 to band 8 (7.3 and 21.8 MHz away at
             // VCTRL 50 %), then three quarters: the faster band is the nearer, then the slower
@@ -394,9 +405,9 @@ module tb_deslo_ctrl;
         failures = failures + case_fail;
     endtask
 
-    string cases [17] = '{"range", "cold_0368", "cold_058", "cold_0789", "relock", "refuse",
+    string cases [18] = '{"range", "cold_0368", "cold_058", "cold_0789", "relock", "refuse",
                           "calfail_slow", "calfail_fast", "slip", "div_4p2ns", "tank_drift", "tank_jump", "states",
-                          "nearer_7", "nearer_8", "override", "bank_mismatch"};
+                          "nearer_7", "nearer_8", "override", "bank_mismatch", "table"};
 
     initial begin
         void'($value$plusargs("word=%d", word_arg));
