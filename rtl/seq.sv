@@ -68,9 +68,9 @@ module seq #(
 
     assign settled = (quiet == 9'(T_SETTLE));
     assign lock    = (state == S_TRACK) && det_lock && settled;
-    assign ld_run = (state == S_TRACK);
-    assign go_up  = out_lo || (!det_lock && !out_in && slip_up);
-    assign go_dn  = out_hi || (!det_lock && !out_in && slip_dn);
+    assign ld_run  = (state == S_TRACK);
+    assign go_up   = out_lo || (!det_lock && !out_in && slip_up);
+    assign go_dn   = out_hi || (!det_lock && !out_in && slip_dn);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

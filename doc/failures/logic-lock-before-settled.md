@@ -14,6 +14,6 @@ can't see that: one count in 128 REF cycles is 0.78 %.
 Fix: a settle timer of 2.5 us (375 REF cycles), restarted at every band set, band step, word
 write and override write, gates LOCK; vwin's checks keep their own pace (first window ends
 about 1.1 us after a band is set, then every 0.43 us, 0.64 us after a step). With it (same
-command): cold start 9.28 us to LOCK at -1.4 to +1.5 ppm; relock 2.76 us at -2.0 and -0.2 ppm;
-after two band steps -1.4 and -1.5 ppm. The relock stretch goal of 2 us is out of reach for
-this reason alone.
+command, with the band table as committed later): cold start 9.28 us to LOCK at -1.4 to
++1.5 ppm; relock 2.85 us at +0.1 and +2.0 ppm; after two band steps -1.4 and +3.1 ppm. The
+relock stretch goal of 2 us is out of reach for this reason alone.

@@ -13,7 +13,7 @@ for a whole window, which is all the sequencer stepped on.
 Fix: out of lock (detector flag low) and with vwin not inside for the whole window, the drift
 of the running divider-minus-reference count since the windows began gives the step's sense:
 two or more counts lost means the band is too slow (next code down), two or more gained means
-too fast (next code up). With it the case steps 7 -> 6 -> 5 and locks 7.48 us after the write
-at -1.5 ppm, lock point 51 %. A steady VCTRL inside the window never steps on the count alone,
+too fast (next code up). With it the case steps 7 -> 6 -> 5 and locks 7.14 us after the write
+at +3.1 ppm, lock point 51 % (the drift of 0.4 % takes about 3.4 us to show two counts). A steady VCTRL inside the window never steps on the count alone,
 so the slip case (a divider dropping one pulse a window) still never raises LOCK and takes no
 step.
