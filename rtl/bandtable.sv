@@ -17,89 +17,74 @@ module bandtable #(
     output logic        ready           // a band has been measured since the last clear
 );
 
-    // q = 2^56 / x^2 with x in 1/256 counts, i.e. 2^40 / count^2: linear in the code.
-    // a word's band: the code where the line through the two measured bands around its q
-    // (or the two nearest on one side) meets it, rounded to the nearer code
-    typedef enum logic [2:0] {IDLE, SQ, DIV, SEG, QDIV, FIN} st_t;
+    // q = 2^44 / x^2 with x in 1/4 counts, i.e. 2^40 / count^2: linear in the code.
+    // entries kept in rising q. a word's band: the code where the line through the two
+    // entries around its q (or the two nearest at an end) meets it, rounded
+    typedef enum logic [2:0] {IDLE, SQ, DIV, SEG, LINE, SAT, QDIV, FIN} st_t;
 
     st_t                st;
-    logic [SLOTS-1:0]   valid;
+    logic [SLOTS-1:0]   valid;          // entries 0 ... n-1
     logic [3:0]         code_s [SLOTS];
     logic [17:0]        q_s    [SLOTS];
     logic signed [4:0]  shift;
     logic               pick_pend;
 
-    logic               div_meas;       // the quotient goes to a slot, else to the word
+    logic               div_meas;       // the quotient goes to the table, else to the word
     logic [3:0]         div_code;
-    logic [19:0]        x;              // from the held inputs: a measured count or the word
-    logic [39:0]        x2;             // x^2, one bit of x a cycle; then the line's divisor
-    logic [40:0]        r;              // partial remainder over the quotient bit's weight; then the line's dividend
+    logic [13:0]        x;              // from the held inputs: a measured count or the word
+    logic [27:0]        x2;             // x^2, one bit of x a cycle; then the line's divisor
+    logic [28:0]        r;              // partial remainder over the quotient bit's weight; then the line's dividend
     logic [16:0]        quo;            // quotient bits so far; the last comes with the write
     logic [4:0]         dstep;
     logic               qbit;
     logic [17:0]        q_new;
     logic [17:0]        q_word;
 
-    // the line: k = code_p + (q_word - q_p) (code_r - code_p) / (q_r - q_p), rounded
+    logic [2:0]         pi, ri;         // the line's two entries
+    logic               one;            // one entry: its code
     logic [3:0]         code_p;
     logic               neg;
+    logic               sat;            // the offset is past any code
     logic [6:0]         t2;             // twice the code offset, floored
-    logic               one;            // one band measured: its code
 
-    assign x     = div_meas ? {meas_count, 8'd0} : 20'd720896 + {4'd0, fcw};
-    assign qbit  = r >= {1'b0, x2};
+    logic [16:0] fcw_r;                 // the word in 1/64 counts, rounded
+    assign fcw_r = {1'b0, fcw} + 17'd32;
+    assign x     = div_meas ? {meas_count, 2'd0} : 14'd11264 + {3'd0, fcw_r[16:6]};
+    logic [29:0] rsub;                  // r - x2, its borrow the quotient bit's complement
+    assign rsub  = {1'b0, r} - {2'b00, x2};
+    assign qbit  = !rsub[29];
     assign q_new = {quo, qbit};
 
-    logic [2:0] slot;                   // where a measurement goes: its code's slot, else a free one
+    // entries with q below a new one, and entries with q at or below the word's
+    logic [2:0] n_below, n_le, n_valid;
     always_comb begin
-        slot = 3'(SLOTS - 1);
-        for (int j = SLOTS - 1; j >= 0; j--) if (!valid[j]) slot = 3'(j);
-        for (int j = SLOTS - 1; j >= 0; j--) if (valid[j] && code_s[j] == div_code) slot = 3'(j);
-    end
-
-    // the pair: around q_word if it has both sides, else the two nearest on the one side
-    typedef struct packed {
-        logic        v;
-        logic [3:0]  c;
-        logic [17:0] q;
-    } ent_t;
-    ent_t lo, hi, mn1, mn2, mx1, mx2, pe, re, e;
-    always_comb begin
-        lo = '0; hi = '0; mn1 = '0; mn2 = '0; mx1 = '0; mx2 = '0;
+        n_below = 3'd0;
+        n_le    = 3'd0;
+        n_valid = 3'd0;
         for (int j = 0; j < SLOTS; j++) begin
-            e = {valid[j], code_s[j], q_s[j]};
-            if (e.v) begin
-                if (e.q <= q_word && (!lo.v || e.q > lo.q)) lo = e;
-                if (e.q >  q_word && (!hi.v || e.q < hi.q)) hi = e;
-                if (!mn1.v || e.q < mn1.q) begin mn2 = mn1; mn1 = e; end
-                else if (!mn2.v || e.q < mn2.q) mn2 = e;
-                if (!mx1.v || e.q > mx1.q) begin mx2 = mx1; mx1 = e; end
-                else if (!mx2.v || e.q > mx2.q) mx2 = e;
-            end
+            if (valid[j]) n_valid = n_valid + 3'd1;
+            if (valid[j] && q_s[j] < q_new) n_below = n_below + 3'd1;
+            if (valid[j] && q_s[j] <= q_word) n_le = n_le + 3'd1;
         end
-        if (lo.v && hi.v) begin pe = lo;  re = hi;  end
-        else if (!lo.v)   begin pe = mn1; re = mn2; end
-        else              begin pe = mx2; re = mx1; end
-        if (!pe.v) begin pe = re; re = '0; end
     end
 
-    logic signed [19:0] dqw;            // q_word - q_p
-    logic signed [5:0]  dc;             // code_r - code_p
+    // the line: k = code_p + (q_word - q_p) (code_r - code_p) / (q_r - q_p)
+    logic signed [19:0] dqw;
+    logic signed [5:0]  dc;
     logic signed [25:0] nraw;
-    logic [18:0]        dqr;            // q_r - q_p
+    logic [18:0]        dqr;
+    logic [22:0]        num2;
     always_comb begin
-        dqw  = $signed({2'b00, q_word}) - $signed({2'b00, pe.q});
-        dc   = re.v ? $signed({2'b00, re.c}) - $signed({2'b00, pe.c}) : 6'sd0;
-        dqr  = re.v ? {1'b0, re.q} - {1'b0, pe.q} : 19'd0;
+        dqw  = $signed({2'b00, q_word}) - $signed({2'b00, q_s[pi]});
+        dc   = $signed({2'b00, code_s[ri]}) - $signed({2'b00, code_s[pi]});
+        dqr  = {1'b0, q_s[ri]} - {1'b0, q_s[pi]};
         nraw = dqw * dc;
+        num2 = nraw < 0 ? 23'(-nraw) << 1 : 23'(nraw) << 1;
     end
 
-    logic [22:0]       num2;
-    logic              sat;             // the offset is past any code
     logic [7:0]        tr;              // the offset rounded: (t2 + 1) / 2
     logic signed [8:0] koff;
     logic signed [8:0] kb;
-    assign num2 = nraw < 0 ? 23'(-nraw) << 1 : 23'(nraw) << 1;
     assign tr   = sat ? 8'd64 : ({1'b0, t2} + 8'd1) >> 1;
     assign koff = one ? 9'sd0 : (neg ? -$signed({1'b0, tr}) : $signed({1'b0, tr}));
     assign kb   = $signed({5'b00000, code_p}) + koff + $signed({{4{shift[4]}}, shift});
@@ -112,16 +97,18 @@ module bandtable #(
             pick_pend <= 1'b0;
             div_meas  <= 1'b0;
             div_code  <= 4'd0;
-            x2        <= 40'd0;
-            r         <= 41'd0;
+            x2        <= 28'd0;
+            r         <= 29'd0;
             quo       <= 17'd0;
             dstep     <= 5'd0;
             q_word    <= 18'd0;
+            pi        <= 3'd0;
+            ri        <= 3'd0;
+            one       <= 1'b0;
             code_p    <= 4'd0;
             neg       <= 1'b0;
-            t2        <= 7'd0;
-            one       <= 1'b0;
             sat       <= 1'b0;
+            t2        <= 7'd0;
             done      <= 1'b0;
             band      <= 4'd0;
             ready     <= 1'b0;
@@ -142,8 +129,8 @@ module bandtable #(
             end else begin
                 case (st)
                     IDLE: begin
-                        x2    <= 40'd0;
-                        r     <= 41'd1 << 39;
+                        x2    <= 28'd0;
+                        r     <= 29'd1 << 27;
                         dstep <= 5'd0;
                         if (meas_we) begin
                             div_meas <= 1'b1;
@@ -156,25 +143,34 @@ module bandtable #(
                         end
                     end
                     SQ: begin
-                        x2    <= (x2 << 1) + (x[5'd19 - dstep] ? {20'd0, x} : 40'd0);
+                        x2    <= (x2 << 1) + (x[4'd13 - dstep[3:0]] ? {14'd0, x} : 28'd0);
                         dstep <= dstep + 5'd1;
-                        if (dstep == 5'd19) begin
+                        if (dstep == 5'd13) begin
                             dstep <= 5'd0;
                             st    <= DIV;
                         end
                     end
                     DIV: begin
                         // restoring division, one quotient bit a cycle, 18 bits
-                        r     <= (qbit ? r - {1'b0, x2} : r) << 1;
+                        r     <= (qbit ? rsub[28:0] : r) << 1;
                         quo   <= {quo[15:0], qbit};
                         dstep <= dstep + 5'd1;
                         if (dstep == 5'd17) begin
                             if (div_meas) begin
-                                valid[slot]  <= 1'b1;
-                                code_s[slot] <= div_code;
-                                q_s[slot]    <= q_new;
-                                ready        <= 1'b1;
-                                st           <= IDLE;
+                                // into its place in rising q; the last entry drops out when full
+                                for (int j = 0; j < SLOTS; j++) begin
+                                    if (j == int'(n_below)) begin
+                                        code_s[j] <= div_code;
+                                        q_s[j]    <= q_new;
+                                        valid[j]  <= 1'b1;
+                                    end else if (j > int'(n_below)) begin
+                                        code_s[j] <= code_s[(j == 0) ? 0 : j - 1];
+                                        q_s[j]    <= q_s[(j == 0) ? 0 : j - 1];
+                                        valid[j]  <= valid[(j == 0) ? 0 : j - 1];
+                                    end
+                                end
+                                ready <= 1'b1;
+                                st    <= IDLE;
                             end else begin
                                 q_word <= q_new;
                                 st     <= SEG;
@@ -182,20 +178,37 @@ module bandtable #(
                         end
                     end
                     SEG: begin
-                        one    <= !re.v || (dqr == 19'd0);
-                        code_p <= pe.c;
+                        // the entries around the word, else the two at the near end
+                        if (n_valid < 3'd2) begin
+                            pi <= 3'd0; ri <= 3'd0;
+                        end else if (n_le == 3'd0) begin
+                            pi <= 3'd0; ri <= 3'd1;
+                        end else if (n_le == n_valid) begin
+                            pi <= n_valid - 3'd2; ri <= n_valid - 3'd1;
+                        end else begin
+                            pi <= n_le - 3'd1; ri <= n_le;
+                        end
+                        one <= n_valid < 3'd2;
+                        st  <= LINE;
+                    end
+                    LINE: begin
+                        one    <= one || dqr == 19'd0;
+                        code_p <= code_s[pi];
                         neg    <= nraw < 0;
-                        r      <= 41'(num2);
-                        x2     <= 40'({dqr, 6'd0});
-                        sat    <= {3'd0, num2} >= {dqr, 7'd0};
-                        t2     <= 7'd0;
-                        dstep  <= 5'd0;
-                        st     <= QDIV;
+                        r      <= 29'(num2);
+                        x2     <= 28'({dqr, 6'd0});
+                        st     <= SAT;
+                    end
+                    SAT: begin
+                        sat   <= r >= {x2, 1'b0};
+                        t2    <= 7'd0;
+                        dstep <= 5'd0;
+                        st    <= QDIV;
                     end
                     QDIV: begin
                         // t2 = floor(2 |q_word - q_p| |code_r - code_p| / (q_r - q_p)), 7 bits
-                        if (r >= {1'b0, x2}) begin
-                            r  <= r - {1'b0, x2};
+                        if (qbit) begin
+                            r  <= rsub[28:0];
                             t2 <= {t2[5:0], 1'b1};
                         end else begin
                             t2 <= {t2[5:0], 1'b0};
