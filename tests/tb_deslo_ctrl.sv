@@ -227,6 +227,7 @@ module tb_deslo_ctrl;
     task automatic run_case(input string name);
         bit rose;
         integer bs, b0, k, nf;
+        real t0;
         logic [3:0] bl;
         logic [15:0] st0, st1;
         case_fail = 0;
@@ -328,6 +329,41 @@ module tb_deslo_ctrl;
             relock(38011, "tank_drift: then 0.58", 900);
             check(b == 5, $sformatf("tank_drift: 0.58 on band %0d: 5 expected (its band in the table, 7, less the two steps)", b));
             check(dut.u_seq.steps == 0, "tank_drift: 0.58 needed a band step");
+        end else if (name == "tank_drift_up") begin
+            // locked at word 33500 on band 8 (lock point 45 %), then the tank drifts 1.5 % faster
+            // over 15 us: band 9 would lock at 23 %, band 10 at 49 %
+            cold(33500, "tank_drift_up: cold 0.511");
+            b0 = b;
+            nf = n_rise;
+            for (k = 0; k < 2250; k++) begin
+                @(posedge clk_ref);
+                m.advance();
+                m.tank = 1.0 + 0.015 * (k + 1) / 2250.0;
+            end
+            wait_lock(1500, rose);
+            $display("  drift +1.5 %%: band %0d -> %0d, lock rose %0d times, last %.2f ppm, lock point %.1f %%",
+                     b0, b, n_rise - nf, rise_ppm, rise_pt);
+            check(rose && lock, "tank_drift_up: not locked after the drift");
+            check(b == b0 + 2, "tank_drift_up: not two band steps");
+            check(rise_ppm < 10.0 && rise_ppm > -10.0, "tank_drift_up: ppm at lock");
+            check(rise_pt >= 25.0 && rise_pt <= 75.0, "tank_drift_up: lock point");
+        end else if (name == "word_in_search") begin
+            // 0.368 written while the search for 0.58 runs: the band comes from the table
+            power_up(38011);
+            while (dut.u_seq.state != 4'd4) @(posedge clk_ref);
+            cycles(200);
+            t0 = $realtime;
+            wr(2'd0, 16'd24117);
+            word_now = 24117;
+            wait_lock(3000, rose);
+            check(rose, "word_in_search: no lock");
+            if (rose) begin
+                $display("  band %0d, lock %.2f us after the write, %.2f ppm, lock point %.1f %%",
+                         b, (rise_t - t0) / 1.0e6, rise_ppm, rise_pt);
+                check(b == 4'd10, $sformatf("word_in_search: band %0d, 10 expected", b));
+                check(rise_ppm < 10.0 && rise_ppm > -10.0, "word_in_search: ppm at lock");
+                check(rise_pt >= 25.0 && rise_pt <= 75.0, "word_in_search: lock point");
+            end
         end else if (name == "tank_jump") begin
             // the table filled at word 43000 on band 7; the tank then 1.5 % slower and the word
             // written again: the table's band 7 cannot reach it, band 6 locks at 78 %, band 5 at 51 %
@@ -405,9 +441,10 @@ module tb_deslo_ctrl;
         failures = failures + case_fail;
     endtask
 
-    string cases [18] = '{"range", "cold_0368", "cold_058", "cold_0789", "relock", "refuse",
+    string cases [20] = '{"range", "cold_0368", "cold_058", "cold_0789", "relock", "refuse",
                           "calfail_slow", "calfail_fast", "slip", "div_4p2ns", "tank_drift", "tank_jump", "states",
-                          "nearer_7", "nearer_8", "override", "bank_mismatch", "table"};
+                          "nearer_7", "nearer_8", "override", "bank_mismatch", "table",
+                          "tank_drift_up", "word_in_search"};
 
     initial begin
         void'($value$plusargs("word=%d", word_arg));
