@@ -1,6 +1,7 @@
 // tb_deslo_ctrl - deslo_ctrl in its loop (tests/loop_model.sv), self-checking
 //
-// +case=NAME runs one case (default: all); +word=W sets the word of case nearer.
+// +case=NAME runs one case (default: all); +word=W sets the word of case nearer;
+// +windows prints each gated window's count.
 `timescale 1ps/1fs
 module tb_deslo_ctrl;
     localparam real T_REF = 1.0e12 / 150.0e6;     // ps
@@ -82,6 +83,9 @@ module tb_deslo_ctrl;
     always @(posedge clk_ref) if (rst_n && dut.u_search.st == dut.u_search.DECIDE) begin
         n_win = n_win + 1;
         last_count = dut.u_search.cnt;
+        if ($test$plusargs("windows"))
+            $display("  window band %0d count %0d in 256 %0d", dut.u_search.code, dut.u_search.cnt,
+                     dut.u_search.c256);
         if (dut.u_search.cnt != m.win_count) begin
             $display("  FAIL window %0d at band %0d: logic counts %0d, CK passed %0d",
                      n_win, dut.u_search.code, dut.u_search.cnt, m.win_count);
@@ -124,6 +128,7 @@ module tb_deslo_ctrl;
     endtask
 
     // a fresh start: model state, reset held for 8 REF cycles
+    real t_rel;                                   // reset released
     task automatic power_up(input integer word);
         rst_n = 1'b0;
         m.restart();
@@ -131,6 +136,7 @@ module tb_deslo_ctrl;
         div_rise = 0.0; div_per_min = 1.0e9; div_pw_min = 1.0e9;
         cycles(8);
         @(negedge clk_ref) rst_n = 1'b1;
+        t_rel = $realtime;
         m.restart();
         cycles(3);
         if (word >= 0) begin
@@ -185,7 +191,7 @@ module tb_deslo_ctrl;
         integer bs, exp_b;
         real t0;
         power_up(word);
-        t0 = $realtime;
+        t0 = t_rel;
         exp_b = nearer(word);
         wait_search(bs);
         check(exp_b < 0 || bs == exp_b, $sformatf("%s: search ends on band %0d, the nearer is %0d", name, bs, exp_b));

@@ -120,3 +120,52 @@ def test_planted_fault_fails_the_bench(tmp_path, patch):
     proc = run_bench(root, tmp_path / "work")
     assert proc.returncode == 0, proc.stderr[-2000:]
     assert logic.figure(proc.stdout, "failures") > 0
+
+
+sys.path.insert(0, str(ROOT / "tests/cases"))
+import logic_bandref as ref  # noqa: E402
+
+# 0.58: 256 x (11 + 38011 / 2^16) = 2964.48 counts in 256 REF cycles
+
+
+@pytest.mark.parametrize("n7, n8, band", [(2968, 2950, 7), (2980, 2961, 8)])
+def test_reference_nearer_band_both_orders(n7, n8, band):
+    """band 7 passes (count above the target), band 8 fails; 3.5 against 14.5 counts, then
+    15.5 against 3.5."""
+    windows = [(8, n8), (4, 3056), (6, 3002), (7, n7)]
+    assert ref.search(windows, 38011) == (band, 0)
+
+
+def test_reference_target_beyond_every_band():
+    # every test fails, band 0 last: 2900 against a step of 25 to band 1; target 2964.48
+    assert ref.search([(8, 2700), (4, 2800), (2, 2850), (1, 2875), (0, 2900)], 38011) == (0, 1)
+    # band 0 within a step of the target: it stands
+    assert ref.search([(8, 2800), (4, 2900), (2, 2930), (1, 2945), (0, 2955)], 38011) == (0, 0)
+    # every test passes: band 15 at 3100 against a step of 20 from band 14
+    assert ref.search([(8, 3300), (12, 3200), (14, 3120), (15, 3100)], 38011) == (15, 2)
+
+
+def test_reference_pick_known_answers():
+    windows = [(8, 2952), (4, 3056), (6, 3002), (7, 2976)]
+    # a word on a measured band's count lands on that band; steps shift it; the ends clamp
+    word7 = (2976 - 2816) * 256             # 256 x (11 + fcw / 2^16) = 2976
+    assert ref.pick(windows, word7) == 7
+    assert ref.pick(windows, word7, shift=-2) == 5
+    assert ref.pick(windows, word7, shift=+9) == 15
+    assert ref.pick([(7, 2976)], 24117) == 7            # one entry: its band
+
+
+def test_table_picks_equal_reference(tb):
+    """The RTL's search and table against the reference, from the RTL's own window counts."""
+    proc = subprocess.run(["vvp", "-n", str(tb), "+case=table", "+windows"], capture_output=True,
+                          text=True, timeout=300)
+    assert proc.returncode == 0
+    out = proc.stdout
+    windows = [(int(c), int(n)) for c, n in re.findall(r"window band (\d+) count \d+ in 256 (\d+)", out)]
+    assert len(windows) == 4
+    cold = re.search(r"table: cold 0.58: band (\d+)", out)
+    assert cold and ref.search(windows, 38011) == (int(cold[1]), 0)
+    picks = [(int(w), int(b)) for w, b in re.findall(r"table: word (\d+): band (\d+)", out)]
+    assert len(picks) == 6
+    for word, band in picks:
+        assert ref.pick(windows, word) == band, f"word {word}"
