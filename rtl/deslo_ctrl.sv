@@ -27,8 +27,9 @@ module deslo_ctrl (
         else        rsync <= {rsync[0], 1'b1};
     assign rst_i = rsync[1];
 
-    // divider domain: div rising edges counted in Gray code, one bit moves an edge
-    // (the divider is still while rst_i is released: the oscillator starts after EN_LDO)
+    // divider domain: div rising edges counted in Gray code, one bit moves an edge. a div edge
+    // at rst_i's release can upset one count; the next edge rewrites dgray from dcnt, and
+    // nothing reads the count before the search, microseconds later
     logic [9:0] dcnt, dgray, dnext;
     assign dnext = dcnt + 10'd1;
     always_ff @(posedge div or negedge rst_i)

@@ -1,6 +1,7 @@
 """deslo_ctrl's command bench (benches/logic.py): its reading of figures, the register's
-word range at both edges, the search's nearer band in both orders, the whole bench, and
-the planted faults of design review R1 and R3, each on a copy.
+word range at both edges, the search's nearer band in both orders, the band choice against
+its Python reference, the whole bench, and the two planted faults (a one-sided search, a
+widened lock tolerance), each on a copy.
 
     python3 -m pytest -q tests/test_logic.py
 """
