@@ -5,6 +5,7 @@
 #                                  cycles all on transistors; prints the drift
 #   make model CORNER=tt           every block bench and the oscillator rows
 #   make test                      pytest, then signoff run signoff/deslo.toml
+#   make logic                     the control logic's bench and reset test (Icarus)
 #   make cosim                     compiles the modulator for ngspice's d_cosim
 #
 # Later work (relock, budget, layout, datasheet) is not built yet: those
@@ -16,7 +17,7 @@ PYTHON ?= python3
 COSIM  := build/cosim/mash_cosim.vvp
 RTL    := rtl/mash111.sv model/mash_cosim.sv
 
-.PHONY: all loop model test pytest signoff cosim args relock budget layout datasheet clean
+.PHONY: all loop model logic test pytest signoff cosim args relock budget layout datasheet clean
 
 all: loop
 
@@ -39,6 +40,9 @@ model:
 	@$(MAKE) --no-print-directory args
 	@$(MAKE) --no-print-directory cosim
 	$(PYTHON) benches/deslo.py model --corner $(CORNER) --fcw $(FCW) --plot doc/tuning_curves_$(CORNER).png
+
+logic:
+	$(PYTHON) benches/logic.py
 
 pytest: cosim
 	$(PYTHON) -m pytest -q tests
