@@ -421,6 +421,11 @@ def stimulus(path, t_stop, t_release, writes=(), pre=0, step_at=None, step_s=0.0
 # ---------------------------------------------------------------------------
 # The deck
 
+# the detector's UP pulse is integrated by the filter's C1: a relative tolerance r lets each
+# period's charge err by about r x (VCTRL) x C1, an edge error of r x tau1, and 1 ps of white
+# edge error a period reads ~10 ppm in a 16-cycle average: 1e-6 holds it to ~0.06 ps
+RELTOL = 1e-6
+
 SAVE = ["ph", "phg", "thr", "vctrl", "vreg", "up", "lock", "search", "gate", "b0", "b1", "b2", "b3",
         "xlpf.n1", "xlpf.n2"]
 
@@ -480,7 +485,7 @@ def write_deck(workdir, params, fcw, corner, t_stop, kind, ic=None, extra=None, 
     lines.append(loop)
     if ic:
         lines.append(".ic " + " ".join(f"v({n})={v:.9g}" for n, v in ic.items()))
-    lines += [".option method=trap reltol=1e-4",
+    lines += [f".option method=trap reltol={RELTOL:g}",
               ".control", "set num_threads=1", "pre_osdi deslo_osc.osdi",
               f"tran 1p {t_stop:.9e} 0 {tmax:.4e}",
               "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
@@ -770,7 +775,7 @@ def phase_step(params, fcw, band, state, workdir, corner="tt", e_div_s=None, mas
             "seconds": secs}
 
 
-def lock_wander(params, fcw, band, workdir, corner="tt", cycles=600, skip=150):
+def lock_wander(params, fcw, band, workdir, corner="tt", cycles=450, skip=100):
     """The locked loop's 16-cycle average output error (ppm): rms and largest, after skip
     REF periods from the lock point."""
     f_out, _ = tuning.target(fcw)
@@ -941,7 +946,7 @@ def band_at(data, t):
     return sum(int(b) << i for i, b in enumerate(bits))
 
 
-def judge_logic_run(params, data, tref, t_rel, writes, t_stop, ppm=10.0):
+def judge_logic_run(params, data, tref, t_rel, writes, t_stop, ppm=10.0, cut=None):
     """Per word write: the lock flag's rise, the output's 16-cycle error then, the time until
     the output stays within ppm (from the write), the band and mean duty at the segment's end.
 
@@ -972,19 +977,23 @@ def judge_logic_run(params, data, tref, t_rel, writes, t_stop, ppm=10.0):
         else:
             r["lock_t"] = float("inf")
             r["lock_err_ppm"] = float("nan")
-        tail = (data["time"] > t_next - 64 * T_REF) & (data["time"] < t_next - 1e-12)
+        # the lock point: the last 64 periods before the next write (or before the cut,
+        # where something else moves the loop)
+        t_j = min(t_next, cut) if cut and cut > t_w else t_next
+        tail = (data["time"] > t_j - 64 * T_REF) & (data["time"] < t_j - 1e-12)
         r["duty_pct"] = float(np.mean(data["vctrl"][tail] / data["vreg"][tail]) * 100)
-        r["band"] = band_at(data, t_next - T_REF)
-        r["locked_at_end"] = bool(np.interp(t_next - T_REF, data["time"], data["lock"]) > 0.5)
+        r["band"] = band_at(data, t_j - T_REF)
+        r["locked_at_end"] = bool(np.interp(t_j - T_REF, data["time"], data["lock"]) > 0.5)
         out.append(r)
     return out
 
 
 SCHEDULE = {
-    # cold start at the first word, then the words after it (us from the run's start)
-    "A": {"fcw0": 0.368, "words": [(20e-6, 0.789), (27e-6, 0.368)], "t_stop": 34e-6},
-    "B": {"fcw0": 0.789, "words": [(20e-6, 0.58)], "t_stop": 27e-6},
-    "C": {"fcw0": 0.58, "words": [(23e-6, 0.789)], "t_stop": 30e-6, "tank": (-0.01, 20e-6)},
+    # a cold start at the first word, then the words after it (s from the run's start); C
+    # moves the tank 1 % down (over 1 us) once the table is filled, then steps the word
+    "A": {"fcw0": 0.368, "words": [(16e-6, 0.789), (22e-6, 0.368)], "t_stop": 28e-6},
+    "B": {"fcw0": 0.789, "words": [(16e-6, 0.58)], "t_stop": 22e-6},
+    "C": {"fcw0": 0.58, "words": [(19e-6, 0.789)], "t_stop": 25e-6, "tank": (-0.01, 16e-6)},
 }
 
 
@@ -996,7 +1005,8 @@ def logic_figures(params, workdir, corner, stub=None, schedule=SCHEDULE, log=Non
         data, tref, t_rel, writes, secs = logic_run(params, Path(workdir) / f"logic_{name}", corner,
                                                     sc["t_stop"], sc["words"], sc["fcw0"], stub,
                                                     sc.get("tank"))
-        segs = judge_logic_run(params, data, tref, t_rel, writes, sc["t_stop"])
+        segs = judge_logic_run(params, data, tref, t_rel, writes, sc["t_stop"],
+                               cut=sc["tank"][1] if sc.get("tank") else None)
         segs[0]["cold_start_us"] = (segs[0]["lock_t"] - t_rel) / 1e-6
         recs[name] = {"segments": segs, "seconds": secs, "t_release": t_rel}
         if log:
@@ -1038,9 +1048,7 @@ def emit(name, value, fmt="{:.6g}"):
 
 def measure_blocks(corner, base, names=MODEL_DECKS):
     """The block benches the model reads, one at a time at the corner (the regulator's VREG
-    first), and the loaded tank at the lock point of FCW 0.58: its capacitance at VCTRL
-    (osc_point.cvctrl_ff) and its pushing with VCTRL held (osc_point.push_mhz_per_v, from
-    runs at VREG +-20 mV)."""
+    first), then tank_point."""
     import blocks as B
     base = Path(base)
     out = {}
@@ -1050,12 +1058,25 @@ def measure_blocks(corner, base, names=MODEL_DECKS):
         for n in names:
             if n != "ldo":
                 out[n] = B.run_block(n, corner, base, vreg)
-        volts, grid, fits = band_fits(out, vreg)
-        f_out, _ = tuning.target(0.58)
-        band, v = tuning.lock_point(fits, f_out, vreg)[:2]
-        pts = {}
+    except spice.BenchError as exc:
+        raise ModelError(str(exc)) from None
+    out["osc_point"] = tank_point(corner, base, out)
+    return out
+
+
+def tank_point(corner, base, blocks, fcw=0.58):
+    """The loaded tank at the lock point of fcw (benches/osc_point.sp): its capacitance at
+    VCTRL (cvctrl_ff) and its pushing with VCTRL held (push_mhz_per_v, from runs at VREG
+    +-20 mV about the corner's)."""
+    import blocks as B
+    vreg = 0.5 * (figure(blocks, "vreg_0ma") + figure(blocks, "vreg_12ma"))
+    volts, grid, fits = band_fits(blocks, vreg)
+    f_out, _ = tuning.target(fcw)
+    band, v = tuning.lock_point(fits, f_out, vreg)[:2]
+    pts = {}
+    try:
         for tag, dv in (("mid", 0.0), ("low", -PUSH_DV), ("high", PUSH_DV)):
-            pts[tag] = B.osc_point(corner, base, band, v, vreg + dv, f"osc_point_{tag}")
+            pts[tag] = B.osc_point(corner, Path(base), band, v, vreg + dv, f"osc_point_{tag}")
     except spice.BenchError as exc:
         raise ModelError(str(exc)) from None
     for tag in pts:
@@ -1064,9 +1085,8 @@ def measure_blocks(corner, base, names=MODEL_DECKS):
     if "cvctrl_ff" not in pts["mid"]:
         raise ModelError("the loaded tank's point run printed no cvctrl_ff")
     push = (pts["high"]["fosc_ghz"] - pts["low"]["fosc_ghz"]) * 1e3 / (2 * PUSH_DV)
-    out["osc_point"] = {"cvctrl_ff": pts["mid"]["cvctrl_ff"], "push_mhz_per_v": push,
-                        "band": band, "vctrl_v": v, "fosc_ghz": pts["mid"]["fosc_ghz"]}
-    return out
+    return {"cvctrl_ff": pts["mid"]["cvctrl_ff"], "push_mhz_per_v": push, "band": band,
+            "vctrl_v": v, "fosc_ghz": pts["mid"]["fosc_ghz"]}
 
 
 def model_figures(params, corner, base, stub=None, log=note):
@@ -1080,9 +1100,10 @@ def model_figures(params, corner, base, stub=None, log=note):
     fig.update(lf)
     # the band and lock point the logic picked at each word (cold start)
     picked = {}
-    for name in recs:
-        for r in recs[name]["segments"]:
-            picked.setdefault(r["fcw"], (r["band"], r["duty_pct"] / 100 * params["vreg"]))
+    for first in (True, False):
+        for name in recs:
+            for r in (recs[name]["segments"][:1] if first else recs[name]["segments"][1:]):
+                picked.setdefault(r["fcw"], (r["band"], r["duty_pct"] / 100 * params["vreg"]))
     filt = filter_ac(params, corner, base / "ac")
     p1, p2 = filter_poles(filt)
     fig["filter_p1_mhz"], fig["filter_p2_mhz"] = p1 / 1e6, p2 / 1e6
@@ -1161,7 +1182,7 @@ def relock_time(params, fcw, corner, base, stub=None, log=note):
     """The word stepped across the range to fcw (from 0.368 if fcw lies in the upper half,
     else from 0.789), after a cold start there: time until the output stays within 10 ppm."""
     start = 0.368 if fcw >= 0.5785 else 0.789
-    sc = {"relock": {"fcw0": start, "words": [(20e-6, fcw)], "t_stop": 27e-6}}
+    sc = {"relock": {"fcw0": start, "words": [(16e-6, fcw)], "t_stop": 22e-6}}
     fig, recs = logic_figures(params, base, corner, stub, schedule=sc, log=log)
     seg = recs["relock"]["segments"][1]
     return seg["settle_us"], seg

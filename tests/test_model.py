@@ -327,3 +327,27 @@ def test_preset_run_holds_the_word(tmp_path):
     # the divider's mean ratio: one threshold step per REF period, 2 (11 + FCW) VCO cycles
     tdiv = M.div_edges(data, p, fcw)
     assert len(tdiv) == pytest.approx(160, abs=2)
+
+
+def test_a_band_that_does_not_tune_in_order_fails():
+    b = blocks_case()
+    b["osc"]["f_b12_p55"] = b["osc"]["f_b12_p45"] - 0.01      # falls where it should rise
+    with pytest.raises(M.ModelError, match="band 12"):
+        M.params_for(b, "tt")
+
+
+def test_the_lock_point_is_judged_before_the_tank_moves():
+    # VCTRL 0.4 V until 4 us, then 0.6 V (the tank moved): the duty reads 40 %
+    data, tref, f_t = synthetic_run(lambda t: 0 * t, 3e-6)
+    data["vctrl"] = np.where(data["time"] < 4e-6, 0.4, 0.6)
+    r = M.judge_logic_run({}, data, tref, 0.0, [(1e-6, 0.58)], 6e-6, cut=4e-6)[0]
+    assert r["duty_pct"] == pytest.approx(40.0)
+    r = M.judge_logic_run({}, data, tref, 0.0, [(1e-6, 0.58)], 6e-6)[0]
+    assert r["duty_pct"] == pytest.approx(60.0)
+
+
+def test_excursion_mean_of_a_known_sequence(monkeypatch):
+    # y alternating 0, 1 from the first period at word 0.5: moduli 11, 12, ... about 11.5,
+    # so x = 0, -0.5, 0, -0.5, ...: mean -0.25 CK cycles
+    monkeypatch.setattr(M.mash_ref, "sequence", lambda code, n: (np.arange(n) - 63) % 2)
+    assert M.excursion_mean(0.5, 64, n=4096) == pytest.approx(-0.25, abs=1e-3)
