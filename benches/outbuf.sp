@@ -1,177 +1,228 @@
-outbuf bench: output buffer and clock spine on an ideal differential sine from the tank
-* An ideal differential sine (common mode vcm, peak amp on each side) stands
-* for the tank; outbuf drives the spine model (OUT -> FAR, 200 ohm, 400 fF);
-* the bias block's 20 uA sink is an ideal current source out of IB2.
-* Run at 3.41 and 3.54 GHz; 500 cycles to settle (the duty corrector, ~140 ns), 40 measured.
-* Figures (numbers only; a figure whose measure failed is not printed),
-* each with _3p41 / _3p54 for the frequency, and without suffix the worse:
-*   toggles_ok  1 when FAR makes exactly one full swing (0.25 -> 0.75 VDD)
-*               per input cycle over the 40 measured; else 0 and no other
-*               figure at that frequency
-*   duty_pct    FAR high time over its period, at VDD/2
-*   trise_ps    FAR 10-90 % rise, of its own swing (min..max at FAR): at
-*               3.5 GHz the spine's far end does not reach the rails
-*   tfall_ps    FAR 90-10 % fall, the same way
-*   far_vpp_v   FAR swing (max - min)
-*   i_ma        mean current from VDD (the IB2 mirror included)
-*   cin_ff      capacitance per tank side, from the quadrature part of TP's
-*               current at the frequency
-.param vdd=1.2
-.param fin=3.54e9
-.param vcm=0.5
+outbuf bench: the buffer on a stand-in tank, driving the spine
+.param fin=3.41e9
 .param amp=0.35
-VDD vdd 0 {vdd}
+.param vcm=0.5
+.param dvdd=0
+.param nset=300
+.param cell=12f
+* stand-in tank: the coil, a tuning capacitance per side and a current drive
+.param wt={6.283185307*fin}
+.param ct={2/(wt*wt*2n) - 40f - 10f - cell}
+.param rpd={1/(4.36/(wt*2n)^2 + 1/13.2k + 1/40k)}
+.param i0={2*amp/rpd}
+VDD vdd 0 {vdd+dvdd}
 IIB2 ib2 0 20u
-VTP tp 0 SIN({vcm} {amp} {fin} 0 0 0)
-VTN tn 0 SIN({vcm} {amp} {fin} 0 0 180)
-VPAR pamp 0 {amp}
-X1 vdd 0 ib2 tp tn out outbuf
+VCM vcm 0 {vcm}
+Xcoil tp tn 0 coil
+CTP tp 0 {ct}
+CTN tn 0 {ct}
+RBP tp vcm 20k
+RBN tn vcm 20k
+ITK tn tp SIN(0 {i0} {fin})
+CWP tp 0 10f
+CWN tn 0 10f
+VAP tp tpb 0
+VAN tn tnb 0
+X1 vdd 0 ib2 tpb tnb out outbuf
+CWO out 0 5f
 X2 out far 0 spine
+VPF pf 0 {fin}
+VPS ps 0 {nset}
 .option method=trap
 .control
 set num_threads=1
-op
-let a = v(pamp)
-let v0 = v(vdd)
-set amp = $&a
-set vdd = $&v0
-set nset = 500
 set nmeas = 40
-set idx = 0
+set nrs = 200
 set wduty = 50
 set wtr = 0
 set wtf = 0
 set wi = 0
 set wc = 0
-set nduty = 0
-set ntr = 0
-set ntf = 0
-set ni = 0
-foreach lab 3p41 3p54
+set wcn = 0
+set wd = 0
+set nok = 0
+set toglo = 0
+set idx = 0
+foreach lab 3p41 3p54 lo hi
   if $idx = 0
-    set fc = 3.41e9
+    alterparam fin = 3.41e9
+    alterparam dvdd = 0
   end
   if $idx = 1
-    set fc = 3.54e9
+    alterparam fin = 3.54e9
+    alterparam dvdd = 0
+  end
+  if $idx = 2
+    alterparam fin = 3.41e9
+    alterparam dvdd = -0.02
+  end
+  if $idx = 3
+    alterparam fin = 3.41e9
+    alterparam dvdd = 0.02
   end
   let nx = $idx + 1
+  set id = $idx
   set idx = $&nx
-  alterparam fin = $fc
   reset
+  op
+  let x = v(pf)
+  set fc = $&x
+  let x = v(vdd)
+  set vd0 = $&x
+  let x = v(ps)
+  set nst = $&x
   let tin = 1/$fc
-  let tstep = tin/50
-  let tstop = ($nset+$nmeas)*tin
-  tran $&tstep $&tstop 0 $&tstep
+  let tmax = tin/50
+  let tstep = tin/$nrs
+  let tstop = ($nst + $nmeas)*tin
+  tran $&tstep $&tstop 0 $&tmax
   let tin = 1/$fc
-* FAR must make one full swing (a rise through 0.75 VDD after a fall
-* through 0.25 VDD) per input cycle in the window, else no figure but
-* toggles_ok = 0: a stuck or skipping output has no edge or duty
-  linearize v(far)
-  let nl = length(time)
-  let k0 = nl - 1 - $nmeas*50
-  let k1 = nl - 1
-  let km = k0 - 1
-  let kn = k1 - 1
-  let h1 = v(far)[k0,k1] gt 0.75*$vdd
-  let h0 = v(far)[km,kn] gt 0.75*$vdd
-  let l1 = v(far)[k0,k1] lt 0.25*$vdd
-  let l0 = v(far)[km,kn] lt 0.25*$vdd
-  let ch = mean(h1 gt h0)*length(h1)
-  let cl = mean(l1 gt l0)*length(l1)
-  let tog = (abs(ch-$nmeas) lt 0.5) & (abs(cl-$nmeas) lt 0.5)
-  echo "toggles_ok_$lab = $&tog"
-  set togv = $&tog
-  setplot previous
-  let t0 = $nset*tin
-  let t1 = ($nset+$nmeas)*tin
-  let w = 2*pi*$fc
-  let iq = -i(VTP)*cos(w*time)
+  let t0 = $nst*tin
+  let t1 = ($nst + $nmeas)*tin
   let idd = -i(VDD)
-  let vh = $vdd/2
-  let q = 1e99
-  meas tran q integ iq from=$&t0 to=$&t1
   let iav = 1e99
   meas tran iav avg idd from=$&t0 to=$&t1
-  let vmax = 1e99
-  meas tran vmax max v(far) from=$&t0 to=$&t1
-  let vmin = 1e99
-  meas tran vmin min v(far) from=$&t0 to=$&t1
-  let r1 = 1e99
-  meas tran r1 trig at=0 targ v(far) val=$&vh rise=1 td=$&t0
-  let f1 = 1e99
-  meas tran f1 trig at=0 targ v(far) val=$&vh fall=1 td=$&r1
-  let r2 = 1e99
-  meas tran r2 trig at=0 targ v(far) val=$&vh rise=1 td=$&f1
-  let tog = $togv
-  if (q < 1e98) & (iav < 1e98) & (tog > 0.5)
-    let cin = 2*q/((t1-t0)*$amp*w)*1e15
-    let ima = iav*1e3
-    echo "i_ma_$lab = $&ima"
-    echo "cin_ff_$lab = $&cin"
-    let nn = $ni + 1
-    set ni = $&nn
-    if ima > $wi
-      set wi = $&ima
-    end
-    if cin > $wc
-      set wc = $&cin
-    end
+  set ia = $&iav
+* the window on a uniform grid
+  linearize v(far) v(tp) v(tn) v(tpb) v(tnb) i(VAP) i(VAN)
+  let iav = $ia
+  let vd0 = $vd0
+  let tin = 1/$fc
+  let w = 2*pi*$fc
+  let vh = vd0/2
+  let h = tin/$nrs
+  let nl = length(time)
+  let k1 = nl - 1
+  let k0 = k1 - $nmeas*$nrs
+  let ka = k0 + 1
+  let kb = k1 - 1
+  let tt = time[k0,kb]
+  let far = v(far)
+  let f0 = far[k0,kb]
+  let f1 = far[ka,k1]
+  let vd = v(tp) - v(tn)
+* one full swing at far (0.25 -> 0.75 vdd) per input cycle
+  let up = (f0 lt 0.75*vd0) & (f1 ge 0.75*vd0)
+  let dn = (f0 gt 0.25*vd0) & (f1 le 0.25*vd0)
+  let nup = mean(up)*length(up)
+  let ndn = mean(dn)*length(dn)
+  let tog = (abs(nup - $nmeas) lt 0.5) & (abs(ndn - $nmeas) lt 0.5)
+  echo "toggles_ok_$lab = $&tog"
+  let vmax = vecmax(far[k0,k1])
+  let vmin = vecmin(far[k0,k1])
+  let vpp = vmax - vmin
+* mean crossing times through a level over the window
+  let s0 = vd[k0,kb]
+  let s1 = vd[ka,k1]
+  let c = (s0 lt 0) & (s1 ge 0)
+  let tkr = mean(c*(tt + h*(-s0)/((s1 - s0)*c + 1 - c)))/(mean(c) + (mean(c) eq 0))
+  let c = (s0 gt 0) & (s1 le 0)
+  let tkf = mean(c*(tt + h*s0/((s0 - s1)*c + 1 - c)))/(mean(c) + (mean(c) eq 0))
+  let s0 = f0 - vh
+  let s1 = f1 - vh
+  let c = (s0 lt 0) & (s1 ge 0)
+  let tfr = mean(c*(tt + h*(-s0)/((s1 - s0)*c + 1 - c)))/(mean(c) + (mean(c) eq 0))
+  let c = (s0 gt 0) & (s1 le 0)
+  let tff = mean(c*(tt + h*s0/((s0 - s1)*c + 1 - c)))/(mean(c) + (mean(c) eq 0))
+  let s0 = f0 - vmin - 0.1*vpp
+  let s1 = f1 - vmin - 0.1*vpp
+  let c = (s0 lt 0) & (s1 ge 0)
+  let r10 = mean(c*(tt + h*(-s0)/((s1 - s0)*c + 1 - c)))/(mean(c) + (mean(c) eq 0))
+  let c = (s0 gt 0) & (s1 le 0)
+  let f10 = mean(c*(tt + h*s0/((s0 - s1)*c + 1 - c)))/(mean(c) + (mean(c) eq 0))
+  let s0 = f0 - vmin - 0.9*vpp
+  let s1 = f1 - vmin - 0.9*vpp
+  let c = (s0 lt 0) & (s1 ge 0)
+  let r90 = mean(c*(tt + h*(-s0)/((s1 - s0)*c + 1 - c)))/(mean(c) + (mean(c) eq 0))
+  let c = (s0 gt 0) & (s1 le 0)
+  let f90 = mean(c*(tt + h*s0/((s0 - s1)*c + 1 - c)))/(mean(c) + (mean(c) eq 0))
+  let x = r90 - r10
+  let trs = (x - tin*floor(x/tin))*1e12
+  let x = f10 - f90
+  let tfs = (x - tin*floor(x/tin))*1e12
+* delay from the tank's crossing to far through vdd/2, folded into one period
+  let x = tfr - tkr
+  let dr = (x - tin*floor(x/tin))*1e12
+  let x = tff - tkf
+  let df = (x - tin*floor(x/tin))*1e12
+  let x = tff - tfr
+  let duty = 100*(x - tin*floor(x/tin))/tin
+* capacitance on each tank side from the fundamentals of its voltage and current
+  let cw = cos(w*tt)
+  let sw = sin(w*tt)
+  let vr = mean(v(tpb)[k0,kb]*cw)
+  let vi = -mean(v(tpb)[k0,kb]*sw)
+  let ir = mean(i(VAP)[k0,kb]*cw)
+  let ii = -mean(i(VAP)[k0,kb]*sw)
+  let cin = (ii*vr - ir*vi)/(vr*vr + vi*vi)/w*1e15
+  let vr = mean(v(tnb)[k0,kb]*cw)
+  let vi = -mean(v(tnb)[k0,kb]*sw)
+  let ir = mean(i(VAN)[k0,kb]*cw)
+  let ii = -mean(i(VAN)[k0,kb]*sw)
+  let cinn = (ii*vr - ir*vi)/(vr*vr + vi*vi)/w*1e15
+  let pk = sqrt(mean(vd[k0,kb]*cw)^2 + mean(vd[k0,kb]*sw)^2)
+  let ima = iav*1e3
+  if $id = 2
+    set drlo = $&dr
+    set dflo = $&df
+    set toglo = $&tog
   end
-  if (vmax < 1e98) & (vmin < 1e98) & (tog > 0.5)
-    let vpp = vmax - vmin
-    echo "far_vpp_v_$lab = $&vpp"
-    let v10 = vmin + 0.1*vpp
-    let v90 = vmin + 0.9*vpp
-    let a10 = 1e99
-    meas tran a10 trig at=0 targ v(far) val=$&v10 rise=1 td=$&t0
-    let a90 = 1e99
-    meas tran a90 trig at=0 targ v(far) val=$&v90 rise=1 td=$&a10
-    let b90 = 1e99
-    meas tran b90 trig at=0 targ v(far) val=$&v90 fall=1 td=$&t0
-    let b10 = 1e99
-    meas tran b10 trig at=0 targ v(far) val=$&v10 fall=1 td=$&b90
-    if (a10 < 1e98) & (a90 < 1e98)
-      let trs = (a90 - a10)*1e12
+  if ($id = 3) & ($toglo > 0.5) & (tog > 0.5)
+    let dvs = 0.04
+    let x = dr - $drlo
+    let sr = (x - tin*1e12*floor(x/(tin*1e12) + 0.5))/dvs
+    let x = df - $dflo
+    let sf = (x - tin*1e12*floor(x/(tin*1e12) + 0.5))/dvs
+    echo "delay_rise_ps_per_v = $&sr"
+    echo "delay_fall_ps_per_v = $&sf"
+    let ws = abs(sr)
+    if abs(sf) > ws
+      let ws = abs(sf)
+    end
+    echo "delay_ps_per_v = $&ws"
+  end
+  if $id < 2
+    echo "tank_pk_v_$lab = $&pk"
+    if (iav < 1e98) & (tog > 0.5)
+      echo "delay_rise_ps_$lab = $&dr"
+      echo "delay_fall_ps_$lab = $&df"
+      let x = $nok + 1
+      set nok = $&x
+      echo "i_ma_$lab = $&ima"
+      echo "cin_tp_ff_$lab = $&cin"
+      echo "cin_tn_ff_$lab = $&cinn"
+      echo "far_vpp_v_$lab = $&vpp"
       echo "trise_ps_$lab = $&trs"
-      let nn = $ntr + 1
-      set ntr = $&nn
+      echo "tfall_ps_$lab = $&tfs"
+      echo "duty_pct_$lab = $&duty"
+      if abs(duty - 50) > abs($wduty - 50)
+        set wduty = $&duty
+      end
       if trs > $wtr
         set wtr = $&trs
       end
-    end
-    if (b10 < 1e98) & (b90 < 1e98)
-      let tfs = (b10 - b90)*1e12
-      echo "tfall_ps_$lab = $&tfs"
-      let nn = $ntf + 1
-      set ntf = $&nn
       if tfs > $wtf
         set wtf = $&tfs
       end
-    end
-  end
-  if (r1 < 1e98) & (f1 < 1e98) & (r2 < 1e98) & (tog > 0.5)
-    let duty = 100*(f1 - r1)/(r2 - r1)
-    echo "duty_pct_$lab = $&duty"
-    let nn = $nduty + 1
-    set nduty = $&nn
-    if abs(duty - 50) > abs($wduty - 50)
-      set wduty = $&duty
+      if ima > $wi
+        set wi = $&ima
+      end
+      if cin > $wc
+        set wc = $&cin
+      end
+      if cinn > $wcn
+        set wcn = $&cinn
+      end
     end
   end
 end
-* the worse of the two frequencies; printed only when both were measured
-if $nduty = 2
+if $nok = 2
   echo "duty_pct = $wduty"
-end
-if $ntr = 2
   echo "trise_ps = $wtr"
-end
-if $ntf = 2
   echo "tfall_ps = $wtf"
-end
-if $ni = 2
   echo "i_ma = $wi"
-  echo "cin_ff = $wc"
+  echo "cin_tp_ff = $wc"
+  echo "cin_tn_ff = $wcn"
 end
 .endc
 .end

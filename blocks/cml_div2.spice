@@ -1,42 +1,19 @@
-* cml_div2: CML master-slave divide-by-2 driven straight from the LC tank,
-* with CMOS-level complementary outputs CK/CKB (0..VREG) at half the tank
-* frequency.
-*
-* Budget (architecture row cml_div2): divides 3.2-3.8 GHz with margin;
-* <= 20 fF on each tank side; <= 1.5 mA from VREG (1.0 V); bias from IB1
-* (the bias block sinks 20 uA out of the IB1 pin); CK/CKB each drive about
-* 20 fF (ckgate, retime, wire) with 45-55 % duty.
-*
-* Topology. The lv NMOS threshold is about 0.5 V, so the tank's 0.5 V common
-* mode cannot drive a tail-fed clock pair under a latch at 1.0 V. The tank is
-* therefore ac-coupled (MIM) onto tail-less clock transistors whose gates sit
-* at VBN, a mirror of IB1: each clock transistor is the output of that mirror,
-* so its quiescent current follows IB1 and the tank's common mode does not
-* matter. Each latch is a resistor-loaded (rppd) track pair and cross-coupled
-* hold pair. The slave's outputs (~0.5..0.95 V) are ac-coupled into
-* self-biased inverters (trip point set by their own feedback resistor, so
-* the duty does not depend on the latch's common mode), whose outputs are
-* tied by a weak cross-coupled inverter pair to keep CK and CKB
-* complementary; two more inverters each drive CK and CKB.
-*
-* Status: first cut, simulated at tt only; not polished.
-*
-* Ports: VREG VSS IB1 INP INN CK CKB (architecture order).
+* cml_div2: cml divide-by-2 from the tank with cmos-level outputs
 .subckt cml_div2 VREG VSS IB1 INP INN CK CKB
 
-* ---- bias: IB1 (20 uA sunk by bias) -> PMOS diode -> x2 -> NMOS diode VBN
+* bias
 XMPB IB1 IB1 VREG VREG sg13_lv_pmos w=4u l=0.5u ng=2    ; diode for IB1: 5 uA/um puts the IB1 pin near 0.4 V, the bias sink stays saturated
 XMPM vbn IB1 VREG VREG sg13_lv_pmos w=8u l=0.5u ng=4    ; x2 mirror: 40 uA into the NMOS diode
 XMNB vbn vbn VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1   ; 40 uA at 50 uA/um: clock devices (3 um) idle at ~110 uA each (their Vds is low)
 XCB vbn VSS cap_cmim w=10u l=10u                         ; 150 fF: holds VBN against the clock feedthrough of the bias resistors
 
-* ---- tank coupling: MIM in series, gates biased at VBN through rppd
+* tank coupling
 XCCP INP gp cap_cmim w=9u l=9u       ; 122 fF: ~10x the two gates, 0.9 of the tank swing reaches them, ~10 fF seen by the tank
 XCCN INN gn cap_cmim w=9u l=9u       ; same on the other tank side
 XRBP vbn gp VSS rppd w=0.5u l=40u    ; ~21 kohm: with 130 fF, 60 MHz corner, far below 3 GHz
 XRBN vbn gn VSS rppd w=0.5u l=40u    ; same
 
-* ---- master latch: transparent while INP is high; follows SB (so it inverts the slave)
+* master latch, transparent while INP is high
 XMCT xmt gp VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2    ; track clock: ~110 uA idle, ~0.4 mA peak; 3 um keeps the tank load near 10 fF
 XMCH xmh gn VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2    ; hold clock: same as track, so the two phases are balanced
 XMD1 mb sb xmt VSS sg13_lv_nmos w=4u l=0.13u ng=2     ; track pair: 4 um steers the latch current fully with the ~0.45 V swing
@@ -44,9 +21,9 @@ XMD2 m  s  xmt VSS sg13_lv_nmos w=4u l=0.13u ng=2     ; track pair, other side
 XMH1 mb m  xmh VSS sg13_lv_nmos w=4u l=0.13u ng=2     ; hold pair: gm*RL ~ 2 regenerates in the hold phase
 XMH2 m  mb xmh VSS sg13_lv_nmos w=4u l=0.13u ng=2     ; hold pair, other side
 XRM1 VREG m  VSS rppd w=1u l=7.5u                     ; ~2 kohm load: ~0.45 V swing at ~0.25 mA; RC ~ 50 ps with 25 fF
-XRM2 VREG mb VSS rppd w=1u l=7.6u                     ; 1.3 % above XRM1 on purpose: the balanced state (M = MB) is an exact equilibrium in a noiseless simulation; this offset makes the divider leave it at once (mismatch does on silicon)
+XRM2 VREG mb VSS rppd w=1u l=7.6u                     ; 1.3 % above XRM1: a designed offset, so the divider leaves its balanced state at once
 
-* ---- slave latch: transparent while INN is high; follows M
+* slave latch, transparent while INN is high
 XSCT xst gn VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2    ; track clock on the opposite phase
 XSCH xsh gp VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2    ; hold clock
 XSD1 sb m  xst VSS sg13_lv_nmos w=4u l=0.13u ng=2     ; track pair
@@ -56,15 +33,14 @@ XSH2 s  sb xsh VSS sg13_lv_nmos w=4u l=0.13u ng=2     ; hold pair, other side
 XRS1 VREG s  VSS rppd w=1u l=7.5u                     ; ~2 kohm load, as the master
 XRS2 VREG sb VSS rppd w=1u l=7.5u                     ; same
 
-* ---- CML to CMOS: ac-coupled self-biased inverters, then two inverters each
-* CK follows S: SB -> ai -> ao -> a2 -> CK is three inversions
+* cml to cmos: ck follows s through three inversions
 XCOP sb ai cap_cmim w=6.5u l=6.5u    ; 63 fF: 6x the first gate, 85 % of the latch swing reaches it
 XCON s  bi cap_cmim w=6.5u l=6.5u    ; same, CKB side
 XIAN ao ai VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2     ; first inverter: +-0.18 V around its 0.5 V trip point; sized with the next gate for ~100 ps
 XIAP ao ai VREG VREG sg13_lv_pmos w=4u l=0.13u ng=2   ; PMOS 2x (half the current per um) for a mid-rail trip point
 XIBN bo bi VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2     ; same, CKB side
 XIBP bo bi VREG VREG sg13_lv_pmos w=4u l=0.13u ng=2   ; same
-XRFA ai ao VSS rppd w=0.5u l=60u     ; ~31 kohm self-bias: the input sits at the inverter's own trip point (the duty follows the signal, not the latch's common mode)
+XRFA ai ao VSS rppd w=0.5u l=60u     ; ~31 kohm self-bias: input at the inverter's own trip point
 XRFB bi bo VSS rppd w=0.5u l=60u     ; same
 XXAN bo ao VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1   ; weak cross-coupled pair (1/5 of the inverter): holds ao/bo in antiphase
 XXAP bo ao VREG VREG sg13_lv_pmos w=0.8u l=0.13u ng=1 ; same
