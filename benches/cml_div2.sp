@@ -125,11 +125,13 @@ foreach lab 3p0 3p2 3p8 4p0 nom
     let s1 = vd[ka,k1]
     let c = (s0 gt 0) & (s1 le 0)
     let tkf = mean(c*(tt + h*s0/((s0 - s1)*c + 1 - c)))/(mean(c) + (mean(c) eq 0))
+    let nk = mean(c)*length(c)
     let vs = v(x1.s) - v(x1.sb)
     let s0 = vs[k0,kb]
     let s1 = vs[ka,k1]
     let c = (s0 lt 0) & (s1 ge 0)
     let tsr = mean(c*(tt + h*(-s0)/((s1 - s0)*c + 1 - c)))/(mean(c) + (mean(c) eq 0))
+    let ns = mean(c)*length(c)
     let tck = 2*tin
     let x = tcf - tcr
     let duty = 100*(x - tck*floor(x/tck))/tck
@@ -137,8 +139,10 @@ foreach lab 3p0 3p2 3p8 4p0 nom
     let bduty = 100*(1 - (x - tck*floor(x/tck))/tck)
     let x = tbf - tcr + tck/2
     let skew = (x - tck*floor(x/tck) - tck/2)*1e12
-* delay: tank falling (the slave opens) to the slave's crossing, then to ck rising
-    let x = tsr - tkf
+* delay: tank falling (the slave opens) to the slave's crossing, then to ck rising;
+* the means of the tank's crossings (every input cycle) and the slave's (every other)
+* differ by their counts
+    let x = tsr - tkf - tin*((ns - 1) - (nk - 1)/2)
     let d1 = x - tin*floor(x/tin)
     let x = tcr - tsr
     let d2 = x - tck*floor(x/tck)
