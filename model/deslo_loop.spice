@@ -1,9 +1,6 @@
-* deslo behavioural loop (included by the decks that model/run.py writes)
-*
-* needs, from the deck: the .param values of model/run.py's params_for; the
-* corner's res and cap libraries and .subckt lpf (the filter is the lpf cell);
-* the digital stimulus file stim.txt (REF, reset, register bus); the osdi of
-* deslo_osc.va (pre_osdi) and deslo_ctrl_cosim.so (vlnggen) in the run folder.
+* deslo behavioural loop
+* (the deck gives the .param values, the corner's res and cap libraries, .subckt lpf,
+* stim.txt and data.txt, deslo_osc.osdi and the logic's shared library)
 
 .func md(x, m) {x - m*floor(x/m)}
 

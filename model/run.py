@@ -289,10 +289,6 @@ def tone_amplitude(t, v, f, t0, t1):
 # ---------------------------------------------------------------------------
 # Building the model: the oscillator's OSDI and the logic's shared library
 
-RTL_CTRL = ["rtl/deslo_ctrl.sv", "rtl/seq.sv", "rtl/bandsearch.sv", "rtl/bandtable.sv",
-            "rtl/lockdet.sv", "rtl/regs.sv", "rtl/mash111.sv"]
-
-
 def logic_sources(stub=None):
     """The control logic's sources: rtl/*.sv (deslo_ctrl and its modules), or a stand-in
     (a file, with rtl/mash111.sv, or a folder of .sv files)."""
@@ -494,7 +490,7 @@ def write_deck(workdir, params, fcw, corner, t_stop, kind, ic=None, extra=None, 
     (workdir / "loop.sp").write_text("\n".join(lines) + "\n")
 
 
-def run_deck(workdir, params, fcw, corner, t_stop, kind="ctrl", stim=None, ic=None, extra=None,
+def run_deck(workdir, params, fcw, corner, t_stop, kind="ctrl", ic=None, extra=None,
              stub=None, timeout=1800, tmax=0.5e-9):
     """Write and run one model deck in workdir; returns (data dict of arrays, seconds)."""
     workdir = Path(workdir).resolve()
@@ -1089,15 +1085,30 @@ def tank_point(corner, base, blocks, fcw=0.58):
             "vctrl_v": v, "fosc_ghz": pts["mid"]["fosc_ghz"]}
 
 
-def model_figures(params, corner, base, stub=None, log=note):
-    """Every model run at one corner; returns {figure: value} (what `bench` prints)."""
+class Figures(dict):
+    """The figures of a bench, printed as each is set (a later failure keeps them)."""
+
+    def __init__(self, show=False):
+        super().__init__()
+        self.show = show
+
+    def __setitem__(self, key, value):
+        super().__setitem__(key, value)
+        if self.show:
+            emit(key, value)
+
+
+def model_figures(params, corner, base, stub=None, log=note, show=False):
+    """Every model run at one corner; returns {figure: value} (what `bench` prints, each as
+    soon as it is known when show is set)."""
     base = Path(base)
-    fig = {}
+    fig = Figures(show)
     timing = {}
     t0 = _time.time()
     lf, recs = logic_figures(params, base, corner, stub, log=log)
     timing["logic"] = _time.time() - t0
-    fig.update(lf)
+    for k, v in lf.items():
+        fig[k] = v
     # the band and lock point the logic picked at each word (cold start)
     picked = {}
     for first in (True, False):
@@ -1156,10 +1167,11 @@ ORDER = ["lock_duty_min_pct", "lock_duty_max_pct", "bw_min_mhz", "bw_max_mhz", "
          "kvco_lock_max_mhz_per_v", "model_seconds"]
 
 
-def print_figures(fig, params):
-    for k in ORDER:
-        if k in fig:
-            emit(k, fig[k])
+def print_figures(fig, params, model=True):
+    if model:
+        for k in ORDER:
+            if k in fig:
+                emit(k, fig[k])
     emit("model_fit_err_max_pct", params["fit_err_pct"])
     emit("model_kpush_mhz_per_v", params["kpush"] / 1e6)
     emit("model_ripple_gain_db", 20 * math.log10(params["rip_gain"]))
@@ -1230,9 +1242,9 @@ def main(argv=None):
             t, seg = relock_time(params, fcw, args.corner, base)
             emit("relock_us", t)
             return 0
-        fig = model_figures(params, args.corner, base)
-        print_figures(fig, params)
-    except ModelError as exc:
+        print_figures({}, params, model=False)
+        model_figures(params, args.corner, base, show=True)
+    except (ModelError, spice.BenchError) as exc:
         print(f"model: {exc}", file=sys.stderr)
         return 1
     return 0

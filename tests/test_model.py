@@ -351,3 +351,23 @@ def test_excursion_mean_of_a_known_sequence(monkeypatch):
     # so x = 0, -0.5, 0, -0.5, ...: mean -0.25 CK cycles
     monkeypatch.setattr(M.mash_ref, "sequence", lambda code, n: (np.arange(n) - 63) % 2)
     assert M.excursion_mean(0.5, 64, n=4096) == pytest.approx(-0.25, abs=1e-3)
+
+
+def test_phase_errors_and_a_missing_edge():
+    tref = np.arange(5) * M.T_REF
+    tdiv = np.delete(tref + 2e-9, 3)                     # edge 3 missing
+    e = M.phase_errors(tref, tdiv)
+    assert np.allclose(e[:3], 2e-9) and np.isnan(e[3]) and e[4] == pytest.approx(2e-9)
+
+
+def test_div_edges_where_the_gated_phase_passes_the_threshold():
+    # the detector's DIV edge: the next CKB edge, half a CK period after the MMD's count is
+    # reached (the MMD is faster than half a period); the reset delay is not part of it
+    p = {"mmd_tpd": 100e-12, "trst_eff": 500e-12, "vreg": 1.0}
+    f_ck = M.tuning.target(0.58)[0] / 2
+    t = np.linspace(0, 20e-9, 200001)
+    for thr in (0.0, 11.0):
+        data = {"time": t, "phg": f_ck * t, "thr": thr + 0 * t}
+        edges = M.div_edges(data, p, 0.58)
+        assert len(edges) == 1
+        assert edges[0] == pytest.approx((thr + 0.5) / f_ck, abs=1e-14)
