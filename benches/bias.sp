@@ -1,15 +1,19 @@
-bias bench: VREF, IB1/IB2 into consumer diodes, supply current, VREF settling after EN
-* Figures: vref_v, ib1_ua, ib2_ua, i_bias_ma (dc, EN high); vref_settle_us
-* (EN rising at 50 % to VREF within 0.5 % of its dc value, for good).
-* IB1 sinks from a PMOS diode at VREG (as cml_div2's), IB2 from one at VDD (as outbuf's).
+bias bench: VREF, IB1 and IB2 into their consumers, supply current, VREF settling after EN
 .param vreg=1.0
-VDDB vddb 0 {vdd}
-VDD vdd 0 {vdd}
+.param rsup=0.5
+VSRC vsrc 0 {vdd}
+RSUP vsrc vdd {rsup}
+VDDB vdd vddb 0
 VREG vreg 0 {vreg}
-VEN en 0 DC 0 PWL(0 0 100n 0 110n {vdd})
-.csparam vddc={vdd}
+* EN from the sequencer's 1.2 V gate
+VENI eni 0 dc 0 pwl(0 {vdd} 100n {vdd} 110n 0)
+XIN1 en eni vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XIN2 en eni 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 XB vddb 0 en vref ib1 ib2 bias
-* consumer diodes and current meters
+* the ldo's two VREF gates (input pair and its bias device)
+XLG1 lg1 vref lg1 0 sg13_lv_nmos w=80u l=2u ng=8
+XLG2 lg2 vref lg2 0 sg13_lv_nmos w=4u l=1u ng=1
+* consumers: IB1 from a PMOS diode at VREG (cml_div2's), IB2 from one at VDD (outbuf's)
 XD1 d1 d1 vreg vreg sg13_lv_pmos w=4u l=0.5u ng=1
 VM1 d1 ib1 0
 XD2 d2 d2 vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
@@ -17,19 +21,16 @@ VM2 d2 ib2 0
 .option method=trap
 .control
 set num_threads=1
-* dc with EN high
-alter VEN dc = $&vddc
 op
 let vref_dc = v(vref)
 let ib1_ua = i(VM1)*1e6
 let ib2_ua = i(VM2)*1e6
-let i_bias_ma = -i(VDDB)*1e3
+let i_bias_ma = i(VDDB)*1e3
 echo "vref_v = $&vref_dc"
 echo "ib1_ua = $&ib1_ua"
 echo "ib2_ua = $&ib2_ua"
 echo "i_bias_ma = $&i_bias_ma"
-* start-up transient: EN rises at 105 ns (50 %)
-alter VEN dc = 0
+* start-up: EN rises at 105 ns
 tran 1n 4u 0 5n
 let tol = 0.005*op1.vref_dc
 let bad = abs(v(vref) - op1.vref_dc) gt tol

@@ -1,39 +1,48 @@
-ldo bench: bias + ldo; VREG at 0 and 12 mA, settling, noise, PSRR, loop gain, quiescent
-* The real bias cell feeds VREF. Figures:
-*  vreg_0ma_v, vreg_12ma_v   dc, load sink 0 and 12 mA
-*  iq_ma                     ldo supply current at 0 mA load (divider included)
-*  vreg_settle_us            EN_LDO rising (50 %) to VREG within 1 % of its dc value for good,
-*                            167 ohm (6 mA) load; EN_BIAS 1 us earlier, as the sequencer does
-*  noise_*_nv, noise_max_nv  VREG noise density at 6 mA from .noise (bias and ldo devices),
-*                            max over 10 kHz-2 MHz
-*  psrr_10m_db               least supply rejection from 1 kHz to 10 MHz at 6 mA
-*                            (ac on both the bias's and the ldo's VDD)
-*  pm_deg                    least phase margin at 0, 6 and 12 mA. Loop gain from the error
-*                            signal: ac injected in series with VREF, T = v(FB)/(v(VREF) - v(FB)),
-*                            FB read inside the cell; equal to the broken-loop gain because the
-*                            amplifier responds to VREF - FB only (its two inputs are one pair).
-VDDB vddb 0 {vdd} ac 0
-VDDL vddl 0 {vdd} ac 0
+ldo bench: bias and regulator on a corner's supply, with the loop's load
+.param rsup=0.5
+.param vmin=1.12
+.param rip=20m
+.param iq_load=12m
+.param isw=2m
 .csparam vddc={vdd}
-VENB enb 0 DC 0 PWL(0 0 100n 0 110n {vdd})
-VENL enl 0 DC 0 PWL(0 0 1100n 0 1110n {vdd})
-XB vddb 0 enb vrefb ib1 ib2 bias
+.csparam vminc={vmin}
+.csparam rsupc={rsup}
+.csparam ripc={rip}
+.csparam iqc={iq_load}
+.csparam iswc={isw}
+* supply: ideal source behind the package and grid (rsup), ripple on it in the transient
+VSRC vsrc 0 dc {vdd} ac 0
+VRIP vsup vsrc dc 0 sin(0 0 5meg 0 0 0)
+RSUP vsup vdd {rsup}
+VML vdd vddl dc 0
+* enables from the sequencer's 1.2 V gates
+VENBI enbi 0 dc 0 pwl(0 {vdd} 100n {vdd} 110n 0)
+VENLI enli 0 dc 0 pwl(0 {vdd} 1100n {vdd} 1110n 0)
+XIB1 enb enbi vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XIB2 enb enbi 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+XIL1 enl enli vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XIL2 enl enli 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+XB vdd 0 enb vrefb ib1 ib2 bias
 VAC vrefb vref dc 0 ac 0
 XL vddl 0 enl vref vreg ldo
+* the loop's load: a dc sink and the dividers' and detector's pulses at 150 MHz
 ILOAD vreg 0 dc 0
-RL vreg 0 1e9
-* IB1 and IB2 into consumer diodes, as in the loop
+ISW vreg 0 dc 0 pulse(0 {isw} 1n 0.1n 0.1n 1.5n 6.6667n)
+* IB1 and IB2 into their consumers' diodes
 XD1 ib1 ib1 vreg vreg sg13_lv_pmos w=4u l=0.5u ng=1
-XD2 ib2 ib2 vddb vddb sg13_lv_pmos w=4u l=0.5u ng=1
+XD2 ib2 ib2 vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
 .option method=trap
 .control
 set num_threads=1
-alter VENB dc = $&vddc
-alter VENL dc = $&vddc
-* ---- noise at 6 mA (first analysis, so its plots are noise1/noise2) ----
+let iswm = $&iswc*1.6/6.6667
+* ---- enables high, supply at the corner's VDD on the pin ----
+alter VENBI dc = 0
+alter VENLI dc = 0
+alter VSRC dc = $&vddc + 12.3m*$&rsupc
+* ---- noise at 6 mA ----
 alter ILOAD dc = 6m
-alter VDDL ac = 1
-noise v(vreg) VDDL dec 20 10k 2Meg
+alter VSRC ac = 1
+noise v(vreg) VSRC dec 20 10k 2Meg
 setplot noise1
 let nv = onoise_spectrum*1e9
 let f = real(frequency)
@@ -47,34 +56,82 @@ echo "noise_100k_nv = $&n100k"
 echo "noise_1m_nv = $&n1m"
 echo "noise_2m_nv = $&n2m"
 echo "noise_max_nv = $&nmax"
-alter VDDL ac = 0
+alter VSRC ac = 0
+* ---- dc: 0 and 12 mA at the corner's VDD, 12 mA at vmin ----
 alter ILOAD dc = 0
-* ---- dc ----
+alter VSRC dc = $&vddc + 0.3m*$&rsupc
 op
 let v0 = v(vreg)
-let iq = -i(VDDL)*1e3
+let iq = i(VML)*1e3
 echo "vreg_0ma_v = $&v0"
 echo "iq_ma = $&iq"
 alter ILOAD dc = 12m
+alter VSRC dc = $&vddc + 12.3m*$&rsupc
 op
 let v12 = v(vreg)
+let vpin = v(vdd)
 echo "vreg_12ma_v = $&v12"
-* ---- supply rejection at 6 mA ----
-alter ILOAD dc = 6m
-alter VDDB ac = 1
-alter VDDL ac = 1
-ac dec 20 1k 10Meg
-let psrr = -db(v(vreg))
-let psrr_min = vecmin(psrr)
-echo "psrr_10m_db = $&psrr_min"
-* ---- loop gain at 0, 6, 12 mA ----
-alter VDDB ac = 0
-alter VDDL ac = 0
+echo "vdd_pin_v = $&vpin"
+alter VSRC dc = $&vminc + 12.3m*$&rsupc
+op
+let vm12 = v(vreg)
+let vpinm = v(vdd)
+echo "vreg_vmin_12ma_v = $&vm12"
+echo "vdd_pin_vmin_v = $&vpinm"
+* ---- supply rejection at 12 mA: VREG over the VDD pin, at the corner's VDD and at vmin ----
+alter VSRC ac = 1
+alter VSRC dc = $&vddc + 12.3m*$&rsupc
+ac dec 20 10 10Meg
+let ps = -db(v(vreg)/v(vdd))
+let fr = real(frequency)
+let pdc = ps[0]
+let p1m = vecmax(ps*(abs(fr-1e6) lt 0.01*1e6))
+let p10m = vecmax(ps*(abs(fr-1e7) lt 0.01*1e7))
+let pmin = vecmin(ps)
+echo "psrr_dc_db = $&pdc"
+echo "psrr_1m_db = $&p1m"
+echo "psrr_10m_db = $&p10m"
+echo "psrr_min_db = $&pmin"
+ac lin 1 5Meg 5Meg
+let p5m = -db(v(vreg)/v(vdd))
+echo "psrr_5m_db = $&p5m"
+alter VSRC dc = $&vminc + 12.3m*$&rsupc
+ac dec 20 10 10Meg
+let ps = -db(v(vreg)/v(vdd))
+let fr = real(frequency)
+let pdc = ps[0]
+let p1m = vecmax(ps*(abs(fr-1e6) lt 0.01*1e6))
+let p10m = vecmax(ps*(abs(fr-1e7) lt 0.01*1e7))
+let pmin = vecmin(ps)
+echo "psrr_vmin_dc_db = $&pdc"
+echo "psrr_vmin_1m_db = $&p1m"
+echo "psrr_vmin_10m_db = $&p10m"
+echo "psrr_vmin_min_db = $&pmin"
+ac lin 1 5Meg 5Meg
+let p5m = -db(v(vreg)/v(vdd))
+echo "psrr_vmin_5m_db = $&p5m"
+alter VSRC ac = 0
+* ---- loop gain at 0, 6, 12 mA (corner's VDD) and 12 mA at vmin ----
+* ac in series with VREF: T = v(FB)/(v(VREF) - v(FB)), FB read inside the cell
 alter VAC ac = 1
 set nocross = 0
-set ki = 0
-foreach il 0 6m 12m
+set pmlist = ""
+set vcor = "$&vddc"
+set vlow = "$&vminc"
+foreach ki 1 2 3 4
+  set il = 12m
+  set vs = $vcor
+  if $ki = 1
+    set il = 0
+  end
+  if $ki = 2
+    set il = 6m
+  end
+  if $ki = 4
+    set vs = $vlow
+  end
   alter ILOAD dc = $il
+  alter VSRC dc = $vs + 12.3m*$&rsupc
   ac dec 40 1k 1G
   let t = v(xl.fb)/(v(vref) - v(xl.fb))
   let tdb = db(t)
@@ -96,35 +153,29 @@ foreach il 0 6m 12m
     let fc = real(frequency[kc-1]) + fr*(real(frequency[kc]) - real(frequency[kc-1]))
     let phc = tph[kc-1] + fr*(tph[kc] - tph[kc-1])
     let pm = 180 + phc
-    echo "ldo.sp: load $il: unity gain $&fc Hz, phase margin $&pm deg"
-    set pm_$ki = "$&pm"
+    echo "ldo.sp: load $il, VDD $vs: unity gain $&fc Hz, phase margin $&pm deg"
+    set pmlist = ( $pmlist "$&pm" )
   else
-    echo "ldo.sp: load $il: no unity-gain crossing found"
+    echo "ldo.sp: load $il, VDD $vs: no unity-gain crossing found"
     set nocross = 1
   end
-  let kin = $ki + 1
-  set ki = "$&kin"
 end
 if $nocross = 0
-  let pmmin = $pm_0
-  if $pm_1 < pmmin
-    let pmmin = $pm_1
-  end
-  if $pm_2 < pmmin
-    let pmmin = $pm_2
+  let pmmin = 1000
+  foreach p $pmlist
+    if $p < pmmin
+      let pmmin = $p
+    end
   end
   echo "pm_deg = $&pmmin"
 end
-* ---- start-up: EN_BIAS at 105 ns, EN_LDO at 1105 ns, 167 ohm load ----
 alter VAC ac = 0
-alter ILOAD dc = 0
-alter RL = 166.7
+* ---- start-up: EN_BIAS at 105 ns, EN_LDO at 1105 ns, 6 mA with the pulses ----
+alter ILOAD dc = 6m - iswm
 op
 let vfin = v(vreg)
 set vfin_s = "$&vfin"
-alter VENB dc = 0
-alter VENL dc = 0
-tran 1n 4u 0 2n
+tran 0.2n 3.2u 0 0.5n
 let bad = abs(v(vreg) - $vfin_s) gt 0.01*$vfin_s
 let tb = time*bad
 let tlast = vecmax(tb)
@@ -135,6 +186,35 @@ if tlast < tstop - 0.5u
 else
   echo "ldo.sp: VREG not settled within the run; no vreg_settle_us"
 end
-wrdata ldo_tran v(vreg) v(vref) v(xl.gate) v(xl.x) v(xl.z)
+* ---- 5 MHz ripple, rip amplitude (peak) on the supply at the corner's VDD, 12 mA with the pulses ----
+alter @VENBI[pwl] = [ 0 0 1 0 ]
+alter @VENLI[pwl] = [ 0 0 1 0 ]
+alter @VRIP[sin] = [ 0 $&ripc 5meg 0 0 0 ]
+alter ILOAD dc = $&iqc - iswm
+alter VSRC dc = $&vddc + 12.3m*$&rsupc
+tran 0.1n 1.2u 0.4u 0.1n
+linearize v(vreg) v(vdd)
+let w5 = 2*pi*5e6
+let tt5 = time
+let vr = v(vreg)
+let vd = v(vdd)
+let npt = length(tt5) - 1
+let vr = vr[0,npt-1]
+let vd = vd[0,npt-1]
+let tt5 = tt5[0,npt-1]
+let ar = mean(vr*cos(w5*tt5))*2
+let br = mean(vr*sin(w5*tt5))*2
+let ad = mean(vd*cos(w5*tt5))*2
+let bd = mean(vd*sin(w5*tt5))*2
+let mr = sqrt(ar^2 + br^2)
+let md = sqrt(ad^2 + bd^2)
+let g5 = mr/md
+let r5 = 2*mr*1e3
+let d5 = 2*md*1e3
+let ppr = (vecmax(vr) - vecmin(vr))*1e3
+echo "ripple_5mhz_gain = $&g5"
+echo "ripple_5mhz_vreg_mvpp = $&r5"
+echo "ripple_5mhz_vdd_mvpp = $&d5"
+echo "vreg_ripple_pp_mv = $&ppr"
 .endc
 .end

@@ -1,40 +1,7 @@
-* bias - deslo reference and bias currents (IHP SG13G2, VDD 1.2 V)
-*
-* What it does: a current-mode (Banba) bandgap on the kit's substrate pnp
-* (pnpMPA, 1 : 8) makes a near-zero-TC core current I = VBE/R1 + dVBE/R0
-* (9.8 uA at tt) and VREF_RAW = I * R3 = 0.90 V. VREF_RAW reaches VREF through
-* an 8 Mohm rhigh / 103 pF MIM low-pass (corner 0.2 kHz, see below). While a
-* one-shot from EN is high (about 0.8 us at tt: rhigh/MIM delay into an
-* inverter), a two-stage follower (40 uA + 400 uA, only in the pulse) charges
-* VREF to VREF_RAW through a PMOS T-switch, so the filter does not slow the
-* start-up. The core current, mirrored 1 : 2, sinks IB1 and IB2 (20 uA each)
-* from the consumers' own diodes. EN low: core, sinks and follower off; VREF
-* discharged through the T-switch into R3.
-*
-* Why a bandgap: VREF must hold +-2 % over process, 1.14-1.26 V and -40..125 C;
-* a MOS threshold reference moves several times that. pnpMPA is chosen over
-* npn13G2 for its smaller saturation-current spread between the kit's corners
-* (+-13 % against +-26 %: +-3.5 mV of VBE). At tt, R0 is set for VREF within
-* +-0.4 % from -40 to 125 C (dc sweep); the corners ss/ff were not simulated.
-* Why 0.2 kHz and not the architecture's ~5 kHz: the regulator budget (design
-* review R7) is 35 nV/rtHz at VREG from 10 kHz, and VREG = VREF / 0.9. The core
-* here makes about 960 nV/rtHz at 10 kHz; a 5 kHz pole passes 45 % of it there,
-* and even its own resistor would need > 400 pF. 0.2 kHz with 103 pF gives
-* 18 nV/rtHz at 10 kHz (doc/failures/bias-vref-noise-corner.md). Start-up is
-* not slowed: the filter is bypassed by the follower. Cost: VREF moves by
-* 8 mV per nA leaked into it, hence the T-switch (no voltage across its off
-* gate) and no pull-down device on VREF.
-*
-* Budget (architecture row bias): VREF +-2 % over corners, settles < 1 us after
-* EN, <= 0.15 mA from VDD, IB1 = IB2 = 20 uA sunk.
-* Status: first cut, simulated at tt only (benches/bias.sp).
-* Areas: filter cap 103 pF cap_cmim, 14 x 70 um x 70 um = 0.069 mm2; Miller cap
-* 6 pF; delay and compensation caps 2.4 pF; rhigh about 3.2 mm of 0.5 um
-* (filter 8 Mohm, delay 1.2 Mohm, tail bias 0.19 Mohm); rppd about 0.7 mm of 0.5 um.
-*
+* bias: bandgap reference, two 20 uA sinks, VREF filter with start-up bypass
 .subckt bias VDD VSS EN VREF IB1 IB2
 
-* ---- enable logic: ENB, RC one-shot P (high from EN rising for about 0.8 us) ----
+* enable logic: ENB, RC one-shot P (high from EN rising for about 0.8 us)
 XMI1P ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1  $ logic inverter, minimum size
 XMI1N ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ logic inverter, minimum size
 XRD EN DEL VSS rhigh w=0.5u l=400u  $ 1.2 Mohm: with 1 pF, tau about 1.2 us -> one-shot about 0.8 us (follower done by 0.65 us after EN)
@@ -57,10 +24,8 @@ XMG2 VDD_G1 ENB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1  $ NOR series pull-up
 XMG3 G2B P VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ NOR pull-down
 XMG4 G2B ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ NOR pull-down
 
-* ---- bandgap core: PMOS mirror (gate PG), pnp 1 : 8, R0, R1, R3 ----
-* unit PMOS 4u/2u: 2 um length for matching and output resistance; at 10 uA
-* (5 units) Vov about 0.18 V, leaving VSD margin at VREF_RAW 0.9 V, VDD 1.14 V
-XM1 A PG VDD VDD sg13_lv_pmos w=4u l=2u ng=1 m=5  $ branch A, 10 uA
+* bandgap core: PMOS mirror (gate PG), pnp 1 : 8, R0, R1, R3
+XM1 A PG VDD VDD sg13_lv_pmos w=4u l=2u ng=1 m=5  $ branch A, 10 uA; 2 um for matching, Vov 0.18 V leaves VSD margin at VDD 1.14 V
 XM2 B PG VDD VDD sg13_lv_pmos w=4u l=2u ng=1 m=5  $ branch B, 10 uA
 XM3 VR PG VDD VDD sg13_lv_pmos w=4u l=2u ng=1 m=5  $ output branch: VREF_RAW = I R3
 XM5 NBI PG VDD VDD sg13_lv_pmos w=4u l=2u ng=1 m=5  $ 10 uA to the IB mirror diode
@@ -72,40 +37,37 @@ XR1B B VSS VSS rppd w=0.5u l=236u  $ R1 matched to XR1A
 XR3 VR VSS VSS rppd w=0.5u l=178u  $ R3 about 91.6 kohm: VREF_RAW = 0.9 V at 9.8 uA
 XCPG PG VDD cap_cmim w=30u l=30u  $ 1.35 pF on PG to VDD: dominant pole of the core loop, PG rides VDD
 
-* ---- core amplifier: holds VA = VB; NMOS pair (inputs at VBE 0.6-0.9 V) ----
+* core amplifier: holds VA = VB; NMOS pair (inputs at VBE 0.6-0.9 V)
 XMOA PG A T VSS sg13_lv_nmos w=8u l=1u ng=2  $ inverting input (A); 1 um long for low flicker
 XMOB D B T VSS sg13_lv_nmos w=8u l=1u ng=2  $ non-inverting input (B)
 XMOC D D VDD VDD sg13_lv_pmos w=2u l=2u ng=1  $ mirror load (diode side)
 XMOD PG D VDD VDD sg13_lv_pmos w=2u l=2u ng=1  $ mirror load (output side, drives PG)
 XMOT T NB VSS VSS sg13_lv_nmos w=2u l=2u ng=1           $ tail 4 uA, mirror of XMND
 XMNS NR ENB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1       $ EN low: no current in XRNB
-XRNB NR NB VSS rhigh w=0.5u l=64u                        $ 190 kohm: tail bias independent of PG (a PG-fed tail latched: doc/failures/bias-core-latch.md)
+XRNB NR NB VSS rhigh w=0.5u l=64u                        $ 190 kohm: tail bias independent of PG (a PG-fed tail latched)
 XMND NB NB VSS VSS sg13_lv_nmos w=2u l=2u ng=1           $ tail diode, about 4 uA from XRNB
 
-* ---- start-up: pulls PG down while the core is off ----
+* start-up: pulls PG down while the core is off
 XMSP SU ENB VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1  $ weak pull-up (about 0.1 uA) while EN is high
 XMSN SU VR VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1         $ core running (VREF_RAW up) -> SU low
 XMSE SU ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ EN low -> no start-up kick
-XMSU PG SU VSS VSS sg13_lv_nmos w=1u l=1u ng=1  $ kick: sinks a few uA from PG until the core runs
+XMSU PG SU VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1  $ kick: sinks a few uA from PG until the core runs
 
-* ---- enable: EN low turns everything off ----
+* enable: EN low turns everything off
 XMEP PG EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1  $ EN low: PG to VDD, core off
 XMEN1 NB ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ EN low: amplifier tail off
 XMEN2 NBI ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ EN low: IB1/IB2 off
 
-* ---- IB1, IB2: 20 uA sinks, 1 : 2 from the 10 uA diode ----
+* iB1, IB2: 20 uA sinks, 1 : 2 from the 10 uA diode
 XMNI NBI NBI VSS VSS sg13_lv_nmos w=5u l=2u ng=1  $ diode, 10 uA; Vov about 0.15 V
 XMIB1 IB1 NBI VSS VSS sg13_lv_nmos w=5u l=2u ng=1 m=2  $ 20 uA; saturated above about 0.2 V at the pin
 XMIB2 IB2 NBI VSS VSS sg13_lv_nmos w=5u l=2u ng=1 m=2  $ 20 uA
 
-* ---- VREF filter ----
-XRF VR VREF VSS rhigh w=0.5u l=2700u  $ 8.0 Mohm (no dc current: no flicker); with XCF corner 0.2 kHz
-XCF VREF VSS cap_cmim w=70u l=70u m=14  $ 14 x 7.35 pF = 103 pF: resistor noise 7 nV/rtHz at 10 kHz
+* vREF filter
+XRF VR VREF VSS rhigh w=0.5u l=100u  $ 300 kohm: corner 5 kHz with XCF; VREF stiff enough that leakage (nA at 125 C) moves it < 1 mV
+XCF VREF VSS cap_cmim w=70u l=70u m=14  $ 14 x 7.35 pF = 103 pF
 
-* ---- start-up follower: charges VREF to VREF_RAW while P is high ----
-* Two stages: a one-stage follower left 14-23 mV (its output sat 0.3 V from
-* its mirror's level; doc/failures/bias-precharge-offset.md). Here the second
-* stage's gate sits at the mirror's own level, so there is no systematic offset.
+* start-up follower: charges VREF to VREF_RAW while P is high
 XMBA BD VREF BT VSS sg13_lv_nmos w=2u l=1u ng=1  $ inverting input (feedback from VREF); strong inversion for slew (I/gm 0.13 V)
 XMBB OB1 VR BT VSS sg13_lv_nmos w=2u l=1u ng=1  $ non-inverting input VREF_RAW; gate adds only 3 fF to VR
 XMBC BD BD VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2  $ mirror, 20 uA; wide for Vov about 0.17 V
