@@ -24,6 +24,19 @@ takes ~1.4 mA at 3.4 GHz).
 Fix: none within both budgets. The cell keeps the driver that meets 3 mA
 (2.86 mA at 0.35 V, 2.97 mA at 0.5 V) and sits on the 90 ps edge budget at
 3.41 GHz (89.6-90.8 ps over 0.3-0.5 V peak; met at 3.54 GHz with ~3 ps to
-spare). Reported to the lead as a conflict between the R9 edge budget and
-the outbuf current budget for this spine model; the edge is printed as
-10-90 % of the far end's own swing, with that swing (far_vpp_v) beside it.
+spare). A conflict between the R9 edge budget and the outbuf current budget for
+this spine model; the edge is printed as 10-90 % of the far end's own swing,
+with that swing (far_vpp_v) beside it.
+
+Again on the stand-in tank bench at each corner's own supply (3.41 GHz is the
+worse frequency; `python3 benches/spice.py benches/outbuf.sp --corner C`), with
+the 3/6 um input inverter that the ss corner needs (outbuf-ss-chain-stall.md):
+rise/fall 90.04/90.97 ps and 2.996 mA at tt, 87.96/89.74 ps and 2.31 mA at ss,
+88.90/90.25 ps and 3.45 mA at ff (1.26 V, -40 C). The spine alone takes
+1.64 mA at ff behind an ideal driver.
+
+Attempts recorded (edge and current together): (1) driver 26/64 um, 89.6/90.2 ps
+at 2.86 mA (tt, 1.2 V); (2) 34/84 um, 89.9/88.2 ps at 3.22 mA; (3) 28/72 um,
+89.8/89.4 ps at 3.005 mA. Unmet: best edge 90.97 ps at tt and 90.25 ps at ff
+(26/64 um, today's cell), best ff current 3.45 mA; the edge and the current
+cannot both be met with this spine model and an unregulated CMOS driver.

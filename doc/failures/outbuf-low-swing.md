@@ -20,5 +20,5 @@ chain itself still needs ~0.3 V peak. A larger input inverter (3 um / 6 um,
 96 fF MIM) did not rescue 0.2 V and took the current to 3.04 mA at 0.5 V,
 so it was not kept. Open: to pass 0.2 V within 3 mA, ac-couple and
 self-bias stage 2 as well (the chain's offsets then stop adding), or move
-the corrector's injection to stage 2. Tank worker's expected swing is
+the corrector's injection to stage 2. The tank's expected swing is
 0.3-0.45 V, so the cell works there, with little margin at the low end.

@@ -1,0 +1,27 @@
+# outbuf: no clock at FAR at ss, hidden by a bench at 1.2 V
+
+Seen: benches/outbuf.sp printed toggles_ok = 0 at both frequencies at ss once
+it ran at the corner's own supply (`python3 benches/spice.py benches/outbuf.sp
+--corner ss`, VDD 1.14 V, 125 C): FAR toggled in bursts, 1.1-1.3 mA. The
+earlier ss and ff figures (pending list, budget.outbuf_edge and
+budget.outbuf_current) were made at 1.2 V: at ff the current at 1.26 V was
+3.37 mA, not 3.13 mA.
+
+Causes: (1) the bench's own `.param vdd=1.2` came after the corner header's
+and overrode it, so every corner ran at 1.2 V. (2) At ss the input inverter
+(2 um / 4 um) swung only 0.23-0.96 V at 3.41 GHz from +-0.3 V at its gate,
+stage 2 swung 0.10-0.81 V, centred below stage 3's trip point, and stage 3
+sat at 0.59-1.17 V: every stage's gain at 3.4 GHz was near one, and the
+DC-coupled offsets added up.
+
+Tried: ac-coupling and self-biasing stage 2 (stage 2 then swung 0.35-0.79 V;
+still stuck); ac-coupling stage 3 instead (out 0.32-0.94 V, no full swing); a
+five-stage chain of fan-out 2 (toggles at ss, but 3.39 mA at tt, 3.97 mA at
+ff and a 95 ps rise at tt); input 3/6 um with stage 2 at 6/12 um (marginal at
+ss: 3.54 GHz and VDD -20 mV did not toggle).
+
+Fix: the bench takes VDD from the corner header (no supply parameter of its
+own); the input inverter is 3 um / 6 um with its coupling MIM 8 um x 8 um
+(about 100 fF), stage 2 kept at 4/8 um (fan-out 1.3 from the input). FAR then
+toggles at all three corners and at VDD +-20 mV (runs below). Cost: the tank
+sees 15.8 fF on TP at tt instead of 11.3 fF (+4.5 fF; 14.2 at ss, 17.8 at ff).

@@ -1,0 +1,70 @@
+# outbuf and spine
+
+## outbuf
+
+CML-to-CMOS output buffer from the LC tank, supplied from VDD, driving the
+clock spine (OUT -> spine -> FAR). Ports VDD VSS IB2 TP TN OUT; the bias
+block sinks 20 uA out of IB2.
+
+Topology. The tank (common mode about 0.5 V, 0.2-0.5 V peak a side) is
+ac-coupled (MIM, about 100 fF) into a self-biased inverter: its input sits
+at its own trip point through a feedback rppd, so the tank's common mode does
+not matter. TP drives a tapered chain to the spine driver (four inversions);
+TN drives an equal dummy, so both tank sides see about the same load. A duty
+corrector, the one user of IB2, compares the mean of OUT (the spine passes
+dc, so this is FAR's mean) with VDD/2 and offsets the input gate from its
+trip point by a current into the midpoint of the feedback rppd: loop gain
+about 2 at 0.35 V tank swing, dominant pole at the 80 ns sense filter,
+crossover 4-7 MHz; it settles within about 130 ns of the tank's start, so
+the bench lets 300 input cycles pass before it measures.
+
+Input inverter 3 um / 6 um: with 2 um / 4 um the chain stalls at ss
+(1.14 V, 125 C): the input inverter swings only 0.23-0.96 V at 3.41 GHz and
+the DC-coupled stages after it lose the clock (doc/failures,
+outbuf-ss-chain-stall).
+
+The spine sets the edge. At 3.41-3.54 GHz its far end never settles: a sine
+has a 10-90 % time of 0.295 of a period (86.5 ps at 3.41 GHz). Behind an
+ideal square driver the far end's 10-90 % (of its own swing) is 80.5 ps at
+3.41 GHz; behind a linear source resistance of 10, 20, 30, 40 ohm it is 83.9,
+86.9, 89.4, 91.6 ps, and the spine alone then takes 1.56-1.41 mA from a
+1.2 V supply (an ideal pulse source into blocks/spine.spice, 15 ps edges,
+ngspice, 10 cycles after 15 ns; the run is not a project bench). The driver
+here (26 um / 64 um) acts like about 30 ohm.
+
+## How the bench measures (benches/outbuf.sp)
+
+- The tank is a stand-in with the tank's impedance: the coil model
+  (blocks/coil.spice), a capacitance on each side that tunes it to the run's
+  frequency (less the coil's oxide, 10 fF of wire and 12 fF for the cell),
+  20 kohm to a 0.5 V common mode and a differential sine current sized for
+  `amp` (0.35 V) peak a side at resonance. The cell's switching kicks back
+  onto a real impedance, not onto an ideal source. OUT carries the top
+  netlist's 5 fF and the spine; FAR carries the spine's 100 fF.
+- VDD is the corner's (1.2, 1.14, 1.26 V); the deck has no supply parameter
+  of its own.
+- Runs: 3.41 and 3.54 GHz, then 3.41 GHz at VDD -20 mV and +20 mV; each run
+  300 input cycles to settle and 40 measured, on a grid of 200 points a cycle.
+- Each time is the mean over the 40 cycles of the linearly interpolated
+  crossings, so it is not quantised to the grid: duty at VDD/2, 10-90 % edges
+  of FAR's own swing, the delay from the tank's differential zero crossing to
+  FAR through VDD/2 (folded into one period).
+- delay_ps_per_v: the change of that delay between VDD -20 mV and +20 mV over
+  40 mV, for rising and falling edges, the larger magnitude printed. The
+  threshold is VDD/2 of the run's own supply: a CMOS clock tree on the same
+  supply switches there. (At a fixed threshold an unregulated driver's edges
+  move a further +-47 ps/V from its swing alone.)
+- cin_tp_ff, cin_tn_ff: the imaginary part of the fundamental of the current
+  into the pin over the fundamental of its voltage, over omega.
+- toggles_ok: FAR makes one full swing (0.25 -> 0.75 VDD) per input cycle;
+  without it the run prints no other figure.
+
+Known answers for these measurements: tests/test_outbuf_bench.py on ideal
+stand-ins (tests/cases/outbuf_fake.spice).
+
+## spine
+
+A model, not transistors (plain R and C, as for the coil): 4 RC sections,
+200 ohm and 400 fF in all, 100 fF of it at FAR (the clock tree's input);
+fixed by the architecture. Elmore delay OUT -> FAR 50 ps; its settled step
+response gives a 72 ps 10-90 % edge, which a 3.5 GHz clock never shows.
