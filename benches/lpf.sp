@@ -1,72 +1,191 @@
-lpf bench: poles, dc gain, 150 MHz ripple and thermal noise of the loop filter
-* UP driven by an ideal source; VCTRL loaded by the varactor stand-in (100 fF,
-* the value assumed until the tank worker reports it), vwin's input (25 fF)
-* and a 10 fF wire load.
-* p1_mhz, p2_mhz: poles of the two-pole fit 1/H = 1 + a s + b s^2 of the .ac
-*   response at 1 MHz (dominant poles; rppd's own distributed capacitance is
-*   in the response).
-* ripple_mv: amplitude (peak-to-peak / 2) at VCTRL over the last two REF
-*   cycles, UP a 0..vreg square at 150 MHz, 50 %, 20 ps edges.
-* noise_nv: thermal noise at VCTRL at 100 kHz, nV/rtHz.
+lpf bench: detector and filter at the lock point, poles, 5 MHz supply transfer, 150 MHz ripple
 .param vreg=1.0
 .param tref=6.6667n
-.param cvar=100f
+.param duty=0.5
+.param cvar=330f
+.param cv15=500f
+.param cv50=330f
+.param cv85=130f
+.csparam cv15={cv15}
+.csparam cv50={cv50}
+.csparam cv85={cv85}
 
-VUP UP 0 dc 0 ac 1 pulse(0 {vreg} 0 20p 20p {tref/2-20p} {tref})
+VDD VDD 0 {vdd}
+* ac on vreg: the level of UP in its high state, as a supply ripple reaches it
+VREG VREG 0 dc {vreg} ac 1
+VREGW VREGW 0 {vreg}
+* ref from the chip at vdd, div from the retime flop's output stage at vreg
+VRI RI 0 pulse(0 {vdd} 0 20p 20p {tref/2-20p} {tref})
+VDI DI 0 pulse(0 {vreg} {duty*tref} 20p 20p {tref/2-20p} {tref})
+XRA1 RIB RI 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+XRA2 RIB RI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XRB1 REF RIB 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
+XRB2 REF RIB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+XDA1 DIB DI 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+XDA2 DIB DI VREG VREG sg13_lv_pmos w=1u l=0.13u ng=1
+XDB1 DIV DIB 0 0 sg13_lv_nmos w=2.5u l=0.13u ng=3
+XDB2 DIV DIB VREG VREG sg13_lv_pmos w=5u l=0.13u ng=5
+XCWR REF 0 cparasitic c=20f
+XCWD DIV 0 cparasitic c=20f
+
+XP VREG 0 REF DIV 0 UP pfd
 XF UP VCTRL 0 lpf
-* varactor stand-in (vco's control-pin capacitance, assumed) and wire load
 CVAR VCTRL 0 {cvar}
-* vwin's input: two preamp gates, 20-27 fF over 25-75 % of VREG
-CVW VCTRL 0 25f
-XCW1 VCTRL 0 cparasitic c=10f
+XV VDD 0 REF VREGW VCTRL LO HI vwin
+XCWU UP 0 cparasitic c=5f
+XCWV VCTRL 0 cparasitic c=10f
+* lo and hi each into a logic input
+XLO1 LOB LO 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+XLO2 LOB LO VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XHI1 HIB HI 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+XHI2 HIB HI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XCWL LO 0 cparasitic c=20f
+XCWH HI 0 cparasitic c=20f
 
-* start the tran at the square's mean so it is periodic after a few p1 periods
-.ic v(VCTRL)={vreg/2} v(XF.N1)={vreg/2} v(XF.N2)={vreg/2}
+* a second filter held at dc reads r1 and r2
+VRU RU 0 dc 0.5
+XFR RU 0 0 lpf
 
-* trap, with xmu 0.49 (a trace of damping): pure trap rang on the MIM caps'
-* 55 mohm series node and stopped a run (timestep too small, vwin bench)
+* ac: the latch set, UP high through the driver's pmos
+.nodeset v(xp.q)={vreg} v(xp.qb)=0
+* tran: latch reset just before the first ref edge, filter at the lock point
+.ic v(VCTRL)={duty*vreg} v(xf.n1)={duty*vreg} v(xf.n2)={duty*vreg} v(xp.q)=0 v(xp.qb)={vreg}
+
 .option method=trap xmu=0.49
 
 .control
 set num_threads=1
-set wr_singlescale
-* single-point .ac runs: the figures come from vectors, not meas (whose own
-* "name = value" lines would read as figures)
-ac lin 1 1k 1k
-let g0 = vdb(vctrl)
-set g0v = "$&g0"
-ac lin 1 1meg 1meg
-let hr = vr(vctrl)
-let hi = vi(vctrl)
-let m2 = hr*hr + hi*hi
-let w = 2*pi*1e6
-* 1/H = conj(H)/|H|^2 = (1 - b w^2) + j a w
-let b = (1 - hr/m2)/(w*w)
-let a = (-hi/m2)/w
-let disc = a*a - 4*b
-if (disc > 0)
-  let p1 = (a - sqrt(disc))/(2*b)/(2*pi)/1e6
-  let p2 = (a + sqrt(disc))/(2*b)/(2*pi)/1e6
-  echo "p1_mhz = $&p1"
-  echo "p2_mhz = $&p2"
-else
-  echo "lpf: complex poles from the fit; p1/p2 not printed"
+let nbad = 0
+let r1 = 0
+let r2 = 0
+let p1v = vector(3)
+let p2v = vector(3)
+let h5v = vector(3)
+let c1v = vector(3)
+let c2v = vector(3)
+let rdv = vector(3)
+let ripv = vector(3)
+let vcv = vector(3)
+let cvs = vector(3)
+let cvs[0] = cv15
+let cvs[1] = cv50
+let cvs[2] = cv85
+let dk = vector(3)
+let dk[0] = 0.27
+let dk[1] = 0.50
+let dk[2] = 0.73
+let vr = 0
+
+* r1 and r2 of the filter at the corner, from the held copy
+op
+let iru = -i(vru)
+let const.r1 = (0.5 - v(xfr.n1))/iru
+let const.r2 = v(xfr.n1)/iru
+let const.vr = v(vreg)
+
+* poles, rc values and the 5 MHz transfer at the varactor's three values
+foreach k 0 1 2
+  let cv = const.cvs[$k]
+  alterparam cvar = $&cv
+  reset
+  ac lin 1 1meg 1meg
+  let w = 2*pi*1e6
+  let h = v(vctrl)/v(vreg)
+  let hr = real(h)
+  let hi = imag(h)
+  let m2 = hr*hr + hi*hi
+  let b = (1 - hr/m2)/(w*w)
+  let a = (-hi/m2)/w
+  let disc = a*a - 4*b
+  if (disc < 0)
+    echo "lpf: complex poles at cvar $&cv"
+    let const.nbad = const.nbad + 1
+  else
+    let const.p1v[$k] = (a - sqrt(disc))/(2*b)/(2*pi)/1e6
+    let const.p2v[$k] = (a + sqrt(disc))/(2*b)/(2*pi)/1e6
+  end
+  * currents at 1 MHz give each c; r1 carries c1's and r2's, r2 the last c's
+  let i1 = (v(up) - v(xf.n1))/const.r1
+  let i2 = (v(xf.n1) - v(vctrl))/const.r2
+  let const.c1v[$k] = imag((i1 - i2)/v(xf.n1))/w
+  let const.c2v[$k] = imag(i2/v(vctrl))/w - const.cvs[$k]
+  let const.rdv[$k] = real((v(vreg) - v(up))/i1)
+  ac lin 1 5meg 5meg
+  let const.h5v[$k] = mag(v(vctrl)/v(vreg))
 end
-echo "dc_gain_db = $g0v"
 
-noise v(vctrl) VUP lin 1 100k 100k
+* 150 MHz ripple: fundamental of VCTRL over the last two ref cycles, a straight line
+* through them taken out, at three lock points with the varactor at each
+foreach k 0 1 2
+  let d = const.dk[$k]
+  set dd = "$&d"
+  alterparam duty = $dd
+  * the varactor at VCTRL = d vreg, between its 15, 50 and 85 % values
+  if (d < 0.5)
+    let cvd = const.cv15 + (d - 0.15)/0.35*(const.cv50 - const.cv15)
+  else
+    let cvd = const.cv50 + (d - 0.5)/0.35*(const.cv85 - const.cv50)
+  end
+  set cvdd = "$&cvd"
+  let cvp = cvd*1e15
+  set cvpp = "$&cvp"
+  alterparam cvar = $cvdd
+  reset
+  let t1 = 12*6.6667e-9
+  let t0 = 10*6.6667e-9
+  tran 6.6667p $&t1 $&t0 40p
+  linearize v(vctrl)
+  let nn = length(v(vctrl)) - 1
+  let tm = time[0,nn-1] - time[0]
+  let vv = v(vctrl)[0,nn-1]
+  let st = mean(tm)
+  let sv = mean(vv)
+  let slope = mean((tm - st)*(vv - sv))/mean((tm - st)*(tm - st))
+  let rr = vv - sv - slope*(tm - st)
+  let ph = 2*pi*tm/6.6667e-9
+  let cc = 2*mean(rr*cos(ph))
+  let sn = 2*mean(rr*sin(ph))
+  let const.ripv[$k] = sqrt(cc*cc + sn*sn)*1000
+  let const.vcv[$k] = sv
+  echo "lpf: duty $dd varactor $cvpp fF: VCTRL $&sv V, drift $&slope V/s"
+end
 
-let nv = onoise_spectrum*1e9
-echo "noise_nv = $&nv"
-
-* keep only the last two REF cycles, resampled on a uniform 1 ps grid
-tran 5p 200n 186.6667n 5p
-linearize v(vctrl)
-let vc = v(vctrl)
-let rip = (vecmax(vc) - vecmin(vc))/2*1000
-let vavg = mean(vc)
-echo "ripple_mv = $&rip"
-echo "lpf: mean VCTRL over the last two cycles $&vavg V"
+setplot const
+if (nbad > 0)
+  echo "lpf: $&nbad measurements failed; no figure printed"
+  quit 1
+end
+let p1 = p1v[1]
+let p2 = p2v[1]
+let p1lo = vecmin(p1v)
+let p1hi = vecmax(p1v)
+let p2lo = vecmin(p2v)
+let p2hi = vecmax(p2v)
+let h5 = vecmax(h5v)
+let rip = vecmax(ripv)
+let c1 = c1v[1]
+let c2 = c2v[1]
+let rd = rdv[1]
+print p1v p2v h5v c1v c2v rdv cvs ripv vcv
+echo "p1_mhz = $&p1"
+echo "p2_mhz = $&p2"
+echo "p1_min_mhz = $&p1lo"
+echo "p1_max_mhz = $&p1hi"
+echo "p2_min_mhz = $&p2lo"
+echo "p2_max_mhz = $&p2hi"
+echo "h_5mhz = $&h5"
+echo "ripple_150m_mv = $&rip"
+let r27 = ripv[0]
+let r50 = ripv[1]
+let r73 = ripv[2]
+echo "ripple_27_mv = $&r27"
+echo "ripple_50_mv = $&r50"
+echo "ripple_73_mv = $&r73"
+echo "r1_ohm = $&r1"
+echo "c1_f = $&c1"
+echo "r2_ohm = $&r2"
+echo "c2_f = $&c2"
+echo "rdrv_ohm = $&rd"
 quit
 .endc
 .end

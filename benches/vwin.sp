@@ -1,52 +1,36 @@
 vwin bench: window comparator thresholds, hysteresis, kick-back into VCTRL and current
-* REF 150 MHz 0..vdd; VREG ideal at vreg; VCTRL is the real filter node: an
-* ideal ramp at UP through blocks/lpf.spice, with the varactor stand-in
-* (100 fF) and the wire loads of the top netlist (VCTRL 10 fF, LO/HI 20 fF).
-* UP (in REF cycles of 6.6667 ns, from t = 1 ns):
-*    0- 16 flat 0.235 V                kick-back measured over cycles 12-15
-*   16- 66 up   0.235 -> 0.265 V       LO trips 1 -> 0
-*   66- 96 up   0.265 -> 0.735 V, 96-111 flat
-*  111-161 up   0.735 -> 0.765 V       HI trips 0 -> 1
-*  161-211 down 0.765 -> 0.735 V       HI trips 1 -> 0
-*  211-241 down 0.735 -> 0.265 V, 241-256 flat
-*  256-306 down 0.265 -> 0.235 V       LO trips 0 -> 1
-* 0.6 mV per REF cycle on the slow ramps (90 mV/us); VCTRL lags UP by ~45 ns
-* (the filter), which does not matter: the trip points are read on VCTRL.
-* Figures:
-*   lo_thresh_pct, hi_thresh_pct  mean of the up- and down-ramp trip points,
-*       VCTRL at the output's edge, in % of VREG
-*   hyst_mv   worst of the two comparators' up-trip minus down-trip (VCTRL
-*       moves 0.6 mV per decision: below that it is the ramp's step)
-*   kick_fc   charge displaced into the VCTRL pin within one REF cycle (peak-
-*       to-peak of its running integral), fC
-*   kick_net_fc  net charge into the VCTRL pin per REF cycle, fC
-*   kick_uv   peak-to-peak VCTRL over one REF cycle with UP flat, uV (the step
-*       on the filter's last C)
-*   i_ua      VDD current (comparators, latches, buffers), uA
-*   i_vreg_ua VREG current (tap ladder), uA
-*   vwin_extra_edges  LO/HI edges beyond the four expected, from cycle 3 on
-*       (chatter); 0 is a pass
 .param vreg=1.0
 .param tref=6.6667n
 
 VDD VDD 0 {vdd}
 VREG VREG 0 {vreg}
-VREF REF 0 pulse(0 {vdd} 1n 20p 20p {tref/2-20p} {tref})
-VUP UP 0 pwl(0 0.235 {1n+16*tref} 0.235 {1n+66*tref} 0.265 {1n+96*tref} 0.735
-+ {1n+111*tref} 0.735 {1n+161*tref} 0.765 {1n+211*tref} 0.735 {1n+241*tref} 0.265
-+ {1n+256*tref} 0.265 {1n+306*tref} 0.235)
+* ref from the chip at vdd through an inverter pair
+VRI RI 0 pulse(0 {vdd} 1n 20p 20p {tref/2-20p} {tref})
+XRA1 RIB RI 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+XRA2 RIB RI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XRB1 REF RIB 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
+XRB2 REF RIB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+XCWR REF 0 cparasitic c=20f
+* up: flat 16 cycles (kick-back), slow ramps through each threshold, up and down
+VUP UP 0 pwl(0 0.255 {1n+16*tref} 0.255 {1n+66*tref} 0.285 {1n+96*tref} 0.715
++ {1n+111*tref} 0.715 {1n+161*tref} 0.745 {1n+211*tref} 0.715 {1n+241*tref} 0.285
++ {1n+256*tref} 0.285 {1n+306*tref} 0.255)
 XF UP VCTRL 0 lpf
-CVAR VCTRL 0 100f
+* the varactor's capacitance at VCTRL
+CVAR VCTRL 0 330f
 XCW1 VCTRL 0 cparasitic c=10f
-* the VCTRL pin's current is sensed by a 0 V source
+* senses the VCTRL pin's current
 VSENSE VCTRL VCP 0
 XV VDD 0 REF VREG VCP LO HI vwin
 XCW2 LO 0 cparasitic c=20f
 XCW3 HI 0 cparasitic c=20f
-.ic v(VCTRL)=0.235 v(XF.N1)=0.235 v(XF.N2)=0.235
+* lo and hi each into a logic input
+XLO1 LOB LO 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+XLO2 LOB LO VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XHI1 HIB HI 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+XHI2 HIB HI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+.ic v(VCTRL)=0.255 v(XF.N1)=0.255 v(XF.N2)=0.255
 
-* trap, with xmu 0.49 (a trace of damping): pure trap rang on the MIM caps'
-* 55 mohm series node and stopped a run (timestep too small, vwin bench)
 .option method=trap xmu=0.49
 
 .control
@@ -54,13 +38,11 @@ set num_threads=1
 let tr = 6.6667e-9
 tran 1p 2.050u 0 100p
 let nbad = 0
-* output edges: time of LO/HI crossing VDD/2 (trig at 0, so the line shows
-* targ/trig and is not read as a figure)
+* output edges, each searched from the start of its own ramp (trig at 0: meas prints no figure)
 let tl1 = -1
 let tl2 = -1
 let th1 = -1
 let th2 = -1
-* (each searched from the start of its own ramp)
 meas tran tl1 trig at=0 targ v(lo) val=0.6 td=107.67n fall=1
 meas tran th1 trig at=0 targ v(hi) val=0.6 td=741.0n rise=1
 meas tran th2 trig at=0 targ v(hi) val=0.6 td=1074.3n fall=1
@@ -81,7 +63,7 @@ if (nbad > 0)
   echo "vwin: $&nbad output edges missing; no figure printed"
   quit 1
 end
-* VCTRL at each edge (mean over the 2 ns before it; VCTRL moves 0.2 mV in that)
+* VCTRL at each edge: mean over the 2 ns before it
 let a = tl1 - 2n
 let b = tl1
 meas tran vl1 avg v(vctrl) from=$&a to=$&b
@@ -94,8 +76,7 @@ meas tran vh1 avg v(vctrl) from=$&a to=$&b
 let a = th2 - 2n
 let b = th2
 meas tran vh2 avg v(vctrl) from=$&a to=$&b
-* each output toggles exactly twice after the first decisions (cycle 3 on):
-* more edges mean chatter
+* chatter: more than two edges an output from cycle 3 on
 let wq = time ge 21n
 let nn = length(wq)
 let bl = v(lo) gt 0.6
@@ -113,13 +94,13 @@ let hyst = hyl
 if (abs(hyh) > abs(hyl))
   let hyst = hyh
 end
-* kick-back over REF cycles 12..15 with UP flat
+* kick-back over ref cycles 12-15, UP flat
 let a = 1n + 12*tr
 let b = 1n + 15*tr
 meas tran idd avg i(VDD) from=$&a to=$&b
 meas tran ivr avg i(VREG) from=$&a to=$&b
 meas tran isn avg i(vsense) from=$&a to=$&b
-* running integral of the pin current; per cycle, its swing
+* the pin current's running integral: its swing in each cycle
 let q = integ(i(vsense))
 let qmax = 0
 let k = 12
