@@ -18,3 +18,13 @@ pull-down device and its only switch sees no voltage when off; leakage at 125 C
 has not been simulated. The architecture's "corner ~5 kHz" is therefore not
 followed: reported to the lead. A quieter core (more amplifier current, larger
 mirrors) would allow a higher corner.
+
+Second step (the 8 Mohm node, bias-vref-high-impedance.md): the filter is now at
+5 kHz (300 kohm, 103 pF), as the architecture has it, and the regulator's output
+noise at 10 kHz is 419 nV/rtHz at tt, 468 at ss, 444 at ff (benches/ldo.sp at
+each corner). The noise must now come down in the core itself. One attempt,
+not kept: core amplifier pair 32/2 um x 4 and loads 8/8 um, mirrors 12/6 um: the
+regulator's noise at 10 kHz fell to 248 nV/rtHz (tt) and VREF's dc supply
+rejection rose from 23.6 to 32.7 dB, but VREF rose to 0.94-0.98 V below VDD
+1.16 V (the loads' headroom); with 16/4 um loads VREF sat 4 % low (the
+mirror's systematic offset). Unmet: 35 nV/rtHz from 10 kHz.

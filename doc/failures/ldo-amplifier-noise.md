@@ -21,3 +21,9 @@ Fix: not yet. Unmet: 10 kHz-1 MHz (about 171-33 nV/rtHz against 35). Options:
 a larger G_m with a larger lag cap (R_Z / 4, C_Z x 4: output-branch noise
 halves), chopping the input pair, or a preamplifier with long-gate loads ahead
 of a fast low-gm stage; each costs quiescent current (now 0.184 of 0.2 mA).
+
+Second round: with the VREF filter at 5 kHz (bias-vref-high-impedance.md) the
+output noise at 6 mA is 419 / 62 / 35 / 32 nV/rtHz at 10 k / 100 k / 1 M /
+2 MHz (tt), 468 / 123 / 75 / 68 (ss), 444 / 49 / 24 / 22 (ff) (benches/ldo.sp
+at each corner). Below 100 kHz the bias's VREF now dominates; above, the
+amplifier as before. Unmet.
