@@ -35,7 +35,7 @@ VPF pf 0 {fin}
 .option method=trap
 .control
 set num_threads=1
-set nset = 24
+set nset = 40
 set ncount = 50
 set nrs = 200
 set idx = 0

@@ -34,12 +34,12 @@ XRS1 VREG s  VSS rppd w=1u l=7.5u                     ; ~2 kohm load, as the mas
 XRS2 VREG sb VSS rppd w=1u l=7.5u                     ; same
 
 * cml to cmos: ck follows s through three inversions
-XCOP sb ai cap_cmim w=6.5u l=6.5u    ; 63 fF: 6x the first gate, 85 % of the latch swing reaches it
-XCON s  bi cap_cmim w=6.5u l=6.5u    ; same, CKB side
-XIAN ao ai VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2     ; first inverter: +-0.18 V around its 0.5 V trip point; sized with the next gate for ~100 ps
-XIAP ao ai VREG VREG sg13_lv_pmos w=4u l=0.13u ng=2   ; PMOS 2x (half the current per um) for a mid-rail trip point
-XIBN bo bi VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2     ; same, CKB side
-XIBP bo bi VREG VREG sg13_lv_pmos w=4u l=0.13u ng=2   ; same
+XCOP sb ai cap_cmim w=9u l=9u    ; 122 fF: 6x the first gate, 85 % of the latch swing reaches it
+XCON s  bi cap_cmim w=9u l=9u    ; same, CKB side
+XIAN ao ai VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4     ; first inverter: 4 um for gain at its trip point at ss -40 C (2 um left ck at 0.67-1.03 V there)
+XIAP ao ai VREG VREG sg13_lv_pmos w=8u l=0.13u ng=4   ; PMOS 2x (half the current per um) for a mid-rail trip point
+XIBN bo bi VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4     ; same, CKB side
+XIBP bo bi VREG VREG sg13_lv_pmos w=8u l=0.13u ng=4   ; same
 XRFA ai ao VSS rppd w=0.5u l=60u     ; ~31 kohm self-bias: input at the inverter's own trip point
 XRFB bi bo VSS rppd w=0.5u l=60u     ; same
 XXAN bo ao VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1   ; weak cross-coupled pair (1/5 of the inverter): holds ao/bo in antiphase
