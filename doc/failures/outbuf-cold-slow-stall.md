@@ -11,7 +11,9 @@ its trip point, near VDD/2 = 0.57 V, which is at or below the threshold of
 both its devices with slow devices at -40 C; from +-0.3 V at its gate it has
 too little gain at 3.4 GHz for the DC-coupled chain after it.
 
-Fix: not made. The cml_div2 converter met the same fault and was mended with a
-first inverter twice as wide (cml_div2-cold-slow-converter.md); here that
-adds about 4-5 fF more on each tank side and current past the 3 mA that the
-buffer already misses at ff.
+Tried: the input inverter 4 um / 8 um with a 9 um x 9 um coupling MIM, as the
+cml_div2 converter was mended (cml_div2-cold-slow-converter.md): still no
+full swing at 3.41 and 3.54 GHz nor at VDD -20 mV (toggles only at +20 mV).
+
+Fix: not made; the cell keeps the 3 um / 6 um input. The chain after the
+input inverter needs the same look as at ss 125 C, node by node.
