@@ -64,6 +64,7 @@ let h5v = vector(3)
 let c1v = vector(3)
 let c2v = vector(3)
 let rdv = vector(3)
+let h0v = vector(3)
 let ripv = vector(3)
 let vcv = vector(3)
 let cvs = vector(3)
@@ -83,14 +84,17 @@ let const.r1 = (0.5 - v(xfr.n1))/iru
 let const.r2 = v(xfr.n1)/iru
 let const.vr = v(vreg)
 
-* poles, rc values and the 5 MHz transfer at the varactor's three values
+* poles (from the transfer over its dc value), rc values and the 5 MHz transfer at the
+* varactor's three values
 foreach k 0 1 2
   let cv = const.cvs[$k]
   alterparam cvar = $&cv
   reset
+  ac lin 1 1k 1k
+  let const.h0v[$k] = real(v(vctrl)/v(vreg))
   ac lin 1 1meg 1meg
   let w = 2*pi*1e6
-  let h = v(vctrl)/v(vreg)
+  let h = v(vctrl)/v(vreg)/const.h0v[$k]
   let hr = real(h)
   let hi = imag(h)
   let m2 = hr*hr + hi*hi
@@ -98,7 +102,7 @@ foreach k 0 1 2
   let a = (-hi/m2)/w
   let disc = a*a - 4*b
   if (disc < 0)
-    echo "lpf: complex poles at cvar $&cv"
+    echo "lpf: complex poles at varactor point $k"
     let const.nbad = const.nbad + 1
   else
     let const.p1v[$k] = (a - sqrt(disc))/(2*b)/(2*pi)/1e6
@@ -114,8 +118,8 @@ foreach k 0 1 2
   let const.h5v[$k] = mag(v(vctrl)/v(vreg))
 end
 
-* 150 MHz ripple: fundamental of VCTRL over the last two ref cycles, a straight line
-* through them taken out, at three lock points with the varactor at each
+* 150 MHz ripple: fundamental of VCTRL over the last two ref cycles less the drift between
+* their means, at three lock points with the varactor at each
 foreach k 0 1 2
   let d = const.dk[$k]
   set dd = "$&d"
@@ -138,9 +142,10 @@ foreach k 0 1 2
   let nn = length(v(vctrl)) - 1
   let tm = time[0,nn-1] - time[0]
   let vv = v(vctrl)[0,nn-1]
+  let nh = floor(nn/2)
   let st = mean(tm)
   let sv = mean(vv)
-  let slope = mean((tm - st)*(vv - sv))/mean((tm - st)*(tm - st))
+  let slope = (mean(vv[nh,nn-1]) - mean(vv[0,nh-1]))/6.6667e-9
   let rr = vv - sv - slope*(tm - st)
   let ph = 2*pi*tm/6.6667e-9
   let cc = 2*mean(rr*cos(ph))
@@ -166,6 +171,7 @@ let rip = vecmax(ripv)
 let c1 = c1v[1]
 let c2 = c2v[1]
 let rd = rdv[1]
+let g0 = h0v[1]
 print p1v p2v h5v c1v c2v rdv cvs ripv vcv
 echo "p1_mhz = $&p1"
 echo "p2_mhz = $&p2"
@@ -186,6 +192,7 @@ echo "c1_f = $&c1"
 echo "r2_ohm = $&r2"
 echo "c2_f = $&c2"
 echo "rdrv_ohm = $&rd"
+echo "dc_gain = $&g0"
 quit
 .endc
 .end

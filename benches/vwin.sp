@@ -3,13 +3,15 @@ vwin bench: window comparator thresholds, hysteresis, kick-back into VCTRL and c
 .param tref=6.6667n
 
 VDD VDD 0 {vdd}
+* the drivers' and loads' own supply, so i(VDD) is the comparator's
+VDDX VDDX 0 {vdd}
 VREG VREG 0 {vreg}
 * ref from the chip at vdd through an inverter pair
 VRI RI 0 pulse(0 {vdd} 1n 20p 20p {tref/2-20p} {tref})
 XRA1 RIB RI 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
-XRA2 RIB RI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XRA2 RIB RI VDDX VDDX sg13_lv_pmos w=1u l=0.13u ng=1
 XRB1 REF RIB 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
-XRB2 REF RIB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+XRB2 REF RIB VDDX VDDX sg13_lv_pmos w=4u l=0.13u ng=2
 XCWR REF 0 cparasitic c=20f
 * up: flat 16 cycles (kick-back), slow ramps through each threshold, up and down
 VUP UP 0 pwl(0 0.255 {1n+16*tref} 0.255 {1n+66*tref} 0.285 {1n+96*tref} 0.715
@@ -26,9 +28,9 @@ XCW2 LO 0 cparasitic c=20f
 XCW3 HI 0 cparasitic c=20f
 * lo and hi each into a logic input
 XLO1 LOB LO 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
-XLO2 LOB LO VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XLO2 LOB LO VDDX VDDX sg13_lv_pmos w=1u l=0.13u ng=1
 XHI1 HIB HI 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
-XHI2 HIB HI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XHI2 HIB HI VDDX VDDX sg13_lv_pmos w=1u l=0.13u ng=1
 .ic v(VCTRL)=0.255 v(XF.N1)=0.255 v(XF.N2)=0.255
 
 .option method=trap xmu=0.49

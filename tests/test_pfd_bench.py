@@ -1,0 +1,58 @@
+"""Known answers for the pfd bench's measurements: the bench (benches/pfd.sp) run on ideal
+stand-ins (tests/cases/pfd_lpf_fake.spice): a detector whose UP rises a set time after REF
+and falls a set time after DIV, at a set multiple of VREG, into a filter of plain R and C.
+Its transfer is then known: UP dc = gup VREG (e + (trst - tset) / T)."""
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tests"))
+from test_lpf_bench import run_bench  # noqa: E402
+
+pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+TREF_PS = 6666.7
+
+
+def test_nominal_transfer(tmp_path):
+    f = run_bench(tmp_path, "pfd.sp")
+    # UP is high from REF + tset to DIV + trst, equal here: UP dc = VREG e
+    assert f["up_dc_5"] == pytest.approx(0.05, abs=0.001)
+    assert f["up_dc_95"] == pytest.approx(0.95, abs=0.001)
+    assert f["pfd_offset_pct"] == pytest.approx(0, abs=0.1)
+    # at 50 % REF's fall and DIV's rise coincide, and the stand-in's set path, stepped at
+    # 40 ps, reads ~25 ps late there: that point sits 0.3 % of T under the line
+    assert f["up_dc_50"] == pytest.approx(0.50, abs=0.004)
+    assert f["pfd_lin_err_pct"] < 0.4
+    assert f["pfd_gain_err_pct"] == pytest.approx(0, abs=0.5)
+    assert f["pulses_missed"] == 0
+    assert f["tset_ps"] == pytest.approx(100, abs=30)
+    assert f["trst_ps"] == pytest.approx(100, abs=15)
+    # the stand-in's 10k from VREG
+    assert f["pfd_i_ua"] == pytest.approx(100, rel=0.02)
+
+
+@pytest.mark.parametrize("tset, trst", [("100p", "300p"), ("300p", "100p")])
+def test_offset_sign_follows_the_delays(tmp_path, tset, trst):
+    f = run_bench(tmp_path, "pfd.sp", tset=tset, trst=trst)
+    ts, tr = float(tset[:-1]), float(trst[:-1])
+    assert f["trst_ps"] - f["tset_ps"] == pytest.approx(tr - ts, abs=40)
+    # UP is high from REF + tset to DIV + trst: its intercept is (trst - tset) / T
+    assert f["pfd_offset_pct"] == pytest.approx((tr - ts) / TREF_PS * 100, abs=0.3)
+    assert f["pfd_gain_err_pct"] == pytest.approx(0, abs=0.5)
+
+
+def test_twice_the_gain_reads_twice(tmp_path):
+    # the filter starts at e VREG, not 2 e VREG: the driver's 100 ohm against r1's 2k sags UP
+    # by up to 5 % of the step while it settles, so the slope reads a little under 2
+    f = run_bench(tmp_path, "pfd.sp", gup="2")
+    assert f["pfd_gain_err_pct"] == pytest.approx(97, abs=3)
+    assert f["up_dc_50"] == pytest.approx(1.0, abs=0.03)
+
+
+def test_a_detector_that_never_resets_prints_nothing(tmp_path):
+    from spice import BenchError
+    with pytest.raises(BenchError):
+        run_bench(tmp_path, "pfd.sp", stuck="1")
