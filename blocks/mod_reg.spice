@@ -1,25 +1,7 @@
-* mod_reg - deslo's two-rank modulus register between the MASH and the MMD.
-*
-* What it does: rank 1 takes the modulator's code C[2:0] (D0..D2, 1.2 V logic)
-* on REF rising; rank 2 takes rank 1 on DIVCK rising (DIVCK = retime.QD, half
-* a CK period after the detector's divider edge) and drives the cells' P
-* inputs (Q0..Q2, 0..VREG). Rank 1 is TSPC (three stages from REF to Q: the
-* fast clock-to-out the hand-off needs). Rank 2 is a static master-slave flop
-* (clocked inverters with keepers): during the band search its clock stops
-* for microseconds and P must not leak away.
-* Hand-off (design review R4): rank 2's clock (retime.QD) comes ~180 ps after
-* the detector's DIV edge at tt, so ~0.65 ns after REF with the divider edge
-* at 7 % of T and ~0.28 ns before the next REF edge with it at 93 %, while
-* rank 1 changes only from REF + its clock-to-out (~110 ps at tt): each code
-* is taken once. Rank 2 changes ~1.2 CK periods after the MMD output rises;
-* the cells next read P >= 2 CK periods (modulus 8) plus two cells' ripple
-* after it (tspc_div23.spice).
-* Budget (architecture, mod_reg row): rank 1 clock-to-out <= 0.2 ns at ss; no
-* wrong modulus with the divider edge anywhere in 7-93 % of T.
-* Status: first cut, simulated at tt only (benches/modreg.sp).
+* mod_reg - modulus register: rank 1 TSPC on REF, rank 2 static master-slave on DIVCK
 
 .subckt mod_reg VREG VSS REF DIVCK D0 D1 D2 Q0 Q1 Q2
-* ---- rank 1 bit 0: TSPC on REF, D0 (1.2 V) -> r1_0 ---------------------------
+* rank 1 bit 0: TSPC on REF, D0 (1.2 V) -> r1_0
 XR0A  r0x  REF   r0a  VREG sg13_lv_pmos w=0.8u l=0.13u ng=1   $ stage 1 clock p next to r0x; D has most of a REF period: small
 XR0B  r0a  D0    VREG VREG sg13_lv_pmos w=0.8u l=0.13u ng=1   $ stage 1 data p (off at D = 1.2 V)
 XR0C  r0x  D0    VSS  VSS  sg13_lv_nmos w=0.4u l=0.13u ng=1   $ stage 1 data n
@@ -31,7 +13,7 @@ XR0H  r0qb r0y   r0c  VSS  sg13_lv_nmos w=1.2u l=0.13u ng=1   $ stage 3 n stack
 XR0I  r0c  REF   VSS  VSS  sg13_lv_nmos w=1.2u l=0.13u ng=1   $ clocked foot
 XR0J  r1_0 r0qb  VREG VREG sg13_lv_pmos w=1u l=0.13u ng=1     $ output: drives one rank-2 input (~1.5 fF)
 XR0K  r1_0 r0qb  VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1   $ balanced with the p
-* ---- rank 1 bit 1: TSPC on REF, D1 (1.2 V) -> r1_1 ---------------------------
+* rank 1 bit 1: TSPC on REF, D1 (1.2 V) -> r1_1
 XR1A  r1x  REF   r1a  VREG sg13_lv_pmos w=0.8u l=0.13u ng=1   $ stage 1 clock p next to r1x; D has most of a REF period: small
 XR1B  r1a  D1    VREG VREG sg13_lv_pmos w=0.8u l=0.13u ng=1   $ stage 1 data p (off at D = 1.2 V)
 XR1C  r1x  D1    VSS  VSS  sg13_lv_nmos w=0.4u l=0.13u ng=1   $ stage 1 data n
@@ -43,7 +25,7 @@ XR1H  r1qb r1y   r1c  VSS  sg13_lv_nmos w=1.2u l=0.13u ng=1   $ stage 3 n stack
 XR1I  r1c  REF   VSS  VSS  sg13_lv_nmos w=1.2u l=0.13u ng=1   $ clocked foot
 XR1J  r1_1 r1qb  VREG VREG sg13_lv_pmos w=1u l=0.13u ng=1     $ output: drives one rank-2 input (~1.5 fF)
 XR1K  r1_1 r1qb  VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1   $ balanced with the p
-* ---- rank 1 bit 2: TSPC on REF, D2 (1.2 V) -> r1_2 ---------------------------
+* rank 1 bit 2: TSPC on REF, D2 (1.2 V) -> r1_2
 XR2A  r2x  REF   r2a  VREG sg13_lv_pmos w=0.8u l=0.13u ng=1   $ stage 1 clock p next to r2x; D has most of a REF period: small
 XR2B  r2a  D2    VREG VREG sg13_lv_pmos w=0.8u l=0.13u ng=1   $ stage 1 data p (off at D = 1.2 V)
 XR2C  r2x  D2    VSS  VSS  sg13_lv_nmos w=0.4u l=0.13u ng=1   $ stage 1 data n
@@ -55,12 +37,12 @@ XR2H  r2qb r2y   r2c  VSS  sg13_lv_nmos w=1.2u l=0.13u ng=1   $ stage 3 n stack
 XR2I  r2c  REF   VSS  VSS  sg13_lv_nmos w=1.2u l=0.13u ng=1   $ clocked foot
 XR2J  r1_2 r2qb  VREG VREG sg13_lv_pmos w=1u l=0.13u ng=1     $ output: drives one rank-2 input (~1.5 fF)
 XR2K  r1_2 r2qb  VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1   $ balanced with the p
-* ---- rank 2 clock: ckn = /DIVCK, ckp = DIVCK buffered ---------------------
+* rank 2 clock: ckn = /DIVCK, ckp = DIVCK buffered
 XCA ckn DIVCK VSS  VSS  sg13_lv_nmos w=0.6u l=0.13u ng=1  $ drives 6 clocked-inverter gates + ckp
 XCB ckn DIVCK VREG VREG sg13_lv_pmos w=1.2u l=0.13u ng=1  $ 2x n
 XCC ckp ckn   VSS  VSS  sg13_lv_nmos w=0.6u l=0.13u ng=1  $ same load as ckn
 XCD ckp ckn   VREG VREG sg13_lv_pmos w=1.2u l=0.13u ng=1  $ 2x n
-* ---- rank 2 bit 0: static master-slave on DIVCK rising, r1_0 -> Q0 ----------
+* rank 2 bit 0: static master-slave on DIVCK rising, r1_0 -> Q0
 XS0A  s0a  r1_0 VREG VREG sg13_lv_pmos w=0.6u l=0.13u ng=1  $ master input clocked inverter (open while DIVCK low), data p
 XS0B  s0ma ckp  s0a  VREG sg13_lv_pmos w=0.6u l=0.13u ng=1  $ clock p
 XS0C  s0ma ckn  s0b  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1  $ clock n
@@ -81,7 +63,7 @@ XS0Q  s0g  Q0   VREG VREG sg13_lv_pmos w=0.3u l=0.13u ng=1  $ slave keeper (clos
 XS0R  s0sa ckp  s0g  VREG sg13_lv_pmos w=0.3u l=0.13u ng=1  $ keeper clock p
 XS0S  s0sa ckn  s0h  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 $ keeper clock n
 XS0T  s0h  Q0   VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 $ keeper data n
-* ---- rank 2 bit 1: static master-slave on DIVCK rising, r1_1 -> Q1 ----------
+* rank 2 bit 1: static master-slave on DIVCK rising, r1_1 -> Q1
 XS1A  s1a  r1_1 VREG VREG sg13_lv_pmos w=0.6u l=0.13u ng=1  $ master input clocked inverter (open while DIVCK low), data p
 XS1B  s1ma ckp  s1a  VREG sg13_lv_pmos w=0.6u l=0.13u ng=1  $ clock p
 XS1C  s1ma ckn  s1b  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1  $ clock n
@@ -102,7 +84,7 @@ XS1Q  s1g  Q1   VREG VREG sg13_lv_pmos w=0.3u l=0.13u ng=1  $ slave keeper (clos
 XS1R  s1sa ckp  s1g  VREG sg13_lv_pmos w=0.3u l=0.13u ng=1  $ keeper clock p
 XS1S  s1sa ckn  s1h  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 $ keeper clock n
 XS1T  s1h  Q1   VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1 $ keeper data n
-* ---- rank 2 bit 2: static master-slave on DIVCK rising, r1_2 -> Q2 ----------
+* rank 2 bit 2: static master-slave on DIVCK rising, r1_2 -> Q2
 XS2A  s2a  r1_2 VREG VREG sg13_lv_pmos w=0.6u l=0.13u ng=1  $ master input clocked inverter (open while DIVCK low), data p
 XS2B  s2ma ckp  s2a  VREG sg13_lv_pmos w=0.6u l=0.13u ng=1  $ clock p
 XS2C  s2ma ckn  s2b  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1  $ clock n

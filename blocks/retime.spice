@@ -1,29 +1,7 @@
-* retime - resamples the MMD output on the clean clock for the detector and
-* makes mod_reg rank 2's clock half a CK period later.
-*
-* What it does: two TSPC rising-edge flops at VREG, each behind its own
-* four-inverter clock buffer (CKB -> ckbd, CK -> ckd; equal chains):
-*   Q  = D (the MMD output, one CK period high) taken on CKB rising (ckbd),
-*        half a CK period after the CK edge that made it: the detector's DIV
-*        edge carries only the buffer's and this flop's delay, not the gate's
-*        and the cells'.
-*   QD = Q taken on CK rising (ckd), half a CK period after Q: clocks mod_reg
-*        rank 2, so the new modulus is taken half a CK period after the
-*        detector's edge (design review R4: earliest ~0.7 ns after REF).
-* Timing window: D rises d_out (ckgate + cell 0, ~210 ps at tt) after CK and
-* stays high one CK period; the sampling edge sits at CK/2 + d_buf (the
-* buffer, ~175 ps at tt), so D is caught with setup CK/2 + d_buf - d_out and
-* hold CK/2 + d_out - d_buf: both near CK/2 and both scale alike over corners
-* (the buffer tracks the gate delays it faces). The buffers also keep the
-* load on CK and CKB to one small inverter each (~2.5 fF).
-* DIV follows CKB by ~410 ps at tt (buffer, flop, two output inverters) and
-* the MMD output by ~490 ps; QD follows DIV by ~180 ps.
-* Budget (architecture, retime row): MMD delay window fits with setup and
-* hold at all corners; its share of mmd+retime 0.6 mA.
-* Status: first cut, simulated at tt only (benches/mmd.sp, benches/modreg.sp).
+* retime - MMD output resampled on CKB (Q) and on CK half a period later (QD)
 
 .subckt retime VREG VSS D CK CKB Q QD
-* ---- clock buffers: four inverters each (d_buf ~175 ps at tt) --------------
+* clock buffers, four inverters each
 XBA1 cb1  CKB  VSS  VSS  sg13_lv_nmos w=0.4u l=0.13u ng=1   $ small first stage: ~2.5 fF on CKB
 XBA2 cb1  CKB  VREG VREG sg13_lv_pmos w=0.8u l=0.13u ng=1   $ 2x n
 XBA3 cb2  cb1  VSS  VSS  sg13_lv_nmos w=0.6u l=0.13u ng=1   $ taper ~1.5x per stage
@@ -40,7 +18,7 @@ XBB5 cc3  cc2  VSS  VSS  sg13_lv_nmos w=1u l=0.13u ng=1     $ taper
 XBB6 cc3  cc2  VREG VREG sg13_lv_pmos w=2u l=0.13u ng=2     $ 2x n
 XBB7 ckd  cc3  VSS  VSS  sg13_lv_nmos w=1.5u l=0.13u ng=1   $ drives flop B's clock (~6 fF): same size as XBA7 for equal delay
 XBB8 ckd  cc3  VREG VREG sg13_lv_pmos w=3u l=0.13u ng=3     $ 2x n
-* ---- flop A on ckbd: D -> Q ------------------------------------------------
+* flop A on ckbd: D -> Q
 XA1  xa   ckbd a1   VREG sg13_lv_pmos w=1u l=0.13u ng=1     $ stage 1 clock p next to xa (no charge sharing while ckbd is high)
 XA2  a1   D    VREG VREG sg13_lv_pmos w=1u l=0.13u ng=1     $ stage 1 data p
 XA3  xa   D    VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1   $ stage 1 data n: single device
@@ -56,7 +34,7 @@ XA12 qib  qi   VREG VREG sg13_lv_pmos w=2u l=0.13u ng=2     $ taper to the DIV d
 XA13 qib  qi   VSS  VSS  sg13_lv_nmos w=1u l=0.13u ng=1     $ balanced
 XA14 Q    qib  VREG VREG sg13_lv_pmos w=5u l=0.13u ng=5     $ DIV: pfd, lshift and ~20 fF of wire, ~25 ps edges
 XA15 Q    qib  VSS  VSS  sg13_lv_nmos w=2.5u l=0.13u ng=3   $ balanced
-* ---- flop B on ckd: qi -> QD ----------------------------------------------
+* flop B on ckd: qi -> QD
 XB1  xb   ckd  b1   VREG sg13_lv_pmos w=0.6u l=0.13u ng=1   $ clock p next to xb; half a period of setup: small
 XB2  b1   qi   VREG VREG sg13_lv_pmos w=0.6u l=0.13u ng=1   $ stage 1 data p
 XB3  xb   qi   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1   $ stage 1 data n
