@@ -22,3 +22,9 @@ Fix: lpf recentred over a 50-300 fF varactor (R2 35.2k, C1 5.75 pF, C2
 figure for the capacitance at VCTRL, once measured, should replace the range;
 a wider range would need a larger last C, so a smaller R1 and more detector
 current than its 0.1 mA budget.
+
+Later: the loaded tank's own bench (benches/osc_point.sp, band 8, tt) prints
+cvctrl_ff about 500, 330 and 130 fF at 15, 50 and 85 % of VREG. The filter
+was redesigned for the new pole windows with that range in its last C
+(benches/lpf.sp takes cv15, cv50, cv85); the poles' spread is in
+lpf-corner-spread.md.

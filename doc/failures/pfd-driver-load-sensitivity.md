@@ -23,3 +23,7 @@ between the mux and the driver (fan-out 2). The delays now move 14-15 ps
 over 5-95 %; benches/pfd.sp at tt: pfd_lin_err_pct 0.16, pfd_gain_err_pct
 0.59. The remaining gain error is linear and is the detector gain the model
 fits (K_pd = 1.006 VREG / 2 pi at tt).
+
+Later: with R1 at 2k the driver became 8/20 um behind a 4/9 um pre-driver
+(pfd-driver-resistance.md); benches/pfd.sp at tt reads linearity 0.11 % of T
+and gain +0.68 %.

@@ -1,0 +1,117 @@
+# Detector (pfd), loop filter (lpf) and window comparator (vwin)
+
+## pfd
+
+A linear Up-only detector after the linear PFD of Choppa, Kong and Razavi
+(section IV.C). REF and DIV each pass an identical buffer and an edge-pulse
+generator (a NAND of the input and the input through three l = 0.18 um
+inverters: a 0.16 ns low pulse at tt). The pulses flip an SR latch from both
+sides at once: the set pulse pulls QB down (1.5 um n) while its complement
+pulls Q up (2 um p); the reset pulse does the reverse; a weak cross-coupled
+pair (0.3/0.5 um) holds the state between pulses. The latch holds its new
+state about 0.08 ns after a pulse starts, half the pulse width, and each pulse
+is under half of 5 % of T (333 ps), so set and reset never overlap within
+5-95 % of T. UP rises one fixed delay after REF and falls one fixed delay
+after DIV: UP dc = (phase error / T) VREG, with no Down path and no charge
+sharing. SEARCH (1.2 V logic) selects a static master-slave toggle flop on REF
+through a NAND-NAND mux: UP = REF/2 at 50 % duty, which holds the filter at
+VREG/2 during the band search.
+
+The UP driver (8/20 um, 4 fingers each) behind a 4/9 um pre-driver carries
+the filter's current, D (1 - D) VREG / (R1 + R_on) on average, up to 0.5 mA
+peaks. Its on-resistance (0.13k at tt, 0.16k at ss, 0.10k at ff) is in series
+with R1 and sets part of p1; n and p are matched so UP's level sags alike high
+and low (an unequal sag bows the transfer by D (1 - D) dR / R1). Sharp edges
+into the driver keep its switching point independent of the load current.
+
+## lpf
+
+Two passive sections, UP - R1 - N1 - R2 - VCTRL, C1 on N1, C2 on VCTRL; the
+oscillator's varactors, vwin's input (about 0.1 pF) and the wire are in the
+last C. R1 = 2k (rppd 2/15 um), C1 = 26.1 pF (four 65.9 um cap_cmim plates),
+R2 = 19.3k (two 1/37.2 um runs), C2 = 2.1 pF (37.6 um plate): 0.019 mm2 of
+MIM. No dc load on VCTRL, so VCTRL = UP's dc with unity gain.
+
+The impedance level is a trade: a lower R1 makes the varactor a smaller part
+of the last C (p1 moves about 7 % over VCTRL 15-85 % with 130-500 fF), but the
+detector's current grows as 1/R1 and the driver's on-resistance becomes a
+larger part of R1. At R1 2k the detector draws about 0.15 mA from VREG at
+50 %. The filter's thermal noise at VCTRL is 4kT (R1 + R2): about 19 nV/rtHz;
+by hand, in a type-I loop with f_c near 0.8 MHz and Kvco 110 MHz/V, that is
+about 4 fs rms of output jitter (Kvco^2 S_v pi / (2 f_c) in rad^2), well
+inside the filter R's 0.2 ps share; not simulated.
+
+## vwin
+
+A tap ladder of one folded rppd segment (5.3k, 10.5 um) in 10 : 17 : 10
+(taps at 27.03 % and 72.97 % of VREG by ratio; 5 uA) and two clocked
+comparators, each a static cascoded preamp (gain ~5) before a StrongARM:
+an NMOS pair (6/1 um) for HI at 0.73 V, a PMOS pair (8/0.75 um) for LO at
+0.27 V. The cascodes stop the StrongARM's kicks at their sources, so the
+kick into VCTRL is about 0.1-0.2 fC a cycle; the StrongARM outputs drive
+equal inverters before the SR latches, so the decision does not depend on the
+held state (see doc/failures/vwin-kickback-memory.md and
+vwin-latch-load-hysteresis.md). Input pairs are sized for offset: 6 um2
+(sigma about 2.3 mV for the n pair, 1.3 mV for the p pair from the kit's
+mismatch parameters); StrongARM pairs 1 um2, their offset divided by the
+preamp's gain. LO and HI are held between REF edges at 1.2 V levels.
+
+## Benches
+
+All three drive REF from a kit inverter pair at VDD (REF comes from the chip at
+1.2 V) and DIV from an inverter pair at VREG with the retime flop's output
+sizes (2.5/5 um), each with 20 fF of wire; UP goes into the real lpf, VCTRL
+carries the varactor's capacitance (a capacitor, cvar), the real vwin and
+10 fF of wire; LO and HI each drive a logic inverter and 20 fF.
+
+- benches/pfd.sp: nine points of phase error, 5-95 % of T at the detector's
+  pins (a first short run measures the two drivers' skew and takes it out of
+  DIV's delay). Per point, 6 REF cycles from the filter at the point's dc;
+  UP's mean over cycles 4-5 against the pin error, a least-squares line:
+  pfd_lin_err_pct (worst distance from the line, % of T), pfd_gain_err_pct,
+  pfd_offset_pct (intercept, % of T); up_dc_5, up_dc_95 are the line at 5 and
+  95 % (the model's pfd line), up_dc_50 the point measured at 50 %;
+  pulses_missed counts missing or extra UP edges over cycles 1-5; tset_ps,
+  trst_ps are REF (at VDD/2) to UP rise and DIV to UP fall at 50 %;
+  search_duty_pct with SEARCH high; pfd_i_ua from the detector's own VREG
+  source at 50 % (gates and the filter's current).
+- benches/lpf.sp: the detector and filter together. .ac from VREG with the
+  latch set (UP high through the driver's pmos): the transfer to VCTRL over
+  its dc value is fitted at 1 MHz to 1 + a s + b s^2 for p1 and p2, at the
+  varactor's 15, 50 and 85 % values (cv15, cv50, cv85; 500/330/130 fF
+  default) -> p1_mhz, p2_mhz (at 50 %), p1_min/max_mhz, p2_min/max_mhz;
+  h_5mhz, the largest |H(5 MHz)|; dc_gain. r1_ohm and r2_ohm from a second
+  filter held at dc; c1_f and c2_f from the branch currents at 1 MHz (c2_f is
+  the last C without the varactor: MIM, vwin's input and wire); rdrv_ohm, the
+  driver in series with R1. Transients at lock points 27, 50 and 73 % with the
+  varactor interpolated at each: the fundamental of VCTRL at 150 MHz over
+  cycles 11-12, the drift between the two cycles' means taken out:
+  ripple_27_mv, ripple_50_mv, ripple_73_mv and ripple_150m_mv (their worst).
+  This is the reference-spur bench: the model takes ripple_150m_mv, or the
+  value at its own lock point, with Kvco to ref_spur_dbc.
+- benches/vwin.sp: UP ramps through the filter across each threshold at
+  0.6 mV a REF cycle, up and down: lo_thresh_pct, hi_thresh_pct (mean of the
+  two trips), hyst_mv (worst of the two), kick_fc, kick_net_fc, kick_uv,
+  i_ua (VDD), i_vreg_ua, vwin_extra_edges.
+- benches/vwin_mismatch.sp: one sample; VCTRL stepped by 0.5 mV a REF cycle
+  from 25.5 % and from 71.5 % of VREG (an ideal source: the threshold is a
+  static property); lo_thresh_pct, hi_thresh_pct (half a step below the
+  first VCTRL that flipped each output), tap27_pct, tap73_pct and
+  vwin_thresh_err_pct, the worse distance from 27 and 73 %. About 30 s a
+  sample. It fails (no figure) if an output flips at its ramp's first steps
+  or never.
+
+## Mismatch in the kit
+
+The kit's ngspice corner libraries carry a mismatch section beside each
+corner: cornerMOSlv.lib and cornerMOShv.lib `mos_tt_mismatch` (also ss, ff,
+sf, fs), cornerRES.lib `res_typ_mismatch` (bcs, wcs), cornerCAP.lib
+`cap_typ_mismatch` (bcs, wcs), cornerHBT.lib `hbt_typ_mismatch`; no
+cornerDIO mismatch section. They include sg13g2_moslv_mod_mismatch.lib,
+where every device draws `agauss` on w, l, delvto (sigma 3.9 mV um for the
+lv nmos, 2.2 mV um for the lv pmos, over sqrt(w l)) and factuo (0.5 % um,
+0.33 % um), switched per device by `mm_ok` (default 1);
+resistors_mod_mismatch.lib draws `gauss` on rsh, w and l of rppd (1.5 % um
+relative), rhigh and rsil; cap_cmim has `mm_ok = 1` in the mismatch library.
+ngspice draws these when it expands each instance; `.option seed=N` fixes
+them.
