@@ -66,9 +66,9 @@ FIGURES = {
     "kpush": ("osc_point", "push_mhz_per_v"),
     "ripple": ("ldo", "psrr_10m_db"),
 }
-# the regulator's 5 MHz transfer, where its bench prints it, is taken before the
-# least PSRR to 10 MHz (a bound on it)
-RIPPLE_5M = ("ldo", "ripple_5m_db")
+# the regulator's 5 MHz transfer (VREG over VDD, from a transient of 20 mV at 5 MHz on VDD),
+# where its bench prints it, is taken before the least PSRR to 10 MHz (a bound on it)
+RIPPLE_5M = ("ldo", "ripple_5mhz_gain")
 # output buffer: delay per volt of its own supply, where its bench prints it
 OUTBUF_DPV = ("outbuf", "delay_ps_per_v")
 VWIN_INPUT_F = 25e-15       # vwin's two preamp gates on VCTRL (the lpf bench's stand-in)
@@ -138,13 +138,12 @@ def params_for(blocks, corner):
     # after the CK edge, or one and a half if the MMD is slower than that
     p["mmd_tpd"] = figure(blocks, "mmd_tpd") * 1e-12
     p["cvar"] = figure(blocks, "cvctrl") * 1e-15 + VWIN_INPUT_F + WIRE_VCTRL_F
-    try:
-        rip_db = figure(blocks, RIPPLE_5M)
+    if RIPPLE_5M[1] in blocks.get(RIPPLE_5M[0], {}):
+        p["rip_gain"] = abs(figure(blocks, RIPPLE_5M))
         p["ripple_from_psrr"] = 0.0
-    except ModelError:
-        rip_db = figure(blocks, "ripple")
+    else:
+        p["rip_gain"] = 10 ** (-abs(figure(blocks, "ripple")) / 20)
         p["ripple_from_psrr"] = 1.0
-    p["rip_gain"] = 10 ** (-abs(rip_db) / 20)
     try:
         p["outbuf_dpv"] = figure(blocks, OUTBUF_DPV) * 1e-12
     except ModelError:

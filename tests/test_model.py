@@ -64,9 +64,9 @@ def test_detector_offset_moves_the_reset_delay():
 
 def test_ripple_5m_figure_is_taken_before_the_psrr_bound():
     b = blocks_case()
-    b["ldo"]["ripple_5m_db"] = -26.0
+    b["ldo"]["ripple_5mhz_gain"] = 0.05
     p = M.params_for(b, "tt")
-    assert p["rip_gain"] == pytest.approx(10 ** (-26 / 20))
+    assert p["rip_gain"] == pytest.approx(0.05)
     assert p["ripple_from_psrr"] == 0.0
 
 
@@ -371,3 +371,10 @@ def test_div_edges_where_the_gated_phase_passes_the_threshold():
         edges = M.div_edges(data, p, 0.58)
         assert len(edges) == 1
         assert edges[0] == pytest.approx((thr + 0.5) / f_ck, abs=1e-14)
+
+
+def test_a_garbled_ripple_transfer_fails():
+    b = blocks_case()
+    b["ldo"]["ripple_5mhz_gain"] = "n/a"
+    with pytest.raises(M.ModelError, match="ripple_5mhz_gain"):
+        M.params_for(b, "tt")
