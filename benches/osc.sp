@@ -1,94 +1,143 @@
-osc: loaded-tank oscillator bench (design review R5): 16 bands x 9 control points
-* The tank parent (vco + coil + cml_div2 + outbuf + spine + wire loads) at
-* the deck's VREG, ideal 20 uA sinks on IB1 and IB2, VDD = {vdd}.
-* Two tanks run side by side: Xt0 with B3 = 0 and Xt8 with B3 = 1. On
-* both, B2..B0 step through the Gray sequence 0 1 3 2 6 7 5 4 (one bit a
-* step, so B2 never switches off and B1 once). Within each band the control
-* voltage steps up through 15 25 35 45 50 55 65 75 85 % of vreg; it goes
-* back to 15 % with the band change. Every band is swept the same way, so
-* the varactors' gate-bias lag is the same at each point of every band.
-* Each tank is kicked at 10 ps by a 16 ps, 46 mA differential current pulse
-* (0.9 V across the tank, about its steady swing), so every run starts the
-* same way. Holds: first point 5.0 ns (start-up and the varactors' 3 ns
-* gate-bias settling), every later point 2.5 ns, plus 5.0 ns at a band
-* change (the 0.7 V control return) and 6.0 ns where B1 switches off (the
-* bank's weak pull-ups recharge the switch nodes). Frequency: 4 whole
-* periods between the first and fifth rising zero crossings of the differential tank voltage in the
-* last 1.6 ns of each hold (5 crossings need at most 1.56 ns at 3.2 GHz).
-* The varactors' gate bias (3 ns) lags the staircase: the grid reads about
-* 0.03 % (1 MHz) below the settled frequency, the same at every point; for
-* 0.001 % at one point use benches/osc_point.sp.
-*
-* Prints f_bB_pP (GHz) for B = 0..15 and P in the list above, then
-* fosc_low_ghz, fosc_high_ghz, band_overlap_min_pct, band_step_min_pct,
-* band_step_max_pct, window_cover_pct, kvco_25/50/75_mhz_per_v (the band
-* whose 50 % point is nearest 3.475 GHz), kvco_min/max_mhz_per_v and
-* kvco_ratio (all bands at 25, 50, 75 %), kvco_lock_min/max_mhz_per_v (the
-* bands whose 25-75 % range meets 3.41-3.54 GHz), itank_ma (vco from VREG:
-* the PMOS pair plus the varactor tap divider, band 8 at 50 %), vtank_pp_v
-* and vtank_cm_v (same point).
-* Definitions: step(B) = 100 (f_B - f_B+1) / f_B+1 at 50 %; overlap(B) =
-* 100 (f_B+1(85 %) - f_B(15 %)) / f_B(15 %); Kvco(25) = (f35 - f15) / (0.2
-* vreg), Kvco(50) = (f55 - f45) / (0.1 vreg), Kvco(75) = (f85 - f65) / (0.2 vreg).
+osc: loaded tank, 16 bands x 9 control points, and its start-up loop gain in every band
 .param vreg=1.0
+.param grid=1
 .csparam vreg={vreg}
+.csparam vb={vdd}
+.csparam grid={grid}
 Vreg vreg 0 {vreg}
 Vdd vdd 0 {vdd}
 Vhi hi 0 {vdd}
-* control voltage and band bits B0..B2 (schedule written out from the holds above)
-Vc vctrl 0 pwl(0 {0.15*vreg} 5.0n {0.15*vreg} 5.020n {0.25*vreg} 7.5n {0.25*vreg} 7.520n {0.35*vreg} 10.0n {0.35*vreg}
-+ 10.020n {0.45*vreg} 12.5n {0.45*vreg} 12.520n {0.5*vreg} 15.0n {0.5*vreg} 15.020n {0.55*vreg} 17.5n {0.55*vreg}
-+ 17.520n {0.65*vreg} 20.0n {0.65*vreg} 20.020n {0.75*vreg} 22.5n {0.75*vreg} 22.520n {0.85*vreg} 25.0n {0.85*vreg}
-+ 25.020n {0.15*vreg} 32.5n {0.15*vreg} 32.520n {0.25*vreg} 35.0n {0.25*vreg} 35.020n {0.35*vreg} 37.5n {0.35*vreg}
-+ 37.520n {0.45*vreg} 40.0n {0.45*vreg} 40.020n {0.5*vreg} 42.5n {0.5*vreg} 42.520n {0.55*vreg} 45.0n {0.55*vreg}
-+ 45.020n {0.65*vreg} 47.5n {0.65*vreg} 47.520n {0.75*vreg} 50.0n {0.75*vreg} 50.020n {0.85*vreg} 52.5n {0.85*vreg}
-+ 52.520n {0.15*vreg} 60.0n {0.15*vreg} 60.020n {0.25*vreg} 62.5n {0.25*vreg} 62.520n {0.35*vreg} 65.0n {0.35*vreg}
-+ 65.020n {0.45*vreg} 67.5n {0.45*vreg} 67.520n {0.5*vreg} 70.0n {0.5*vreg} 70.020n {0.55*vreg} 72.5n {0.55*vreg}
-+ 72.520n {0.65*vreg} 75.0n {0.65*vreg} 75.020n {0.75*vreg} 77.5n {0.75*vreg} 77.520n {0.85*vreg} 80.0n {0.85*vreg}
-+ 80.020n {0.15*vreg} 87.5n {0.15*vreg} 87.520n {0.25*vreg} 90.0n {0.25*vreg} 90.020n {0.35*vreg} 92.5n {0.35*vreg}
-+ 92.520n {0.45*vreg} 95.0n {0.45*vreg} 95.020n {0.5*vreg} 97.5n {0.5*vreg} 97.520n {0.55*vreg} 100.0n {0.55*vreg}
-+ 100.020n {0.65*vreg} 102.5n {0.65*vreg} 102.520n {0.75*vreg} 105.0n {0.75*vreg} 105.020n {0.85*vreg} 107.5n {0.85*vreg}
-+ 107.520n {0.15*vreg} 115.0n {0.15*vreg} 115.020n {0.25*vreg} 117.5n {0.25*vreg} 117.520n {0.35*vreg} 120.0n {0.35*vreg}
-+ 120.020n {0.45*vreg} 122.5n {0.45*vreg} 122.520n {0.5*vreg} 125.0n {0.5*vreg} 125.020n {0.55*vreg} 127.5n {0.55*vreg}
-+ 127.520n {0.65*vreg} 130.0n {0.65*vreg} 130.020n {0.75*vreg} 132.5n {0.75*vreg} 132.520n {0.85*vreg} 135.0n {0.85*vreg}
-+ 135.020n {0.15*vreg} 142.5n {0.15*vreg} 142.520n {0.25*vreg} 145.0n {0.25*vreg} 145.020n {0.35*vreg} 147.5n {0.35*vreg}
-+ 147.520n {0.45*vreg} 150.0n {0.45*vreg} 150.020n {0.5*vreg} 152.5n {0.5*vreg} 152.520n {0.55*vreg} 155.0n {0.55*vreg}
-+ 155.020n {0.65*vreg} 157.5n {0.65*vreg} 157.520n {0.75*vreg} 160.0n {0.75*vreg} 160.020n {0.85*vreg} 162.5n {0.85*vreg}
-+ 162.520n {0.15*vreg} 171.0n {0.15*vreg} 171.020n {0.25*vreg} 173.5n {0.25*vreg} 173.520n {0.35*vreg} 176.0n {0.35*vreg}
-+ 176.020n {0.45*vreg} 178.5n {0.45*vreg} 178.520n {0.5*vreg} 181.0n {0.5*vreg} 181.020n {0.55*vreg} 183.5n {0.55*vreg}
-+ 183.520n {0.65*vreg} 186.0n {0.65*vreg} 186.020n {0.75*vreg} 188.5n {0.75*vreg} 188.520n {0.85*vreg} 191.0n {0.85*vreg}
-+ 191.020n {0.15*vreg} 198.5n {0.15*vreg} 198.520n {0.25*vreg} 201.0n {0.25*vreg} 201.020n {0.35*vreg} 203.5n {0.35*vreg}
-+ 203.520n {0.45*vreg} 206.0n {0.45*vreg} 206.020n {0.5*vreg} 208.5n {0.5*vreg} 208.520n {0.55*vreg} 211.0n {0.55*vreg}
-+ 211.020n {0.65*vreg} 213.5n {0.65*vreg} 213.520n {0.75*vreg} 216.0n {0.75*vreg} 216.020n {0.85*vreg})
-Vb0 b0 0 pwl(0 0 25.0n 0 25.020n {vdd} 80.0n {vdd} 80.020n 0 135.0n 0
-+ 135.020n {vdd} 191.0n {vdd} 191.020n 0)
-Vb1 b1 0 pwl(0 0 52.5n 0 52.520n {vdd} 162.5n {vdd} 162.520n 0)
-Vb2 b2 0 pwl(0 0 107.5n 0 107.520n {vdd})
+* two tanks, B3 = 0 and 1; B2..B0 step through the gray code 0 1 3 2 6 7 5 4; VCTRL climbs
+* 15 25 35 45 50 55 65 75 85 % of VREG in each band; holds 10 ns first, 2 ns a point, 4 ns at a
+* band change, 5 ns where B1 turns off (written out below)
+Vc vctrl 0 pwl(0 {0.15*vreg} 10.000n {0.15*vreg} 10.020n {0.25*vreg} 12.000n {0.25*vreg} 12.020n {0.35*vreg} 
++ 14.000n {0.35*vreg} 14.020n {0.45*vreg} 16.000n {0.45*vreg} 16.020n {0.50*vreg} 18.000n {0.50*vreg} 
++ 18.020n {0.55*vreg} 20.000n {0.55*vreg} 20.020n {0.65*vreg} 22.000n {0.65*vreg} 22.020n {0.75*vreg} 
++ 24.000n {0.75*vreg} 24.020n {0.85*vreg} 26.000n {0.85*vreg} 26.020n {0.15*vreg} 30.000n {0.15*vreg} 
++ 30.020n {0.25*vreg} 32.000n {0.25*vreg} 32.020n {0.35*vreg} 34.000n {0.35*vreg} 34.020n {0.45*vreg} 
++ 36.000n {0.45*vreg} 36.020n {0.50*vreg} 38.000n {0.50*vreg} 38.020n {0.55*vreg} 40.000n {0.55*vreg} 
++ 40.020n {0.65*vreg} 42.000n {0.65*vreg} 42.020n {0.75*vreg} 44.000n {0.75*vreg} 44.020n {0.85*vreg} 
++ 46.000n {0.85*vreg} 46.020n {0.15*vreg} 50.000n {0.15*vreg} 50.020n {0.25*vreg} 52.000n {0.25*vreg} 
++ 52.020n {0.35*vreg} 54.000n {0.35*vreg} 54.020n {0.45*vreg} 56.000n {0.45*vreg} 56.020n {0.50*vreg} 
++ 58.000n {0.50*vreg} 58.020n {0.55*vreg} 60.000n {0.55*vreg} 60.020n {0.65*vreg} 62.000n {0.65*vreg} 
++ 62.020n {0.75*vreg} 64.000n {0.75*vreg} 64.020n {0.85*vreg} 66.000n {0.85*vreg} 66.020n {0.15*vreg} 
++ 70.000n {0.15*vreg} 70.020n {0.25*vreg} 72.000n {0.25*vreg} 72.020n {0.35*vreg} 74.000n {0.35*vreg} 
++ 74.020n {0.45*vreg} 76.000n {0.45*vreg} 76.020n {0.50*vreg} 78.000n {0.50*vreg} 78.020n {0.55*vreg} 
++ 80.000n {0.55*vreg} 80.020n {0.65*vreg} 82.000n {0.65*vreg} 82.020n {0.75*vreg} 84.000n {0.75*vreg} 
++ 84.020n {0.85*vreg} 86.000n {0.85*vreg} 86.020n {0.15*vreg} 90.000n {0.15*vreg} 90.020n {0.25*vreg} 
++ 92.000n {0.25*vreg} 92.020n {0.35*vreg} 94.000n {0.35*vreg} 94.020n {0.45*vreg} 96.000n {0.45*vreg} 
++ 96.020n {0.50*vreg} 98.000n {0.50*vreg} 98.020n {0.55*vreg} 100.000n {0.55*vreg} 100.020n {0.65*vreg} 
++ 102.000n {0.65*vreg} 102.020n {0.75*vreg} 104.000n {0.75*vreg} 104.020n {0.85*vreg} 106.000n {0.85*vreg} 
++ 106.020n {0.15*vreg} 110.000n {0.15*vreg} 110.020n {0.25*vreg} 112.000n {0.25*vreg} 112.020n {0.35*vreg} 
++ 114.000n {0.35*vreg} 114.020n {0.45*vreg} 116.000n {0.45*vreg} 116.020n {0.50*vreg} 118.000n {0.50*vreg} 
++ 118.020n {0.55*vreg} 120.000n {0.55*vreg} 120.020n {0.65*vreg} 122.000n {0.65*vreg} 122.020n {0.75*vreg} 
++ 124.000n {0.75*vreg} 124.020n {0.85*vreg} 126.000n {0.85*vreg} 126.020n {0.15*vreg} 131.000n {0.15*vreg} 
++ 131.020n {0.25*vreg} 133.000n {0.25*vreg} 133.020n {0.35*vreg} 135.000n {0.35*vreg} 135.020n {0.45*vreg} 
++ 137.000n {0.45*vreg} 137.020n {0.50*vreg} 139.000n {0.50*vreg} 139.020n {0.55*vreg} 141.000n {0.55*vreg} 
++ 141.020n {0.65*vreg} 143.000n {0.65*vreg} 143.020n {0.75*vreg} 145.000n {0.75*vreg} 145.020n {0.85*vreg} 
++ 147.000n {0.85*vreg} 147.020n {0.15*vreg} 151.000n {0.15*vreg} 151.020n {0.25*vreg} 153.000n {0.25*vreg} 
++ 153.020n {0.35*vreg} 155.000n {0.35*vreg} 155.020n {0.45*vreg} 157.000n {0.45*vreg} 157.020n {0.50*vreg} 
++ 159.000n {0.50*vreg} 159.020n {0.55*vreg} 161.000n {0.55*vreg} 161.020n {0.65*vreg} 163.000n {0.65*vreg} 
++ 163.020n {0.75*vreg} 165.000n {0.75*vreg} 165.020n {0.85*vreg} 167.000n {0.85*vreg})
+Vb0 b0 b0x pwl(0 0 26.000n 0 26.020n {vdd} 66.000n {vdd} 66.020n 0 106.000n 0 106.020n {vdd} 147.000n {vdd} 147.020n 0)
+Vb1 b1 b1x pwl(0 0 46.000n 0 46.020n {vdd} 126.000n {vdd} 126.020n 0)
+Vb2 b2 b2x pwl(0 0 86.000n 0 86.020n {vdd})
+* dc offsets on the bits, for the start-up runs only
+Vb0x b0x 0 0
+Vb1x b1x 0 0
+Vb2x b2x 0 0
 Xt0 vdd vreg 0 vctrl b0 b1 b2 0 i1a i2a cka ckba outa tank
 Xt8 vdd vreg 0 vctrl b0 b1 b2 hi i1b i2b ckb ckbb outb tank
 I1a i1a 0 20u
 I2a i2a 0 20u
 I1b i1b 0 20u
 I2b i2b 0 20u
-Ik0 xt0.tn xt0.tp pulse(0 46m 10p 2p 2p 16p 1)
-Ik8 xt8.tn xt8.tp pulse(0 46m 10p 2p 2p 16p 1)
-* the kit's rppd of the vco's tap divider's lower leg (XRTB, w=0.5u l=24.5u), to read its current
-Vrchk rchk 0 0.25
-XRchk rchk 0 0 rppd w=0.5u l=24.5u
+* kick: 46 mA for 16 ps, about the steady swing; ac: 1 A into each tank for its impedance
+Ik0 xt0.tn xt0.tp pulse(0 46m 10p 2p 2p 16p 1) ac 1
+Ik8 xt8.tn xt8.tp pulse(0 46m 10p 2p 2p 16p 1) ac 1
 .include $ROOT/blocks/tank.spice
 .option method=trap
 .control
 set num_threads=1
-save vctrl i(vrchk) xt0.tp xt0.tn xt8.tp xt8.tn xt8.xvco.tl @n.xt8.xvco.xmp1.nsg13_lv_pmos[ids] @n.xt8.xvco.xmp2.nsg13_lv_pmos[ids]
-* max step 5.2 ps: 50 steps a cycle up to 3.85 GHz, as every loop run of benches/deslo.py
-tran 2p 218.55n 0 5.2p
-* measurement slots: band B2..B0 code, point index (into pct), end of hold
+* start-up: small-signal loop gain at 15 % of VREG, every band:
+* (gmn + k gmp)/2 against the loss (gmn + k gmp)/2 + Re(1/Z) at the tank's resonance, k the
+* share of the swing that reaches the pmos gates
+let sgain = vector(16)
+let nbad = 0
+foreach c 0 1 2 3 4 5 6 7
+  let x0 = vb*({$c} - 2*floor({$c}/2))
+  let x1 = vb*(floor({$c}/2) - 2*floor({$c}/4))
+  let x2 = vb*floor({$c}/4)
+  alter vb0x dc = $&x0
+  alter vb1x dc = $&x1
+  alter vb2x dc = $&x2
+  op
+  set gn0 = "$&@n.xt0.xvco.xmn1.nsg13_lv_nmos[gm]"
+  set gp0 = "$&@n.xt0.xvco.xmp1.nsg13_lv_pmos[gm]"
+  set gn8 = "$&@n.xt8.xvco.xmn1.nsg13_lv_nmos[gm]"
+  set gp8 = "$&@n.xt8.xvco.xmp1.nsg13_lv_pmos[gm]"
+  ac lin 701 2.6e9 4.3e9
+  let y = 1/(v(xt0.tp) - v(xt0.tn))
+  let yi = imag(y)
+  let yr = real(y)
+  let kr = real(v(xt0.xvco.gp1)/v(xt0.tn))
+  let fr = -1
+  let gr = 0
+  let kp = 0
+  meas ac fr when yi=0 cross=1
+  meas ac gr find yr when yi=0 cross=1
+  meas ac kp find kr when yi=0 cross=1
+  let bb = {$c} + 0
+  if (fr > 0) & (kp > 0)
+    let gneg = ($gn0 + kp*$gp0)/2
+    let sgain[bb] = gneg/(gneg + gr)
+    let lg = sgain[bb]
+    echo "startgain_b$&bb = $&lg"
+  else
+    echo "osc: no resonance for band $&bb in 2.6-4.3 GHz"
+    let nbad = nbad + 1
+  end
+  let y = 1/(v(xt8.tp) - v(xt8.tn))
+  let yi = imag(y)
+  let yr = real(y)
+  let kr = real(v(xt8.xvco.gp1)/v(xt8.tn))
+  let fr = -1
+  let gr = 0
+  let kp = 0
+  meas ac fr when yi=0 cross=1
+  meas ac gr find yr when yi=0 cross=1
+  meas ac kp find kr when yi=0 cross=1
+  let bb = {$c} + 8
+  if (fr > 0) & (kp > 0)
+    let gneg = ($gn8 + kp*$gp8)/2
+    let sgain[bb] = gneg/(gneg + gr)
+    let lg = sgain[bb]
+    echo "startgain_b$&bb = $&lg"
+  else
+    echo "osc: no resonance for band $&bb in 2.6-4.3 GHz"
+    let nbad = nbad + 1
+  end
+  destroy
+end
+alter vb0x dc = 0
+alter vb1x dc = 0
+alter vb2x dc = 0
+if nbad = 0
+  let sgmin = vecmin(sgain)
+  echo "startgain_min = $&sgmin"
+end
+if grid > 0
+save vctrl xt0.tp xt0.tn xt8.tp xt8.tn xt8.xvco.tl @n.xt8.xvco.xmt.nsg13_lv_pmos[ids] @n.xt8.xvco.xb1.nsg13_lv_pmos[ids] @n.xt8.xvco.xb2.nsg13_lv_pmos[ids] @n.xt8.xvco.xb5.nsg13_lv_pmos[ids] @n.xt8.xvco.xb7.nsg13_lv_pmos[ids]
+* max step 5.2 ps: 50 steps a cycle up to 3.85 GHz
+tran 2p 167.05n 0 5.2p
+* measurement slots: band B2..B0 code, point index, end of hold
 compose pct values 15 25 35 45 50 55 65 75 85
 compose sg values 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 3 3 3 3 3 3 3 3 3 2 2 2 2 2 2 2 2 2 6 6 6 6 6 6 6 6 6 7 7 7 7 7 7 7 7 7 5 5 5 5 5 5 5 5 5 4 4 4 4 4 4 4 4 4
 compose sk values 0 1 2 3 4 5 6 7 8 0 1 2 3 4 5 6 7 8 0 1 2 3 4 5 6 7 8 0 1 2 3 4 5 6 7 8 0 1 2 3 4 5 6 7 8 0 1 2 3 4 5 6 7 8 0 1 2 3 4 5 6 7 8 0 1 2 3 4 5 6 7 8
-compose se values 5.0e-9 7.5e-9 10.0e-9 12.5e-9 15.0e-9 17.5e-9 20.0e-9 22.5e-9 25.0e-9 32.5e-9 35.0e-9 37.5e-9 40.0e-9 42.5e-9 45.0e-9 47.5e-9 50.0e-9 52.5e-9 60.0e-9 62.5e-9 65.0e-9 67.5e-9 70.0e-9 72.5e-9 75.0e-9 77.5e-9 80.0e-9 87.5e-9 90.0e-9 92.5e-9 95.0e-9 97.5e-9 100.0e-9 102.5e-9 105.0e-9 107.5e-9 115.0e-9 117.5e-9 120.0e-9 122.5e-9 125.0e-9 127.5e-9 130.0e-9 132.5e-9 135.0e-9 142.5e-9 145.0e-9 147.5e-9 150.0e-9 152.5e-9 155.0e-9 157.5e-9 160.0e-9 162.5e-9 171.0e-9 173.5e-9 176.0e-9 178.5e-9 181.0e-9 183.5e-9 186.0e-9 188.5e-9 191.0e-9 198.5e-9 201.0e-9 203.5e-9 206.0e-9 208.5e-9 211.0e-9 213.5e-9 216.0e-9 218.5e-9
-let twin = 1.6e-9
-* ---- frequency grid
+compose se values 1.0000e-08 1.2000e-08 1.4000e-08 1.6000e-08 1.8000e-08 2.0000e-08 2.2000e-08 2.4000e-08 2.6000e-08 3.0000e-08 3.2000e-08 3.4000e-08 3.6000e-08 3.8000e-08 4.0000e-08 4.2000e-08 4.4000e-08 4.6000e-08 5.0000e-08 5.2000e-08 5.4000e-08 5.6000e-08 5.8000e-08 6.0000e-08 6.2000e-08 6.4000e-08 6.6000e-08 7.0000e-08 7.2000e-08 7.4000e-08 7.6000e-08 7.8000e-08 8.0000e-08 8.2000e-08 8.4000e-08 8.6000e-08 9.0000e-08 9.2000e-08 9.4000e-08 9.6000e-08 9.8000e-08 1.0000e-07 1.0200e-07 1.0400e-07 1.0600e-07 1.1000e-07 1.1200e-07 1.1400e-07 1.1600e-07 1.1800e-07 1.2000e-07 1.2200e-07 1.2400e-07 1.2600e-07 1.3100e-07 1.3300e-07 1.3500e-07 1.3700e-07 1.3900e-07 1.4100e-07 1.4300e-07 1.4500e-07 1.4700e-07 1.5100e-07 1.5300e-07 1.5500e-07 1.5700e-07 1.5900e-07 1.6100e-07 1.6300e-07 1.6500e-07 1.6700e-07
+* window: the last 1.3 ns of each hold, 3 whole periods of the differential tank voltage
+let twin = 1.3e-9
+* frequency grid
 let fg = vector(144)
 let nbad = 0
 foreach b3 0 8
@@ -100,13 +149,13 @@ foreach b3 0 8
     let t1 = -1
     let t2 = -1
     meas tran t1 when vd=0 rise=1 td=$&td
-    meas tran t2 when vd=0 rise=5 td=$&td
+    meas tran t2 when vd=0 rise=4 td=$&td
     let bb = sg[$&s] + $b3
     let k = sk[$&s]
     let p = pct[$&k]
     if (t1 > td) & (t2 > t1) & (t2 < tend)
       let idx = bb*9 + k
-      let fg[$&idx] = 4/(t2 - t1)/1e9
+      let fg[$&idx] = 3/(t2 - t1)/1e9
       let fv = fg[$&idx]
       echo "f_b{$&bb}_p{$&p} = $&fv"
     else
@@ -116,7 +165,7 @@ foreach b3 0 8
     let s = s + 1
   end
 end
-* ---- per-band columns
+* per-band columns
 let f15 = vector(16)
 let f25 = vector(16)
 let f35 = vector(16)
@@ -230,53 +279,57 @@ if nbad = 0
   echo "kvco_min_mhz_per_v = $&kmin"
   echo "kvco_max_mhz_per_v = $&kmax"
   echo "kvco_ratio = $&kratio"
-* the same over the lock bands: 25-75 % range meets 3.41-3.54 GHz
+* over the lock bands (25-75 % range meets 3.41-3.54 GHz): the five 10 % slopes from 25 to 75 %
   let lmin = 1e9
   let lmax = 0
+  let lmm = 0
   let b = 0
   while b < 16
     if (f75[$&b] ge 3.41) & (f25[$&b] le 3.54)
-      let kl = vector(3)
-      let kl[0] = k25[$&b]
-      let kl[1] = k50[$&b]
-      let kl[2] = k75[$&b]
+      let kl = vector(5)
+      let kl[0] = 1e3*(f35[$&b] - f25[$&b])/(0.1*vreg)
+      let kl[1] = 1e3*(f45[$&b] - f35[$&b])/(0.1*vreg)
+      let kl[2] = 1e3*(f55[$&b] - f45[$&b])/(0.1*vreg)
+      let kl[3] = 1e3*(f65[$&b] - f55[$&b])/(0.1*vreg)
+      let kl[4] = 1e3*(f75[$&b] - f65[$&b])/(0.1*vreg)
       if vecmin(kl) < lmin
         let lmin = vecmin(kl)
       end
       if vecmax(kl) > lmax
         let lmax = vecmax(kl)
       end
+      if vecmax(kl)/mean(kl) > lmm
+        let lmm = vecmax(kl)/mean(kl)
+      end
     end
     let b = b + 1
   end
   echo "kvco_lock_min_mhz_per_v = $&lmin"
   echo "kvco_lock_max_mhz_per_v = $&lmax"
+  echo "kvco_lock_maxmean = $&lmm"
 end
-* ---- current, swing and common mode: band 8 (Xt8, first band) at 50 % (whole periods)
+* vco current, swing and common mode: band 8 at 50 %
 let vd = v(xt8.tp) - v(xt8.tn)
 let tend = se[4]
 let td = tend - twin
 let t1 = -1
 let t2 = -1
 meas tran t1 when vd=0 rise=1 td=$&td
-meas tran t2 when vd=0 rise=5 td=$&td
+meas tran t2 when vd=0 rise=4 td=$&td
 if (t1 > td) & (t2 > t1) & (t2 < tend)
-  let ipair = @n.xt8.xvco.xmp1.nsg13_lv_pmos[ids] + @n.xt8.xvco.xmp2.nsg13_lv_pmos[ids]
+  * tail, bias branches and the tap divider (its upper leg's nominal 33.5 kohm)
+  let ivco = abs(@n.xt8.xvco.xmt.nsg13_lv_pmos[ids]) + abs(@n.xt8.xvco.xb1.nsg13_lv_pmos[ids]) + abs(@n.xt8.xvco.xb2.nsg13_lv_pmos[ids]) + abs(@n.xt8.xvco.xb5.nsg13_lv_pmos[ids]) + abs(@n.xt8.xvco.xb7.nsg13_lv_pmos[ids]) + (vreg - v(xt8.xvco.tl))/33.5e3
   let vcm = (v(xt8.tp) + v(xt8.tn))/2
-  let rlow = mean(0.25/abs(i(vrchk)))
-  let idiv = v(xt8.xvco.tl)/rlow
   let ip = -1
-  let id = -1
   let vmx = -1
   let vmn = 1
   let cm = -1
-  meas tran ip avg ipair from=$&t1 to=$&t2
-  meas tran id avg idiv from=$&t1 to=$&t2
+  meas tran ip avg ivco from=$&t1 to=$&t2
   meas tran vmx max vd from=$&t1 to=$&t2
   meas tran vmn min vd from=$&t1 to=$&t2
   meas tran cm avg vcm from=$&t1 to=$&t2
-  if (ip > 0) & (id > 0) & (vmx > 0) & (vmn < 0) & (cm > 0)
-    let itank = 1e3*(ip + id)
+  if (ip > 0) & (vmx > 0) & (vmn < 0) & (cm > 0)
+    let itank = 1e3*ip
     let vpp = vmx - vmn
     echo "itank_ma = $&itank"
     echo "vtank_pp_v = $&vpp"
@@ -285,6 +338,7 @@ if (t1 > td) & (t2 > t1) & (t2 < tend)
 end
 if nbad > 0
   echo "osc: $&nbad points failed; no summary printed"
+end
 end
 .endc
 .end

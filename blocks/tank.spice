@@ -1,19 +1,4 @@
-* tank: the loaded oscillator (parent; .included by decks, never a listed cell).
-*
-* What it does: vco + coil + cml_div2 (INP = TP, INN = TN; CK, CKB out) +
-* outbuf (TP, TN in; OUT) + spine (OUT -> FAR = CLKOUT), with the top
-* netlist's wire loads on every net between them. It is the loaded tank of
-* design review R5: the oscillator bench (benches/osc.sp, benches/osc_point.sp)
-* and the whole loop (blocks/deslo.spice) use this one subcircuit, so the
-* fitted f(VCTRL, B) carries the divider's and the buffer's loads.
-* Budget: the vco's and coil's rows; cml_div2 <= 20 fF and outbuf <= 30 fF
-* on each tank side (their rows).
-* Wire loads (kit cparasitic, interfaces): 10 fF on TP, TN, CK, CKB; 5 fF on
-* VCTRL, the band bits and OUT.
-* Status: first cut; simulated at tt only, with the cml worker's cml_div2 and
-* outbuf (benches/osc.sp, benches/osc_point.sp).
-*
-* Ports: VDD VREG VSS VCTRL B0 B1 B2 B3 IB1 IB2 CK CKB CLKOUT.
+* tank: vco + coil + cml_div2 + outbuf + spine with the top netlist's wire loads (parent, .included)
 .subckt tank VDD VREG VSS VCTRL B0 B1 B2 B3 IB1 IB2 CK CKB CLKOUT
 Xvco   VREG VSS VCTRL B0 B1 B2 B3 TP TN vco
 Xcoil  TP TN VSS coil
