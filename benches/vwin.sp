@@ -1,22 +1,25 @@
 vwin bench: window comparator thresholds, hysteresis, kick-back into VCTRL and current
 .param vreg=1.0
 .param tref=6.6667n
+.param vdc=0.27
+.csparam vregc={vreg}
 
 VDD VDD 0 {vdd}
 * the drivers' and loads' own supply, so i(VDD) is the comparator's
 VDDX VDDX 0 {vdd}
 VREG VREG 0 {vreg}
 * ref from the chip at vdd through an inverter pair
-VRI RI 0 pulse(0 {vdd} 1n 20p 20p {tref/2-20p} {tref})
+VRI RI 0 pulse(0 {vdd} 1n 50p 50p {tref/2-50p} {tref})
 XRA1 RIB RI 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 XRA2 RIB RI VDDX VDDX sg13_lv_pmos w=1u l=0.13u ng=1
 XRB1 REF RIB 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
 XRB2 REF RIB VDDX VDDX sg13_lv_pmos w=4u l=0.13u ng=2
 XCWR REF 0 cparasitic c=20f
-* up: flat 16 cycles (kick-back), slow ramps through each threshold, up and down
-VUP UP 0 pwl(0 0.255 {1n+16*tref} 0.255 {1n+66*tref} 0.285 {1n+96*tref} 0.715
-+ {1n+111*tref} 0.715 {1n+161*tref} 0.745 {1n+211*tref} 0.715 {1n+241*tref} 0.285
-+ {1n+256*tref} 0.285 {1n+306*tref} 0.255)
+* up: flat 12 cycles (kick-back), 0.6 mV a cycle through each threshold, up and down, then
+* 18 cycles flat for VCTRL, which lags UP by ~16 cycles, to finish its last ramp
+VUP UP 0 dc {vdc} ac 1 pwl(0 0.258 {1n+12*tref} 0.258 {1n+52*tref} 0.282 {1n+82*tref} 0.718
++ {1n+102*tref} 0.718 {1n+142*tref} 0.742 {1n+182*tref} 0.718 {1n+212*tref} 0.282
++ {1n+232*tref} 0.282 {1n+272*tref} 0.258)
 XF UP VCTRL 0 lpf
 * the varactor's capacitance at VCTRL
 CVAR VCTRL 0 330f
@@ -31,24 +34,38 @@ XLO1 LOB LO 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 XLO2 LOB LO VDDX VDDX sg13_lv_pmos w=1u l=0.13u ng=1
 XHI1 HIB HI 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 XHI2 HIB HI VDDX VDDX sg13_lv_pmos w=1u l=0.13u ng=1
-.ic v(VCTRL)=0.255 v(XF.N1)=0.255 v(XF.N2)=0.255
+.ic v(VCTRL)=0.258 v(XF.N1)=0.258 v(XF.N2)=0.258
 
 .option method=trap xmu=0.49
 
 .control
 set num_threads=1
 let tr = 6.6667e-9
-tran 1p 2.050u 0 100p
+* the input's capacitance at VCTRL = 27, 50 and 73 % of vreg, from the pin's current at 1 MHz
+let cinv = vector(3)
+let vdcs = vector(3)
+let vdcs[0] = 0.27
+let vdcs[1] = 0.50
+let vdcs[2] = 0.73
+foreach k 0 1 2
+  let vk = const.vdcs[$k]*const.vregc
+  set vks = "$&vk"
+  alterparam vdc = $vks
+  reset
+  ac lin 1 1meg 1meg
+  let const.cinv[$k] = imag(i(vsense)/v(vctrl))/(2*pi*1e6)*1e15
+end
+tran 1p 1.935u 0 100p
 let nbad = 0
 * output edges, each searched from the start of its own ramp (trig at 0: meas prints no figure)
 let tl1 = -1
 let tl2 = -1
 let th1 = -1
 let th2 = -1
-meas tran tl1 trig at=0 targ v(lo) val=0.6 td=107.67n fall=1
-meas tran th1 trig at=0 targ v(hi) val=0.6 td=741.0n rise=1
-meas tran th2 trig at=0 targ v(hi) val=0.6 td=1074.3n fall=1
-meas tran tl2 trig at=0 targ v(lo) val=0.6 td=1707.7n rise=1
+meas tran tl1 trig at=0 targ v(lo) val=0.6 td=81.0n fall=1
+meas tran th1 trig at=0 targ v(hi) val=0.6 td=681.0n rise=1
+meas tran th2 trig at=0 targ v(hi) val=0.6 td=947.7n fall=1
+meas tran tl2 trig at=0 targ v(lo) val=0.6 td=1547.7n rise=1
 if (tl1 < 0)
   let nbad = nbad + 1
 end
@@ -96,17 +113,17 @@ let hyst = hyl
 if (abs(hyh) > abs(hyl))
   let hyst = hyh
 end
-* kick-back over ref cycles 12-15, UP flat
-let a = 1n + 12*tr
-let b = 1n + 15*tr
+* kick-back over ref cycles 8-11, UP flat
+let a = 1n + 8*tr
+let b = 1n + 11*tr
 meas tran idd avg i(VDD) from=$&a to=$&b
 meas tran ivr avg i(VREG) from=$&a to=$&b
 meas tran isn avg i(vsense) from=$&a to=$&b
 * the pin current's running integral: its swing in each cycle
 let q = integ(i(vsense))
 let qmax = 0
-let k = 12
-while k < 15
+let k = 8
+while k < 11
   let ta = 1n + k*tr
   let tb = 1n + (k+1)*tr
   let w = (time ge ta) * (time lt tb)
@@ -133,6 +150,12 @@ echo "kick_uv = $&kick_uv"
 echo "i_ua = $&iua"
 echo "i_vreg_ua = $&ivua"
 echo "vwin_extra_edges = $&nchat"
+let cin27 = const.cinv[0]
+let cin50 = const.cinv[1]
+let cin73 = const.cinv[2]
+echo "cin_27_ff = $&cin27"
+echo "cin_50_ff = $&cin50"
+echo "cin_73_ff = $&cin73"
 quit
 .endc
 .end

@@ -75,6 +75,13 @@ def test_vwin_bench_nominal(tmp_path):
     assert f["i_ua"] == pytest.approx(40, rel=0.01)
     assert f["i_vreg_ua"] == pytest.approx(5, rel=0.01)
     assert f["vwin_extra_edges"] == 0
+    for key in ("cin_27_ff", "cin_50_ff", "cin_73_ff"):
+        assert f[key] == pytest.approx(50, rel=0.01), key
+
+
+def test_vwin_bench_input_twice_as_large(tmp_path):
+    f = run_fake(tmp_path, "vwin.sp", cin="100f")
+    assert f["cin_50_ff"] == pytest.approx(100, rel=0.01)
 
 
 @pytest.mark.parametrize("hysl, hysh, worst", [("6m", "3m", 6), ("3m", "6m", 6)])

@@ -26,9 +26,9 @@ Bt27 T27 VSS V = {thl}*v(VREG)
 Bt73 T73 VSS V = {thh}*v(VREG)
 Cin VCTRL VSS {cin}
 Iv VDD VSS {ivdd}
-* sampling window and kicks from the benches' own ref timing: rises at 1 ns + k T
+* sampling window and kicks from the benches' own ref timing: rises at 1 ns + k T (kicks after the sample)
 Vsm smp VSS pulse(0 1 1.02n 1p 1p 300p 6.6667n)
-Vkr kr VSS pulse(0 1 1.02n 1p 1p 300p 6.6667n)
+Vkr kr VSS pulse(0 1 1.5n 1p 1p 300p 6.6667n)
 Vkf kf VSS pulse(0 1 4.353n 1p 1p 300p 6.6667n)
 Bcl cl VSS V = 0.5*(1 - tanh((v(VCTRL) - v(T27) - {hysl}*0.5*tanh((v(lq) - 0.5)/0.05))/1e-5))
 Bch ch VSS V = 0.5*(1 + tanh((v(VCTRL) - v(T73) + {hysh}*0.5*tanh((v(hq) - 0.5)/0.05))/1e-5))
