@@ -32,6 +32,18 @@ ideal square driver the far end's 10-90 % (of its own swing) is 80.5 ps at
 ngspice, 10 cycles after 15 ns; the run is not a project bench). The driver
 here (26 um / 64 um) acts like about 30 ohm.
 
+Supply. The whole chain is on VDD, so the delay moves about 230 ps per volt
+of VDD, against 40 ps/V. A front on a rail regulated inside the cell was
+built and measured in the second round (a flipped follower, the driver's
+PMOS gate ac-coupled and referred to VDD): 18-29 ps/V at tt and ff, but no
+clock at ss 125 C with the front at 1.04 V; it is not in the cell (failure
+note "outbuf: delay moves about 230 ps per volt of VDD", second round).
+
+Current. The spine alone takes 1.47 mA at 3.54 GHz from 1.26 V behind an
+ideal driver, so the 3 mA budget leaves about 1.5 mA for the driver and
+everything before it (failure note "outbuf: 10-90 % edge at FAR stays at
+~90 ps at 3.41 GHz").
+
 ## How the bench measures (benches/outbuf.sp)
 
 - The tank is a stand-in with the tank's impedance: the coil model

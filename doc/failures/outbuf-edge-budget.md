@@ -40,3 +40,18 @@ at 2.86 mA (tt, 1.2 V); (2) 34/84 um, 89.9/88.2 ps at 3.22 mA; (3) 28/72 um,
 89.8/89.4 ps at 3.005 mA. Unmet: best edge 90.97 ps at tt and 90.25 ps at ff
 (26/64 um, today's cell), best ff current 3.45 mA; the edge and the current
 cannot both be met with this spine model and an unregulated CMOS driver.
+
+Second round, the current at ff. The spine alone, driven by an ideal
+1.26 V square wave (15 ps edges) at 3.54 GHz through 0, 10, 20, 30 ohm
+into blocks/spine.spice with the top netlist's 5 fF at OUT, draws 1.47,
+1.47, 1.46, 1.44 mA from the supply (the source's current while high, mean
+over 5-10 ns; its far end 10-90 % 79.1, 82.2, 85.0, 87.3 ps); at 3.41 GHz
+1.42 mA behind 0 ohm (a scratch ngspice deck in build/run/outbuf2/spine,
+not a project bench). That is the spine's charge, sum of C x swing x f,
+about 405 fF x 1.05 V x 3.54 GHz: no driver changes it much. It leaves
+about 1.5 mA for the driver's own drain and crowbar charge (about 0.3 mA
+at 26/64 um), its gates (about 130 fF at 1.26 V and 3.54 GHz: 0.6 mA) and
+the chain before it (0.3-0.5 mA), and the bias and corrector (0.05 mA):
+about 2.9-3.3 mA against 3 mA, with no margin for a larger driver. The
+regulated front of the supply-sensitivity note (driver 32/64 um) drew
+3.50 mA at ff.

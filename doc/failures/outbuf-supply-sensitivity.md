@@ -37,3 +37,54 @@ current cost above. Status: unmet, best
 figure 181.3 ps/V (ff); it needs a decision on the buffer's supply and
 current budget (a regulated rail with more than 3 mA, or a clock tree on the
 buffer's regulated rail).
+
+## Second round: a regulated front inside the cell
+
+Tried: the stages before the driver on a rail vr made inside the cell, the
+driver on VDD with its NMOS gate driven from vr and its PMOS gate ac-coupled
+(18 um x 18 um MIM) and biased through 7.9 kohm from a PMOS diode on VDD, so
+both gate drives are set by vr or referred to VDD. The TN side carried a
+passive copy of TP's load (the 8 um MIM into an 18 fF MIM). Runs: a scratch
+runner (build/run/outbuf2/trial.py, not a project file) put each candidate
+netlist in place of the outbuf subcircuit and ran benches/outbuf.sp, with
+extra probes of internal nodes, at the corner given.
+
+With an ideal 1.045 V source as vr, the driver alone gave 8.5 ps/V at tt:
+the driver is not the problem. The rail is. Its load is the front's
+switched capacitance, about 1.4 mA at 3.41 GHz (tt), a conductance of
+2-3 mS, on a 5.4 pF MIM; it must hold within about 0.06 V/V of VDD with
+0.1 V of headroom at ss (VDD 1.12 V at the ripple's trough).
+
+Attempts (a rail of about 1.0 V is what 0.1 V of dropout leaves):
+1. Flipped follower (PMOS follower from a 0.54 V NMOS-diode reference,
+   diode-connected PMOS at its drain mirroring into a 40 um pass device,
+   60 uA sink): vr sagged to 0.94 V; the sink limited the pass current to
+   about 2.4 mA and the chain stalled on the rail's ~25 ns relaxation.
+2. The same with a 400 um pass device and a short follower (10-40 um,
+   0.13 um): it settles, 95.4 ps/V at tt (3.19 mA), then 34.5 ps/V with
+   the diode at 3 um; vr still moved 0.11-0.25 V per volt: the short
+   follower's output conductance (its drain follows VDD) and the pass
+   device near triode at 0.15 V drop.
+3. An amplifier (degenerated NMOS pair, 20 uA) driving a 400 um x 0.4 um
+   pass device with 7 pF at its gate: never settled; the pair's few uA
+   cannot move the pass gate 0.1 V in the nanoseconds in which the front's
+   load steps by 1.3 mA at the start, and the chain fell into the same
+   relaxation.
+4. Flipped follower with long channels where the rail's line regulation is
+   set (follower 120 um x 0.4 um, sink 18 um x 2 um, pass 400 um, diode
+   3 um): vr slope 0.06 V/V, delay_ps_per_v 18.2 at tt and 28.6 at ff
+   (meets 40), but rise/fall 90.9/91.8 ps at tt and 88.6/93.4 ps at ff
+   (driver 32/64 um), 3.28 mA at tt and 3.50 mA at ff, and no clock at ss
+   (125 C, 1.14 V): at 1.04 V and 125 C stage 3 reaches only 0.79 V and the
+   driver's NMOS gate never falls below 0.54 V. Wider stages 2 and 3
+   (5/14 um, 6/16 um) did not bring it back, nor did removing the duty
+   corrector.
+
+Status after the second round: unmet, the cell stays on VDD (227.6 ps/V
+at tt). The front on a 1.0 V rail is too slow at ss 125 C with these
+sizes, and larger stages cost current that the buffer does not have
+(the note on the 90 ps edge at FAR). What would close it: a rail regulator with a fast
+local loop (the flipped follower of attempt 4 settles and regulates) and a
+front that keeps full swing at 1.0 V and 125 C, which at fan-out 2.5 means
+about a third more width in stages 2-4 than the 1.2 V chain, or a
+supply decision for the buffer (a clock tree on its own regulated rail).
