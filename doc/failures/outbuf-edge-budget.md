@@ -55,3 +55,13 @@ the chain before it (0.3-0.5 mA), and the bias and corrector (0.05 mA):
 about 2.9-3.3 mA against 3 mA, with no margin for a larger driver. The
 regulated front of the supply-sensitivity note (driver 32/64 um) drew
 3.50 mA at ff.
+
+The crossings, the cell as committed (`python3 benches/spice.py
+benches/outbuf.sp` with the options given, second round): ff devices at
+125 C and 1.14 V (--corner ff --temp 125 --vdd 1.14) rise/fall 87.08/94.97
+ps, duty 47.5 %, 3.06 mA, 171.7 ps/V; ss devices with bcs R, C, hbt
+(--corner ss --res bcs --cap bcs --hbt bcs) 87.79/89.60 ps, 49.0 %,
+2.28 mA, 241.3 ps/V; ff devices with wcs (--corner ff --res wcs --cap wcs
+--hbt wcs) 88.97/90.31 ps, 49.0 %, 3.45 mA, 179.2 ps/V, tank load 18.3/17.8
+fF; ss devices at -40 C (--corner ss --temp -40): no clock (note on the
+cold slow crossing). The worst edge is the fall at ff 125 C and 1.14 V.

@@ -88,3 +88,22 @@ local loop (the flipped follower of attempt 4 settles and regulates) and a
 front that keeps full swing at 1.0 V and 125 C, which at fan-out 2.5 means
 about a third more width in stages 2-4 than the 1.2 V chain, or a
 supply decision for the buffer (a clock tree on its own regulated rail).
+
+Attempt 4's rail and driver, for the next try (the front on vr: input
+3/6.6 um, stages 4/8.8, 10/22, then 8/17.6 um into gd and 14/30.8 um into
+pd; five inversions, so the corrector's pair has its inputs swapped):
+
+    XMPR vref IB2 VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2
+    XMNR vref vref VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
+    XMSK x vref VSS VSS sg13_lv_nmos w=18u l=2u ng=1
+    XMF  x vref vr vr sg13_lv_pmos w=120u l=0.4u ng=30
+    XMD  x x VDD VDD sg13_lv_pmos w=3u l=0.13u ng=3
+    XMP  vr x VDD VDD sg13_lv_pmos w=400u l=0.13u ng=200
+    XCV  vr VSS cap_cmim w=60u l=60u
+    XCG  pd gq cap_cmim w=18u l=18u
+    XRG  gq vb VSS rppd w=0.5u l=15u
+    XMBS vb vref VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
+    XMBD vb vb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+    XCB  vb VDD cap_cmim w=20u l=20u
+    XS5N OUT gd VSS VSS sg13_lv_nmos w=32u l=0.13u ng=32
+    XS5P OUT gq VDD VDD sg13_lv_pmos w=64u l=0.13u ng=32
