@@ -77,7 +77,8 @@ Attempts (a rail of about 1.0 V is what 0.1 V of dropout leaves):
    (driver 32/64 um), 3.28 mA at tt and 3.50 mA at ff, and no clock at ss
    (125 C, 1.14 V): at 1.04 V and 125 C stage 3 reaches only 0.79 V and the
    driver's NMOS gate never falls below 0.54 V. Wider stages 2 and 3
-   (5/14 um, 6/16 um) did not bring it back, nor did removing the duty
+   (NMOS 5 and 14 um, 6 and 16 um; also 5 and 14 um with the pre-drivers
+   at 10 and 18 um) did not bring it back, nor did removing the duty
    corrector.
 
 Status after the second round: unmet, the cell stays on VDD (227.6 ps/V
