@@ -7,9 +7,10 @@ BLOCK_DECKS = ["ldo", "bias", "osc", "cml_div2", "outbuf", "mmd", "lshift", "ckg
                "pfd", "lpf", "vwin"]
 # mod_reg and the modulus hand-off (benches/modreg.sp, design review R4) are measured by
 # their own short bench, handoff (`deslo.py bench modreg`), which its planted fault reruns.
-# The loop bench measures again what its behavioural loop is made of: the regulator (VREG),
-# the loaded tank (the fit) and the detector (its line); the filter is its own cell in it.
-LOOP_DECKS = ["ldo", "osc", "pfd"]
+# The loop bench measures again what its behavioural loop is made of: the detector (its line);
+# VREG from the regulator's operating point at the loop's load (benches/loop_supply.sp), the
+# loaded tank in the lock band alone (benches/loop_band.sp); the filter is its own cell in it.
+LOOP_DECKS = ["pfd"]
 
 # Per-corner settings of a deck. modreg: the CK delays that put the divider's
 # earliest judged edge at 7 % of T and its latest at 93 % (the deck's own rule:

@@ -2,23 +2,24 @@
 """deslo's command benches.
 
     python3 benches/deslo.py model --corner C --fcw F    every block bench and the oscillator rows
-    python3 benches/deslo.py loop --corner C --fcw F     the loop bench: settle, then the transistor run
+    python3 benches/deslo.py loop --corner C --fcw F     the loop bench: the model's lock and step, the transistor run
     python3 benches/deslo.py bench NAME --corner C       one block's deck at the corner's VREG
     python3 benches/deslo.py deck FILE --corner C ...    one deck (as benches/spice.py)
     python3 benches/deslo.py args --corner C --fcw F     check CORNER and FCW, run nothing
 """
 import argparse
+import json
 import os
 import sys
 
 import numpy as np
 
-from blocks import LOOP_DECKS, measure_blocks, osc_point, pfd_line, regulated
-from spice import BenchError, check_corner, deck_arguments, emit, note, run_deck, workroot
-from tuning import T_REF, check_fcw, lock_point, model_figures, target, word_of  # noqa: F401
+from blocks import LOOP_DECKS, measure_blocks, osc_point, pfd_line, regulated, run_block
+from spice import BenchError, check_corner, deck_arguments, deck_path, emit, note, run, run_deck, vdd_of, workroot
+from tuning import (BANDS, GRID_PCT, T_REF, band_duty, band_move, check_fcw, first_band, model_figures,
+                    target, word_of)  # noqa: F401
 import settle as behavioural
 import tloop
-from tloop import tr_deck  # noqa: F401
 
 
 def cmd_model(corner, fcw, plot=None):
@@ -31,16 +32,58 @@ def cmd_model(corner, fcw, plot=None):
     return blocks, volts, grid, fits, vreg
 
 
-def cmd_loop(corner, fcw, plot=None, tuning=None):
-    base = workroot(corner, "loop")
-    blocks = measure_blocks(corner, base, LOOP_DECKS)
-    volts, grid, fits, vreg = model_figures(corner, base, blocks)
-    if tuning:
-        import plots
-        plots.tuning_plot(volts, grid, vreg, corner, tuning)
+def lock_model(corner, base, fits, band, vlock, vreg, fcw, cvctrl, pfd, dstep):
+    """The model's settle from a 30 degree error, then its lock and step, started from the
+    settled lock, as runs of the behavioural loop; model/run.py's settle and phase_step take
+    their place once that model is committed."""
+    s = behavioural.settle(corner, base, fits, band, vlock, vreg, fcw, cvctrl, pfd)
+    m = behavioural.lock_step(corner, base, fits, band, vreg, fcw, cvctrl, pfd, s, K_LEAD,
+                              tloop.LOCK_CYCLES, tloop.K_STEP, tloop.STEP_CYCLES, dstep)
+    m.update({k: s[k] for k in ("settle_1deg_us", "start_deg", "residual_deg", "e_lock", "deg", "tref",
+                                "vctrl_mean", "ep_final")})
+    return m
+
+
+K_LEAD = 40        # the model's REF periods from its settled lock to the transistor run's start
+
+
+def lock_band(corner, base, f_out, vreg):
+    """The band whose lock point for f_out lies nearest the middle of VREG, found on the
+    loaded tank one band at a time (benches/loop_band.sp); its row and cubic fit."""
+    volts = [p / 100.0 * vreg for p in GRID_PCT]
+    tried = {}
+    b = first_band(f_out)
+    for _ in range(5):
+        figs = run(deck_path("loop_band"), corner, base / f"loop_band{b}", {"band": b, "vreg": f"{vreg:.6f}"},
+                   want=tuple(f"f_p{p}" for p in GRID_PCT))
+        row = [figs[f"f_p{p}"] * 1e9 for p in GRID_PCT]
+        if any(z <= a for a, z in zip(row, row[1:])):
+            raise BenchError(f"band {b}: the loaded tank's frequency does not rise with VCTRL "
+                             f"({', '.join(f'{f / 1e9:.4f}' for f in row)} GHz): no steady oscillation")
+        duty, slope, coef = band_duty(volts, row, f_out, vreg)
+        tried[b] = (duty, coef, row)
+        note(f"band {b}: lock point at {duty:.1f} % of VREG")
+        nxt = min(BANDS - 1, max(0, b + band_move(duty, slope, f_out, vreg)))
+        if nxt in tried:
+            break
+        b = nxt
+    best = min(tried, key=lambda k: abs(tried[k][0] - 50.0))
+    return best, tried[best][1], tried[best][0] / 100.0 * vreg
+
+
+def cmd_loop(corner, fcw, plot=None):
     from scipy.optimize import brentq
+    base = workroot(corner, "loop")
+    # VREG: the regulator's operating point at about the running loop's load
+    _, vreg = tloop.supply_point(corner, base, tloop.ILOAD_GUESS, "loop_supply0")
+    blocks = {name: run_block(name, corner, base, vreg) for name in LOOP_DECKS}
+    emit("vreg_v", vreg)
+    for deck, figs in blocks.items():
+        for key, value in figs.items():
+            emit(f"{deck}_{key}", value)
     f_out, nbar = target(fcw)
-    band, vlock, kvco = lock_point(fits, f_out, vreg)
+    band, coef, vlock = lock_band(corner, base, f_out, vreg)
+    fits = {band: coef}
     # the fit at the lock point, against the loaded tank run there
     pt = osc_point(corner, base, band, vlock, vreg, "osc_point1")
     err1 = (np.polyval(fits[band], vlock) / (pt["fosc_ghz"] * 1e9) - 1) * 100
@@ -53,35 +96,62 @@ def cmd_loop(corner, fcw, plot=None, tuning=None):
     cvctrl = pt2.get("cvctrl_ff")
     if cvctrl is None:
         raise BenchError("the loaded tank's point run printed no cvctrl_ff (its capacitance at VCTRL)")
+    duty = vlock / vreg * 100
     emit("lock_band", band)
     emit("vctrl_lock_v", vlock)
-    emit("lock_duty_pct", vlock / vreg * 100)
+    emit("lock_duty_pct", duty)
     emit("kvco_lock_mhz_per_v", kvco / 1e6)
     emit("fit_err_lock_pct", err1)
     emit("fit_err_lock_corrected_pct", err2)
     emit("fit_err_lock_abs_pct", abs(err2))
     emit("cvctrl_lock_ff", cvctrl)
-    s = behavioural.settle(corner, base, fits, band, vlock, vreg, fcw, cvctrl * 1e-15, pfd_line(blocks))
-    emit("settle_start_deg", s["start_deg"])
-    emit("settle_1deg_us", s["settle_1deg_us"])
-    emit("settle_residual_deg", s["residual_deg"])
-    emit("settle_phase_err_deg", s["e_lock"] / T_REF * 360)
-    emit("settle_vctrl_v", s["vctrl_mean"])
-    lk = tloop.transistor_lock(corner, base, fcw, band, s, vreg)
+    if not 33.0 <= duty <= 67.0:
+        raise BenchError(f"band {band} locks at {duty:.1f} % of VREG, outside 33-67 %: a 30 degree step "
+                         f"could take the divider edge out of its hand-off window")
+    sign = tloop.step_sign(duty)
+    dstep = -sign * T_REF * tloop.STEP_DEG / 360.0
+    m = lock_model(corner, base, fits, band, vlock, vreg, fcw, cvctrl * 1e-15, pfd_line(blocks), dstep)
+    # the model's inputs, for tests/cases/loop_model_step.py (a record of this run, read by no bench)
+    (base / "model_inputs.json").write_text(json.dumps(
+        {"corner": corner, "fcw": fcw, "band": int(band), "vlock": vlock, "vreg": vreg, "fit": list(fits[band]),
+         "cvctrl": cvctrl * 1e-15, "pfd": list(pfd_line(blocks)), "dstep": dstep}, indent=1))
+    emit("settle_start_deg", m["start_deg"])
+    emit("settle_1deg_us", m["settle_1deg_us"])
+    emit("settle_residual_deg", m["residual_deg"])
+    emit("settle_phase_err_deg", m["e_lock"] / T_REF * 360)
+    emit("settle_vctrl_v", m["vctrl_mean"])
+    emit("model_lead_drift_deg", m["lead_drift_deg"])
+    emit("model_lock_drift_deg", m["model_drift_deg"])
+    P = m["seq_end"] + tloop.LATENCY           # the modulator's edges before REF's first
+    values, tref0, thold, tank, log = tloop.start(corner, base, fcw, band, vreg, m["vctrl_mean"], P, m["e1"])
+    iload = (log["i_tank_ma"] + log["i_div_ma"]) * 1e-3
+    supply, vreg_dc = tloop.supply_point(corner, base, iload, "loop_supply")
+    values.update(supply)
+    note(f"start: {log}; supply's VREG {vreg_dc:.4f} V at {iload * 1e3:.2f} mA")
+    emit("start_f_tank_ghz", log["f_tank_ghz"])
+    emit("start_tref0_ns", tref0 * 1e9)
+    emit("start_vreg_v", vreg_dc)
+    state = behavioural.state_at(m, m["tref_run"][0] - (tref0 - thold))   # the filter as the hold ends
+    vdd = vdd_of(corner)
+    d, tr = tloop.main_run(corner, base, fcw, band, vdd, values, tref0, thold, dstep, P, state, tank["moving"])
+    lk = tloop.measure(d, tr, fcw, P, vdd, vreg)
+    after = slice(tloop.K_STEP - 1, tloop.K_STEP - 1 + tloop.STEP_CYCLES)
+    corr, corr_m = lk["corrections"][after], m["freqs"][after] - f_out
     emit("lock_drift_deg", lk["lock_drift_deg"])
-    emit("handover_err_deg", lk["handover_err_deg"])
-    emit("loop_wrong_moduli", lk["loop_wrong_moduli"])
-    emit("handover_repeat_ps", lk["repeat_ps"])
-    emit("f_vco_hold_ghz", lk["f_vco_hold_ghz"])
+    emit("wrong_count", lk["wrong_count"])
+    emit("step_error_pct", tloop.step_error_pct(corr, corr_m))
+    emit("power_mw", lk["power_mw"])
+    emit("step_dir", sign)
+    emit("step_corr_max_mhz", float(np.max(np.abs(corr))) / 1e6)
+    emit("step_corr_model_max_mhz", float(np.max(np.abs(corr_m))) / 1e6)
+    emit("vreg_loop_v", lk["vreg_mean_v"])
     emit("f_target_ghz", f_out / 1e9)
-    emit("idd_ma", lk["idd_ma"])
-    emit("vreg_loop_v", lk["vreg_loop_v"])
-    emit("vreg_loop_span_mv", lk["vreg_span_mv"])
-    emit("vreg_preload_ma", lk["preload_ma"])
-    note("drift each cycle, deg: " + " ".join(f"{v:.2f}" for v in lk["drift"]))
+    note("drift each lock cycle, deg: " + " ".join(f"{v:.2f}" for v in lk["drift"]))
+    note("corrections after the step, MHz, transistors: " + " ".join(f"{v / 1e6:.2f}" for v in corr))
+    note("corrections after the step, MHz, model:       " + " ".join(f"{v / 1e6:.2f}" for v in corr_m))
     if plot:
         import plots
-        plots.lock_plot(s, lk, corner, fcw, plot)
+        plots.lock_plot(m, lk, corr, corr_m, corner, fcw, plot)
     return lk
 
 
@@ -94,7 +164,6 @@ def main(argv=None):
         m.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
         m.add_argument("--fcw", default="0.58")
         m.add_argument("--plot", default=None, help="PNG of the lock transient (loop) or tuning curves (model)")
-        m.add_argument("--tuning", default=None, help="loop: also a PNG of the tuning curves")
     b = sub.add_parser("bench", help="one block's deck at the corner's VREG (from the regulator's bench), as a signoff bench")
     b.add_argument("name")
     b.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -112,7 +181,7 @@ def main(argv=None):
             if args.cmd == "model":
                 cmd_model(args.corner, fcw, args.plot)
             else:
-                cmd_loop(args.corner, fcw, args.plot, args.tuning)
+                cmd_loop(args.corner, fcw, args.plot)
         elif args.cmd == "bench":
             check_corner(args.corner)
             base = workroot(args.corner, args.name)

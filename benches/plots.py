@@ -23,20 +23,25 @@ def tuning_plot(volts, grid, vreg, corner, path):
     plt.close(fig)
 
 
-def lock_plot(s, lk, corner, fcw, path):
-    fig, ax = plt.subplots(figsize=(6, 4), dpi=90)
-    ax.plot(s["tref"] * 1e6, s["deg"], lw=1, label="behavioural oscillator and dividers")
-    t0 = s["tref"][-1] + T_REF
+def lock_plot(m, lk, corr, corr_m, corner, fcw, path):
+    """The model's settle and the transistor run's lock cycles; the corrections after the step."""
+    fig, (ax, bx) = plt.subplots(1, 2, figsize=(9, 3.6), dpi=90)
+    ax.plot(m["tref"] * 1e6, m["deg"], lw=1, label="behavioural loop, settle")
+    t0 = m["tref"][-1] + T_REF
     k = np.arange(len(lk["drift"]))
-    ax.plot((t0 + k * T_REF) * 1e6, lk["drift"], "o-", ms=3, label="all transistors, 10 cycles")
+    ax.plot((t0 + k * T_REF) * 1e6, lk["drift"], "o-", ms=3, label="all transistors, lock cycles")
     ax.axhline(5, color="r", lw=0.8, ls="--")
     ax.axhline(-5, color="r", lw=0.8, ls="--")
     ax.set_xlabel("time, us")
     ax.set_ylabel("phase error less modulator excursion, deg")
-    ax.set_title(f"deslo lock, {corner}, FCW {fcw} (make loop)")
-    ax.legend(fontsize=8)
+    ax.legend(fontsize=7)
+    c = np.arange(1, len(corr) + 1)
+    bx.plot(c, np.asarray(corr) / 1e6, "o-", ms=3, label="all transistors")
+    bx.plot(c, np.asarray(corr_m) / 1e6, "s--", ms=3, label="model")
+    bx.set_xlabel("reference cycle after the 30 degree step")
+    bx.set_ylabel("mean output frequency less lock, MHz")
+    bx.legend(fontsize=7)
+    fig.suptitle(f"deslo lock and step, {corner}, FCW {fcw} (make loop)", fontsize=10)
     fig.tight_layout()
     fig.savefig(path)
     plt.close(fig)
-
-

@@ -10,7 +10,7 @@ import numpy as np
 from spice import ROOT, BenchError, deck_path, read_raw, rising_edges, run
 from tuning import T_REF, TSTEP, target, word_of
 
-SEQ_START = 64      # the model's first cycle is the modulator's cycle 64 after reset
+SEQ_START = 8       # the model's first period is the modulator's ninth after reset (its word in use)
 
 
 def uncomment(line):
@@ -51,13 +51,16 @@ def mash_sequence(fcw, cycles):
 
 
 def excursion(fcw, start, count):
-    """The modulator's excursion X_k (VCO cycles, k = 0 ... count) over the periods from its
-    cycle `start`, centred on its long-run mean, and the moduli n_k (VCO cycles a period)."""
+    """The modulator's excursion X (VCO cycles) at the divider edges start ... start+count, with
+    X counted from its reset and centred on one long-run mean (so that every run that
+    takes a slice of it agrees), and the moduli n (VCO cycles a period) from those edges."""
     _, nbar = target(fcw)
-    y = np.asarray(mash_sequence(fcw, start + max(count, 4096) + 1), float)[start:]
+    total = max(start + count + 1, 4096 + 8)
+    y = np.asarray(mash_sequence(fcw, total), float)
     n = 2.0 * (11 + y)
     x = np.concatenate([[0.0], np.cumsum(n - nbar)])
-    return x[:count + 1] - float(np.mean(x[:4096])), n[:count + 1]
+    xbar = float(np.mean(x[8:4096 + 8]))
+    return x[start:start + count + 1] - xbar, n[start:start + count + 1]
 
 
 def detector_errors(tref, tdiv):
@@ -99,7 +102,7 @@ def model_run(corner, wd, fits, band, vreg, fcw, cvctrl, pfd, tref, e0, state, s
     return read_raw(wd / "loop_model.raw"), xc[:cycles], lpf_nodes
 
 
-def settle(corner, base, fits, band, vlock, vreg, fcw, cvctrl, pfd, cycles=240):
+def settle(corner, base, fits, band, vlock, vreg, fcw, cvctrl, pfd, cycles=200):
     """Settle the behavioural loop from the preset band with a 30 degree phase error."""
     f_out, _ = target(fcw)
     e_lock_est = (vlock - pfd[0]) / pfd[1] * T_REF       # UP dc = a + b e / T
@@ -127,4 +130,49 @@ def settle(corner, base, fits, band, vlock, vreg, fcw, cvctrl, pfd, cycles=240):
     return {"e_lock": float(np.mean(e[tail])), "ep_final": e_final, "deg": deg, "tref": tref,
             "settle_1deg_us": settle_us, "start_deg": float(deg[0]), "state": state,
             "vctrl_mean": float(np.mean(d["v(vctrl)"][t > tref[cycles - 32]])),
-            "residual_deg": float(np.max(np.abs(deg[tail]))), "seq_end": SEQ_START + cycles}
+            "residual_deg": float(np.max(np.abs(deg[tail])))}
+
+
+def lock_step(corner, base, fits, band, vreg, fcw, cvctrl, pfd, settled, k_lead, lock_cycles,
+              k_step, step_cycles, dstep):
+    """The behavioural loop started in the settled lock (its error less excursion and filter),
+    k_lead REF periods to the transistor run's start, then that run's REF edges 1 ... k_step +
+    step_cycles (the model's edge k_lead is REF edge 1; edges k_step and later dstep later).
+    The modulator's sequence starts at its cycle SEQ_START, so the transistor run's modulator
+    takes SEQ_START + k_lead edges (and the moduli' latency) before REF's first edge. Returns
+    the phase error at REF edge 1, each cycle's mean output frequency from edge 1 on, the
+    model's drift over the lock cycles and the run's vectors."""
+    f_out, _ = target(fcw)
+    count = k_step + step_cycles                           # REF edges 1 ... count
+    k = np.arange(k_lead + count)
+    r = k - k_lead + 1
+    tref = 10e-12 + k * T_REF + np.where(r >= k_step, dstep, 0.0)
+    wd = base / "model_step"
+    d, x, lpf_nodes = model_run(corner, wd, fits, band, vreg, fcw, cvctrl, pfd, tref,
+                                settled["ep_final"], settled["state"])
+    t = d["time"]
+    tdiv = rising_edges(t, d["v(div)"], vreg / 2)
+    e = detector_errors(tref, tdiv)
+    ep = e - x / f_out
+    if np.isnan(ep).any():
+        raise BenchError(f"behavioural loop: a REF edge found no divider edge (loop lost); see {wd}")
+    phase = f_out * t + d["v(phx)"]                          # VCO cycles
+    at = np.interp(tref, t, phase)
+    freqs = np.diff(at) / np.diff(tref)
+    lock = slice(k_lead, k_lead + lock_cycles + 1)
+    return {"e1": float(e[k_lead]), "ep1": float(ep[k_lead]),
+            "lead_drift_deg": float(np.max(np.abs((ep[:k_lead + 1] - settled["ep_final"]) / T_REF * 360))),
+            "model_drift_deg": float(np.max(np.abs((ep[lock] - ep[k_lead]) / T_REF * 360))),
+            "freqs": freqs[k_lead:], "tref_run": tref[k_lead:], "raw": d, "lpf_nodes": lpf_nodes,
+            "seq_end": SEQ_START + k_lead}
+
+
+def state_at(m, t0):
+    """The filter's nets (and its devices' own nodes) in the behavioural run at time t0."""
+    d = m["raw"]
+    out = {"vctrl": float(np.interp(t0, d["time"], d["v(vctrl)"]))}
+    for key, v in d.items():
+        hit = re.fullmatch(r"v\(xlpf\.([^)#]+)\)", key)
+        if hit:
+            out[hit[1]] = float(np.interp(t0, d["time"], v))
+    return out

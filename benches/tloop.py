@@ -1,407 +1,395 @@
-"""The whole loop on transistors, the modulator through d_cosim."""
+"""The whole loop on transistors (benches/loop.sp), one run a corner, started in lock.
+
+The start is a set of initial conditions with no operating point of the whole loop: the
+supply's operating point (benches/loop_supply.sp), the loaded tank's run at the lock point
+(loop_tank.sp) and the divider path's run on an ideal clock of the tank's period
+(loop_div.sp) give every node's value at one instant of the CK cycle (where the coil's
+current crosses zero, as uic starts it), the model gives the filter's.
+The modulator is run through the model's cycles by a burst of its own clock before REF's
+first edge. REF is placed from the divider edge that the divider's run predicts and the
+model's phase error there, so one run serves: ten cycles in lock, a 30 degree step of REF's
+phase toward the middle of the lock window, ten more cycles.
+"""
 import re
-from pathlib import Path
 
 import numpy as np
 
-from settle import mash_sequence, uncomment
-from spice import ROOT, BenchError, note, read_data, rising_edges, run, vdd_of
-from tuning import T_REF, TSTEP, target, word_of
+from settle import excursion, lpf_internal_nodes, mash_sequence
+from spice import BenchError, deck_path, note, read_raw, rising_edges, run
+from tuning import T_REF, target, word_of
+
+LOCK_CYCLES = 10
+STEP_CYCLES = 10
+STEP_DEG = 30.0
+K_STEP = LOCK_CYCLES + 2         # REF edges are numbered from 1; edge 12 and later move
+BURST = 20e-12                   # period of the modulator's own clock in the burst
+BURST_T0 = 20e-12                # its first rising edge starts here
+PRE_CYCLES = 4                   # REF periods of the divider's run
+MARGIN_DIV = 0.8e-9              # the start lies this long after a divider edge (UP reset, DIV low)
+LATENCY = 2                      # the period after REF edge r holds 8 + c(P + r - 2): rank 1 takes C at
+                                 # edge r - 1, rank 2 at the next divider edge, the MMD reads it a period on
+
+# deslo's ports as nets of the main deck; every other net of deslo is xdut.NAME
+PORTS = {"vdd", "ref", "en", "search", "gate", "c0", "c1", "c2", "b0", "b1", "b2", "b3",
+         "div", "s0", "s1", "s2", "lo", "hi", "clkout", "vctrl"}
+INNER = {"vref", "ib1", "ib2", "vreg", "ck", "ckb", "divr", "s0r", "s1r", "s2r", "up"}
+SOURCE = {  # which run gives which nets and instances
+    "supply": ({"vref", "vreg"}, ("xbias.", "xldo.")),
+    "tank": ({"ck", "ckb", "ib1", "ib2", "clkout"}, ("xtank.",)),
+    "div": ({"divr", "s0r", "s1r", "s2r", "up", "div", "s0", "s1", "s2", "lo", "hi", "c0", "c1", "c2"},
+            ("xdiv.", "xpfd.", "xvwin.", "xls_div.", "xls_s0.", "xls_s1.", "xls_s2.")),
+}
 
 
-def bits(band):
-    return [(band >> i) & 1 for i in range(4)]
+# ---- measurements (pure functions; tests/test_loop_measure.py)
+
+def step_sign(lock_duty_pct):
+    """+1: REF's edges move earlier (the divider's phase after REF grows, toward the middle)
+    when the lock point lies below 50 %; -1 above."""
+    return 1 if lock_duty_pct < 50.0 else -1
 
 
-REF_FIXED = 3   # the loop deck's first REF edges, at fixed times in every run
+def ck_count(tck, t):
+    """CK's rising edges counted at times t, interpolated between edges."""
+    tck = np.asarray(tck, float)
+    if len(tck) < 2 or np.min(t) < tck[0] or np.max(t) > tck[-1]:
+        raise BenchError("CK's edges do not span the reference cycles asked for")
+    return np.interp(t, tck, np.arange(len(tck), dtype=float))
 
 
-def ref_edges(count, delay=0.0):
-    """The loop deck's REF rising mid-points: 10 ps + k T for the first REF_FIXED edges (reset,
-    word write, and the edge whose moduli load the modulus register from its DC state, so
-    that the divider's first periods are the same in every run), then delay later."""
-    k = np.arange(count)
-    return 10e-12 + k * T_REF + np.where(k >= REF_FIXED, delay, 0.0)
+def cycle_freqs(tck, tref):
+    """Each reference cycle's mean output frequency (2 VCO cycles a CK cycle)."""
+    tref = np.asarray(tref, float)
+    return 2.0 * np.diff(ck_count(tck, tref)) / np.diff(tref)
 
 
-def ref_pwl(t_stop, delay, vdd):
-    """REF as a PWL: 20 ps edges at ref_edges, 50 % duty."""
-    edges = ref_edges(int(t_stop / T_REF) + 3, delay)
-    pts = [] if edges[0] - 10e-12 <= 0 else ["0 0"]
-    for tm in edges:
-        if tm - 10e-12 > t_stop:
-            break
-        pts.append(f"{tm - 10e-12:.6e} 0 {tm + 10e-12:.6e} {vdd:.4f} "
-                   f"{tm + T_REF / 2 - 10e-12:.6e} {vdd:.4f} {tm + T_REF / 2 + 10e-12:.6e} 0")
-    return "pwl(" + " ".join(pts) + ")"
+def step_error_pct(corr, corr_model):
+    """The largest difference of the corrections, as a share of the model's largest one."""
+    corr, corr_model = np.asarray(corr, float), np.asarray(corr_model, float)
+    if corr.shape != corr_model.shape or not len(corr):
+        raise BenchError(f"corrections of {len(corr)} and {len(corr_model)} cycles: not comparable")
+    if not (np.isfinite(corr).all() and np.isfinite(corr_model).all()):
+        raise BenchError("a correction is not a number")
+    top = float(np.max(np.abs(corr_model)))
+    if top <= 0:
+        raise BenchError("the model makes no correction after the step")
+    return float(np.max(np.abs(corr - corr_model)) / top * 100.0)
 
 
-def subckt_nodes(file, name):
-    """Ports and instance lines of one subcircuit in a block file."""
-    text = (ROOT / "blocks" / file).read_text()
-    text = re.sub(r"\n\+", " ", text)
-    m = re.search(rf"(?ims)^\.subckt\s+{name}\s+([^\n]*)\n(.*?)^\.ends", text)
-    if not m:
-        raise BenchError(f"blocks/{file} has no .subckt {name}")
-    ports = [p for p in m[1].split() if "=" not in p and p.lower() != "params:"]
-    lines = [uncomment(l) for l in m[2].split("\n")]
-    return ports, [l for l in lines if l and l[0] not in "*."]
-
-
-def tank_nodes():
-    """The tank's internal TP and TN nets (the vco instance's last two pins)."""
-    _, lines = subckt_nodes("tank.spice", "tank")
-    for line in lines:
-        words = [w for w in line.split() if "=" not in w]
-        if words[0].lower().startswith("x") and words[-1].lower() == "vco":
-            return words[-3].lower(), words[-2].lower()
-    raise BenchError("blocks/tank.spice instantiates no vco")
-
-
-# A start for the whole loop's operating point: the loop's DC point has no easy
-# Newton path (latches, dynamic TSPC nodes, self-biased stages and the regulator
-# all at once), so it starts from the operating points of its two halves, each
-# solved alone with the other half's nets as ideal sources, given as .nodeset.
-
-PORT_NETS = {"vdd": "vdd", "vss": "0", "ref": "ref", "en_bias": "en", "en_ldo": "en",
-             "search": "search", "gate": "gate", "c0": "c0", "c1": "c1", "c2": "c2",
-             "b0": "b0", "b1": "b1", "b2": "b2", "b3": "b3", "div": "div", "s0": "s0",
-             "s1": "s1", "s2": "s2", "lo": "lo", "hi": "hi", "clkout": "clkout", "vctrl": "vctrl"}
-SUPPLY_SIDE = ("xbias", "xldo", "xtank")
-
-
-def deslo_body():
-    """deslo's instance lines, lower case, continuation lines joined."""
-    ports, lines = subckt_nodes("deslo.spice", "deslo")
-    return [p.lower() for p in ports], [re.sub(r"\s(\$|;).*", "", l).lower() for l in lines]
-
-
-def read_op_raw(path):
-    """{name: value} from an ASCII raw file of an operating point."""
-    lines = Path(path).read_text().split("\n")
-    i = next(k for k, l in enumerate(lines) if l.startswith("Variables:"))
-    names = []
-    k = i + 1
-    while not lines[k].startswith("Values:"):
-        parts = lines[k].split()
-        names.append(parts[1])
-        k += 1
-    vals = []
-    for l in lines[k + 1:]:
-        parts = l.split()
-        if parts:
-            vals.append(float(parts[-1]))
-    return dict(zip(names, vals[:len(names)]))
-
-
-def half_deck(side, band, vdd, fixed, tag, preload=0.0):
-    """One half of deslo with the other half's nets as ideal sources (and, on the supply
-    half, the running loop's extra load on VREG as a sink)."""
-    ports, body = deslo_body()
-    inst = [l for l in body if l.startswith("x")]
-    keep = [l for l in inst if (l.split()[0] in SUPPLY_SIDE) == (side == "supply")
-            and not l.startswith("xcw_")]
-    nets = set()
+def divider_after(tref, tdiv):
+    """For each REF edge, the first divider edge after it within one period (nan if none)."""
     out = []
-    for l in keep:
-        words = l.split()
-        pins = [w for w in words[1:-1] if "=" not in w]
-        mapped = [PORT_NETS.get(w, w) for w in pins]
-        nets.update(mapped)
-        out.append(" ".join([words[0]] + mapped + [words[-1]] + [w for w in words[1:] if "=" in w]))
-    # C at 3 (011): the modulator's outputs before its first event (model/mash_cosim.spice)
-    src = {"vdd": "{vdd}", "en": "{vdd}", "search": "0", "gate": "{vdd}", "ref": "0",
-           "c0": "{vdd}", "c1": "{vdd}", "c2": "0"}
-    for i, bit in enumerate(bits(band)):
-        src[f"b{i}"] = f"{bit * vdd}"
-    src.update({k: f"{v:.6f}" for k, v in fixed.items()})
-    lines = [f"deslo half ({side}) for the whole loop's start"]
-    for net in sorted(nets):
-        if net in src and net != "0":
-            lines.append(f"V_{net} {net} 0 {src[net]}")
-    lines += out
-    if side == "supply" and preload:
-        lines.append(f"I_pre vreg 0 {preload:.6e}")
-    lines += [".control", "set num_threads=1", "op", "set filetype=ascii", f"write {tag}.raw",
-              f'echo "{tag}_done = 1"', ".endc", ".end"]
-    return "\n".join(["\n".join(lines[:1]), ".include $ROOT/blocks/tank.spice",
-                      ".include $ROOT/blocks/mmd.spice"] + lines[1:])
+    for tr in tref:
+        j = int(np.searchsorted(tdiv, tr, side="right"))
+        out.append(tdiv[j] if j < len(tdiv) and tdiv[j] - tr <= T_REF else np.nan)
+    return np.array(out)
 
 
-def loop_nodeset(corner, base, band, vdd, hold, preload=0.0, tag=""):
-    """.nodeset values for the whole loop, from its two halves' operating points."""
-    run(half_deck("supply", band, vdd, {"vctrl": hold["vctrl"]}, "half_supply", preload), corner,
-        base / f"half_supply{tag}", want=("half_supply_done",))
-    a = read_op_raw(base / f"half_supply{tag}/half_supply.raw")
-    vreg = a["v(vreg)"]
-    # the /2's outputs sit mid-way in its DC point (a balanced latch); the divider half is
-    # solved with them at the rails, as the whole loop's op holds them (.ic) before t = 0
-    fixed = {"vreg": vreg, "ck": 0.0, "ckb": vreg, "vctrl": hold["vctrl"]}
-    run(half_deck("loop", band, vdd, fixed, "half_loop"), corner, base / f"half_loop{tag}",
-        want=("half_loop_done",))
-    b = read_op_raw(base / f"half_loop{tag}/half_loop.raw")
-    ports = set(PORT_NETS.values())
-    out = {}
-    for raw in (a, b):
-        for name, v in raw.items():
-            m = re.fullmatch(r"v\((.+)\)", name)
-            if not m:
-                continue
-            node = m[1]
-            if node in ports:
-                if node in ("div", "s0", "s1", "s2", "lo", "hi", "clkout"):
-                    out[node] = v
-            elif node.startswith("n.") and "#" in node:
-                out[f"n.xdut.{node[2:]}"] = v         # a device's internal node (OSDI)
-            elif not node.startswith("v_"):
-                out[f"xdut.{node}"] = v
-    out["xdut.ck"], out["xdut.ckb"] = 0.0, vreg
+def drift_deg(tref, tdiv, xc, f_out):
+    """The detector's error less the modulator's centred excursion xc (VCO cycles) at each
+    REF edge, as its departure from the first edge's, in degrees; a REF edge that meets no
+    divider edge within its period is a slipped cycle and reads 360."""
+    e = divider_after(tref, tdiv) - np.asarray(tref, float)
+    ep = e - np.asarray(xc, float) / f_out
+    d = (ep - ep[0]) / T_REF * 360.0
+    return np.where(np.isnan(d), 360.0, d)
+
+
+def period_counts(tck, tdiv):
+    """CK rising edges in each divider period (tdiv[j], tdiv[j+1]]."""
+    tck = np.asarray(tck, float)
+    return np.array([int(np.sum((tck > a) & (tck <= b))) for a, b in zip(tdiv[:-1], tdiv[1:])])
+
+
+def wrong_count(counts, moduli):
+    """Divider periods whose CK count differs from the modulus sent (8 + c, CK cycles)."""
+    counts, moduli = np.asarray(counts), np.asarray(moduli)
+    if len(counts) != len(moduli):
+        raise BenchError(f"{len(counts)} divider periods against {len(moduli)} moduli sent")
+    return int(np.sum(counts != moduli))
+
+
+def power_mw(t, i_vdd, vdd, t0, t1):
+    """Mean power from the supply over t0 ... t1 (i_vdd: ngspice's source current, negative
+    when the source delivers)."""
+    m = (t >= t0) & (t <= t1)
+    if m.sum() < 2:
+        raise BenchError("no supply current over the lock cycles")
+    return float(-vdd * np.trapezoid(i_vdd[m], t[m]) / (t[m][-1] - t[m][0]) * 1e3)
+
+
+def ref_times(tref0, count, step, dstep):
+    """REF's rising mid-points for edges 1 ... count: T apart, edges `step` and later dstep later."""
+    k = np.arange(1, count + 1)
+    return tref0 + (k - 1) * T_REF + np.where(k >= step, dstep, 0.0)
+
+
+def place_ref(t_div1, e1):
+    """REF's first edge: the divider's first predicted edge less the model's phase error there."""
+    return t_div1 - e1
+
+
+def moduli_sent(fcw, first, count):
+    """The MMD's moduli 8 + c = 11 + y for the modulator's edges first ... first+count-1
+    (edge 0 is the reset, y after edge m is the sequence's element m - 1)."""
+    y = np.asarray(mash_sequence(fcw, first + count), int)
+    return 11 + y[first - 1:first - 1 + count]
+
+
+# ---- the start
+
+def interp_at(d, t0):
+    """Every vector of a run at time t0."""
+    t = d["time"]
+    if not t[0] <= t0 <= t[-1]:
+        raise BenchError(f"no data at {t0:.4e} s (the run covers {t[0]:.4e} ... {t[-1]:.4e})")
+    return {k: float(np.interp(t0, t, v)) for k, v in d.items() if k != "time"}
+
+
+def main_name(vec, run_name):
+    """The main deck's node for a run's vector v(NAME), or None when the run does not give it."""
+    m = re.fullmatch(r"v\((.+)\)", vec)
+    if not m:
+        return None
+    name = m[1].lower()
+    nets, prefixes = SOURCE[run_name]
+    if name in nets:
+        return name if name in PORTS else f"xdut.{name}"
+    if name.startswith(prefixes) and "#" not in name:
+        return f"xdut.{name}"
+    return None
+
+
+def ic_lines(values):
+    return [f".ic v({n})={v:.6f}" for n, v in sorted(values.items())]
+
+
+FREE_NETS = {"c0", "c1", "c2",                     # the modulator's outputs
+             "xdut.xbias.a", "xdut.xbias.qe"}      # the bias core's pnp emitters
+SWING = 0.03         # a tank net that moves more than this in the tank's run runs free
+HOLD = 3e-9          # at least this long, a whole number of CK periods
+RELEASE = 5e-12      # the hold's fall
+
+
+def hold_lines(values, free=()):
+    """Every net held at its start value (1 S) until thold, then let go over 5 ps: uic starts
+    the devices' inner nodes at 0 (no .ic reaches them), and they settle against the held
+    nets. Free: the tank's moving nets (`free`: its coil's current is zero at the start, as
+    uic takes it), the modulator's outputs and the bias core's pnp emitters (held, the first
+    time step fell below 1e-23 s there). thold is a whole number of CK periods, so the
+    divider, frozen, is let go at the CK phase of its snapshot."""
+    out = []
+    for i, (n, v) in enumerate(sorted(values.items())):
+        if n in FREE_NETS or n in free:
+            continue
+        out.append(f"Bh{i} {n} 0 I = min(1, max(0, (thold - time)/{RELEASE:.0e})) * (v({n}) - {v:.6f})")
     return out
 
 
-def tr_deck(fcw, band, vdd, ref_delay, t_rel, t_h, t_stop, state, f_out, tag, nodeset=None,
-            analysis=None, vreg_hold=None, preload=0.0):
-    """The whole loop on transistors, the modulator through d_cosim. The bench holds the
-    filter's nets at the settled lock state until t_h (switches outside the design)."""
-    word, _ = word_of(fcw)
-    tp, _tn = tank_nodes()
-    supply = ""
-    tstep = TSTEP
-    b = bits(band)
-    holds = []
-    for i, (net, v) in enumerate(state.items()):
-        node = "vctrl" if net == "vctrl" else f"xdut.xlpf.{net}"
-        holds.append(f"Sh{i} {node} fv{i} hold 0 swhold\nVfv{i} fv{i} 0 {v:.6f}")
-    rst = f"pwl(0 0 {t_rel:.4e} 0 {t_rel + 20e-12:.4e} {{vdd}})" if t_rel is not None else "0"
-    if vreg_hold is not None:
-        # the first run: regulator off, VREG an ideal source at the model's VREG, whose
-        # current is the loop's load on the regulator
-        supply = (f"* bench only: VREG held at the model's {vreg_hold:.4f} V, the regulator off\n"
-                  f"Vvreg xdut.vreg 0 {vreg_hold:.6f}")
-    else:
-        # the regulator's DC point carries the running loop's load: the oscillator and
-        # dividers draw `preload` more than at rest, which a bench sink stands for until
-        # they run (let go over 0.2-1.2 ns, as the kicked oscillator takes it over)
-        supply = (f"* bench only: the running loop's extra load on VREG in the DC point, let go as it starts\n"
-                  f"Ipre xdut.vreg 0 pwl(0 {preload:.6e} 0.2n {preload:.6e} 1.2n 0)")
-    # The DC solve starts from the halves' operating points (.nodeset). The /2's outputs are
-    # held at the rails by the bench until 10 ps (its latches' DC point is a balanced one
-    # that the dividers behind it can not be solved with), then let go.
-    start = {n: v for n, v in (nodeset or {}).items() if "#" not in n}
-    vck = start.pop("xdut.ck", 0.0)
-    vckb = start.pop("xdut.ckb", 1.0)
-    ns = "\n".join(f".nodeset v({n})={v:.6f}" for n, v in sorted(start.items()))
-    ns += f"""
-Vstart start 0 pwl(0 1 10p 1 11p 0)
-Sck xdut.ck fck start 0 swhold
-Vfck fck 0 {vck:.6f}
-Sckb xdut.ckb fckb start 0 swhold
-Vfckb fckb 0 {vckb:.6f}"""
-    if analysis is None:
-        analysis = f"tran {tstep:.4e} {t_stop:.6e} 0 {tstep:.4e}"
-    return f"""deslo whole loop on transistors ({tag})
-.include $ROOT/blocks/tank.spice
-.include $ROOT/blocks/mmd.spice
-.include $ROOT/blocks/deslo.spice
-.include $ROOT/model/mash_cosim.spice
-Vdd vdd 0 {{vdd}}
-Vref ref 0 {ref_pwl(t_stop, ref_delay, vdd)}
-Ven en 0 {{vdd}}
-Venl enl 0 {"0" if vreg_hold is not None else "{vdd}"}
-Vsearch search 0 0
-Vgate gate 0 {{vdd}}
-Vb0 b0 0 {{{b[0]}*vdd}}
-Vb1 b1 0 {{{b[1]}*vdd}}
-Vb2 b2 0 {{{b[2]}*vdd}}
-Vb3 b3 0 {{{b[3]}*vdd}}
-Vrst rstn 0 {rst}
-Xmash ref rstn cs0 cs1 cs2 mash_cosim fcw={word}
-* bench only: in the DC point C stands at the modulator's reset value 3 from ideal sources
-* (its co-simulated outputs there hold the DC solve back); from 11 ps on, the modulator
-Vrun run 0 pwl(0 0 10p 0 11p 1)
-Vcf0 cf0 0 {{vdd}}
-Vcf1 cf1 0 {{vdd}}
-Vcf2 cf2 0 0
-Sca0 c0 cf0 start 0 swhold
-Sca1 c1 cf1 start 0 swhold
-Sca2 c2 cf2 start 0 swhold
-Scb0 c0 cs0 run 0 swhold
-Scb1 c1 cs1 run 0 swhold
-Scb2 c2 cs2 run 0 swhold
-Xdut vdd 0 ref en enl search gate c0 c1 c2 b0 b1 b2 b3 div s0 s1 s2 lo hi clkout vctrl deslo
-* bench only: hold the filter at the settled lock state until the handover
-Vhold hold 0 pwl(0 1 {t_h:.6e} 1 {t_h + 1e-12:.6e} 0)
-.model swhold sw vt=0.5 vh=0.1 ron=1 roff=1e12
-{chr(10).join(holds)}
-* bench only: a 16 ps differential kick (0.9 V across the tank, about its swing), so the
-* oscillator starts at full swing at once, the same way every run
-Ikick xdut.xtank.{_tn} xdut.xtank.{tp} pulse(0 46m 10p 2p 2p 16p 1)
-{supply}
-* bench only: the start, from the operating points of the loop's two halves, each solved alone
-{ns}
-.option method=trap
-.control
-set num_threads=1
-save v(xdut.divr) v(xdut.ck) v(vctrl) v(c0) v(c1) v(c2) i(vdd) v(xdut.vreg) {"i(vvreg)" if vreg_hold is not None else ""}
-{analysis}
-set wr_singlescale
-set wr_vecnames
-wrdata {tag}.dat v(xdut.divr) v(xdut.ck) v(vctrl) v(c0) v(c1) v(c2) i(vdd) v(xdut.vreg) {"i(vvreg)" if vreg_hold is not None else ""}
-echo "{tag}_done = 1"
-.endc
-.end
-"""
+def hold_time(period):
+    """The hold: the least whole number of CK periods not under HOLD."""
+    return float(np.ceil(HOLD / period) * period)
 
 
-def tr_run(corner, base, tag, **kw):
-    text = tr_deck(tag=tag, **kw)
-    wd = base / tag
-    run(text, corner, wd, want=(f"{tag}_done",))
-    d = read_data(wd / f"{tag}.dat")
-    t = d["time"]
-    vreg = float(np.median(d["v(xdut.vreg)"]))
-    tdiv = rising_edges(t, d["v(xdut.divr)"], vreg / 2)
-    tck = rising_edges(t, d["v(xdut.ck)"], vreg / 2)
-    return d, t, vreg, tdiv, tck
-
-
-def align_moduli(tdiv, f_vco, fcw, first_edge, last_edge):
-    """The modulator's own sequence (model/mash_ref.py, equal to the RTL) aligned to the
-    divider periods that the transistors divided: lag L such that the period after DIV
-    edge j held 2 (11 + y[j - L]) VCO cycles. Returns L, the centred excursion x_c(j)
-    (VCO cycles, less its long-run mean) at each DIV edge j, and the periods that
-    disagree with the sequence over first_edge ... last_edge."""
-    f_out, nbar = target(fcw)
-    y = np.asarray(mash_sequence(fcw, 4096 + len(tdiv)), float)
-    n_seq = 2.0 * (11 + y)
-    x_seq = np.concatenate([[0.0], np.cumsum(n_seq - nbar)])
-    xbar = float(np.mean(x_seq[:4096]))
-    measured = np.rint(np.diff(tdiv) * f_vco)
-    best = None
-    for lag in range(-4, len(tdiv)):
-        js = range(first_edge, min(last_edge, len(measured)))
-        bad = sum(1 for j in js if j - lag < 0 or measured[j] != n_seq[j - lag])
-        if best is None or bad < best[1]:
-            best = (lag, bad)
-    lag, bad = best
-    xc = np.array([x_seq[j - lag] - xbar if j - lag >= 0 else np.nan for j in range(len(tdiv))])
-    return lag, xc, bad
-
-
-def place_errors(tref, tdiv, xc, f_out):
-    """Per REF edge: the detector's error e and e' = e less the centred excursion, with the
-    index of the DIV edge each REF edge met."""
-    e, ep, idx = [], [], []
-    for tr in tref:
-        j = int(np.searchsorted(tdiv, tr))
-        if j < len(tdiv) and tdiv[j] - tr <= T_REF:
-            e.append(tdiv[j] - tr)
-            ep.append(tdiv[j] - tr - xc[j] / f_out)
-            idx.append(j)
-        else:
-            e.append(np.nan)
-            ep.append(np.nan)
-            idx.append(-1)
-    return np.array(e), np.array(ep), idx
-
-
-def transistor_lock(corner, base, fcw, band, s, vreg):
-    """Ten reference cycles all on transistors, started in the behavioural lock.
-
-    The bench holds the filter's nets at the settled state until the handover; the
-    oscillator (kicked) and dividers run from their DC point with the modulator applying its
-    moduli. A short first run, with VREG an ideal source at the model's VREG, gives the
-    load that the running loop puts on the regulator; every later run starts the regulator's
-    DC point with that load, let go as the oscillator starts. A run to the handover finds
-    where the divider's edges fall; REF (after its first three edges, which stay put) is then
-    placed so that the detector's error, less the modulator's centred excursion, is the
-    settled one, and the last run lets the filter go at the handover. Inside the hand-off
-    window (design review R4) REF's place does not move the moduli, so the divider's edges
-    before the handover repeat; the last run checks that they do."""
-    f_out, nbar = target(fcw)
-    vdd = vdd_of(corner)
-    k_h = 12                         # handover at REF edge 12 (80 ns): the modulator's moduli reach
-                                     # the divider from about edge 7, so 5 periods before it
-    cycles = 10
-    e_target = s["ep_final"]         # settled error less the centred excursion
-    t_rel = 0.5e-9                   # the modulator's reset spans REF edge 0; edge 1 writes the word
-    nodeset = loop_nodeset(corner, base, band, vdd, s["state"])
-    d, t, _v, tdiv, tck = tr_run(corner, base, "load", fcw=fcw, band=band, vdd=vdd, ref_delay=0.0,
-                                 t_rel=t_rel, t_h=16e-9, t_stop=16e-9, state=s["state"],
-                                 f_out=f_out, nodeset=nodeset, vreg_hold=vreg)
-    iload = -d["i(vvreg)"]
-    late = (t > 8e-9) & (t < 16e-9)
-    preload = float(np.trapezoid(iload[late], t[late]) / (t[late][-1] - t[late][0]) - iload[0])
-    nodeset = loop_nodeset(corner, base, band, vdd, s["state"], preload, "_loaded")
-    # first guess for REF's shift: half a period, so that the first run's edges fall
-    # mid-way in the hand-off window whatever the divider's start (at 0 they fell
-    # at 5-18 % of T at tt, off the window's 7 % edge, and cost a second run)
-    delay, log = 0.5 * T_REF, []
-    for attempt in range(4):
-        t_h = float(ref_edges(k_h + 1, delay)[k_h])
-        d, t, _v, tdiv, tck = tr_run(corner, base, f"pre{attempt}", fcw=fcw, band=band, vdd=vdd,
-                                     ref_delay=delay, t_rel=t_rel, t_h=t_h, t_stop=t_h + 0.2e-9,
-                                     state=s["state"], f_out=f_out, nodeset=nodeset, preload=preload)
-        tref = ref_edges(k_h + 1, delay)
-        ck_w = tck[(tck > tref[k_h - 4]) & (tck < tref[k_h])]
-        f_vco = 2.0 * (len(ck_w) - 1) / (ck_w[-1] - ck_w[0])
-        first = int(np.searchsorted(tdiv, tref[k_h - 6]))
-        lag, xc, bad = align_moduli(tdiv, f_vco, fcw, first, len(tdiv) - 1)
-        e, ep, _ = place_errors(tref, tdiv, xc, f_out)
-        window = e[k_h - 5:k_h]              # the last five edges before the handover
-        log.append({"delay_ps": round(delay * 1e12, 2), "e_pct": [round(float(v), 2) for v in window / T_REF * 100],
-                    "lag": lag, "misaligned": bad})
-        if np.isnan(window).any() or window.min() < 0.07 * T_REF or window.max() > 0.93 * T_REF:
-            # outside the hand-off window the moduli may land a period off: move REF, again
-            good = ep[k_h - 5:k_h]
-            good = good[~np.isnan(good)]
-            delay = (delay + (float(np.mean(good)) - e_target if len(good) else T_REF / 2)) % T_REF
+def tank_run(corner, base, band, vctrl, vreg, tsnap=16e-9):
+    """The loaded tank kicked at the lock point: its CK edges, levels and period, the time from a
+    CK rising edge to the next zero of the coil's current, and every node there."""
+    wd = base / "loop_tank"
+    run(deck_path("loop_tank"), corner, wd, {"band": band, "vctrl": f"{vctrl:.6f}", "vreg": f"{vreg:.6f}",
+                                             "tsnap": f"{tsnap:.4e}"}, want=("tank_done",))
+    d = read_raw(wd / "loop_tank.raw")
+    t, ck = d["time"], d["v(ck)"]
+    lo, hi = float(np.min(ck)), float(np.max(ck))
+    if hi - lo < 0.5 * vreg:
+        raise BenchError(f"loop_tank: CK swings {hi - lo:.3f} V at the lock point: the /2 does not run; see {wd}")
+    tck = rising_edges(t, ck, 0.5 * (lo + hi))
+    if len(tck) < 4:
+        raise BenchError(f"loop_tank: {len(tck)} CK edges in the saved window; see {wd}")
+    t10 = rising_edges(t, ck, lo + 0.1 * (hi - lo))
+    t90 = rising_edges(t, ck, lo + 0.9 * (hi - lo))
+    rise = float(np.median([b - a for a in t10 for b in t90 if 0 < b - a < 100e-12]))
+    # the coil's current crosses zero four times a CK period: the start is the first crossing
+    # after the last CK edge that leaves room, where uic's zero current is the true one
+    il = d["i(l.xtank.xcoil.l1)"]
+    zeros = np.sort(np.concatenate([rising_edges(t, il, 0.0), rising_edges(t, -il, 0.0)]))
+    for tc in tck[::-1]:
+        after = zeros[zeros > tc]
+        if not len(after) or after[0] > t[-1] - 20e-12:
             continue
-        delay = (delay + float(np.mean(ep[k_h - 5:k_h])) - e_target) % T_REF
+        tz = float(after[0])
+        snap = interp_at(d, tz)
+        ivreg = float(-np.trapezoid(d["i(vreg)"], t) / (t[-1] - t[0]))
+        moving = {main_name(k, "tank") for k, v in d.items()
+                  if k != "time" and np.ptp(v) > SWING and main_name(k, "tank")}
+        return {"tck": tck, "period": float(np.mean(np.diff(tck))), "lo": lo, "hi": hi, "rise": rise,
+                "delta": tz - tc, "snap": snap, "ivreg": ivreg, "moving": moving,
+                "vtank": float(snap["v(xtank.tp)"] - snap["v(xtank.tn)"])}
+    raise BenchError(f"loop_tank: no zero of the coil's current after a CK edge; see {wd}")
+
+
+def div_stim(fcw, first, count, tref_pre, vreg, vctrl, path):
+    """C as levels: before REF's first edge the modulator's edge first - 1 output, then one
+    more edge's output 116 ps after each REF edge (as the modulator gives them); the filter's
+    nets at VCTRL."""
+    lines = ["* the moduli as levels, and the filter's start (written by benches/tloop.py)"]
+    y = np.asarray(mash_sequence(fcw, first + count + 1), int)
+    c = [y[m - 1] + 3 if m >= 1 else 3 for m in range(first - 1, first + count)]
+    for bit in range(3):
+        pts = [f"0 {vreg * ((c[0] >> bit) & 1):.4f}"]
+        for k in range(1, len(c)):
+            tk = tref_pre + (k - 1) * T_REF + 0.116e-9
+            pts.append(f"{tk - 15e-12:.6e} {vreg * ((c[k - 1] >> bit) & 1):.4f} "
+                       f"{tk + 15e-12:.6e} {vreg * ((c[k] >> bit) & 1):.4f}")
+        lines.append(f"Vc{bit} c{bit} 0 pwl(" + " ".join(pts) + ")")
+    lines += [f".ic v(xlpf.{n})={vctrl:.6f}" for n in lpf_internal_nodes()]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def div_run(corner, base, fcw, P, tank, vreg, vctrl, tag, tref_pre):
+    """The divider path and its neighbours on an ideal clock of the tank's period; REF edges
+    k = 0 ... PRE_CYCLES-1 at tref_pre + k T stand for the main run's edges 1 - PRE_CYCLES ... 0,
+    so the modulator's edge P + k - (PRE_CYCLES-1) follows REF edge k."""
+    wd = base / tag
+    wd.mkdir(parents=True, exist_ok=True)
+    first = P - (PRE_CYCLES - 1)
+    div_stim(fcw, first, PRE_CYCLES + 1, tref_pre, vreg, vctrl, wd / "loop_div_stim.spice")
+    tstop = tref_pre + (PRE_CYCLES - 0.05) * T_REF + 1.8e-9
+    tsave = tref_pre + (PRE_CYCLES - 3) * T_REF - 0.1e-9
+    ckb_first = 0.3e-9
+    run(deck_path("loop_div"), corner, wd,
+        {"vreg": f"{vreg:.6f}", "vctrl": f"{vctrl:.6f}", "fck": f"{1 / tank['period']:.9e}",
+         "tck": f"{ckb_first:.4e}", "trck": f"{tank['rise'] / 0.8:.4e}", "cklo": f"{tank['lo']:.4f}",
+         "ckhi": f"{tank['hi']:.4f}", "tref": f"{tref_pre:.6e}", "tstop": f"{tstop:.6e}",
+         "tsave": f"{tsave:.6e}"}, want=("div_done",))
+    d = read_raw(wd / "loop_div.raw")
+    t = d["time"]
+    tdiv = rising_edges(t, d["v(divr)"], 0.5 * vreg)
+    tck = ckb_first + np.arange(int(tstop / tank["period"]) + 2) * tank["period"]
+    tref = tref_pre + np.arange(PRE_CYCLES + 1) * T_REF
+    return d, tdiv, tck, tref
+
+
+def start(corner, base, fcw, band, vreg, vctrl, P, e1):
+    """The start: the runs that give every node, checked; returns the .ic values, REF's first
+    edge in the main run and what was found on the way."""
+    tank = tank_run(corner, base, band, vctrl, vreg)
+    f_vco = 2.0 / tank["period"]
+    log = {"f_tank_ghz": f_vco / 1e9, "ck_rise_ps": tank["rise"] * 1e12, "peak_after_ck_ps": tank["delta"] * 1e12}
+    tref_pre = 1.5e-9 + 0.5 * T_REF
+    for attempt in range(2):
+        d, tdiv, tck, tref = div_run(corner, base, fcw, P, tank, vreg, vctrl, f"loop_div{attempt}", tref_pre)
+        last = tref[PRE_CYCLES - 1]                 # REF edge 0 of the main run
+        checked = tref[PRE_CYCLES - 3:PRE_CYCLES]   # its two edges before, and it
+        dv = divider_after(checked, tdiv)
+        e = (dv - checked) / T_REF
+        if np.isnan(e).any() or e.min() < 0.1 or e.max() > 0.9:
+            # outside the hand-off window the moduli may land a period off: move REF, once
+            good = e[~np.isnan(e)]
+            # later only (modulo T), so the checked periods stay clear of the power-up
+            shift = ((float(np.mean(good)) - 0.5) * T_REF if len(good) else 0.5 * T_REF) % T_REF
+            note(f"divider run {attempt}: divider edges at {np.round(e * 100, 1)} % of T; REF {shift * 1e9:.3f} ns later")
+            tref_pre += shift
+            continue
         break
     else:
-        raise BenchError(f"transistor loop: REF could not be placed in the hand-off window: {log}")
-    pre = tdiv[tdiv < tref[k_h] - 0.5e-9]
-    for final in range(3):
-        t_h = float(ref_edges(k_h + 1, delay)[k_h])
-        t_stop = t_h + (cycles + 0.6) * T_REF
-        tag = "lock" if final == 0 else f"lock{final}"
-        d, t, _v, tdiv, tck = tr_run(corner, base, tag, fcw=fcw, band=band, vdd=vdd, ref_delay=delay,
-                                     t_rel=t_rel, t_h=t_h, t_stop=t_stop, state=s["state"],
-                                     f_out=f_out, nodeset=nodeset, preload=preload)
-        same = tdiv[:len(pre)]
-        repeat_ps = float(np.max(np.abs(same - pre)) * 1e12) if len(same) == len(pre) else float("inf")
-        tref = ref_edges(k_h + cycles + 1, delay)
-        ck_w = tck[(tck > tref[k_h - 4]) & (tck < tref[k_h])]
-        f_vco = 2.0 * (len(ck_w) - 1) / (ck_w[-1] - ck_w[0])
-        first = int(np.searchsorted(tdiv, tref[k_h - 6]))
-        lag, xc, wrong = align_moduli(tdiv, f_vco, fcw, first, len(tdiv) - 1)
-        e, ep, _ = place_errors(tref, tdiv, xc, f_out)
-        held = ep[k_h - 5:k_h]
-        miss = float(np.mean(held) - e_target) if not np.isnan(held).any() else float("nan")
-        log.append({"final": tag, "delay_ps": round(delay * 1e12, 2), "repeat_ps": round(repeat_ps, 3),
-                    "placement_err_deg": round(miss / T_REF * 360, 3)})
-        if abs(miss) <= T_REF / 360 * 0.5:           # REF within half a degree of its place
-            break
-        # the moduli moved with REF (edges did not repeat): place again from this run
-        delay = (delay + miss) % T_REF
-        pre = tdiv[tdiv < tref[k_h] - 0.5e-9]
-    else:
-        raise BenchError(f"transistor loop: REF could not be placed at the settled phase: {log}")
-    span = slice(k_h, k_h + cycles + 1)
-    drift = (ep[span] - ep[k_h]) / T_REF * 360
-    if np.isnan(drift).any():
-        # a REF edge met no divider edge within its period: the loop slipped a cycle
-        note("transistor loop: a REF edge met no divider edge (a cycle slip); drift set to 360 deg")
-        drift = np.where(np.isnan(drift), 360.0, drift)
-    mask = (t > tref[k_h]) & (t < tref[k_h + cycles])
-    idd = -float(np.trapezoid(d["i(vdd)"][mask], t[mask]) / (t[mask][-1] - t[mask][0]))
-    vreg_run = float(np.mean(d["v(xdut.vreg)"][mask]))
-    vreg_span = float(np.ptp(d["v(xdut.vreg)"][mask]))
-    note(f"REF placement runs: {log}; edges before the handover repeat to {repeat_ps:.3f} ps")
-    return {"lock_drift_deg": float(np.max(np.abs(drift[1:]))), "drift": drift,
-            "handover_err_deg": float(miss / T_REF * 360),
-            "loop_wrong_moduli": wrong, "modulus_lag": lag, "f_vco_hold_ghz": f_vco / 1e9,
-            "idd_ma": idd * 1e3, "vreg_loop_v": vreg_run, "vreg_span_mv": vreg_span * 1e3,
-            "preload_ma": preload * 1e3, "ref_delay": delay, "attempts": log,
-            "repeat_ps": repeat_ps, "e_deg": e[span] / T_REF * 360}
+        raise BenchError(f"the divider run's edges stay outside 10-90 % of T: {np.round(e * 100, 1)} %")
+    # the periods begun at the divider edges after the main run's REF edges -2 and -1
+    counts = period_counts(tck, dv)
+    sent = moduli_sent(fcw, P - 2 - LATENCY, 2)
+    if list(counts) != list(sent):
+        raise BenchError(f"the divider run's periods hold {list(counts)} CK cycles where the moduli "
+                         f"sent are {list(sent)}: the divider's start is not consistent; see {base}")
+    d0 = dv[-1]                                      # the divider edge after REF edge 0
+    k = int(np.searchsorted(tck, d0 + MARGIN_DIV))
+    t_s = float(tck[k] + tank["delta"])
+    if t_s > d["time"][-1]:
+        raise BenchError("the divider run ends before the start instant")
+    # the next divider edge: its period's CK cycles after d0, on the tank's own CK
+    n0 = int(moduli_sent(fcw, P - LATENCY, 1)[0])
+    thold = hold_time(tank["period"])
+    t_div1 = float(thold + d0 + n0 * tank["period"] - t_s)   # in the main run, after the hold
+    tref0 = place_ref(t_div1, e1)
+    t_burst = BURST_T0 + BURST * (P + 1)
+    if tref0 < max(t_burst, thold) + 0.25e-9:
+        raise BenchError(f"REF's first edge would come {tref0 * 1e9:.3f} ns after the start, before the hold "
+                         f"({thold * 1e9:.3f} ns) or the modulator's burst ({t_burst * 1e9:.3f} ns) ends")
+    values = {}
+    for name, snap in (("tank", tank["snap"]), ("div", interp_at(d, t_s))):
+        for vec, v in snap.items():
+            n = main_name(vec, name)
+            if n:
+                values[n] = v
+    ivreg_div = float(-np.trapezoid(d["i(vreg)"][d["time"] > last], d["time"][d["time"] > last])
+                      / (d["time"][-1] - last))
+    log.update({"t_start_in_div_ns": t_s * 1e9, "t_div1_ns": t_div1 * 1e9, "tref0_ns": tref0 * 1e9,
+                "i_tank_ma": tank["ivreg"] * 1e3, "i_div_ma": ivreg_div * 1e3, "div_counts": list(counts)})
+    log["thold_ns"] = thold * 1e9
+    log["tank_free_nets"] = len(tank["moving"])
+    return values, tref0, thold, tank, log
+
+
+ILOAD_GUESS = 3.3e-3     # the running loop's draw on VREG (tank 2.7 mA, divider side 0.6 mA at tt)
+
+
+def supply_point(corner, base, iload, tag):
+    """The bias and regulator's operating point with the loop's draw on VREG: every node, and VREG."""
+    wd = base / tag
+    figs = run(deck_path("loop_supply"), corner, wd, {"iload": f"{iload:.6e}"}, want=("supply_vreg_v",))
+    d = read_raw(wd / "loop_supply.raw")
+    values = {}
+    for vec, v in d.items():
+        n = main_name(vec, "supply")
+        if n:
+            values[n] = float(v[0])
+    return values, figs["supply_vreg_v"]
+
+
+def main_run(corner, base, fcw, band, vdd, values, tref0, thold, dstep, P, model_state, free=()):
+    """The whole loop from the start values; returns its vectors."""
+    wd = base / "loop"
+    wd.mkdir(parents=True, exist_ok=True)
+    vals = dict(values)
+    vals["vctrl"] = model_state["vctrl"]
+    for n, v in model_state.items():
+        if n != "vctrl":
+            vals[f"xdut.xlpf.{n}"] = v
+    (wd / "loop_ic.spice").write_text("* every node's start, and its hold (written by benches/tloop.py)\n"
+                                      + "\n".join(ic_lines(vals) + hold_lines(vals, free)) + "\n")
+    word, _ = word_of(fcw)
+    count = K_STEP + STEP_CYCLES
+    tr = ref_times(tref0, count, K_STEP, dstep)
+    tsw = float(tr[K_STEP - 2] + 0.75 * T_REF)
+    tstop = float(tr[-1] + 0.9 * T_REF)
+    tchk = min(1.5e-9, tref0)
+    tmax = 1.0 / (50 * 1.01 * target(fcw)[0])       # 50 steps a cycle
+    nchk = int(30 * (P + 1) + 4 * tchk / tmax)      # steps: 30 an edge of the burst, then 4x the least
+    run(deck_path("loop"), corner, wd,
+        {"band": band, "word": word, "tref0": f"{tref0:.6e}", "tsw": f"{tsw:.6e}", "dstep": f"{dstep:.6e}",
+         "thold": f"{thold:.6e}",
+         "nburst": P, "tstop": f"{tstop:.6e}", "tchk": f"{tchk:.4e}", "nchk": nchk,
+         "tmax": f"{tmax:.4e}"},
+        want=("loop_done",))
+    return read_raw(wd / "loop.raw"), tr
+
+
+def measure(d, tr, fcw, P, vdd, vreg):
+    """The rows' figures from the main run: drift and wrong moduli over the lock cycles,
+    the corrections after the step, the supply power over the lock cycles."""
+    f_out, nbar = target(fcw)
+    t = d["time"]
+    tdiv = rising_edges(t, d["v(xdut.divr)"], 0.5 * vreg)
+    tck = rising_edges(t, d["v(xdut.ck)"], 0.5 * vreg)
+    lock = tr[:LOCK_CYCLES + 1]                      # REF edges 1 ... 11: ten cycles
+    # the excursion at the divider edge after REF edge r, centred as the model's
+    xc, _ = excursion(fcw, P + 1 - LATENCY - 1, len(tr) + 1)   # xc[r - 1]
+    drift = drift_deg(lock, tdiv, xc[:len(lock)], f_out)
+    dv = divider_after(tr, tdiv)
+    sent = moduli_sent(fcw, P + 1 - LATENCY, len(tr) - 1)      # the period after REF edge r = 1 ...
+    ok = ~np.isnan(dv)
+    counts = period_counts(tck, dv[ok])
+    wrong = wrong_count(counts, sent[ok[:-1] & ok[1:]]) if ok.all() else len(tr)
+    freqs = cycle_freqs(tck, tr)
+    power = power_mw(t, d["i(vdd)"], vdd, lock[0], lock[-1])
+    return {"drift": drift, "lock_drift_deg": float(np.max(np.abs(drift))), "wrong_count": wrong,
+            "corrections": freqs - f_out, "power_mw": power, "tdiv": tdiv, "tck": tck,
+            "vreg_mean_v": float(np.mean(d["v(xdut.vreg)"][(t > lock[0]) & (t < lock[-1])]))}

@@ -156,3 +156,26 @@ def model_figures(corner, base, blocks):
             emit(f"{deck}_{key}", value)
     return volts, grid, fits, vreg
 
+
+
+def band_duty(volts, row, f_out, vreg):
+    """Lock duty (% of VREG) of one band's row for f_out, from its cubic fit (extrapolated
+    outside the grid), and the band's slope there (Hz/V)."""
+    coef = np.polyfit(volts, row, 3)
+    lin = np.polyfit(volts, row, 1)
+    v = (f_out - lin[1]) / lin[0]                  # straight-line guess, then Newton on the cubic
+    for _ in range(20):
+        v -= (np.polyval(coef, v) - f_out) / np.polyval(np.polyder(coef), v)
+    return float(v / vreg * 100.0), float(np.polyval(np.polyder(coef), v)), coef
+
+
+def band_move(duty, slope, f_out, vreg, step=0.0085):
+    """Bands to move (higher index: lower frequencies, so a higher duty) to bring the lock
+    duty toward 50 %, with a band step `step` (share of frequency)."""
+    per_band = step * f_out / (slope * vreg) * 100.0
+    return int(round((50.0 - duty) / per_band))
+
+
+def first_band(f_out, f_band0=3.70e9, step=0.0085):
+    """A first guess: band 0 near 3.70 GHz at half VREG, each band `step` lower."""
+    return int(min(BANDS - 1, max(0, round(math.log(f_band0 / f_out) / math.log(1 + step)))))

@@ -207,3 +207,19 @@ def test_detector_errors_swapped_and_missing_edges():
 def test_filter_nets_are_read_from_its_cell():
     nets = settle.lpf_internal_nodes()
     assert nets and not {"up", "vctrl", "vss", "0"} & set(nets)
+
+
+def test_band_duty_and_move_known_answers():
+    volts, grid = synthetic_grid(vreg=1.0, step=0.0075, kvco=110e6)
+    f_out = grid[7][tuning.GRID_PCT.index(50)]
+    duty, slope, _ = tuning.band_duty(volts, grid[7], f_out, 1.0)
+    assert duty == pytest.approx(50.0, abs=1e-6) and slope == pytest.approx(110e6)
+    assert tuning.band_move(duty, slope, f_out, 1.0, 0.0075) == 0
+    # band 5 is 1.5 % higher: the duty there sits about 47 points lower, two bands short
+    duty5, slope5, _ = tuning.band_duty(volts, grid[5], f_out, 1.0)
+    assert duty5 < 10.0
+    assert tuning.band_move(duty5, slope5, f_out, 1.0, 0.0075) == 2
+    # and band 9 the other way
+    duty9, slope9, _ = tuning.band_duty(volts, grid[9], f_out, 1.0)
+    assert tuning.band_move(duty9, slope9, f_out, 1.0, 0.0075) == -2
+    assert 0 <= tuning.first_band(3.474e9) <= 15 and tuning.first_band(3.0e9) == 15

@@ -13,7 +13,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
-import deslo  # noqa: E402
+import tuning  # noqa: E402
 
 # Ports in the order of the architecture's block table (deslo architecture,
 # "Blocks"), the project's own copy.
@@ -114,8 +114,7 @@ def test_whole_loop_instantiates_every_block_and_the_modulator():
     reached = instantiated("deslo", subs)
     missing = set(PORTS) - reached
     assert not missing, f"the whole loop does not instantiate {sorted(missing)}"
-    deck = deslo.tr_deck(fcw=0.58, band=7, vdd=1.2, ref_delay=0.0, t_rel=2e-9, t_h=90e-9,
-                         t_stop=100e-9, state={"vctrl": 0.5}, f_out=3.474e9, tag="probe")
+    deck = (ROOT / "benches/loop.sp").read_text()
     assert re.search(r"(?m)^Xmash .* mash_cosim ", deck), "the loop deck has no modulator"
     assert re.search(r"(?m)^Xdut .* deslo$", deck), "the loop deck does not instantiate deslo"
     cosim = (ROOT / "model/mash_cosim.spice").read_text()
@@ -166,7 +165,7 @@ def test_later_targets_say_not_built(target):
 
 
 def test_word_quantisation():
-    word, frac = deslo.word_of(0.58)
+    word, frac = tuning.word_of(0.58)
     assert word == 38011 and abs(frac - 0.58) < 2 ** -16
-    f, n = deslo.target(0.58)
+    f, n = tuning.target(0.58)
     assert abs(f - 300e6 * (11 + frac)) < 1 and abs(n - 2 * (11 + frac)) < 1e-12

@@ -1,0 +1,221 @@
+"""Known answers for the loop bench's measurements: the comparison with the model on the
+step (model_match), the drift and the wrong moduli (lock, lock_count), the supply power,
+and REF's placement."""
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import spice  # noqa: E402
+import tloop  # noqa: E402
+from tuning import T_REF, target  # noqa: E402
+
+CASES = ROOT / "tests/cases"
+STEP = np.array([6.0, 9.5, 8.7, 6.9, 4.8, 3.1, 1.8, 0.9, 0.3, -0.1]) * 1e6   # a decaying correction, Hz
+
+
+# model_match: the comparison
+
+def test_equal_corrections_read_zero():
+    assert tloop.step_error_pct(STEP, STEP) == 0.0
+
+
+def test_wrong_sign_reads_200():
+    assert tloop.step_error_pct(-STEP, STEP) == pytest.approx(200.0)
+
+
+@pytest.mark.parametrize("factor, pct", [(2.0, 100.0), (0.5, 50.0), (0.7, 30.0), (1.3, 30.0)])
+def test_a_factor_reads_its_share(factor, pct):
+    assert tloop.step_error_pct(factor * STEP, STEP) == pytest.approx(pct)
+
+
+def test_unequal_values_in_both_orders():
+    a = np.array([1.0, 2.0, 4.0]) * 1e6
+    b = np.array([1.0, 2.0, 3.0]) * 1e6
+    # the model's largest correction is the share's base
+    assert tloop.step_error_pct(a, b) == pytest.approx(100 / 3)
+    assert tloop.step_error_pct(b, a) == pytest.approx(25.0)
+    # the worst cycle wins wherever it lies
+    c = np.array([1.5, 2.0, 3.0]) * 1e6
+    assert tloop.step_error_pct(c, b) == pytest.approx(0.5 / 3 * 100)
+    assert tloop.step_error_pct(c[::-1], b[::-1]) == pytest.approx(0.5 / 3 * 100)
+
+
+@pytest.mark.parametrize("a, b", [(STEP[:9], STEP), (np.array([]), np.array([])),
+                                  (np.where(np.arange(10) == 3, np.nan, STEP), STEP),
+                                  (STEP, np.zeros(10))])
+def test_garbled_corrections_fail(a, b):
+    with pytest.raises(spice.BenchError):
+        tloop.step_error_pct(a, b)
+
+
+# the corrections from CK's edges
+
+def test_cycle_frequency_from_ck_edges():
+    f = 3.474e9
+    tck = np.arange(0, 2000) * 2 / f
+    tref = 1e-9 + np.arange(5) * T_REF
+    assert np.allclose(tloop.cycle_freqs(tck, tref), f, rtol=1e-9)
+    # 1 MHz higher: every cycle reads +1 MHz; half a CK cycle more in the third cycle alone
+    # (a VCO cycle more: 150 MHz more over that cycle)
+    assert np.allclose(tloop.cycle_freqs(np.arange(0, 2000) * 2 / (f + 1e6), tref) - f, 1e6, rtol=1e-6)
+    late = tck.copy()
+    late[tck > tref[3]] -= 1 / f
+    inside = (tck > tref[2]) & (tck <= tref[3])
+    late[inside] -= (tck[inside] - tref[2]) / (tref[3] - tref[2]) / f
+    fr = tloop.cycle_freqs(late, tref)
+    assert fr[2] - f == pytest.approx(f / (f * T_REF), rel=2e-2) and abs(fr[0] - f) < 1e3
+
+
+def test_ck_edges_must_span_the_cycles():
+    with pytest.raises(spice.BenchError):
+        tloop.cycle_freqs(np.arange(10) * 1e-9, np.array([0.5e-9, 20e-9]))
+
+
+# lock: drift of the detector's error less the modulator's excursion
+
+def locked(n=11, e=0.35, fcw=0.58, slip=None):
+    f_out, nbar = target(fcw)
+    rng = np.random.default_rng(1)
+    xc = np.cumsum(rng.integers(-2, 3, n)).astype(float)
+    tref = 2e-9 + np.arange(n) * T_REF
+    tdiv = tref + e * T_REF + xc / f_out
+    return tref, tdiv, xc, f_out
+
+
+def test_drift_of_a_lock_is_zero():
+    tref, tdiv, xc, f_out = locked()
+    assert np.max(np.abs(tloop.drift_deg(tref, tdiv, xc, f_out))) < 1e-9
+
+
+def test_drift_of_a_ramp_and_its_sign():
+    tref, tdiv, xc, f_out = locked()
+    ramp = np.arange(len(tref)) * T_REF / 360.0        # one degree a cycle later
+    assert tloop.drift_deg(tref, tdiv + ramp, xc, f_out)[-1] == pytest.approx(10.0)
+    assert tloop.drift_deg(tref, tdiv - ramp, xc, f_out)[-1] == pytest.approx(-10.0)
+
+
+def test_drift_without_the_excursion_is_not_a_lock():
+    tref, tdiv, xc, f_out = locked()
+    assert np.max(np.abs(tloop.drift_deg(tref, tdiv, 0 * xc, f_out))) > 5.0
+
+
+def test_a_missing_divider_edge_is_a_slip():
+    tref, tdiv, xc, f_out = locked()
+    d = tloop.drift_deg(tref, np.delete(tdiv, 6), xc, f_out)
+    assert d[6] == 360.0
+
+
+def test_a_swapped_edge_reads_a_cycle():
+    # the divider edge of cycle 4 comes just before its REF edge instead of just after
+    tref, tdiv, xc, f_out = locked(e=0.02, n=11)
+    xc = 0 * xc
+    tdiv = tref + 0.02 * T_REF
+    tdiv[4] = tref[4] - 0.02 * T_REF
+    d = tloop.drift_deg(tref, tdiv, xc, f_out)
+    assert abs(d[4]) > 300.0
+
+
+# lock_count: divider periods against the moduli sent
+
+def ck_and_div(moduli, fck=1.737e9):
+    edges = np.concatenate([[0], np.cumsum(moduli)])
+    tck = np.arange(edges[-1] + 3) / fck + 0.1e-9
+    tdiv = tck[edges] + 0.2 / fck                    # DIV a fifth of a CK period after its CK edge
+    return tck, tdiv
+
+
+def test_right_moduli_count_none():
+    m = np.array([11, 12, 10, 13, 11, 14, 9, 12, 11, 12])
+    tck, tdiv = ck_and_div(m)
+    assert tloop.wrong_count(tloop.period_counts(tck, tdiv), m) == 0
+
+
+def test_a_missing_ck_cycle_counts_one():
+    m = np.array([11, 12, 10, 13, 11, 14, 9, 12, 11, 12])
+    tck, tdiv = ck_and_div(m)
+    drop = np.searchsorted(tck, tdiv[3]) + 4          # one CK edge lost inside period 3
+    counts = tloop.period_counts(np.delete(tck, drop), tdiv)
+    assert tloop.wrong_count(counts, m) == 1
+
+
+def test_swapped_moduli_count_two():
+    m = np.array([11, 12, 10, 13, 11, 14, 9, 12, 11, 12])
+    sw = m.copy()
+    sw[[4, 5]] = sw[[5, 4]]
+    tck, tdiv = ck_and_div(sw)
+    assert tloop.wrong_count(tloop.period_counts(tck, tdiv), m) == 2
+
+
+def test_a_missing_divider_edge_does_not_pass():
+    m = np.array([11, 12, 10, 13, 11, 14, 9, 12, 11, 12])
+    tck, tdiv = ck_and_div(m)
+    with pytest.raises(spice.BenchError):
+        tloop.wrong_count(tloop.period_counts(tck, np.delete(tdiv, 5)), m)
+
+
+def test_moduli_sent_follow_the_modulators_model():
+    sys.path.insert(0, str(ROOT / "model"))
+    import mash_ref
+    seq = mash_ref.sequence(38011, 300)
+    assert list(tloop.moduli_sent(0.58, 200, 5)) == list(11 + seq[199:204])
+
+
+# power
+
+def test_power_of_a_known_current():
+    t = np.linspace(0, 100e-9, 1001)
+    i = -np.full_like(t, 10e-3)                     # ngspice: the source delivers 10 mA
+    assert tloop.power_mw(t, i, 1.2, 10e-9, 80e-9) == pytest.approx(12.0)
+    i2 = np.where(t < 50e-9, -5e-3, -15e-3)
+    assert tloop.power_mw(t, i2, 1.2, 0, 100e-9) == pytest.approx(12.0, rel=1e-3)
+    with pytest.raises(spice.BenchError):
+        tloop.power_mw(t, i, 1.2, 200e-9, 300e-9)
+
+
+# REF's placement and the step
+
+def test_ref_placed_from_the_predicted_divider_edge():
+    assert tloop.place_ref(5.5e-9, 2.3e-9) == pytest.approx(3.2e-9)
+    tr = tloop.ref_times(3.2e-9, 22, 12, -T_REF / 12)
+    assert tr[0] == pytest.approx(3.2e-9)
+    assert np.allclose(np.diff(tr[:11]), T_REF)
+    assert tr[11] - tr[10] == pytest.approx(T_REF * 11 / 12)
+    assert np.allclose(np.diff(tr[11:]), T_REF)
+
+
+@pytest.mark.parametrize("duty, sign", [(35.0, 1), (49.9, 1), (50.0, -1), (66.0, -1)])
+def test_step_goes_toward_the_middle(duty, sign):
+    assert tloop.step_sign(duty) == sign
+
+
+def test_start_values_are_named_as_in_the_loop_deck():
+    assert tloop.main_name("v(xdiv.xmmd.xd0.n1)", "div") == "xdut.xdiv.xmmd.xd0.n1"
+    assert tloop.main_name("v(divr)", "div") == "xdut.divr"
+    assert tloop.main_name("v(div)", "div") == "div"
+    assert tloop.main_name("v(xtank.tp)", "div") is None
+    assert tloop.main_name("v(xtank.tp)", "tank") == "xdut.xtank.tp"
+    assert tloop.main_name("v(ck)", "tank") == "xdut.ck"
+    assert tloop.main_name("i(vreg)", "tank") is None
+    assert tloop.main_name("v(vreg)", "supply") == "xdut.vreg"
+    assert tloop.main_name("v(vctrl)", "div") is None
+
+
+def test_holds_spare_the_tank_and_the_modulators_outputs():
+    vals = {"xdut.xtank.tp": 1.0, "xdut.ck": 0.1, "c0": 1.0, "xdut.xdiv.ckg": 0.3, "xdut.vreg": 0.99,
+            "vctrl": 0.4, "xdut.xtank.xvco.vbp": 0.1}
+    held = " ".join(tloop.hold_lines(vals, {"xdut.xtank.tp", "xdut.ck"}))
+    assert "v(xdut.xdiv.ckg) - 0.300000" in held and "v(xdut.vreg)" in held and "v(vctrl)" in held
+    assert "v(xdut.xtank.xvco.vbp)" in held
+    assert "xtank.tp" not in held and "xdut.ck)" not in held and "v(c0)" not in held
+
+
+@pytest.mark.parametrize("period", [0.5757e-9, 0.6e-9, 3e-9, 0.7e-9])
+def test_hold_is_whole_ck_periods(period):
+    th = tloop.hold_time(period)
+    assert th >= tloop.HOLD and th < tloop.HOLD + period
+    assert abs(th / period - round(th / period)) < 1e-9
