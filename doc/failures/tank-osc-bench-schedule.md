@@ -24,3 +24,26 @@ returns to 15 % during the band change, with a 5-6 ns extra hold. Four
 periods are measured in a 1.6 ns window. Now the lag is the same at every
 point (grid about 0.03 % below osc_point: band 8 at 50 %, 3.45758 against
 3.45862 GHz); it runs in 4m51s-5m10s; the summary prints from all 144 points.
+
+**Later** (the tail-fed core; the whole model bench must fit 12 minutes a
+corner, so the grid about 4):
+4. Holds cut to 2 ns a point (4 ns at a band change, 5 ns where B1 turns off),
+   3 whole periods in the last 1.3 ns of each hold: 165-167 ns of two tanks,
+   190-257 s a corner (`python3 benches/deslo.py deck benches/osc.sp --corner
+   tt|ss|ff --set vreg=1.0`; 190 s at tt, 210 s at ff, 257 s at ss while
+   another helper's runs shared the machine).
+5. The first band of each tank (bands 0 and 8) settles from the bench's dc
+   point, not from a band change: with a 4 ns first hold its 25-35 % slope
+   read 10-20 % below its neighbours'. Slow nodes were the pmos gates' bias
+   (20 kohm, 1 pF: 20 ns), the pmos bias and tap filters (1 pF each, 10-11
+   ns). Fix: 5.1 kohm, 0.3 pF, 0.3 pF (3-5 ns) and a 10 ns first hold. Band 8
+   still reads 74-94 MHz/V at 25-35 % at tt against 86-107 in bands 7 and 9.
+6. At ss the grid against benches/osc_point.sp (settled, 150 periods),
+   band 7 at 50 %: 3.37003 against 3.36799 GHz (+0.06 %); band 8: 3.34016
+   against 3.34290 GHz (-0.08 %). The step 7 -> 8 (across the two tanks) reads
+   0.89 % where the settled points give 0.75 %.
+
+Status: the grid is within 0.1 % of the settled point, not 0.05 %; the model
+anchors its fit at the lock point with benches/osc_point.sp, whose error is
+the one the row checks. The cross-tank step (7 -> 8) is the bench's least
+accurate figure.

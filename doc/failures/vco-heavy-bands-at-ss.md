@@ -1,26 +1,44 @@
 # vco: the heavy bands give no steady oscillation at ss
 
 Seen: `python3 benches/deslo.py model --corner ss --fcw 0.58` (the loaded
-tank's bench at ss, 125 C): bands 0-9 tune in order (3.57-3.65 GHz in band 0
-down to 3.30-3.36 GHz in band 9), but bands 10-15 give frequencies out of
-order along VCTRL (band 10: 3.246, 3.290, 3.299, 3.207, 3.357 ... GHz from
-15 % up), so the rows at ss can't be computed. At tt and ff every band tunes
-in order.
+tank's bench at ss, 125 C): bands 0-9 tune in order, bands 10-15 give
+frequencies out of order along VCTRL, so the rows at ss can't be computed.
+The point run at ss, band 12, VCTRL 0.5 V, VREG 0.99 V ended with 15 uV across
+the tank after 40 ns.
 
-Cause, as far as one run shows: the core does not start. The loaded tank's
-point run at ss, band 12, VCTRL 0.5 V, VREG 0.99 V
-(`python3 benches/deslo.py deck benches/osc_point.sp --corner ss --set band=12
---set vctrl=0.5 --set vreg=0.99 --set tset=40n`) ends with 15 uV across the
-tank after 40 ns and 0.46 mA in the core at rest (1.81 mA oscillating at
-tt, band 8). The core has no
-tail: both pairs' gate-source voltages come from one 1.0 V supply split at
-the 0.49 V common mode, so at ss the complementary pair's gm falls below
-what the tank's loss needs where most of the bank is switched in. Bands 0-9
-tune in order; of 10-15, only band 12 was run alone. Not yet run: the other heavy bands alone, and the
-start-up margin against band at ss.
+Cause. The small-signal loop gain of the tail-less complementary core
+(nmos 40 um, pmos 64 um, both l = 0.13 um, gates on the opposite drains) at
+rest, measured in every band with an ac run on the loaded tank (negative
+conductance (gmn + gmp)/2 of the pairs against the loss Re(1/Z) + (gmn +
+gmp)/2 at the tank's resonance, VCTRL 50 %):
 
-Fix: none yet. The bench now stops on a band whose frequency does not rise
-with VCTRL and names it (it first stopped on a mismatch between the deck's
-and the script's band overlap, which hid the cause). The rows fosc_low,
-fosc_high, band_overlap, lock_window_cover and lock at ss stand on the
-pending list until the oscillator is sized for the corners.
+| corner, VREG | band 0 | band 8 | band 15 |
+|---|---|---|---|
+| ss, 0.97 V | 0.86 | 0.76 | 0.70 |
+| tt, 1.0 V | 1.18 | 1.06 | 1.00 |
+| ff, 1.0 V | 1.64 | 1.51 | 1.44 |
+
+At ss no band can start from rest; bands 0-9 ran only because the bench
+kicks the tank to full swing, where the near-threshold pairs' large-signal
+gm is higher than at rest. Both pairs sit near threshold: their gate-source
+voltages share the one 1.0 V supply at the 0.49 V common mode, and the rest
+current is 0.38 mA at ss.
+
+Attempts:
+1. Wider tail-less core, nmos 140 um and pmos 224 um (l = 0.13 um): loop
+   gain 2.33-2.84 at ss (VREG 0.97 V), but 4.7 mA oscillating at tt (budget
+   3.5 mA), a 2.16 V differential swing, and pushing -1270 MHz/V at tt (band
+   7, 0.5 V, two tanks at VREG 0.98 and 1.02 V). A current limit (a pmos
+   header from VREG) cannot help: sized to limit at ff it drops 40-150 mV
+   at rest and takes the start-up margin at ss (device sweeps only).
+2. Fix: the core is fed by a tail current. The nmos pair stays
+   cross-coupled (its gate-source voltage is the common mode); the pmos pair
+   is cross-coupled through 1 pF MIM, its gates biased at vbp (about 0.2 V),
+   so its gate drive no longer shares the supply with the nmos pair; a pmos
+   tail (2.3 mA, mirrored from a constant-gm reference inside the vco) feeds
+   both, so the current is the same at every corner.
+
+Measured after the fix, `python3 benches/deslo.py deck benches/osc.sp --corner
+C --set vreg=V` (startgain_min, the least over the 16 bands, VCTRL 15 %):
+ss at 0.97 V 2.25 (band 15), ss at 1.0 V 2.33, tt 2.56, ff 2.64. Every band
+tunes in order at ss, tt and ff; the vco draws 2.2-2.4 mA.
