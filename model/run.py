@@ -381,8 +381,11 @@ def stimulus(path, t_stop, t_release, writes=(), pre=0, step_at=None, step_s=0.0
         ev.append((ta - 5e-12, 0, bus))
         ev.append((ta, 0, {"we": 1}))
         ev.append((tb, 0, {"we": 0}))
-    for i in range(pre):
-        tp = t_release + 10e-12 + i * 4e-12
+    # the extra clocks: two while rst_n is low (the modulator's reset is synchronous: without
+    # them it starts from whatever state the simulator gives it), then `pre` after release
+    clocks = [t_release - 50e-12, t_release - 40e-12] if pre else []
+    clocks += [t_release + 10e-12 + i * 4e-12 for i in range(pre)]
+    for tp in clocks:
         ev.append((tp, 0, {"we": 1, "a1": 1, "a0": 1}))
         ev.append((tp + 2e-12, 0, {"we": 0, "a1": 0, "a0": 0}))
     if min(e[0] for e in ev) < 0.25e-9:
@@ -582,6 +585,28 @@ def run_small(wd, name, text, count):
     return [float(vals[str(j)]) for j in range(count)]
 
 
+def moduli(data):
+    """The divider's moduli period by period, from the steps of its count thr."""
+    th = data["thr"]
+    ok = np.abs(th - np.round(th)) < 1e-6
+    thr = np.round(th[ok])
+    thr = thr[np.concatenate([[True], np.diff(thr) != 0])]
+    return np.diff(thr)
+
+
+def modulator_lag(data, fcw, pre, count=48):
+    """How many modulator edges the run's moduli lead mash_ref's sequence by: the period
+    after DIV edge j held 11 + y[pre - 1 + lag + j]. Raises if no lag fits."""
+    m = moduli(data)[:count] - 11
+    if len(m) < 16:
+        raise ModelError(f"only {len(m)} divider periods to align the modulator on")
+    y = mash_ref.sequence(tuning.word_of(fcw)[0], pre + 64 + len(m))
+    for lag in range(-pre + 1, 64):
+        if np.array_equal(y[pre - 1 + lag:pre - 1 + lag + len(m)], m):
+            return lag
+    raise ModelError("the divider's moduli follow no stretch of the modulator's sequence")
+
+
 def excursion_mean(fcw, pre, n=4096):
     """The long-run mean of the divider's excursion x_j (CK cycles) from its first edge, in
     a run whose modulator had `pre` edges before the first REF edge: the period after DIV
@@ -632,7 +657,7 @@ def preset_run(params, fcw, band, workdir, corner, cycles, state=None, e_div_s=N
     wd = Path(workdir).resolve()
     wd.mkdir(parents=True, exist_ok=True)
     edges = stimulus(wd / "stim.txt", t_stop, PRE_RELEASE,
-                     writes=[(0.30e-9, 0, code), (0.35e-9, 1, band)], pre=mash_cycles,
+                     writes=[(0.26e-9, 0, code), (0.30e-9, 1, band)], pre=mash_cycles,
                      step_at=step_at, step_s=step_s, t_first=t_first)
     # the filter is given at the first REF edge: start it where, with UP low until then,
     # it reaches that state
@@ -641,6 +666,22 @@ def preset_run(params, fcw, band, workdir, corner, cycles, state=None, e_div_s=N
     ex = {"phg0": phg0}
     ex.update(extra or {})
     data, secs = run_deck(wd, params, fcw, corner, t_stop, kind="preset", ic=ic, extra=ex, tmax=tmax)
+    lag = modulator_lag(data, fcw, mash_cycles)
+    if lag:
+        # the co-simulated modulator ran `lag` edges ahead of its clocks (seen with some
+        # words): clock it that many fewer times, so that it stands at mash_cycles
+        pre = mash_cycles - lag
+        if pre < 1:
+            raise ModelError(f"the modulator runs {lag} edges ahead: start with more than {lag} cycles")
+        stimulus(wd / "stim.txt", t_stop, PRE_RELEASE, writes=[(0.26e-9, 0, code), (0.30e-9, 1, band)],
+                 pre=pre, step_at=step_at, step_s=step_s, t_first=t_first)
+        data, s2 = run_deck(wd, params, fcw, corner, t_stop, kind="preset", ic=ic, extra=ex, tmax=tmax)
+        secs += s2
+        lag2 = modulator_lag(data, fcw, pre)
+        if pre + lag2 != mash_cycles:
+            raise ModelError(f"the modulator stands at {pre + lag2} edges, not {mash_cycles}")
+        lag = lag2
+    data["modulator_lag"] = lag
     return data, edges[edges <= t_stop], secs
 
 

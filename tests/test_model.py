@@ -1,5 +1,6 @@
 """Known answers for the behavioural model's parameters and measurements (model/run.py)."""
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -378,3 +379,24 @@ def test_a_garbled_ripple_transfer_fails():
     b["ldo"]["ripple_5mhz_gain"] = "n/a"
     with pytest.raises(M.ModelError, match="ripple_5mhz_gain"):
         M.params_for(b, "tt")
+
+
+@pytest.mark.skipif(not (shutil.which("ngspice") and shutil.which("patch")), reason="needs ngspice and patch")
+def test_planted_filter_fault_raises_the_peaking(tmp_path, monkeypatch):
+    """tests/faults/model_lpf_r1_decade.patch, applied to a copy of blocks/lpf.spice: the
+    loop linearised at the made-up corner's lock point peaks above 2 dB, and not without it."""
+    (tmp_path / "blocks").mkdir()
+    shutil.copy(ROOT / "blocks/lpf.spice", tmp_path / "blocks/lpf.spice")
+    r = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults/model_lpf_r1_decade.patch")],
+                       cwd=tmp_path, capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+    p = M.params_for(blocks_case(), "tt")
+    f_out, _ = M.tuning.target(0.58)
+    band, v = M.nearest_band(p, f_out)
+    peak = {}
+    for tag, path in (("design", ROOT / "blocks/lpf.spice"), ("fault", tmp_path / "blocks/lpf.spice")):
+        text = path.read_text()
+        monkeypatch.setattr(M, "lpf_subckt", lambda text=text: re.search(r"(?ims)^\.subckt\s+lpf\s.*?^\.ends[^\n]*", text)[0])
+        filt = M.filter_ac(p, "tt", tmp_path / f"ac_{tag}")
+        peak[tag] = M.loop_figures(p, filt, 0.58, band, v)["peaking_db"]
+    assert peak["design"] < 2.0 < peak["fault"]
