@@ -81,6 +81,18 @@ Attempts (a rail of about 1.0 V is what 0.1 V of dropout leaves):
    at 10 and 18 um) did not bring it back, nor did removing the duty
    corrector.
 
+5. What the front needs at ss (125 C, 1.14 V), on an ideal source as vr:
+   attempt 4's front (with the PMOS gate's level held by a clamp PMOS to
+   the bias diode and 210 kohm to VDD instead of the resistor to vb) gives
+   no clock at 1.04 V, and at 1.10 V a clock at 3.41 GHz only. A
+   four-inversion front (one pre-driver, 14/30.8 um, into both driver
+   gates) on 1.04 V: no clock, its output reaches 0.35 V. A six-inversion
+   front with fan-out at most 2 (3, 4, 7, 14 um NMOS, then 10 and 18 um
+   pre-drivers) on 1.04 V: a clock at 3.41 GHz (fall slope -95 ps/V, the
+   chain marginal), none at 3.54 GHz, where the third stage reaches only
+   0.79 V and the signal dies by the pre-drivers; the same with P/N 2.2
+   instead of 1.6: no clock.
+
 Status after the second round: unmet, the cell stays on VDD (227.6 ps/V
 at tt). The front on a 1.0 V rail is too slow at ss 125 C with these
 sizes, and larger stages cost current that the buffer does not have
