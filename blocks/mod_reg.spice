@@ -6,37 +6,37 @@ XR0A  r0x  REF   r0a  VREG sg13_lv_pmos w=0.8u l=0.13u ng=1   $ stage 1 clock p 
 XR0B  r0a  D0    VREG VREG sg13_lv_pmos w=0.8u l=0.13u ng=1   $ stage 1 data p (off at D = 1.2 V)
 XR0C  r0x  D0    VSS  VSS  sg13_lv_nmos w=0.4u l=0.13u ng=1   $ stage 1 data n
 XR0D  r0y  REF   VREG VREG sg13_lv_pmos w=0.8u l=0.13u ng=1   $ precharge
-XR0E  r0y  r0x   r0b  VSS  sg13_lv_nmos w=1.5u l=0.13u ng=1   $ evaluate stack: 1.5u, first of the 3 stages of clock-to-out
-XR0F  r0b  REF   VSS  VSS  sg13_lv_nmos w=1.5u l=0.13u ng=1   $ clocked foot
-XR0G  r0qb r0y   VREG VREG sg13_lv_pmos w=1.5u l=0.13u ng=1   $ stage 3 p, second stage of clock-to-out
+XR0E  r0y  r0x   r0b  VSS  sg13_lv_nmos w=2.5u l=0.13u ng=2   $ evaluate stack, first of the 3 stages of clock-to-out (budget 0.2 ns at ss)
+XR0F  r0b  REF   VSS  VSS  sg13_lv_nmos w=2.5u l=0.13u ng=2   $ clocked foot, as wide as the stack
+XR0G  r0qb r0y   VREG VREG sg13_lv_pmos w=2.5u l=0.13u ng=2   $ stage 3 p: the slow edge (output falling) rises here
 XR0H  r0qb r0y   r0c  VSS  sg13_lv_nmos w=1.2u l=0.13u ng=1   $ stage 3 n stack
 XR0I  r0c  REF   VSS  VSS  sg13_lv_nmos w=1.2u l=0.13u ng=1   $ clocked foot
-XR0J  r1_0 r0qb  VREG VREG sg13_lv_pmos w=1u l=0.13u ng=1     $ output: drives one rank-2 input (~1.5 fF)
-XR0K  r1_0 r0qb  VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1   $ balanced with the p
+XR0J  r1_0 r0qb  VREG VREG sg13_lv_pmos w=0.8u l=0.13u ng=1   $ output p: its edge is the fast one, kept light on the stage-3 node
+XR0K  r1_0 r0qb  VSS  VSS  sg13_lv_nmos w=1.5u l=0.13u ng=2   $ output n: the falling output is the slow edge
 * rank 1 bit 1: TSPC on REF, D1 (1.2 V) -> r1_1
 XR1A  r1x  REF   r1a  VREG sg13_lv_pmos w=0.8u l=0.13u ng=1   $ stage 1 clock p next to r1x; D has most of a REF period: small
 XR1B  r1a  D1    VREG VREG sg13_lv_pmos w=0.8u l=0.13u ng=1   $ stage 1 data p (off at D = 1.2 V)
 XR1C  r1x  D1    VSS  VSS  sg13_lv_nmos w=0.4u l=0.13u ng=1   $ stage 1 data n
 XR1D  r1y  REF   VREG VREG sg13_lv_pmos w=0.8u l=0.13u ng=1   $ precharge
-XR1E  r1y  r1x   r1b  VSS  sg13_lv_nmos w=1.5u l=0.13u ng=1   $ evaluate stack: 1.5u, first of the 3 stages of clock-to-out
-XR1F  r1b  REF   VSS  VSS  sg13_lv_nmos w=1.5u l=0.13u ng=1   $ clocked foot
-XR1G  r1qb r1y   VREG VREG sg13_lv_pmos w=1.5u l=0.13u ng=1   $ stage 3 p, second stage of clock-to-out
+XR1E  r1y  r1x   r1b  VSS  sg13_lv_nmos w=2.5u l=0.13u ng=2   $ evaluate stack, first of the 3 stages of clock-to-out (budget 0.2 ns at ss)
+XR1F  r1b  REF   VSS  VSS  sg13_lv_nmos w=2.5u l=0.13u ng=2   $ clocked foot, as wide as the stack
+XR1G  r1qb r1y   VREG VREG sg13_lv_pmos w=2.5u l=0.13u ng=2   $ stage 3 p: the slow edge (output falling) rises here
 XR1H  r1qb r1y   r1c  VSS  sg13_lv_nmos w=1.2u l=0.13u ng=1   $ stage 3 n stack
 XR1I  r1c  REF   VSS  VSS  sg13_lv_nmos w=1.2u l=0.13u ng=1   $ clocked foot
-XR1J  r1_1 r1qb  VREG VREG sg13_lv_pmos w=1u l=0.13u ng=1     $ output: drives one rank-2 input (~1.5 fF)
-XR1K  r1_1 r1qb  VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1   $ balanced with the p
+XR1J  r1_1 r1qb  VREG VREG sg13_lv_pmos w=0.8u l=0.13u ng=1   $ output p: its edge is the fast one, kept light on the stage-3 node
+XR1K  r1_1 r1qb  VSS  VSS  sg13_lv_nmos w=1.5u l=0.13u ng=2   $ output n: the falling output is the slow edge
 * rank 1 bit 2: TSPC on REF, D2 (1.2 V) -> r1_2
 XR2A  r2x  REF   r2a  VREG sg13_lv_pmos w=0.8u l=0.13u ng=1   $ stage 1 clock p next to r2x; D has most of a REF period: small
 XR2B  r2a  D2    VREG VREG sg13_lv_pmos w=0.8u l=0.13u ng=1   $ stage 1 data p (off at D = 1.2 V)
 XR2C  r2x  D2    VSS  VSS  sg13_lv_nmos w=0.4u l=0.13u ng=1   $ stage 1 data n
 XR2D  r2y  REF   VREG VREG sg13_lv_pmos w=0.8u l=0.13u ng=1   $ precharge
-XR2E  r2y  r2x   r2b  VSS  sg13_lv_nmos w=1.5u l=0.13u ng=1   $ evaluate stack: 1.5u, first of the 3 stages of clock-to-out
-XR2F  r2b  REF   VSS  VSS  sg13_lv_nmos w=1.5u l=0.13u ng=1   $ clocked foot
-XR2G  r2qb r2y   VREG VREG sg13_lv_pmos w=1.5u l=0.13u ng=1   $ stage 3 p, second stage of clock-to-out
+XR2E  r2y  r2x   r2b  VSS  sg13_lv_nmos w=2.5u l=0.13u ng=2   $ evaluate stack, first of the 3 stages of clock-to-out (budget 0.2 ns at ss)
+XR2F  r2b  REF   VSS  VSS  sg13_lv_nmos w=2.5u l=0.13u ng=2   $ clocked foot, as wide as the stack
+XR2G  r2qb r2y   VREG VREG sg13_lv_pmos w=2.5u l=0.13u ng=2   $ stage 3 p: the slow edge (output falling) rises here
 XR2H  r2qb r2y   r2c  VSS  sg13_lv_nmos w=1.2u l=0.13u ng=1   $ stage 3 n stack
 XR2I  r2c  REF   VSS  VSS  sg13_lv_nmos w=1.2u l=0.13u ng=1   $ clocked foot
-XR2J  r1_2 r2qb  VREG VREG sg13_lv_pmos w=1u l=0.13u ng=1     $ output: drives one rank-2 input (~1.5 fF)
-XR2K  r1_2 r2qb  VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1   $ balanced with the p
+XR2J  r1_2 r2qb  VREG VREG sg13_lv_pmos w=0.8u l=0.13u ng=1   $ output p: its edge is the fast one, kept light on the stage-3 node
+XR2K  r1_2 r2qb  VSS  VSS  sg13_lv_nmos w=1.5u l=0.13u ng=2   $ output n: the falling output is the slow edge
 * rank 2 clock: ckn = /DIVCK, ckp = DIVCK buffered
 XCA ckn DIVCK VSS  VSS  sg13_lv_nmos w=0.6u l=0.13u ng=1  $ drives 6 clocked-inverter gates + ckp
 XCB ckn DIVCK VREG VREG sg13_lv_pmos w=1.2u l=0.13u ng=1  $ 2x n

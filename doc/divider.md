@@ -13,17 +13,18 @@ parents:
 
 ## How it works
 
-ckgate. GATE (1.2 V, REF domain, asynchronous to CK) enters at VREG through
-an inverter, then two latches: latch 1, open while CK is high (clocked by ckp,
-two inverters after CK), takes GATE; latch 2, open while CK is low, takes latch
-1's node straight in (so no clock overlap passes data) and, through its loop
-inverter en, feeds a NAND with CK and an output inverter. en changes only
-while CK is low, so CKG passes whole CK high phases or none. A GATE edge near
-the end of a CK high phase can leave latch 1 undecided; it then has the CK low
-phase, less latch 2's and en's delays (about 100 ps at 2.0 GHz at ss), to
-settle, with a keeper as strong as its input stage. The window opens and
-shuts one CK period after GATE; the band search reads S before and after a
-window, so its count does not depend on where the window starts.
+ckgate. GATE (1.2 V, REF domain, asynchronous to CK) goes through three
+latches at VREG, open while CK is low, high and low, each taken straight from
+the one before (a clocked inverter into a clocked inverter, so no clock
+overlap passes data); the first two are clocked by ckn and ckp (one and two
+inverters after CK), the last by CK and ckn. The last latch's loop inverter en
+feeds a NAND with CK and an output inverter. en changes only while CK is low,
+so CKG passes whole CK high phases or none. A GATE edge at CK rising can
+leave the first latch undecided; it has the CK high phase to settle (keeper
+as strong as its input stage) before the second shuts, and the second has
+the CK low phase before the AND opens. The window opens and shuts one to two
+CK periods after GATE; the band search reads S before and after a window,
+so its count does not depend on where the window starts.
 
 tspc_div23 (Vaucher's cell in two TSPC flops on CKIN): the state Q (CKOUT) and
 the end-of-cycle flag M (MODOUT), next-state logic merged into each flop's
@@ -108,6 +109,11 @@ logic input over 20 fF.
   judged_periods_7/93, lag_7/93, div_phase_min_pct_7, div_phase_max_pct_93,
   placement_error_pct, rank1_tcq_ps (REF at VDD/2 to rank 1's bit 0 at
   VREG/2). To place at a corner: tdck += (target - printed phase) x T.
+- benches/rank1.sp: mod_reg alone, REF and C from logic inverter pairs,
+  DIVCK from retime's QD stage 3 ns after REF, P into the cells' P inverters.
+  Prints rank1_edges, rank2_edges, rank1_tcq_max_ps (REF at VDD/2 to a rank-1
+  output at VREG/2, worst edge of three bits over five cycles),
+  rank2_tcq_max_ps (DIVCK to P, worst edge).
 - benches/lshift.sp: twelve 0.5 ns pulses at 4.2 ns spacing from retime's DIV
   driver stage. Prints pulses_in, pulses_out, missed_pulses, in_width_ps,
   out_width_ps, out_width_min_ps, tpd_ps (rising), tpd_fall_ps.

@@ -1,4 +1,4 @@
-# ckgate: runt pulses at ff when GATE changed late in CK's low phase
+# ckgate: runt pulses when GATE changed near a CK edge
 
 Seen: the ckgate bench at ff (`python3 benches/deslo.py deck benches/ckgate.sp
 --corner ff`, CK 1.77 GHz) counted 82 CKG pulses for 80, 2 of them runts;
@@ -8,21 +8,33 @@ keeper then pulled it back up slowly, and CKG passed a late, 215 ps wide
 pulse (the bench wants 0.8 of CK's 282 ps high time).
 
 Cause: GATE comes from the REF domain, asynchronous to CK, but went into a
-single latch (open while CK low) that fed the AND directly: a GATE edge
-anywhere near the end of CK's low phase left the latch short of a level when
-the AND opened. The latch was minimum size and drove the AND's 2.5 um of gate
-itself, so its "aperture" was about 0.15 ns wide, and nothing gave it time to
-resolve. Which corner showed it depended only on where the bench's eight
-GATE phases fell.
+single latch (open while CK low) that fed the AND directly: a GATE edge near
+the end of CK's low phase left the latch short of a level when the AND
+opened. The latch was minimum size and drove the AND's 2.5 um of gate
+itself, so its aperture was about 0.15 ns wide, and nothing gave it time to
+resolve. Which corner showed it depended only on where the bench's eight GATE
+phases fell.
 
-Fix: GATE is synchronised first. Latch 1 (open while CK is high, clocked by
-two inverters after CK) takes GATE and has the whole CK low phase, with a
-keeper as strong as its input stage, to settle; latch 2 (open while CK is
-low, taken straight from latch 1 so that no clock overlap passes data) and a
-buffer feed the AND. The gate then opens or shuts one CK period later, which
-the band search does not see (it reads S before and after a window). The
-bench now drives CK through the /2's predriver and driver, GATE through a
-logic inverter pair, runs at 2.0 GHz and puts GATE at sixteen phases of CK.
-Runs `python3 benches/deslo.py deck benches/ckgate.sp --corner tt|ss|ff`:
-0 runts, 0 stray, 0 missed at each; with thirty-two phases (a copy under
-build/run/divider/stress) 0 at ss and ff.
+Attempt 1: a latch open while CK is high (clocked two inverters after CK) in
+front of the CK-low latch, taken straight in (no race in the clock overlap),
+the AND fed through a loop inverter. Clean at tt, ss and ff at 2.0 GHz with
+sixteen and thirty-two GATE phases, but the crossing ss devices with bcs R,
+C and hbt (`--corner ss --res bcs --cap bcs --hbt bcs`) counted 2 runts:
+GATE fell in the middle of a CK high phase, the first latch (behind a slow
+GATE inverter at ss) got its node only to 0.2 V before it shut, and in the
+CK low phase its keeper and the next latch's kickback held it there, so the
+AND saw a half level. One latch of resolution had half a CK period, less
+two gate delays.
+
+Fix (attempt 2): three latches, open while CK is low, high, low, each taken
+straight from the one before, with GATE itself (1.2 V) into the first, no
+separate inverter; keepers of the first two as strong as their input stages.
+A GATE edge that leaves the first latch undecided at CK rising has the CK
+high phase to settle before the second shuts, and the second has the CK low
+phase before the AND opens. The window opens and shuts one to two CK
+periods after GATE; the band search reads S before and after a window, so
+its count does not depend on it. The bench now drives CK through the /2's
+predriver and driver and GATE through a logic inverter pair, runs at
+2.0 GHz and puts GATE at sixteen phases of CK.
+Runs `python3 benches/deslo.py deck benches/ckgate.sp --corner tt|ss|ff` and
+the crossing above: 0 runts, 0 stray, 0 missed at each.
