@@ -33,9 +33,9 @@ XMC2N CK CKB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ drives both comparators' 
 XMC2P CK CKB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1  $ p 2x n
 
 * hi: nmos strongarm, HPO2 against HPO1, evaluates while CK high
-XMHT HS CK VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1  $ tail: decides in ~1 ns at 3 mV in
-XMH1 HDP HPO2 HS VSS sg13_lv_nmos w=4u l=0.5u ng=1  $ 2 um2: its offset over the preamp's gain ~0.8 mV
-XMH2 HDN HPO1 HS VSS sg13_lv_nmos w=4u l=0.5u ng=1  $ as XMH1
+XMHT HS CK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ tail: decides in ~1 ns at 3 mV in
+XMH1 HDP HPO2 HS VSS sg13_lv_nmos w=2u l=0.5u ng=1  $ 1 um2: its offset over the preamp's gain ~1 mV; larger kicks VCTRL
+XMH2 HDN HPO1 HS VSS sg13_lv_nmos w=2u l=0.5u ng=1  $ as XMH1
 XMH3 HOP HON HDP VSS sg13_lv_nmos w=2u l=0.26u ng=1  $ cross-coupled n, 0.5 um2: its offset is the latch's share
 XMH4 HON HOP HDN VSS sg13_lv_nmos w=2u l=0.26u ng=1  $ as XMH3
 XMH5 HOP HON VDD VDD sg13_lv_pmos w=2u l=0.26u ng=1  $ cross-coupled p, 0.5 um2
@@ -63,9 +63,9 @@ XMHDN HQD HQ VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ dummy load: keeps the lat
 XMHDP HQD HQ VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1  $ as XMHOP
 
 * lo: pmos strongarm, LPO2 against LPO1, evaluates while CK high
-XMLT LS CKB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1  $ tail 4u p: the n tail's drive
-XML1 LDP LPO2 LS VDD sg13_lv_pmos w=4u l=0.5u ng=1  $ 2 um2: its offset over the preamp's gain ~0.5 mV
-XML2 LDN LPO1 LS VDD sg13_lv_pmos w=4u l=0.5u ng=1  $ as XML1
+XMLT LS CKB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1  $ tail 2u p: the n tail's drive
+XML1 LDP LPO2 LS VDD sg13_lv_pmos w=2u l=0.5u ng=1  $ 1 um2: its offset over the preamp's gain ~0.7 mV; larger kicks VCTRL
+XML2 LDN LPO1 LS VDD sg13_lv_pmos w=2u l=0.5u ng=1  $ as XML1
 XML3 LOP LON LDP VDD sg13_lv_pmos w=4u l=0.26u ng=1  $ cross-coupled p, 1 um2: its offset is the latch's share
 XML4 LON LOP LDN VDD sg13_lv_pmos w=4u l=0.26u ng=1  $ as XML3
 XML5 LOP LON VSS VSS sg13_lv_nmos w=1u l=0.26u ng=1  $ cross-coupled n, 0.26 um2

@@ -53,8 +53,11 @@ equal inverters before the SR latches, so the decision does not depend on the
 held state (see doc/failures/vwin-kickback-memory.md and
 vwin-latch-load-hysteresis.md). Input pairs are sized for offset: 6 um2
 (sigma about 2.3 mV for the n pair, 1.3 mV for the p pair from the kit's
-mismatch parameters); StrongARM pairs 1 um2, their offset divided by the
-preamp's gain. LO and HI are held between REF edges at 1.2 V levels.
+mismatch parameters); StrongARM input pairs 1 um2 and cross-coupled pairs at
+l = 0.26 um, their offset divided by the preamp's gain. Larger StrongARM
+input pairs cut the offset further but kick VCTRL harder
+(doc/failures/vwin-offset-kick.md). The input loads VCTRL with about
+40-46 fF (vwin bench, tt). LO and HI are held between REF edges at 1.2 V levels.
 
 ## Benches
 
@@ -89,10 +92,14 @@ carries the varactor's capacitance (a capacitor, cvar), the real vwin and
   ripple_27_mv, ripple_50_mv, ripple_73_mv and ripple_150m_mv (their worst).
   This is the reference-spur bench: the model takes ripple_150m_mv, or the
   value at its own lock point, with Kvco to ref_spur_dbc.
-- benches/vwin.sp: UP ramps through the filter across each threshold at
-  0.6 mV a REF cycle, up and down: lo_thresh_pct, hi_thresh_pct (mean of the
-  two trips), hyst_mv (worst of the two), kick_fc, kick_net_fc, kick_uv,
-  i_ua (VDD), i_vreg_ua, vwin_extra_edges.
+- benches/vwin.sp: UP ramps through the filter, +-12 mV about each threshold
+  at 0.6 mV a REF cycle, up and down, then 18 cycles flat (VCTRL lags UP by
+  about 16 cycles): lo_thresh_pct, hi_thresh_pct (mean of the two trips, read
+  on VCTRL), hyst_mv (worst of the two), kick_fc, kick_net_fc, kick_uv over
+  four cycles with UP flat, i_ua (VDD, the drivers and loads on their own
+  supply), i_vreg_ua, vwin_extra_edges; cin_27_ff, cin_50_ff, cin_73_ff, the
+  input's capacitance from the pin's current at 1 MHz with VCTRL at 27, 50
+  and 73 % of VREG.
 - benches/vwin_mismatch.sp: one sample; VCTRL stepped by 0.5 mV a REF cycle
   from 25.5 % and from 71.5 % of VREG (an ideal source: the threshold is a
   static property); lo_thresh_pct, hi_thresh_pct (half a step below the
