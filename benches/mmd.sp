@@ -4,7 +4,7 @@ mmd bench - ckgate, mmd and retime at 2.0 GHz, the modulus changed every period 
 .param fck=2.0e9
 .param tck={1/fck}
 * first OUT edge on CK edge e0 from the start state below; P moves x CK periods after a CK edge at its source
-.param e0=7
+.param e0=6
 .param x=2.5
 VDD   vdd   0 {vdd}
 VREG  vreg  0 {vreg}
@@ -77,8 +77,8 @@ XCY0 ydiv 0 cparasitic c=20f
 XCY1 y0   0 cparasitic c=20f
 XCY2 y1   0 cparasitic c=20f
 XCY3 y2   0 cparasitic c=20f
-* start state: every cell Q = 0, M = 0
-.ic v(xmmd.xd0.qn)=1 v(xmmd.xd1.qn)=1 v(xmmd.xd2.qn)=1 v(xmmd.xd0.mn)=1 v(xmmd.xd1.mn)=1 v(xmmd.xd2.mn)=1
+* start state: every cell Q = 0, M = 0; the gate open
+.ic v(xmmd.xd0.qn)=1 v(xmmd.xd1.qn)=1 v(xmmd.xd2.qn)=1 v(xmmd.xd0.mn)=1 v(xmmd.xd1.mn)=1 v(xmmd.xd2.mn)=1 v(xg.ma)=1
 
 .option method=trap
 .tran {tck/50} {120*tck} 0 {tck/50}

@@ -88,7 +88,7 @@ logic input over 20 fF.
   lasts 0.8 of CK's high time and reaches 0.9 VREG. Prints ckg_pulses,
   runt_pulses, stray_pulses, missed_pulses, tpd_ck_to_ckg_ps.
 - benches/mmd.sp: ckgate + mmd + retime at 2.0 GHz (--set fck=... for
-  another), the cells started from Q = M = 0 (first OUT edge on CK edge 7),
+  another), the cells started from Q = M = 0 and the gate open (first OUT edge on CK edge 6),
   P changed two CK periods after each OUT edge, so the ten periods are
   11 8 15 8 9 14 10 13 11 12. Prints wrong_moduli (a missing period or a start
   on another CK edge counts), periods_checked, tpd_ck_to_out_ps (CK at the

@@ -38,3 +38,17 @@ predriver and driver and GATE through a logic inverter pair, runs at
 2.0 GHz and puts GATE at sixteen phases of CK.
 Runs `python3 benches/deslo.py deck benches/ckgate.sp --corner tt|ss|ff` and
 the crossing above: 0 runts, 0 stray, 0 missed at each.
+
+Crossing left open: ss devices at -40 C (`python3 benches/deslo.py deck
+benches/ckgate.sp --corner ss --temp -40`) counts 0 runts but 16 stray
+pulses at 2.0 GHz: the first pulse of every window starts 205-213 ps after
+its CK edge (the bench's bound is 200 ps; the others 158 ps), because the
+second latch and the third take their whole half periods at that crossing
+and en finishes rising just after CK rises. The pulse is whole (full height,
+0.8 of CK's high time), so the count is right, but the margin is gone.
+Attempt 3, the second and third latches and their clocks about twice as
+wide, made it 2 strays at ss -40 C but 4 at ss (more load on ckn and CK),
+and was not kept. Best figure: the design above, clean at tt, ss, ff and
+ss with bcs R/C; at ss -40 C 16 pulses 5-13 ps past the bound. The band
+search runs CK at up to about 1.85 GHz at ss, where each half period is
+20 ps longer; a bench at that frequency is not run yet.

@@ -15,8 +15,8 @@ from the DC operating point (no start state set), which differs by corner,
 so where the edges fell against the fixed P steps, and whether the last
 period fitted, depended on the corner.
 
-Fix: the bench sets the cells' start state (.ic), so the first OUT edge
-comes on the same CK edge at every corner (edge 7), and changes P every
+Fix: the bench sets the cells' start state and the gate's second latch (.ic), so the first OUT edge
+comes on the same CK edge at every corner (edge 6), and changes P every
 period, two CK periods after the edge that raised OUT (where mod_reg rank 2
 changes it), so that the ten periods 11 8 15 8 9 14 10 13 11 12 follow each
 other; a period that is missing counts as wrong, and so does a start on
