@@ -35,8 +35,10 @@ here (26 um / 64 um) acts like about 30 ohm.
 Supply. The whole chain is on VDD, so the delay moves about 230 ps per volt
 of VDD, against 40 ps/V. A front on a rail regulated inside the cell was
 built and measured in the second round (a flipped follower, the driver's
-PMOS gate ac-coupled and referred to VDD): 18-29 ps/V at tt and ff, but no
-clock at ss 125 C with the front at 1.04 V; it is not in the cell (failure
+PMOS gate ac-coupled and referred to VDD, the duty corrector on the
+pre-driver): 18-34 ps/V at tt and ff, but at ss 125 C the front at 1.04 V
+has no margin at 3.54 GHz and the rail cannot both stay stable and
+regulate at 80 mV of drop; it is not in the cell (failure
 note "outbuf: delay moves about 230 ps per volt of VDD", second round).
 
 Current. The spine alone takes 1.47 mA at 3.54 GHz from 1.26 V behind an

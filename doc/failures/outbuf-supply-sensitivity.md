@@ -93,14 +93,41 @@ Attempts (a rail of about 1.0 V is what 0.1 V of dropout leaves):
    0.79 V and the signal dies by the pre-drivers; the same with P/N 2.2
    instead of 1.6: no clock.
 
+6. The duty corrector sensing the pre-driver node gd against vr/2 (its
+   dividers moved from OUT and VDD to gd and vr, its pair's inputs
+   swapped for five inversions), six-inversion front (3, 4, 7, 14 um NMOS,
+   pre-drivers 10 and 18 um, P/N 1.6), driver 32/64 um. Cause found: with
+   the PMOS gate ac-coupled, a stalled chain leaves OUT floating near
+   VDD/2, where a corrector on OUT sees no error and keeps the stall; on
+   gd a stall reads as a rail. On an ideal 1.04 V rail at ss: a clock at
+   both frequencies, 15.7 ps/V, duty 50.4 %, rise/fall 93.8/90.5 ps. On
+   the real rail (attempt 4's, 5.4 pF): tt 25.4 ps/V, 94.4/91.6 ps,
+   3.50 mA; ff 34.3 ps/V, 94.3/91.6 ps, 3.66 mA; ss no clock, the rail
+   relaxing with the chain.
+7. The rail's loop: the pass device mirrors the diode at x with ratio N,
+   so its gain is N x gm(follower) / (load conductance), and the pole at x
+   falls as 1/N (the diode's current is the load's over N, into the pass
+   device's gate). With N = 133 and 5.4 pF it rings near dropout at ss;
+   with N = 20 and 20 pF it is stable at ss but regulates 0.25-0.44 V/V
+   (140-200 ps/V at ss; 55 at tt, 49 at ff; 3.9-4.2 mA). N = 133 with
+   20 pF and the corrector's tail cut to 0.75 uA (its 2.5 uA made a 15 ns
+   limit cycle through the high-gain chain): stable, ss runs at 3.41 GHz
+   (66 ps/V: the pass device near triode at 80 mV drop), not at 3.54 GHz,
+   where a stall drops the load by 1 mA, the rail rises 40 mV, the input
+   inverter's trip point moves while its self-bias lags, and the chain
+   stalls again on the way back. On an ideal rail the front runs at ss
+   down to 1.00 V at both frequencies only at the sizes of attempt 6.
+
 Status after the second round: unmet, the cell stays on VDD (227.6 ps/V
 at tt). The front on a 1.0 V rail is too slow at ss 125 C with these
 sizes, and larger stages cost current that the buffer does not have
-(the note on the 90 ps edge at FAR). What would close it: a rail regulator with a fast
-local loop (the flipped follower of attempt 4 settles and regulates) and a
-front that keeps full swing at 1.0 V and 125 C, which at fan-out 2.5 means
-about a third more width in stages 2-4 than the 1.2 V chain, or a
-supply decision for the buffer (a clock tree on its own regulated rail).
+(the note on the 90 ps edge at FAR). What would close it: a rail whose load regulation
+holds within about 10 mV for the front's 1 mA steps and whose line
+regulation stays under 0.06 V/V at 80 mV of drop (a pass device in
+saturation there: about 1000 um at 1.5 mA, with a loop that stays stable
+with that gate), the corrector on gd with a small gain, and a front with
+margin at ss down to 1.0 V; or a supply decision for the buffer (a clock
+tree on its own regulated rail).
 
 Attempt 4's rail and driver, for the next try (the front on vr: input
 3/6.6 um, stages 4/8.8, 10/22, then 8/17.6 um into gd and 14/30.8 um into
