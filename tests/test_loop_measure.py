@@ -53,6 +53,18 @@ def test_garbled_corrections_fail(a, b):
         tloop.step_error_pct(a, b)
 
 
+def test_planted_kvco_scaled_fails_model_match():
+    """The model's own step responses at tt, with the fitted Kvco and with it scaled by 0.7
+    (tests/cases/loop_model_step_tt.json, written by tests/cases/loop_model_step.py): the
+    scaled one reads above the row's 20 %, the fitted one against itself reads 0."""
+    case = json.loads((CASES / "loop_model_step_tt.json").read_text())
+    fitted = np.array(case["corrections_hz"]["kvco_x1.0"])
+    scaled = np.array(case["corrections_hz"]["kvco_x0.7"])
+    assert len(fitted) == 10 and len(scaled) == 10
+    assert tloop.step_error_pct(fitted, fitted) == 0.0
+    assert tloop.step_error_pct(scaled, fitted) > 20.0
+
+
 # the corrections from CK's edges
 
 def test_cycle_frequency_from_ck_edges():

@@ -12,5 +12,9 @@ builds from the loop's two halves solved alone; at ff (-40 C) that start,
 or the bias core's second state (the note on the bias core latched with PG near VSS), is suspect. Not
 yet run: the halves' own points at ff against the whole deck's.
 
-Fix: none yet; the row lock at ff stands on the pending list with this
-reason. The typical corner is not affected (lock drift 0.79 deg at tt).
+Fix: the loop bench no longer solves the whole loop's DC point: it starts
+from initial conditions (the note on the loop's start without an operating
+point), and the only operating point it solves is the bias and regulator's
+alone at the loop's load (benches/loop_supply.sp), as the regulator's bench
+does. Whether that point is found at ff is not yet run here; the bias cell
+itself is being mended separately.
