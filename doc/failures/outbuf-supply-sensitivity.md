@@ -80,7 +80,6 @@ Attempts (a rail of about 1.0 V is what 0.1 V of dropout leaves):
    (NMOS 5 and 14 um, 6 and 16 um; also 5 and 14 um with the pre-drivers
    at 10 and 18 um) did not bring it back, nor did removing the duty
    corrector.
-
 5. What the front needs at ss (125 C, 1.14 V), on an ideal source as vr:
    attempt 4's front (with the PMOS gate's level held by a clamp PMOS to
    the bias diode and 210 kohm to VDD instead of the resistor to vb) gives
@@ -92,7 +91,6 @@ Attempts (a rail of about 1.0 V is what 0.1 V of dropout leaves):
    chain marginal), none at 3.54 GHz, where the third stage reaches only
    0.79 V and the signal dies by the pre-drivers; the same with P/N 2.2
    instead of 1.6: no clock.
-
 6. The duty corrector sensing the pre-driver node gd against vr/2 (its
    dividers moved from OUT and VDD to gd and vr, its pair's inputs
    swapped for five inversions), six-inversion front (3, 4, 7, 14 um NMOS,
@@ -117,6 +115,11 @@ Attempts (a rail of about 1.0 V is what 0.1 V of dropout leaves):
    inverter's trip point moves while its self-bias lags, and the chain
    stalls again on the way back. On an ideal rail the front runs at ss
    down to 1.00 V at both frequencies only at the sizes of attempt 6.
+8. Attempt 7's rail with only the stages up to the fourth on vr and one
+   pre-driver (14/32.2 um) on VDD driving both driver gates directly (no
+   MIM), the corrector on its output against VDD/2: tt runs, but 111 ps/V
+   on the fall and duty 42.6 %: a stage on VDD fed from vr switches at a
+   level that moves with VDD.
 
 Status after the second round: unmet, the cell stays on VDD (227.6 ps/V
 at tt). The front on a 1.0 V rail is too slow at ss 125 C with these
