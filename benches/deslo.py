@@ -35,13 +35,29 @@ def cmd_model(corner, fcw, plot=None):
 def lock_model(corner, base, fits, band, vlock, vreg, fcw, cvctrl, pfd, dstep):
     """The model's settle from a 30 degree error, then its lock and step, started from the
     settled lock, as runs of the behavioural loop; model/run.py's settle and phase_step take
-    their place once that model is committed."""
+    their place once the loop bench can feed that model."""
     s = behavioural.settle(corner, base, fits, band, vlock, vreg, fcw, cvctrl, pfd)
-    m = behavioural.lock_step(corner, base, fits, band, vreg, fcw, cvctrl, pfd, s, K_LEAD,
+    k_lead = lead_cycles(fcw, s["ep_final"])
+    m = behavioural.lock_step(corner, base, fits, band, vreg, fcw, cvctrl, pfd, s, k_lead,
                               tloop.LOCK_CYCLES, tloop.K_STEP, tloop.STEP_CYCLES, dstep)
     m.update({k: s[k] for k in ("settle_1deg_us", "start_deg", "residual_deg", "e_lock", "deg", "tref",
                                 "vctrl_mean", "ep_final")})
+    m["k_lead"] = k_lead
     return m
+
+
+def lead_cycles(fcw, ep_lock):
+    """The model's cycles from its settled lock to the transistor run's start: the first from
+    K_LEAD on whose divider edge after REF edge 1 falls at 15-65 % of T (the modulator's
+    excursion moves it), so that REF's first edge fits between the hold and that edge."""
+    f_out, _ = target(fcw)
+    for k in range(K_LEAD, K_LEAD + 64):
+        P = behavioural.SEQ_START + k + tloop.LATENCY
+        xc, _ = behavioural.excursion(fcw, P - 2, 1)
+        e1 = (ep_lock + xc[0] / f_out) / T_REF
+        if 0.15 <= e1 <= 0.65:
+            return k
+    raise BenchError(f"no start within 64 cycles puts the divider edge at 15-65 % of T (lock error {ep_lock / T_REF:.1%})")
 
 
 K_LEAD = 40        # the model's REF periods from its settled lock to the transistor run's start

@@ -231,3 +231,15 @@ def test_hold_is_whole_ck_periods(period):
     th = tloop.hold_time(period)
     assert th >= tloop.HOLD and th < tloop.HOLD + period
     assert abs(th / period - round(th / period)) < 1e-9
+
+
+@pytest.mark.parametrize("fcw", [0.368, 0.5, 0.58, 0.625, 0.75, 0.789])
+@pytest.mark.parametrize("duty", [0.33, 0.5, 0.67])
+def test_start_cycle_puts_the_first_divider_edge_inside(fcw, duty):
+    import deslo
+    import settle
+    k = deslo.lead_cycles(fcw, duty * T_REF)
+    P = settle.SEQ_START + k + tloop.LATENCY
+    xc, _ = settle.excursion(fcw, P - 2, 1)
+    e1 = duty + xc[0] / target(fcw)[0] / T_REF
+    assert 0.15 <= e1 <= 0.65 and k >= deslo.K_LEAD
