@@ -25,23 +25,23 @@ XMG3 G2B P VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ NOR pull-down
 XMG4 G2B ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ NOR pull-down
 
 * bandgap core: PMOS mirror (gate PG), pnp 1 : 8, R0, R1, R3
-XM1 A PG VDD VDD sg13_lv_pmos w=4u l=2u ng=1 m=5  $ branch A, 10 uA; 2 um for matching, Vov 0.18 V leaves VSD margin at VDD 1.14 V
-XM2 B PG VDD VDD sg13_lv_pmos w=4u l=2u ng=1 m=5  $ branch B, 10 uA
-XM3 VR PG VDD VDD sg13_lv_pmos w=4u l=2u ng=1 m=5  $ output branch: VREF_RAW = I R3
-XM5 NBI PG VDD VDD sg13_lv_pmos w=4u l=2u ng=1 m=5  $ 10 uA to the IB mirror diode
+XM1 A PG VDD VDD sg13_lv_pmos w=4u l=2u ng=1 m=10  $ branch A, 10 uA; 2 um for matching; 40 um wide, Vov about 0.12 V: saturated at VDD 1.12 V with VBE 0.87 V (ff, -40 C)
+XM2 B PG VDD VDD sg13_lv_pmos w=4u l=2u ng=1 m=10  $ branch B, 10 uA
+XM3 VR PG VDD VDD sg13_lv_pmos w=4u l=2u ng=1 m=10  $ output branch: VREF_RAW = I R3
+XM5 NBI PG VDD VDD sg13_lv_pmos w=4u l=2u ng=1 m=10  $ 10 uA to the IB mirror diode
 XQA VSS VSS A pnpMPA a=2p p=6u  $ unit substrate pnp, about 4 uA
 XQB VSS VSS QE pnpMPA a=2p p=6u m=8  $ 8 units: dVBE = VT ln 8 = 54 mV at 27 C
 XR0 B QE VSS rppd w=0.5u l=32u  $ R0 about 16.6 kohm: PTAT part, dVBE / R0 = 3.3 uA; set for VREF flat within +-0.4 % over -40..125 C (tt)
 XR1A A VSS VSS rppd w=0.5u l=236u  $ R1 about 123 kohm: CTAT part VBE / R1; R1/R0 = 8.4 for zero TC
 XR1B B VSS VSS rppd w=0.5u l=236u  $ R1 matched to XR1A
-XR3 VR VSS VSS rppd w=0.5u l=178u  $ R3 about 91.6 kohm: VREF_RAW = 0.9 V at 9.8 uA
+XR3 VR VSS VSS rppd w=0.5u l=182.3u  $ R3 about 93.8 kohm: VREF_RAW = 0.9 V at 9.6 uA
 XCPG PG VDD cap_cmim w=30u l=30u  $ 1.35 pF on PG to VDD: dominant pole of the core loop, PG rides VDD
 
 * core amplifier: holds VA = VB; NMOS pair (inputs at VBE 0.6-0.9 V)
 XMOA PG A T VSS sg13_lv_nmos w=8u l=1u ng=2  $ inverting input (A); 1 um long for low flicker
 XMOB D B T VSS sg13_lv_nmos w=8u l=1u ng=2  $ non-inverting input (B)
-XMOC D D VDD VDD sg13_lv_pmos w=2u l=2u ng=1  $ mirror load (diode side)
-XMOD PG D VDD VDD sg13_lv_pmos w=2u l=2u ng=1  $ mirror load (output side, drives PG)
+XMOC D D VDD VDD sg13_lv_pmos w=8u l=2u ng=1  $ mirror load (diode side); 8/2 um: the core mirror's current density, so PG sits where the load's drains match (no systematic offset)
+XMOD PG D VDD VDD sg13_lv_pmos w=8u l=2u ng=1  $ mirror load (output side, drives PG)
 XMOT T NB VSS VSS sg13_lv_nmos w=2u l=2u ng=1           $ tail 4 uA, mirror of XMND
 XMNS NR ENB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1       $ EN low: no current in XRNB
 XRNB NR NB VSS rhigh w=0.5u l=64u                        $ 190 kohm: tail bias independent of PG (a PG-fed tail latched)
@@ -51,7 +51,7 @@ XMND NB NB VSS VSS sg13_lv_nmos w=2u l=2u ng=1           $ tail diode, about 4 u
 XMSP SU ENB VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1  $ weak pull-up (about 0.1 uA) while EN is high
 XMSN SU VR VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1         $ core running (VREF_RAW up) -> SU low
 XMSE SU ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ EN low -> no start-up kick
-XMSU PG SU VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1  $ kick: sinks a few uA from PG until the core runs
+XMSU PG SU VSS VSS sg13_lv_nmos w=8u l=0.5u ng=1  $ kick: sinks tens of uA from PG until the core runs; 8 um for the doubled mirror gates at ss
 
 * enable: EN low turns everything off
 XMEP PG EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1  $ EN low: PG to VDD, core off

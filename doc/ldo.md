@@ -17,7 +17,10 @@ VREF. C_Z is a PMOS gate in inversion (2800 um2).
 ## bias
 
 A current-mode (Banba) bandgap on the kit's substrate pnp (pnpMPA, 1 : 8)
-makes I = VBE/R1 + dVBE/R0 (9.8 uA at tt) and VREF_RAW = I R3 = 0.90 V. VREF_RAW
+makes I = VBE/R1 + dVBE/R0 (9.6 uA at tt) and VREF_RAW = I R3 = 0.90 V. The
+core mirror (40/2 um devices, Vov about 0.12 V) stays saturated at VDD 1.12 V
+with VBE 0.87 V at -40 C; the core amplifier's loads run at the mirror's
+current density, so its inputs carry no systematic offset. VREF_RAW
 reaches VREF through a 300 kohm rhigh / 103 pF MIM low-pass (5 kHz). While a
 one-shot from EN is high (about 0.8 us at tt) a two-stage follower (40 + 400 uA,
 only in the pulse) charges VREF through a PMOS T-switch. The core current,
@@ -34,7 +37,8 @@ VDD pin) at 12 mA at dc (10 Hz), 1, 5, 10 MHz and the least over 10 Hz-10 MHz,
 at the corner's VDD (psrr_*_db) and at 1.12 V (psrr_vmin_*_db); pm_deg, the
 least phase margin at 0, 6, 12 mA and at 12 mA with 1.12 V (loop gain from an
 ac source in series with VREF); vreg_settle_us, EN_LDO to VREG within 1 % for
-good, 6 mA with the pulses, EN_BIAS 1 us earlier; the 5 MHz transfer from a
+good, 6 mA with the pulses, EN_BIAS 1 us earlier (the supply is then at 1.12 V,
+where the last loop-gain case leaves it); the 5 MHz transfer from a
 transient with 20 mV amplitude (40 mV peak-to-peak) at 5 MHz on the supply at
 the corner's VDD, 12 mA with the pulses: ripple_5mhz_gain (VREG's 5 MHz
 component over the VDD pin's, from a DFT over four periods),
@@ -46,21 +50,29 @@ benches/bias.sp: VDD through 0.5 ohm, EN from an inverter, VREF loaded by the
 regulator's two gates; vref_v, ib1_ua, ib2_ua, i_bias_ma, vref_settle_us (EN to
 VREF within 0.5 % for good).
 
-## Figures (a90a02f; python3 benches/deslo.py deck benches/ldo.sp --corner C, and bias.sp)
+## Figures (python3 benches/deslo.py deck benches/ldo.sp --corner C, and bias.sp)
+
+The cell of a90a02f with the bias of the third round (bias-supply-headroom.md).
 
 | figure | tt | ss | ff | budget |
 |---|---|---|---|---|
-| vreg_0ma_v | 1.0033 | 0.9994 | 1.0162 | 0.97-1.03 |
-| vreg_12ma_v | 0.9959 | 0.9777 | 1.0112 | 0.97-1.03 |
-| vreg_vmin_12ma_v (1.12 V) | 0.9811 | 0.9667 | 1.0363 | 0.97-1.03 |
-| psrr dc / 1 / 5 / 10 MHz, dB | 18.4 / 16.8 / 15.1 / 12.4 | 6.7 / 6.3 / 5.6 / 4.7 | 23.8 / 20.6 / 19.1 / 17.0 | >= 20 |
-| same at 1.12 V, dB | 11.7 / 6.9 / 6.3 / 5.3 | 3.8 / 4.0 / 3.6 / 3.7 | -2.1 / 3.8 / 3.5 / 3.2 | >= 20 |
-| ripple_5mhz_gain | 0.176 | 0.526 | 0.109 | <= 0.1 |
-| ripple_5mhz_vreg_mvpp | 7.06 | 21.0 | 4.38 | <= 4 |
-| noise 10k / 100k / 1M / 2M, nV/rtHz | 419 / 62 / 35 / 32 | 468 / 123 / 75 / 68 | 444 / 49 / 24 / 22 | <= 35 |
-| pm_deg | 52.4 | 34.8 | 33.2 | >= 45 |
-| vreg_settle_us | 0.81 | 0.84 | 1.00 | < 1.5 |
-| iq_ma | 0.184 | 0.157 | 0.216 | <= 0.2 |
-| vref_v | 0.9011 | 0.8958 | 0.9109 | 0.882-0.918 |
-| vref_settle_us | 0.54 | 0.76 | 0.45 | < 1 |
-| i_bias_ma | 0.049 | 0.044 | 0.057 | <= 0.15 |
+| vreg_0ma_v | 1.0012 | 0.9969 | 1.0174 | 0.97-1.03 |
+| vreg_12ma_v | 0.9936 | 0.9757 | 1.0124 | 0.97-1.03 |
+| vreg_vmin_12ma_v (1.12 V) | 0.9781 | 0.9658 | 0.9990 | 0.97-1.03 |
+| psrr dc / 1 / 5 / 10 MHz, dB | 19.3 / 16.9 / 15.2 / 12.5 | 7.7 / 6.5 / 5.7 / 4.8 | 24.7 / 20.6 / 19.1 / 17.0 | >= 20 |
+| same at 1.12 V, dB | 8.6 / 7.4 / 6.8 / 5.6 | 4.5 / 4.1 / 3.7 / 3.7 | 13.3 / 10.9 / 10.1 / 9.1 | >= 20 |
+| ripple_5mhz_gain | 0.175 | 0.516 | 0.109 | <= 0.1 |
+| ripple_5mhz_vreg_mvpp | 7.00 | 20.6 | 4.38 | <= 4 |
+| noise 10k / 100k / 1M / 2M, nV/rtHz | 398 / 62 / 35 / 32 | 457 / 121 / 74 / 68 | 422 / 49 / 24 / 22 | <= 35 |
+| pm_deg | 52.1 | 34.8 | 33.1 | >= 45 |
+| vreg_settle_us | 0.80 | 0.82 | 0.62 | < 1.5 |
+| iq_ma | 0.183 | 0.156 | 0.216 | <= 0.2 |
+| vref_v | 0.8992 | 0.8937 | 0.9119 | 0.882-0.918 |
+| vref_settle_us | 0.55 | 0.75 | 0.38 | < 1 |
+| i_bias_ma | 0.048 | 0.043 | 0.056 | <= 0.15 |
+
+Crossings, bias.sp only (--corner ss --temp -40; ff --temp 125 --vdd 1.14;
+ss --res bcs --cap bcs --hbt bcs; ff --res wcs --cap wcs --hbt wcs): vref_v
+0.8970 / 0.9481 / 0.8990 / 0.9041 V; vref_settle_us 0.60 / none / none /
+0.54 us. The fast, hot crossing is 5.3 % high and two crossings do not settle
+(bias-supply-headroom.md).

@@ -28,3 +28,9 @@ regulator's noise at 10 kHz fell to 248 nV/rtHz (tt) and VREF's dc supply
 rejection rose from 23.6 to 32.7 dB, but VREF rose to 0.94-0.98 V below VDD
 1.16 V (the loads' headroom); with 16/4 um loads VREF sat 4 % low (the
 mirror's systematic offset). Unmet: 35 nV/rtHz from 10 kHz.
+
+Third round: a second pole in the regulator behind this filter (600 kohm and
+150-500 pF inside the ldo, shorted while the regulator is off) cut the output
+noise at 10 kHz to 154-181 nV/rtHz at tt, but its capacitor then loads VREF
+during this block's start-up pulse and VREF ended 7 % low or 5 % high at ss and
+1.12 V (ldo-amplifier-noise.md). Not kept; unmet.

@@ -27,3 +27,22 @@ output noise at 6 mA is 419 / 62 / 35 / 32 nV/rtHz at 10 k / 100 k / 1 M /
 2 MHz (tt), 468 / 123 / 75 / 68 (ss), 444 / 49 / 24 / 22 (ff) (benches/ldo.sp
 at each corner). Below 100 kHz the bias's VREF now dominates; above, the
 amplifier as before. Unmet.
+
+Third round: a second VREF pole inside the regulator (VREF through 600 kohm
+rhigh to the amplifier's input, thick-oxide MOS capacitor to VSS, a PMOS switch
+shorting the resistor while EN is low so that the node is at VREF when the
+regulator starts; the loop gain then read across the switch, the bench's own
+figure being meaningless behind the filter). With 500 pF (530 Hz) the output
+noise at 6 mA was 154 / 55 / 35 / 33 nV/rtHz at 10 k / 100 k / 1 M / 2 MHz at
+tt (419 / 62 / 35 / 32 without); with 150 pF (1.8 kHz) 172-181 / 63 / 35 / 32
+(tt), 316 / 117 / 67 / 60 (ss), 146 / 47 / 25 / 23 (ff). The remainder at
+10 kHz is the amplifier's output branch (XMP3, XMP4, XMN5, XMN6 lead the
+per-device .noise list) and its loads. Not kept: while EN is low the switch
+hangs the filter capacitor on VREF during the bias's start-up pulse; at ss and
+VDD 1.12 V the bias's follower then left VREF at 0.835 V (4 um switch: the
+node lagged and shared its charge) or 0.932-0.942 V (12-40 um switch: the
+follower overshot with the extra load), and VREG did not settle. A start-up
+buffer of its own in the regulator (a few hundred uA for 0.5 us into 150 pF)
+was not built. Unmet; best 154 / 55 / 35 / 33 nV/rtHz at tt (not committed),
+committed 398 / 62 / 35 / 32 (tt), 457 / 121 / 74 / 68 (ss), 422 / 49 / 24 / 22
+(ff) (`python3 benches/deslo.py deck benches/ldo.sp --corner C`).

@@ -46,3 +46,61 @@ density: 3-5 nF in the same 0.5 mm2) and a gate driver that reaches 0.3 V at
 ss, so the pass device stays out of triode; a replica-tracked feed-forward of
 VDD onto the gate (gate ripple 1 + gds/gm of VDD's) only if it can follow
 gds/gm from 1.12 to 1.26 V.
+
+Third round (figures from `python3 benches/deslo.py deck benches/ldo.sp --corner
+C`; variants of the cell were run through the same command with the variant in
+place of blocks/ldo.spice, in build/run/ldo2, not committed; "ldo alone" means
+the bias on its own clean supply, so that VREF carries no ripple):
+
+1. NMOS follower pass (drain on VDD, source on VREG, gate from a pumped rail):
+   the device alone at VDS 0.12 V and 12 mA (build/run/ldo2/npass, dc sweeps):
+   source conductance gm + gmb over gds is 327 / 25 mS at tt and 264 / 32 mS at
+   ss for 16000/0.5 um (gate 1.36 V), 255 / 42 mS at ss for 4000/0.13 um (gate
+   1.55 V): 15.7-22 dB with no loop at all. With the gate node dominant, the
+   loop's unity gain must stay under the follower's own no-load pole, (I / VT) /
+   C = 2.7 mS / 794 pF = 540 kHz (150 kHz with 2.8 nF), so above a few hundred
+   kHz the rejection at 1.12 V and ss is the device's 18-19 dB, and the gate's
+   Cgd to VDD (about 5 pF against 80 pF of Cgs for 16000/0.5 um) adds to it.
+   Not built: the charge pump and thick-oxide driver would not bring ss at
+   1.12 V to 20 dB without a load-tracking loop bandwidth.
+2. More output capacitance. Thin-oxide MOS (sg13_lv_nmos, gate on VREG):
+   12.5 pF per 1000 um2 (8.3 x the MIM) but 139 nA of gate current per
+   1000 um2 at 1.0 V (tt; 297 at ff -40 C, 69 at ss 125 C, build/run/ldo2/moscap):
+   8 nF would leak 89 uA at tt and 190 uA at ff, past the quiescent budget.
+   Thick-oxide MOS (sg13_hv_nmos): 4.1 pF per 1000 um2, no gate current; 2 nF
+   fit under the MIM (0.5 mm2). With it, a 5000 um pass, R_Z 16.5 kohm, C_Z
+   doubled twice (no-load margin) and the amplifier's tail at 30 uA, the ldo
+   alone gave dc / 1 / 5 / 10 MHz 27.1 / 18.4 / 17.2 / 14.7 dB at tt, 13.9 /
+   8.8 / 9.0 / 10.4 at ss, 31.1 / 22.1 / 21.1 / 18.7 at ff; margins 62 / 50 /
+   51 deg. The whole bench (bias included, and the second VREF pole of
+   ldo-amplifier-noise.md) at tt: 19.7 / 18.3 / 17.1 / 14.6 dB; 5 MHz transfer
+   0.141 (tt), 0.348 (ss), 0.089 (ff). Not kept: the four-fold lag capacitor
+   slowed the start-up preset (its 20 uA sink into 144 pF) and the 2.8 nF took
+   longer to charge; VREG did not settle to 1 % within 2.1 us at tt and ss
+   (the bench's start-up runs at 1.12 V: the last loop-gain case leaves the
+   supply there), nor, with the start-up part alone on the corner's supply, at
+   ss and ff.
+3. Gate drive range at ss: a 5000-6000 um pass and 4x wider output-mirror
+   NMOS (X reaches lower): VREG at 1.12 V, 12 mA rose from 0.969 to 0.980-0.985 V
+   at ss (ldo alone), but the 10 MHz rejection at tt fell from 12.3 to 11.0 dB:
+   the larger gate lags VDD more behind the 40 uA follower (gate pole about
+   50 MHz at 4000 um), and the output mirrors' systematic offset moved VREG by
+   +19 mV at ss. Not kept.
+
+Bias part (bias-supply-headroom.md): at ff (-40 C) VREF rose to 0.948 V at
+VDD 1.12 V, so VREG was 1.036 V there; with the bias fixed, the whole bench at
+ff and 1.12 V gives VREG 0.999 V and dc / 1 / 5 / 10 MHz 13.3 / 10.9 / 10.1 /
+9.1 dB (were -2.1 / 3.8 / 3.5 / 3.2).
+
+Still unmet after these attempts. Best figures, the committed cell with the
+fixed bias: corner VDD dc / 1 / 5 / 10 MHz 19.3 / 16.9 / 15.2 / 12.5 dB (tt),
+7.7 / 6.5 / 5.7 / 4.8 (ss), 24.7 / 20.6 / 19.1 / 17.0 (ff); at 1.12 V 8.6 /
+7.4 / 6.8 / 5.6 (tt), 4.5 / 4.1 / 3.7 / 3.7 (ss), 13.3 / 10.9 / 10.1 / 9.1
+(ff); 5 MHz transfer 0.175 / 0.516 / 0.109. The tt dc figure at 1.12 V fell
+from 11.7 to 8.6 dB: the old bias's VREF had a flat spot near 1.12-1.14 V at
+tt (0.8974, 0.8972 V), the new one a steady slope (VREF supply rejection about
+22 dB there). What would meet 20 dB near dropout with this pass is a loop
+transconductance of about ten times the pass device's gds (400-480 mS at ss,
+1.12 V) up to where 7.6 nF of output capacitance takes over at 10 MHz, with
+the gate following VDD to a few per cent at 10 MHz: neither fits the 0.2 mA
+quiescent budget with a 4000 um gate behind a 40 uA follower.

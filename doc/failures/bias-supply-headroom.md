@@ -1,0 +1,39 @@
+# bias: VREF left its band at 1.12 V and -40 C, and followed VDD at ss
+
+Seen: VREF over VDD 1.10-1.30 V at each corner, dc sweep of the bias alone
+(build/run/ldo2/bsweep, VREF loaded by the regulator's input device):
+- ff (-40 C): VREF 0.998 / 0.949 / 0.920 / 0.911 V at VDD 1.10 / 1.12 / 1.14 /
+  1.16 V; the loop bench at ff then gave VREG 1.036 V at 1.12 V and 12 mA
+  (vreg_vmin_12ma_v) and -2.1 dB of dc rejection there.
+- ss (125 C): VREF 0.892 / 0.896 / 0.907 V at 1.12 / 1.14 / 1.26 V: 0.19 V/V
+  (-14 dB) near 1.12 V.
+- the core amplifier's inputs sat 4-11 mV apart (A below B) at every corner.
+
+Cause: at -40 C the pnp emitters sit at VBE 0.87 V, so the 20/2 um mirror
+devices (Vov 0.18 V at 10 uA) had 0.25 V across them at VDD 1.12 V and left
+saturation; and the amplifier's 2/2 um loads ran at twice the mirror's current
+density, so PG sat away from the loads' matched point: a systematic offset
+(times the core's gain of 5.5) that grows as the mirror's Vsd shrinks.
+
+Fix: mirror devices 40/2 um (m=10: Vov about 0.12 V), amplifier loads 8/2 um
+(the mirror's current density: no systematic offset), R3 182.3 um (VREF back to
+0.90 V), start-up kick 8/0.5 um (the doubled PG gates at ss). The same sweep:
+ff VREF 0.905 / 0.906 / 0.908 V at 1.10 / 1.12 / 1.14 V; ss 0.892 / 0.894 /
+0.903 V at 1.12 / 1.14 / 1.26 V; supply rejection near 1.12 V 22 dB (tt),
+19 dB (ss), 25 dB (ff). benches/bias.sp (`python3 benches/deslo.py deck
+benches/bias.sp --corner C`): vref_v 0.8992 / 0.8937 / 0.9119 V, vref_settle_us
+0.55 / 0.75 / 0.38, i_bias_ma 0.048 / 0.043 / 0.056 at tt / ss / ff. The loop
+bench at ff and 1.12 V: VREG 0.999 V, dc rejection 13.3 dB.
+
+Still open (run with the same bench at the crossings, --corner ss --temp -40;
+--corner ff --temp 125 --vdd 1.14; --corner ss --res bcs --cap bcs --hbt bcs;
+--corner ff --res wcs --cap wcs --hbt wcs): vref_v 0.8970 / 0.9481 / 0.8990 /
+0.9041 V. Fast and hot, VREF is 5.3 % high (the cell before this fix: 0.9292 V,
+3.2 % high): the core amplifier's inputs sit 11 mV apart there (12 mV before).
+At ff, 125 C and ss with bcs R, C and hbt, VREF does not settle to 0.5 % within
+the bench's 4 us (no vref_settle_us; the cell before this fix failed the same
+two). Not fixed in this round. Tried without success: supplying the core
+amplifier's tail resistor from VREF_RAW instead of VDD took the supply
+rejection to 40 dB at tt but moved VREF to 0.68-0.72 V (the amplifier then
+runs starved); longer mirrors (4/4 um x 20, loads 8/2 or 8/4 um) gave the
+same slope as 40/2 um.
