@@ -5,11 +5,13 @@
 #                                  cycles all on transistors; prints the drift
 #   make model CORNER=tt           every block bench and the oscillator rows
 #   make test                      pytest, then signoff run signoff/deslo.toml
+#   make relock FCW=0.789          step the word across the range on the model at CORNER;
+#                                  prints the relock time
 #   make logic                     the control logic's bench and reset test (Icarus)
 #   make cosim                     compiles the modulator for ngspice's d_cosim
 #
-# Later work (relock, budget, layout, datasheet) is not built yet: those
-# targets say so and fail.
+# Later work (budget, layout, datasheet) is not built yet: those targets
+# say so and fail.
 
 CORNER ?= tt
 FCW    ?= 0.58
@@ -56,7 +58,12 @@ test:
 	@$(MAKE) --no-print-directory pytest
 	@$(MAKE) --no-print-directory signoff
 
-relock budget layout datasheet:
+# Bad input stops in model/run.py before anything runs.
+relock:
+	@$(MAKE) --no-print-directory args
+	$(PYTHON) model/run.py relock --corner $(CORNER) --fcw $(FCW)
+
+budget layout datasheet:
 	@echo "deslo: make $@ is not built yet (see signoff/pending)" >&2; exit 1
 
 clean:

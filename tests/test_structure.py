@@ -147,6 +147,8 @@ def make(*args):
     (["loop", "FCW=0.3679"], "outside 0.368-0.789"),
     (["loop", "FCW=abc"], "not a number"),
     (["model", "CORNER=ss1"], "unknown corner"),
+    (["relock", "FCW=0.9"], "outside 0.368-0.789"),
+    (["relock", "CORNER=nokit"], "unknown corner 'nokit'"),
 ])
 def test_bad_input_runs_nothing(args, says, tmp_path):
     before = set((ROOT / "build").glob("bench/*/*")) if (ROOT / "build").exists() else set()
@@ -158,7 +160,7 @@ def test_bad_input_runs_nothing(args, says, tmp_path):
     assert after == before, "a bad input made a run folder"
 
 
-@pytest.mark.parametrize("target", ["relock", "budget", "layout", "datasheet"])
+@pytest.mark.parametrize("target", ["budget", "layout", "datasheet"])
 def test_later_targets_say_not_built(target):
     r = make(target)
     assert r.returncode != 0 and "not built yet" in r.stderr
