@@ -26,7 +26,7 @@ XB5 vbp pb VREG VREG sg13_lv_pmos w=20u l=1u ng=10     ; reference copy into XRV
 XRV vbp VSS VSS rppd w=1u l=40u                        ; 10 kohm: vbp about 0.2 V, so the pmos pair saturates
 XCV vbp VSS cap_cmim w=14.2u l=14.2u                   ; 0.3 pF: quiet vbp, settles in 3 ns
 
-XCF TP TN cap_cmim w=18.3u l=18.3u                     ; fixed tank capacitance: band 0 at 3.62 GHz (tt, 50 %) with 2 nH
+XCF TP TN cap_cmim w=18.15u l=18.15u                   ; fixed tank capacitance: band 0 at 3.63 GHz (tt, 50 %) with 2 nH; the plan covers 3.41-3.54 GHz with ff devices and wcs mim
 
 * band bank: per bit TP-C-switch-C-TN; off, weak pull-ups hold the plates at VREG
 XC0P TP xp0 cap_cmim w=6u l=3.84u     ; bit 0: about 31 fF effective per side, a 0.78 % step at band 0

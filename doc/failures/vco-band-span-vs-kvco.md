@@ -25,7 +25,8 @@ kvco_min/max 76.6/134.3 MHz/V. Within the lock bands max/mean is at most
 **Later** (tail-fed core, bit 0 of about 31 fF a side, section l at 0.33
 VREG; `python3 benches/deslo.py deck benches/osc.sp --corner C --set
 vreg=1.0`): spans over 15-85 % are 1.89-2.20 % at tt, 1.72-2.02 % at ss and
-2.04-2.36 % at ff; the least overlap is 1.26 % at tt and 1.33 % at ff. At ss
+2.04-2.36 % at ff (commit dfea0f1); the least overlap is 1.26 % at tt and
+1.33 % at ff (both commits). At ss
 the grid reads 1.01 % between bands 7 and 8 (the step across the bench's two
 tanks, read 0.89 % where settled points give 0.75 %); the other ss overlaps
 are 1.04-1.26 %, bands 12-14 at 1.04-1.08 % against 1.1 %. Still unmet at

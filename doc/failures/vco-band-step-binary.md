@@ -1,8 +1,8 @@
 # vco: a binary bank cannot hold every step within 0.7-0.8 %
 
 Seen: `python3 benches/deslo.py deck benches/osc.sp --corner tt --set vreg=1.0`
-prints band_step_min_pct 0.62 and band_step_max_pct 0.77 (ss 0.65/0.89, ff
-0.51/0.80; the largest and smallest of these come from the step between the
+prints band_step_min_pct 0.63 and band_step_max_pct 0.78 (ss 0.66/0.89, ff
+0.52/0.81; the largest and smallest of these come from the step between the
 two tanks of the bench, see tank-osc-bench-schedule).
 
 Cause. The step from band B to B+1 is about 50 dC/C of the tank at band B.
@@ -15,8 +15,9 @@ eight of the fifteen steps are bit 0's.
 
 Attempts: bit 0 set for 0.78 % at band 0 (tt), bits 1-3 trimmed to the
 measured steps (lengths 3.84, 7.75, 15.56, 30.85 um at 6 um width). Best: tt
-0.62-0.77 %.
+0.63-0.78 %.
 
 Status: unmet as written; the architecture's window would need a non-binary
 bank (e.g. a bit 0 that shrinks as the code grows) or a 1.2x wider window
-(0.65-0.8 %). The upper limit, which guards the overlap, is held at tt and ff.
+(0.65-0.8 %). The upper limit, which guards the overlap, is held at tt (0.78 %); ff reads
+0.81 % at band 0.

@@ -40,5 +40,6 @@ Attempts:
 
 Measured after the fix, `python3 benches/deslo.py deck benches/osc.sp --corner
 C --set vreg=V` (startgain_min, the least over the 16 bands, VCTRL 15 %):
-ss at 0.97 V 2.25 (band 15), ss at 1.0 V 2.33, tt 2.56, ff 2.64. Every band
+ss at 0.97 V 2.26 (band 15), ss at 1.0 V 2.34, tt 2.54, ff 2.64; at the
+crossings (VREG 0.97 V) 2.10 (ss, -40 C) to 2.77 (ff, 125 C, 1.14 V). Every band
 tunes in order at ss, tt and ff; the vco draws 2.2-2.4 mA.

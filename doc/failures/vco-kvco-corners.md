@@ -6,9 +6,10 @@ range meets 3.41-3.54 GHz (kvco_lock_min/max_mhz_per_v, kvco_lock_maxmean):
 
 | corner | min | max | max/mean |
 |---|---|---|---|
-| tt | 75.7 | 121.1 | 1.20 |
-| ss | 85.4 | 113.0 | 1.11 |
-| ff | 63.2 | 134.1 | 1.26 |
+| tt | 76.2 | 122.0 | 1.18 |
+| ss | 82.2 | 110.1 | 1.09 |
+| ff | 63.6 | 139.3 | 1.26 |
+| ff, wcs R/C | 61.2 | 152.2 | 1.30 |
 
 The lowest slopes are at 25-35 % in the first band of each of the bench's
 two tanks (bands 0 and 8), where the grid is least settled; elsewhere the
