@@ -68,10 +68,11 @@ Bthr thr 0 V = v(u0) + 2*v(u1) + 4*v(u2) + 8*v(u3) + 16*v(u4) + 32*v(u5) + 64*v(
 + + 262144*v(u18) + 524288*v(u19)
 Bmmd mmd 0 V = 0.5*(1 + tanh((v(phg) - v(thr))/{wph}))
 Bdivp divp 0 V = 0.5*(1 + tanh((v(phg) - v(thr) - {off_r})/{wph}))
-* the MMD's count in the search (modulus 8), 0 outside it
-Bs0 s0 0 V = v(search)*md(md(floor(v(phg) - v(thr)), 8), 2)
-Bs1 s1 0 V = v(search)*md(floor(md(floor(v(phg) - v(thr)), 8)/2), 2)
-Bs2 s2 0 V = v(search)*floor(md(floor(v(phg) - v(thr)), 8)/4)
+* the MMD's count in the search (modulus 8), 0 outside it: the cells count down,
+* 2 -> 1 as phg reaches thr, so s = 1 - floor(phg - thr) modulo 8
+Bs0 s0 0 V = v(search)*md(md(1 - floor(v(phg) - v(thr)), 8), 2)
+Bs1 s1 0 V = v(search)*md(floor(md(1 - floor(v(phg) - v(thr)), 8)/2), 2)
+Bs2 s2 0 V = v(search)*floor(md(1 - floor(v(phg) - v(thr)), 8)/4)
 Adiv [mmd divp s2 s1 s0] [mmd_d divp_d s2_d s1_d s0_d] adc1
 
 * detector: UP set tset after REF, reset by the retimed edge; in the search REF/2

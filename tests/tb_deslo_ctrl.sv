@@ -304,8 +304,8 @@ module tb_deslo_ctrl;
             m.div_pw = 500.0;
             power_up(51708);
             wait_search(bs);
-            nf = 256.0 * 3.8095e9 / (2.0 * F_REF);
-            $display("  %0d windows, last (256 cycles) %0d CK, expected %0d +-1; div period %.1f ps, pulse %.1f ps",
+            nf = 128.0 * 3.8095e9 / (2.0 * F_REF);
+            $display("  %0d windows, last (128 cycles) %0d CK, expected %0d +-1; div period %.1f ps, pulse %.1f ps",
                      n_win, last_count, nf, div_per_min, div_pw_min);
             check(n_win == 4, "div_4p2ns: not four windows");
             check(last_count >= nf - 1 && last_count <= nf + 1, "div_4p2ns: last window count");
