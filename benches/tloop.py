@@ -276,7 +276,7 @@ def start(corner, base, fcw, band, vreg, vctrl, P, e1):
     f_vco = 2.0 / tank["period"]
     log = {"f_tank_ghz": f_vco / 1e9, "ck_rise_ps": tank["rise"] * 1e12, "peak_after_ck_ps": tank["delta"] * 1e12}
     tref_pre = 1.5e-9 + 0.5 * T_REF
-    for attempt in range(2):
+    for attempt in range(4):
         d, tdiv, tck, tref = div_run(corner, base, fcw, P, tank, vreg, vctrl, f"loop_div{attempt}", tref_pre)
         last = tref[PRE_CYCLES - 1]                 # REF edge 0 of the main run
         checked = tref[PRE_CYCLES - 3:PRE_CYCLES]   # its two edges before, and it
@@ -285,14 +285,15 @@ def start(corner, base, fcw, band, vreg, vctrl, P, e1):
         if np.isnan(e).any() or e.min() < 0.1 or e.max() > 0.9:
             # outside the hand-off window the moduli may land a period off: move REF, once
             good = e[~np.isnan(e)]
-            # later only (modulo T), so the checked periods stay clear of the power-up
+            # later only (modulo T), so the checked periods stay clear of the power-up; the
+            # power-up's first moduli move with REF, so the next run is checked again
             shift = ((float(np.mean(good)) - 0.5) * T_REF if len(good) else 0.5 * T_REF) % T_REF
             note(f"divider run {attempt}: divider edges at {np.round(e * 100, 1)} % of T; REF {shift * 1e9:.3f} ns later")
             tref_pre += shift
             continue
         break
     else:
-        raise BenchError(f"the divider run's edges stay outside 10-90 % of T: {np.round(e * 100, 1)} %")
+        raise BenchError(f"the divider run's edges stay outside 10-90 % of T after 4 runs: {np.round(e * 100, 1)} %")
     # the periods begun at the divider edges after the main run's REF edges -2 and -1
     counts = period_counts(tck, dv)
     sent = moduli_sent(fcw, P - 2 - LATENCY, 2)
