@@ -29,7 +29,7 @@ XMN5 D4 D4 VSS VSS sg13_lv_nmos w=1.4u l=1u ng=1  $ NMOS diode, 5 uA, Vov about 
 XMN6 X D4 VSS VSS sg13_lv_nmos w=1.4u l=1u ng=1  $ sinks I(VREF side) / 4 from X: G_m = gm(input) / 4 = 0.15 mS
 * lag network: gain G_m RZ about 1.6 above its zero
 XRZ X Z VSS rppd w=1u l=42u  $ 11 kohm
-XMCZ VDD Z VDD VDD sg13_lv_pmos w=50u l=4u ng=5 m=14  $ C_Z, 2800 um2 of gate in inversion: zero below the no-load unity gain; on VDD so X rides VDD
+XMCZ VDD Z VDD VDD sg13_lv_pmos w=50u l=4u ng=5 m=20  $ C_Z, 4000 um2 of gate in inversion: zero (about 280 kHz) below the no-load unity gain; on VDD so X rides VDD
 
 * gate driver: PMOS source follower
 XMSF VSS X GATE GATE sg13_lv_pmos w=20u l=0.13u ng=4  $ follower, own well (body = source): GATE = X + about 0.4 V

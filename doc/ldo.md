@@ -5,14 +5,14 @@
 A PMOS pass device (4000/0.13 um) drives VREG; a 794 pF MIM output capacitor
 (108 x 70 x 70 um, 0.53 mm2) makes the output pole dominant. The error
 amplifier is a current-mirror OTA (inputs VREF and FB = 0.9 VREG) whose output
-X carries a lag network (R_Z 11 kohm + C_Z to VDD): high gain at dc, about 1.6
+X carries a lag network (R_Z 11 kohm + C_Z, about 50 pF, to VDD): high gain at dc, about 1.6
 above the zero, so the loop's unity gain stays below the gate pole at 12 mA. A
 PMOS source follower (40 uA) drives the pass gate. C_Z and the follower's bias
 sit on VDD, so the gate follows VDD at high frequency and ripple enters through
 the pass device's output conductance. Start-up: while EN is low the lag node
 rests on X0, which a replica (pass / 250, follower / 2) sets for the nominal
 6 mA; the replica runs only while EN is low. The amplifier's bias runs from
-VREF. C_Z is a PMOS gate in inversion (2800 um2).
+VREF. C_Z is a PMOS gate in inversion (4000 um2).
 
 ## bias
 
@@ -52,20 +52,21 @@ VREF within 0.5 % for good).
 
 ## Figures (python3 benches/deslo.py deck benches/ldo.sp --corner C, and bias.sp)
 
-The cell of a90a02f with the bias of the third round (bias-supply-headroom.md).
+The cell of a90a02f with C_Z 1.4 times larger, and the bias of the third round
+(bias-supply-headroom.md).
 
 | figure | tt | ss | ff | budget |
 |---|---|---|---|---|
-| vreg_0ma_v | 1.0012 | 0.9969 | 1.0174 | 0.97-1.03 |
-| vreg_12ma_v | 0.9936 | 0.9757 | 1.0124 | 0.97-1.03 |
-| vreg_vmin_12ma_v (1.12 V) | 0.9781 | 0.9658 | 0.9990 | 0.97-1.03 |
-| psrr dc / 1 / 5 / 10 MHz, dB | 19.3 / 16.9 / 15.2 / 12.5 | 7.7 / 6.5 / 5.7 / 4.8 | 24.7 / 20.6 / 19.1 / 17.0 | >= 20 |
-| same at 1.12 V, dB | 8.6 / 7.4 / 6.8 / 5.6 | 4.5 / 4.1 / 3.7 / 3.7 | 13.3 / 10.9 / 10.1 / 9.1 | >= 20 |
+| vreg_0ma_v | 1.0011 | 0.9968 | 1.0173 | 0.97-1.03 |
+| vreg_12ma_v | 0.9935 | 0.9753 | 1.0121 | 0.97-1.03 |
+| vreg_vmin_12ma_v (1.12 V) | 0.9775 | 0.9653 | 0.9986 | 0.97-1.03 |
+| psrr dc / 1 / 5 / 10 MHz, dB | 19.2 / 16.5 / 15.1 / 12.5 | 7.7 / 6.4 / 5.7 / 4.8 | 24.6 / 20.3 / 19.1 / 17.0 | >= 20 |
+| same at 1.12 V, dB | 8.5 / 7.3 / 6.7 / 5.6 | 4.5 / 4.0 / 3.7 / 3.7 | 13.1 / 10.6 / 10.0 / 9.1 | >= 20 |
 | ripple_5mhz_gain | 0.175 | 0.516 | 0.109 | <= 0.1 |
-| ripple_5mhz_vreg_mvpp | 7.00 | 20.6 | 4.38 | <= 4 |
-| noise 10k / 100k / 1M / 2M, nV/rtHz | 398 / 62 / 35 / 32 | 457 / 121 / 74 / 68 | 422 / 49 / 24 / 22 | <= 35 |
-| pm_deg | 52.1 | 34.8 | 33.1 | >= 45 |
-| vreg_settle_us | 0.80 | 0.82 | 0.62 | < 1.5 |
+| ripple_5mhz_vreg_mvpp | 7.01 | 20.6 | 4.37 | <= 4 |
+| noise 10k / 100k / 1M / 2M, nV/rtHz | 398 / 63 / 35 / 32 | 456 / 123 / 73 / 67 | 422 / 50 / 24 / 22 | <= 35 |
+| pm_deg | 52.6 | 40.5 | 33.4 | >= 45 |
+| vreg_settle_us | 0.88 | 1.01 | 0.78 | < 1.5 |
 | iq_ma | 0.183 | 0.156 | 0.216 | <= 0.2 |
 | vref_v | 0.8992 | 0.8937 | 0.9119 | 0.882-0.918 |
 | vref_settle_us | 0.55 | 0.75 | 0.38 | < 1 |

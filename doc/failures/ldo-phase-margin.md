@@ -31,8 +31,14 @@ deck` with the variant in place of blocks/ldo.spice, build/run/ldo2):
 5. Follower 32 uA from 40u/0.13 um, divider 40 uA, tail 40 uA: 45.4 / 37.2 /
    25.4 deg and the start-up preset no longer matched (not settled). Not kept.
 
-Unmet. Committed cell (round two's): 52.1 / 34.8 / 33.1 deg (`python3
-benches/deslo.py deck benches/ldo.sp --corner C`, bias of this round).
+6. C_Z 1.4 times larger alone (4000 um2, zero near 280 kHz), whole bench:
+   52.6 / 40.5 / 33.4 deg (52.1 / 34.8 / 33.1 before, bias of this round);
+   settles 0.88 / 1.01 / 0.78 us (0.80 / 0.82 / 0.62); the price is 0.3 dB of
+   rejection at 1 MHz (16.5 / 6.4 / 20.3 dB against 16.9 / 6.5 / 20.6) and 1-2 %
+   more noise at 100 kHz. Kept: six degrees at ss for a few tenths of a dB.
+
+Unmet. Committed: 52.6 / 40.5 / 33.4 deg (`python3 benches/deslo.py deck
+benches/ldo.sp --corner C`).
 Meeting it needs either more follower current (the gate pole; quiescent is
 already at 0.216 mA at ff) or a load-tracking compensation (lag zero or
 amplifier current following the pass current).
