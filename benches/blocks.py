@@ -1,4 +1,5 @@
 """deslo's block benches: which decks, one deck at the corner's VREG, all of them."""
+import os
 from concurrent.futures import ThreadPoolExecutor
 
 from spice import BenchError, deck_path, has_param, run
