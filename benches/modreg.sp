@@ -269,10 +269,13 @@ let perr = abs(p7 - 7)
 if abs(p93 - 93) > perr
   let perr = abs(p93 - 93)
 end
-* the row holds only where the edges stood at 7 % and 93 %: off by more than 0.1 % of T, no figure
+* a zero holds only where the edges stood at 7 % and 93 %: off by more than 0.1 % of T, no figure
+* (a wrong modulus is a phase step, so a count above zero stands wherever the edges went)
 if perr > 0.1
-  let ok = 0
-  echo "placement off by $&perr % of T: set tdck7 and tdck93 for this corner, no hand-off figure"
+  if wrong_r[0] + wrong_r[1] = 0
+    let ok = 0
+    echo "placement off by $&perr % of T: set tdck7 and tdck93 for this corner, no hand-off figure"
+  end
 end
 echo "div_phase_min_pct_7 = $&p7"
 echo "div_phase_max_pct_93 = $&p93"
