@@ -13,12 +13,12 @@ module loop_model (
     output logic       lo,
     output logic       hi
 );
-    // typed in from the results of `make model CORNER=tt` in the README (no fitted model yet)
-    localparam real F_TOP = 3.760e9;     // band 0 at 85 % of VREG
-    localparam real F_BOT = 3.243e9;     // band 15 at 15 %
-    localparam real K8    = 115.8e6;     // Hz/V, band 8 at 50 %
-    localparam real BELL  = 2.42;        // 97.6 and 99.0 MHz/V at 25 and 75 %: K8 (1 - 2.42 (v - 0.5)^2)
+    // f(VCTRL) = a0 + a1 v + a2 v^2 + a3 v^3 (Hz, v in volts) per band: the cubics that
+    // model/run.py fits to the loaded tank's grid at tt, block figures of the model run
+    // `python3 model/run.py bench --corner tt --dir build/run/model/tt5
+    // --blocks build/run/model/blocks_tt4.json` (VREG 0.9996 V, steps 0.62-0.79 %)
     localparam real VREG  = 1.0;
+    real A [0:63];                       // band k: A[4k] ... A[4k+3]
     // the loop's design values
     localparam real P1    = 2.0e6;       // filter poles, Hz
     localparam real P2    = 4.0e6;
@@ -35,7 +35,6 @@ module loop_model (
     integer rank2_start = 7;             // modulus held by mod_reg rank 2 at start
     real    mis [0:15];                  // each band's frequency off the 1/f^2 law, fraction
 
-    real    inv_a, inv_b;                // 1/f^2 = inv_a + inv_b x code at 50 %
     real    x1, x2;                      // filter states, x2 = VCTRL (V)
     real    phi;                         // oscillator phase, cycles
     real    t_last;                      // s
@@ -53,56 +52,40 @@ module loop_model (
     integer win_count;                   // gated edges of the last window
     real    phi_next;
 
-    // band centres at 50 %: 1/f^2 linear in the code; Kvco as f^3; init() solves the two
-    // end centres so that the ends fall on F_TOP and F_BOT
-    function real fc(input integer code);
-        fc = 1.0 / $sqrt(inv_a + inv_b * code);
-    endfunction
-    function real kv(input integer code);
-        real r;
-        r = fc(code) / fc(8);
-        kv = K8 * r * r * r;
-    endfunction
-    function real g(input real v_);
-        real x;
-        x = v_ - 0.5;
-        g = x - BELL * x * x * x / 3.0;
-    endfunction
     function real ex(input real a);
         if (a > -0.01) ex = 1.0 + a * (1.0 + a * (0.5 + a * (1.0 / 6.0 + a / 24.0)));
         else ex = $exp(a);
     endfunction
 
-    real fc_t [0:15];
-    real kv_t [0:15];
     function real fosc(input real vc, input integer code);
-        real u, x;
+        real u;
         if (f_fixed > 0.0) fosc = f_fixed;
         else begin
-            u = vc / VREG;
+            u = vc;
             if (u < 0.0) u = 0.0;
-            if (u > 1.0) u = 1.0;
-            x = u - 0.5;
-            fosc = tank * (1.0 + mis[code]) * (fc_t[code] + kv_t[code] * VREG * (x - BELL * x * x * x / 3.0));
+            if (u > VREG) u = VREG;
+            fosc = tank * (1.0 + mis[code]) * (A[4 * code] + u * (A[4 * code + 1] + u * (A[4 * code + 2] + u * A[4 * code + 3])));
         end
     endfunction
 
     task init();
-        real f0, f15;
-        f0 = 3.715e9; f15 = 3.274e9;            // first guesses
-        for (int i = 0; i < 60; i++) begin
-            inv_a = 1.0 / (f0 * f0);
-            inv_b = (1.0 / (f15 * f15) - inv_a) / 15.0;
-            f0  = F_TOP - kv(0) * VREG * g(0.85);
-            f15 = F_BOT + kv(15) * VREG * g(0.15) * -1.0;
-        end
-        inv_a = 1.0 / (f0 * f0);
-        inv_b = (1.0 / (f15 * f15) - inv_a) / 15.0;
-        for (int k = 0; k < 16; k++) begin
-            fc_t[k] = fc(k);
-            kv_t[k] = kv(k);
-            mis[k]  = 0.0;
-        end
+        for (int k = 0; k < 16; k++) mis[k] = 0.0;
+        A[0] = 3.567545e+09; A[1] = 5.622868e+07; A[2] = 1.234637e+08; A[3] = -8.138098e+07;
+        A[4] = 3.534372e+09; A[5] = 8.505949e+07; A[6] = 7.260994e+07; A[7] = -5.486074e+07;
+        A[8] = 3.502960e+09; A[9] = 1.071462e+08; A[10] = 3.345366e+07; A[11] = -3.453446e+07;
+        A[12] = 3.480464e+09; A[13] = 9.044681e+07; A[14] = 5.786925e+07; A[15] = -4.722575e+07;
+        A[16] = 3.451865e+09; A[17] = 1.093994e+08; A[18] = 1.857456e+07; A[19] = -2.469998e+07;
+        A[20] = 3.427472e+09; A[21] = 1.075070e+08; A[22] = 1.800183e+07; A[23] = -2.308196e+07;
+        A[24] = 3.405240e+09; A[25] = 9.283302e+07; A[26] = 3.939152e+07; A[27] = -3.423108e+07;
+        A[28] = 3.382851e+09; A[29] = 9.052889e+07; A[30] = 3.588928e+07; A[31] = -2.998380e+07;
+        A[32] = 3.370061e+09; A[33] = 3.646147e+07; A[34] = 1.250248e+08; A[35] = -7.720954e+07;
+        A[36] = 3.342769e+09; A[37] = 6.198246e+07; A[38] = 7.853415e+07; A[39] = -5.245901e+07;
+        A[40] = 3.316632e+09; A[41] = 8.087143e+07; A[42] = 4.478243e+07; A[43] = -3.501481e+07;
+        A[44] = 3.296742e+09; A[45] = 7.062401e+07; A[46] = 5.791106e+07; A[47] = -4.108235e+07;
+        A[48] = 3.273106e+09; A[49] = 8.396111e+07; A[50] = 3.011561e+07; A[51] = -2.507920e+07;
+        A[52] = 3.252017e+09; A[53] = 8.079707e+07; A[54] = 4.014469e+07; A[55] = -3.445861e+07;
+        A[56] = 3.233089e+09; A[57] = 6.836127e+07; A[58] = 5.485873e+07; A[59] = -4.009638e+07;
+        A[60] = 3.213745e+09; A[61] = 6.754376e+07; A[62] = 5.149318e+07; A[63] = -3.663282e+07;
     endtask
 
     // state at the start of a case

@@ -266,6 +266,19 @@ module tb_deslo_ctrl;
             cold(24117, "relock: cold 0.368");
             relock(51708, "relock: 0.368 -> 0.789", 600);
             relock(24117, "relock: 0.789 -> 0.368", 600);
+        end else if (name == "relock_far") begin
+            // the search at 0.368 brackets the target from the slow side (tank 0.05 % fast: bands
+            // 8, 12, 10 and 9 measured), so 0.789, five bands up, lies beyond every band of the
+            // binary search; band 8 0.1 % fast of the 1/f^2 line, the size of the bank's own
+            // non-linearity. as in the model's run at tt, where band 6 was picked for 0.789
+            m.tank = 1.0005;
+            m.mis[8] = 0.001;
+            cold(24117, "relock_far: cold 0.368");
+            relock(51708, "relock_far: 0.368 -> 0.789", 600);
+            check(dut.u_seq.steps == 0, "relock_far: 0.789 needed a band step");
+            check(nearer(51708) < 0 || b == nearer(51708),
+                  $sformatf("relock_far: 0.789 on band %0d, the nearer is %0d", b, nearer(51708)));
+            relock(24117, "relock_far: 0.789 -> 0.368", 600);
         end else if (name == "refuse") begin
             cold(38011, "refuse: cold 0.58");
             bl = b;
@@ -314,8 +327,10 @@ module tb_deslo_ctrl;
             rd(2'd2, st0);
             check(st0[1] && st0[3:2] == 2'd2, $sformatf("div_4p2ns: status %h", st0));
         end else if (name == "tank_drift") begin
-            // locked at word 43000 on band 7 (lock point 57 %), then the tank drifts 1.5 % slower
-            // over 15 us: band 6 would lock at 78 %, band 5 at 51 %
+            // locked at word 43000 on band 5 (lock point 63 %), then the tank drifts 1.5 % slower
+            // over 15 us and holds: band 4 would lock at 77 %, band 3 at 57 %. while the tank moves
+            // 1000 ppm/us the loop trails it by about 200 ppm (rate over loop gain), which no count
+            // sees: the error is judged once the tank holds
             cold(43000, "tank_drift: cold 0.656");
             b0 = b;
             nf = n_rise;
@@ -325,19 +340,21 @@ module tb_deslo_ctrl;
                 m.tank = 1.0 - 0.015 * (k + 1) / 2250.0;
             end
             wait_lock(1500, rose);
-            $display("  drift 1.5 %%: band %0d -> %0d, lock rose %0d times, last %.2f ppm, lock point %.1f %%",
-                     b0, b, n_rise - nf, rise_ppm, rise_pt);
+            cycles(450);
+            $display("  drift 1.5 %%: band %0d -> %0d, lock rose %0d times, last %.2f ppm; held 3 us: %.2f ppm, lock point %.1f %%",
+                     b0, b, n_rise - nf, rise_ppm, (f16() / f_word(word_now) - 1.0) * 1.0e6, 100.0 * vsum / 64.0);
             check(rose && lock, "tank_drift: not locked after the drift");
             check(b == b0 - 2, "tank_drift: not two band steps");
-            check(rise_ppm < 10.0 && rise_ppm > -10.0, "tank_drift: ppm at lock");
-            check(rise_pt >= 25.0 && rise_pt <= 75.0, "tank_drift: lock point");
-            // the table shifted by two: 0.58 lands on band 5 (lock point 32 % on the moved tank)
+            check((f16() / f_word(word_now) - 1.0) * 1.0e6 < 10.0 && (f16() / f_word(word_now) - 1.0) * 1.0e6 > -10.0,
+                  "tank_drift: ppm in lock after the drift");
+            check(vsum / 64.0 >= 0.25 && vsum / 64.0 <= 0.75, "tank_drift: lock point");
+            // the table shifted by two: 0.58 lands on band 3 (lock point 44 % on the moved tank)
             relock(38011, "tank_drift: then 0.58", 900);
-            check(b == 5, $sformatf("tank_drift: 0.58 on band %0d: 5 expected (its band in the table, 7, less the two steps)", b));
+            check(b == 3, $sformatf("tank_drift: 0.58 on band %0d: 3 expected (its band in the table, 5, less the two steps)", b));
             check(dut.u_seq.steps == 0, "tank_drift: 0.58 needed a band step");
         end else if (name == "tank_drift_up") begin
-            // locked at word 33500 on band 8 (lock point 45 %), then the tank drifts 1.5 % faster
-            // over 15 us: band 9 would lock at 23 %, band 10 at 49 %
+            // locked at word 33500 on band 6 (lock point 46 %), then the tank drifts 1.5 % faster
+            // over 15 us: two band steps up
             cold(33500, "tank_drift_up: cold 0.511");
             b0 = b;
             nf = n_rise;
@@ -366,13 +383,13 @@ module tb_deslo_ctrl;
             if (rose) begin
                 $display("  band %0d, lock %.2f us after the write, %.2f ppm, lock point %.1f %%",
                          b, (rise_t - t0) / 1.0e6, rise_ppm, rise_pt);
-                check(b == 4'd10, $sformatf("word_in_search: band %0d, 10 expected", b));
+                check(b == 4'd8, $sformatf("word_in_search: band %0d, 8 expected", b));
                 check(rise_ppm < 10.0 && rise_ppm > -10.0, "word_in_search: ppm at lock");
                 check(rise_pt >= 25.0 && rise_pt <= 75.0, "word_in_search: lock point");
             end
         end else if (name == "tank_jump") begin
-            // the table filled at word 43000 on band 7; the tank then 1.5 % slower and the word
-            // written again: the table's band 7 cannot reach it, band 6 locks at 78 %, band 5 at 51 %
+            // the table filled at word 43000 on band 5; the tank then 1.5 % slower and the word
+            // written again: the table's band 5 cannot reach it, band 4 locks at 77 %, band 3 at 57 %
             cold(43000, "tank_jump: cold 0.656");
             b0 = b;
             m.advance();
@@ -393,16 +410,16 @@ module tb_deslo_ctrl;
                 check(nearer(38011) < 0 || bs == nearer(38011), "states: not the nearer band");
             end
         end else if (name == "override") begin
-            // band 8 forced in lock at 0.58 (lock point 63 %), then released back to the table's band
+            // band 6 forced in lock at 0.58 (lock point 66 %), then released back to the table's band
             cold(38011, "override: cold 0.58");
             b0 = b;
-            wr(2'd1, 16'h0018);
+            wr(2'd1, 16'h0016);
             cycles(4);
-            check(b == 4'd8 && !lock, $sformatf("override: band %0d, lock %0d after forcing band 8", b, lock));
+            check(b == 4'd6 && !lock, $sformatf("override: band %0d, lock %0d after forcing band 6", b, lock));
             wait_lock(900, rose);
-            check(rose && b == 4'd8, "override: no lock on band 8");
-            if (rose) $display("  band 8 forced: lock %.2f ppm, lock point %.1f %%", rise_ppm, rise_pt);
-            wr(2'd1, 16'h0008);
+            check(rose && b == 4'd6, "override: no lock on band 6");
+            if (rose) $display("  band 6 forced: lock %.2f ppm, lock point %.1f %%", rise_ppm, rise_pt);
+            wr(2'd1, 16'h0006);
             cycles(4);
             check(b == b0, $sformatf("override: band %0d after release, %0d before", b, b0));
             wait_lock(900, rose);
@@ -416,8 +433,8 @@ module tb_deslo_ctrl;
             relock(38011, "bank_mismatch: 0.789 -> 0.58", 1200);
             relock(24117, "bank_mismatch: 0.58 -> 0.368", 1200);
         end else if (name == "table") begin
-            // the table from one search at 0.58 (bands 4, 6, 7 and 8 measured): words across
-            // the range land on the nearer band with no step
+            // the table from one search at 0.58 (bands 8, 4, 6, 5 and the ends 8 and 3 measured):
+            // words across the range land on the nearer band with no step
             cold(38011, "table: cold 0.58");
             foreach (spread[i]) begin
                 relock(spread[i], $sformatf("table: word %0d", spread[i]), 600);
@@ -425,14 +442,14 @@ module tb_deslo_ctrl;
                 check(nearer(spread[i]) < 0 || b == nearer(spread[i]),
                       $sformatf("table: word %0d on band %0d, the nearer is %0d", spread[i], b, nearer(spread[i])));
             end
-        end else if (name == "nearer_7" || name == "nearer_8") begin
-            // the target a quarter of the way from band 7 to band 8 (7.3 and 21.8 MHz away at
+        end else if (name == "nearer_5" || name == "nearer_6") begin
+            // the target a quarter of the way from band 5 to band 6 (6.4 and 19.2 MHz away at
             // VCTRL 50 %), then three quarters: the faster band is the nearer, then the slower
-            k = (name == "nearer_7") ? 39524 : 36346;
+            k = (name == "nearer_5") ? 38543 : 35745;
             power_up(k);
             wait_search(bs);
             $display("  word %0d: search band %0d", k, bs);
-            check(bs == ((name == "nearer_7") ? 7 : 8), $sformatf("%s: the search ends on band %0d", name, bs));
+            check(bs == ((name == "nearer_5") ? 5 : 6), $sformatf("%s: the search ends on band %0d", name, bs));
         end else if (name == "nearer") begin
             power_up(word_arg);
             wait_search(bs);
@@ -447,9 +464,9 @@ module tb_deslo_ctrl;
         failures = failures + case_fail;
     endtask
 
-    string cases [20] = '{"range", "cold_0368", "cold_058", "cold_0789", "relock", "refuse",
+    string cases [21] = '{"range", "cold_0368", "cold_058", "cold_0789", "relock", "relock_far", "refuse",
                           "calfail_slow", "calfail_fast", "slip", "div_4p2ns", "tank_drift", "tank_jump", "states",
-                          "nearer_7", "nearer_8", "override", "bank_mismatch", "table",
+                          "nearer_5", "nearer_6", "override", "bank_mismatch", "table",
                           "tank_drift_up", "word_in_search"};
 
     initial begin

@@ -96,10 +96,10 @@ def test_word_range_edges(tb):
     assert "case range: 0 failed checks" in out
 
 
-@pytest.mark.parametrize("case, word, band", [("nearer_7", 39524, 7), ("nearer_8", 36346, 8)])
+@pytest.mark.parametrize("case, word, band", [("nearer_5", 38543, 5), ("nearer_6", 35745, 6)])
 def test_search_ends_on_nearer_band(tb, case, word, band):
-    """word 39524 is 7.3 MHz from band 7 and 21.8 MHz from band 8 at VCTRL 50 % on the
-    bench's curves; word 36346 the other way round."""
+    """word 38543 is 6.4 MHz from band 5 and 19.2 MHz from band 6 at VCTRL 50 % on the
+    bench's curves; word 35745 the other way round."""
     out = run_case(tb, case)
     assert f"word {word}: search band {band}" in out
     assert logic.figure(out, "failures") == 0
@@ -156,6 +156,18 @@ def test_reference_pick_known_answers():
     assert ref.pick([(7, 2976)], 24117) == 7            # one entry: its band
 
 
+@pytest.mark.parametrize("windows, fcw, ends", [
+    # 0.368 (target 2910.2 counts): band 8 fails, 4, 6 and 7 pass: the top end 5.2 bands up
+    ([(8, 2908), (4, 3000), (6, 2950), (7, 2930)], 24117, (2, 8)),
+    # 0.789 (3020.0): 8 and 4 fail, 2 and 3 pass: the bottom end 5.2 bands down
+    ([(8, 2900), (4, 2990), (2, 3040), (3, 3020)], 51708, (3, 9)),
+    # 0.58: 2.6 bands either way from the bracket 5/6 (faster 5, slower 6)
+    ([(8, 2900), (4, 2990), (6, 2950), (5, 2970)], 38011, (2, 9)),
+])
+def test_reference_end_bands(windows, fcw, ends):
+    assert ref.ends(windows, fcw) == ends
+
+
 def test_table_picks_equal_reference(tb):
     """The RTL's search and table against the reference, from the RTL's own window counts."""
     proc = subprocess.run(["vvp", "-n", str(tb), "+case=table", "+windows"], capture_output=True,
@@ -163,9 +175,11 @@ def test_table_picks_equal_reference(tb):
     assert proc.returncode == 0
     out = proc.stdout
     windows = [(int(c), int(n)) for c, n in re.findall(r"window band (\d+) count \d+ in 256 (\d+)", out)]
-    assert len(windows) == 4
+    assert 4 <= len(windows) <= 6
     cold = re.search(r"table: cold 0.58: band (\d+)", out)
-    assert cold and ref.search(windows, 38011) == (int(cold[1]), 0)
+    assert cold and ref.search(windows[:4], 38011) == (int(cold[1]), 0)
+    assert [c for c, _ in windows[4:]] == [c for c in ref.ends(windows[:4], 38011) if c not in
+                                          [w[0] for w in windows[:4]]]
     picks = [(int(w), int(b)) for w, b in re.findall(r"table: word (\d+): band (\d+)", out)]
     assert len(picks) == 6
     for word, band in picks:

@@ -24,6 +24,21 @@ def search(windows, fcw):
     return 15, (2 if n15 * 256 - t > (n14 - n15) * 256 else 0)
 
 
+W_MIN, W_MAX, K_BAND = 24117, 51708, 99
+
+
+def ends(windows, fcw):
+    """(top, bottom): the codes the search measures for the range's ends after its binary
+    steps: the last passing code less round((W_MAX - fcw) K / 2^19), the last failing code
+    plus round((fcw - W_MIN) K / 2^19), clamped to 0-15."""
+    t = target(fcw)
+    cp = [c for c, n in windows if n * 256 >= t][-1]
+    cf = [c for c, n in windows if n * 256 < t][-1]
+    top = cp - ((max(0, W_MAX - fcw) * K_BAND + (1 << 18)) >> 19)
+    bot = cf + ((max(0, fcw - W_MIN) * K_BAND + (1 << 18)) >> 19)
+    return max(0, top), min(15, bot)
+
+
 def q_count(count):
     """2^44 / (4 count)^2, floored: 1/f^2 in the table's units."""
     return (1 << 44) // (4 * count) ** 2

@@ -9,10 +9,17 @@ over 28-61 % of VREG, no band step comes and LOCK stays low: relock_us and
 lock_flag_error_ppm read inf. Run C (cold start at 0.58, the tank 1 % lower, then 0.789)
 ends the same way in band 4. At ff the same schedule relocks in 2.7 us.
 
-**Cause.** The band the table gives for 0.789 after a search at 0.368 is two to three
-bands off at tt with the oscillator as it now is (band step 0.62-0.79 %), and while the
-loop beats the sequencer does not step. Not looked into further here (rtl/ is another
-block's).
+**Cause.** Three, all in the band the table gave. The table extrapolated from bands 8 and 9
+five bands out (note "logic: the table extrapolated the band for a word five bands past its entries"). The model's search count was
+wrong: its MMD state s[2:0] counted up with CK where the cells (and the logic) count down, so the
+count's fraction entered with the wrong sign (band 8's 64-cycle count 733 for 739 CK). And the
+co-simulation held GATE one REF cycle long in that window (65 periods), so 739 CK were read as
+64 cycles' worth, 1.6 % fast. While the loop beat, VCTRL stayed inside vwin's window, and the
+sequencer takes no step on the count's drift alone there.
 
-**Fix.** None yet: the logic's table pick and its out-of-lock sense, read against this
-run's bands (model/run.py judge_logic_run prints band, duty and lock per word).
+**Fix.** The search measures the bands at the range's two ends (rtl/bandsearch.sv), so no word
+needs extrapolation; the model's s[2:0] counts down (model/deslo_loop.spice). At tt (same blocks
+file, `python3 model/run.py relock --corner tt --fcw 0.789 --blocks
+build/run/model/blocks_tt4.json --dir build/run/relock/tt_relock`): 0.789 on band 3 (52.2 %),
+within 10 ppm 1.87 us after the write, LOCK at -1.22 ppm. The late GATE is not mended (its own
+note).
