@@ -122,3 +122,55 @@ resistors_mod_mismatch.lib draws `gauss` on rsh, w and l of rppd (1.5 % um
 relative), rhigh and rsil; cap_cmim has `mm_ok = 1` in the mismatch library.
 ngspice draws these when it expands each instance; `.option seed=N` fixes
 them.
+
+## Figures
+
+Each from `python3 benches/deslo.py deck benches/NAME.sp --corner C` (VREG
+1.0 V, the benches' defaults: varactor 500/330/130 fF at 15/50/85 % of VREG),
+crossings with `--temp`, `--vdd`, `--res --cap --hbt` as named; the
+mismatch samples from the same deck with the kit's `*_mismatch` sections and
+`.option seed=1 ... 20` in the header (a scratch runner, not committed).
+
+| figure | tt | ss | ff | target |
+|---|---|---|---|---|
+| p1 over VCTRL, MHz | 2.14-2.30 | 1.75-1.86 | 2.64-2.86 | 1.8-2.8 (missed) |
+| p2 over VCTRL, MHz | 4.10-4.42 | 3.36-3.60 | 5.07-5.48 | 3.2-5.5 |
+| h_5mhz | 0.277 | 0.204 | 0.367 | <= 0.37 |
+| ripple_150m_mv (worst of 27/50/73 %) | 0.290 | 0.225 | 0.424 | <= 0.5 |
+| r1_ohm / r2_ohm | 1973 / 19255 | 2208 / 21584 | 1765 / 17187 | |
+| c1_f / c2_f | 26.1p / 2.23p | 28.7p / 2.44p | 23.5p / 2.02p | |
+| rdrv_ohm | 128 | 163 | 95 | |
+| pfd_lin_err_pct | 0.11 | 0.14 | 0.08 | <= 1 |
+| pfd_gain_err_pct | +0.68 | +0.98 | +0.43 | |
+| pfd_offset_pct | -0.34 | -0.50 | +0.05 | |
+| up_dc_5 / up_dc_95, V | 0.0470 / 0.9531 | 0.0455 / 0.9543 | 0.0508 / 0.9547 | |
+| tset_ps / trst_ps | 579 / 588 | 714 / 723 | 462 / 473 | |
+| pulses_missed | 0 | 0 | 0 | 0 |
+| search_duty_pct | 49.92 | 49.97 | 50.05 | 50 |
+| pfd_i_ua (VREG, 50 %) | 154 | 140 | 170 | <= 100 (missed) |
+| lo / hi_thresh_pct | 27.03 / 73.03 | 27.01 / 73.02 | 27.05 / 72.97 | 26-28 / 72-74 |
+| hyst_mv | 0.59 | 1.16 | 0.84 | |
+| kick_fc / kick_uv | 0.10 / 42 | 0.07 / 26 | 0.22 / 92 | |
+| cin_27/50/73_ff | 46 / 40 / 45 | 47 / 41 / 46 | 49 / 40 / 46 | |
+
+Mismatch, tt, seeds 1-20 (benches/vwin_mismatch.sp): LO 26.93 % mean,
+sigma 0.27 %, 26.23-27.38 %; HI 72.99 % mean, sigma 0.29 %, 72.38-73.43 %;
+worst vwin_thresh_err_pct 0.78 (seed 9). Without mismatch the mismatch bench
+reads LO 27.03 % and HI 72.98/73.03/72.98 % at tt/ss/ff (0.5 mV steps; taps
+27.004-27.009 %).
+
+Crossings (lpf and pfd benches; vwin_mismatch without mismatch), all with the
+final blocks:
+
+| crossing | p1 MHz | p2 MHz | ripple mV | pfd lin / gain % | lo / hi % |
+|---|---|---|---|---|---|
+| ss, -40 C | 1.80-1.92 | 3.46-3.71 | 0.192 | 0.23 / +1.14 | 27.03 / 72.98 |
+| ff, 125 C, 1.14 V | 2.56-2.77 | 4.93-5.33 | 0.469 | 0.14 / +0.31 | 27.03 / 73.13 |
+| ss, bcs R/C/hbt | 2.52-2.72 | 4.88-5.29 | 0.421 | 0.11 / +1.13 | 27.03 / 72.98 |
+| ff, wcs R/C/hbt | 1.83-1.95 | 3.48-3.73 | 0.206 | 0.08 / +0.33 | 27.03 / 73.03 |
+
+The poles follow the R and C corner, not the transistors': every crossing
+lies inside the ss-ff span. The ripple is largest at ff, 125 C, 1.14 V
+(0.469 mV at 50 %, 0.410 at 73 %, where vwin's HI comparator sits at its
+threshold). No missed or double pulse at any crossing. HI moves +0.13 % of
+VREG at ff, 125 C, 1.14 V without mismatch, the largest systematic shift seen.
