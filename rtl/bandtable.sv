@@ -1,6 +1,6 @@
 // bandtable - measured band counts, interpolation in 1/f^2, band for a word
 module bandtable #(
-    parameter int SLOTS = 7             // a search measures four bands and the range's two ends, five at the top edge
+    parameter int SLOTS = 6             // a search measures four bands and the range's two ends, or five at the top edge
 ) (
     input  logic        clk,
     input  logic        rst_n,

@@ -433,7 +433,7 @@ module tb_deslo_ctrl;
             relock(38011, "bank_mismatch: 0.789 -> 0.58", 1200);
             relock(24117, "bank_mismatch: 0.58 -> 0.368", 1200);
         end else if (name == "table") begin
-            // the table from one search at 0.58 (bands 8, 4, 6, 5 and the ends 8 and 3 measured):
+            // the table from one search at 0.58 (bands 8, 4, 6, 5 and the ends 2 and 9 measured):
             // words across the range land on the nearer band with no step
             cold(38011, "table: cold 0.58");
             foreach (spread[i]) begin
