@@ -34,7 +34,7 @@ XQB VSS VSS QE pnpMPA a=2p p=6u m=8  $ 8 units: dVBE = VT ln 8 = 54 mV at 27 C
 XR0 B QE VSS rppd w=0.5u l=32u  $ R0 about 16.6 kohm: PTAT part, dVBE / R0 = 3.3 uA; set for VREF flat within +-0.4 % over -40..125 C (tt)
 XR1A A VSS VSS rppd w=0.5u l=236u  $ R1 about 123 kohm: CTAT part VBE / R1; R1/R0 = 8.4 for zero TC
 XR1B B VSS VSS rppd w=0.5u l=236u  $ R1 matched to XR1A
-XR3 VR VSS VSS rppd w=0.5u l=182.3u  $ R3 about 93.8 kohm: VREF_RAW = 0.9 V at 9.6 uA
+XR3 VR VSS VSS rppd w=0.5u l=183u  $ R3 about 94 kohm: VREF_RAW = 0.9 V at 9.6 uA, centred between ss (125 C) and ff (-40 C)
 XCPG PG VDD cap_cmim w=30u l=30u  $ 1.35 pF on PG to VDD: dominant pole of the core loop, PG rides VDD
 
 * core amplifier: holds VA = VB; NMOS pair (inputs at VBE 0.6-0.9 V)
@@ -52,6 +52,7 @@ XMSP SU ENB VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1  $ weak pull-up (about 0.1 uA
 XMSN SU VR VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1         $ core running (VREF_RAW up) -> SU low
 XMSE SU ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ EN low -> no start-up kick
 XMSU PG SU VSS VSS sg13_lv_nmos w=8u l=0.5u ng=1  $ kick: sinks tens of uA from PG until the core runs; 8 um for the doubled mirror gates at ss
+XMSD D VSS VSS VSS sg13_lv_nmos w=8u l=0.5u ng=1  $ off copy of the kick on the amplifier's diode side: its leakage (125 C, fast) mirrors onto PG and cancels the kick's
 
 * enable: EN low turns everything off
 XMEP PG EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1  $ EN low: PG to VDD, core off

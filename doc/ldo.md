@@ -20,7 +20,9 @@ A current-mode (Banba) bandgap on the kit's substrate pnp (pnpMPA, 1 : 8)
 makes I = VBE/R1 + dVBE/R0 (9.6 uA at tt) and VREF_RAW = I R3 = 0.90 V. The
 core mirror (40/2 um devices, Vov about 0.12 V) stays saturated at VDD 1.12 V
 with VBE 0.87 V at -40 C; the core amplifier's loads run at the mirror's
-current density, so its inputs carry no systematic offset. VREF_RAW
+current density, so its inputs carry no systematic offset, and an off copy of
+the start-up kick on the amplifier's diode node cancels the kick's leakage at
+125 C. VREF_RAW
 reaches VREF through a 300 kohm rhigh / 103 pF MIM low-pass (5 kHz). While a
 one-shot from EN is high (about 0.8 us at tt) a two-stage follower (40 + 400 uA,
 only in the pulse) charges VREF through a PMOS T-switch. The core current,
@@ -57,23 +59,23 @@ The cell of a90a02f with C_Z 1.4 times larger, and the bias of the third round
 
 | figure | tt | ss | ff | budget |
 |---|---|---|---|---|
-| vreg_0ma_v | 1.0011 | 0.9968 | 1.0173 | 0.97-1.03 |
-| vreg_12ma_v | 0.9935 | 0.9753 | 1.0121 | 0.97-1.03 |
-| vreg_vmin_12ma_v (1.12 V) | 0.9775 | 0.9653 | 0.9986 | 0.97-1.03 |
-| psrr dc / 1 / 5 / 10 MHz, dB | 19.2 / 16.5 / 15.1 / 12.5 | 7.7 / 6.4 / 5.7 / 4.8 | 24.6 / 20.3 / 19.1 / 17.0 | >= 20 |
-| same at 1.12 V, dB | 8.5 / 7.3 / 6.7 / 5.6 | 4.5 / 4.0 / 3.7 / 3.7 | 13.1 / 10.6 / 10.0 / 9.1 | >= 20 |
-| ripple_5mhz_gain | 0.175 | 0.516 | 0.109 | <= 0.1 |
-| ripple_5mhz_vreg_mvpp | 7.01 | 20.6 | 4.37 | <= 4 |
-| noise 10k / 100k / 1M / 2M, nV/rtHz | 398 / 63 / 35 / 32 | 456 / 123 / 73 / 67 | 422 / 50 / 24 / 22 | <= 35 |
-| pm_deg | 52.6 | 40.5 | 33.4 | >= 45 |
-| vreg_settle_us | 0.88 | 1.01 | 0.78 | < 1.5 |
-| iq_ma | 0.183 | 0.156 | 0.216 | <= 0.2 |
-| vref_v | 0.8992 | 0.8937 | 0.9119 | 0.882-0.918 |
-| vref_settle_us | 0.55 | 0.75 | 0.38 | < 1 |
+| vreg_0ma_v | 1.0041 | 0.9918 | 1.0205 | 0.97-1.03 |
+| vreg_12ma_v | 0.9964 | 0.9712 | 1.0155 | 0.97-1.03 |
+| vreg_vmin_12ma_v (1.12 V) | 0.9799 | 0.9617 | 1.0015 | 0.97-1.03 |
+| psrr dc / 1 / 5 / 10 MHz, dB | 19.0 / 16.4 / 15.0 / 12.4 | 8.2 / 6.9 / 6.1 / 5.0 | 24.4 / 20.2 / 19.1 / 17.0 | >= 20 |
+| same at 1.12 V, dB | 8.1 / 6.9 / 6.4 / 5.4 | 4.9 / 4.4 / 4.1 / 3.9 | 12.5 / 10.0 / 9.5 / 8.6 | >= 20 |
+| ripple_5mhz_gain | 0.177 | 0.496 | 0.109 | <= 0.1 |
+| ripple_5mhz_vreg_mvpp | 7.10 | 19.8 | 4.38 | <= 4 |
+| noise 10k / 100k / 1M / 2M, nV/rtHz | 398 / 63 / 35 / 32 | 453 / 119 / 72 / 66 | 423 / 50 / 24 / 22 | <= 35 |
+| pm_deg | 52.9 | 40.7 | 33.4 | >= 45 |
+| vreg_settle_us | 0.90 | 0.98 | 0.82 | < 1.5 |
+| iq_ma | 0.184 | 0.155 | 0.217 | <= 0.2 |
+| vref_v | 0.9019 | 0.8892 | 0.9151 | 0.882-0.918 |
+| vref_settle_us | 0.55 | 0.76 | 0.38 | < 1 |
 | i_bias_ma | 0.048 | 0.043 | 0.056 | <= 0.15 |
 
 Crossings, bias.sp only (--corner ss --temp -40; ff --temp 125 --vdd 1.14;
 ss --res bcs --cap bcs --hbt bcs; ff --res wcs --cap wcs --hbt wcs): vref_v
-0.8970 / 0.9481 / 0.8990 / 0.9041 V; vref_settle_us 0.60 / none / none /
-0.54 us. The fast, hot crossing is 5.3 % high and two crossings do not settle
-(bias-supply-headroom.md).
+0.9000 / 0.9084 / 0.8969 / 0.9073 V; vref_settle_us 0.60 / none / none /
+0.54 us: at two crossings VREF does not settle to 0.5 % within the bench's
+4 us (bias-supply-headroom.md).

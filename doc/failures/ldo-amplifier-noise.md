@@ -44,5 +44,5 @@ node lagged and shared its charge) or 0.932-0.942 V (12-40 um switch: the
 follower overshot with the extra load), and VREG did not settle. A start-up
 buffer of its own in the regulator (a few hundred uA for 0.5 us into 150 pF)
 was not built. Unmet; best 154 / 55 / 35 / 33 nV/rtHz at tt (not committed),
-committed 398 / 63 / 35 / 32 (tt), 456 / 123 / 73 / 67 (ss), 422 / 50 / 24 / 22
+committed 398 / 63 / 35 / 32 (tt), 453 / 119 / 72 / 66 (ss), 423 / 50 / 24 / 22
 (ff) (`python3 benches/deslo.py deck benches/ldo.sp --corner C`).

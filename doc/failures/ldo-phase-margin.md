@@ -37,8 +37,9 @@ deck` with the variant in place of blocks/ldo.spice, build/run/ldo2):
    rejection at 1 MHz (16.5 / 6.4 / 20.3 dB against 16.9 / 6.5 / 20.6) and 1-2 %
    more noise at 100 kHz. Kept: six degrees at ss for a few tenths of a dB.
 
-Unmet. Committed: 52.6 / 40.5 / 33.4 deg (`python3 benches/deslo.py deck
-benches/ldo.sp --corner C`).
+Unmet. Committed (with the bias's kick-leakage fix, bias-supply-headroom.md):
+52.9 / 40.7 / 33.4 deg (`python3 benches/deslo.py deck benches/ldo.sp
+--corner C`).
 Meeting it needs either more follower current (the gate pole; quiescent is
 already at 0.216 mA at ff) or a load-tracking compensation (lag zero or
 amplifier current following the pass current).

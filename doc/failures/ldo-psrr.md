@@ -89,15 +89,15 @@ the bias on its own clean supply, so that VREF carries no ripple):
 
 Bias part (bias-supply-headroom.md): at ff (-40 C) VREF rose to 0.948 V at
 VDD 1.12 V, so VREG was 1.036 V there; with the bias fixed, the whole bench at
-ff and 1.12 V gives VREG 0.999 V and dc / 1 / 5 / 10 MHz 13.1 / 10.6 / 10.0 /
-9.1 dB (were -2.1 / 3.8 / 3.5 / 3.2).
+ff and 1.12 V gives VREG 1.0015 V and dc / 1 / 5 / 10 MHz 12.5 / 10.0 / 9.5 /
+8.6 dB (were -2.1 / 3.8 / 3.5 / 3.2).
 
 Still unmet after these attempts. Committed (bias fixed, C_Z 1.4 x,
-ldo-phase-margin.md): corner VDD dc / 1 / 5 / 10 MHz 19.2 / 16.5 / 15.1 /
-12.5 dB (tt), 7.7 / 6.4 / 5.7 / 4.8 (ss), 24.6 / 20.3 / 19.1 / 17.0 (ff); at
-1.12 V 8.5 / 7.3 / 6.7 / 5.6 (tt), 4.5 / 4.0 / 3.7 / 3.7 (ss), 13.1 / 10.6 /
-10.0 / 9.1 (ff); 5 MHz transfer 0.175 / 0.516 / 0.109. The tt dc figure at
-1.12 V fell from 11.7 to 8.5 dB: the old bias's VREF had a flat spot near
+ldo-phase-margin.md): corner VDD dc / 1 / 5 / 10 MHz 19.0 / 16.4 / 15.0 /
+12.4 dB (tt), 8.2 / 6.9 / 6.1 / 5.0 (ss), 24.4 / 20.2 / 19.1 / 17.0 (ff); at
+1.12 V 8.1 / 6.9 / 6.4 / 5.4 (tt), 4.9 / 4.4 / 4.1 / 3.9 (ss), 12.5 / 10.0 /
+9.5 / 8.6 (ff); 5 MHz transfer 0.177 / 0.496 / 0.109. The tt dc figure at
+1.12 V fell from 11.7 to 8.1 dB: the old bias's VREF had a flat spot near
 1.12-1.14 V at tt (0.8974, 0.8972 V), the new one a steady slope (VREF supply
 rejection about 22 dB there). What would meet 20 dB near dropout with this pass is a loop
 transconductance of about ten times the pass device's gds (400-480 mS at ss,

@@ -18,6 +18,6 @@ Attempts (build/run/ldo2, same bench with the variant cell):
 3. Divider 40 uA, follower 32 uA, tail 40 uA: margins fell to 37 / 25 deg at
    ss / ff (ldo-phase-margin.md, attempt 5). Not kept.
 
-Unmet: 0.216 mA at ff (committed cell). A bias current that does not follow
+Unmet: 0.217 mA at ff (committed cell; 0.184 / 0.155 at tt / ss). A bias current that does not follow
 the corner (VREF across the resistor by a loop, not less a VGS) would hold the
 tt currents (0.183 mA) at ff.
