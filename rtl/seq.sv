@@ -54,9 +54,10 @@ module seq #(
 
     // band sense: a higher code switches more capacitance in and lowers f; a higher VCTRL
     // raises f. LO (VCTRL < 27 % of VREG) means the band is too fast for the target: next
-    // code up. HI means too slow: next code down. Out of lock the detector beats and VCTRL
-    // swings across both taps, so the running count's drift gives the sense instead: div
-    // losing counts means too slow (next code down), gaining means too fast (next code up).
+    // code up. HI means too slow: next code down. Out of lock the detector beats: VCTRL swings
+    // across both taps, or, when the beat lies above the loop's bandwidth, within the window,
+    // so the running count's drift gives the sense instead: div losing counts means too slow
+    // (next code down), gaining means too fast (next code up).
 
     logic [8:0] tmr;
     logic [8:0] quiet;                  // settle timer: REF cycles since the band or word was set
@@ -69,8 +70,8 @@ module seq #(
     assign settled = (quiet == 9'(T_SETTLE));
     assign lock    = (state == S_TRACK) && det_lock && settled;
     assign ld_run  = (state == S_TRACK);
-    assign go_up   = out_lo || (!det_lock && !out_in && slip_up);
-    assign go_dn   = out_hi || (!det_lock && !out_in && slip_dn);
+    assign go_up   = out_lo || (!det_lock && slip_up);
+    assign go_dn   = out_hi || (!det_lock && slip_dn);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

@@ -310,7 +310,10 @@ module tb_deslo_ctrl;
             power_up(38011);
             wait_lock(4500, rose);
             check(!rose, "slip: lock rose with the divider slipping one count a window");
-            $display("  lock rises %0d times in 30 us", n_rise);
+            rd(2'd2, st0);
+            $display("  lock rises %0d times in 30 us; status %h: calibration failed %0d, why %0d",
+                     n_rise, st0, st0[1], st0[3:2]);
+            check(st0[1] && st0[3:2] == 2'd3, $sformatf("slip: status %h does not say the steps ran out", st0));
         end else if (name == "div_4p2ns") begin
             // every band at 3.8095 GHz: div every 4.2 ns (16 oscillator periods), 0.5 ns pulses
             m.f_fixed = 3.8095e9;
@@ -396,6 +399,15 @@ module tb_deslo_ctrl;
             m.tank = 0.985;
             relock(43000, "tank_jump: the same word after the jump", 1500);
             check(b == b0 - 2, $sformatf("tank_jump: band %0d -> %0d, not two steps", b0, b));
+        end else if (name == "tank_beat") begin
+            // the table filled at word 43000 on band 5; the tank then 2.5 % faster and the word
+            // written again: the table's band 4 beats at about 3 MHz, above the loop's bandwidth,
+            // and VCTRL swings inside vwin's window; the count's drift steps 4 -> 5 -> 6 -> 7
+            cold(43000, "tank_beat: cold 0.656");
+            m.advance();
+            m.tank = 1.025;
+            relock(43000, "tank_beat: the same word after the jump", 1500);
+            check(b == 4'd7, $sformatf("tank_beat: band %0d, 7 expected", b));
         end else if (name == "states") begin
             // the divider started in each of its 8 states, rank 2 holding each modulus once
             b0 = -1;
@@ -464,8 +476,8 @@ module tb_deslo_ctrl;
         failures = failures + case_fail;
     endtask
 
-    string cases [21] = '{"range", "cold_0368", "cold_058", "cold_0789", "relock", "relock_far", "refuse",
-                          "calfail_slow", "calfail_fast", "slip", "div_4p2ns", "tank_drift", "tank_jump", "states",
+    string cases [22] = '{"range", "cold_0368", "cold_058", "cold_0789", "relock", "relock_far", "refuse",
+                          "calfail_slow", "calfail_fast", "slip", "div_4p2ns", "tank_drift", "tank_jump", "tank_beat", "states",
                           "nearer_5", "nearer_6", "override", "bank_mismatch", "table",
                           "tank_drift_up", "word_in_search"};
 

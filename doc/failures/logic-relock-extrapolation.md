@@ -28,8 +28,5 @@ bench (was 9.30). With it relock_far picks band 3 and locks 2.82 us after the wr
 write, LOCK at -1.22 ppm (`python3 model/run.py relock --corner tt --fcw 0.789 --blocks
 build/run/model/blocks_tt4.json --dir build/run/relock/tt_relock`).
 
-**Not changed.** With the band right the out-of-lock beat of that run does not arise, but the
-sequencer still takes no step on the count alone while VCTRL stays inside the window: a beat of
-2-3 % (3-4 MHz, above the loop's bandwidth) swings VCTRL over 28-61 % only, and the divider
-slip case gives a drift of the same size (1 count a window). Telling them apart needs more than
-the 64-cycle windows give; left as it is.
+The sequencer's blind spot that let the model's loop beat for 6 us with no step is its own
+note (logic: no band step while a beat stays inside the window).
