@@ -17,3 +17,7 @@ too fast (next code up). With it the case steps 7 -> 6 -> 5 and locks 7.14 us af
 at +3.1 ppm, lock point 51 % (the drift of 0.4 % takes about 3.4 us to show two counts). A steady VCTRL inside the window never steps on the count alone,
 so the slip case (a divider dropping one pulse a window) still never raises LOCK and takes no
 step.
+
+Later: a beat above the loop's bandwidth keeps VCTRL inside the window, and the step on the
+count alone is now taken there too (note: logic, no band step while a beat stays inside the
+window); the slip case then steps and ends in calibration failed, why 3, LOCK still low.
