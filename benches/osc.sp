@@ -1,11 +1,13 @@
 osc: loaded tank, 16 bands x 9 control points, and its start-up loop gain in every band
 .param vreg=1.0
+.param vref=0.9
 .param grid=1
 .csparam vreg={vreg}
 .csparam vb={vdd}
 .csparam grid={grid}
 Vreg vreg 0 {vreg}
 Vdd vdd 0 {vdd}
+Vref vref 0 {vref}
 Vhi hi 0 {vdd}
 * two tanks, B3 = 0 and 1; B2..B0 step through the gray code 0 1 3 2 6 7 5 4; VCTRL climbs
 * 15 25 35 45 50 55 65 75 85 % of VREG in each band; holds 10 ns first, 2 ns a point, 4 ns at a
@@ -46,8 +48,8 @@ Vb2 b2 b2x pwl(0 0 86.000n 0 86.020n {vdd})
 Vb0x b0x 0 0
 Vb1x b1x 0 0
 Vb2x b2x 0 0
-Xt0 vdd vreg 0 vctrl b0 b1 b2 0 i1a i2a cka ckba outa tank
-Xt8 vdd vreg 0 vctrl b0 b1 b2 hi i1b i2b ckb ckbb outb tank
+Xt0 vdd vreg 0 vctrl b0 b1 b2 0 i1a i2a vref cka ckba outa tank
+Xt8 vdd vreg 0 vctrl b0 b1 b2 hi i1b i2b vref ckb ckbb outb tank
 I1a i1a 0 20u
 I2a i2a 0 20u
 I1b i1b 0 20u
@@ -127,7 +129,7 @@ if nbad = 0
   echo "startgain_min = $&sgmin"
 end
 if grid > 0
-save vctrl xt0.tp xt0.tn xt8.tp xt8.tn xt8.xvco.tl @n.xt8.xvco.xmt.nsg13_lv_pmos[ids] @n.xt8.xvco.xb1.nsg13_lv_pmos[ids] @n.xt8.xvco.xb2.nsg13_lv_pmos[ids] @n.xt8.xvco.xb5.nsg13_lv_pmos[ids] @n.xt8.xvco.xb7.nsg13_lv_pmos[ids]
+save vctrl xt0.tp xt0.tn xt8.tp xt8.tn @n.xt8.xvco.xmt.nsg13_lv_pmos[ids] @n.xt8.xvco.xd1.nsg13_lv_pmos[ids] @n.xt8.xvco.xp2.nsg13_lv_pmos[ids] @n.xt8.xvco.xn5.nsg13_lv_nmos[ids] @n.xt8.xvco.xb7.nsg13_lv_pmos[ids]
 * max step 5.2 ps: 50 steps a cycle up to 3.85 GHz
 tran 2p 167.05n 0 5.2p
 * measurement slots: band B2..B0 code, point index, end of hold
@@ -317,8 +319,8 @@ let t2 = -1
 meas tran t1 when vd=0 rise=1 td=$&td
 meas tran t2 when vd=0 rise=4 td=$&td
 if (t1 > td) & (t2 > t1) & (t2 < tend)
-  * tail, bias branches and the tap divider (its upper leg's nominal 33.5 kohm)
-  let ivco = abs(@n.xt8.xvco.xmt.nsg13_lv_pmos[ids]) + abs(@n.xt8.xvco.xb1.nsg13_lv_pmos[ids]) + abs(@n.xt8.xvco.xb2.nsg13_lv_pmos[ids]) + abs(@n.xt8.xvco.xb5.nsg13_lv_pmos[ids]) + abs(@n.xt8.xvco.xb7.nsg13_lv_pmos[ids]) + (vreg - v(xt8.xvco.tl))/33.5e3
+  * tail and the four bias branches: all the vco draws from VREG
+  let ivco = abs(@n.xt8.xvco.xmt.nsg13_lv_pmos[ids]) + abs(@n.xt8.xvco.xd1.nsg13_lv_pmos[ids]) + abs(@n.xt8.xvco.xp2.nsg13_lv_pmos[ids]) + abs(@n.xt8.xvco.xn5.nsg13_lv_nmos[ids]) + abs(@n.xt8.xvco.xb7.nsg13_lv_pmos[ids])
   let vcm = (v(xt8.tp) + v(xt8.tn))/2
   let ip = -1
   let vmx = -1

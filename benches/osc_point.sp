@@ -1,5 +1,6 @@
 osc_point: loaded tank at one band and one control voltage
 .param vreg=1.0
+.param vref=0.9
 .param band=8
 .param vctrl=0.5
 .param tset=15n
@@ -9,6 +10,7 @@ osc_point: loaded tank at one band and one control voltage
 * VREG steps by dvreg at tset + 50 ns (pushing, VCTRL held); VCTRL by 20 mV at tset + 96 ns (cvctrl)
 Vreg vreg 0 pwl(0 {vreg} {tset+50n} {vreg} {tset+50.1n} {vreg+dvreg})
 Vdd vdd 0 {vdd}
+Vref vref 0 {vref}
 Vc vctrl 0 pwl(0 {vctrl} {tset+96n} {vctrl} {tset+96.1n} {vctrl+0.02})
 Vb0 b0 0 {vdd*(band - 2*floor(band/2))}
 Vb1 b1 0 {vdd*(floor(band/2) - 2*floor(band/4))}
@@ -16,14 +18,14 @@ Vb2 b2 0 {vdd*(floor(band/4) - 2*floor(band/8))}
 Vb3 b3 0 {vdd*floor(band/8)}
 I1 ib1 0 20u
 I2 ib2 0 20u
-Xt vdd vreg 0 vctrl b0 b1 b2 b3 ib1 ib2 ck ckb clkout tank
+Xt vdd vreg 0 vctrl b0 b1 b2 b3 ib1 ib2 vref ck ckb clkout tank
 * kick: 46 mA for 16 ps, about the steady swing
 Ik xt.tn xt.tp pulse(0 46m 10p 2p 2p 16p 1)
 .include $ROOT/blocks/tank.spice
 .option method=trap
 .control
 set num_threads=1
-save vreg vctrl i(vc) xt.tp xt.tn @n.xt.xvco.xmt.nsg13_lv_pmos[ids] @n.xt.xvco.xb1.nsg13_lv_pmos[ids] @n.xt.xvco.xb2.nsg13_lv_pmos[ids] @n.xt.xvco.xb5.nsg13_lv_pmos[ids] @n.xt.xvco.xb7.nsg13_lv_pmos[ids] xt.xvco.tl
+save vreg vctrl i(vc) xt.tp xt.tn @n.xt.xvco.xmt.nsg13_lv_pmos[ids] @n.xt.xvco.xd1.nsg13_lv_pmos[ids] @n.xt.xvco.xp2.nsg13_lv_pmos[ids] @n.xt.xvco.xn5.nsg13_lv_nmos[ids] @n.xt.xvco.xb7.nsg13_lv_pmos[ids] xt.xvco.x xt.xvco.th xt.xvco.tl xt.xvco.vbp
 let tstop = tset + 108n
 * max step 5.2 ps: 50 steps a cycle up to 3.85 GHz
 tran 2p $&tstop 0 5.2p
@@ -36,22 +38,19 @@ let tlim = tset + 50n
 if (t1 > tset) & (t2 > t1) & (t2 < tlim)
   let fosc = 150/(t2 - t1)/1e9
   echo "fosc_ghz = $&fosc"
-  * vco current from VREG: tail, bias branches and the tap divider (its upper leg's nominal 33.5 kohm)
-  let ivco = abs(@n.xt.xvco.xmt.nsg13_lv_pmos[ids]) + abs(@n.xt.xvco.xb1.nsg13_lv_pmos[ids]) + abs(@n.xt.xvco.xb2.nsg13_lv_pmos[ids]) + abs(@n.xt.xvco.xb5.nsg13_lv_pmos[ids]) + abs(@n.xt.xvco.xb7.nsg13_lv_pmos[ids])
-  let itap = (v(vreg) - v(xt.xvco.tl))/33.5e3
+  * vco current from VREG: the tail and the four bias branches
+  let ivco = abs(@n.xt.xvco.xmt.nsg13_lv_pmos[ids]) + abs(@n.xt.xvco.xd1.nsg13_lv_pmos[ids]) + abs(@n.xt.xvco.xp2.nsg13_lv_pmos[ids]) + abs(@n.xt.xvco.xn5.nsg13_lv_nmos[ids]) + abs(@n.xt.xvco.xb7.nsg13_lv_pmos[ids])
   let vcm = (v(xt.tp) + v(xt.tn))/2
   let ip = -1
   let vmx = -1
   let vmn = 1
   let cm = -1
   meas tran ip avg ivco from=$&t1 to=$&t2
-  let it = -1
-  meas tran it avg itap from=$&t1 to=$&t2
   meas tran vmx max vd from=$&t1 to=$&t2
   meas tran vmn min vd from=$&t1 to=$&t2
   meas tran cm avg vcm from=$&t1 to=$&t2
-  if (ip > 0) & (it > 0)
-    let itank = 1e3*(ip + it)
+  if ip > 0
+    let itank = 1e3*ip
     echo "itank_ma = $&itank"
   end
   if (vmx > 0) & (vmn < 0) & (cm > 0)

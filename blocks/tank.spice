@@ -1,6 +1,6 @@
 * tank: vco + coil + cml_div2 + outbuf + spine with the top netlist's wire loads (parent, .included)
-.subckt tank VDD VREG VSS VCTRL B0 B1 B2 B3 IB1 IB2 CK CKB CLKOUT
-Xvco   VREG VSS VCTRL B0 B1 B2 B3 TP TN vco
+.subckt tank VDD VREG VSS VCTRL B0 B1 B2 B3 IB1 IB2 VREF CK CKB CLKOUT
+Xvco   VREG VSS VCTRL B0 B1 B2 B3 TP TN VREF vco
 Xcoil  TP TN VSS coil
 Xdiv   VREG VSS IB1 TP TN CK CKB cml_div2
 Xbuf   VDD VSS IB2 TP TN OUT outbuf

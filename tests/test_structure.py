@@ -21,7 +21,7 @@ PORTS = {
     "bias": "VDD VSS EN VREF IB1 IB2",
     "ldo": "VDD VSS EN VREF VREG",
     "coil": "TP TN VSS",
-    "vco": "VREG VSS VCTRL B0 B1 B2 B3 TP TN",
+    "vco": "VREG VSS VCTRL B0 B1 B2 B3 TP TN VREF",
     "cml_div2": "VREG VSS IB1 INP INN CK CKB",
     "ckgate": "VREG VSS CK GATE CKG",
     "tspc_div23": "VREG VSS CKIN P MODIN CKOUT MODOUT",
