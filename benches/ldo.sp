@@ -170,7 +170,8 @@ if $nocross = 0
   echo "pm_deg = $&pmmin"
 end
 alter VAC ac = 0
-* ---- start-up: EN_BIAS at 105 ns, EN_LDO at 1105 ns, 6 mA with the pulses ----
+* ---- start-up: EN_BIAS at 105 ns, EN_LDO at 1105 ns, 6 mA with the pulses, supply at vmin ----
+alter VSRC dc = $&vminc + 12.3m*$&rsupc
 alter ILOAD dc = 6m - iswm
 op
 let vfin = v(vreg)

@@ -39,8 +39,7 @@ VDD pin) at 12 mA at dc (10 Hz), 1, 5, 10 MHz and the least over 10 Hz-10 MHz,
 at the corner's VDD (psrr_*_db) and at 1.12 V (psrr_vmin_*_db); pm_deg, the
 least phase margin at 0, 6, 12 mA and at 12 mA with 1.12 V (loop gain from an
 ac source in series with VREF); vreg_settle_us, EN_LDO to VREG within 1 % for
-good, 6 mA with the pulses, EN_BIAS 1 us earlier (the supply is then at 1.12 V,
-where the last loop-gain case leaves it); the 5 MHz transfer from a
+good, 6 mA with the pulses, EN_BIAS 1 us earlier, VDD 1.12 V on the pin; the 5 MHz transfer from a
 transient with 20 mV amplitude (40 mV peak-to-peak) at 5 MHz on the supply at
 the corner's VDD, 12 mA with the pulses: ripple_5mhz_gain (VREG's 5 MHz
 component over the VDD pin's, from a DFT over four periods),
@@ -79,3 +78,7 @@ ss --res bcs --cap bcs --hbt bcs; ff --res wcs --cap wcs --hbt wcs): vref_v
 0.9000 / 0.9084 / 0.8969 / 0.9073 V; vref_settle_us 0.60 / none / none /
 0.54 us: at two crossings VREF does not settle to 0.5 % within the bench's
 4 us (bias-supply-headroom.md).
+
+Crossings, ldo.sp (same four): regulation is lost at ss and -40 C (VREG 0.33 V
+without load, the gate no lower than 0.57 V), VREG without load is 1.038 V fast
+and hot, and none of the four settles within the run (ldo-gate-drive-cold.md).

@@ -77,8 +77,7 @@ the bias on its own clean supply, so that VREF carries no ripple):
    0.141 (tt), 0.348 (ss), 0.089 (ff). Not kept: the four-fold lag capacitor
    slowed the start-up preset (its 20 uA sink into 144 pF) and the 2.8 nF took
    longer to charge; VREG did not settle to 1 % within 2.1 us at tt and ss
-   (the bench's start-up runs at 1.12 V: the last loop-gain case leaves the
-   supply there), nor, with the start-up part alone on the corner's supply, at
+   (the bench's start-up runs at VDD 1.12 V), nor, with the start-up part alone on the corner's supply, at
    ss and ff.
 3. Gate drive range at ss: a 5000-6000 um pass and 4x wider output-mirror
    NMOS (X reaches lower): VREG at 1.12 V, 12 mA rose from 0.969 to 0.980-0.985 V
