@@ -16,11 +16,11 @@ LOOP_DECKS = ["pfd"]
 # Per-corner settings of a deck. modreg: the CK delays that put the divider's
 # earliest judged edge at 7 % of T and its latest at 93 % (the deck's own rule:
 # tdck += (target - printed phase) x T, from the run at tt's delays at that
-# corner in make test: ss printed 8.680 %/94.625 %, ff 5.639 %/91.586 %).
+# corner: the placements 6.93 %/92.92 % at ss and 6.96 %/92.96 % at ff with these delays).
 CORNER_PARAMS = {
     "modreg": {
-        "ss": {"tdck7": "44.638e-9", "tdck93": "49.462e-9"},
-        "ff": {"tdck7": "44.841e-9", "tdck93": "49.664e-9"},
+        "ss": {"tdck7": "14.0957e-9", "tdck93": "18.9197e-9"},
+        "ff": {"tdck7": "14.2513e-9", "tdck93": "19.0744e-9"},
     },
 }
 
