@@ -62,16 +62,16 @@ XRTH VREF th VSS rppd w=0.5u l=98u    ; 50 kohm: keeps the gates' 2f current off
 XCTH th VSS cap_cmim w=14.2u l=14.2u  ; 0.3 pF: quiet tap
 XRTL x tl VSS rppd w=0.5u l=39u       ; 20 kohm: keeps the gates' 2f current off x
 XCTL tl VSS cap_cmim w=14.2u l=14.2u  ; 0.3 pF: quiet tap
-XCHP TP ghp cap_cmim w=19u l=19u      ; 542 fF = 4x the varactor's cox: 0.87 of the swing reaches the gate
-XCHN TN ghn cap_cmim w=19u l=19u      ; same, TN side
+XCHP TP ghp cap_cmim w=21.7u l=21.7u  ; 0.71 pF = 4x the varactor's cox: 0.87 of the swing reaches the gate
+XCHN TN ghn cap_cmim w=21.7u l=21.7u     ; same, TN side
 XRHP ghp th VSS rppd w=0.5u l=9.6u  ; 4.9 kohm from th: gate bias settles in 3 ns
 XRHN ghn th VSS rppd w=0.5u l=9.6u  ; same, TN side
-XVHP VCTRL ghp VCTRL VSS sg13_lv_nmos w=8.2u l=1u ng=4 rfmode=1   ; section h, 8.2 um2: l = 1 um for the lowest threshold
-XVHN VCTRL ghn VCTRL VSS sg13_lv_nmos w=8.2u l=1u ng=4 rfmode=1   ; same, TN side
-XCLP TP glp cap_cmim w=17u l=17u      ; 434 fF = 2x the varactor's cox
-XCLN TN gln cap_cmim w=17u l=17u      ; same, TN side
+XVHP VCTRL ghp VCTRL VSS sg13_lv_nmos w=10.6u l=1u ng=5 rfmode=1  ; section h, 10.6 um2, centred near 50 % with its gate at VREF: l = 1 um for the lowest threshold
+XVHN VCTRL ghn VCTRL VSS sg13_lv_nmos w=10.6u l=1u ng=5 rfmode=1  ; same, TN side
+XCLP TP glp cap_cmim w=9.4u l=9.4u    ; 134 fF = 2x the varactor's cox
+XCLN TN gln cap_cmim w=9.4u l=9.4u       ; same, TN side
 XRLP glp tl VSS rppd w=0.5u l=11.5u   ; 5.9 kohm from tl: the same 3 ns as section h
 XRLN gln tl VSS rppd w=0.5u l=11.5u   ; same, TN side
-XVLP VCTRL glp VCTRL VSS sg13_lv_nmos w=13.1u l=1u ng=5 rfmode=1  ; section l, 13.1 um2, fills the low half of VCTRL
-XVLN VCTRL gln VCTRL VSS sg13_lv_nmos w=13.1u l=1u ng=5 rfmode=1  ; same, TN side
+XVLP VCTRL glp VCTRL VSS sg13_lv_nmos w=4u l=1u ng=2 rfmode=1    ; section l, 4 um2, fills the low half of VCTRL
+XVLN VCTRL gln VCTRL VSS sg13_lv_nmos w=4u l=1u ng=2 rfmode=1    ; same, TN side
 .ends vco
