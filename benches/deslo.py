@@ -100,16 +100,19 @@ def cmd_loop(corner, fcw, plot=None):
     f_out, nbar = target(fcw)
     band, coef, vlock = lock_band(corner, base, f_out, vreg)
     fits = {band: coef}
-    # the fit at the lock point, against the loaded tank run there
-    pt = osc_point(corner, base, band, vlock, vreg, "osc_point1")
-    err1 = (np.polyval(fits[band], vlock) / (pt["fosc_ghz"] * 1e9) - 1) * 100
-    # the band's curve corrected by that point, the lock point found again and checked there
-    fits[band] = fits[band] * (pt["fosc_ghz"] * 1e9 / np.polyval(fits[band], vlock))
-    vlock = brentq(lambda v: np.polyval(fits[band], v) - f_out, 0.1 * vreg, 0.9 * vreg, xtol=1e-9)
-    pt2 = osc_point(corner, base, band, vlock, vreg, "osc_point2")
-    err2 = (np.polyval(fits[band], vlock) / (pt2["fosc_ghz"] * 1e9) - 1) * 100
+    # the fit against the loaded tank run at the lock point, corrected by that point and the
+    # lock point found again, until a point run agrees within 0.01 % (at most four)
+    errs = []
+    for i in range(4):
+        pt = osc_point(corner, base, band, vlock, vreg, f"osc_point{i + 1}")
+        errs.append((np.polyval(fits[band], vlock) / (pt["fosc_ghz"] * 1e9) - 1) * 100)
+        if (i and abs(errs[-1]) <= 0.01) or i == 3:
+            break
+        fits[band] = fits[band] * (pt["fosc_ghz"] * 1e9 / np.polyval(fits[band], vlock))
+        vlock = brentq(lambda v: np.polyval(fits[band], v) - f_out, 0.1 * vreg, 0.9 * vreg, xtol=1e-9)
+    err1, err2 = errs[0], errs[-1]
     kvco = float(np.polyval(np.polyder(fits[band]), vlock))
-    cvctrl = pt2.get("cvctrl_ff")
+    cvctrl = pt.get("cvctrl_ff")
     if cvctrl is None:
         raise BenchError("the loaded tank's point run printed no cvctrl_ff (its capacitance at VCTRL)")
     duty = vlock / vreg * 100
