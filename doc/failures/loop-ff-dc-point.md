@@ -16,5 +16,8 @@ Fix: the loop bench no longer solves the whole loop's DC point: it starts
 from initial conditions (the note on the loop's start without an operating
 point), and the only operating point it solves is the bias and regulator's
 alone at the loop's load (benches/loop_supply.sp), as the regulator's bench
-does. Whether that point is found at ff is not yet run here; the bias cell
-itself is being mended separately.
+does. At ff that point was found (VREG 1.0128 V at the loop's 3.93 mA, bias
+and regulator as committed at 87cf8ea) and the transistor run went through
+its twenty cycles (`python3 benches/deslo.py loop --corner ff --fcw 0.58`);
+its lock row then failed for another reason (the note on the ff run started
+off lock).
