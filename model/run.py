@@ -945,7 +945,7 @@ def spur_level(theta_o):
 T_RELEASE_EDGE = 3      # rst_n rises half a period after this REF edge
 
 
-def logic_run(params, workdir, corner, t_stop, words, fcw0, stub=None, tank=None):
+def logic_run(params, workdir, corner, t_stop, words, fcw0, stub=None, tank=None, tmax=0.5e-9):
     """The loop from reset with deslo_ctrl. words: [(t_s, fcw)], each word written on the
     first REF edge after t_s (fcw0, the first, just after reset is released). tank:
     (share, t_s): the tank's frequency moves by that share, ramped over 1 us from t_s.
@@ -968,8 +968,40 @@ def logic_run(params, workdir, corner, t_stop, words, fcw0, stub=None, tank=None
     if tank:
         ex.update({"tank": tank[0], "tank_t": tank[1]})
     data, secs = run_deck(wd, params, fcw0, corner, t_stop, kind="ctrl", ic=ic, extra=ex, stub=stub,
-                          tmax=0.5e-9)
+                          tmax=tmax)
     return data, edges[edges < t_stop - T_REF], t_rel, done, secs
+
+
+# the logic's gated windows: the preset's 24 REF cycles, the search's 64 and 128
+GATE_WINDOWS = (24, 64, 128)
+
+
+def gate_windows(data):
+    """Each closed GATE window of a run from reset, in REF periods."""
+    t, g = data["time"], data["gate"]
+    up, dn = rising(t, g), rising(t, 1.0 - g)
+    out = []
+    for a in up:
+        later = dn[dn > a]
+        if len(later):
+            out.append(float((later[0] - a) / T_REF))
+    return out
+
+
+def late_windows(lengths, allowed=GATE_WINDOWS, tol=0.01):
+    """The windows whose length is none of the logic's (d_cosim can issue an output a REF
+    cycle late when the analog step has passed it): each such length."""
+    return [x for x in lengths if min(abs(x - w) for w in allowed) > tol]
+
+
+def divider_stall(data, t0, limit=16.0):
+    """Where the model's divider has stopped after t0: the gated CK phase more than a whole
+    modulus past the logic's threshold (a threshold the co-simulation issued too late to meet).
+    Returns the first such time, or None."""
+    t = data["time"]
+    m = t > t0
+    ahead = np.nonzero(data["phg"][m] - data["thr"][m] > limit)[0]
+    return float(t[m][ahead[0]]) if len(ahead) else None
 
 
 def rising(t, v, level=0.5):
@@ -1038,9 +1070,22 @@ def logic_figures(params, workdir, corner, stub=None, schedule=SCHEDULE, log=Non
     Returns the figures and each segment's record."""
     recs = {}
     for name, sc in schedule.items():
-        data, tref, t_rel, writes, secs = logic_run(params, Path(workdir) / f"logic_{name}", corner,
-                                                    sc["t_stop"], sc["words"], sc["fcw0"], stub,
-                                                    sc.get("tank"))
+        for tmax in (0.5e-9, 0.4e-9):
+            data, tref, t_rel, writes, secs = logic_run(params, Path(workdir) / f"logic_{name}", corner,
+                                                        sc["t_stop"], sc["words"], sc["fcw0"], stub,
+                                                        sc.get("tank"), tmax)
+            late = late_windows(gate_windows(data))
+            stall = divider_stall(data, T0)
+            if not late and stall is None:
+                break
+            what = (f"gate windows of {', '.join(f'{x:.3f}' for x in late)} REF periods" if late else
+                    f"the divider stopped at {stall * 1e6:.3f} us")
+            if log:
+                log(f"logic run {name}: {what} (an output of the co-simulation issued late): run "
+                    f"again with steps of at most {0.4e-9 * 1e9:.1f} ns")
+        if late or stall is not None:
+            raise ModelError(f"logic run {name}: {what}, in two runs: the co-simulated logic's outputs "
+                             f"came late, the run is not the logic's")
         segs = judge_logic_run(params, data, tref, t_rel, writes, sc["t_stop"],
                                cut=sc["tank"][1] if sc.get("tank") else None)
         segs[0]["cold_start_us"] = (segs[0]["lock_t"] - t_rel) / 1e-6

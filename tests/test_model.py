@@ -400,3 +400,59 @@ def test_planted_filter_fault_raises_the_peaking(tmp_path, monkeypatch):
         filt = M.filter_ac(p, "tt", tmp_path / f"ac_{tag}")
         peak[tag] = M.loop_figures(p, filt, 0.58, band, v)["peaking_db"]
     assert peak["design"] < 2.0 < peak["fault"]
+
+
+def _gate_data(windows, t0=1e-6):
+    """A gate trace with the given windows (REF periods), 0.2 us apart."""
+    t, g, x = [0.0], [0.0], t0
+    for w in windows:
+        for tt, gg in ((x, 0.0), (x + 1e-11, 1.0), (x + w * M.T_REF, 1.0), (x + w * M.T_REF + 1e-11, 0.0)):
+            t.append(tt)
+            g.append(gg)
+        x += w * M.T_REF + 0.2e-6
+    return {"time": np.array(t), "gate": np.array(g)}
+
+
+def test_gate_windows_exact_pass():
+    lens = M.gate_windows(_gate_data([24, 64, 64, 64, 128, 64, 64]))
+    assert len(lens) == 7
+    assert M.late_windows(lens) == []
+
+
+@pytest.mark.parametrize("windows, late", [([24, 65, 64, 64, 128], [65]), ([24, 64, 64, 64, 129], [129]),
+                                           ([24, 64, 32, 64, 128], [32])])
+def test_gate_windows_late_found(windows, late):
+    found = M.late_windows(M.gate_windows(_gate_data(windows)))
+    assert [round(x) for x in found] == late
+
+
+def _deck_s(x):
+    """s[2:0] as model/deslo_loop.spice computes it in the search, at phg - thr = x."""
+    text = (ROOT / "model/deslo_loop.spice").read_text()
+    md = lambda a, m: a - m * math.floor(a / m)
+    bits = []
+    for k in range(3):
+        m = re.search(rf"(?m)^Bs{k} s{k} 0 V = v\(search\)\*(.+)$", text)
+        assert m, f"no Bs{k} line"
+        expr = m[1].replace("v(phg) - v(thr)", "x")
+        bits.append(int(eval(expr, {"md": md, "floor": math.floor, "x": x})))
+    return bits[0] + 2 * bits[1] + 4 * bits[2]
+
+
+def test_search_count_runs_down_as_the_cells_do():
+    # the MMD's output edge comes as phg reaches thr: s steps 2 -> 1 there and down by one
+    # a CK period, so the logic's v = 1 - s counts CK up
+    assert _deck_s(-0.5) == 2 and _deck_s(0.5) == 1 and _deck_s(1.5) == 0 and _deck_s(2.5) == 7
+    vs = [(1 - _deck_s(x + 0.5)) % 8 for x in range(-8, 0)]
+    assert all((b - a) % 8 == 1 for a, b in zip(vs, vs[1:]))
+
+
+def test_divider_stall_found_and_not():
+    t = np.linspace(0, 1e-6, 1001)
+    thr = np.floor(t / 2.3e-9) * 8.0
+    phg = t * 3.47e9 / 2
+    ok = {"time": t, "phg": thr - 3.0, "thr": thr}
+    assert M.divider_stall(ok, 0.0) is None
+    stuck = {"time": t, "phg": phg, "thr": np.where(t < 0.5e-6, phg + 2.0, phg[500] + 2.0)}
+    at = M.divider_stall(stuck, 0.0)
+    assert at is not None and 0.5e-6 < at < 0.52e-6
