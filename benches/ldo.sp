@@ -25,6 +25,8 @@ XIL2 enl enli 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 XB vdd 0 enb vrefb ib1 ib2 bias
 VAC vrefb vref dc 0 ac 0
 XL vddl 0 enl vref vreg ldo
+* a first guess for the operating points: the bias's core has a state without current
+.nodeset v(vrefb)=0.9 v(vref)=0.9 v(vreg)=1.0
 * the loop's load: a dc sink and the dividers' and detector's pulses at 150 MHz
 ILOAD vreg 0 dc 0
 ISW vreg 0 dc 0 pulse(0 {isw} 1n 0.1n 0.1n 1.5n 6.6667n)
@@ -38,6 +40,9 @@ let iswm = $&iswc*1.6/6.6667
 * ---- enables high, supply at the corner's VDD on the pin ----
 alter VENBI dc = 0
 alter VENLI dc = 0
+* enables high also at t = 0, should an operating point fall back on a transient
+alter @VENBI[pwl] = [ 0 0 1 0 ]
+alter @VENLI[pwl] = [ 0 0 1 0 ]
 alter VSRC dc = $&vddc + 12.3m*$&rsupc
 * ---- noise at 6 mA ----
 alter ILOAD dc = 6m
@@ -173,6 +178,8 @@ alter VAC ac = 0
 * ---- start-up: EN_BIAS at 105 ns, EN_LDO at 1105 ns, 6 mA with the pulses, supply at vmin ----
 alter VSRC dc = $&vminc + 12.3m*$&rsupc
 alter ILOAD dc = 6m - iswm
+alter @VENBI[pwl] = [ 0 $&vddc 100n $&vddc 110n 0 ]
+alter @VENLI[pwl] = [ 0 $&vddc 1100n $&vddc 1110n 0 ]
 op
 let vfin = v(vreg)
 set vfin_s = "$&vfin"

@@ -45,7 +45,9 @@ the corner's VDD, 12 mA with the pulses: ripple_5mhz_gain (VREG's 5 MHz
 component over the VDD pin's, from a DFT over four periods),
 ripple_5mhz_vreg_mvpp and ripple_5mhz_vdd_mvpp (peak-to-peak of those
 components), vreg_ripple_pp_mv (all of VREG's ripple, pulses included). About
-80 s a corner on one core. Known-answer tests: tests/test_ldo_bench.py.
+80 s a corner on one core. The dc and ac parts run with both enables held high
+(also at t = 0, should an operating point fall back on a transient), with a
+first guess of 0.9 V on VREF and 1.0 V on VREG. Known-answer tests: tests/test_ldo_bench.py.
 
 benches/bias.sp: VDD through 0.5 ohm, EN from an inverter, VREF loaded by the
 regulator's two gates; vref_v, ib1_ua, ib2_ua, i_bias_ma, vref_settle_us (EN to
@@ -79,6 +81,13 @@ ss --res bcs --cap bcs --hbt bcs; ff --res wcs --cap wcs --hbt wcs): vref_v
 0.54 us: at two crossings VREF does not settle to 0.5 % within the bench's
 4 us (bias-supply-headroom.md).
 
-Crossings, ldo.sp (same four): regulation is lost at ss and -40 C (VREG 0.33 V
-without load, the gate no lower than 0.57 V), VREG without load is 1.038 V fast
-and hot, and none of the four settles within the run (ldo-gate-drive-cold.md).
+Crossings, ldo.sp (same four): VREG without load is 1.038 V fast and hot, and
+none of the other three settles within the run (ldo-gate-drive-cold.md). At ss
+and -40 C the second round's 0.33 V was the bench's, not the cell's: the
+operating point there does not converge and ngspice's transient fallback took
+the enables low. The bench now holds the enables high for its dc and ac parts
+and guesses VREF and VREG first; at ss -40 C an operating point still fails
+and the run ends with an error. The cell alone with an ideal VREF (build/run/ldo3)
+gives 0.991 V at no load and 0.584 V at 12 mA there: the gate can go no lower
+than 0.55 V, and the pass needs 0.50 V (ldo-gate-drive-cold.md, three
+attempts, none kept).

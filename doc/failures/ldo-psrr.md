@@ -103,3 +103,12 @@ transconductance of about ten times the pass device's gds (400-480 mS at ss,
 1.12 V) up to where 7.6 nF of output capacitance takes over at 10 MHz, with
 the gate following VDD to a few per cent at 10 MHz: neither fits the 0.2 mA
 quiescent budget with a 4000 um gate behind a 40 uA follower.
+
+Fourth round: the NMOS follower with a pumped gate rail (oscillator, doubler,
+storage MIM, thick-oxide output stage) was not built; the round went to the
+cold gate drive (ldo-gate-drive-cold.md) and its three attempts. The figures
+above stand. The device-level figures of the third round's attempt 1 (15.7-22 dB
+without the loop at 1.12 V) are still all that is known of it; its gate
+voltage at ss -40 C was not measured (1.55 V at ss, 125 C, for 4000/0.13 um),
+and with a doubler's rail under 2.24 V at VDD 1.12 V, that is the first thing
+to check when it is built.
