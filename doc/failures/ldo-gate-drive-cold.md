@@ -71,6 +71,14 @@ Attempts at the gate drive:
    15 uA (ss) at 12 mA and 1.12 V; quick bench at ss 1 / 5 / 10 MHz 12.4 /
    2.7 / 0.2 dB. Not kept.
 
+4. The rectified difference (a copy of the FB side's output current, 1.1 x,
+   taken from a copy of the VREF side's; the excess into an NMOS diode
+   mirrored 8 : 1 onto the gate; 10 uA more): alone at ss -40 C 0.991 /
+   0.963 / 0.956 V, so not enough pull-down at this sizing, and 6-7 uA in
+   the pull-down at tt, ss and ff (12 mA, 1.12 V), from the output copies'
+   drain voltages differing from X's. Only the operating points were run.
+   Not kept.
+
 Fix: not yet; unmet at ss -40 C (best: attempt 3, VREG 0.982 V at 12 mA and
 1.12 V, but it costs the hot corner's rejection above 1 MHz). What the pull-down
 needs is zero current while X is in range: the excess of the VREF side's
