@@ -11,8 +11,11 @@ import argparse
 import json
 import os
 import sys
+from pathlib import Path
 
 import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
 
 from blocks import LOOP_DECKS, measure_blocks, osc_point, pfd_line, regulated, run_block
 from spice import BenchError, check_corner, deck_arguments, deck_path, emit, note, run, run_deck, vdd_of, workroot
@@ -23,12 +26,23 @@ import tloop
 
 
 def cmd_model(corner, fcw, plot=None):
+    """Every block bench, the oscillator rows, then the behavioural model (model/run.py) with
+    its parameters from these same block figures, and every model run."""
     base = workroot(corner, "model")
     blocks = measure_blocks(corner, base)
     volts, grid, fits, vreg = model_figures(corner, base, blocks)
     if plot:
         import plots
         plots.tuning_plot(volts, grid, vreg, corner, plot)
+    sys.path.insert(0, str(ROOT / "model"))
+    import run as model
+    try:
+        blocks["osc_point"] = model.tank_point(corner, base, blocks)
+        params = model.params_for(blocks, corner)
+        model.print_figures({}, params, model=False)
+        model.model_figures(params, corner, base / "loop_model", show=True)
+    except model.ModelError as exc:
+        raise BenchError(f"model: {exc}") from None
     return blocks, volts, grid, fits, vreg
 
 

@@ -1,5 +1,5 @@
 """Known answers for the bench modules: the deck runner, the block figures, the frequency
-plan and the oscillator's fit, the behavioural loop's helpers."""
+plan and the oscillator's fit, the behavioural loop's functions."""
 import argparse
 import math
 import sys

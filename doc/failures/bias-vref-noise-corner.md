@@ -15,8 +15,8 @@ Fix (first cut): corner moved to 0.2 kHz (8 Mohm rhigh, same 103 pF): VREF is
 18 nV/rtHz at 10 kHz at tt. Start-up is unchanged (the filter is bypassed by the
 follower). Price: 8 mV of VREF error per nA leaked into VREF, so VREF has no
 pull-down device and its only switch sees no voltage when off; leakage at 125 C
-has not been simulated. The architecture's "corner ~5 kHz" is therefore not
-followed: reported to the lead. A quieter core (more amplifier current, larger
+has not been simulated. The architecture's "corner ~5 kHz" was therefore not
+followed by that cell. A quieter core (more amplifier current, larger
 mirrors) would allow a higher corner.
 
 Second step (the 8 Mohm node, bias-vref-high-impedance.md): the filter is now at

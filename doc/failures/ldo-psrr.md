@@ -11,7 +11,7 @@ the loop's transconductance (unity gain 25 MHz at 6 mA). 20 dB needs about
 10x the pass conductance at every frequency up to 10 MHz.
 
 Fix: not yet. Options: more output capacitance (a MOS decap on VREG would give
-about 9x the MIM density; the brief asks for MIM), a faster loop (needs a gate
+about 9x the MIM density; the architecture's ldo row names a MIM output capacitor), a faster loop (needs a gate
 pole well above 50 MHz: more follower current), or supply-ripple feed-forward to
 the gate.
 

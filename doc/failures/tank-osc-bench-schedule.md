@@ -31,7 +31,7 @@ corner, so the grid about 4):
    3 whole periods in the last 1.3 ns of each hold: 165-167 ns of two tanks,
    190-257 s a corner (`python3 benches/deslo.py deck benches/osc.sp --corner
    tt|ss|ff --set vreg=1.0`; 190 s at tt, 210 s at ff, 257 s at ss while
-   another helper's runs shared the machine).
+   other runs shared the machine).
 5. The first band of each tank (bands 0 and 8) settles from the bench's dc
    point, not from a band change: with a 4 ns first hold its 25-35 % slope
    read 10-20 % below its neighbours'. Slow nodes were the pmos gates' bias

@@ -16,7 +16,7 @@ would need a mean slope of about 134 fF/V over 15-85 %. That fits inside
 reaches a max/mean of 1.09-1.12 within a band.
 
 **Status.** Not fixed. The locked overlap row (1.0 %) is met with 0.065 %
-to spare. Options for the lead: a bank whose low bands add a switched
+to spare. What would close it: a bank whose low bands add a switched
 varactor section; or a narrower band plan (the top bands have 0.04-0.15 %
 spare). The same f^3 law makes kvco_ratio over all 16 bands 1.30 and
 kvco_min/max 76.6/134.3 MHz/V. Within the lock bands max/mean is at most
