@@ -6,7 +6,7 @@ from spice import BenchError, deck_path, has_param, run
 
 BLOCK_DECKS = ["ldo", "bias", "osc", "cml_div2", "outbuf", "mmd", "lshift", "ckgate",
                "pfd", "lpf", "vwin"]
-# mod_reg and the modulus hand-off (benches/modreg.sp, design review R4) are measured by
+# mod_reg and the modulus hand-off (benches/modreg.sp) are measured by
 # their own short bench, handoff (`deslo.py bench modreg`), which its planted fault reruns.
 # The loop bench measures again what its behavioural loop is made of: the detector (its line);
 # VREG from the regulator's operating point at the loop's load (benches/loop_supply.sp), the

@@ -291,7 +291,7 @@ def set_crossing(args):
             except ValueError:
                 raise BenchError(f"--{key} {val}: not a number") from None
             if not lo <= v <= hi:
-                raise BenchError(f"--{key} {val}: the specification's range is {lo} to {hi}")
+                raise BenchError(f"--{key} {val}: the supply and temperature range is {lo} to {hi}")
             new[key] = v
     CROSSING.clear()
     CROSSING.update(new)

@@ -28,7 +28,7 @@ def target(fcw):
     return nbar * F_REF, nbar
 
 
-FCW_MIN, FCW_MAX = 0.368, 0.789   # the specification's word range
+FCW_MIN, FCW_MAX = 0.368, 0.789   # the word range
 
 
 def check_fcw(text):
@@ -45,7 +45,7 @@ def check_fcw(text):
 
 GRID_PCT = [15, 25, 35, 45, 50, 55, 65, 75, 85]
 BANDS = 16
-SPAN = (3.41e9, 3.54e9)        # the specification's output range
+SPAN = (3.41e9, 3.54e9)        # the output range
 
 
 def osc_grid(figs, vreg):

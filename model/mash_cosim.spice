@@ -1,35 +1,6 @@
-* mash_cosim - deslo's MASH 1-1-1 (rtl/mash111.sv) in ngspice through d_cosim and
-* Icarus Verilog (ivlng), for decks that run the divider with its modulator.
-*
-*   .subckt mash_cosim CLK RSTN C0 C1 C2 params: fcw=38011
-*   CLK   REF, 0..1.2 V; the modulator clocks on its rising edge (0.6 V)
-*   RSTN  synchronous active-low reset, 0..1.2 V; low over >= 1 REF edge (C = 3 after it)
-*   C2:0  modulus code c = y + 3 (MMD /8+c), 0..1.2 V, 30 ps edges, changing
-*         0.1 ns after the REF edge (d_cosim delay) - a logic output that
-*         mod_reg rank 1 samples on the NEXT REF edge
-*   fcw   16-bit word, round(FCW x 65536); 38011 = 0.580
-* The word is taken by a ld that model/mash_cosim.sv fires on the first REF
-* edge after RSTN rises (y then follows 4 edges later, as rtl/mash111.sv says).
-* A later word write: bring node ld (tied low here) and the fcw bit nodes out as ports.
-* Timing: REF at 0.6 V -> adc_bridge 1 ps -> d_cosim 0.1 ns -> dac_bridge ramp
-* 30 ps, so C crosses 0.6 V about 116 ps after REF does.
-* Input load: the bridges' own 1 fF per input pin; no analog load on C.
-*
-* USE, in the deck:
-*   .include $ROOT/model/mash_cosim.spice
-*   Xmash REF RSTN C0 C1 C2 mash_cosim fcw=38011
-* The compiled modulator is named relative to the run folder (ngspice lowercases
-* a .model's strings, so an absolute path with capitals would not be found):
-* benches/deslo.py copies build/cosim/mash_cosim.vvp into the run folder of
-* every deck that names it.
-* Build the .vvp first (from the project root):
-*   mkdir -p build/cosim && iverilog -g2012 -s mash_cosim \
-*     -o build/cosim/mash_cosim.vvp model/mash_cosim.sv rtl/mash111.sv
-* A missing .vvp does NOT stop ngspice (it warns "input counts 19/0" and C
-* stays 0): check that C moves.
-* Status: first cut. Checked by tests/test_mash111.py::test_cosim_mean_of_c (tt,
-* REF 150 MHz, 200 cycles): mean C 3.5794 for word 0.58 (+3 = 3.58), C within
-* 1 ... 6, REF -> C 118.5 ps, and C equal to model/mash_ref.py edge by edge.
+* mash_cosim - the modulator (rtl/mash111.sv) through d_cosim and icarus (ivlng)
+* the compiled model is named relative to the run folder (ngspice lowercases .model strings);
+* the bench runner copies build/cosim/mash_cosim.vvp there (make cosim builds it)
 
 .model mash_cosim_vvp d_cosim simulation="ivlng" delay=0.1n sim_args=["mash_cosim.vvp"]
 

@@ -51,7 +51,7 @@ import mash_ref  # noqa: E402
 F_REF = 150e6
 F_C, F_P1, F_P2 = 0.7e6, 5e6, 10e6          # the nominal loop
 WORDS = (0.5, 0.625, 0.75, 0.368, 0.58, 0.789)
-IN_RANGE = (0.368, 0.58, 0.789)              # the specification's words
+IN_RANGE = (0.368, 0.58, 0.789)              # the words of the lock rows
 SETTLE = 4096                                # edges dropped while the loop settles
 RBW_BINS = 16                                # resolution bandwidth, bins
 HOOD_BINS = 1024                             # neighbourhood half-width, bins

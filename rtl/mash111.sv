@@ -1,38 +1,13 @@
-// mash111 - 16-bit pipelined MASH 1-1-1 delta-sigma modulator for deslo's
-// multi-modulus divider, clocked by REF (150 MHz).
+// mash111 - 16-bit pipelined mash 1-1-1, clocked by ref
 //
-// Three first-order accumulators (modulus M = 2^16) in cascade. Each stage
-// adds the previous stage's REGISTERED residue, so no adder drives another
-// adder in the same cycle (the pipelined MASH of Choppa, Kong and Razavi,
-// section IV.B). With e_i the quantisation error of stage i, the carries are
+//   c1 = x/M + (1 - z^-1) e1
+//   c2 = -z^-1 e1 + (1 - z^-1) e2
+//   c3 = -z^-1 e2 + (1 - z^-1) e3
+//   y  = z^-2 c1 + z^-1 (1 - z^-1) c2 + (1 - z^-1)^2 c3 = z^-2 x/M + (1 - z^-1)^3 e3,  y in -3 ... +4
 //
-//     c1 = z^-0 x/M + (1 - z^-1) e1
-//     c2 = -z^-1 e1 + (1 - z^-1) e2        (input r1, one cycle late)
-//     c3 = -z^-1 e2 + (1 - z^-1) e3        (input r2, one cycle late)
-//
-// and the error-cancellation network delays c1 by two cycles and c2 by one
-// more than c3, so that e1 and e2 cancel exactly:
-//
-//     y = z^-2 c1 + z^-1 (1 - z^-1) c2 + (1 - z^-1)^2 c3
-//       = z^-2 x/M + (1 - z^-1)^3 e3,          y in -3 ... +4.
-//
-// Latency (REF edges): the edge that samples ld loads the word; the carries
-// of the first add with the new word are registered one edge later (k1);
-// k1 is delayed two more edges to line up with c3, and y is registered one
-// edge after that. The new word first shows in y on the 4th edge after the
-// edge that sampled ld (y[n] = c1[n-3] + c2[n-2] - c2[n-3] + c3[n-1]
-// - 2 c3[n-2] + c3[n-3], c_i[n] the carry registered at edge n).
-//
-// Reset (synchronous, active low) and every ld load the first accumulator
-// with one LSB (design review, case 2 "round words repeat"): the odd seed
-// gives stage 2 an odd offset, which stretches the output's cycle to 2^17
-// REF periods at every word (lines 1.1 kHz apart that read as shaped noise),
-// so words such as 0.5, 0.625 and 0.75 give no short cycle and no spur inside
-// 31 MHz (model/mash_spectrum.py). Reset clears the word in use (y = 0,
-// modulus 11) until the first ld.
-//
-// Outputs come straight from flops: y (signed) and c = y + 3 (MMD modulus
-// 8 + c), which mod_reg rank 1 samples on the next REF edge.
+// each adder takes only registered residues; a word taken by ld first shows in y four edges later.
+// reset and every ld load the first accumulator with one lsb, so no word gives a short cycle.
+// c = y + 3 is the mmd's modulus code (8 + c).
 
 module mash111 (
     input  logic              clk,    // REF, 150 MHz
@@ -53,7 +28,7 @@ module mash111 (
     logic [16:0] s1, s2, s3;          // adder sums with carry out
     logic signed [3:0] y_next;
 
-    // Each adder sees only flops at its inputs (the pipeline of section IV.B).
+    // adders on registered residues only
     assign s1 = {1'b0, r1} + {1'b0, w};
     assign s2 = {1'b0, r2} + {1'b0, r1};
     assign s3 = {1'b0, r3} + {1'b0, r2};
