@@ -21,8 +21,11 @@ from blocks import LOOP_DECKS, measure_blocks, osc_point, pfd_line, regulated, r
 from spice import BenchError, check_corner, deck_arguments, deck_path, emit, note, run, run_deck, vdd_of, workroot
 from tuning import (BANDS, GRID_PCT, T_REF, band_duty, band_move, check_fcw, first_band, model_figures,
                     target, word_of)  # noqa: F401
-import settle as behavioural
 import tloop
+
+sys.path.insert(0, str(ROOT / "model"))
+import mash_ref  # noqa: E402
+import run as model  # noqa: E402
 
 
 def cmd_model(corner, fcw, plot=None):
@@ -34,8 +37,6 @@ def cmd_model(corner, fcw, plot=None):
     if plot:
         import plots
         plots.tuning_plot(volts, grid, vreg, corner, plot)
-    sys.path.insert(0, str(ROOT / "model"))
-    import run as model
     try:
         blocks["osc_point"] = model.tank_point(corner, base, blocks)
         params = model.params_for(blocks, corner)
@@ -46,35 +47,110 @@ def cmd_model(corner, fcw, plot=None):
     return blocks, volts, grid, fits, vreg
 
 
-def lock_model(corner, base, fits, band, vlock, vreg, fcw, cvctrl, pfd, dstep):
-    """The model's settle from a 30 degree error, then its lock and step, started from the
-    settled lock, as runs of the behavioural loop; model/run.py's settle and phase_step take
-    their place once the loop bench can feed that model."""
-    s = behavioural.settle(corner, base, fits, band, vlock, vreg, fcw, cvctrl, pfd)
-    k_lead = lead_cycles(fcw, s["ep_final"])
-    m = behavioural.lock_step(corner, base, fits, band, vreg, fcw, cvctrl, pfd, s, k_lead,
-                              tloop.LOCK_CYCLES, tloop.K_STEP, tloop.STEP_CYCLES, dstep)
-    m.update({k: s[k] for k in ("settle_1deg_us", "start_deg", "residual_deg", "e_lock", "deg", "tref",
-                                "vctrl_mean", "ep_final")})
-    m["k_lead"] = k_lead
-    return m
+def model_params(corner, vreg, band, fit, pfd, point):
+    """model/run.py's parameters for runs on the lock band, from this bench's own figures: VREG
+    at the loop's load, the band's curve, the detector's bench, the loaded tank at the lock point."""
+    figs = {"supply": {"vreg_v": vreg},
+            "lock_band": {"band": band, "c3_hz_per_v3": fit[0], "c2_hz_per_v2": fit[1],
+                          "c1_hz_per_v": fit[2], "c0_hz": fit[3]},
+            "pfd": dict(pfd), "osc_point": dict(point)}
+    try:
+        return figs, model.params_for_band(figs, corner)
+    except model.ModelError as exc:
+        raise BenchError(f"model: {exc}") from None
 
 
-def lead_cycles(fcw, ep_lock):
-    """The model's cycles from its settled lock to the transistor run's start: the first from
-    K_LEAD on whose divider edge after REF edge 1 falls at 15-65 % of T (the modulator's
-    excursion moves it), so that REF's first edge fits between the hold and that edge."""
-    f_out, _ = target(fcw)
+def excursion_s(fcw, pre, count):
+    """x_j, j = 0 ... count-1: the divider's excursion at its edge j (s) in a run whose
+    modulator took `pre` edges before the first REF edge (the period after DIV edge j holds
+    11 + y[pre + j - 1] CK cycles), from that run's first DIV edge."""
+    f_out, nbar = target(fcw)
+    y = mash_ref.sequence(word_of(fcw)[0], pre + count)
+    m = 11 + y[pre - 1:pre - 1 + count - 1].astype(float)
+    return np.concatenate([[0.0], np.cumsum(m - nbar / 2)]) / (f_out / 2)
+
+
+def lead_cycles(fcw, e0, pre):
+    """The model's REF periods from its restart in the settled lock to the transistor run's
+    REF edge 1: the first from K_LEAD on whose DIV edge falls at 15-65 % of T (the modulator's
+    excursion moves it), so that REF's first edge fits between the hold and that edge. e0:
+    the restart's first DIV edge after REF (s); pre: its modulator edges before that REF edge."""
+    x = excursion_s(fcw, pre, K_LEAD + 64)
     for k in range(K_LEAD, K_LEAD + 64):
-        P = behavioural.SEQ_START + k + tloop.LATENCY
-        xc, _ = behavioural.excursion(fcw, P - 2, 1)
-        e1 = (ep_lock + xc[0] / f_out) / T_REF
-        if 0.15 <= e1 <= 0.65:
+        if 0.15 <= (e0 + x[k]) / T_REF <= 0.65:
             return k
-    raise BenchError(f"no start within 64 cycles puts the divider edge at 15-65 % of T (lock error {ep_lock / T_REF:.1%})")
+    raise BenchError(f"no start within 64 cycles puts the divider edge at 15-65 % of T (lock error {e0 / T_REF:.1%})")
 
 
-K_LEAD = 40        # the model's REF periods from its settled lock to the transistor run's start
+K_LEAD = 40         # the model's REF periods from its restart to the transistor run's REF edge 1
+MODEL_PRE = (8, 5, 4, 3)   # the restarted model's modulator edges before its first REF edge, tried in turn
+SETTLE_CYCLES = 240
+START_DEG = 30.0
+
+
+def burst_length(lead, pre):
+    """The transistor run's modulator edges before REF's first edge: the model's edge `lead`
+    is REF edge 1, and the period after REF edge r holds 11 + y[P + r - 1 - LATENCY] where the
+    model's period after its edge j holds 11 + y[pre + j - 1]."""
+    return pre + lead + tloop.LATENCY - 1
+
+
+def lock_model(params, fcw, corner, base, step_s):
+    """The fitted model from the preset band with a 30 degree error: its settle, then, restarted
+    in the settled lock with `pre` modulator edges, `lead` cycles to the transistor run's REF
+    edge 1, its lock cycles and the step on the transistor run's REF edge K_STEP, then
+    STEP_CYCLES more (model/run.py's settle and phase_step). The restart takes the first of
+    MODEL_PRE at which the co-simulated modulator stands where its clocks put it."""
+    band = params["band"]
+    f_out, _ = target(fcw)
+    try:
+        s = model.settle(params, fcw, band, base / "model_settle", corner, start_deg=START_DEG,
+                         cycles=SETTLE_CYCLES)
+    except model.ModelError as exc:
+        raise BenchError(f"model: {exc}") from None
+    missed = []
+    for pre in MODEL_PRE:
+        e0 = s["e_dc_s"] - model.excursion_mean(fcw, pre) / (f_out / 2)
+        lead = lead_cycles(fcw, e0, pre)
+        before = lead + tloop.K_STEP - 1
+        try:
+            r = model.phase_step(params, fcw, band, s["state"], base / f"model_step{pre}", corner, e_div_s=e0,
+                                 mash_cycles=pre, cycles_before=before, cycles_after=tloop.STEP_CYCLES,
+                                 step_s=step_s)
+            break
+        except model.ModelError as exc:
+            if "modulator" not in str(exc):
+                raise BenchError(f"model: {exc}") from None
+            missed.append(f"{pre}: {exc}")
+            note(f"model restart with {pre} modulator edges: {exc}")
+    else:
+        raise BenchError("model: the restart's modulator stood at none of the counts tried: " + "; ".join(missed))
+    ep = r["e_s"] - r["x_s"]
+    if np.isnan(ep[:before + 1]).any():
+        raise BenchError(f"model: a REF edge before the step met no DIV edge (loop lost); see {base / 'model_step'}")
+    e1 = float(r["e_s"][lead])
+    if not 0.1 <= e1 / T_REF <= 0.9:
+        raise BenchError(f"model: the DIV edge after the transistor run's REF edge 1 comes at {e1 / T_REF:.1%} "
+                         f"of T, outside 10-90 % (predicted 15-65 %)")
+    deg = 360.0 / T_REF
+    tr = r["t_edges"]
+    d = r["data"]
+    tail = (d["time"] > tr[lead] - 16 * T_REF) & (d["time"] <= tr[lead])
+    return {"settle": s, "lead": lead, "pre": pre, "before": before, "e1": e1, "tref_run": tr[lead:],
+            "freqs": r["f_cycle_hz"][lead:], "raw": d, "seconds": s["seconds"] + r["seconds"],
+            "vctrl_mean": float(np.mean(d["vctrl"][tail])),
+            "lead_drift_deg": float(np.max(np.abs(ep[:lead + 1] - e0)) * deg),
+            "model_drift_deg": float(np.max(np.abs(ep[lead:lead + tloop.LOCK_CYCLES + 1] - ep[lead])) * deg),
+            "tref": np.arange(len(s["e_deg"])) * T_REF, "deg": s["e_deg"]}
+
+
+def state_at(m, t0):
+    """The filter's nets {vctrl, n1, n2} in the model's run at time t0."""
+    d = m["raw"]
+    out = {"vctrl": float(np.interp(t0, d["time"], d["vctrl"]))}
+    for n in model.LPF_NODES:
+        out[n] = float(np.interp(t0, d["time"], d[f"xlpf.{n}"]))
+    return out
 
 
 def lock_band(corner, base, f_out, vreg):
@@ -129,6 +205,10 @@ def cmd_loop(corner, fcw, plot=None):
     cvctrl = pt.get("cvctrl_ff")
     if cvctrl is None:
         raise BenchError("the loaded tank's point run printed no cvctrl_ff (its capacitance at VCTRL)")
+    # pushing: the tank at the lock point with VREG 20 mV either side, VCTRL held
+    side = {tag: osc_point(corner, base, band, vlock, vreg + dv, f"osc_point_{tag}")["fosc_ghz"]
+            for tag, dv in (("low", -model.PUSH_DV), ("high", model.PUSH_DV))}
+    push = (side["high"] - side["low"]) * 1e3 / (2 * model.PUSH_DV)
     duty = vlock / vreg * 100
     emit("lock_band", band)
     emit("vctrl_lock_v", vlock)
@@ -138,24 +218,33 @@ def cmd_loop(corner, fcw, plot=None):
     emit("fit_err_lock_corrected_pct", err2)
     emit("fit_err_lock_abs_pct", abs(err2))
     emit("cvctrl_lock_ff", cvctrl)
+    emit("push_lock_mhz_per_v", push)
     if not 33.0 <= duty <= 67.0:
         raise BenchError(f"band {band} locks at {duty:.1f} % of VREG, outside 33-67 %: a 30 degree step "
                          f"could take the divider edge out of its hand-off window")
+    nets = tloop.lpf_internal_nodes()
+    if sorted(nets) != sorted(model.LPF_NODES):
+        raise BenchError(f"the lpf cell's internal nets are {nets}, the model's start gives {list(model.LPF_NODES)}")
     sign = tloop.step_sign(duty)
     dstep = -sign * T_REF * tloop.STEP_DEG / 360.0
-    m = lock_model(corner, base, fits, band, vlock, vreg, fcw, cvctrl * 1e-15, pfd_line(blocks), dstep)
+    figs, params = model_params(corner, vreg, band, fits[band], blocks["pfd"],
+                                {"cvctrl_ff": cvctrl, "push_mhz_per_v": push})
     # the model's inputs, for tests/cases/loop_model_step.py (a record of this run, read by no bench)
     (base / "model_inputs.json").write_text(json.dumps(
-        {"corner": corner, "fcw": fcw, "band": int(band), "vlock": vlock, "vreg": vreg, "fit": list(fits[band]),
-         "cvctrl": cvctrl * 1e-15, "pfd": list(pfd_line(blocks)), "dstep": dstep}, indent=1))
-    emit("settle_start_deg", m["start_deg"])
-    emit("settle_1deg_us", m["settle_1deg_us"])
-    emit("settle_residual_deg", m["residual_deg"])
-    emit("settle_phase_err_deg", m["e_lock"] / T_REF * 360)
-    emit("settle_vctrl_v", m["vctrl_mean"])
+        {"corner": corner, "fcw": fcw, "figures": figs, "dstep": dstep}, indent=1, default=float))
+    m = lock_model(params, fcw, corner, base, dstep)
+    s = m["settle"]
+    emit("settle_start_deg", s["start_deg"])
+    emit("settle_1deg_us", s["settle_1deg_us"])
+    emit("settle_residual_deg", float(np.max(np.abs(s["e_deg"][-32:]))))
+    emit("settle_phase_err_deg", s["e_dc_s"] / T_REF * 360)
+    emit("settle_vctrl_v", s["state"]["vctrl"])
+    emit("model_lead_cycles", m["lead"])
+    emit("model_restart_edges", m["pre"])
     emit("model_lead_drift_deg", m["lead_drift_deg"])
     emit("model_lock_drift_deg", m["model_drift_deg"])
-    P = m["seq_end"] + tloop.LATENCY           # the modulator's edges before REF's first
+    emit("model_seconds", m["seconds"])
+    P = burst_length(m["lead"], m["pre"])                 # the modulator's edges before REF's first
     values, tref0, thold, tank, log = tloop.start(corner, base, fcw, band, vreg, m["vctrl_mean"], P, m["e1"])
     iload = (log["i_tank_ma"] + log["i_div_ma"]) * 1e-3
     supply, vreg_dc = tloop.supply_point(corner, base, iload, "loop_supply")
@@ -164,7 +253,7 @@ def cmd_loop(corner, fcw, plot=None):
     emit("start_f_tank_ghz", log["f_tank_ghz"])
     emit("start_tref0_ns", tref0 * 1e9)
     emit("start_vreg_v", vreg_dc)
-    state = behavioural.state_at(m, m["tref_run"][0] - (tref0 - thold))   # the filter as the hold ends
+    state = state_at(m, m["tref_run"][0] - (tref0 - thold))   # the filter as the hold ends
     vdd = vdd_of(corner)
     d, tr = tloop.main_run(corner, base, fcw, band, vdd, values, tref0, thold, dstep, P, state, tank["moving"])
     lk = tloop.measure(d, tr, fcw, P, vdd, vreg)

@@ -26,7 +26,7 @@ def tuning_plot(volts, grid, vreg, corner, path):
 def lock_plot(m, lk, corr, corr_m, corner, fcw, path):
     """The model's settle and the transistor run's lock cycles; the corrections after the step."""
     fig, (ax, bx) = plt.subplots(1, 2, figsize=(9, 3.6), dpi=90)
-    ax.plot(m["tref"] * 1e6, m["deg"], lw=1, label="behavioural loop, settle")
+    ax.plot(m["tref"] * 1e6, m["deg"], lw=1, label="model, settle from the preset band")
     t0 = m["tref"][-1] + T_REF
     k = np.arange(len(lk["drift"]))
     ax.plot((t0 + k * T_REF) * 1e6, lk["drift"], "o-", ms=3, label="all transistors, lock cycles")

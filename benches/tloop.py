@@ -4,18 +4,18 @@ The start is a set of initial conditions with no operating point of the whole lo
 supply's operating point (benches/loop_supply.sp), the loaded tank's run at the lock point
 (loop_tank.sp) and the divider path's run on an ideal clock of the tank's period
 (loop_div.sp) give every node's value at one instant of the CK cycle (where the coil's
-current crosses zero, as uic starts it), the model gives the filter's.
+current crosses zero, as uic starts it), the fitted model (model/run.py) gives the filter's.
 The modulator is run through the model's cycles by a burst of its own clock before REF's
 first edge. REF is placed from the divider edge that the divider's run predicts and the
 model's phase error there, so one run serves: ten cycles in lock, a 30 degree step of REF's
 phase toward the middle of the lock window, ten more cycles.
 """
 import re
+import sys
 
 import numpy as np
 
-from settle import excursion, lpf_internal_nodes, mash_sequence
-from spice import BenchError, deck_path, note, read_raw, rising_edges, run
+from spice import ROOT, BenchError, deck_path, note, read_raw, rising_edges, run
 from tuning import T_REF, target, word_of
 
 LOCK_CYCLES = 10
@@ -39,6 +39,58 @@ SOURCE = {  # which run gives which nets and instances
     "div": ({"divr", "s0r", "s1r", "s2r", "up", "div", "s0", "s1", "s2", "lo", "hi", "c0", "c1", "c2"},
             ("xdiv.", "xpfd.", "xvwin.", "xls_div.", "xls_s0.", "xls_s1.", "xls_s2.")),
 }
+
+
+# ---- the modulator's sequence and the filter's nets
+
+def uncomment(line):
+    """A netlist line without its trailing '$' or ';' comment, stripped."""
+    return re.sub(r"\s[;$].*", "", " " + line).strip()
+
+
+def lpf_internal_nodes():
+    """The loop filter's internal nets (not ports), read from blocks/lpf.spice."""
+    text = re.sub(r"\n\+", " ", (ROOT / "blocks/lpf.spice").read_text())
+    body = re.search(r"(?ims)^\.subckt\s+lpf\s+([^\n]*)\n(.*?)^\.ends", text)
+    if not body:
+        raise BenchError("blocks/lpf.spice has no .subckt lpf")
+    ports = {p.lower() for p in body[1].split()}
+    nets = []
+    for line in body[2].split("\n"):
+        line = uncomment(line)
+        if not line or line[0] in "*.+":
+            continue
+        words = line.split()
+        if words[0][0].lower() == "x":
+            pins = [w for w in words[1:] if "=" not in w][:-1]
+        else:
+            pins = words[1:3]
+        for n in pins:
+            if n.lower() not in ports and n.lower() not in nets and n != "0":
+                nets.append(n.lower())
+    return nets
+
+
+def mash_sequence(fcw, cycles):
+    """y[k], k = 0 ... cycles-1: the modulator's output from reset and a word write on
+    the first REF edge (the RTL's own reference model, model/mash_ref.py)."""
+    sys.path.insert(0, str(ROOT / "model"))
+    import mash_ref
+    word, _ = word_of(fcw)
+    return mash_ref.sequence(word, cycles)
+
+
+def excursion(fcw, start, count):
+    """The modulator's excursion X (VCO cycles) at the divider edges start ... start+count, with
+    X counted from its reset and centred on one long-run mean (so that every run that
+    takes a slice of it agrees), and the moduli n (VCO cycles a period) from those edges."""
+    _, nbar = target(fcw)
+    total = max(start + count + 1, 4096 + 8)
+    y = np.asarray(mash_sequence(fcw, total), float)
+    n = 2.0 * (11 + y)
+    x = np.concatenate([[0.0], np.cumsum(n - nbar)])
+    xbar = float(np.mean(x[8:4096 + 8]))
+    return x[start:start + count + 1] - xbar, n[start:start + count + 1]
 
 
 # ---- measurements (pure functions; tests/test_loop_measure.py)

@@ -123,15 +123,7 @@ def params_for(blocks, corner):
         p[f"a0_{b}"], p[f"a1_{b}"], p[f"a2_{b}"], p[f"a3_{b}"] = c0, c1, c2, c3
     p["fit_err_pct"] = tuning.fit_error_pct(volts, grid, fits)
     p["kpush"] = figure(blocks, "kpush") * 1e6
-    # detector: UP dc = a + b e/T (its bench's 5 % and 95 % points); UP's level is
-    # b/VREG of VREG, set tset after REF, reset tset + (a/b) T after the DIV edge
-    y5, y95 = figure(blocks, "up_dc_5"), figure(blocks, "up_dc_95")
-    slope = (y95 - y5) / 0.90
-    icpt = y5 - slope * 0.05
-    p["kup"] = slope / vreg
-    p["tset"] = figure(blocks, "tset") * 1e-12
-    p["trst_eff"] = p["tset"] + icpt / slope * T_REF
-    p["trst_bench"] = figure(blocks, "trst") * 1e-12
+    detector_params(blocks, vreg, p)
     p["lo_frac"] = figure(blocks, "lo") / 100.0
     p["hi_frac"] = figure(blocks, "hi") / 100.0
     # the retime samples the MMD's output on the next CKB edge: half a CK period
@@ -148,6 +140,68 @@ def params_for(blocks, corner):
         p["outbuf_dpv"] = figure(blocks, OUTBUF_DPV) * 1e-12
     except ModelError:
         p["outbuf_dpv"] = float("nan")
+    return p
+
+
+def detector_params(blocks, vreg, p):
+    """The detector's line: UP dc = a + b e/T (its bench's 5 % and 95 % points); UP's level is
+    b/VREG of VREG, set tset after REF, reset tset + (a/b) T after the DIV edge."""
+    y5, y95 = figure(blocks, "up_dc_5"), figure(blocks, "up_dc_95")
+    slope = (y95 - y5) / 0.90
+    if slope <= 0:
+        raise ModelError(f"pfd.up_dc_95 ({y95}) is not above pfd.up_dc_5 ({y5})")
+    icpt = y5 - slope * 0.05
+    p["kup"] = slope / vreg
+    p["tset"] = figure(blocks, "tset") * 1e-12
+    p["trst_eff"] = p["tset"] + icpt / slope * T_REF
+    p["trst_bench"] = figure(blocks, "trst") * 1e-12
+
+
+# the loop bench's figures for runs on its preset band: (group, figure)
+BAND_FIGURES = {
+    "vreg": ("supply", "vreg_v"),
+    "band": ("lock_band", "band"),
+    "c0": ("lock_band", "c0_hz"),
+    "c1": ("lock_band", "c1_hz_per_v"),
+    "c2": ("lock_band", "c2_hz_per_v2"),
+    "c3": ("lock_band", "c3_hz_per_v3"),
+}
+
+
+def params_for_band(blocks, corner):
+    """The model's .param values for runs on one preset band (settle, phase_step), from the
+    loop bench's own figures at one corner:
+
+        supply.vreg_v               VREG at the loop's load (the regulator's operating point)
+        lock_band.band, c0_hz ... c3_hz_per_v3
+                                    f(VCTRL) = c0 + c1 v + c2 v^2 + c3 v^3 of the lock band: the
+                                    loaded tank's row, corrected at its point runs
+        pfd.up_dc_5, up_dc_95, tset_ps, trst_ps
+                                    the detector's bench
+        osc_point.cvctrl_ff, push_mhz_per_v
+                                    the loaded tank at the lock point
+
+    Every band gets the lock band's curve (the run writes its band before the oscillator
+    counts). Set but read by no preset run: the supply and bias start settled (tau), the
+    modulator alone reads no window (lo, hi), the divider's retime cancels in the start
+    (phg0 places the first DIV edge; mmd_tpd). Raises ModelError naming a missing figure."""
+    spice.check_corner(corner)
+    p = {"vreg": figure(blocks, BAND_FIGURES["vreg"])}
+    band = figure(blocks, BAND_FIGURES["band"])
+    if band != int(band) or not 0 <= band < BANDS:
+        raise ModelError(f"lock_band.band is {band}, not a band 0-{BANDS - 1}")
+    p["band"] = int(band)
+    c = [figure(blocks, BAND_FIGURES[f"c{i}"]) for i in range(4)]
+    for b in range(BANDS):
+        for i in range(4):
+            p[f"a{i}_{b}"] = c[i]
+    p["kpush"] = figure(blocks, "kpush") * 1e6
+    detector_params(blocks, p["vreg"], p)
+    p["cvar"] = figure(blocks, "cvctrl") * 1e-15 + VWIN_INPUT_F + WIRE_VCTRL_F
+    p["tau_ldo"] = p["tau_bias"] = T_REF
+    p["lo_frac"], p["hi_frac"] = 0.0, 1.0
+    p["mmd_tpd"] = 0.0
+    p["preset_only"] = 1.0
     return p
 
 
@@ -495,6 +549,9 @@ def write_deck(workdir, params, fcw, corner, t_stop, kind, ic=None, extra=None, 
 def run_deck(workdir, params, fcw, corner, t_stop, kind="ctrl", ic=None, extra=None,
              stub=None, timeout=1800, tmax=0.5e-9):
     """Write and run one model deck in workdir; returns (data dict of arrays, seconds)."""
+    if kind != "preset" and params.get("preset_only"):
+        raise ModelError("these parameters are for runs on a preset band (no window, no settling "
+                         "supply): a run with the control logic needs params_for's")
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     osdi, lib = build(workdir.parent / "lib", kind, stub)
@@ -731,17 +788,22 @@ def phase_errors(tref, tdiv):
     return out
 
 
-def excursion(data, params, fcw, tref, tdiv):
-    """The modulator's own share of each REF edge's phase error (s): the divider's count at
-    the DIV edge that REF edge meets, less that edge's share of the mean ratio, centred."""
+def excursion_from_start(data, fcw, tref, tdiv):
+    """The divider's excursion at the DIV edge each REF edge meets (s): the count the edge
+    fired at less that edge's share of the mean ratio, from the run's first DIV edge (0 there)."""
     f_out, nbar = tuning.target(fcw)
     thr = np.interp(tdiv - 2e-12, data["time"], data["thr"])     # the count the edge fired at
     j = np.arange(len(tdiv))
     x = thr - j * nbar / 2
     idx = np.searchsorted(tdiv, tref)
     idx = np.minimum(idx, len(tdiv) - 1)
-    xe = x[idx] - np.mean(x[idx])
-    return xe / (f_out / 2)
+    return x[idx] / (f_out / 2)
+
+
+def excursion(data, params, fcw, tref, tdiv):
+    """The modulator's own share of each REF edge's phase error (s), centred on the run."""
+    x = excursion_from_start(data, fcw, tref, tdiv)
+    return x - np.mean(x)
 
 
 def at_edges(data, tref, nodes):
@@ -758,7 +820,9 @@ def settle(params, fcw, band, workdir, corner="tt", start_deg=30.0, cycles=240, 
     modulator's edges before that REF edge, counting the one that took the word (a run
     started with that many gives the same moduli from there on), band, fcw, e_deg (the
     phase error each REF edge, degrees of T, less its final mean), settle_1deg_us (time
-    until it stays within 1 degree), start_deg, seconds."""
+    until it stays within 1 degree), start_deg, seconds, and e_dc_s: the lock's DIV edge less
+    the modulator's excursion from its long-run mean (a run with M modulator cycles before its
+    first REF edge starts in this lock with e_div_s = e_dc_s - excursion_mean(fcw, M) / f_ck)."""
     f_out = tuning.target(fcw)[0]
     st = lock_state(params, fcw, band, corner, Path(workdir) / "lock")
     e0 = e_div_at_lock(params, lock_vctrl(params, band, f_out)) - \
@@ -780,13 +844,16 @@ def settle(params, fcw, band, workdir, corner="tt", start_deg=30.0, cycles=240, 
     k = cycles - 1
     state = at_edges(data, tref[k], ("vctrl",) + tuple(f"xlpf.{n}" for n in LPF_NODES))
     state = {kk.split(".")[-1]: v for kk, v in state.items()}
+    xs = excursion_from_start(data, fcw, tref, tdiv)
+    e_dc = float(np.mean((e - xs)[-32:])) + excursion_mean(fcw, mash_cycles) / (f_out / 2)
     return {"state": state, "e_div_s": float(e[k]), "mash_cycles": mash_cycles + k, "band": band,
+            "e_dc_s": e_dc,
             "fcw": fcw, "e_deg": deg, "settle_1deg_us": t_ok, "start_deg": float(deg[0]),
             "seconds": secs}
 
 
 def phase_step(params, fcw, band, state, workdir, corner="tt", e_div_s=None, mash_cycles=64,
-               step_deg=30.0, cycles_before=10, cycles_after=10, toward_middle=True):
+               step_deg=30.0, cycles_before=10, cycles_after=10, toward_middle=True, step_s=None):
     """Start in the lock `state` (as settle returns it: {vctrl, n1, n2}, e_div_s, mash_cycles),
     run cycles_before REF periods, step REF's phase by step_deg, run cycles_after more.
 
@@ -794,21 +861,26 @@ def phase_step(params, fcw, band, state, workdir, corner="tt", e_div_s=None, mas
     point below 50 % of VREG the REF edges come step_deg earlier (UP widens), above it
     later. Returns dict: f_cycle_hz = each REF period's mean output frequency (array of
     cycles_before + cycles_after; the step falls at index cycles_before, the REF edge
-    that opens that period), t_edges (the REF edges bounding them), step_s (signed),
-    f_target_hz, seconds."""
+    that opens that period), t_edges (the REF edges bounding them), step_s (signed; given,
+    it is taken as it is), f_target_hz, seconds, e_s (each REF edge's DIV edge after it, s,
+    nan where none), x_s (the modulator's excursion there from the run's first DIV edge, s)
+    and data (the run's vectors)."""
     f_out, _ = tuning.target(fcw)
     if e_div_s is None:
         e_div_s = e_div_at_lock(params, float(state["vctrl"]))
-    duty = float(state["vctrl"]) / params["vreg"]
-    sign = -1.0 if (duty < 0.5 or not toward_middle) else 1.0
-    step_s = sign * step_deg / 360.0 * T_REF
+    if step_s is None:
+        duty = float(state["vctrl"]) / params["vreg"]
+        sign = -1.0 if (duty < 0.5 or not toward_middle) else 1.0
+        step_s = sign * step_deg / 360.0 * T_REF
     n = cycles_before + cycles_after
     data, tref, secs = preset_run(params, fcw, band, workdir, corner, n + 1, state, e_div_s,
                                   mash_cycles, step_at=cycles_before, step_s=step_s, tmax=0.2e-9)
     tref = tref[:n + 1]
     fk = cycle_freqs(data["time"], data["ph"], f_out, tref)
+    tdiv = div_edges(data, params, fcw)
     return {"f_cycle_hz": fk, "t_edges": tref, "step_s": step_s, "f_target_hz": f_out,
-            "seconds": secs}
+            "seconds": secs, "e_s": phase_errors(tref, tdiv),
+            "x_s": excursion_from_start(data, fcw, tref, tdiv), "data": data}
 
 
 def lock_wander(params, fcw, band, workdir, corner="tt", cycles=450, skip=100):

@@ -1,5 +1,5 @@
 """Known answers for the bench modules: the deck runner, the block figures, the frequency
-plan and the oscillator's fit, the behavioural loop's functions."""
+plan and the oscillator's fit, the loop bench's modulator and filter helpers."""
 import argparse
 import math
 import sys
@@ -12,9 +12,9 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
 sys.path.insert(0, str(ROOT / "benches"))
 import blocks  # noqa: E402
-import settle  # noqa: E402
 import spice  # noqa: E402
 import tuning  # noqa: E402
+import tloop  # noqa: E402
 
 
 # spice: corners, crossings, compose, figures, raw files
@@ -186,26 +186,17 @@ def test_oscillator_rows_known_answer():
     assert rows["band_overlap_min_pct"] == pytest.approx(ov)
 
 
-# settle: the modulator's excursion and the detector's errors
+# the modulator's excursion and the filter's nets (benches/tloop.py)
 
 def test_excursion_is_centred_and_sums_the_moduli():
-    x, n = settle.excursion(0.5, 64, 100)
+    x, n = tloop.excursion(0.5, 64, 100)
     _, nbar = tuning.target(0.5)
     assert set(np.unique(n)) <= {2.0 * (11 + y) for y in range(-3, 5)}
     assert np.allclose(np.diff(x), n[:100] - nbar)
 
 
-def test_detector_errors_swapped_and_missing_edges():
-    T = tuning.T_REF
-    tref = np.arange(4) * T
-    tdiv = tref + 0.3 * T
-    assert np.allclose(settle.detector_errors(tref, tdiv), 0.3 * T)
-    e = settle.detector_errors(tref, np.delete(tdiv, 2))
-    assert np.isnan(e[2]) and np.allclose(e[[0, 1, 3]], 0.3 * T)
-
-
 def test_filter_nets_are_read_from_its_cell():
-    nets = settle.lpf_internal_nodes()
+    nets = tloop.lpf_internal_nodes()
     assert nets and not {"up", "vctrl", "vss", "0"} & set(nets)
 
 

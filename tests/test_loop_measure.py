@@ -233,13 +233,62 @@ def test_hold_is_whole_ck_periods(period):
     assert abs(th / period - round(th / period)) < 1e-9
 
 
+# the model's side: its restart, its lead and the transistor run's modulator burst
+
 @pytest.mark.parametrize("fcw", [0.368, 0.5, 0.58, 0.625, 0.75, 0.789])
 @pytest.mark.parametrize("duty", [0.33, 0.5, 0.67])
 def test_start_cycle_puts_the_first_divider_edge_inside(fcw, duty):
     import deslo
-    import settle
-    k = deslo.lead_cycles(fcw, duty * T_REF)
-    P = settle.SEQ_START + k + tloop.LATENCY
-    xc, _ = settle.excursion(fcw, P - 2, 1)
-    e1 = duty + xc[0] / target(fcw)[0] / T_REF
-    assert 0.15 <= e1 <= 0.65 and k >= deslo.K_LEAD
+    """A lock whose mean DIV edge (less the excursion's long-run mean) lies at duty of T."""
+    for pre in deslo.MODEL_PRE:
+        e0 = duty * T_REF - deslo.model.excursion_mean(fcw, pre) / (target(fcw)[0] / 2)
+        k = deslo.lead_cycles(fcw, e0, pre)
+        x = deslo.excursion_s(fcw, pre, k + 1)
+        assert 0.15 <= (e0 + x[k]) / T_REF <= 0.65 and k >= deslo.K_LEAD
+
+
+def test_no_start_fails():
+    import deslo
+    with pytest.raises(spice.BenchError):
+        deslo.lead_cycles(0.58, 5 * T_REF, 8)
+
+
+@pytest.mark.parametrize("fcw", [0.368, 0.58, 0.789])
+def test_excursion_sums_the_models_moduli(fcw):
+    import deslo
+    sys.path.insert(0, str(ROOT / "model"))
+    import mash_ref
+    from tuning import word_of
+    f_out, nbar = target(fcw)
+    y = mash_ref.sequence(word_of(fcw)[0], 80)
+    x = deslo.excursion_s(fcw, 9, 40)
+    assert x[0] == 0.0
+    # the period after the model's DIV edge j holds 11 + y[pre + j - 1] CK cycles
+    assert np.allclose(np.diff(x) * f_out / 2 + nbar / 2, 11 + y[8:47])
+
+
+@pytest.mark.parametrize("pre", [5, 8, 9])
+@pytest.mark.parametrize("lead", [40, 41, 57])
+@pytest.mark.parametrize("fcw", [0.368, 0.58, 0.789])
+def test_burst_gives_the_transistor_run_the_models_moduli(fcw, lead, pre):
+    """The transistor run's period after REF edge r (its moduli as tloop.measure reads them)
+    is the model's period after its edge lead + r - 1."""
+    import deslo
+    sys.path.insert(0, str(ROOT / "model"))
+    import mash_ref
+    from tuning import word_of
+    P = deslo.burst_length(lead, pre)
+    y = mash_ref.sequence(word_of(fcw)[0], P + 40)
+    sent = tloop.moduli_sent(fcw, P + 1 - tloop.LATENCY, 21)
+    j = lead + np.arange(21)                       # r = 1 ... 21
+    assert list(sent) == list(11 + y[pre + j - 1])
+    # one edge more or less in the burst is not the model's sequence
+    assert list(tloop.moduli_sent(fcw, P + 2 - tloop.LATENCY, 21)) != list(sent)
+
+
+def test_model_state_read_at_a_time():
+    import deslo
+    t = np.linspace(0, 10e-9, 11)
+    m = {"raw": {"time": t, "vctrl": 0.5 + 0.01 * t / 1e-9, "xlpf.n1": 0.6 + 0 * t, "xlpf.n2": 0.55 - 0.02 * t / 1e-9}}
+    st = deslo.state_at(m, 2.5e-9)
+    assert st == pytest.approx({"vctrl": 0.525, "n1": 0.6, "n2": 0.5})

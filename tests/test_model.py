@@ -456,3 +456,98 @@ def test_divider_stall_found_and_not():
     stuck = {"time": t, "phg": phg, "thr": np.where(t < 0.5e-6, phg + 2.0, phg[500] + 2.0)}
     at = M.divider_stall(stuck, 0.0)
     assert at is not None and 0.5e-6 < at < 0.52e-6
+
+
+# ---- parameters for runs on a preset band, from the loop bench's own figures
+
+def band_case():
+    """The loop bench's figures of a made-up corner: VREG 1.0 V, band 6 at 3.43 GHz + 100 MHz/V,
+    the ideal detector line of blocks_case."""
+    return {"supply": {"vreg_v": 1.0},
+            "lock_band": {"band": 6, "c0_hz": 3.43e9, "c1_hz_per_v": 100e6, "c2_hz_per_v2": 0.0,
+                          "c3_hz_per_v3": 0.0},
+            "pfd": {"up_dc_5": 0.05, "up_dc_95": 0.95, "tset_ps": 500.0, "trst_ps": 480.0},
+            "osc_point": {"cvctrl_ff": 250.0, "push_mhz_per_v": -20.0}}
+
+
+def test_band_params_from_the_loop_figures():
+    p = M.params_for_band(band_case(), "tt")
+    assert p["band"] == 6 and p["vreg"] == pytest.approx(1.0)
+    assert p["kup"] == pytest.approx(1.0) and p["trst_eff"] == pytest.approx(500e-12)
+    assert p["kpush"] == pytest.approx(-20e6)
+    assert p["cvar"] == pytest.approx(250e-15 + M.VWIN_INPUT_F + M.WIRE_VCTRL_F)
+    # every band runs the lock band's curve
+    for b in (0, 6, 15):
+        assert M.f_of(p, b, 0.44) == pytest.approx(3.474e9)
+        assert M.kvco_of(p, b, 0.3) == pytest.approx(100e6)
+    assert M.lock_vctrl(p, 6, 3.474e9) == pytest.approx(0.44)
+    # the same detector figures give the model bench's detector parameters
+    q = M.params_for(blocks_case(), "tt")
+    for k in ("kup", "tset", "trst_eff", "trst_bench"):
+        assert p[k] == pytest.approx(q[k])
+
+
+def test_band_params_detector_offset_and_a_curve_in_both_orders():
+    b = band_case()
+    b["pfd"]["up_dc_5"] += 0.1
+    b["pfd"]["up_dc_95"] += 0.1
+    p = M.params_for_band(b, "tt")
+    assert p["trst_eff"] - p["tset"] == pytest.approx(0.1 * M.T_REF)
+    # c1 and c2 swapped is another curve
+    b = band_case()
+    b["lock_band"]["c2_hz_per_v2"], b["lock_band"]["c1_hz_per_v"] = 100e6, 0.0
+    assert M.kvco_of(M.params_for_band(b, "tt"), 6, 0.3) == pytest.approx(60e6)
+
+
+@pytest.mark.parametrize("group,name", [("supply", "vreg_v"), ("lock_band", "c1_hz_per_v"),
+                                        ("lock_band", "band"), ("pfd", "tset_ps"), ("pfd", "up_dc_95"),
+                                        ("osc_point", "cvctrl_ff"), ("osc_point", "push_mhz_per_v")])
+def test_band_params_name_a_missing_figure(group, name):
+    b = band_case()
+    del b[group][name]
+    with pytest.raises(M.ModelError, match=name):
+        M.params_for_band(b, "tt")
+
+
+@pytest.mark.parametrize("band", [16, -1, 6.5])
+def test_band_params_refuse_a_band_out_of_range(band):
+    b = band_case()
+    b["lock_band"]["band"] = band
+    with pytest.raises(M.ModelError, match="band"):
+        M.params_for_band(b, "tt")
+
+
+def test_band_params_refuse_a_garbled_figure_and_a_bad_corner():
+    b = band_case()
+    b["pfd"]["up_dc_95"] = "x"
+    with pytest.raises(M.ModelError, match="up_dc_95"):
+        M.params_for_band(b, "tt")
+    b = band_case()
+    b["pfd"]["up_dc_95"], b["pfd"]["up_dc_5"] = 0.05, 0.95        # the line falls
+    with pytest.raises(M.ModelError, match="up_dc_95"):
+        M.params_for_band(b, "tt")
+    with pytest.raises(Exception, match="nokit"):
+        M.params_for_band(band_case(), "nokit")
+
+
+def test_band_params_refuse_a_run_with_the_logic(tmp_path):
+    p = M.params_for_band(band_case(), "tt")
+    with pytest.raises(M.ModelError, match="preset band"):
+        M.run_deck(tmp_path / "x", p, 0.58, "tt", 1e-6, kind="ctrl")
+    assert not (tmp_path / "x" / "loop.sp").exists()
+
+
+def test_excursion_from_the_start_of_a_run():
+    """thr steps by 11 + y at each DIV edge; the excursion is thr less j nbar/2, in seconds."""
+    fcw = 0.5
+    f_out, nbar = M.tuning.target(fcw)
+    moduli = np.array([11, 12, 10, 11, 13, 9, 11, 12], float)
+    tdiv = 1e-9 + 0.3 * M.T_REF + np.arange(len(moduli)) * M.T_REF
+    t = np.sort(np.concatenate([tdiv - 1e-12, tdiv + 5e-12, [0.0, tdiv[-1] + M.T_REF]]))
+    thr = np.concatenate([[0.0], np.cumsum(moduli)])
+    data = {"time": t, "thr": thr[np.searchsorted(tdiv + 5e-12, t, side="right")]}
+    tref = tdiv - 0.3 * M.T_REF
+    x = M.excursion_from_start(data, fcw, tref, tdiv)
+    want = (thr[:len(tdiv)] - np.arange(len(tdiv)) * nbar / 2) / (f_out / 2)
+    assert x[0] == 0.0 and np.allclose(x, want)
+    assert np.allclose(M.excursion(data, {}, fcw, tref, tdiv), want - want.mean())
