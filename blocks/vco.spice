@@ -2,22 +2,23 @@
 .subckt vco VREG VSS VCTRL B0 B1 B2 B3 TP TN VREF
 
 * bias: a reference current from VREF that does not follow VREG, and vbp
-XF x VREF pd VSS sg13_lv_nmos w=2u l=2u ng=1            ; follower from VREF (gate only): x = VREF - vgs, about 0.33 V; its drain senses the current
+XF x VREF pd VSS sg13_lv_nmos w=4u l=4u ng=1            ; follower from VREF (gate only): x = VREF - vgs, 0.34 V at tt; its drain senses the current
 XRF x VSS VSS rppd w=0.5u l=43u                         ; 22 kohm: 15 uA from x; degenerates XF, so pd's ripple hardly reaches the current
-XD1 pd pd VREG VREG sg13_lv_pmos w=40u l=1u ng=10       ; weak inversion: low vsg leaves XF saturated at VREG 0.97 V
-XP2 nd pd VREG VREG sg13_lv_pmos w=40u l=1u ng=10       ; copy of XD1; its vds near XD1's
-XN3 nd nd VSS VSS sg13_lv_nmos w=20u l=1u ng=10         ; nmos diode of the copy, weak inversion: XN5 saturates at 0.1 V
-XN4 pt nd VSS VSS sg13_lv_nmos w=20u l=1u ng=10         ; 1:1 with XN3, sinks the tail diode's current
-XB7 pt pt VREG VREG sg13_lv_pmos w=9.6u l=0.6u ng=4     ; tail mirror diode, same l as XMT
-XN5 pv nd VSS VSS sg13_lv_nmos w=20u l=1u ng=10         ; 1:1 with XN3: the reference current through XRV
-XRV VREG pv VSS rppd w=0.5u l=108u                      ; 55 kohm: vbp = VREG - 0.8 V, so s follows VREG and the tail's vds does not
+XD1 pd pd VREG VREG sg13_lv_pmos w=80u l=2u ng=10       ; weak inversion: low vsg leaves XF saturated at VREG 0.97 V
+XP2 nd pd VREG VREG sg13_lv_pmos w=80u l=2u ng=10       ; copy of XD1; its vds near XD1's
+XN3 nd nd VSS VSS sg13_lv_nmos w=60u l=3u ng=10         ; nmos diode of the copy; l = 3 um for the copies' output resistance
+XN4 pt nd VSS VSS sg13_lv_nmos w=60u l=3u ng=10         ; 1:1 with XN3, sinks the reference current from the tail's mirror
+XB7 r pt VREG VREG sg13_lv_pmos w=10.9u l=0.6u ng=4     ; tail mirror input, 1/110 of XMT, its drain at r
+XR pt vbp r r sg13_lv_pmos w=2.7u l=0.13u ng=1          ; replica of XMP1 at XB7's current: r sits where s does, so XB7 and XMT share vsg and vds at any VREG
+XN5 pv nd VSS VSS sg13_lv_nmos w=60u l=3u ng=10         ; 1:1 with XN3: the reference current through XRV
+XRV VREG pv VSS rppd w=0.5u l=90u                       ; 46 kohm: vbp = VREG - 0.7 V: s follows VREG, leaving the pmos pair headroom for the swing's top
 XRVF pv vbp VSS rppd w=0.5u l=9.6u                      ; 4.9 kohm with XCV: filters vbp
 * core: nmos pair cross-coupled, pmos pair ac-coupled, both fed by the tail
-XMT s pt VREG VREG sg13_lv_pmos w=1200u l=0.6u ng=240  ; tail, 125x XB7: 1.9 mA, current-limited swing; l = 0.6 um for its output resistance, wide so it saturates at 0.2 V
+XMT s pt VREG VREG sg13_lv_pmos w=1200u l=0.6u ng=240  ; tail, 110x XB7: 2.0 mA at tt; l = 0.6 um as XB7, which the replica holds at the same vds
 XCS s VSS cap_cmim w=30u l=30u                         ; 1.4 pF: holds s at the tank's 2f
-XMN1 TP TN VSS VSS sg13_lv_nmos w=150u l=0.13u ng=75   ; 150 um: 0.95 mA a side near a 0.45 V common mode, loop gain >= 2 at start-up at ss
+XMN1 TP TN VSS VSS sg13_lv_nmos w=150u l=0.13u ng=75   ; 150 um: 1 mA a side near a 0.5 V common mode, loop gain >= 2 at start-up at ss
 XMN2 TN TP VSS VSS sg13_lv_nmos w=150u l=0.13u ng=75   ; matched to XMN1
-XMP1 TP gp1 s s sg13_lv_pmos w=150u l=0.13u ng=75      ; 150 um: 0.95 mA at 0.55 V vsg, saturated with its gate held at vbp
+XMP1 TP gp1 s s sg13_lv_pmos w=150u l=0.13u ng=75      ; 150 um: 1 mA at 0.55 V vsg with its gate held at vbp
 XMP2 TN gp2 s s sg13_lv_pmos w=150u l=0.13u ng=75      ; matched to XMP1
 XKP1 TN gp1 cap_cmim w=26u l=26u                       ; 1 pF: about 6x the pmos gate, 0.8 of the swing reaches it
 XKP2 TP gp2 cap_cmim w=26u l=26u                       ; same, other side
@@ -25,7 +26,7 @@ XRP1 gp1 vbp VSS rppd w=0.5u l=10u                     ; 5.1 kohm: pmos gate bia
 XRP2 gp2 vbp VSS rppd w=0.5u l=10u                     ; same
 XCV vbp VSS cap_cmim w=14.2u l=14.2u                   ; 0.3 pF: quiet vbp, settles in 3 ns
 
-XCF TP TN cap_cmim w=16.7u l=16.7u                     ; fixed tank capacitance: band 0 at 3.63 GHz (tt, 50 %) with 2 nH; the plan covers 3.41-3.54 GHz with ff devices and wcs mim
+XCF TP TN cap_cmim w=16.7u l=16.7u                     ; fixed tank capacitance: band 0 at 3.66 GHz (tt, 50 %) with 2 nH
 
 * band bank: per bit TP-C-switch-C-TN; off, weak pull-ups hold the plates at VREG
 XC0P TP xp0 cap_cmim w=6u l=3.84u     ; bit 0: about 31 fF effective per side, a 0.78 % step at band 0

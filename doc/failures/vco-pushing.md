@@ -41,7 +41,46 @@ Status: unmet. Best figure of the committed design -171 MHz/V (ss, band 8);
 -342 MHz/V at tt, band 5, against about 25 MHz/V. On a scratch copy with a
 steady tail reference (10 uA, tail 1.55 mA), vbp and taps held: -18 MHz/V.
 
-Fix proposed (needs ports the vco does not have): take the varactor taps from
-the bias block's VREF (0.90 V, a steady reference) and the tail's reference
-from a bias current sink like IB1. Measured on a scratch copy: see doc/vco.md,
-pushing.
+Fix proposed then: take the varactor taps from the bias block's VREF (0.90 V,
+a steady reference) and the tail's reference from it.
+
+Second round (the vco gets a VREF port; tank passes it). Reference current
+from VREF: an nmos follower (gate on VREF, no dc current drawn from it) puts
+VREF - vgs (0.34 V at tt) across 22 kohm; its drain is sensed by a weak
+pmos diode and copied through an nmos mirror into the tail's mirror. Taps:
+section h's gates at VREF through 50 kohm and 0.3 pF, section l's at the
+follower's output through 20 kohm and 0.3 pF. The reference still moves with
+VREG (the follower's output 0.11 V/V, its current 32 %/V, the tail's dc
+current 80 %/V at tt: an operating-point run of the loaded tank at VREG 0.97
+and 1.03 V, scratch deck in build/run/vco2), and the pushing is set by the
+tail current and the swing:
+`python3 benches/spice.py benches/osc_point.sp --corner C --set band=8 --set
+vctrl=0.5` (VREG 1.0 V stepped by 20 mV, VCTRL held):
+
+| attempt | tt | ss | ff |
+|---|---|---|---|
+| 6. follower reference, tail 1.9 mA (l 0.6 um), vbp = VREG - 0.8 V, pairs 120 um, old varactors | -4.4 | | |
+| 7. as 6 with pairs 150 um, tail 125x | -19.8 | | |
+| 8. as 7 with section h 10.6 um2 at VREF, section l 4 um2 (commit 8142a21) | -71.7 | +24.5 | -476 |
+| 9. as 8 with a replica of the pmos pair holding the tail mirror's vds at s | -72.6 | | |
+| 10. as 9 with the mirrors at l 2-4 um, tail 110x | -175 | -30.0 | -626 |
+| 11. as 10 with vbp = VREG - 0.7 V (committed) | +28.4 | +109.8 | -219 |
+| 12. as 10 with vbp = VREG - 0.6 V | +323 | | -0.2 |
+
+(MHz/V; blank: not run.) What the attempts show: with the taps and the
+reference steady, the frequency still moves with VREG through the swing,
+which sets the varactors' large-signal capacitance. Where the swing's top
+reaches the pmos pair's headroom (s, 0.2 V below VREG), the swing follows
+VREG and the pushing is strongly negative (ff, 2.4-2.5 mA); where the tail
+is short of vds, the tail current follows VREG and the pushing is positive
+(ss, 1.8 mA; tt in attempt 12). vbp sets where that crossing falls, and it
+falls at a different vbp at each corner: the tail current spreads 1.79 (ss)
+to 2.42 mA (ff) with the resistor corner and the follower's threshold, and
+the 1.0 V supply leaves 0.45 V for the tail and the pmos pair together.
+
+Status: unmet. Best worst case of the committed design (attempt 11): -219
+MHz/V at ff, +110 at ss, +28 at tt (band 8, 50 %), against about 26 MHz/V.
+What would close it: a tail current that does not spread with the corner
+(the swing then sits at one point of the headroom at every corner), or an
+amplitude loop that holds the swing (a peak detector against a VREF
+fraction setting the tail), both inside the vco with the ports it now has.
