@@ -54,7 +54,8 @@ def test_garbled_corrections_fail(a, b):
 
 
 def test_planted_kvco_scaled_fails_model_match():
-    """The model's own step responses at tt, with the fitted Kvco and with it scaled by 0.7
+    """The fitted model's own step responses at tt (model/run.py's settle and phase_step as the
+    loop bench runs them), with the lock band's Kvco and with it scaled by 0.7
     (tests/cases/loop_model_step_tt.json, written by tests/cases/loop_model_step.py): the
     scaled one reads above the row's 20 %, the fitted one against itself reads 0."""
     case = json.loads((CASES / "loop_model_step_tt.json").read_text())
@@ -63,6 +64,26 @@ def test_planted_kvco_scaled_fails_model_match():
     assert len(fitted) == 10 and len(scaled) == 10
     assert tloop.step_error_pct(fitted, fitted) == 0.0
     assert tloop.step_error_pct(scaled, fitted) > 20.0
+    assert case["generator"] == "tests/cases/loop_model_step.py" and case["corner"] == "tt"
+
+
+def test_planted_scaling_keeps_the_lock_point():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("loop_model_step", CASES / "loop_model_step.py")
+    gen = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(gen)
+    f_out = 3.474e9
+    figs = {"lock_band": {"band": 6, "c0_hz": 3.43e9, "c1_hz_per_v": 80e6, "c2_hz_per_v2": 40e6,
+                          "c3_hz_per_v3": -10e6}}
+    f = lambda b, v: b["c0_hz"] + v * (b["c1_hz_per_v"] + v * (b["c2_hz_per_v2"] + v * b["c3_hz_per_v3"]))
+    k = lambda b, v: b["c1_hz_per_v"] + v * (2 * b["c2_hz_per_v2"] + v * 3 * b["c3_hz_per_v3"])
+    from scipy.optimize import brentq
+    v0 = brentq(lambda v: f(figs["lock_band"], v) - f_out, 0.0, 1.0)
+    s = gen.scaled(figs, 0.7, f_out)["lock_band"]
+    assert f(s, v0) == pytest.approx(f_out, rel=1e-12)
+    for v in (0.3, v0, 0.7):
+        assert k(s, v) == pytest.approx(0.7 * k(figs["lock_band"], v))
+    assert figs["lock_band"]["c1_hz_per_v"] == 80e6          # the input is left as it was
 
 
 # the corrections from CK's edges
