@@ -416,13 +416,23 @@ def main_run(corner, base, fcw, band, vdd, values, tref0, thold, dstep, P, model
     tchk = min(1.5e-9, tref0)
     tmax = 1.0 / (50 * 1.01 * target(fcw)[0])       # 50 steps a cycle
     nchk = int(30 * (P + 1) + 4 * tchk / tmax)      # steps: 30 an edge of the burst, then 4x the least
-    run(deck_path("loop"), corner, wd,
-        {"band": band, "word": word, "tref0": f"{tref0:.6e}", "tsw": f"{tsw:.6e}", "dstep": f"{dstep:.6e}",
-         "thold": f"{thold:.6e}",
-         "nburst": P, "tstop": f"{tstop:.6e}", "tchk": f"{tchk:.4e}", "nchk": nchk,
-         "tmax": f"{tmax:.4e}"},
-        want=("loop_done",))
+    figs = run(deck_path("loop"), corner, wd,
+               {"band": band, "word": word, "tref0": f"{tref0:.6e}", "tsw": f"{tsw:.6e}", "dstep": f"{dstep:.6e}",
+                "thold": f"{thold:.6e}",
+                "nburst": P, "tstop": f"{tstop:.6e}", "tchk": f"{tchk:.4e}", "nchk": nchk,
+                "tmax": f"{tmax:.4e}"})
+    check_main_run(figs, wd, nchk, tchk)
     return read_raw(wd / "loop.raw"), tr
+
+
+def check_main_run(figs, wd, nchk, tchk):
+    """The main run went through: a start stuck in its first steps, or a run that printed no
+    done line, stops the bench with what happened."""
+    if figs.get("loop_start_stuck"):
+        raise BenchError(f"the transistor run's start is stuck: {nchk} steps did not reach "
+                         f"{tchk * 1e9:.3f} ns (the burst and the hold); see {wd}/loop.log")
+    if figs.get("loop_done") != 1:
+        raise BenchError(f"the transistor run printed no loop_done; see {wd}/loop.log")
 
 
 def measure(d, tr, fcw, P, vdd, vreg):

@@ -313,3 +313,11 @@ def test_model_state_read_at_a_time():
     m = {"raw": {"time": t, "vctrl": 0.5 + 0.01 * t / 1e-9, "xlpf.n1": 0.6 + 0 * t, "xlpf.n2": 0.55 - 0.02 * t / 1e-9}}
     st = deslo.state_at(m, 2.5e-9)
     assert st == pytest.approx({"vctrl": 0.525, "n1": 0.6, "n2": 0.5})
+
+
+def test_a_stuck_start_stops_with_its_reason(tmp_path):
+    with pytest.raises(spice.BenchError, match="stuck"):
+        tloop.check_main_run({"loop_start_stuck": 1.0}, tmp_path, 1500, 1.5e-9)
+    with pytest.raises(spice.BenchError, match="no loop_done"):
+        tloop.check_main_run({}, tmp_path, 1500, 1.5e-9)
+    tloop.check_main_run({"loop_done": 1.0}, tmp_path, 1500, 1.5e-9)
