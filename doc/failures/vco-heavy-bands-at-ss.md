@@ -43,3 +43,9 @@ C --set vreg=V` (startgain_min, the least over the 16 bands, VCTRL 15 %):
 ss at 0.97 V 2.26 (band 15), ss at 1.0 V 2.34, tt 2.54, ff 2.64; at the
 crossings (VREG 0.97 V) 2.10 (ss, -40 C) to 2.77 (ff, 125 C, 1.14 V). Every band
 tunes in order at ss, tt and ff; the vco draws 2.2-2.4 mA.
+
+Second round (reference from VREF, tail 1.84 mA at ss instead of 2.3, pairs
+widened to 150 um to hold the margin; `python3 benches/spice.py
+benches/osc.sp --corner C --set grid=0 --set vreg=0.97`, and the grids at
+1.0 V): ss at 0.97 V 2.12, ss at 1.0 V 2.16, tt 2.71, ff 3.24. With 120 um
+pairs and this reference the ss margin was 1.88 (attempt not kept).

@@ -32,3 +32,30 @@ Status: unmet (two attempts in this loop, after those in
 vco-varactor-bell-kvco and vco-band-span-vs-kvco). What would help: taps
 that follow the varactors' threshold (a reference plus a threshold
 replica), which needs the reference port proposed in vco-pushing.
+
+Second round (taps from VREF: section h's gates at VREF, section l's at the
+reference follower's output, 0.34 V at tt; `python3 benches/spice.py
+benches/osc.sp --corner C --set vreg=1.0`, the same five slopes):
+
+| attempt | tt | ss | ff |
+|---|---|---|---|
+| 3. first-round sections (h 8.2 um2 4x, l 13.1 um2 2x), h at VREF | 70.8-135.1, 1.26 | | |
+| 4. h 16 um2 4x, l 6 um2 2x | 123.0-202.0, 1.13 | | |
+| 5. h 10.6 um2 4x, l 4 um2 2x (commit 8142a21) | 88.8-133.9, 1.11 | 73.5-131.5, 1.15 | 98.2-138.1, 1.10 |
+| 6. as 5 with the bias of commit e4f1f36 (committed) | 88.8-134.6, 1.10 | 75.5-132.3, 1.15 | 98.3-146.3, 1.14 |
+
+(min-max MHz/V, max/mean.) Every corner now meets max/mean <= 1.2; the
+window 95-120 is missed at both ends. The slopes are 120-140 MHz/V between
+25 and 45 % and fall to 75-100 (tt), 75-84 (ss), 98-107 (ff) between 65 and
+75 %. Cause: with its gates at VREF (0.90 V) section h's edge sits near
+VCTRL = 0.90 V - vth (with the body effect of VCTRL on the source), about
+40-45 % of VREG, and no gate bias above VREF can be made inside the vco
+without following VREG; section l's edge sits below 0 V. Both sections'
+slopes therefore peak in the lower half, and at ss (125 C, the lowest
+swing, 1.46 V) the upper flank falls fastest. The VREG +-3 % grids were not
+run this round.
+
+Status: unmet. Best: max/mean 1.10-1.15 at tt/ss/ff; Kvco 88.8-134.6 (tt),
+75.5-132.3 (ss), 98.3-146.3 (ff). What would help: a varactor with a lower
+threshold for section h, or its gate bias above VREF from a charge pump or
+the tank's own peak (a rectifier), so that its edge sits at 60-70 %.
