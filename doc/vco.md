@@ -64,8 +64,10 @@ V, VREF 0.90 V), on commit e4f1f36.
 | grid run time (s, one core, others sharing the machine) | 309 (227 alone, an earlier step) | 256 | 291 |
 
 The largest tt and ss steps and the ss overlap are the step from band 7 to
-band 8, which crosses the bench's two tanks (doc/failures/tank-osc-bench-schedule.md);
-settled points at ss are given there.
+band 8, which crosses the bench's two tanks (doc/failures/tank-osc-bench-schedule.md).
+Settled at ss (osc_point, band 7 at 0.15 V and band 8 at 0.85 V; both at
+0.5 V): overlap 7 -> 8 1.18 %, step 0.78 %; the ss overlap is then 1.12 % or
+more (bands 13 -> 14), and the ss steps 0.65-0.88 %.
 
 Points and the corner crossings, `python3 benches/spice.py benches/osc_point.sp
 --corner C [crossing] --set band=8 --set vctrl=0.5`, and the start-up runs

@@ -47,3 +47,11 @@ Status: the grid is within 0.1 % of the settled point, not 0.05 %; the model
 anchors its fit at the lock point with benches/osc_point.sp, whose error is
 the one the row checks. The cross-tank step (7 -> 8) is the bench's least
 accurate figure.
+
+Second round (commit e4f1f36, ss): settled points, `python3 benches/spice.py
+benches/osc_point.sp --corner ss --set band=B --set vctrl=V`: band 7 at 15 %
+3.40886 GHz, band 8 at 85 % 3.44893 GHz, so the overlap 7 -> 8 is 1.18 %
+where the grid reads 0.94 % (grid: 3.41491 and 3.44689 GHz); band 7 at 50 %
+3.45185 and band 8 at 50 % 3.42518 GHz, a 0.78 % step where the grid reads
+1.03 % (3.45383, 3.41845). The grid's cross-tank figures stay its least
+accurate; the settled pair is the one to quote.

@@ -31,3 +31,11 @@ the grid reads 1.01 % between bands 7 and 8 (the step across the bench's two
 tanks, read 0.89 % where settled points give 0.75 %); the other ss overlaps
 are 1.04-1.26 %, bands 12-14 at 1.04-1.08 % against 1.1 %. Still unmet at
 ss.
+
+**Second round** (taps from VREF, commit e4f1f36; `python3 benches/spice.py
+benches/osc.sp --corner C --set vreg=1.0`): least overlap 1.20 % (tt), 1.53 %
+(ff); at ss the grid's overlaps are 1.12-1.41 % except the cross-tank pair
+7 -> 8, which reads 0.94 % on the grid and 1.18 % from settled points
+(tank-osc-bench-schedule). The ss overlap of 1.1 % is met; the least is
+bands 13 -> 14 at 1.12 %. Kvco at the lock points is still above 120
+(vco-kvco-corners), so the span is bought with Kvco.
