@@ -2,9 +2,11 @@ loop_band: the loaded tank in one band, control at 15 25 35 45 50 55 65 75 85 % 
 * holds as the oscillator bench's: 5 ns at the first point, 2.5 ns at each later one;
 * the frequency from 4 whole periods of the tank's voltage in the last 1.6 ns of each hold
 .param vreg=1.0
+.param vref=0.9
 .param band=8
 .csparam vreg={vreg}
 Vreg vreg 0 {vreg}
+Vref vref 0 {vref}
 Vdd vdd 0 {vdd}
 Vc vctrl 0 pwl(0 {0.15*vreg} 5.0n {0.15*vreg} 5.020n {0.25*vreg} 7.5n {0.25*vreg} 7.520n {0.35*vreg}
 + 10.0n {0.35*vreg} 10.020n {0.45*vreg} 12.5n {0.45*vreg} 12.520n {0.5*vreg} 15.0n {0.5*vreg}
@@ -16,7 +18,7 @@ Vb2 b2 0 {vdd*(floor(band/4) - 2*floor(band/8))}
 Vb3 b3 0 {vdd*floor(band/8)}
 I1 ib1 0 20u
 I2 ib2 0 20u
-Xtank vdd vreg 0 vctrl b0 b1 b2 b3 ib1 ib2 ck ckb clkout tank
+Xtank vdd vreg 0 vctrl b0 b1 b2 b3 ib1 ib2 vref ck ckb clkout tank
 Ik xtank.tn xtank.tp pulse(0 46m 10p 2p 2p 16p 1)   ; 0.9 V across the tank, about its swing
 .include $ROOT/blocks/tank.spice
 .option method=trap
