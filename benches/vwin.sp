@@ -15,11 +15,11 @@ XRA2 RIB RI VDDX VDDX sg13_lv_pmos w=1u l=0.13u ng=1
 XRB1 REF RIB 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
 XRB2 REF RIB VDDX VDDX sg13_lv_pmos w=4u l=0.13u ng=2
 XCWR REF 0 cparasitic c=20f
-* up: flat 12 cycles (kick-back), 0.6 mV a cycle through each threshold, up and down, then
+* up: flat 12 cycles (kick-back), 0.06 % of vreg a cycle through each threshold, up and down, then
 * 18 cycles flat for VCTRL, which lags UP by ~16 cycles, to finish its last ramp
-VUP UP 0 dc {vdc} ac 1 pwl(0 0.258 {1n+12*tref} 0.258 {1n+52*tref} 0.282 {1n+82*tref} 0.718
-+ {1n+102*tref} 0.718 {1n+142*tref} 0.742 {1n+182*tref} 0.718 {1n+212*tref} 0.282
-+ {1n+232*tref} 0.282 {1n+272*tref} 0.258)
+VUP UP 0 dc {vdc} ac 1 pwl(0 {0.258*vreg} {1n+12*tref} {0.258*vreg} {1n+52*tref} {0.282*vreg} {1n+82*tref} {0.718*vreg}
++ {1n+102*tref} {0.718*vreg} {1n+142*tref} {0.742*vreg} {1n+182*tref} {0.718*vreg} {1n+212*tref} {0.282*vreg}
++ {1n+232*tref} {0.282*vreg} {1n+272*tref} {0.258*vreg})
 XF UP VCTRL 0 lpf
 * the varactor's capacitance at VCTRL
 CVAR VCTRL 0 330f
@@ -34,7 +34,7 @@ XLO1 LOB LO 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 XLO2 LOB LO VDDX VDDX sg13_lv_pmos w=1u l=0.13u ng=1
 XHI1 HIB HI 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 XHI2 HIB HI VDDX VDDX sg13_lv_pmos w=1u l=0.13u ng=1
-.ic v(VCTRL)=0.258 v(XF.N1)=0.258 v(XF.N2)=0.258
+.ic v(VCTRL)={0.258*vreg} v(XF.N1)={0.258*vreg} v(XF.N2)={0.258*vreg}
 
 .option method=trap xmu=0.49
 
