@@ -15,7 +15,8 @@ C1 1 2 {c}
 .subckt lpf UP VCTRL VSS
 R1 UP N1 2k
 C1 N1 VSS 26p
-R2 N1 VCTRL 19k
+R2A N1 N2 9.5k
+R2B N2 VCTRL 9.5k
 C2 VCTRL VSS 2p
 .ends lpf
 * comparators sampled on REF's rise; taps at thl and thh of VREG; hysl, hysh (volts) move
