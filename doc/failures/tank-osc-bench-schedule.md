@@ -55,3 +55,9 @@ where the grid reads 0.94 % (grid: 3.41491 and 3.44689 GHz); band 7 at 50 %
 3.45185 and band 8 at 50 % 3.42518 GHz, a 0.78 % step where the grid reads
 1.03 % (3.45383, 3.41845). The grid's cross-tank figures stay its least
 accurate; the settled pair is the one to quote.
+
+Read error of the grid's slopes (tests/test_osc_bench.py, a stand-in vco
+whose frequency is exactly linear in VCTRL at 100 MHz/V): the 10 % slopes
+read 91-108 MHz/V in some bands (4, 5, 7, 12, 13) and 100 +-1 in the others;
+each point, read from 3 periods, is within about 0.5 MHz. The grid's Kvco
+window figures therefore carry about +-8 % of read error at 10 % steps.
