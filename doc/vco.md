@@ -51,7 +51,7 @@ V, VREF 0.90 V), on commit e4f1f36.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| start-up loop gain, least of 16 bands (VREG 0.97 V) | | 2.12 | |
+| start-up loop gain, least of 16 bands (VREG 0.97 V) | not run | 2.12 | not run |
 | start-up loop gain, least (VREG 1.0 V) | 2.71 | 2.16 | 3.24 |
 | fosc_low / fosc_high (GHz) | 3.269 / 3.701 | 3.222 / 3.680 | 3.285 / 3.685 |
 | band overlap, least (%) | 1.20 | 0.94 (7 -> 8; others 1.12 or more) | 1.53 |
