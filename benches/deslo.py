@@ -205,10 +205,9 @@ def cmd_loop(corner, fcw, plot=None):
     cvctrl = pt.get("cvctrl_ff")
     if cvctrl is None:
         raise BenchError("the loaded tank's point run printed no cvctrl_ff (its capacitance at VCTRL)")
-    # pushing: the tank at the lock point with VREG 20 mV either side, VCTRL held
-    side = {tag: osc_point(corner, base, band, vlock, vreg + dv, f"osc_point_{tag}")["fosc_ghz"]
-            for tag, dv in (("low", -model.PUSH_DV), ("high", model.PUSH_DV))}
-    push = (side["high"] - side["low"]) * 1e3 / (2 * model.PUSH_DV)
+    push = pt.get("push_mhz_per_v")          # VREG stepped 20 mV in the point run, VCTRL held
+    if push is None:
+        raise BenchError("the loaded tank's point run printed no push_mhz_per_v (its pushing)")
     duty = vlock / vreg * 100
     emit("lock_band", band)
     emit("vctrl_lock_v", vlock)
