@@ -14,13 +14,15 @@ BLOCK_DECKS = ["ldo", "bias", "osc", "cml_div2", "outbuf", "mmd", "lshift", "ckg
 LOOP_DECKS = ["pfd"]
 
 # Per-corner settings of a deck. modreg: the CK delays that put the divider's
-# earliest judged edge at 7 % of T and its latest at 93 % (the deck's own rule:
-# tdck += (target - printed phase) x T, from the run at tt's delays at that
-# corner: the placements 6.93 %/92.92 % at ss and 6.96 %/92.96 % at ff with these delays).
+# earliest judged edge at 7 % of T and its latest at 93 % at the corner's VREG
+# (the deck's own rule, tdck += (target - printed phase) x T, applied to the
+# placements that signoff's bench handoff printed: tt 6.978 %/92.921 %, ss
+# 7.389 %/93.382 %, ff 6.703 %/92.675 %).
 CORNER_PARAMS = {
     "modreg": {
-        "ss": {"tdck7": "14.0957e-9", "tdck93": "18.9197e-9"},
-        "ff": {"tdck7": "14.2513e-9", "tdck93": "19.0744e-9"},
+        "tt": {"tdck7": "14.18145e-9", "tdck93": "19.00528e-9"},
+        "ss": {"tdck7": "14.06974e-9", "tdck93": "18.89421e-9"},
+        "ff": {"tdck7": "14.27113e-9", "tdck93": "19.09606e-9"},
     },
 }
 
