@@ -132,3 +132,60 @@ def test_mmd_without_out_edges_prints_no_delay_and_fails_the_run(tmp_path, monke
     figs = printed(tmp_path / "run" / "mmd.log")
     assert figs["wrong_moduli"] == 10
     assert figs["periods_checked"] == 0
+
+
+# lshift: an ideal line of tl at VDD
+LSHIFT_FIGS = ("pulses_in", "pulses_out", "missed_pulses", "out_width_ps", "tpd_ps", "tpd_fall_ps")
+IN_WIDTH_PS = 500.0     # the bench's pulses, 0.5 ns at mid-rail
+
+
+@pytest.mark.parametrize("tl", [50, 100])
+def test_lshift_ideal_line_passes_twelve_pulses_with_its_delay(tmp_path, monkeypatch, tl):
+    figs = run_deck(tmp_path, monkeypatch, "lshift", {"lshift": stand_in("div_lshift_ideal.spice", tl=f"{tl}p")},
+                    want=LSHIFT_FIGS)
+    assert (figs["pulses_in"], figs["pulses_out"], figs["missed_pulses"]) == (12, 12, 0)
+    near(figs, "tpd_ps", tl, 1.0)
+    near(figs, "tpd_fall_ps", tl, 1.0)
+    near(figs, "out_width_ps", figs["in_width_ps"], 1.0)
+
+
+def test_lshift_inverted_output_reads_as_width_and_delay(tmp_path, monkeypatch):
+    # Y = /A: still twelve rising edges (none missed), so only the edge figures show it:
+    # Y rises on A falling (delay = width + tl) and its pulses read negative
+    figs = run_deck(tmp_path, monkeypatch, "lshift", {"lshift": stand_in("div_lshift_ideal.spice", inv="1")},
+                    want=LSHIFT_FIGS)
+    assert (figs["pulses_out"], figs["missed_pulses"]) == (12, 0)
+    near(figs, "tpd_ps", IN_WIDTH_PS + 50, 2.0)
+    near(figs, "tpd_fall_ps", 50 - IN_WIDTH_PS, 2.0)
+    assert figs["out_width_ps"] < 0
+
+
+def test_lshift_without_output_misses_all_and_fails_the_run(tmp_path, monkeypatch):
+    with pytest.raises(spice.BenchError, match="no number printed for out_width_ps"):
+        run_deck(tmp_path, monkeypatch, "lshift", {"lshift": stand_in("div_lshift_ideal.spice", dead="1")},
+                 want=LSHIFT_FIGS)
+    figs = printed(tmp_path / "run" / "lshift.log")
+    assert (figs["pulses_out"], figs["missed_pulses"]) == (0, 12)
+
+
+# rank1: rank 1 t1 after REF, rank 2 t2 after DIVCK
+RANK1_FIGS = ("rank1_edges", "rank2_edges", "rank1_tcq_max_ps", "rank2_tcq_max_ps")
+
+
+@pytest.mark.parametrize("t1, t2", [(60, 40), (120, 80)])
+def test_rank1_reads_the_built_clock_to_out(tmp_path, monkeypatch, t1, t2):
+    # the bench's D moves bit 0 at REF edges 2-5, bit 1 at 3 and 5, bit 2 at 2 and 4: 8 edges a rank
+    figs = run_deck(tmp_path, monkeypatch, "rank1",
+                    {"mod_reg": stand_in("div_modreg_ideal.spice", t1=f"{t1}p", t2=f"{t2}p")}, want=RANK1_FIGS)
+    assert (figs["rank1_edges"], figs["rank2_edges"]) == (8, 8)
+    near(figs, "rank1_tcq_max_ps", t1)
+    near(figs, "rank2_tcq_max_ps", t2)
+
+
+def test_rank1_on_ref_falling_prints_no_clock_to_out_and_fails_the_run(tmp_path, monkeypatch):
+    # rank 1 on the wrong edge moves half a REF period late, outside the bench's 1 ns windows
+    with pytest.raises(spice.BenchError, match="no number printed for rank1_tcq_max_ps"):
+        run_deck(tmp_path, monkeypatch, "rank1", {"mod_reg": stand_in("div_modreg_ideal.spice", r1fall="1")},
+                 want=RANK1_FIGS)
+    figs = printed(tmp_path / "run" / "rank1.log")
+    assert figs["rank1_edges"] == 0

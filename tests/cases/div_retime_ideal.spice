@@ -4,6 +4,7 @@
 .subckt rt_ff D C Q params: td=30p
 Bm 0 m I = 1e-2*(V(D)-V(m))*0.5*(1 - tanh(40*(V(C)-0.35)))
 Cm m 0 10f
+Rm m 0 1e12
 Bs 0 s I = 1e-2*(V(m)-V(s))*0.5*(1 + tanh(40*(V(C)-0.5)))
 Cs s 0 10f
 Rl s 0 1e12

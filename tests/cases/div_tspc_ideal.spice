@@ -6,6 +6,7 @@
 * master follows D while C is below 0.35, S follows the master while C is above 0.5 (no overlap); Q = S after an ideal line of td
 Bm 0 m I = 1e-2*(V(D)-V(m))*0.5*(1 - tanh(40*(V(C)-0.35)))
 Cm m 0 10f
+Rm m i 1e12
 Bs 0 S I = 1e-2*(V(m)-V(S))*0.5*(1 + tanh(40*(V(C)-0.5)))
 Cs S 0 10f
 Rl S i 1e12
