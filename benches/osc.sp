@@ -10,40 +10,42 @@ Vdd vdd 0 {vdd}
 Vref vref 0 {vref}
 Vhi hi 0 {vdd}
 * two tanks, B3 = 0 and 1; B2..B0 step through the gray code 0 1 3 2 6 7 5 4; VCTRL climbs
-* 15 25 35 45 50 55 65 75 85 % of VREG in each band; holds 10 ns first, 2 ns a point, 4 ns at a
+* 15 25 35 45 50 55 65 75 85 % of VREG in each band; holds 110 ns first, 2 ns a point, 4 ns at a
 * band change, 5 ns where B1 turns off (written out below)
-Vc vctrl 0 pwl(0 {0.15*vreg} 10.000n {0.15*vreg} 10.020n {0.25*vreg} 12.000n {0.25*vreg} 12.020n {0.35*vreg} 
-+ 14.000n {0.35*vreg} 14.020n {0.45*vreg} 16.000n {0.45*vreg} 16.020n {0.50*vreg} 18.000n {0.50*vreg} 
-+ 18.020n {0.55*vreg} 20.000n {0.55*vreg} 20.020n {0.65*vreg} 22.000n {0.65*vreg} 22.020n {0.75*vreg} 
-+ 24.000n {0.75*vreg} 24.020n {0.85*vreg} 26.000n {0.85*vreg} 26.020n {0.15*vreg} 30.000n {0.15*vreg} 
-+ 30.020n {0.25*vreg} 32.000n {0.25*vreg} 32.020n {0.35*vreg} 34.000n {0.35*vreg} 34.020n {0.45*vreg} 
-+ 36.000n {0.45*vreg} 36.020n {0.50*vreg} 38.000n {0.50*vreg} 38.020n {0.55*vreg} 40.000n {0.55*vreg} 
-+ 40.020n {0.65*vreg} 42.000n {0.65*vreg} 42.020n {0.75*vreg} 44.000n {0.75*vreg} 44.020n {0.85*vreg} 
-+ 46.000n {0.85*vreg} 46.020n {0.15*vreg} 50.000n {0.15*vreg} 50.020n {0.25*vreg} 52.000n {0.25*vreg} 
-+ 52.020n {0.35*vreg} 54.000n {0.35*vreg} 54.020n {0.45*vreg} 56.000n {0.45*vreg} 56.020n {0.50*vreg} 
-+ 58.000n {0.50*vreg} 58.020n {0.55*vreg} 60.000n {0.55*vreg} 60.020n {0.65*vreg} 62.000n {0.65*vreg} 
-+ 62.020n {0.75*vreg} 64.000n {0.75*vreg} 64.020n {0.85*vreg} 66.000n {0.85*vreg} 66.020n {0.15*vreg} 
-+ 70.000n {0.15*vreg} 70.020n {0.25*vreg} 72.000n {0.25*vreg} 72.020n {0.35*vreg} 74.000n {0.35*vreg} 
-+ 74.020n {0.45*vreg} 76.000n {0.45*vreg} 76.020n {0.50*vreg} 78.000n {0.50*vreg} 78.020n {0.55*vreg} 
-+ 80.000n {0.55*vreg} 80.020n {0.65*vreg} 82.000n {0.65*vreg} 82.020n {0.75*vreg} 84.000n {0.75*vreg} 
-+ 84.020n {0.85*vreg} 86.000n {0.85*vreg} 86.020n {0.15*vreg} 90.000n {0.15*vreg} 90.020n {0.25*vreg} 
-+ 92.000n {0.25*vreg} 92.020n {0.35*vreg} 94.000n {0.35*vreg} 94.020n {0.45*vreg} 96.000n {0.45*vreg} 
-+ 96.020n {0.50*vreg} 98.000n {0.50*vreg} 98.020n {0.55*vreg} 100.000n {0.55*vreg} 100.020n {0.65*vreg} 
-+ 102.000n {0.65*vreg} 102.020n {0.75*vreg} 104.000n {0.75*vreg} 104.020n {0.85*vreg} 106.000n {0.85*vreg} 
-+ 106.020n {0.15*vreg} 110.000n {0.15*vreg} 110.020n {0.25*vreg} 112.000n {0.25*vreg} 112.020n {0.35*vreg} 
+* first hold: the bias settles after start-up (vbp through 46 kohm, the varactor taps through 50
+* kohm); at ss a tank reads 0.27 % low 16 ns after start, within 0.04 % from 110 ns on
+Vc vctrl 0 pwl(0 {0.15*vreg} 110.000n {0.15*vreg} 110.020n {0.25*vreg} 112.000n {0.25*vreg} 112.020n {0.35*vreg} 
 + 114.000n {0.35*vreg} 114.020n {0.45*vreg} 116.000n {0.45*vreg} 116.020n {0.50*vreg} 118.000n {0.50*vreg} 
 + 118.020n {0.55*vreg} 120.000n {0.55*vreg} 120.020n {0.65*vreg} 122.000n {0.65*vreg} 122.020n {0.75*vreg} 
-+ 124.000n {0.75*vreg} 124.020n {0.85*vreg} 126.000n {0.85*vreg} 126.020n {0.15*vreg} 131.000n {0.15*vreg} 
-+ 131.020n {0.25*vreg} 133.000n {0.25*vreg} 133.020n {0.35*vreg} 135.000n {0.35*vreg} 135.020n {0.45*vreg} 
-+ 137.000n {0.45*vreg} 137.020n {0.50*vreg} 139.000n {0.50*vreg} 139.020n {0.55*vreg} 141.000n {0.55*vreg} 
-+ 141.020n {0.65*vreg} 143.000n {0.65*vreg} 143.020n {0.75*vreg} 145.000n {0.75*vreg} 145.020n {0.85*vreg} 
-+ 147.000n {0.85*vreg} 147.020n {0.15*vreg} 151.000n {0.15*vreg} 151.020n {0.25*vreg} 153.000n {0.25*vreg} 
-+ 153.020n {0.35*vreg} 155.000n {0.35*vreg} 155.020n {0.45*vreg} 157.000n {0.45*vreg} 157.020n {0.50*vreg} 
-+ 159.000n {0.50*vreg} 159.020n {0.55*vreg} 161.000n {0.55*vreg} 161.020n {0.65*vreg} 163.000n {0.65*vreg} 
-+ 163.020n {0.75*vreg} 165.000n {0.75*vreg} 165.020n {0.85*vreg} 167.000n {0.85*vreg})
-Vb0 b0 b0x pwl(0 0 26.000n 0 26.020n {vdd} 66.000n {vdd} 66.020n 0 106.000n 0 106.020n {vdd} 147.000n {vdd} 147.020n 0)
-Vb1 b1 b1x pwl(0 0 46.000n 0 46.020n {vdd} 126.000n {vdd} 126.020n 0)
-Vb2 b2 b2x pwl(0 0 86.000n 0 86.020n {vdd})
++ 124.000n {0.75*vreg} 124.020n {0.85*vreg} 126.000n {0.85*vreg} 126.020n {0.15*vreg} 130.000n {0.15*vreg} 
++ 130.020n {0.25*vreg} 132.000n {0.25*vreg} 132.020n {0.35*vreg} 134.000n {0.35*vreg} 134.020n {0.45*vreg} 
++ 136.000n {0.45*vreg} 136.020n {0.50*vreg} 138.000n {0.50*vreg} 138.020n {0.55*vreg} 140.000n {0.55*vreg} 
++ 140.020n {0.65*vreg} 142.000n {0.65*vreg} 142.020n {0.75*vreg} 144.000n {0.75*vreg} 144.020n {0.85*vreg} 
++ 146.000n {0.85*vreg} 146.020n {0.15*vreg} 150.000n {0.15*vreg} 150.020n {0.25*vreg} 152.000n {0.25*vreg} 
++ 152.020n {0.35*vreg} 154.000n {0.35*vreg} 154.020n {0.45*vreg} 156.000n {0.45*vreg} 156.020n {0.50*vreg} 
++ 158.000n {0.50*vreg} 158.020n {0.55*vreg} 160.000n {0.55*vreg} 160.020n {0.65*vreg} 162.000n {0.65*vreg} 
++ 162.020n {0.75*vreg} 164.000n {0.75*vreg} 164.020n {0.85*vreg} 166.000n {0.85*vreg} 166.020n {0.15*vreg} 
++ 170.000n {0.15*vreg} 170.020n {0.25*vreg} 172.000n {0.25*vreg} 172.020n {0.35*vreg} 174.000n {0.35*vreg} 
++ 174.020n {0.45*vreg} 176.000n {0.45*vreg} 176.020n {0.50*vreg} 178.000n {0.50*vreg} 178.020n {0.55*vreg} 
++ 180.000n {0.55*vreg} 180.020n {0.65*vreg} 182.000n {0.65*vreg} 182.020n {0.75*vreg} 184.000n {0.75*vreg} 
++ 184.020n {0.85*vreg} 186.000n {0.85*vreg} 186.020n {0.15*vreg} 190.000n {0.15*vreg} 190.020n {0.25*vreg} 
++ 192.000n {0.25*vreg} 192.020n {0.35*vreg} 194.000n {0.35*vreg} 194.020n {0.45*vreg} 196.000n {0.45*vreg} 
++ 196.020n {0.50*vreg} 198.000n {0.50*vreg} 198.020n {0.55*vreg} 200.000n {0.55*vreg} 200.020n {0.65*vreg} 
++ 202.000n {0.65*vreg} 202.020n {0.75*vreg} 204.000n {0.75*vreg} 204.020n {0.85*vreg} 206.000n {0.85*vreg} 
++ 206.020n {0.15*vreg} 210.000n {0.15*vreg} 210.020n {0.25*vreg} 212.000n {0.25*vreg} 212.020n {0.35*vreg} 
++ 214.000n {0.35*vreg} 214.020n {0.45*vreg} 216.000n {0.45*vreg} 216.020n {0.50*vreg} 218.000n {0.50*vreg} 
++ 218.020n {0.55*vreg} 220.000n {0.55*vreg} 220.020n {0.65*vreg} 222.000n {0.65*vreg} 222.020n {0.75*vreg} 
++ 224.000n {0.75*vreg} 224.020n {0.85*vreg} 226.000n {0.85*vreg} 226.020n {0.15*vreg} 231.000n {0.15*vreg} 
++ 231.020n {0.25*vreg} 233.000n {0.25*vreg} 233.020n {0.35*vreg} 235.000n {0.35*vreg} 235.020n {0.45*vreg} 
++ 237.000n {0.45*vreg} 237.020n {0.50*vreg} 239.000n {0.50*vreg} 239.020n {0.55*vreg} 241.000n {0.55*vreg} 
++ 241.020n {0.65*vreg} 243.000n {0.65*vreg} 243.020n {0.75*vreg} 245.000n {0.75*vreg} 245.020n {0.85*vreg} 
++ 247.000n {0.85*vreg} 247.020n {0.15*vreg} 251.000n {0.15*vreg} 251.020n {0.25*vreg} 253.000n {0.25*vreg} 
++ 253.020n {0.35*vreg} 255.000n {0.35*vreg} 255.020n {0.45*vreg} 257.000n {0.45*vreg} 257.020n {0.50*vreg} 
++ 259.000n {0.50*vreg} 259.020n {0.55*vreg} 261.000n {0.55*vreg} 261.020n {0.65*vreg} 263.000n {0.65*vreg} 
++ 263.020n {0.75*vreg} 265.000n {0.75*vreg} 265.020n {0.85*vreg} 267.000n {0.85*vreg})
+Vb0 b0 b0x pwl(0 0 126.000n 0 126.020n {vdd} 166.000n {vdd} 166.020n 0 206.000n 0 206.020n {vdd} 247.000n {vdd} 247.020n 0)
+Vb1 b1 b1x pwl(0 0 146.000n 0 146.020n {vdd} 226.000n {vdd} 226.020n 0)
+Vb2 b2 b2x pwl(0 0 186.000n 0 186.020n {vdd})
 * dc offsets on the bits, for the start-up runs only
 Vb0x b0x 0 0
 Vb1x b1x 0 0
@@ -131,12 +133,12 @@ end
 if grid > 0
 save vctrl xt0.tp xt0.tn xt8.tp xt8.tn @n.xt8.xvco.xmt.nsg13_lv_pmos[ids] @n.xt8.xvco.xd1.nsg13_lv_pmos[ids] @n.xt8.xvco.xp2.nsg13_lv_pmos[ids] @n.xt8.xvco.xn5.nsg13_lv_nmos[ids] @n.xt8.xvco.xb7.nsg13_lv_pmos[ids]
 * max step 5.2 ps: 50 steps a cycle up to 3.85 GHz
-tran 2p 167.05n 0 5.2p
+tran 2p 267.05n 0 5.2p
 * measurement slots: band B2..B0 code, point index, end of hold
 compose pct values 15 25 35 45 50 55 65 75 85
 compose sg values 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 1 3 3 3 3 3 3 3 3 3 2 2 2 2 2 2 2 2 2 6 6 6 6 6 6 6 6 6 7 7 7 7 7 7 7 7 7 5 5 5 5 5 5 5 5 5 4 4 4 4 4 4 4 4 4
 compose sk values 0 1 2 3 4 5 6 7 8 0 1 2 3 4 5 6 7 8 0 1 2 3 4 5 6 7 8 0 1 2 3 4 5 6 7 8 0 1 2 3 4 5 6 7 8 0 1 2 3 4 5 6 7 8 0 1 2 3 4 5 6 7 8 0 1 2 3 4 5 6 7 8
-compose se values 1.0000e-08 1.2000e-08 1.4000e-08 1.6000e-08 1.8000e-08 2.0000e-08 2.2000e-08 2.4000e-08 2.6000e-08 3.0000e-08 3.2000e-08 3.4000e-08 3.6000e-08 3.8000e-08 4.0000e-08 4.2000e-08 4.4000e-08 4.6000e-08 5.0000e-08 5.2000e-08 5.4000e-08 5.6000e-08 5.8000e-08 6.0000e-08 6.2000e-08 6.4000e-08 6.6000e-08 7.0000e-08 7.2000e-08 7.4000e-08 7.6000e-08 7.8000e-08 8.0000e-08 8.2000e-08 8.4000e-08 8.6000e-08 9.0000e-08 9.2000e-08 9.4000e-08 9.6000e-08 9.8000e-08 1.0000e-07 1.0200e-07 1.0400e-07 1.0600e-07 1.1000e-07 1.1200e-07 1.1400e-07 1.1600e-07 1.1800e-07 1.2000e-07 1.2200e-07 1.2400e-07 1.2600e-07 1.3100e-07 1.3300e-07 1.3500e-07 1.3700e-07 1.3900e-07 1.4100e-07 1.4300e-07 1.4500e-07 1.4700e-07 1.5100e-07 1.5300e-07 1.5500e-07 1.5700e-07 1.5900e-07 1.6100e-07 1.6300e-07 1.6500e-07 1.6700e-07
+compose se values 1.1000e-07 1.1200e-07 1.1400e-07 1.1600e-07 1.1800e-07 1.2000e-07 1.2200e-07 1.2400e-07 1.2600e-07 1.3000e-07 1.3200e-07 1.3400e-07 1.3600e-07 1.3800e-07 1.4000e-07 1.4200e-07 1.4400e-07 1.4600e-07 1.5000e-07 1.5200e-07 1.5400e-07 1.5600e-07 1.5800e-07 1.6000e-07 1.6200e-07 1.6400e-07 1.6600e-07 1.7000e-07 1.7200e-07 1.7400e-07 1.7600e-07 1.7800e-07 1.8000e-07 1.8200e-07 1.8400e-07 1.8600e-07 1.9000e-07 1.9200e-07 1.9400e-07 1.9600e-07 1.9800e-07 2.0000e-07 2.0200e-07 2.0400e-07 2.0600e-07 2.1000e-07 2.1200e-07 2.1400e-07 2.1600e-07 2.1800e-07 2.2000e-07 2.2200e-07 2.2400e-07 2.2600e-07 2.3100e-07 2.3300e-07 2.3500e-07 2.3700e-07 2.3900e-07 2.4100e-07 2.4300e-07 2.4500e-07 2.4700e-07 2.5100e-07 2.5300e-07 2.5500e-07 2.5700e-07 2.5900e-07 2.6100e-07 2.6300e-07 2.6500e-07 2.6700e-07
 * window: the last 1.3 ns of each hold, 3 whole periods of the differential tank voltage
 let twin = 1.3e-9
 * frequency grid

@@ -1,7 +1,8 @@
 """The loaded tank's grid bench (benches/osc.sp) reads each point in a window at the end of
 its hold. These tests check, from the deck's own text, that every window sits where the
 control voltage and the band bits hold the point it names, and that a deck whose schedule
-and slots disagree is refused."""
+and slots disagree, or whose first window comes before the tank's bias has settled from
+start-up, is refused."""
 import re
 from pathlib import Path
 
@@ -11,6 +12,9 @@ ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches/osc.sp"
 PCT = [15, 25, 35, 45, 50, 55, 65, 75, 85]
 SETTLE = 0.5e-9          # at least this long between a step and its window
+# no window before this: vbp (46 kohm) and the varactor taps (50 kohm) settle from start-up;
+# at ss a tank read 0.27 % low 16 ns after start, within 0.04 % from 110 ns on
+WARMUP = 108e-9
 
 
 class ScheduleError(ValueError):
@@ -63,6 +67,8 @@ def check(text):
     twin = float(m[1])
     if any(b <= a for a, b in zip(se, se[1:])):
         raise ScheduleError("slot ends are not increasing")
+    if se[0] - twin < WARMUP:
+        raise ScheduleError(f"first window at {(se[0] - twin) * 1e9:.1f} ns, before the bias settles")
     m = re.search(r"(?m)^tran \S+ (\S+)", text)
     if not m or float(m[1].rstrip("n")) * 1e-9 < se[-1]:
         raise ScheduleError("the run stops before the last slot")
@@ -118,4 +124,24 @@ def test_missing_slot_list_is_refused():
 def test_short_run_is_refused():
     bad = re.sub(r"(?m)^tran (\S+) (\S+)", r"tran \1 100n", DECK.read_text())
     with pytest.raises(ScheduleError):
+        check(bad)
+
+
+def test_first_window_before_warmup_is_refused():
+    # the earlier schedule: the first band's 15 % point read 10 ns after start
+    text = DECK.read_text()
+    se = re.search(r"(?m)^compose se values (.*)$", text)[1].split()
+    se[0] = "1.0000e-08"
+    bad = re.sub(r"(?m)^compose se values .*$", "compose se values " + " ".join(se), text)
+    with pytest.raises(ScheduleError, match="before the bias settles"):
+        check(bad)
+
+
+def test_warmup_held_at_the_first_point():
+    # a first hold of the right length, but VCTRL at 25 % instead of 15 % over the first window
+    text = DECK.read_text()
+    bad = text.replace("Vc vctrl 0 pwl(0 {0.15*vreg} 110.000n {0.15*vreg}",
+                       "Vc vctrl 0 pwl(0 {0.25*vreg} 110.000n {0.25*vreg}")
+    assert bad != text
+    with pytest.raises(ScheduleError, match="slot 0"):
         check(bad)
