@@ -61,3 +61,11 @@ whose frequency is exactly linear in VCTRL at 100 MHz/V): the 10 % slopes
 read 91-108 MHz/V in some bands (4, 5, 7, 12, 13) and 100 +-1 in the others;
 each point, read from 3 periods, is within about 0.5 MHz. The grid's Kvco
 window figures therefore carry about +-8 % of read error at 10 % steps.
+
+Third round (ss): the point runs above are not settled either. osc_point reads
+150 periods from 15 ns after start, while the vco's bias is still settling
+from start-up (+11 MHz over the first 100 ns). Read the same way, band 7 at 15 % and band 8 at 85 %
+reach 3.41542 and 3.45714 GHz (150 periods from 400 ns; overlap 1.22 %).
+The grid's first band in each tank was read 10-26 ns after start and came out
+0.30 % low. The first hold is now 110 ns. See the note "tank: the grid read the
+overlap from band 7 to band 8 low at ss".
