@@ -17,7 +17,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 
-from blocks import LOOP_DECKS, measure_blocks, osc_point, pfd_line, regulated, run_block
+from blocks import LOOP_DECKS, measure_blocks, regulated, run_block
 from spice import BenchError, check_corner, deck_arguments, deck_path, emit, note, run, run_deck, vdd_of, workroot
 from tuning import (BANDS, GRID_PCT, T_REF, band_duty, band_move, check_fcw, first_band, model_figures,
                     target, word_of)  # noqa: F401
@@ -177,6 +177,17 @@ def lock_band(corner, base, f_out, vreg):
     return best, tried[best][1], tried[best][0] / 100.0 * vreg
 
 
+OSC_SETTLE = 100e-9      # the point runs read the tank once the vco's bias has settled from start-up
+
+
+def settled_point(corner, base, band, vctrl, vreg, tag):
+    """The loaded tank at one band and control voltage (benches/osc_point.sp), read OSC_SETTLE
+    after its start."""
+    return run(deck_path("osc_point"), corner, base / tag,
+               {"band": band, "vctrl": f"{vctrl:.6f}", "vreg": f"{vreg:.6f}", "tset": f"{OSC_SETTLE:.4e}"},
+               want=("fosc_ghz",))
+
+
 def cmd_loop(corner, fcw, plot=None):
     from scipy.optimize import brentq
     base = workroot(corner, "loop")
@@ -194,7 +205,7 @@ def cmd_loop(corner, fcw, plot=None):
     # lock point found again, until a point run agrees within 0.01 % (at most four)
     errs = []
     for i in range(4):
-        pt = osc_point(corner, base, band, vlock, vreg, f"osc_point{i + 1}")
+        pt = settled_point(corner, base, band, vlock, vreg, f"osc_point{i + 1}")
         errs.append((np.polyval(fits[band], vlock) / (pt["fosc_ghz"] * 1e9) - 1) * 100)
         if (i and abs(errs[-1]) <= 0.01) or i == 3:
             break

@@ -243,7 +243,10 @@ def hold_time(period):
     return float(np.ceil(HOLD / period) * period)
 
 
-def tank_run(corner, base, band, vctrl, vreg, tsnap=16e-9):
+TANK_SNAP = 110e-9   # the vco's bias (its varactor taps, vbp) settles from start-up in about 100 ns
+
+
+def tank_run(corner, base, band, vctrl, vreg, tsnap=TANK_SNAP):
     """The loaded tank kicked at the lock point: its CK edges, levels and period, the time from a
     CK rising edge to the next zero of the coil's current, and every node there."""
     wd = base / "loop_tank"

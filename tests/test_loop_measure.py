@@ -321,3 +321,14 @@ def test_a_stuck_start_stops_with_its_reason(tmp_path):
     with pytest.raises(spice.BenchError, match="no loop_done"):
         tloop.check_main_run({}, tmp_path, 1500, 1.5e-9)
     tloop.check_main_run({"loop_done": 1.0}, tmp_path, 1500, 1.5e-9)
+
+
+def test_the_tank_is_read_after_its_bias_has_settled():
+    """The vco's bias settles from start-up in about 100 ns: the start's tank snapshot and the
+    point runs that set the lock point come after it."""
+    import inspect
+    import deslo
+    assert tloop.TANK_SNAP >= 100e-9 and deslo.OSC_SETTLE >= 100e-9
+    assert inspect.signature(tloop.tank_run).parameters["tsnap"].default == tloop.TANK_SNAP
+    src = inspect.getsource(deslo.cmd_loop)
+    assert "settled_point(" in src and "osc_point(" not in src.replace("settled_point(", "")

@@ -8,6 +8,11 @@ where the model reads 0.11 ... 4.32. The step's own rise (+4.0 MHz over its ten 
 the model's (+4.2 MHz); the transistor run adds a ramp of about 0.35 MHz a cycle that begins
 before the step.
 
+**Seen at ff** (same bench, tree at 1784a5e, 28 min 5 s): lock_drift_deg 2.46 (the drift
+ran to -2.46 by cycle 6 and came back to -1.72), wrong_count 0, step_error_pct 112, power
+10.13 mW; corrections after the step -2.88 ... -0.51 MHz on transistors against 0.19 ... 5.08
+on the model.
+
 **Cause.** The loaded tank alone (loop_tank.sp run to 300 ns, band 7, VCTRL 0.408 V, VREG
 0.999 V, VREF 0.9 V, tt; build/run/loopmodel/tanksettle) does not settle within the bench's
 windows: 20 ns means of its frequency read 3.4725 GHz at 10-30 ns, 3.4784 at 130-150 ns and
@@ -16,6 +21,12 @@ the lock point measure at 15-58 ns, so the transistor run starts mid-settle and 
 moving by 0.1 % over the run. Which node is slow was not looked for in this round (the off
 bits' plates, held near VREG by long weak pull-ups, are one candidate, not checked).
 
-**Fix.** Not made. The tank must reach its steady frequency within about 20 ns of a start (or
-the slow node be found and started at its steady value) for the start to be a lock; a later
-snapshot alone does not do it (the tank still moves 0.03 % from 150 to 300 ns).
+The oscillator's own note on the grid's overlap at ss (tank: the grid read the overlap from
+band 7 to band 8 low at ss) finds the same settling and its node: the varactor tap th, VREF
+through 50 kohm into about 2 pF, with vbp and the pmos gates' bias behind it; 100 ns after
+start the tank reads within 0.02-0.03 % of its value at 400 ns.
+
+**Fix.** The start's tank snapshot is taken at 110 ns instead of 16 ns (tloop.TANK_SNAP) and
+the point runs that correct the curve at the lock point read the tank from 100 ns on
+(osc_point's tset; deslo.OSC_SETTLE); the slow tail after 100 ns (0.03 %) is left. The tt and
+ff runs above are from before this change.
