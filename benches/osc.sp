@@ -12,8 +12,7 @@ Vhi hi 0 {vdd}
 * two tanks, B3 = 0 and 1; B2..B0 step through the gray code 0 1 3 2 6 7 5 4; VCTRL climbs
 * 15 25 35 45 50 55 65 75 85 % of VREG in each band; holds 110 ns first, 2 ns a point, 4 ns at a
 * band change, 5 ns where B1 turns off (written out below)
-* first hold: the bias settles after start-up (vbp through 46 kohm, the varactor taps through 50
-* kohm); at ss a tank reads 0.27 % low 16 ns after start, within 0.04 % from 110 ns on
+* first hold: the bias (vbp through 46 kohm, the varactor taps through 50 kohm) settles from start-up
 Vc vctrl 0 pwl(0 {0.15*vreg} 110.000n {0.15*vreg} 110.020n {0.25*vreg} 112.000n {0.25*vreg} 112.020n {0.35*vreg} 
 + 114.000n {0.35*vreg} 114.020n {0.45*vreg} 116.000n {0.45*vreg} 116.020n {0.50*vreg} 118.000n {0.50*vreg} 
 + 118.020n {0.55*vreg} 120.000n {0.55*vreg} 120.020n {0.65*vreg} 122.000n {0.65*vreg} 122.020n {0.75*vreg} 
