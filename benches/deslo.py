@@ -153,6 +153,16 @@ def state_at(m, t0):
     return out
 
 
+def next_band(b, duty, slope, f_out, vreg):
+    """The band to try after band b, whose lock point lies at duty % of VREG: the move the
+    slope there gives, or one band toward 50 % when that rounds to none and the lock point
+    lies outside 33-67 % (the slope flattens toward the rails and overstates a band's reach)."""
+    move = band_move(duty, slope, f_out, vreg)
+    if move == 0 and not 33.0 <= duty <= 67.0:
+        move = 1 if duty < 50.0 else -1
+    return min(BANDS - 1, max(0, b + move))
+
+
 def lock_band(corner, base, f_out, vreg):
     """The band whose lock point for f_out lies nearest the middle of VREG, found on the
     loaded tank one band at a time (benches/loop_band.sp); its row and cubic fit."""
@@ -169,7 +179,7 @@ def lock_band(corner, base, f_out, vreg):
         duty, slope, coef = band_duty(volts, row, f_out, vreg)
         tried[b] = (duty, coef, row)
         note(f"band {b}: lock point at {duty:.1f} % of VREG")
-        nxt = min(BANDS - 1, max(0, b + band_move(duty, slope, f_out, vreg)))
+        nxt = next_band(b, duty, slope, f_out, vreg)
         if nxt in tried:
             break
         b = nxt

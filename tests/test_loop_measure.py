@@ -332,3 +332,17 @@ def test_the_tank_is_read_after_its_bias_has_settled():
     assert inspect.signature(tloop.tank_run).parameters["tsnap"].default == tloop.TANK_SNAP
     src = inspect.getsource(deslo.cmd_loop)
     assert "settled_point(" in src and "osc_point(" not in src.replace("settled_point(", "")
+
+
+@pytest.mark.parametrize("duty, slope, want", [(87.6, 40e6, 6), (12.0, 40e6, 8), (50.0, 100e6, 7),
+                                               (60.0, 100e6, 7), (90.0, 100e6, 6), (10.0, 100e6, 8)])
+def test_next_band_moves_toward_the_middle(duty, slope, want):
+    """Band 7 at ss locked at 87.6 % of VREG where the flat slope rounded the move to none."""
+    import deslo
+    assert deslo.next_band(7, duty, slope, 3.474e9, 0.98) == want
+
+
+def test_next_band_stays_inside_the_bank():
+    import deslo
+    assert deslo.next_band(0, 90.0, 40e6, 3.474e9, 1.0) == 0
+    assert deslo.next_band(15, 10.0, 40e6, 3.474e9, 1.0) == 15
