@@ -20,10 +20,10 @@ STAND_IN_TDCK = {"tdck7": "15.0987e-9", "tdck93": "19.9226e-9"}
 HANDOFF = ("wrong_moduli_7", "wrong_moduli_93", "handoff_wrong_moduli", "placement_error_pct", "rank1_tcq_ps")
 
 
-def cells(ckgate=None, mod_reg=None):
-    return {"ckgate": stand_in("div_ckgate_delay.spice", **(ckgate or {})),
+def cells(retime=None, mod_reg=None):
+    return {"ckgate": stand_in("div_ckgate_delay.spice"),
             "tspc_div23": stand_in("div_tspc_ideal.spice"),
-            "retime": stand_in("div_retime_ideal.spice"),
+            "retime": stand_in("div_retime_ideal.spice", **(retime or {})),
             "lshift": stand_in("div_lshift_load.spice"),
             "mod_reg": stand_in("div_modreg_ideal.spice", **(mod_reg or {}))}
 
@@ -40,15 +40,38 @@ def test_modreg_ideal_path_hands_every_code_over(tmp_path, monkeypatch):
     assert figs["handoff_wrong_moduli"] == 0
     assert figs["placement_error_pct"] <= 0.1
     assert figs["judged_periods_7"] >= 6 and figs["judged_periods_93"] >= 6
+    assert (figs["lag_7"], figs["lag_93"]) == (1, 1)
     near(figs, "rank1_tcq_ps", 60)
 
 
 def test_modreg_placement_moves_with_the_path_delay(tmp_path, monkeypatch):
-    # the gate 2/3 ps * 100 later: every DIV edge 1.000 % of T later; off by more than 0.1 %
-    # with no wrong modulus, the bench prints the placement and withholds the hand-off figures
+    # retime's flops 66.7 ps slower: every DIV edge 1.000 % of T later (DIV is retimed on CKB, so
+    # the gate's and the cells' delays do not move it); off by more than 0.1 % with no wrong
+    # modulus, the bench prints the placement and withholds the hand-off figures
     delta_ps = T_REF_PS / 100
-    figs = handoff(tmp_path, monkeypatch, cells(ckgate={"tg": f"{30 + delta_ps:.4f}p"}))
+    figs = handoff(tmp_path, monkeypatch, cells(retime={"ta": f"{30 + delta_ps:.4f}p"}))
     near(figs, "div_phase_min_pct_7", 8.0, 0.1)
     near(figs, "div_phase_max_pct_93", 94.0, 0.1)
     near(figs, "placement_error_pct", 1.0, 0.1)
     assert "handoff_wrong_moduli" not in figs
+
+
+def test_modreg_rank2_late_in_the_period_gives_wrong_moduli(tmp_path, monkeypatch):
+    # P 3.16 ns (5.5 CK) after DIVCK: cell 2 reads P2 before it moves for moduli up to 12,
+    # so the old code's P2 sets those periods
+    figs = handoff(tmp_path, monkeypatch, cells(mod_reg={"t2": "3.16n"}))
+    assert "handoff_wrong_moduli" in figs, "no hand-off figure printed"
+    assert figs["handoff_wrong_moduli"] >= 1
+
+
+def test_modreg_rank2_a_whole_period_late_is_a_lag_not_a_wrong_modulus(tmp_path, monkeypatch):
+    # one more DIVCK flop before rank 2: every code one DIV period later, each used once and in
+    # order; the bench's constant-lag search (0-4 REF periods) reads it as lag 2 (the ideal
+    # path's 1), with no wrong modulus. The later sequence moves the edges by -5.0 % of T;
+    # the CK delays below put them back at 7 % and 93 %
+    use(tmp_path, monkeypatch, cells(mod_reg={"late": "1"}))
+    figs = blocks.run_block("modreg", "tt", tmp_path, vreg=1.0,
+                            params={"tdck7": "15.4327e-9", "tdck93": "20.2561e-9"})
+    assert figs["placement_error_pct"] <= 0.1
+    assert figs["handoff_wrong_moduli"] == 0
+    assert (figs["lag_7"], figs["lag_93"]) == (2, 2)
