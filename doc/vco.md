@@ -44,30 +44,41 @@ falling from 130 to 63 MHz/V between 25 and 75 % (tt).
 ## Measured
 
 Commands: `python3 benches/spice.py benches/osc.sp --corner C --set vreg=1.0`
-(grid and start-up), `python3 benches/spice.py benches/osc.sp --corner C --set
-grid=0 --set vreg=0.97` (start-up at the low VREG), `python3 benches/spice.py
-benches/osc_point.sp --corner C --set band=8 --set vctrl=0.5` (point, VREG 1.0
-V, VREF 0.90 V), on commit e4f1f36.
+(grid and start-up; grid on commit fe61e60, first hold 110 ns), `python3
+benches/spice.py benches/osc.sp --corner C --set grid=0 --set vreg=0.97`
+(start-up at the low VREG), `python3 benches/spice.py benches/osc_point.sp
+--corner C --set band=8 --set vctrl=0.5` (point, VREG 1.0 V, VREF 0.90 V), the
+start-up and point runs on commit e4f1f36.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | start-up loop gain, least of 16 bands (VREG 0.97 V) | not run | 2.12 | not run |
 | start-up loop gain, least (VREG 1.0 V) | 2.71 | 2.16 | 3.24 |
-| fosc_low / fosc_high (GHz) | 3.269 / 3.701 | 3.222 / 3.680 | 3.285 / 3.685 |
-| band overlap, least (%) | 1.20 | 0.94 (7 -> 8; others 1.12 or more) | 1.53 |
-| band step (%) | 0.55-0.93 | 0.65-1.04 | 0.54-0.71 |
+| fosc_low / fosc_high (GHz) | 3.270 / 3.711 | 3.223 / 3.691 | 3.285 / 3.688 |
+| band overlap, least (%) | 1.37 (14 -> 15) | 1.16 (13 -> 14) | 1.50 (14 -> 15) |
+| band step (%) | 0.63-0.78 | 0.69-0.86 | 0.57-0.70 |
 | lock windows cover 3.41-3.54 GHz (%) | 100 | 100 | 100 |
-| Kvco at the lock bands, 25-75 % (MHz/V) | 88.8-134.6 | 75.5-132.3 | 98.3-146.3 |
-| Kvco max/mean within a lock band | 1.10 | 1.15 | 1.14 |
-| vco current (grid, band 8, 50 %, mA) | 2.07 | 1.84 | 2.43 |
-| differential swing, pp (V) | 1.54 | 1.46 | 1.57 |
-| grid run time (s, one core, others sharing the machine) | 309 (227 alone, an earlier step) | 256 | 291 |
+| Kvco at the lock bands, 25-75 % (MHz/V) | 89.4-133.5 | 83.2-132.5 | 97.6-136.7 |
+| Kvco max/mean within a lock band | 1.11 | 1.16 | 1.11 |
+| vco current (grid, band 8, 50 %, mA) | 1.98 | 1.71 | 2.38 |
+| differential swing, pp (V) | 1.54 | 1.42 | 1.60 |
+| grid run time (s, one core, 8 cores shared by 10-14 runs) | 647 | 395 | 576 |
 
-The largest tt and ss steps and the ss overlap are the step from band 7 to
-band 8, which crosses the bench's two tanks (doc/failures/tank-osc-bench-schedule.md).
-Settled at ss (osc_point, band 7 at 0.15 V and band 8 at 0.85 V; both at
-0.5 V): overlap 7 -> 8 1.18 %, step 0.78 %; the ss overlap is then 1.12 % or
-more (bands 13 -> 14), and the ss steps 0.65-0.88 %.
+The vco's bias settles slowly after start-up: at ss a tank read 0.27 % low
+16 ns after start, and from 100 ns on within about 0.04 % of what it read at
+400 ns (failure note "tank: the grid read the overlap from band 7 to band 8
+low at ss"). The grid reads no point before 110 ns. Before commit fe61e60 it
+read each tank's first band 10-26 ns after start; that grid's figures
+(commit e4f1f36): tt overlap 1.20 %, steps 0.55-0.93 %, fosc_high 3.701 GHz;
+ss overlap 0.94 % (7 -> 8), steps 0.65-1.04 %; ff overlap 1.53 %, steps
+0.54-0.71 %. At ss, band 7 at 15 % and band 8 at 85 %, left alone for 400
+ns, give an overlap of 1.22 % (3.41542 and 3.45714 GHz); the grid reads
+1.18 % for that pair.
+
+The current settles with the bias: the grid's band 8 at 50 % drew 2.07 mA
+(tt) and 1.84 mA (ss) 18 ns after start, and 1.98 and 1.71 mA 118 ns after.
+The point runs below read 150 periods from 15 ns after start, before the
+bias has settled: at ss they read 0.18-0.25 % low.
 
 Points and the corner crossings, `python3 benches/spice.py benches/osc_point.sp
 --corner C [crossing] --set band=8 --set vctrl=0.5`, and the start-up runs
