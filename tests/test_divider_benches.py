@@ -1,6 +1,5 @@
-"""Known answers for the divider path's benches (mmd, modreg, rank1, lshift): each real deck run
+"""Known answers for the divider path's benches mmd, rank1 and lshift: each real deck run
 on stand-in cells from tests/cases/div_*.spice whose delays and moduli are known by construction."""
-import math
 import re
 import sys
 from pathlib import Path
@@ -9,7 +8,6 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
-import blocks  # noqa: E402
 import spice  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"

@@ -3,14 +3,11 @@ runs it) on stand-in cells: the modulator is the real one, the divider path is i
 import sys
 from pathlib import Path
 
-import pytest
-
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tests"))
 import blocks  # noqa: E402
-import spice  # noqa: E402
-from test_divider_benches import near, printed, stand_in, use  # noqa: E402
+from test_divider_benches import near, stand_in, use  # noqa: E402
 
 T_REF_PS = 1e12 / 150e6
 # the CK delays that put the stand-in path's earliest judged DIV edge at 7 % and its latest at
