@@ -4,7 +4,7 @@
 #                                  dividers fitted at CORNER, then ten reference
 #                                  cycles all on transistors; prints the drift
 #   make model CORNER=tt           every block bench and the oscillator rows
-#   make test                      pytest, then signoff run signoff/deslo.toml
+#   make test                      pytest and signoff run signoff/deslo.toml, side by side
 #   make relock FCW=0.789          step the word across the range on the model at CORNER;
 #                                  prints the relock time
 #   make logic                     the control logic's bench and reset test (Icarus)
@@ -52,11 +52,20 @@ pytest: cosim
 signoff: cosim
 	signoff run signoff/deslo.toml
 
-# The README's test command: the project's tests, then the sign-off run, whose
-# last line is the verdict (only SIGNOFF PASS is signed off).
-test:
-	@$(MAKE) --no-print-directory pytest
-	@$(MAKE) --no-print-directory signoff
+# The README's test command: the project's tests and the sign-off run side by side
+# (pytest takes one core, mostly while signoff's planted faults leave cores idle),
+# each to its log; the logs are printed pytest first, so the last line is the
+# sign-off's verdict (only SIGNOFF PASS is signed off). Fails if either fails.
+test: cosim
+	@mkdir -p build
+	@rm -f build/pytest.log build/pytest.rc build/signoff.log
+	@( $(PYTHON) -m pytest -q tests > build/pytest.log 2>&1; echo $$? > build/pytest.rc ) & \
+	signoff run signoff/deslo.toml > build/signoff.log 2>&1; s=$$?; wait; \
+	echo "$(PYTHON) -m pytest -q tests"; cat build/pytest.log; \
+	echo "signoff run signoff/deslo.toml"; cat build/signoff.log; \
+	p=$$(cat build/pytest.rc 2>/dev/null || echo 1); \
+	[ "$$p" = 0 ] || echo "make test: pytest exited $$p" >&2; \
+	[ "$$p" = 0 ] && [ "$$s" = 0 ]
 
 # Bad input stops in model/run.py before anything runs.
 relock:

@@ -27,12 +27,14 @@ CORNER_PARAMS = {
 }
 
 
-def run_block(name, corner, base, vreg=None, params=None):
+def run_block(name, corner, base, vreg=None, params=None, vref=None):
     path = deck_path(name)
     p = dict(CORNER_PARAMS.get(name, {}).get(corner, {}))
     p.update(params or {})
     if vreg is not None and has_param(path, "vreg"):
         p["vreg"] = f"{vreg:.6g}"
+    if vref is not None and has_param(path, "vref"):
+        p["vref"] = f"{vref:.6g}"
     figs = run(path, corner, base / name, p)
     if not figs:
         raise BenchError(f"benches/{name}.sp printed no figure at {corner}; see {base / name}")
@@ -45,14 +47,18 @@ def jobs():
 
 
 def measure_blocks(corner, base, names=BLOCK_DECKS):
-    """The regulator first (its VREG feeds every other deck), then the rest side by side."""
+    """The regulator first (its VREG feeds every other deck), the bias next (its VREF sets the
+    tank's varactor bias in the oscillator's decks), then the rest side by side."""
     out = {}
     if "ldo" in names:
         out["ldo"] = run_block("ldo", corner, base)
     vreg = regulated(out) if "ldo" in out else None
-    rest = [n for n in names if n != "ldo"]
+    if "bias" in names:
+        out["bias"] = run_block("bias", corner, base, vreg)
+    vref = bias_vref(out) if "bias" in out else None
+    rest = [n for n in names if n not in ("ldo", "bias")]
     with ThreadPoolExecutor(max_workers=jobs()) as pool:
-        futures = {n: pool.submit(run_block, n, corner, base, vreg) for n in rest}
+        futures = {n: pool.submit(run_block, n, corner, base, vreg, None, vref) for n in rest}
         errors = []
         for n, fut in futures.items():
             try:
@@ -62,6 +68,14 @@ def measure_blocks(corner, base, names=BLOCK_DECKS):
     if errors:
         raise BenchError("; ".join(errors))
     return out
+
+
+def bias_vref(blocks):
+    """The corner's VREF from the bias bench (15 mV of VREF moves the loaded tank 0.24 % at ff)."""
+    try:
+        return float(blocks["bias"]["vref_v"])
+    except (KeyError, TypeError, ValueError):
+        raise BenchError("the bias bench printed no vref_v: the tank's decks need the corner's VREF") from None
 
 
 def regulated(blocks):
@@ -80,7 +94,9 @@ def pfd_line(blocks):
     return a, b
 
 
-def osc_point(corner, base, band, vctrl, vreg, tag):
-    """The loaded tank at one band and one control voltage (benches/osc_point.sp)."""
+def osc_point(corner, base, band, vctrl, vreg, tag, vref, tset=100e-9):
+    """The loaded tank at one band and one control voltage (benches/osc_point.sp), read tset
+    after its start (the vco's bias settles from start-up in about 100 ns)."""
     return run(deck_path("osc_point"), corner, base / tag,
-               {"band": band, "vctrl": f"{vctrl:.6f}", "vreg": f"{vreg:.6f}"}, want=("fosc_ghz",))
+               {"band": band, "vctrl": f"{vctrl:.6f}", "vreg": f"{vreg:.6f}", "vref": f"{vref:.6f}",
+                "tset": f"{tset:.4e}"}, want=("fosc_ghz", "cvctrl_ff", "push_mhz_per_v"))

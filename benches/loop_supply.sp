@@ -14,5 +14,7 @@ op
 write loop_supply.raw
 let v = v(vreg)
 echo "supply_vreg_v = $&v"
+let r = v(vref)
+echo "supply_vref_v = $&r"
 .endc
 .end

@@ -1,4 +1,7 @@
 """deslo's plots: the tuning curves and the lock transient."""
+import subprocess
+from pathlib import Path
+
 import matplotlib
 import numpy as np
 
@@ -6,6 +9,19 @@ from tuning import SPAN, T_REF
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+
+
+def commit():
+    """The tree the plot was made from: its commit, marked 'modified' if the tree differs."""
+    root = Path(__file__).resolve().parents[1]
+    try:
+        h = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"],
+                           capture_output=True, text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "-C", str(root), "status", "--porcelain", "--untracked-files=no"],
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "commit unknown"
+    return f"commit {h}" + (", modified" if dirty else "")
 
 
 def tuning_plot(volts, grid, vreg, corner, path):
@@ -16,7 +32,7 @@ def tuning_plot(volts, grid, vreg, corner, path):
     ax.axvspan(25, 75, color="0.95", zorder=0)
     ax.set_xlabel("VCTRL, % of VREG")
     ax.set_ylabel("output, GHz")
-    ax.set_title(f"deslo loaded tank, 16 bands, {corner} (benches/osc.sp via make model)")
+    ax.set_title(f"deslo loaded tank, 16 bands, {corner} (make model, {commit()})", fontsize=9)
     ax.legend(loc="upper left", fontsize=8)
     fig.tight_layout()
     fig.savefig(path)
@@ -41,7 +57,7 @@ def lock_plot(m, lk, corr, corr_m, corner, fcw, path):
     bx.set_xlabel("reference cycle after the 30 degree step")
     bx.set_ylabel("mean output frequency less lock, MHz")
     bx.legend(fontsize=7)
-    fig.suptitle(f"deslo lock and step, {corner}, FCW {fcw} (make loop)", fontsize=10)
+    fig.suptitle(f"deslo lock and step, {corner}, FCW {fcw} (make loop, {commit()})", fontsize=10)
     fig.tight_layout()
     fig.savefig(path)
     plt.close(fig)

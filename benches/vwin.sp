@@ -2,7 +2,13 @@ vwin bench: window comparator thresholds, hysteresis, kick-back into VCTRL and c
 .param vreg=1.0
 .param tref=6.6667n
 .param vdc=0.27
+* UP held hold cycles past each ramp that HI or LO must follow back (a filter three times slower still
+* brings VCTRL through the thresholds)
+.param hold=60
 .csparam vregc={vreg}
+.csparam tstop={1n+(272+3*hold)*tref}
+.csparam td_th2={1n+(142+hold)*tref}
+.csparam td_tl2={1n+(232+2*hold)*tref}
 
 VDD VDD 0 {vdd}
 * the drivers' and loads' own supply, so i(VDD) is the comparator's
@@ -15,11 +21,12 @@ XRA2 RIB RI VDDX VDDX sg13_lv_pmos w=1u l=0.13u ng=1
 XRB1 REF RIB 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
 XRB2 REF RIB VDDX VDDX sg13_lv_pmos w=4u l=0.13u ng=2
 XCWR REF 0 cparasitic c=20f
-* up: flat 12 cycles (kick-back), 0.06 % of vreg a cycle through each threshold, up and down, then
-* 18 cycles flat for VCTRL, which lags UP by ~16 cycles, to finish its last ramp
+* up: flat 12 cycles (kick-back), 0.06 % of vreg a cycle through each threshold, up and down, with
+* a hold after each ramp that turns VCTRL back (VCTRL lags UP by ~16 cycles)
 VUP UP 0 dc {vdc} ac 1 pwl(0 {0.258*vreg} {1n+12*tref} {0.258*vreg} {1n+52*tref} {0.282*vreg} {1n+82*tref} {0.718*vreg}
-+ {1n+102*tref} {0.718*vreg} {1n+142*tref} {0.742*vreg} {1n+182*tref} {0.718*vreg} {1n+212*tref} {0.282*vreg}
-+ {1n+232*tref} {0.282*vreg} {1n+272*tref} {0.258*vreg})
++ {1n+102*tref} {0.718*vreg} {1n+142*tref} {0.742*vreg} {1n+(142+hold)*tref} {0.742*vreg}
++ {1n+(182+hold)*tref} {0.718*vreg} {1n+(182+2*hold)*tref} {0.718*vreg} {1n+(212+2*hold)*tref} {0.282*vreg}
++ {1n+(232+2*hold)*tref} {0.282*vreg} {1n+(272+2*hold)*tref} {0.258*vreg})
 XF UP VCTRL 0 lpf
 * the varactor's capacitance at VCTRL
 CVAR VCTRL 0 330f
@@ -55,7 +62,7 @@ foreach k 0 1 2
   ac lin 1 1meg 1meg
   let const.cinv[$k] = imag(i(vsense)/v(vctrl))/(2*pi*1e6)*1e15
 end
-tran 1p 1.935u 0 100p
+tran 1p $&tstop 0 100p
 let nbad = 0
 * output edges, each searched from the start of its own ramp (trig at 0: meas prints no figure)
 let tl1 = -1
@@ -64,8 +71,8 @@ let th1 = -1
 let th2 = -1
 meas tran tl1 trig at=0 targ v(lo) val=0.6 td=81.0n fall=1
 meas tran th1 trig at=0 targ v(hi) val=0.6 td=681.0n rise=1
-meas tran th2 trig at=0 targ v(hi) val=0.6 td=947.7n fall=1
-meas tran tl2 trig at=0 targ v(lo) val=0.6 td=1547.7n rise=1
+meas tran th2 trig at=0 targ v(hi) val=0.6 td=$&td_th2 fall=1
+meas tran tl2 trig at=0 targ v(lo) val=0.6 td=$&td_tl2 rise=1
 if (tl1 < 0)
   let nbad = nbad + 1
 end

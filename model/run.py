@@ -1188,7 +1188,6 @@ def logic_figures(params, workdir, corner, stub=None, schedule=SCHEDULE, log=Non
 # The bench: block figures, parameters, every model run
 
 MODEL_DECKS = ["ldo", "bias", "osc", "pfd", "lpf", "vwin", "mmd", "outbuf"]
-PUSH_DV = 0.02          # VREG +-20 mV about the corner's, VCTRL held
 
 
 def note(text):
@@ -1208,9 +1207,11 @@ def measure_blocks(corner, base, names=MODEL_DECKS):
     try:
         out["ldo"] = B.run_block("ldo", corner, base)
         vreg = B.regulated(out)
+        out["bias"] = B.run_block("bias", corner, base, vreg)
+        vref = B.bias_vref(out)
         for n in names:
-            if n != "ldo":
-                out[n] = B.run_block(n, corner, base, vreg)
+            if n not in ("ldo", "bias"):
+                out[n] = B.run_block(n, corner, base, vreg, None, vref)
     except spice.BenchError as exc:
         raise ModelError(str(exc)) from None
     out["osc_point"] = tank_point(corner, base, out)
@@ -1218,28 +1219,20 @@ def measure_blocks(corner, base, names=MODEL_DECKS):
 
 
 def tank_point(corner, base, blocks, fcw=0.58):
-    """The loaded tank at the lock point of fcw (benches/osc_point.sp): its capacitance at
-    VCTRL (cvctrl_ff) and its pushing with VCTRL held (push_mhz_per_v, from runs at VREG
-    +-20 mV about the corner's)."""
+    """The loaded tank at the lock point of fcw (benches/osc_point.sp), at the bias bench's VREF,
+    read once its bias has settled: its capacitance at VCTRL (cvctrl_ff) and its pushing with
+    VCTRL held (push_mhz_per_v, the deck's own 20 mV step of VREG)."""
     import blocks as B
     vreg = 0.5 * (figure(blocks, "vreg_0ma") + figure(blocks, "vreg_12ma"))
     volts, grid, fits = band_fits(blocks, vreg)
     f_out, _ = tuning.target(fcw)
     band, v = tuning.lock_point(fits, f_out, vreg)[:2]
-    pts = {}
     try:
-        for tag, dv in (("mid", 0.0), ("low", -PUSH_DV), ("high", PUSH_DV)):
-            pts[tag] = B.osc_point(corner, Path(base), band, v, vreg + dv, f"osc_point_{tag}")
+        pt = B.osc_point(corner, Path(base), band, v, vreg, "osc_point", B.bias_vref(blocks))
     except spice.BenchError as exc:
         raise ModelError(str(exc)) from None
-    for tag in pts:
-        if "fosc_ghz" not in pts[tag]:
-            raise ModelError(f"the loaded tank's point run ({tag}) printed no fosc_ghz")
-    if "cvctrl_ff" not in pts["mid"]:
-        raise ModelError("the loaded tank's point run printed no cvctrl_ff")
-    push = (pts["high"]["fosc_ghz"] - pts["low"]["fosc_ghz"]) * 1e3 / (2 * PUSH_DV)
-    return {"cvctrl_ff": pts["mid"]["cvctrl_ff"], "push_mhz_per_v": push, "band": band,
-            "vctrl_v": v, "fosc_ghz": pts["mid"]["fosc_ghz"]}
+    return {"cvctrl_ff": pt["cvctrl_ff"], "push_mhz_per_v": pt["push_mhz_per_v"], "band": band,
+            "vctrl_v": v, "fosc_ghz": pt["fosc_ghz"]}
 
 
 class Figures(dict):

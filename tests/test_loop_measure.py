@@ -346,3 +346,37 @@ def test_next_band_stays_inside_the_bank():
     import deslo
     assert deslo.next_band(0, 90.0, 40e6, 3.474e9, 1.0) == 0
     assert deslo.next_band(15, 10.0, 40e6, 3.474e9, 1.0) == 15
+
+
+def test_the_tank_runs_take_the_supplys_vref(monkeypatch, tmp_path):
+    """VREF sets the varactors' bias (15 mV moved the tank 0.24 % at ff): the lock band's grid,
+    the point runs and the start's tank run all take the bias's VREF, not the decks' 0.9 V."""
+    import deslo
+    seen = []
+
+    def fake_run(deck, corner, wd, params, want=()):
+        seen.append((Path(deck).stem, dict(params)))
+        raise spice.BenchError("stop here")
+    monkeypatch.setattr(deslo, "run", fake_run)
+    monkeypatch.setattr(tloop, "run", fake_run)
+    for call in (lambda: deslo.lock_band("ff", tmp_path, 3.474e9, 1.017, 0.915058),
+                 lambda: deslo.settled_point("ff", tmp_path, 7, 0.43, 1.017, 0.915058, "p"),
+                 lambda: tloop.tank_run("ff", tmp_path, 7, 0.43, 1.017, 0.915058)):
+        with pytest.raises(spice.BenchError, match="stop here"):
+            call()
+    assert [s[0] for s in seen] == ["loop_band", "osc_point", "loop_tank"]
+    for _, params in seen:
+        assert float(params["vref"]) == pytest.approx(0.915058)
+
+
+def test_the_supply_point_needs_vref(monkeypatch, tmp_path):
+    """A supply run that prints VREG but no VREF stops the bench."""
+    def fake_run(deck, corner, wd, params, want=()):
+        figs = {"supply_vreg_v": 1.0}
+        missing = [w for w in want if w not in figs]
+        if missing:
+            raise spice.BenchError(f"{Path(deck).name} printed no {missing[0]}")
+        return figs
+    monkeypatch.setattr(tloop, "run", fake_run)
+    with pytest.raises(spice.BenchError, match="supply_vref_v"):
+        tloop.supply_point("tt", tmp_path, 3.3e-3, "s")

@@ -383,11 +383,13 @@ def test_a_garbled_ripple_transfer_fails():
 
 @pytest.mark.skipif(not (shutil.which("ngspice") and shutil.which("patch")), reason="needs ngspice and patch")
 def test_planted_filter_fault_raises_the_peaking(tmp_path, monkeypatch):
-    """tests/faults/model_lpf_r1_decade.patch, applied to a copy of blocks/lpf.spice: the
-    loop linearised at the made-up corner's lock point peaks above 2 dB, and not without it."""
+    """tests/faults/model_lpf_r1_long.patch, applied to a copy of blocks/lpf.spice: the loop
+    linearised at the made-up corner's lock point (Kvco 100 MHz/V) peaks more than 1 dB higher
+    than with the design's filter (0.00 -> 1.65 dB); at the corners' own lock points (Kvco
+    115-130 MHz/V) the fault's peaking passes 2 dB at tt and ss, which signoff's fault run checks."""
     (tmp_path / "blocks").mkdir()
     shutil.copy(ROOT / "blocks/lpf.spice", tmp_path / "blocks/lpf.spice")
-    r = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults/model_lpf_r1_decade.patch")],
+    r = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests/faults/model_lpf_r1_long.patch")],
                        cwd=tmp_path, capture_output=True, text=True)
     assert r.returncode == 0, r.stdout + r.stderr
     p = M.params_for(blocks_case(), "tt")
@@ -399,7 +401,7 @@ def test_planted_filter_fault_raises_the_peaking(tmp_path, monkeypatch):
         monkeypatch.setattr(M, "lpf_subckt", lambda text=text: re.search(r"(?ims)^\.subckt\s+lpf\s.*?^\.ends[^\n]*", text)[0])
         filt = M.filter_ac(p, "tt", tmp_path / f"ac_{tag}")
         peak[tag] = M.loop_figures(p, filt, 0.58, band, v)["peaking_db"]
-    assert peak["design"] < 2.0 < peak["fault"]
+    assert peak["design"] < 2.0 and peak["fault"] > peak["design"] + 1.0
 
 
 def _gate_data(windows, t0=1e-6):
@@ -551,3 +553,29 @@ def test_excursion_from_the_start_of_a_run():
     want = (thr[:len(tdiv)] - np.arange(len(tdiv)) * nbar / 2) / (f_out / 2)
     assert x[0] == 0.0 and np.allclose(x, want)
     assert np.allclose(M.excursion(data, {}, fcw, tref, tdiv), want - want.mean())
+
+
+def test_the_oscillator_decks_take_the_bias_benchs_vref(monkeypatch, tmp_path):
+    """The grid and the point run read the tank at the corner's VREF from the bias bench (15 mV
+    of VREF moved the tank 0.24 % at ff), so the bias runs before them."""
+    import blocks as B
+    order, seen = [], {}
+
+    def fake_run(path, corner, wd, params, want=()):
+        name = Path(path).stem
+        order.append(name)
+        seen[name] = dict(params)
+        figs = {"ldo": {"vreg_0ma_v": 1.01, "vreg_12ma_v": 0.99}, "bias": {"vref_v": 0.915}}.get(name, {"x": 1.0})
+        if name == "osc_point":
+            figs = {"fosc_ghz": 3.47, "cvctrl_ff": 250.0, "push_mhz_per_v": -20.0}
+        return figs
+    monkeypatch.setattr(B, "run", fake_run)
+    out = B.measure_blocks("ff", tmp_path, ["ldo", "osc", "bias", "pfd"])
+    assert order[:2] == ["ldo", "bias"]
+    assert float(seen["osc"]["vref"]) == pytest.approx(0.915)
+    assert "vref" not in seen["pfd"]
+    pt = B.osc_point("ff", tmp_path, 7, 0.43, 1.0, "p", B.bias_vref(out))
+    assert float(seen["osc_point"]["vref"]) == pytest.approx(0.915)
+    assert float(seen["osc_point"]["tset"]) >= 100e-9 and pt["push_mhz_per_v"] == -20.0
+    with pytest.raises(B.BenchError, match="vref_v"):
+        B.bias_vref({"bias": {"vref_settle_us": 0.8}})

@@ -89,3 +89,13 @@ def test_vwin_bench_hysteresis_worst_of_two(tmp_path, hysl, hysh, worst):
     f = run_fake(tmp_path, "vwin.sp", hysl=hysl, hysh=hysh)
     # each trip reads up to one 0.6 mV ramp step past its threshold
     assert worst - 0.1 <= f["hyst_mv"] <= worst + 1.3
+
+
+def test_vwin_bench_reads_through_a_filter_three_times_slower(tmp_path):
+    """The holds after each ramp let a slower filter ahead of vwin (its first resistor three
+    times long, VCTRL lagging UP about three times as far) still bring VCTRL through both
+    thresholds both ways: the same thresholds read."""
+    f = run_fake(tmp_path, "vwin.sp", r1="6k")
+    assert f["lo_thresh_pct"] == pytest.approx(27, abs=0.06)
+    assert f["hi_thresh_pct"] == pytest.approx(73, abs=0.06)
+    assert f["vwin_extra_edges"] == 0

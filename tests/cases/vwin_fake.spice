@@ -1,5 +1,5 @@
 * vwin and kit-device stand-ins for the vwin benches' known-answer tests (ideal elements only)
-.param thl=0.27 thh=0.73 hysl=0 hysh=0 qk=0 ivdd=40u rlad=200k cin=50f
+.param thl=0.27 thh=0.73 hysl=0 hysh=0 qk=0 ivdd=40u rlad=200k cin=50f r1=2k
 .subckt sg13_lv_nmos d g s b w=1u l=0.13u ng=1
 M1 d g s b nfake w={w} l=0.13u
 .model nfake nmos level=1 vto=0.4 kp=400u
@@ -13,7 +13,7 @@ C1 1 2 {c}
 .ends cparasitic
 * ideal filter for the vwin bench: plain R and C
 .subckt lpf UP VCTRL VSS
-R1 UP N1 2k
+R1 UP N1 {r1}
 C1 N1 VSS 26p
 R2A N1 N2 9.5k
 R2B N2 VCTRL 9.5k
