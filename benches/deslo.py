@@ -163,14 +163,15 @@ def next_band(b, duty, slope, f_out, vreg):
     return min(BANDS - 1, max(0, b + move))
 
 
-def lock_band(corner, base, f_out, vreg, vref):
+def lock_band(corner, base, f_out, vreg, vref, iq):
     """The band whose lock point for f_out lies nearest the middle of VREG, found on the
     loaded tank one band at a time (benches/loop_band.sp); its row and cubic fit."""
     volts = [p / 100.0 * vreg for p in GRID_PCT]
     tried = {}
     b = first_band(f_out)
     for _ in range(5):
-        figs = run(deck_path("loop_band"), corner, base / f"loop_band{b}", {"band": b, "vreg": f"{vreg:.6f}", "vref": f"{vref:.6f}"},
+        figs = run(deck_path("loop_band"), corner, base / f"loop_band{b}", {"band": b, "vreg": f"{vreg:.6f}", "vref": f"{vref:.6f}",
+                                                                        "iq1": f"{iq[0]:.6e}", "iq2": f"{iq[1]:.6e}"},
                    want=tuple(f"f_p{p}" for p in GRID_PCT))
         row = [figs[f"f_p{p}"] * 1e9 for p in GRID_PCT]
         if any(z <= a for a, z in zip(row, row[1:])):
@@ -190,35 +191,39 @@ def lock_band(corner, base, f_out, vreg, vref):
 OSC_SETTLE = 100e-9      # the point runs read the tank once the vco's bias has settled from start-up
 
 
-def settled_point(corner, base, band, vctrl, vreg, vref, tag):
+def settled_point(corner, base, band, vctrl, vreg, vref, iq, tag):
     """The loaded tank at one band and control voltage (benches/osc_point.sp), read OSC_SETTLE
     after its start."""
     return run(deck_path("osc_point"), corner, base / tag,
                {"band": band, "vctrl": f"{vctrl:.6f}", "vreg": f"{vreg:.6f}", "vref": f"{vref:.6f}",
-                "tset": f"{OSC_SETTLE:.4e}"},
+                "iq1": f"{iq[0]:.6e}", "iq2": f"{iq[1]:.6e}", "tset": f"{OSC_SETTLE:.4e}"},
                want=("fosc_ghz",))
 
 
 def cmd_loop(corner, fcw, plot=None):
     from scipy.optimize import brentq
     base = workroot(corner, "loop")
-    # VREG and VREF: the regulator's and bias's operating point at about the running loop's
-    # load; the tank runs take both (VREF sets the varactors' bias: 15 mV moves the tank 0.24 %)
-    _, vreg, vref = tloop.supply_point(corner, base, tloop.ILOAD_GUESS, "loop_supply0")
+    # VREG, VREF and the bias's reference currents: the regulator's and bias's operating point at
+    # about the running loop's load; the tank runs take them all (VREF sets the varactors' bias:
+    # 15 mV moves the tank 0.24 %; a tank started at other currents than the bias gives settles
+    # through the run)
+    _, vreg, vref, iq = tloop.supply_point(corner, base, tloop.ILOAD_GUESS, "loop_supply0")
     blocks = {name: run_block(name, corner, base, vreg) for name in LOOP_DECKS}
     emit("vreg_v", vreg)
     emit("vref_v", vref)
+    emit("iq1_ua", iq[0] * 1e6)
+    emit("iq2_ua", iq[1] * 1e6)
     for deck, figs in blocks.items():
         for key, value in figs.items():
             emit(f"{deck}_{key}", value)
     f_out, nbar = target(fcw)
-    band, coef, vlock = lock_band(corner, base, f_out, vreg, vref)
+    band, coef, vlock = lock_band(corner, base, f_out, vreg, vref, iq)
     fits = {band: coef}
     # the fit against the loaded tank run at the lock point, corrected by that point and the
     # lock point found again, until a point run agrees within 0.01 % (at most four)
     errs = []
     for i in range(4):
-        pt = settled_point(corner, base, band, vlock, vreg, vref, f"osc_point{i + 1}")
+        pt = settled_point(corner, base, band, vlock, vreg, vref, iq, f"osc_point{i + 1}")
         errs.append((np.polyval(fits[band], vlock) / (pt["fosc_ghz"] * 1e9) - 1) * 100)
         if (i and abs(errs[-1]) <= 0.01) or i == 3:
             break
@@ -268,9 +273,9 @@ def cmd_loop(corner, fcw, plot=None):
     emit("model_lock_drift_deg", m["model_drift_deg"])
     emit("model_seconds", m["seconds"])
     P = burst_length(m["lead"], m["pre"])                 # the modulator's edges before REF's first
-    values, tref0, thold, tank, log = tloop.start(corner, base, fcw, band, vreg, vref, m["vctrl_mean"], P, m["e1"])
+    values, tref0, thold, tank, log = tloop.start(corner, base, fcw, band, vreg, vref, iq, m["vctrl_mean"], P, m["e1"])
     iload = (log["i_tank_ma"] + log["i_div_ma"]) * 1e-3
-    supply, vreg_dc, _ = tloop.supply_point(corner, base, iload, "loop_supply")
+    supply, vreg_dc, _, _ = tloop.supply_point(corner, base, iload, "loop_supply")
     values.update(supply)
     note(f"start: {log}; supply's VREG {vreg_dc:.4f} V at {iload * 1e3:.2f} mA")
     emit("start_f_tank_ghz", log["f_tank_ghz"])

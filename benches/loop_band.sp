@@ -3,6 +3,8 @@ loop_band: the loaded tank in one band, control at 15 25 35 45 50 55 65 75 85 % 
 * the frequency from 4 whole periods of the tank's voltage in the last 1.6 ns of each hold
 .param vreg=1.0
 .param vref=0.9
+.param iq1=20u
+.param iq2=20u
 .param band=8
 .csparam vreg={vreg}
 Vreg vreg 0 {vreg}
@@ -16,8 +18,8 @@ Vb0 b0 0 {vdd*(band - 2*floor(band/2))}
 Vb1 b1 0 {vdd*(floor(band/2) - 2*floor(band/4))}
 Vb2 b2 0 {vdd*(floor(band/4) - 2*floor(band/8))}
 Vb3 b3 0 {vdd*floor(band/8)}
-I1 ib1 0 20u
-I2 ib2 0 20u
+I1 ib1 0 {iq1}
+I2 ib2 0 {iq2}
 Xtank vdd vreg 0 vctrl b0 b1 b2 b3 ib1 ib2 vref ck ckb clkout tank
 Ik xtank.tn xtank.tp pulse(0 46m 10p 2p 2p 16p 1)   ; 0.9 V across the tank, about its swing
 .include $ROOT/blocks/tank.spice

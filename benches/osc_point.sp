@@ -1,6 +1,8 @@
 osc_point: loaded tank at one band and one control voltage
 .param vreg=1.0
 .param vref=0.9
+.param iq1=20u
+.param iq2=20u
 .param band=8
 .param vctrl=0.5
 .param tset=15n
@@ -16,8 +18,8 @@ Vb0 b0 0 {vdd*(band - 2*floor(band/2))}
 Vb1 b1 0 {vdd*(floor(band/2) - 2*floor(band/4))}
 Vb2 b2 0 {vdd*(floor(band/4) - 2*floor(band/8))}
 Vb3 b3 0 {vdd*floor(band/8)}
-I1 ib1 0 20u
-I2 ib2 0 20u
+I1 ib1 0 {iq1}
+I2 ib2 0 {iq2}
 Xt vdd vreg 0 vctrl b0 b1 b2 b3 ib1 ib2 vref ck ckb clkout tank
 * kick: 46 mA for 16 ps, about the steady swing
 Ik xt.tn xt.tp pulse(0 46m 10p 2p 2p 16p 1)

@@ -246,12 +246,13 @@ def hold_time(period):
 TANK_SNAP = 110e-9   # the vco's bias (its varactor taps, vbp) settles from start-up in about 100 ns
 
 
-def tank_run(corner, base, band, vctrl, vreg, vref, tsnap=TANK_SNAP):
+def tank_run(corner, base, band, vctrl, vreg, vref, iq, tsnap=TANK_SNAP):
     """The loaded tank kicked at the lock point: its CK edges, levels and period, the time from a
     CK rising edge to the next zero of the coil's current, and every node there."""
     wd = base / "loop_tank"
     run(deck_path("loop_tank"), corner, wd, {"band": band, "vctrl": f"{vctrl:.6f}", "vreg": f"{vreg:.6f}",
-                                             "vref": f"{vref:.6f}", "tsnap": f"{tsnap:.4e}"}, want=("tank_done",))
+                                             "vref": f"{vref:.6f}", "iq1": f"{iq[0]:.6e}", "iq2": f"{iq[1]:.6e}",
+                                             "tsnap": f"{tsnap:.4e}"}, want=("tank_done",))
     d = read_raw(wd / "loop_tank.raw")
     t, ck = d["time"], d["v(ck)"]
     lo, hi = float(np.min(ck)), float(np.max(ck))
@@ -324,10 +325,10 @@ def div_run(corner, base, fcw, P, tank, vreg, vctrl, tag, tref_pre):
     return d, tdiv, tck, tref
 
 
-def start(corner, base, fcw, band, vreg, vref, vctrl, P, e1):
+def start(corner, base, fcw, band, vreg, vref, iq, vctrl, P, e1):
     """The start: the runs that give every node, checked; returns the .ic values, REF's first
     edge in the main run and what was found on the way."""
-    tank = tank_run(corner, base, band, vctrl, vreg, vref)
+    tank = tank_run(corner, base, band, vctrl, vreg, vref, iq)
     f_vco = 2.0 / tank["period"]
     log = {"f_tank_ghz": f_vco / 1e9, "ck_rise_ps": tank["rise"] * 1e12, "peak_after_ck_ps": tank["delta"] * 1e12}
     tref_pre = 1.5e-9 + 0.5 * T_REF
@@ -388,18 +389,19 @@ ILOAD_GUESS = 3.3e-3     # the running loop's draw on VREG (tank 2.7 mA, divider
 
 
 def supply_point(corner, base, iload, tag):
-    """The bias and regulator's operating point with the loop's draw on VREG: every node, VREG
-    and VREF."""
+    """The bias and regulator's operating point with the loop's draw on VREG: every node, VREG,
+    VREF and the bias's two reference currents (A) as the tank's bias diodes draw them."""
     wd = base / tag
     figs = run(deck_path("loop_supply"), corner, wd, {"iload": f"{iload:.6e}"},
-               want=("supply_vreg_v", "supply_vref_v"))
+               want=("supply_vreg_v", "supply_vref_v", "supply_iq1_ua", "supply_iq2_ua"))
     d = read_raw(wd / "loop_supply.raw")
     values = {}
     for vec, v in d.items():
         n = main_name(vec, "supply")
         if n:
             values[n] = float(v[0])
-    return values, figs["supply_vreg_v"], figs["supply_vref_v"]
+    iq = (figs["supply_iq1_ua"] * 1e-6, figs["supply_iq2_ua"] * 1e-6)
+    return values, figs["supply_vreg_v"], figs["supply_vref_v"], iq
 
 
 def main_run(corner, base, fcw, band, vdd, values, tref0, thold, dstep, P, model_state, free=()):

@@ -350,7 +350,8 @@ def test_next_band_stays_inside_the_bank():
 
 def test_the_tank_runs_take_the_supplys_vref(monkeypatch, tmp_path):
     """VREF sets the varactors' bias (15 mV moved the tank 0.24 % at ff): the lock band's grid,
-    the point runs and the start's tank run all take the bias's VREF, not the decks' 0.9 V."""
+    the point runs and the start's tank run all take the bias's VREF, not the decks' 0.9 V, and
+    its reference currents, not the decks' 20 uA."""
     import deslo
     seen = []
 
@@ -359,18 +360,20 @@ def test_the_tank_runs_take_the_supplys_vref(monkeypatch, tmp_path):
         raise spice.BenchError("stop here")
     monkeypatch.setattr(deslo, "run", fake_run)
     monkeypatch.setattr(tloop, "run", fake_run)
-    for call in (lambda: deslo.lock_band("ff", tmp_path, 3.474e9, 1.017, 0.915058),
-                 lambda: deslo.settled_point("ff", tmp_path, 7, 0.43, 1.017, 0.915058, "p"),
-                 lambda: tloop.tank_run("ff", tmp_path, 7, 0.43, 1.017, 0.915058)):
+    iq = (23.58e-6, 25.40e-6)
+    for call in (lambda: deslo.lock_band("ff", tmp_path, 3.474e9, 1.017, 0.915058, iq),
+                 lambda: deslo.settled_point("ff", tmp_path, 7, 0.43, 1.017, 0.915058, iq, "p"),
+                 lambda: tloop.tank_run("ff", tmp_path, 7, 0.43, 1.017, 0.915058, iq)):
         with pytest.raises(spice.BenchError, match="stop here"):
             call()
     assert [s[0] for s in seen] == ["loop_band", "osc_point", "loop_tank"]
     for _, params in seen:
         assert float(params["vref"]) == pytest.approx(0.915058)
+        assert (float(params["iq1"]), float(params["iq2"])) == pytest.approx(iq)
 
 
 def test_the_supply_point_needs_vref(monkeypatch, tmp_path):
-    """A supply run that prints VREG but no VREF stops the bench."""
+    """A supply run that prints VREG but no VREF, or no reference current, stops the bench."""
     def fake_run(deck, corner, wd, params, want=()):
         figs = {"supply_vreg_v": 1.0}
         missing = [w for w in want if w not in figs]
@@ -380,3 +383,13 @@ def test_the_supply_point_needs_vref(monkeypatch, tmp_path):
     monkeypatch.setattr(tloop, "run", fake_run)
     with pytest.raises(spice.BenchError, match="supply_vref_v"):
         tloop.supply_point("tt", tmp_path, 3.3e-3, "s")
+
+
+def test_the_supply_point_reads_its_currents_in_amperes(monkeypatch, tmp_path):
+    def fake_run(deck, corner, wd, params, want=()):
+        return {"supply_vreg_v": 1.0, "supply_vref_v": 0.9, "supply_iq1_ua": 23.5, "supply_iq2_ua": 25.5}
+    monkeypatch.setattr(tloop, "run", fake_run)
+    monkeypatch.setattr(tloop, "read_raw", lambda path: {"v(vref)": [0.9], "v(xbias.p)": [0.5]})
+    values, vreg, vref, iq = tloop.supply_point("ff", tmp_path, 3.3e-3, "s")
+    assert (vreg, vref) == (1.0, 0.9) and iq == pytest.approx((23.5e-6, 25.5e-6))
+    assert values == {"xdut.vref": 0.9, "xdut.xbias.p": 0.5}
