@@ -1,101 +1,131 @@
 # deslo
 
-deslo is a fractional-N clock generator IP in IHP SG13G2 (1.2 V CMOS): a
-150 MHz reference in, 3.41-3.54 GHz out, f = 300 MHz x (11 + FCW) for a
-16-bit word FCW of 0.368-0.789. It is a type-I loop: a linear Up-only phase
-detector with no charge pump, a two-section passive RC filter, a
-complementary LC oscillator with a 4-bit MIM band bank and MOS varactors, a
-CML divide-by-2 and three TSPC /2/3 cells driven by a pipelined 16-bit
-MASH 1-1-1, with its own regulator and bias. The circuits are hand-written
-SPICE subcircuits on the kit's devices (blocks/), the logic is SystemVerilog
-(rtl/), the benches are plain ngspice decks (benches/).
+deslo is a fractional-N clock generator IP in IHP SG13G2 (1.2 V CMOS,
+-40 to 125 C): a 150 MHz reference in, 3.41-3.54 GHz out, f = 300 MHz x
+(11 + FCW) for a 16-bit word FCW of 0.368-0.789. It is a type-I loop: a
+linear Up-only phase detector with no charge pump, a two-section passive RC
+filter, a tail-fed LC oscillator with a 4-bit MIM band bank and MOS
+varactors, a CML divide-by-2 and three TSPC /2/3 cells driven by a pipelined
+16-bit MASH 1-1-1, with its own regulator and bias, and control logic in
+SystemVerilog (start-up sequencer, band search by counting, band table, lock
+detector, registers). The circuits are hand-written SPICE subcircuits on the
+kit's devices (blocks/), the logic is synthesisable SystemVerilog (rtl/), the
+benches are plain ngspice decks (benches/), and the behavioural model is an
+ngspice netlist with a Verilog-A oscillator and the logic co-simulated
+through Verilator (model/).
 
-Status: first cut, typical corner. Every analog block exists as the kit's
-transistors and the whole loop locks on transistors at tt; the control logic
-beyond the modulator, the fitted model's own runs, the corners and the layout
-are later work (signoff/pending lists all of it). At ss the oscillator's heavy
-bands 10-15 give no steady oscillation (band 12, run alone, does not start), and at ff the whole loop's first transistor run
-finds no DC point; both stand on the pending list with their figures.
+Status: every block, the whole loop and the control logic are built and
+simulated from their schematics (no layout is drawn or extracted yet).
+`signoff run signoff/deslo.toml` ends SIGNOFF OPEN: what fails stands on
+signoff/pending, which CI prints. Unmet in @RUN@: @UNMET@. Not built yet:
+the noise budget and its jitter row, the logic's OpenROAD flow, the drawn
+detector and the datasheet. The last `.ci/run` on a clean clone took @CITIME@
+on 8 cores (the issue asks for at most 60 minutes); the model bench and the
+loop bench take longer than their budgets (signoff/pending,
+budget.bench_runtime).
 
 ## Block diagram
 
-    REF 150 MHz ──┬─────────────────────────────► pfd ──UP──► lpf ──VCTRL──┬──► vco ◄── B[3:0]
-                  │                        DIV ──►│ (SEARCH: UP = REF/2)   │     │ TP/TN ◄─► coil (pi model, Q 10)
-                  │                          ▲                             ▼     ├──► outbuf ──► spine ──► CLKOUT
-                  │                       retime ◄── CK, CKB ── cml_div2 ◄─┼─────┘
-                  │                          ▲                   │ CK      vwin ──► LO, HI (25 %, 75 % of VREG)
-                  │                          │                ckgate ◄── GATE
-                  │                     mmd: 3 x tspc_div23 (/8 ... /15) ── S[2:0]
-                  │                          ▲ P[2:0]
-                  ├──────────► mod_reg (rank 1 on REF; rank 2 on retime's QD, half a CK after DIV)
-                  │                          ▲ C[2:0]
-                  └──► mash111 (rtl/, SystemVerilog; in the loop through ngspice's d_cosim)
-                       DIV and S[2:0] back to the logic through lshift (1.0 V -> 1.2 V)
-    bias (VREF 0.90 V, 2 x 20 uA) ──► ldo ──► VREG 1.0 V for vco, cml_div2, divider path, pfd
+    REF 150 MHz --+--------------------------------> pfd --UP--> lpf --VCTRL--+--> vco <-- B[3:0], VREF
+                  |                          DIV -->| (SEARCH: UP = REF/2)    |     | TP/TN <-> coil (pi model, Q 10)
+                  |                           ^                               v     +--> outbuf --> spine --> CLKOUT
+                  |                        retime <-- CK, CKB -- cml_div2 <---+-----+
+                  |                           ^                  | CK         vwin --> LO, HI (27 %, 73 % of VREG)
+                  |                           |               ckgate <-- GATE
+                  |                      mmd: 3 x tspc_div23 (/8 ... /15) -- S[2:0]
+                  |                           ^ P[2:0]
+                  +---------> mod_reg (rank 1 on REF; rank 2 on retime's QD, half a CK after DIV)
+                  |                           ^ C[2:0]
+                  +--> deslo_ctrl (rtl/): mash111, seq, bandsearch, bandtable, lockdet, regs
+                       in: DIV, S[2:0] (through lshift, 1.0 V -> 1.2 V), LO, HI, register bus
+                       out: C[2:0], B[3:0], SEARCH, GATE, EN_BIAS, EN_LDO, LOCK
+    bias (VREF 0.90 V, 2 x 20 uA) --> ldo --> VREG 1.0 V for vco, cml_div2, divider path, pfd
 
-The loop's netlist is blocks/deslo.spice (every block with a wire load on
+blocks/deslo.spice is the whole analog loop (every block, a wire load on
 every net between blocks); blocks/tank.spice is the loaded tank (vco, coil,
 cml_div2, outbuf, spine), the one subcircuit that both the oscillator bench
-and the loop use; blocks/mmd.spice holds the MMD and the divider path with
-its modulus hand-off.
+and the loop use; blocks/mmd.spice is the MMD and blocks/divpath.spice the
+divider path with its modulus hand-off.
 
-## Results at tt
+## Results
 
-Each figure names the run that made it. "make loop" is `make loop CORNER=tt
-FCW=0.58` (benches/deslo.py loop, the same script as signoff's bench loop);
-"make model" is `make model CORNER=tt`.
+Each figure is the worst over the words and starts its row names, from
+@RUN@ (`signoff run signoff/deslo.toml`, build/signoff/deslo/spec/values.csv).
+Source: *model* is the behavioural loop (model/) with the logic co-simulated,
+its parameters measured by the block benches from the schematics in the same
+run at the same corner; *schematic* is a transistor simulation of the
+schematics (the whole loop for the loop rows); *RTL* is the logic's
+simulation. Rows marked unmet stand on signoff/pending with their reasons.
 
-| figure at tt | value | run |
-|---|---|---|
-| output range, 16 bands, VCTRL 15-85 % of VREG | 3.243-3.760 GHz (the specification's 3.41-3.54 GHz inside) | make model |
-| smallest overlap of neighbouring bands | 1.07 % (row band_overlap, min 1.0 %) | make model |
-| lock window (25-75 % of VREG) covering 3.41-3.54 GHz | 100 % | make model |
-| band step | 0.77-0.97 % | make model |
-| Kvco at 25 / 50 / 75 % of VREG, band 8 | 97.6 / 115.8 / 99.0 MHz/V | make model |
-| lock point at FCW 0.58 (3.474 GHz) | band 7, VCTRL 0.357 V (35.7 % of VREG) | make loop |
-| Kvco at the lock point | 102.3 MHz/V | make loop |
-| fit error at the lock point, against the loaded tank run there | -0.027 % (-0.0017 % after the correction) | make loop |
-| behavioural settle from 29.3 deg | within 1 deg after 0.59 us | make loop |
-| lock drift, ten reference cycles all on transistors | 0.80 deg (row lock_tt, max 5 deg) | make test (signoff's bench loop at tt); make loop gave 0.79 deg when its first placement run started REF unshifted |
-| current from the 1.2 V supply, whole loop in lock | 6.54 mA | make loop |
-| VREG in the running loop | 0.997 V, 1.2 mV span over the ten cycles | make loop |
-| wrong moduli, divider edge at 7 % and 93 % of T | 0 (row mod_handoff; 0 at ss and ff too) | bench handoff (`python3 benches/deslo.py bench modreg`) |
-| largest modulator spur, six words | -68.4 dBc (row mash_spur, max -60 dBc) | bench mash (`python3 model/mash_spectrum.py`) |
-| regulator output noise at 10 kHz / 1 MHz | 171.5 / 33.3 nV/rtHz (budget 35: a miss, on the pending list) | make model |
-| output edges at the spine's far end, 3.41 GHz | rise 89.6 ps, fall 90.2 ps (budget 90 ps: fall misses) | make model |
+| row | limit | tt | ss | ff | source |
+|---|---|---|---|---|---|
+| fosc_low, GHz | <= 3.41 | {fosc_low:tt} | {fosc_low:ss} | {fosc_low:ff} | model (oscillator bench) |
+| fosc_high, GHz | >= 3.54 | {fosc_high:tt} | {fosc_high:ss} | {fosc_high:ff} | model (oscillator bench) |
+| band_overlap, % | >= 1.0 | {band_overlap:tt} | {band_overlap:ss} | {band_overlap:ff} | model (oscillator bench) |
+| lock_window_cover, % | >= 100 | {lock_window_cover:tt} | {lock_window_cover:ss} | {lock_window_cover:ff} | model (oscillator bench) |
+| lock_point_low, % of VREG | >= 25 | {lock_point_low:tt} | {lock_point_low:ss} | {lock_point_low:ff} | model |
+| lock_point_high, % of VREG | <= 75 | {lock_point_high:tt} | {lock_point_high:ss} | {lock_point_high:ff} | model |
+| bandwidth_min, MHz | >= 0.6 | {bandwidth_min:tt} | {bandwidth_min:ss} | {bandwidth_min:ff} | model |
+| bandwidth_max, MHz | <= 1.5 | {bandwidth_max:tt} | {bandwidth_max:ss} | {bandwidth_max:ff} | model |
+| peaking, dB | <= 2.0 | {peaking:tt} | {peaking:ss} | {peaking:ff} | model |
+| relock, us | <= 4.0 | {relock:tt} | {relock:ss} | {relock:ff} | model |
+| cold_start, us | <= 20 | {cold_start:tt} | {cold_start:ss} | {cold_start:ff} | model |
+| lock_flag, ppm | <= 10 | {lock_flag:tt} | {lock_flag:ss} | {lock_flag:ff} | model |
+| jitter, ps rms | <= 2.5 | not built | not built | not built | (noise budget, later work) |
+| reference_spur, dBc | <= -40 | {reference_spur:tt} | {reference_spur:ss} | {reference_spur:ff} | model |
+| fractional_spur, dBc | <= -45 | {fractional_spur:tt} | {fractional_spur:ss} | {fractional_spur:ff} | model |
+| supply_ripple, ps pp | <= 5 | {supply_ripple:tt} | {supply_ripple:ss} | {supply_ripple:ff} | model (unmet) |
+| lock, degree | <= 5 | {lock:tt} | {lock:ss} | {lock:ff} | schematic (whole loop) |
+| lock_typical, degree | <= 5 | {lock_typical:tt} | - | - | schematic (whole loop) |
+| lock_count, periods | 0 | {lock_count:tt} | {lock_count:ss} | {lock_count:ff} | schematic (whole loop) |
+| model_match, % | <= 20 | {model_match:tt} | {model_match:ss} | {model_match:ff} | schematic (whole loop) against the model |
+| power, mW | <= 32 | {power:tt} | - | - | schematic (whole loop) |
+| logic_bench, failures | 0 | {logic_bench:tt} | - | - | RTL |
+| logic_reset, unknown outputs | 0 | {logic_reset:tt} | - | - | RTL |
+| logic_setup, logic_hold, logic_drc, logic_lvs | | not built | | | (the logic's flow, later work) |
+| mod_handoff, wrong moduli | 0 | {mod_handoff:tt} | {mod_handoff:ss} | {mod_handoff:ff} | schematic (divider path) |
+| mash_spur, dBc | <= -60 | {mash_spur:tt} | - | - | RTL |
+| vwin_threshold_mismatch, % (worst of 30 samples) | <= 1.0 | {vwin_threshold_mismatch:max} | - | - | schematic |
+| stretch: relock_stretch, us | <= 2.0 | {relock_stretch:tt} | {relock_stretch:ss} | {relock_stretch:ff} | model |
+| stretch: power_stretch, mW | <= 12 | {power_stretch:tt} | - | - | schematic |
+| stretch: reference_spur_stretch, dBc | <= -60 | {reference_spur_stretch:tt} | {reference_spur_stretch:ss} | {reference_spur_stretch:ff} | model |
 
-Not met, or not built yet: see `signoff/pending`, which CI prints in full.
-
-Plots (committed, each made by the run named): doc/tuning_curves_tt.png,
-the loaded tank's 16 bands at tt (make model CORNER=tt);
-doc/lock_transient_tt.png, the settle on the behavioural loop and the ten
-cycles on transistors (make loop CORNER=tt FCW=0.58, run before the first
-placement run started REF half a period in: 0.79 deg).
+Plots: doc/tuning_curves_tt.png (the oscillator bench's grid, `make model`)
+and doc/lock_transient_tt.png (the loop bench at tt, `make loop`), each
+naming its run in its title.
 
 ## Set-up
 
-    make loop CORNER=tt FCW=0.58    # the main job: settle on the fitted behavioural loop, then ten cycles on transistors
-    make test                       # the tests: pytest, then signoff run signoff/deslo.toml
+    make loop CORNER=tt FCW=0.58    # the main job: settle on the fitted model, then the loop on transistors
+    make test                       # the tests: pytest and signoff run signoff/deslo.toml
 
 `make loop` takes CORNER (tt, ss or ff) and FCW (0.368-0.789); anything else
-stops with a message before anything runs. `make model CORNER=tt` runs every
-block's bench and prints the oscillator rows. `make relock`, `budget`,
-`layout` and `datasheet` are not built yet and say so.
+stops with a message before anything runs. `make relock FCW=0.789
+CORNER=tt` steps the word across the range on the model and prints the
+relock time; `make model CORNER=tt` runs every block bench and the model's
+runs; `make logic` runs the control logic's bench and reset test. `make
+budget`, `layout` and `datasheet` are not built yet and say so.
 
-Needs ngspice 45 (with XSPICE and d_cosim), Icarus Verilog, the IHP SG13G2
-kit under $PDK_ROOT, Python 3.11 with numpy, scipy, matplotlib and pytest
-(`.ci/run` installs them), and the sign-off tool `signoff`, which the project
-needs and does not contain: `make test` ends with `signoff run
-signoff/deslo.toml`, whose last line is the verdict. Only SIGNOFF PASS is
-signed off; SIGNOFF OPEN means that everything that failed stands on the
-pending list.
+Needs ngspice 45 (with XSPICE, d_cosim and vlnggen), OpenVAF, Verilator,
+Icarus Verilog, Yosys, the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 with
+numpy, scipy, matplotlib and pytest (`.ci/run` installs the Python
+packages), and the sign-off tool `signoff`, which the project needs and does
+not contain: `make test` ends with `signoff run signoff/deslo.toml`, whose
+last line is the verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN
+means that everything that failed stands on the pending list
+(signoff/pending), which CI prints in full.
 
 ## Layout of the repository
 
-    blocks/      one subcircuit a file (15 listed cells), parents tank, mmd, deslo
-    benches/     a plain ngspice deck per block; deslo.py, the model and loop benches
-    rtl/         mash111.sv
-    model/       the modulator's reference model, spectrum check and d_cosim include
+    blocks/      one subcircuit a file (15 listed cells); parents tank, mmd, divpath, deslo
+    benches/     a plain ngspice deck per block and per loop run; Python, a module a job:
+                 spice.py (a deck at a corner), blocks.py, tuning.py, tloop.py, settle.py,
+                 plots.py, logic.py, and deslo.py, the command front of the benches
+    rtl/         deslo_ctrl and its modules, mash111
+    model/       the behavioural loop (deslo_loop.spice, deslo_osc.va, deslo_ctrl_cosim.sv)
+                 and run.py; the modulator's reference model and spectrum check
     signoff/     deslo.toml (configuration), deslo.limits.toml (locked copy), pending
-    tests/       pytest, the modulator's SystemVerilog bench, planted faults
-    doc/        review.md (the review table), failures/ (each design failure), plots
+    tests/       pytest, SystemVerilog benches, cases/ (inputs the project writes), faults/
+    doc/         design_review.rst (the review table), failures/ (each design failure),
+                 a note per block group (vco.md, ldo.md, pfd_lpf_vwin.md, divider.md,
+                 outbuf.md), plots
