@@ -9,6 +9,7 @@
 """
 import argparse
 import json
+import math
 import os
 import sys
 from pathlib import Path
@@ -153,11 +154,17 @@ def state_at(m, t0):
     return out
 
 
-def next_band(b, duty, slope, f_out, vreg):
+def next_band(b, duty, slope, f_out, vreg, f_mid=None):
     """The band to try after band b, whose lock point lies at duty % of VREG: the move the
     slope there gives, or one band toward 50 % when that rounds to none and the lock point
-    lies outside 33-67 % (the slope flattens toward the rails and overstates a band's reach)."""
-    move = band_move(duty, slope, f_out, vreg)
+    lies outside 33-67 % (the slope flattens toward the rails and overstates a band's reach).
+    A lock point outside 10-90 % is the cubic extrapolated past its grid, and its slope means
+    nothing: there the move is the bands, at 0.85 % a band, between the band's frequency at
+    50 % (f_mid) and f_out."""
+    if f_mid is not None and not 10.0 <= duty <= 90.0:
+        move = int(round(math.log(f_mid / f_out) / math.log(1 + 0.0085)))
+    else:
+        move = band_move(duty, slope, f_out, vreg)
     if move == 0 and not 33.0 <= duty <= 67.0:
         move = 1 if duty < 50.0 else -1
     return min(BANDS - 1, max(0, b + move))
@@ -180,11 +187,14 @@ def lock_band(corner, base, f_out, vreg, vref, iq):
         duty, slope, coef = band_duty(volts, row, f_out, vreg)
         tried[b] = (duty, coef, row)
         note(f"band {b}: lock point at {duty:.1f} % of VREG")
-        nxt = next_band(b, duty, slope, f_out, vreg)
+        nxt = next_band(b, duty, slope, f_out, vreg, row[GRID_PCT.index(50)])
         if nxt in tried:
             break
         b = nxt
     best = min(tried, key=lambda k: abs(tried[k][0] - 50.0))
+    if not 10.0 <= tried[best][0] <= 90.0:
+        raise BenchError(f"no band locks {f_out / 1e9:.4f} GHz within 10-90 % of VREG: "
+                         + ", ".join(f"band {k} at {tried[k][0]:.1f} %" for k in sorted(tried)))
     return best, tried[best][1], tried[best][0] / 100.0 * vreg
 
 

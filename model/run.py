@@ -1137,36 +1137,52 @@ SCHEDULE = {
 }
 
 
-def logic_figures(params, workdir, corner, stub=None, schedule=SCHEDULE, log=None):
-    """Cold start, relock both ways and the relock after the tank moved, on deslo_ctrl.
-    Returns the figures and each segment's record."""
-    recs = {}
-    for name, sc in schedule.items():
-        for tmax in (0.5e-9, 0.4e-9):
-            data, tref, t_rel, writes, secs = logic_run(params, Path(workdir) / f"logic_{name}", corner,
-                                                        sc["t_stop"], sc["words"], sc["fcw0"], stub,
-                                                        sc.get("tank"), tmax)
-            late = late_windows(gate_windows(data))
-            stall = divider_stall(data, T0)
-            if not late and stall is None:
-                break
-            what = (f"gate windows of {', '.join(f'{x:.3f}' for x in late)} REF periods" if late else
-                    f"the divider stopped at {stall * 1e6:.3f} us")
-            if log:
-                log(f"logic run {name}: {what} (an output of the co-simulation issued late): run "
-                    f"again with steps of at most {0.4e-9 * 1e9:.1f} ns")
-        if late or stall is not None:
-            raise ModelError(f"logic run {name}: {what}, in two runs: the co-simulated logic's outputs "
-                             f"came late, the run is not the logic's")
-        segs = judge_logic_run(params, data, tref, t_rel, writes, sc["t_stop"],
-                               cut=sc["tank"][1] if sc.get("tank") else None)
-        segs[0]["cold_start_us"] = (segs[0]["lock_t"] - t_rel) / 1e-6
-        recs[name] = {"segments": segs, "seconds": secs, "t_release": t_rel}
+def model_jobs():
+    """Model runs side by side inside one bench: DESLO_JOBS if set, else 3 (each ngspice
+    single-threaded; alone, as under a planted fault, the bench has the cores to itself)."""
+    return max(1, int(os.environ.get("DESLO_JOBS", "3")))
+
+
+def logic_record(params, workdir, corner, stub, name, sc, log=None):
+    """One logic run of the schedule, run again with shorter steps if the co-simulation's
+    outputs came late; its judged segments."""
+    for tmax in (0.5e-9, 0.4e-9):
+        data, tref, t_rel, writes, secs = logic_run(params, Path(workdir) / f"logic_{name}", corner,
+                                                    sc["t_stop"], sc["words"], sc["fcw0"], stub,
+                                                    sc.get("tank"), tmax)
+        late = late_windows(gate_windows(data))
+        stall = divider_stall(data, T0)
+        if not late and stall is None:
+            break
+        what = (f"gate windows of {', '.join(f'{x:.3f}' for x in late)} REF periods" if late else
+                f"the divider stopped at {stall * 1e6:.3f} us")
         if log:
-            log(f"logic run {name} ({secs:.0f} s): " + "; ".join(
+            log(f"logic run {name}: {what} (an output of the co-simulation issued late): run "
+                f"again with steps of at most {0.4e-9 * 1e9:.1f} ns")
+    if late or stall is not None:
+        raise ModelError(f"logic run {name}: {what}, in two runs: the co-simulated logic's outputs "
+                         f"came late, the run is not the logic's")
+    segs = judge_logic_run(params, data, tref, t_rel, writes, sc["t_stop"],
+                           cut=sc["tank"][1] if sc.get("tank") else None)
+    segs[0]["cold_start_us"] = (segs[0]["lock_t"] - t_rel) / 1e-6
+    return {"segments": segs, "seconds": secs, "t_release": t_rel}
+
+
+def logic_figures(params, workdir, corner, stub=None, schedule=SCHEDULE, log=None):
+    """Cold start, relock both ways and the relock after the tank moved, on deslo_ctrl (the
+    schedule's runs side by side). Returns the figures and each segment's record."""
+    from concurrent.futures import ThreadPoolExecutor
+    build(Path(workdir).resolve() / "lib", "ctrl", stub)      # once, before the runs that share it
+    with ThreadPoolExecutor(max_workers=model_jobs()) as pool:
+        futures = {name: pool.submit(logic_record, params, workdir, corner, stub, name, sc, log)
+                   for name, sc in schedule.items()}
+        recs = {name: futures[name].result() for name in schedule}
+    for name, rec in recs.items():
+        if log:
+            log(f"logic run {name} ({rec['seconds']:.0f} s): " + "; ".join(
                 f"{r['fcw']}: band {r['band']}, duty {r['duty_pct']:.1f} %, lock at "
                 f"{r['lock_t'] * 1e6:.2f} us, error then {r['lock_err_ppm']:.2f} ppm, "
-                f"within 10 ppm {r['settle_us']:.2f} us after the write" for r in segs))
+                f"within 10 ppm {r['settle_us']:.2f} us after the write" for r in rec["segments"]))
     cold = [recs[n]["segments"][0] for n in recs]
     steps = [r for n in recs for r in recs[n]["segments"][1:] if not schedule[n].get("tank")]
     moved = [r for n in recs for r in recs[n]["segments"][1:] if schedule[n].get("tank")]
@@ -1291,11 +1307,16 @@ def model_figures(params, corner, base, stub=None, log=note, show=False):
     fig["frac_spur_dbc"] = worst(fr, max)
     t1 = _time.time()
     wand, rip = [], []
+    from concurrent.futures import ThreadPoolExecutor
+    build(base.resolve() / "lib", "preset")                  # once, before the wander runs share it
+    with ThreadPoolExecutor(max_workers=model_jobs()) as pool:
+        runs = {fcw: (pool.submit(lock_wander, params, fcw, picked[fcw][0], base / f"wander_{fcw}", corner),
+                      pool.submit(ripple_jitter, params, fcw, picked[fcw][0], base / f"ripple_{fcw}", corner))
+                for fcw in WORDS}
+        done = {fcw: (a.result(), b.result()) for fcw, (a, b) in runs.items()}
     for fcw in WORDS:
-        band = picked[fcw][0]
-        w = lock_wander(params, fcw, band, base / f"wander_{fcw}", corner)
+        w, rj = done[fcw]
         wand.append(w)
-        rj = ripple_jitter(params, fcw, band, base / f"ripple_{fcw}", corner)
         rip.append(rj["pp_ps"])
         log(f"{fcw}: 16-cycle wander {w['rms_ppm']:.2f} ppm rms, {w['max_ppm']:.2f} ppm largest; "
             f"ripple jitter {rj['osc_pp_ps']:.2f} ps pp through VREG, {rj['outbuf_pp_ps']:.2f} ps pp "

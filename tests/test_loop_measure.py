@@ -393,3 +393,23 @@ def test_the_supply_point_reads_its_currents_in_amperes(monkeypatch, tmp_path):
     values, vreg, vref, iq = tloop.supply_point("ff", tmp_path, 3.3e-3, "s")
     assert (vreg, vref) == (1.0, 0.9) and iq == pytest.approx((23.5e-6, 25.5e-6))
     assert values == {"xdut.vref": 0.9, "xdut.xbias.p": 0.5}
+
+
+@pytest.mark.parametrize("duty, f_mid, want", [(-56.4, 3.4652e9, 10), (282.3, 3.37e9, 7), (-20.0, 3.52e9, 12)])
+def test_next_band_far_outside_moves_by_frequency(duty, f_mid, want):
+    """0.45 at ss (3.435 GHz): band 9's cubic put the lock point at -56.4 %, whose slope moved
+    the search nine bands; far outside the grid the move comes from the band's frequency at
+    50 %: 0.85 % a band, toward f_out, whichever side it lies."""
+    import deslo
+    assert deslo.next_band(9, duty, 5e6, 3.435e9, 0.98, f_mid) == want
+
+
+def test_no_band_near_the_middle_stops_with_the_bands_tried(monkeypatch, tmp_path):
+    import deslo
+    rows = {b: [3.9e9 + 1e6 * p for p in deslo.GRID_PCT] for b in range(16)}   # every band far above
+
+    def fake_run(deck, corner, wd, params, want=()):
+        return {f"f_p{p}": rows[int(params["band"])][i] / 1e9 for i, p in enumerate(deslo.GRID_PCT)}
+    monkeypatch.setattr(deslo, "run", fake_run)
+    with pytest.raises(spice.BenchError, match="no band locks"):
+        deslo.lock_band("ss", tmp_path, 3.435e9, 0.98, 0.889, (17.5e-6, 18.3e-6))

@@ -17,11 +17,14 @@ through Verilator (model/).
 Status: every block, the whole loop and the control logic are built and
 simulated from their schematics (no layout is drawn or extracted yet).
 `signoff run signoff/deslo.toml` ends SIGNOFF OPEN: what fails stands on
-signoff/pending, which CI prints. Unmet in @RUN@: @UNMET@. Not built yet:
-the noise budget and its jitter row, the logic's OpenROAD flow, the drawn
-detector and the datasheet. The last `.ci/run` on a clean clone took @CITIME@
-on 8 cores (the issue asks for at most 60 minutes); the model bench and the
-loop bench take longer than their budgets (signoff/pending,
+signoff/pending, which CI prints. Unmet in the sign-off run of commit 1b89242
+on a clean clone: model_match at every corner (25-42 % against 20 %), lock
+at ff (5.65 degree against 5) and supply_ripple (21-22 ps pp against 5 ps),
+with the block budgets listed on signoff/pending. Not built yet: the noise
+budget and its jitter row, the logic's OpenROAD flow, the drawn detector and
+the datasheet. That run's `.ci/run` took @CITIME@ on 8 cores (with two loop
+runs beside it), against a budget of 60 minutes; the model bench and the
+loop bench also take longer than their budgets (signoff/pending,
 budget.bench_runtime).
 
 ## Block diagram
@@ -50,7 +53,8 @@ divider path with its modulus hand-off.
 ## Results
 
 Each figure is the worst over the words and starts its row names, from
-@RUN@ (`signoff run signoff/deslo.toml`, build/signoff/deslo/spec/values.csv).
+the sign-off run of commit 1b89242 on a clean clone on 2026-12-21
+(`signoff run signoff/deslo.toml`, build/signoff/deslo/spec/values.csv).
 Source: *model* is the behavioural loop (model/) with the logic co-simulated,
 its parameters measured by the block benches from the schematics in the same
 run at the same corner; *schematic* is a transistor simulation of the
@@ -59,36 +63,36 @@ simulation. Rows marked unmet stand on signoff/pending with their reasons.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| fosc_low, GHz | <= 3.41 | {fosc_low:tt} | {fosc_low:ss} | {fosc_low:ff} | model (oscillator bench) |
-| fosc_high, GHz | >= 3.54 | {fosc_high:tt} | {fosc_high:ss} | {fosc_high:ff} | model (oscillator bench) |
-| band_overlap, % | >= 1.0 | {band_overlap:tt} | {band_overlap:ss} | {band_overlap:ff} | model (oscillator bench) |
-| lock_window_cover, % | >= 100 | {lock_window_cover:tt} | {lock_window_cover:ss} | {lock_window_cover:ff} | model (oscillator bench) |
-| lock_point_low, % of VREG | >= 25 | {lock_point_low:tt} | {lock_point_low:ss} | {lock_point_low:ff} | model |
-| lock_point_high, % of VREG | <= 75 | {lock_point_high:tt} | {lock_point_high:ss} | {lock_point_high:ff} | model |
-| bandwidth_min, MHz | >= 0.6 | {bandwidth_min:tt} | {bandwidth_min:ss} | {bandwidth_min:ff} | model |
-| bandwidth_max, MHz | <= 1.5 | {bandwidth_max:tt} | {bandwidth_max:ss} | {bandwidth_max:ff} | model |
-| peaking, dB | <= 2.0 | {peaking:tt} | {peaking:ss} | {peaking:ff} | model |
-| relock, us | <= 4.0 | {relock:tt} | {relock:ss} | {relock:ff} | model |
-| cold_start, us | <= 20 | {cold_start:tt} | {cold_start:ss} | {cold_start:ff} | model |
-| lock_flag, ppm | <= 10 | {lock_flag:tt} | {lock_flag:ss} | {lock_flag:ff} | model |
+| fosc_low, GHz | <= 3.41 | 3.27 | 3.22 | 3.28 | model (oscillator bench) |
+| fosc_high, GHz | >= 3.54 | 3.71 | 3.69 | 3.68 | model (oscillator bench) |
+| band_overlap, % | >= 1.0 | 1.37 | 1.14 | 1.49 | model (oscillator bench) |
+| lock_window_cover, % | >= 100 | 100 | 100 | 100 | model (oscillator bench) |
+| lock_point_low, % of VREG | >= 25 | 45.3 | 42.8 | 47.7 | model |
+| lock_point_high, % of VREG | <= 75 | 59.8 | 56.2 | 52.0 | model |
+| bandwidth_min, MHz | >= 0.6 | 1.35 | 1.33 | 1.36 | model |
+| bandwidth_max, MHz | <= 1.5 | 1.46 | 1.41 | 1.43 | model |
+| peaking, dB | <= 2.0 | 0.135 | 0.688 | 0 | model |
+| relock, us | <= 4.0 | 1.89 | 2.37 | 1.87 | model |
+| cold_start, us | <= 20 | 8.56 | 9.07 | 9.07 | model |
+| lock_flag, ppm | <= 10 | 6.36 | 5.91 | 6.83 | model |
 | jitter, ps rms | <= 2.5 | not built | not built | not built | (noise budget, later work) |
-| reference_spur, dBc | <= -40 | {reference_spur:tt} | {reference_spur:ss} | {reference_spur:ff} | model |
-| fractional_spur, dBc | <= -45 | {fractional_spur:tt} | {fractional_spur:ss} | {fractional_spur:ff} | model |
-| supply_ripple, ps pp | <= 5 | {supply_ripple:tt} | {supply_ripple:ss} | {supply_ripple:ff} | model (unmet) |
-| lock, degree | <= 5 | {lock:tt} | {lock:ss} | {lock:ff} | schematic (whole loop) |
-| lock_typical, degree | <= 5 | {lock_typical:tt} | - | - | schematic (whole loop) |
-| lock_count, periods | 0 | {lock_count:tt} | {lock_count:ss} | {lock_count:ff} | schematic (whole loop) |
-| model_match, % | <= 20 | {model_match:tt} | {model_match:ss} | {model_match:ff} | schematic (whole loop) against the model |
-| power, mW | <= 32 | {power:tt} | - | - | schematic (whole loop) |
-| logic_bench, failures | 0 | {logic_bench:tt} | - | - | RTL |
-| logic_reset, unknown outputs | 0 | {logic_reset:tt} | - | - | RTL |
+| reference_spur, dBc | <= -40 | -77.3 | -81.3 | -73.9 | model |
+| fractional_spur, dBc | <= -45 | -68.6 | -70.8 | -67.5 | model |
+| supply_ripple, ps pp | <= 5 | 21.0 | 22.2 | 21.6 | model (unmet) |
+| lock, degree | <= 5 | 0.869 | 0.698 | 5.65 | schematic (whole loop); unmet at ff |
+| lock_typical, degree | <= 5 | 0.869 | - | - | schematic (whole loop) |
+| lock_count, periods | 0 | 0 | 0 | 0 | schematic (whole loop) |
+| model_match, % | <= 20 | 25.1 | 41.6 | 33.8 | schematic (whole loop) against the model; unmet |
+| power, mW | <= 32 | 8.3 | - | - | schematic (whole loop) |
+| logic_bench, failures | 0 | 0 | - | - | RTL |
+| logic_reset, unknown outputs | 0 | 0 | - | - | RTL |
 | logic_setup, logic_hold, logic_drc, logic_lvs | | not built | | | (the logic's flow, later work) |
-| mod_handoff, wrong moduli | 0 | {mod_handoff:tt} | {mod_handoff:ss} | {mod_handoff:ff} | schematic (divider path) |
-| mash_spur, dBc | <= -60 | {mash_spur:tt} | - | - | RTL |
-| vwin_threshold_mismatch, % (worst of 30 samples) | <= 1.0 | {vwin_threshold_mismatch:max} | - | - | schematic |
-| stretch: relock_stretch, us | <= 2.0 | {relock_stretch:tt} | {relock_stretch:ss} | {relock_stretch:ff} | model |
-| stretch: power_stretch, mW | <= 12 | {power_stretch:tt} | - | - | schematic |
-| stretch: reference_spur_stretch, dBc | <= -60 | {reference_spur_stretch:tt} | {reference_spur_stretch:ss} | {reference_spur_stretch:ff} | model |
+| mod_handoff, wrong moduli | 0 | 0 | 0 | 0 | schematic (divider path) |
+| mash_spur, dBc | <= -60 | -68.4 | - | - | RTL |
+| vwin_threshold_mismatch, % (worst of 30 samples) | <= 1.0 | 0.775 | - | - | schematic, 30 fixed-seed mismatch samples at tt |
+| stretch: relock_stretch, us | <= 2.0 | 1.89 | 2.37 | 1.87 | model; missed at ss |
+| stretch: power_stretch, mW | <= 12 | 8.3 | - | - | schematic |
+| stretch: reference_spur_stretch, dBc | <= -60 | -77.3 | -81.3 | -73.9 | model |
 
 Plots: doc/tuning_curves_tt.png (the oscillator bench's grid, `make model`)
 and doc/lock_transient_tt.png (the loop bench at tt, `make loop`), each
