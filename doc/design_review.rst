@@ -47,7 +47,9 @@ Severity: *serious* stops a row of the specification or the loop itself;
        own poles and lock points: 1.35-1.46 MHz, 0.135 dB at tt;
        1.33-1.41 MHz, 0.688 dB at ss; 1.36-1.43 MHz,
        0 dB at ff (run of 1b89242); planted patch
-       tests/faults/model_lpf_r1_long.patch (the first resistor three times long) fails peaking
+       tests/faults/model_lpf_r1_long.patch (the first resistor three times long) fails
+       peaking_typical, peaking at tt (2.78 dB at tt, 3.93 dB at ss in the fault run of
+       1b89242, whose third corner ran past signoff's 60-minute time-out)
    * - R3
      - the lock flag was a +-3 % frequency comparator; loss of lock never fired
      - serious

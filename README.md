@@ -15,17 +15,21 @@ ngspice netlist with a Verilog-A oscillator and the logic co-simulated
 through Verilator (model/).
 
 Status: every block, the whole loop and the control logic are built and
-simulated from their schematics (no layout is drawn or extracted yet).
-`signoff run signoff/deslo.toml` ends SIGNOFF OPEN: what fails stands on
-signoff/pending, which CI prints. Unmet in the sign-off run of commit 1b89242
-on a clean clone: model_match at every corner (25-42 % against 20 %), lock
-at ff (5.65 degree against 5) and supply_ripple (21-22 ps pp against 5 ps),
-with the block budgets listed on signoff/pending. Not built yet: the noise
-budget and its jitter row, the logic's OpenROAD flow, the drawn detector and
-the datasheet. That run's `.ci/run` took @CITIME@ on 8 cores (with two loop
-runs beside it), against a budget of 60 minutes; the model bench and the
-loop bench also take longer than their budgets (signoff/pending,
-budget.bench_runtime).
+simulated from their schematics (no layout is drawn or extracted yet). Only
+SIGNOFF PASS from `signoff run signoff/deslo.toml` is signed off; SIGNOFF OPEN
+means that all that fails stands on signoff/pending, which CI prints. The
+sign-off run of commit 1b89242 on a clean clone ended SIGNOFF FAIL: every row
+that failed stood on the pending list, but its planted filter fault (the
+model bench at three corners one after another) ran past signoff's 60-minute
+time-out for a fault; the fault now judges the project row peaking_typical at
+one corner, not yet run in CI. Unmet in that run: model_match at every corner
+(25-42 % against 20 %), lock at ff (5.65 degree against 5) and supply_ripple
+(21-22 ps pp against 5 ps), with the block budgets listed on signoff/pending.
+Not built yet: the noise budget and its jitter row, the logic's OpenROAD
+flow, the drawn detector and the datasheet. That run's `.ci/run` took 111 min
+18 s on 8 cores, with two loop runs and a model run beside it, against a
+budget of 60 minutes; the model bench and the loop bench also take longer
+than their budgets (signoff/pending, budget.bench_runtime).
 
 ## Block diagram
 
@@ -72,6 +76,7 @@ simulation. Rows marked unmet stand on signoff/pending with their reasons.
 | bandwidth_min, MHz | >= 0.6 | 1.35 | 1.33 | 1.36 | model |
 | bandwidth_max, MHz | <= 1.5 | 1.46 | 1.41 | 1.43 | model |
 | peaking, dB | <= 2.0 | 0.135 | 0.688 | 0 | model |
+| peaking_typical (project row for the planted filter fault), dB | <= 2.0 | 0.135 | - | - | model |
 | relock, us | <= 4.0 | 1.89 | 2.37 | 1.87 | model |
 | cold_start, us | <= 20 | 8.56 | 9.07 | 9.07 | model |
 | lock_flag, ppm | <= 10 | 6.36 | 5.91 | 6.83 | model |
