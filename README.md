@@ -76,7 +76,7 @@ simulation. Rows marked unmet stand on signoff/pending with their reasons.
 | bandwidth_min, MHz | >= 0.6 | 1.35 | 1.33 | 1.36 | model |
 | bandwidth_max, MHz | <= 1.5 | 1.46 | 1.41 | 1.43 | model |
 | peaking, dB | <= 2.0 | 0.135 | 0.688 | 0 | model |
-| peaking_typical (project row for the planted filter fault), dB | <= 2.0 | 0.135 | - | - | model |
+| peaking_typical (project row for the planted filter fault, added after that run: its figure is peaking at tt there), dB | <= 2.0 | 0.135 | - | - | model |
 | relock, us | <= 4.0 | 1.89 | 2.37 | 1.87 | model |
 | cold_start, us | <= 20 | 8.56 | 9.07 | 9.07 | model |
 | lock_flag, ppm | <= 10 | 6.36 | 5.91 | 6.83 | model |
