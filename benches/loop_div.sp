@@ -46,7 +46,6 @@ XCW_divr divr 0 cparasitic c=5f
 XCW_s0r s0r 0 cparasitic c=5f
 XCW_s1r s1r 0 cparasitic c=5f
 XCW_s2r s2r 0 cparasitic c=5f
-XCW_up up 0 cparasitic c=5f
 XCW_vc vctrl 0 cparasitic c=5f
 .include $ROOT/blocks/mmd.spice
 .include $ROOT/blocks/divpath.spice

@@ -32,7 +32,6 @@ XP VREG 0 REF DIV 0 UP pfd
 XF UP VCTRL 0 lpf
 CVAR VCTRL 0 {cvar}
 XV VDD 0 REF VREGW VCTRL LO HI vwin
-XCWU UP 0 cparasitic c=5f
 XCWV VCTRL 0 cparasitic c=10f
 * lo and hi each into a logic input
 XLO1 LOB LO 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1

@@ -29,7 +29,6 @@ XF UP VCTRL 0 lpf
 * the varactor's capacitance at VCTRL
 CVAR VCTRL 0 {cvar}
 XV VDD 0 REF VREG VCTRL LO HI vwin
-XCWU UP 0 cparasitic c=5f
 XCWV VCTRL 0 cparasitic c=10f
 * lo and hi each into a logic input
 XLO1 LOB LO 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -175,9 +174,9 @@ end
 echo "up_dc_5 = $&y5"
 echo "up_dc_50 = $&y50"
 echo "up_dc_95 = $&y95"
-echo "pfd_lin_err_pct = $&lin"
-echo "pfd_gain_err_pct = $&gerr"
-echo "pfd_offset_pct = $&offs"
+echo "lin_err_pct = $&lin"
+echo "gain_err_pct = $&gerr"
+echo "offset_pct = $&offs"
 echo "pulses_missed = $&nmiss"
 echo "search_duty_pct = $&sduty"
 echo "pfd_i_ua = $&iua"

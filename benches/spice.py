@@ -53,6 +53,26 @@ def cells():
     return conf["library"]["cells"]
 
 
+def drawn():
+    """The cells that signoff/deslo.toml gives a layout: their extracted netlist is simulated."""
+    conf = tomllib.loads((ROOT / "signoff/deslo.toml").read_text())
+    return [c["name"] for c in conf.get("cell", []) if c.get("layout")]
+
+
+def cell_file(cell):
+    """A cell's netlist outside signoff: the extraction of a drawn cell (make layout writes
+    it), else its schematic."""
+    if cell in drawn():
+        f = ROOT / "build/extracted" / f"{cell}.spice"
+        if not f.exists():
+            raise BenchError(f"{cell} is drawn, and build/extracted/{cell}.spice is missing: run make layout-extract")
+        return f
+    return ROOT / "blocks" / f"{cell}.spice"
+
+
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.I | re.M)
+
+
 # A crossing of the corners for a run outside signoff (the `deck` command's --process,
 # --temp, --vdd, --res, --cap, --hbt): e.g. slow devices at -40 C, or the kit's R and C
 # corner against the transistor corner opposite. Empty: the corner as the limits give it.
@@ -84,13 +104,19 @@ def own_netlist(path, partial=False):
     leaves out a cell whose file is not there yet and says so on stderr; the
     model and loop benches never do.
     """
-    text = ["* The listed cells of deslo, read from blocks/"]
+    text = ["* The listed cells of deslo, read from blocks/ (a drawn cell from build/extracted/)"]
     for cell in cells():
-        f = ROOT / "blocks" / f"{cell}.spice"
+        try:
+            f = cell_file(cell)
+        except BenchError as exc:
+            if not partial:
+                raise
+            print(f"deslo: note: {exc}; left out", file=sys.stderr)
+            continue
         if not f.exists() and not partial:
-            raise BenchError(f"blocks/{cell}.spice is missing")
+            raise BenchError(f"{f.relative_to(ROOT)} is missing")
         if partial and not f.exists():
-            print(f"deslo: note: blocks/{cell}.spice is not written yet; left out", file=sys.stderr)
+            print(f"deslo: note: {f.relative_to(ROOT)} is not written yet; left out", file=sys.stderr)
             continue
         text.append(f.read_text())
     path.write_text("\n".join(text) + "\n")
@@ -103,8 +129,17 @@ def inputs(corner, workdir, partial=False):
     if os.environ.get("SIGNOFF_HEADER") and os.environ.get("SIGNOFF_CORNER") == corner:
         header = Path(os.environ["SIGNOFF_HEADER"])
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        netlist.read_text()  # the netlist is what is simulated: it must be there
-        return header, netlist
+        given = {n.lower() for n in SUBCKT.findall(netlist.read_text())}
+        # A configuration that lists fewer cells than deslo (the drawn detector's) gets the
+        # rest of the loop's cells from their schematics, after signoff's netlist.
+        rest = [c for c in cells() if c.lower() not in given]
+        if not rest:
+            return header, netlist
+        text = [f".include {netlist}", "* deslo's other cells, from their schematics"]
+        text += [(ROOT / "blocks" / f"{c}.spice").read_text() for c in rest]
+        full = workdir / "cells.spice"
+        full.write_text("\n".join(text) + "\n")
+        return header, full
     return own_header(corner, workdir / "header.spice"), own_netlist(workdir / "cells.spice", partial)
 
 

@@ -25,6 +25,7 @@ Xls_s1  VDD vreg VSS s1r S1 lshift
 Xls_s2  VDD vreg VSS s2r S2 lshift
 
 * wire loads: 20 fF to the logic or across the macro, 10 fF the /2's clocks, 5 fF local
+* (UP has none: the drawn detector's extraction carries its wire, the driver at the edge facing the filter)
 XCW_ref   REF     VSS cparasitic c=20f
 XCW_enb   EN_BIAS VSS cparasitic c=20f
 XCW_enl   EN_LDO  VSS cparasitic c=20f
@@ -52,7 +53,6 @@ XCW_divr  divr    VSS cparasitic c=5f
 XCW_s0r   s0r     VSS cparasitic c=5f
 XCW_s1r   s1r     VSS cparasitic c=5f
 XCW_s2r   s2r     VSS cparasitic c=5f
-XCW_up    up      VSS cparasitic c=5f
 XCW_vc    VCTRL   VSS cparasitic c=5f
 
 .ends deslo

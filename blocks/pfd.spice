@@ -99,7 +99,7 @@ XMMOP2 M MB VREG VREG sg13_lv_pmos w=2u l=0.13u ng=1  $ output nand p
 
 * up driver into the filter's r1: its on-resistance is in series with r1 and spreads with the mos corner
 XMO1N MD M VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2  $ pre-driver: fan-out 2.5 into the driver, sharp edges
-XMO1P MD M VREG VREG sg13_lv_pmos w=9u l=0.13u ng=3  $ p ~2.3x n: equal edges
+XMO1P MD M VREG VREG sg13_lv_pmos w=9u l=0.13u ng=5  $ p ~2.3x n: equal edges; 5 fingers of 1.8u fit the drawn row
 XMO2N UP MD VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4  $ 8u: ~0.12k on, 6 % of r1
-XMO2P UP MD VREG VREG sg13_lv_pmos w=20u l=0.13u ng=4  $ 20u: matched to the n, so UP sags alike high and low
+XMO2P UP MD VREG VREG sg13_lv_pmos w=20u l=0.13u ng=10  $ 20u: matched to the n, so UP sags alike high and low; 10 fingers of 2u fit the drawn row
 .ends pfd

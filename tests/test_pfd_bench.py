@@ -21,12 +21,12 @@ def test_nominal_transfer(tmp_path):
     # UP is high from REF + tset to DIV + trst, equal here: UP dc = VREG e
     assert f["up_dc_5"] == pytest.approx(0.05, abs=0.001)
     assert f["up_dc_95"] == pytest.approx(0.95, abs=0.001)
-    assert f["pfd_offset_pct"] == pytest.approx(0, abs=0.1)
+    assert f["offset_pct"] == pytest.approx(0, abs=0.1)
     # at 50 % REF's fall and DIV's rise coincide, and the stand-in's set path, stepped at
     # 40 ps, reads ~25 ps late there: that point sits 0.3 % of T under the line
     assert f["up_dc_50"] == pytest.approx(0.50, abs=0.004)
-    assert f["pfd_lin_err_pct"] < 0.4
-    assert f["pfd_gain_err_pct"] == pytest.approx(0, abs=0.5)
+    assert f["lin_err_pct"] < 0.4
+    assert f["gain_err_pct"] == pytest.approx(0, abs=0.5)
     assert f["pulses_missed"] == 0
     assert f["tset_ps"] == pytest.approx(100, abs=30)
     assert f["trst_ps"] == pytest.approx(100, abs=15)
@@ -40,15 +40,15 @@ def test_offset_sign_follows_the_delays(tmp_path, tset, trst):
     ts, tr = float(tset[:-1]), float(trst[:-1])
     assert f["trst_ps"] - f["tset_ps"] == pytest.approx(tr - ts, abs=40)
     # UP is high from REF + tset to DIV + trst: its intercept is (trst - tset) / T
-    assert f["pfd_offset_pct"] == pytest.approx((tr - ts) / TREF_PS * 100, abs=0.3)
-    assert f["pfd_gain_err_pct"] == pytest.approx(0, abs=0.5)
+    assert f["offset_pct"] == pytest.approx((tr - ts) / TREF_PS * 100, abs=0.3)
+    assert f["gain_err_pct"] == pytest.approx(0, abs=0.5)
 
 
 def test_twice_the_gain_reads_twice(tmp_path):
     # the filter starts at e VREG, not 2 e VREG: the driver's 100 ohm against r1's 2k sags UP
     # by up to 5 % of the step while it settles, so the slope reads a little under 2
     f = run_bench(tmp_path, "pfd.sp", gup="2")
-    assert f["pfd_gain_err_pct"] == pytest.approx(97, abs=3)
+    assert f["gain_err_pct"] == pytest.approx(97, abs=3)
     assert f["up_dc_50"] == pytest.approx(1.0, abs=0.03)
 
 

@@ -71,8 +71,9 @@ carries the varactor's capacitance (a capacitor, cvar), the real vwin and
   pins (a first short run measures the two drivers' skew and takes it out of
   DIV's delay). Per point, 6 REF cycles from the filter at the point's dc;
   UP's mean over cycles 4-5 against the pin error, a least-squares line:
-  pfd_lin_err_pct (worst distance from the line, % of T), pfd_gain_err_pct,
-  pfd_offset_pct (intercept, % of T); up_dc_5, up_dc_95 are the line at 5 and
+  lin_err_pct (worst distance from the line, % of T), gain_err_pct,
+  offset_pct (intercept, % of T; the model bench prints them as
+  pfd_lin_err_pct and so on, the drawn detector's bench as pfd.lin_err_pct); up_dc_5, up_dc_95 are the line at 5 and
   95 % (the model's pfd line), up_dc_50 the point measured at 50 %;
   pulses_missed counts missing or extra UP edges over cycles 1-5; tset_ps,
   trst_ps are REF (at VDD/2) to UP rise and DIV to UP fall at 50 %;
