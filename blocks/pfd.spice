@@ -48,8 +48,8 @@ XMK1N Q QB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ keeper: weak, holds betwe
 XMK1P Q QB VREG VREG sg13_lv_pmos w=0.5u l=0.13u ng=1  $ keeper p
 XMK2N QB Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ keeper n
 XMK2P QB Q VREG VREG sg13_lv_pmos w=0.5u l=0.13u ng=1  $ keeper p
-XMLIN QI QB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ QI = Q: the mux does not load the latch
-XMLIP QI QB VREG VREG sg13_lv_pmos w=1u l=0.13u ng=1  $ p 2x n
+XMLIN QI QB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ QI = Q: the mux does not load the latch; 1u drives the mux nand and its drawn wire
+XMLIP QI QB VREG VREG sg13_lv_pmos w=2u l=0.13u ng=1  $ p 2x n
 
 * search (1.2 V logic) into the vreg domain
 XMSI1N SRB SEARCH VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ small: static input
@@ -84,14 +84,14 @@ XMT4N F4B CKB F3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1  $ tg4, on while ck low
 XMT4P F4B CK F3 VREG sg13_lv_pmos w=0.3u l=0.13u ng=1  $ tg4 p
 
 * mux M = search ? T : Q, as nand(nand(QI, SRB), nand(T, SRI))
-XMMAN1 MA QI MAX VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ 1u: one gate of load each
-XMMAN2 MAX SRB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ nand a stack, lower
-XMMAP1 MA QI VREG VREG sg13_lv_pmos w=1u l=0.13u ng=1  $ nand a p
-XMMAP2 MA SRB VREG VREG sg13_lv_pmos w=1u l=0.13u ng=1  $ nand a p
-XMMBN1 MB T MBX VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ nand b, as nand a
-XMMBN2 MBX SRI VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ nand b stack, lower
-XMMBP1 MB T VREG VREG sg13_lv_pmos w=1u l=0.13u ng=1  $ nand b p
-XMMBP2 MB SRI VREG VREG sg13_lv_pmos w=1u l=0.13u ng=1  $ nand b p
+XMMAN1 MA QI MAX VSS sg13_lv_nmos w=2u l=0.13u ng=1  $ 2u: drives the output nand and ~6 fF of drawn wire; 1u passed no 5 % pulse at ss
+XMMAN2 MAX SRB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1  $ nand a stack, lower
+XMMAP1 MA QI VREG VREG sg13_lv_pmos w=2u l=0.13u ng=1  $ nand a p
+XMMAP2 MA SRB VREG VREG sg13_lv_pmos w=2u l=0.13u ng=1  $ nand a p
+XMMBN1 MB T MBX VSS sg13_lv_nmos w=2u l=0.13u ng=1  $ nand b, as nand a
+XMMBN2 MBX SRI VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1  $ nand b stack, lower
+XMMBP1 MB T VREG VREG sg13_lv_pmos w=2u l=0.13u ng=1  $ nand b p
+XMMBP2 MB SRI VREG VREG sg13_lv_pmos w=2u l=0.13u ng=1  $ nand b p
 XMMON1 M MA MOX VSS sg13_lv_nmos w=2u l=0.13u ng=1  $ 2u: drives the pre-driver at fan-out ~3
 XMMON2 MOX MB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1  $ output nand stack, lower
 XMMOP1 M MA VREG VREG sg13_lv_pmos w=2u l=0.13u ng=1  $ output nand p

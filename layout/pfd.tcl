@@ -165,16 +165,16 @@ set col(B) [table {
     {LR  g 0 {XMRN 1.5 0.13 1 Q R VSS}         {XMRP 2 0.13 1 QB RB VREG}}
     # keeper twin of K1, then the latch's output buffer on QB
     {K2  g 0 {XMK2N 0.3 0.13 1 QB Q VSS}       {XMK2P 0.5 0.13 1 QB Q VREG}}
-    {LI  g 0 {XMLIN 0.5 0.13 1 QI QB VSS}      {XMLIP 1 0.13 1 QI QB VREG}}
+    {LI  g 0 {XMLIN 1 0.13 1 QI QB VSS}        {XMLIP 2 0.13 1 QI QB VREG}}
     # SEARCH buffer: SEARCH enters from the south edge right here, so its
     # wire stays off the DIV path
     {SI1 g 0 {XMSI1N 0.5 0.13 1 SRB SEARCH VSS} {XMSI1P 1 0.13 1 SRB SEARCH VREG}}
     {SI2 g 0 {XMSI2N 0.5 0.13 1 SRI SRB VSS}   {XMSI2P 1 0.13 1 SRI SRB VREG}}
     # mux: two NANDs then the output NAND, in signal order toward the driver
-    {MAA g 0 {XMMAN1 1 0.13 1 MA QI MAX}       {XMMAP1 1 0.13 1 MA QI VREG}}
-    {MAB g 0 {XMMAN2 1 0.13 1 MAX SRB VSS}     {XMMAP2 1 0.13 1 MA SRB VREG}}
-    {MBA g 0 {XMMBN1 1 0.13 1 MB T MBX}        {XMMBP1 1 0.13 1 MB T VREG}}
-    {MBB g 0 {XMMBN2 1 0.13 1 MBX SRI VSS}     {XMMBP2 1 0.13 1 MB SRI VREG}}
+    {MAA g 0 {XMMAN1 2 0.13 1 MA QI MAX}       {XMMAP1 2 0.13 1 MA QI VREG}}
+    {MAB g 0 {XMMAN2 2 0.13 1 MAX SRB VSS}     {XMMAP2 2 0.13 1 MA SRB VREG}}
+    {MBA g 0 {XMMBN1 2 0.13 1 MB T MBX}        {XMMBP1 2 0.13 1 MB T VREG}}
+    {MBB g 0 {XMMBN2 2 0.13 1 MBX SRI VSS}     {XMMBP2 2 0.13 1 MB SRI VREG}}
     {MOA g 0 {XMMON1 2 0.13 1 M MA MOX}        {XMMOP1 2 0.13 1 M MA VREG}}
     {MOB g 0 {XMMON2 2 0.13 1 MOX MB VSS}      {XMMOP2 2 0.13 1 M MB VREG}}
     # pre-driver at the east edge, under the driver it feeds

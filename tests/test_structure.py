@@ -149,6 +149,7 @@ def make(*args):
     (["model", "CORNER=ss1"], "unknown corner"),
     (["relock", "FCW=0.9"], "outside 0.368-0.789"),
     (["relock", "CORNER=nokit"], "unknown corner 'nokit'"),
+    (["layout", "CORNER=nokit"], "unknown corner 'nokit'"),
 ])
 def test_bad_input_runs_nothing(args, says, tmp_path):
     before = set((ROOT / "build").glob("bench/*/*")) if (ROOT / "build").exists() else set()
@@ -160,7 +161,7 @@ def test_bad_input_runs_nothing(args, says, tmp_path):
     assert after == before, "a bad input made a run folder"
 
 
-@pytest.mark.parametrize("target", ["budget", "layout", "datasheet"])
+@pytest.mark.parametrize("target", ["budget", "datasheet"])
 def test_later_targets_say_not_built(target):
     r = make(target)
     assert r.returncode != 0 and "not built yet" in r.stderr
