@@ -106,23 +106,32 @@ naming its run in its title.
 ## Set-up
 
     make loop CORNER=tt FCW=0.58    # the main job: settle on the fitted model, then the loop on transistors
-    make test                       # the tests: pytest and signoff run signoff/deslo.toml
+    make test                       # the tests: pytest, and signoff run on signoff/pfd.toml and signoff/deslo.toml
 
 `make loop` takes CORNER (tt, ss or ff) and FCW (0.368-0.789); anything else
 stops with a message before anything runs. `make relock FCW=0.789
 CORNER=tt` steps the word across the range on the model and prints the
 relock time; `make model CORNER=tt` runs every block bench and the model's
 runs; `make logic` runs the control logic's bench and reset test. `make
-budget`, `layout` and `datasheet` are not built yet and say so.
+layout CORNER=tt` draws the phase detector (layout/pfd.tcl in Magic, into
+build/layout/), runs its DRC, LVS and extraction through `signoff run
+signoff/pfd.toml --only drc,lvs,pex`, and runs the loop at CORNER on the
+extracted detector, printing the lock figures; `make layout-png` redraws
+doc/pfd_layout.png. `make budget` and `datasheet` are not built yet and say
+so.
 
 Needs ngspice 45 (with XSPICE, d_cosim and vlnggen), OpenVAF, Verilator,
-Icarus Verilog, Yosys, the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 with
+Icarus Verilog, Yosys, Magic, KLayout's Python module (under $PYTHON_EXE, for
+the layout's picture), the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 with
 numpy, scipy, matplotlib and pytest (`.ci/run` installs the Python
 packages), and the sign-off tool `signoff`, which the project needs and does
-not contain: `make test` ends with `signoff run signoff/deslo.toml`, whose
-last line is the verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN
-means that everything that failed stands on the pending list
-(signoff/pending), which CI prints in full.
+not contain. `make test` runs it whole on each configuration in signoff/
+(pfd.toml, the drawn detector, kind analog; deslo.toml, the loop, kind
+models) and prints both verdicts, deslo's last, so its last line is deslo's
+verdict; it fails unless pytest passes and each verdict is SIGNOFF PASS or
+SIGNOFF OPEN. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that
+everything that failed stands on the pending list (signoff/pending), which
+CI prints in full.
 
 ## Layout of the repository
 
@@ -133,7 +142,10 @@ means that everything that failed stands on the pending list
     rtl/         deslo_ctrl and its modules, mash111
     model/       the behavioural loop (deslo_loop.spice, deslo_osc.va, deslo_ctrl_cosim.sv)
                  and run.py; the modulator's reference model and spectrum check
-    signoff/     deslo.toml (configuration), deslo.limits.toml (locked copy), pending
+    layout/      pfd.tcl (the detector drawn from the kit's Magic PCells), png.py (its picture),
+                 mirror.py (the REF and DIV paths' drawn wiring side by side)
+    signoff/     deslo.toml and pfd.toml (configurations), deslo.limits.toml and
+                 pfd.limits.toml (locked copies), pending
     tests/       pytest, SystemVerilog benches, cases/ (inputs the project writes), faults/
     doc/         design_review.rst (the review table), failures/ (each design failure),
                  a note per block group (vco.md, ldo.md, pfd_lpf_vwin.md, divider.md,

@@ -10,19 +10,65 @@ sides at once: the set pulse pulls QB down (1.5 um n) while its complement
 pulls Q up (2 um p); the reset pulse does the reverse; a weak cross-coupled
 pair (0.3/0.5 um) holds the state between pulses. The latch holds its new
 state about 0.08 ns after a pulse starts, half the pulse width, and each pulse
-is under half of 5 % of T (333 ps), so set and reset never overlap within
-5-95 % of T. UP rises one fixed delay after REF and falls one fixed delay
+is under half of 5 % of T (333 ps), so in the schematic set and reset never
+overlap within 5-95 % of T (drawn, they do at ss: below). UP rises one fixed delay after REF and falls one fixed delay
 after DIV: UP dc = (phase error / T) VREG, with no Down path and no charge
 sharing. SEARCH (1.2 V logic) selects a static master-slave toggle flop on REF
 through a NAND-NAND mux: UP = REF/2 at 50 % duty, which holds the filter at
 VREG/2 during the band search.
 
-The UP driver (8/20 um, 4 fingers each) behind a 4/9 um pre-driver carries
+The UP driver (8 um n in 4 fingers, 20 um p in 10) behind a 4/9 um pre-driver carries
 the filter's current, D (1 - D) VREG / (R1 + R_on) on average, up to 0.5 mA
 peaks. Its on-resistance (0.13k at tt, 0.16k at ss, 0.10k at ff) is in series
 with R1 and sets part of p1; n and p are matched so UP's level sags alike high
 and low (an unequal sag bows the transfer by D (1 - D) dR / R1). Sharp edges
 into the driver keep its switching point independent of the load current.
+
+### The drawn detector
+
+layout/pfd.tcl draws pfd from the kit's Magic PCells (`make layout-draw`,
+into build/layout/): two rows like standard-cell rows that share one VSS
+rail in the middle, NMOS by that rail, PMOS in an n-well by each row's outer
+VREG rail, substrate and n-well taps along the rails. The top row holds the
+REF path (buffer, delay chain, pulse NAND, set inverter, the latch's set-side
+pulls, a keeper), the toggle clock and flop; the bottom row holds the DIV
+path as its mirror image about the VSS rail, column for column at the same x
+on the same tracks, then SEARCH's buffer, the mux and the pre-driver. The UP
+driver sits at the east edge, facing the filter, with UP's label there; REF
+and DIV enter from the west. Metal1 inside devices and rails, Metal2 in the
+columns, Metal3 tracks assigned by hand, Metal4 for the five nets that cross
+between the rows. The two PMOS of the output stage are drawn with the
+fingers that fit a row (5 x 1.8 um and 10 x 2 um; the schematic says so).
+
+Drawn, the wiring is most of each node's load: 124 fF in all (pfd.wiring_fF,
+`signoff run signoff/pfd.toml --only drc,lvs,pex` from `make layout`, tree of
+commit 94cc402), 3.4-3.8 fF on each delay-chain node against about 1 fF of
+gate. REF to UP went from 714 ps (schematic) to 976 ps at ss. The edge pulses, probed on the
+first drawing (whose pulse generators the later fix left as they were), are
+0.36-0.40 ns wide at ss, so at 95 % of T (333 ps between DIV's edge and
+REF's) set and reset overlap there, unlike the schematic's; the latch still
+ends set, and the mux and QI were doubled so that the shortened low pulse
+reaches UP (doc/failures/pfd-extracted-narrow-pulse.md). layout/mirror.py
+prints each REF-path net's wiring beside its DIV twin: equal within 0.04 fF
+but for SB against RB (6.29 against 5.73 fF); REFI carries 3 fF more than
+DIVI by design (it also clocks the toggle flop).
+
+The drawn detector's bench (`signoff run signoff/pfd.toml`, tree of commit
+84ae438, 2026-12-21; the detector alone on its extraction, the regulator's
+VREG at the corner):
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| lin_err_pct | 0.060 | 0.400 | 0.097 | <= 1 |
+| gain_err_pct | +0.71 | +1.28 | +0.33 | |
+| offset_pct | -0.10 | -0.36 | +0.26 | |
+| tset_ps / trst_ps | 735 / 758 | 976 / 1000 | 550 / 573 | |
+| pulses_missed | 0 | 0 | 0 | 0 |
+| pfd_i_ua (VREG, 50 %) | 172 | 154 | 191 | <= 100 (missed) |
+
+DRC: no violation (the kit's KLayout deck); LVS: 84 devices and 6 ports
+match; area 615.1 um2 (31.16 x 19.74 um). The planted open via
+(tests/faults/pfd_open_via.patch) fails LVS in that run.
 
 ## lpf
 
