@@ -15,21 +15,29 @@ ngspice netlist with a Verilog-A oscillator and the logic co-simulated
 through Verilator (model/).
 
 Status: every block, the whole loop and the control logic are built and
-simulated from their schematics (no layout is drawn or extracted yet). Only
-SIGNOFF PASS from `signoff run signoff/deslo.toml` is signed off; SIGNOFF OPEN
-means that all that fails stands on signoff/pending, which CI prints. The
-sign-off run of commit 1b89242 on a clean clone ended SIGNOFF FAIL: every row
-that failed stood on the pending list, but its planted filter fault (the
-model bench at three corners one after another) ran past signoff's 60-minute
-time-out for a fault; the fault now judges the project row peaking_typical at
-one corner, not yet run in CI. Unmet in that run: model_match at every corner
-(25-42 % against 20 %), lock at ff (5.65 degree against 5) and supply_ripple
-(21-22 ps pp against 5 ps), with the block budgets listed on signoff/pending.
-Not built yet: the noise budget and its jitter row, the logic's OpenROAD
-flow, the drawn detector and the datasheet. That run's `.ci/run` took 111 min
-18 s on 8 cores, with two loop runs and a model run beside it, against a
-budget of 60 minutes; the model bench and the loop bench also take longer
-than their budgets (signoff/pending, budget.bench_runtime).
+simulated; the phase detector is drawn (layout/pfd.tcl, Magic on the kit's
+PCells) and signed off as a drawn block, and its extraction (capacitance
+only) stands in the loop and model benches in place of its schematic.
+`make test` runs `signoff run` on each configuration: signoff/pfd.toml (the
+drawn detector) and signoff/deslo.toml (the loop). Only SIGNOFF PASS is
+signed off; SIGNOFF OPEN means that all that fails stands on signoff/pending,
+which CI prints. The drawn detector's run (`signoff run signoff/pfd.toml`,
+tree of commit 84ae438) ended SIGNOFF PASS: no DRC error, LVS matched, its
+linearity met at every corner. The last sign-off run of the loop on a clean
+clone was that of commit 1b89242, with the detector's schematic: it ended
+SIGNOFF FAIL because its planted filter fault ran past signoff's 60-minute
+time-out for a fault (the fault now judges the project row peaking_typical
+at one corner); every row that failed stood on the pending list. With the
+extracted detector, the loop bench at each corner (tree of commit 7a81685)
+holds the rows it held with the schematic: lock at ff stays unmet (5.65
+degree against 5) and model_match stays unmet (27-46 % against 20 %, 1-4
+points above the schematic's). Also unmet: supply_ripple (21-22 ps pp
+against 5 ps, model, schematic detector), with the block budgets listed on
+signoff/pending. Not built yet: the noise budget and its jitter row, the
+logic's OpenROAD flow and the datasheet. The run of 1b89242's `.ci/run`
+took 111 min 18 s on 8 cores, with two loop runs and a model run beside it,
+against a budget of 60 minutes; the model bench and the loop bench also take
+longer than their budgets (signoff/pending, budget.bench_runtime).
 
 ## Block diagram
 
@@ -56,14 +64,21 @@ divider path with its modulus hand-off.
 
 ## Results
 
-Each figure is the worst over the words and starts its row names, from
-the sign-off run of commit 1b89242 on a clean clone on 2026-12-21
-(`signoff run signoff/deslo.toml`, build/signoff/deslo/spec/values.csv).
-Source: *model* is the behavioural loop (model/) with the logic co-simulated,
-its parameters measured by the block benches from the schematics in the same
+Each figure is the worst over the words and starts its row names. Rows
+without a mark are from the sign-off run of commit 1b89242 on a clean clone
+on 2026-12-21 (`signoff run signoff/deslo.toml`,
+build/signoff/deslo/spec/values.csv), whose detector was its schematic.
+Rows whose source says *extracted* are from the loop bench at each corner on
+the tree of commit 7a81685, 2026-12-21 (`benches/deslo.py loop --corner C`,
+the detector's extraction from build/extracted/pfd.spice; tt's run also drew
+doc/lock_transient_tt.png), with the schematic's figure from 1b89242 after
+it; the pfd rows are from `signoff run signoff/pfd.toml` on the tree of
+commit 84ae438. Source: *model* is the behavioural loop (model/) with the
+logic co-simulated, its parameters measured by the block benches in the same
 run at the same corner; *schematic* is a transistor simulation of the
-schematics (the whole loop for the loop rows); *RTL* is the logic's
-simulation. Rows marked unmet stand on signoff/pending with their reasons.
+schematics (the whole loop for the loop rows); *extracted* is the same with
+the drawn detector's extraction; *RTL* is the logic's simulation. Rows
+marked unmet stand on signoff/pending with their reasons.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
@@ -84,11 +99,14 @@ simulation. Rows marked unmet stand on signoff/pending with their reasons.
 | reference_spur, dBc | <= -40 | -77.3 | -81.3 | -73.9 | model |
 | fractional_spur, dBc | <= -45 | -68.6 | -70.8 | -67.5 | model |
 | supply_ripple, ps pp | <= 5 | 21.0 | 22.2 | 21.6 | model (unmet) |
-| lock, degree | <= 5 | 0.869 | 0.698 | 5.65 | schematic (whole loop); unmet at ff |
-| lock_typical, degree | <= 5 | 0.869 | - | - | schematic (whole loop) |
-| lock_count, periods | 0 | 0 | 0 | 0 | schematic (whole loop) |
-| model_match, % | <= 20 | 25.1 | 41.6 | 33.8 | schematic (whole loop) against the model; unmet |
-| power, mW | <= 32 | 8.3 | - | - | schematic (whole loop) |
+| lock, degree | <= 5 | 0.930 (0.869) | 0.854 (0.698) | 5.65 (5.65) | extracted (schematic); unmet at ff |
+| lock_typical, degree | <= 5 | 0.930 (0.869) | - | - | extracted (schematic) |
+| lock_count, periods | 0 | 0 (0) | 0 (0) | 0 (0) | extracted (schematic) |
+| model_match, % | <= 20 | 27.1 (25.1) | 45.5 (41.6) | 34.9 (33.8) | extracted (schematic), whole loop against the model; unmet |
+| power, mW | <= 32 | 8.32 (8.3) | 6.50 | 10.17 | extracted (schematic at tt) |
+| linearity (pfd.lin_err_pct), % | <= 1 | 0.060 | 0.400 | 0.097 | extracted (the drawn detector alone) |
+| pfd.area_um2, um2 | | 615.1 | - | - | layout (31.16 x 19.74 um) |
+| pfd DRC errors, LVS | 0, match | 0, match | - | - | layout (the kit's KLayout DRC, LVS) |
 | logic_bench, failures | 0 | 0 | - | - | RTL |
 | logic_reset, unknown outputs | 0 | 0 | - | - | RTL |
 | logic_setup, logic_hold, logic_drc, logic_lvs | | not built | | | (the logic's flow, later work) |
@@ -96,12 +114,13 @@ simulation. Rows marked unmet stand on signoff/pending with their reasons.
 | mash_spur, dBc | <= -60 | -68.4 | - | - | RTL |
 | vwin_threshold_mismatch, % (worst of 30 samples) | <= 1.0 | 0.775 | - | - | schematic, 30 fixed-seed mismatch samples at tt |
 | stretch: relock_stretch, us | <= 2.0 | 1.89 | 2.37 | 1.87 | model; missed at ss |
-| stretch: power_stretch, mW | <= 12 | 8.3 | - | - | schematic |
+| stretch: power_stretch, mW | <= 12 | 8.32 (8.3) | 6.50 | 10.17 | extracted (schematic at tt) |
 | stretch: reference_spur_stretch, dBc | <= -60 | -77.3 | -81.3 | -73.9 | model |
 
-Plots: doc/tuning_curves_tt.png (the oscillator bench's grid, `make model`)
-and doc/lock_transient_tt.png (the loop bench at tt, `make loop`), each
-naming its run in its title.
+Plots: doc/tuning_curves_tt.png (the oscillator bench's grid, `make model`),
+doc/lock_transient_tt.png (the loop bench at tt with the extracted detector,
+`make loop`) and doc/pfd_layout.png (the drawn detector, `make layout-png`),
+each naming its run in its title.
 
 ## Set-up
 
