@@ -21,23 +21,18 @@ only) stands in the loop and model benches in place of its schematic.
 `make test` runs `signoff run` on each configuration: signoff/pfd.toml (the
 drawn detector) and signoff/deslo.toml (the loop). Only SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that all that fails stands on signoff/pending,
-which CI prints. The drawn detector's run (`signoff run signoff/pfd.toml`,
-tree of commit 84ae438) ended SIGNOFF PASS: no DRC error, LVS matched, its
-linearity met at every corner. The last sign-off run of the loop on a clean
-clone was that of commit 1b89242, with the detector's schematic: it ended
-SIGNOFF FAIL because its planted filter fault ran past signoff's 60-minute
-time-out for a fault (the fault now judges the project row peaking_typical
-at one corner); every row that failed stood on the pending list. With the
-extracted detector, the loop bench at each corner (tree of commit 7a81685)
-holds the rows it held with the schematic: lock at ff stays unmet (5.65
-degree against 5) and model_match stays unmet (27-46 % against 20 %, 1-4
-points above the schematic's). Also unmet: supply_ripple (21-22 ps pp
-against 5 ps, model, schematic detector), with the block budgets listed on
-signoff/pending. Not built yet: the noise budget and its jitter row, the
-logic's OpenROAD flow and the datasheet. The run of 1b89242's `.ci/run`
-took 111 min 18 s on 8 cores, with two loop runs and a model run beside it,
-against a budget of 60 minutes; the model bench and the loop bench also take
-longer than their budgets (signoff/pending, budget.bench_runtime).
+which CI prints. In the `.ci/run` of commit 403592a on a clean clone (58 min
+54 s on 8 cores), pfd.toml ended SIGNOFF PASS (no DRC error, LVS matched,
+linearity met at every corner, its planted open via caught by LVS) and
+deslo.toml SIGNOFF OPEN: not signed off, every row that failed stands on
+the pending list. With the extracted detector the loop holds the rows it
+held with the schematic: lock at ff stays unmet (5.65 degree against 5) and
+model_match stays unmet (27-46 % against 20 %, 1-4 points above the
+schematic's); supply_ripple is unmet too (21-22 ps pp against 5 ps), with
+the block budgets listed on signoff/pending. Not built yet: the noise budget
+and its jitter row, the logic's OpenROAD flow and the datasheet. The model
+bench and the loop bench take longer than their budgets
+(signoff/pending, budget.bench_runtime).
 
 ## Block diagram
 
@@ -64,21 +59,23 @@ divider path with its modulus hand-off.
 
 ## Results
 
-Each figure is the worst over the words and starts its row names. Rows
-without a mark are from the sign-off run of commit 1b89242 on a clean clone
-on 2026-12-21 (`signoff run signoff/deslo.toml`,
-build/signoff/deslo/spec/values.csv), whose detector was its schematic.
-Rows whose source says *extracted* are from the loop bench at each corner on
-the tree of commit 7a81685, 2026-12-21 (`benches/deslo.py loop --corner C`,
-the detector's extraction from build/extracted/pfd.spice; tt's run also drew
-doc/lock_transient_tt.png), with the schematic's figure from 1b89242 after
-it; the pfd rows are from `signoff run signoff/pfd.toml` on the tree of
-commit 84ae438. Source: *model* is the behavioural loop (model/) with the
-logic co-simulated, its parameters measured by the block benches in the same
-run at the same corner; *schematic* is a transistor simulation of the
-schematics (the whole loop for the loop rows); *extracted* is the same with
-the drawn detector's extraction; *RTL* is the logic's simulation. Rows
-marked unmet stand on signoff/pending with their reasons.
+Each figure is the worst over the words and starts its row names, from the
+sign-off runs of `.ci/run` on a clean clone of commit 403592a on 2026-12-21
+(`make test`: `signoff run signoff/deslo.toml`, build/signoff/deslo/spec/values.csv,
+SIGNOFF OPEN; `signoff run signoff/pfd.toml`, SIGNOFF PASS; the whole `.ci/run`
+took 58 min 54 s on 8 cores). In both, the phase detector is its drawn
+layout's extraction (capacitance only); every other block is its schematic.
+In brackets, the row's figure in the sign-off run of commit 1b89242 on the
+detector's schematic, where it differs. Source: *model* is the behavioural
+loop (model/) with the logic co-simulated, its parameters measured by the
+block benches in the same run at the same corner (the detector's from its
+extraction); *extracted* is a transistor simulation of the schematics with
+the detector's extraction (the whole loop for the loop rows, the detector
+alone for linearity); *schematic* is a transistor simulation of schematics
+alone; *RTL* is the logic's simulation. Rows marked unmet stand on
+signoff/pending with their reasons. The same figures came from the loop
+bench at each corner run outside signoff on the tree of commit 7a81685 (tt's
+run drew doc/lock_transient_tt.png).
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
@@ -90,20 +87,20 @@ marked unmet stand on signoff/pending with their reasons.
 | lock_point_high, % of VREG | <= 75 | 59.8 | 56.2 | 52.0 | model |
 | bandwidth_min, MHz | >= 0.6 | 1.35 | 1.33 | 1.36 | model |
 | bandwidth_max, MHz | <= 1.5 | 1.46 | 1.41 | 1.43 | model |
-| peaking, dB | <= 2.0 | 0.135 | 0.688 | 0 | model |
-| peaking_typical (project row for the planted filter fault, added after that run: its figure is peaking at tt there), dB | <= 2.0 | 0.135 | - | - | model |
-| relock, us | <= 4.0 | 1.89 | 2.37 | 1.87 | model |
+| peaking, dB | <= 2.0 | 0.136 | 0.695 (0.688) | 0 | model |
+| peaking_typical (project row for the planted filter fault), dB | <= 2.0 | 0.136 | - | - | model |
+| relock, us | <= 4.0 | 1.83 (1.89) | 2.36 (2.37) | 1.78 (1.87) | model |
 | cold_start, us | <= 20 | 8.56 | 9.07 | 9.07 | model |
-| lock_flag, ppm | <= 10 | 6.36 | 5.91 | 6.83 | model |
+| lock_flag, ppm | <= 10 | 6.09 (6.36) | 5.91 | 6.84 (6.83) | model |
 | jitter, ps rms | <= 2.5 | not built | not built | not built | (noise budget, later work) |
-| reference_spur, dBc | <= -40 | -77.3 | -81.3 | -73.9 | model |
+| reference_spur, dBc | <= -40 | -77.3 | -81.3 | -73.9 | extracted (detector and filter bench at the lock point, the oscillator gain there) |
 | fractional_spur, dBc | <= -45 | -68.6 | -70.8 | -67.5 | model |
 | supply_ripple, ps pp | <= 5 | 21.0 | 22.2 | 21.6 | model (unmet) |
-| lock, degree | <= 5 | 0.930 (0.869) | 0.854 (0.698) | 5.65 (5.65) | extracted (schematic); unmet at ff |
-| lock_typical, degree | <= 5 | 0.930 (0.869) | - | - | extracted (schematic) |
-| lock_count, periods | 0 | 0 (0) | 0 (0) | 0 (0) | extracted (schematic) |
-| model_match, % | <= 20 | 27.1 (25.1) | 45.5 (41.6) | 34.9 (33.8) | extracted (schematic), whole loop against the model; unmet |
-| power, mW | <= 32 | 8.32 (8.3) | 6.50 | 10.17 | extracted (schematic at tt) |
+| lock, degree | <= 5 | 0.930 (0.869) | 0.854 (0.698) | 5.65 | extracted; unmet at ff |
+| lock_typical, degree | <= 5 | 0.930 (0.869) | - | - | extracted |
+| lock_count, periods | 0 | 0 | 0 | 0 | extracted |
+| model_match, % | <= 20 | 27.1 (25.1) | 45.5 (41.6) | 34.9 (33.8) | extracted, whole loop against the model; unmet |
+| power, mW | <= 32 | 8.32 | - | - | extracted |
 | linearity (pfd.lin_err_pct), % | <= 1 | 0.060 | 0.400 | 0.097 | extracted (the drawn detector alone) |
 | pfd.area_um2, um2 | | 615.1 | - | - | layout (31.16 x 19.74 um) |
 | pfd DRC errors, LVS | 0, match | 0, match | - | - | layout (the kit's KLayout DRC, LVS) |
@@ -113,9 +110,9 @@ marked unmet stand on signoff/pending with their reasons.
 | mod_handoff, wrong moduli | 0 | 0 | 0 | 0 | schematic (divider path) |
 | mash_spur, dBc | <= -60 | -68.4 | - | - | RTL |
 | vwin_threshold_mismatch, % (worst of 30 samples) | <= 1.0 | 0.775 | - | - | schematic, 30 fixed-seed mismatch samples at tt |
-| stretch: relock_stretch, us | <= 2.0 | 1.89 | 2.37 | 1.87 | model; missed at ss |
-| stretch: power_stretch, mW | <= 12 | 8.32 (8.3) | 6.50 | 10.17 | extracted (schematic at tt) |
-| stretch: reference_spur_stretch, dBc | <= -60 | -77.3 | -81.3 | -73.9 | model |
+| stretch: relock_stretch, us | <= 2.0 | 1.83 (1.89) | 2.36 (2.37) | 1.78 (1.87) | model; missed at ss |
+| stretch: power_stretch, mW | <= 12 | 8.32 | - | - | extracted |
+| stretch: reference_spur_stretch, dBc | <= -60 | -77.3 | -81.3 | -73.9 | extracted, as reference_spur |
 
 Plots: doc/tuning_curves_tt.png (the oscillator bench's grid, `make model`),
 doc/lock_transient_tt.png (the loop bench at tt with the extracted detector,
