@@ -171,6 +171,11 @@ if (nbad > 0)
   echo "pfd: $&nbad measurements failed; no figure printed"
   quit 1
 end
+* a missing or extra UP edge voids the transfer: no figure
+if (nmiss > 0)
+  echo "pfd: $&nmiss UP edges missing or extra over cycles 1-5; no figure printed"
+  quit 1
+end
 echo "up_dc_5 = $&y5"
 echo "up_dc_50 = $&y50"
 echo "up_dc_95 = $&y95"

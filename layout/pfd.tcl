@@ -1,23 +1,23 @@
 # pfd: the phase detector's layout, drawn from the kit's Magic PCells.
-# Run from the project root:
+# run from the project root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/pfd.tcl
-# Writes build/layout/pfd.mag (with its device subcells) and build/layout/pfd.gds.
+# writes build/layout/pfd.mag (with its device subcells) and build/layout/pfd.gds.
 #
-# Floorplan: two standard-cell-like rows sharing one VSS rail in the middle.
-# Each row has NMOS next to the shared VSS rail, a routing channel, and PMOS in
+# floorplan: two standard-cell-like rows sharing one VSS rail in the middle.
+# each row has NMOS next to the shared VSS rail, a routing channel, and PMOS in
 # an n-well by its own VREG rail at the outer edge. The top row holds the REF
 # path, the bottom row its mirror image (DIV path), column for column at the
 # same x, so the two edge pulses see the same devices and the same wires.
-# Wiring: Metal1 inside devices and rails, Metal2 vertical in each column,
+# wiring: Metal1 inside devices and rails, Metal2 vertical in each column,
 # Metal3 horizontal tracks, Metal4 for the few nets that cross between rows.
-# Every track below is assigned by hand (net, track, pins).
+# every track below is assigned by hand (net, track, pins).
 
 set errors 0
 proc fail {msg} { global errors; incr errors; puts stderr "pfd.tcl ERROR: $msg" }
 set XW 0.145  ;# west end of the input tracks (their Metal3 starts at x = 0)
 
 # ---------------------------------------------------------------- geometry
-# Row-local y (um): 0 is the shared VSS rail's centre, y grows toward VREG.
+# row-local y (um): 0 is the shared VSS rail's centre, y grows toward VREG.
 set yNt   2.55       ;# top edge of every NMOS diffusion (aligned: gate pads on one line);
                      ;# the widest (2 um) then ends 0.4 um from the substrate tap (pSD.j)
 set TP    0.42       ;# Metal3 track pitch
@@ -84,7 +84,7 @@ proc via3 {row x y} {
 }
 
 # ---------------------------------------------------------------- devices
-# One PCell per distinct size, cached. Channel columns have the NMOS gate
+# one PCell per distinct size, cached. Channel columns have the NMOS gate
 # contact on top and the PMOS one below (both facing the channel); the
 # transmission gates have them on the outer sides, so that the channel is
 # left to their two signal terminals.
@@ -410,7 +410,7 @@ proc build {} {
         paint m2
     }
 
-    # Jump positions (Metal4 between the rows), on columns drawn at the same
+    # jump positions (Metal4 between the rows), on columns drawn at the same
     # x in both rows: the latch's Q and QB at the keepers (K1 over K2), SRI
     # at the search buffer's output, T at the toggle flop's output, MD from
     # the pre-driver to the driver's gate.

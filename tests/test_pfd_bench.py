@@ -34,7 +34,7 @@ def test_nominal_transfer(tmp_path):
     assert f["pfd_i_ua"] == pytest.approx(100, rel=0.02)
 
 
-@pytest.mark.parametrize("tset, trst", [("100p", "300p"), ("300p", "100p")])
+@pytest.mark.parametrize("tset, trst", [("100p", "200p"), ("200p", "100p")])
 def test_offset_sign_follows_the_delays(tmp_path, tset, trst):
     f = run_bench(tmp_path, "pfd.sp", tset=tset, trst=trst)
     ts, tr = float(tset[:-1]), float(trst[:-1])
@@ -42,6 +42,18 @@ def test_offset_sign_follows_the_delays(tmp_path, tset, trst):
     # UP is high from REF + tset to DIV + trst: its intercept is (trst - tset) / T
     assert f["offset_pct"] == pytest.approx((tr - ts) / TREF_PS * 100, abs=0.3)
     assert f["gain_err_pct"] == pytest.approx(0, abs=0.5)
+
+
+@pytest.mark.parametrize("tset, trst, point", [("100p", "300p", "0.95"), ("300p", "100p", "0.05")])
+def test_delays_that_overlap_the_edge_pulses_print_nothing(tmp_path, tset, trst, point):
+    # 200 ps apart, the stand-in's 150 ps set and reset pulses overlap at the range's end
+    # (UP's gap or pulse is 133 ps there) and UP toggles twice a cycle: the bench refuses
+    from spice import BenchError
+    with pytest.raises(BenchError):
+        run_bench(tmp_path, "pfd.sp", tset=tset, trst=trst)
+    log = (tmp_path / "run" / "pfd.log").read_text()
+    assert f"pfd: ph {point} UP rises 10 falls 10 in 5 cycles" in log
+    assert "lin_err_pct" not in log
 
 
 def test_twice_the_gain_reads_twice(tmp_path):
@@ -56,3 +68,17 @@ def test_a_detector_that_never_resets_prints_nothing(tmp_path):
     from spice import BenchError
     with pytest.raises(BenchError):
         run_bench(tmp_path, "pfd.sp", stuck="1")
+
+
+def test_a_detector_that_swallows_narrow_pulses_prints_nothing(tmp_path):
+    # a 600 ps rc after the latch: UP's 333 ps pulse at 5 % and its 333 ps gap at 95 % never
+    # show, while 667 ps at 10 % and 90 % do; the other points' transfer is no figure then
+    from spice import BenchError
+    with pytest.raises(BenchError):
+        run_bench(tmp_path, "pfd.sp", tswallow="600p")
+    log = (tmp_path / "run" / "pfd.log").read_text()
+    assert "pfd: ph 0.05 UP rises 0 falls 0 in 5 cycles" in log
+    assert "pfd: ph 0.95 UP rises 0 falls 0 in 5 cycles" in log
+    assert "pfd: ph 0.10 UP rises 5 falls 5 in 5 cycles" in log
+    assert "pfd: 20 UP edges missing or extra" in log
+    assert "lin_err_pct" not in log

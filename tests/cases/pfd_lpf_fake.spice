@@ -1,5 +1,5 @@
 * pfd, lpf, vwin and kit-device stand-ins for the pfd and lpf benches' known-answer tests (ideal elements only)
-.param tset=100p trst=100p rdrv=100 gup=1 stuck=0 r1=2k c1=26p r2=19k c2=2p cvw=50f ivdd=40u
+.param tset=100p trst=100p rdrv=100 gup=1 stuck=0 tswallow=1p r1=2k c1=26p r2=19k c2=2p cvw=50f ivdd=40u
 .subckt sg13_lv_nmos d g s b w=1u l=0.13u ng=1
 M1 d g s b nfake w={w} l=0.13u
 .model nfake nmos level=1 vto=0.4 kp=400u
@@ -35,7 +35,11 @@ Cq q VSS 10f
 Bqb qbx VSS V = 1 - v(q)
 Rqb qbx qb 1k
 Cqb qb VSS 1f
-Bup upx VSS V = gup*v(VREG)*0.5*(1 + tanh((v(q) - 0.5)/0.005))
+* q through an rc of tswallow: a pulse of q under ~0.7 tswallow never reaches UP
+Bsw qv VSS V = v(q)
+Rsw qv qs 1k
+Csw qs VSS {tswallow/1k}
+Bup upx VSS V = gup*v(VREG)*0.5*(1 + tanh((v(qs) - 0.5)/0.005))
 Rup upx UP {rdrv}
 Rvr VREG VSS 10k
 .ends pfd

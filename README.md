@@ -103,7 +103,7 @@ run drew doc/lock_transient_tt.png).
 | power, mW | <= 32 | 8.32 | - | - | extracted |
 | linearity (pfd.lin_err_pct), % | <= 1 | 0.060 | 0.400 | 0.097 | extracted (the drawn detector alone) |
 | pfd.area_um2, um2 | | 615.1 | - | - | layout (31.16 x 19.74 um) |
-| pfd DRC errors, LVS | 0, match | 0, match | - | - | layout (the kit's KLayout DRC, LVS) |
+| pfd DRC errors, LVS | 0, match | 0, match | - | - | layout (signoff's drc, the kit's KLayout deck; its lvs, Magic and Netgen) |
 | logic_bench, failures | 0 | 0 | - | - | RTL |
 | logic_reset, unknown outputs | 0 | 0 | - | - | RTL |
 | logic_setup, logic_hold, logic_drc, logic_lvs | | not built | | | (the logic's flow, later work) |

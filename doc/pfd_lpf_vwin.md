@@ -43,7 +43,7 @@ fingers that fit a row (5 x 1.8 um and 10 x 2 um; the schematic says so).
 Drawn, the wiring is most of each node's load: 124 fF in all (pfd.wiring_fF,
 `signoff run signoff/pfd.toml --only drc,lvs,pex` from `make layout`, tree of
 commit 94cc402), 3.4-3.8 fF on each delay-chain node against about 1 fF of
-gate. REF to UP went from 714 ps (schematic) to 976 ps at ss. The edge pulses, probed on the
+gate. REF to UP went from 714 ps (schematic, Figures below) to 976 ps at ss. The edge pulses, probed on the
 first drawing (whose pulse generators the later fix left as they were), are
 0.36-0.40 ns wide at ss, so at 95 % of T (333 ps between DIV's edge and
 REF's) set and reset overlap there, unlike the schematic's; the latch still
@@ -121,7 +121,8 @@ carries the varactor's capacitance (a capacitor, cvar), the real vwin and
   offset_pct (intercept, % of T; the model bench prints them as
   pfd_lin_err_pct and so on, the drawn detector's bench as pfd.lin_err_pct); up_dc_5, up_dc_95 are the line at 5 and
   95 % (the model's pfd line), up_dc_50 the point measured at 50 %;
-  pulses_missed counts missing or extra UP edges over cycles 1-5; tset_ps,
+  pulses_missed counts missing or extra UP edges over cycles 1-5 (with any,
+  the run is void and prints no figure, the count in its log); tset_ps,
   trst_ps are REF (at VDD/2) to UP rise and DIV to UP fall at 50 %;
   search_duty_pct with SEARCH high; pfd_i_ua from the detector's own VREG
   source at 50 % (gates and the filter's current).
@@ -172,7 +173,10 @@ them.
 
 ## Figures
 
-Each from `python3 benches/deslo.py deck benches/NAME.sp --corner C` (VREG
+Each from `python3 benches/deslo.py deck benches/NAME.sp --corner C`, run for
+commit 9c4ec11 on the schematics, the detector's as it was before it was drawn
+and its mux and QI doubled (since the drawing, the same command simulates the
+detector's extraction: its figures are under The drawn detector) (VREG
 1.0 V, the benches' defaults: varactor 500/330/130 fF at 15/50/85 % of VREG),
 crossings with `--temp`, `--vdd`, `--res --cap --hbt` as named; the
 mismatch samples from the same deck with the kit's `*_mismatch` sections and

@@ -24,3 +24,8 @@ blocks/pfd.spice and layout/pfd.tcl (same columns, the diffusions taller; the
 area stays 615.1 um2). On the edited extraction first: 0.36 % at ss, no
 missed pulse; the redrawn detector's figures are in the README, from the run
 that made them.
+
+**Also.** That run printed a linearity figure beside its missed pulses. The
+bench now prints none when an UP edge is missing or extra over a point's
+cycles, and says so in its log (tests/test_pfd_bench.py holds a stand-in that
+swallows the narrow pulses, and one whose edge pulses overlap).
