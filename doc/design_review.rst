@@ -66,9 +66,10 @@ Severity: *serious* stops a row of the specification or the loop itself;
        at ss; a window over 7-93 % of T
      - row mod_handoff (bench handoff, benches/modreg.sp): wrong moduli 0 at
        tt, ss and ff (run of 1b89242); planted patch tests/faults/r4_rank2_raw_edge.patch
-       fails it; rank 1 clock-to-out 152.3/196.9/113.6 ps at tt/ss/ff (same run);
-       with slow devices at -40 C it is 251.7 ps, over 0.2 ns, and stands on
-       signoff/pending (budget.rank1_cold)
+       fails it; rank 1 clock-to-out 114.8/144.5/88.3 ps at tt/ss/ff and 185.4 ps
+       with slow devices at -40 C (benches/rank1.sp, rank 1's output inverter
+       removed, doc/failures/mod_reg-rank1-clock-to-out.md; the patch still gives
+       1 wrong modulus at tt on that cell)
    * - R5
      - the oscillator fit omitted the tank's loads
      - serious

@@ -62,8 +62,11 @@ CK and stays high one CK period; the sampling edge sits at CK/2 + d_buf, so
 setup is CK/2 + d_buf - d_out and hold CK/2 + d_out - d_buf, both near CK/2,
 and the buffer tracks the gate delays over corners.
 
-mod_reg: rank 1, TSPC on REF (three stages from REF to its output), takes C
-(1.2 V) from the modulator; rank 2, a static master-slave flop on retime's QD
+mod_reg: rank 1, TSPC on REF, takes C (1.2 V) from the modulator; its output
+is the third stage's node, C inverted (two stages from REF on its slow rising
+edge, one on its falling: the output inverter that made it three is gone, see
+doc/failures/mod_reg-rank1-clock-to-out.md), and rank 2's slave reads the
+master's other node, so P still equals C; rank 2, a static master-slave flop on retime's QD
 (its clock stops for microseconds in the band search), drives P. Rank 2
 changes about 1.2 CK periods after OUT rises; the cells next read P at least
 2 CK periods plus two cells' ripple after it. Rank 2's clock comes half a CK
