@@ -117,3 +117,96 @@ the two falls at a different bias at each corner. The attempts and their
 figures are in doc/failures/vco-pushing.md: the best single figure was -4.4
 MHz/V (tt, an earlier bias), the committed design's worst at the signoff
 corners is -219 MHz/V (ff), against about 26 MHz/V. Unmet.
+
+## Phase noise
+
+Benches: benches/isf.sp (the impulse sensitivity function), benches/osc_snap.sp (one
+settled cycle, every node), benches/osc_fm.sp (FM gains), benches/osc_noise.sp (.noise at
+the cycle's bias points), run together by benches/phase_noise.py: `python3
+benches/phase_noise.py --corner C [--band B --vctrl V --vreg V --vref V]`. Without the four
+values it first runs the regulator, bias and tuning-grid benches and takes the lock point of
+word 0.58 as the model bench does. `phase_noise.vco_noise(corner, base, band, vctrl, vreg,
+vref)` returns the same figures to the model bench and `make budget`. Every figure here is
+an estimate from a linear view of the cycle.
+
+ISF. After 40 ns of start-up, 18 kicks of 8 fC (about 1 % of a tank node's swing charge,
+0.76 pC) go into TP, 11.618 cycles apart, so that their phases spread over the cycle by the
+golden fraction; the run keeps 200 steps a cycle throughout. Each kick's phase shift comes
+from one fit of the rising crossings of TP - TN before it and from 1.5 ns after it (one
+period, one drift, one step); the shifts over the charge, h_p(x) in rad/C, are fitted with a
+dc and three harmonics. TN's ISF is taken by the tank's symmetry, h_n(x) = h_p(x + pi)
+(not measured by a second set of kicks). The kicks read the ISF's dc short (failure note "vco
+noise: the kicks read the ISF's dc short"): a settled dc step of 20 uA into TP
+(benches/osc_fm.sp) measures it instead, as 2 pi df / dI.
+
+Sources. At 16 points of one settled cycle, TP and TN are pinned by voltage sources at
+their values there and every other node of the tank (but the coil's) is held at its value
+by an ideal inductor from a source, a dc feed that is open at the noise frequencies. The
+operating point is then the cycle's instant, and .noise gives each device's noise in the
+short-circuit currents of TP, of TN, and of both together (for the sign of one against the
+other): a quasi-static view, each instant's devices as if the cycle stood still there. The
+ngspice names of the kit's PSP devices (n.xt.BLOCK.INSTANCE.sg13_lv_nmos, their parts
+_idid, _igig, _flicker, ...), of its rppd resistors (n....nr1, their parts "body 1/f noise",
+"body thermal noise", ...) and of the MIM's series resistors (r....r1) are grouped by
+instance: core (the cross-coupled pairs, their coupling and gate bias, the tail, its mirror
+and the reference), coil, varactors (with their coupling, gate resistors and taps), bank
+(its capacitors, switches, pull-downs and pull-ups, and the fixed capacitor) and tank loads
+(the /2's and the buffer's inputs, the spine, the wire loads). A device that no group holds
+stops the run, and the groups must sum to ngspice's total at every point and output.
+
+Phase noise, S_phi(f) = a / f^2 + b / f^3 (rad^2/Hz at the tank's frequency), L = S_phi / 2:
+white a = mean over the cycle of |h_p T_p + h_n T_n|^2 S at f0, / (2 pi)^2 (Hajimiri and
+Lee); flicker b from each device's flicker parts at 10 kHz through the dc of its effective
+ISF, with the sign of a device's transfer to its larger pin held over the cycle and the
+other pin's sign from the cross term (the bound with no signs is printed as well). The
+varactors' gates also carry low-frequency noise that moves the capacitance, which the pins'
+currents do not see: the gates' noise voltage times the taps' measured FM gains adds to a
+(white below the taps' corner, gate_corner_hz) and to b.
+
+Check. A dc step of 20 uA into the tail node s measures the tail current's FM; the same
+figure predicted from the ISF and a 1 Gohm probe's quasi-static transfers from s to the pins
+agrees within 3 % at ss and 2 % at tt. At ss the kicks' charge of 4, 8 and 16 fC read the
+ISF's first harmonic at 0.7035, 0.7035 and 0.7042 rad/pC (build/pn/isf_lin_4f, _16f). The kick method read an ideal LC oscillator (behavioural, build/pn/lc)
+at 0.682 rad/pC against 1/(C A) = 0.676, its phase 0.01 rad from the crossing.
+
+Measured, `python3 benches/phase_noise.py --corner C --band B --vctrl V --vreg V --vref V` at
+word 0.58's lock point (from the regulator's, bias's and grid's benches of the same corner),
+on the working tree after commit e88ce1e (build/pn/final_ss, build/pn/final_tt):
+
+| figure | ss | tt |
+|---|---|---|
+| band, VCTRL (V), VREG (V), VREF (V) | 6, 0.4213, 0.9814, 0.8892 | 8, 0.5968, 1.0003, 0.9019 |
+| tank frequency (GHz) | 3.4749 | 3.4770 |
+| swing charge of a node (pC) | 0.760 | 0.816 |
+| ISF rms, dc (step), dc (kicks) (rad/pC) | 0.528, -0.163, -0.130 | 0.566, -0.248, -0.208 |
+| ISF fit residual (%) | 2.3 | 3.0 |
+| L(1 MHz), total (dBc/Hz) | -102.3 | -98.4 |
+| white only / with the flicker bound | -108.9 / -100.0 | -110.0 / -97.8 |
+| core | -103.0 | -98.6 |
+| coil | -121.9 | -123.0 |
+| varactors | -110.8 | -113.6 |
+| bank | -131.8 | -131.5 |
+| tank loads | -139.2 | -139.7 |
+| L(100 kHz), total | -73.2 | -68.7 |
+| flicker corner (MHz) | 3.6 | 13.3 |
+| varactor gates' share at 1 MHz, their corner (MHz) | -110.9, 1.19 | -113.6, 1.88 |
+| FM: VREF (MHz/V) | -72.5 | -209.2 |
+| FM: IB1, IB2 (MHz/uA) | +0.079, +0.012 | +0.110, +0.013 |
+| FM: th, tl taps (MHz/V) | -111.9, -14.0 | -90.7, -60.0 |
+| FM: tail, measured / predicted (MHz/uA) | -0.0484 / -0.0472 | -0.0753 / -0.0740 |
+| run time (wall, two runs at a time; ISF deck alone) | 9 min 15 s; 3 min 55 s | 8 min 39 s; 3 min 46 s |
+
+What sets it. The white floor (ss): the pmos pair (2.65 each in a, rad^2 Hz) and the nmos
+pair (0.90 each) over the coil (1.25); at tt the pmos pair 3.34 each, the tail 1.34, the nmos
+pair 0.87, the coil 0.96. The ISF of TP peaks before the crossing of TP - TN (its first
+harmonic 0.35 rad early at ss, 0.57 at tt), so the pmos pair's triode noise near the top of
+the swing counts. Near 1 MHz two low-frequency paths dominate: the tail current's flicker,
+almost all from the mirror input XB7 (10.9/0.6 um, its noise copied 110 times to the tail;
+then XR, XN4, XP2, XD1), through the tail's FM (-0.048 MHz/uA at ss, -0.075 at tt); and the
+thermal noise of the varactor tap XRTH (50 kohm to VREF, about 2 pF at th: corner 1.2 MHz at
+ss) through section h's FM (-112 MHz/V at ss, -91 at tt). Not changed in this round.
+
+Not covered: a second set of kicks into TN (symmetry assumed); the noise of VREF, VREG,
+VCTRL and the bias currents, which the loop side takes with the FM gains above (VREF's gain
+holds its tap and its reference together); the gates' noise above their corner (taken as
+white, an overestimate above about 1.2 MHz); any corner but ss and tt.
