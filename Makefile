@@ -11,10 +11,13 @@
 #                                  on the extracted detector; prints the lock figures
 #   make relock FCW=0.789          step the word across the range on the model at CORNER;
 #                                  prints the relock time
+#   make budget CORNER=ss          the phase-noise and jitter budget at CORNER (an estimate):
+#                                  prints it, draws doc/phase_noise_CORNER.png
 #   make logic                     the control logic's bench and reset test (Icarus)
+#   make flow                      the logic through OpenROAD-flow-scripts on the kit's
+#                                  platform, its DRC and LVS; prints slack and violations
+#   make datasheet                 writes doc/datasheet.md from the last sign-off run
 #   make cosim                     compiles the modulator for ngspice's d_cosim
-#
-# Later work (budget, datasheet) is not built yet: those targets say so and fail.
 
 CORNER ?= tt
 FCW    ?= 0.58
@@ -28,7 +31,7 @@ PFD_EXT := build/extracted/pfd.spice
 # every configuration in signoff/ but the locked limits files, deslo's last
 CONFIGS := $(filter-out deslo %.limits,$(basename $(notdir $(wildcard signoff/*.toml)))) deslo
 
-.PHONY: all loop model logic test pytest signoff cosim args relock budget layout layout-draw layout-extract layout-png datasheet clean
+.PHONY: all loop model logic flow test pytest signoff cosim args relock budget layout layout-draw layout-extract layout-png datasheet clean
 
 all: loop
 
@@ -118,8 +121,19 @@ relock:
 	@$(MAKE) --no-print-directory args
 	$(PYTHON) model/run.py relock --corner $(CORNER) --fcw $(FCW)
 
-budget datasheet:
-	@echo "deslo: make $@ is not built yet (see signoff/pending)" >&2; exit 1
+# The noise budget: the block benches it reads, the oscillator's impulse sensitivity and
+# .noise, the edges' and the regulator's noise, the loop's transfer from the same run's figures.
+budget:
+	@$(MAKE) --no-print-directory args
+	@$(MAKE) --no-print-directory layout-extract
+	$(PYTHON) benches/deslo.py budget --corner $(CORNER) --plot doc/phase_noise_$(CORNER).png
+
+flow:
+	$(PYTHON) flow/run.py
+
+# The datasheet, from the last sign-off run's tables (build/signoff/) and the README.
+datasheet:
+	$(PYTHON) doc/datasheet.py
 
 clean:
 	rm -rf build

@@ -3,6 +3,7 @@
 
     python3 benches/deslo.py model --corner C --fcw F    every block bench and the oscillator rows
     python3 benches/deslo.py loop --corner C --fcw F     the loop bench: the model's lock and step, the transistor run
+    python3 benches/deslo.py budget --corner C           the phase-noise and jitter budget (an estimate)
     python3 benches/deslo.py bench NAME --corner C       one block's deck at the corner's VREG
     python3 benches/deslo.py deck FILE --corner C ...    one deck (as benches/spice.py)
     python3 benches/deslo.py args --corner C --fcw F     check CORNER and FCW, run nothing
@@ -38,14 +39,40 @@ def cmd_model(corner, fcw, plot=None):
     if plot:
         import plots
         plots.tuning_plot(volts, grid, vreg, corner, plot)
-    try:
-        blocks["osc_point"] = model.tank_point(corner, base, blocks)
-        params = model.params_for(blocks, corner)
-        model.print_figures({}, params, model=False)
-        model.model_figures(params, corner, base / "loop_model", show=True)
-    except model.ModelError as exc:
-        raise BenchError(f"model: {exc}") from None
+    from concurrent.futures import ThreadPoolExecutor
+    import noise_budget
+    # the noise budget's decks run beside the tank's point run and the model's runs; its
+    # figures print once the point run and its own decks are done
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        meas = noise_budget.start(corner, base, blocks, pool)
+        try:
+            blocks["osc_point"] = model.tank_point(corner, base, blocks)
+            params = model.params_for(blocks, corner)
+            model.print_figures({}, params, model=False)
+            model.model_figures(params, corner, base / "loop_model", show=True)
+        except model.ModelError as exc:
+            raise BenchError(f"model: {exc}") from None
+        noise_budget.finish(corner, base, blocks, meas.result())
     return blocks, volts, grid, fits, vreg
+
+
+def cmd_budget(corner, plot=None):
+    """The phase-noise and jitter budget at one corner (an estimate): the block benches it
+    reads (regulator, bias, oscillator grid, detector), the loaded tank's lock point, then
+    benches/noise_budget.py; prints the budget."""
+    from concurrent.futures import ThreadPoolExecutor
+    import noise_budget
+    import plots
+    run = f"make budget CORNER={corner}, {plots.commit()}"      # the tree as the run starts
+    base = workroot(corner, "budget")
+    blocks = measure_blocks(corner, base, ["ldo", "bias", "osc", "pfd"])
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        meas = noise_budget.start(corner, base, blocks, pool)
+        try:
+            blocks["osc_point"] = model.tank_point(corner, base, blocks)
+        except model.ModelError as exc:
+            raise BenchError(f"budget: {exc}") from None
+        return noise_budget.finish(corner, base, blocks, meas.result(), plot, run)
 
 
 def model_params(corner, vreg, band, fit, pfd, point):
@@ -319,11 +346,11 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description="deslo's benches")
     sub = ap.add_subparsers(dest="cmd", required=True)
     deck_arguments(sub.add_parser("deck", help="run one deck at one corner"))
-    for name in ("model", "loop"):
+    for name in ("model", "loop", "budget"):
         m = sub.add_parser(name, help=f"bench {name}")
         m.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
         m.add_argument("--fcw", default="0.58")
-        m.add_argument("--plot", default=None, help="PNG of the lock transient (loop) or tuning curves (model)")
+        m.add_argument("--plot", default=None, help="PNG of the lock transient (loop), tuning curves (model) or phase noise by source (budget)")
     b = sub.add_parser("bench", help="one block's deck at the corner's VREG (from the regulator's bench), as a signoff bench")
     b.add_argument("name")
     b.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -335,17 +362,22 @@ def main(argv=None):
         if args.cmd == "args":
             check_corner(args.corner)
             check_fcw(args.fcw)
-        elif args.cmd in ("model", "loop"):
+        elif args.cmd in ("model", "loop", "budget"):
             check_corner(args.corner)
             fcw = check_fcw(args.fcw)
             if args.cmd == "model":
                 cmd_model(args.corner, fcw, args.plot)
+            elif args.cmd == "budget":
+                cmd_budget(args.corner, args.plot)
             else:
                 cmd_loop(args.corner, fcw, args.plot)
         elif args.cmd == "bench":
             check_corner(args.corner)
             base = workroot(args.corner, args.name)
-            blocks = measure_blocks(args.corner, base, ["ldo", args.name])
+            # the regulator's dc points alone give VREG (its supply rejection, loop and start-up
+            # runs are the model bench's); then the block's deck at that VREG
+            blocks = {"ldo": run_block("ldo", args.corner, base, params={"dconly": "1"})}
+            blocks[args.name] = run_block(args.name, args.corner, base, regulated(blocks))
             emit("vreg_v", regulated(blocks))
             for key, value in blocks[args.name].items():
                 emit(key, value)

@@ -4,12 +4,15 @@ ldo bench: bias and regulator on a corner's supply, with the loop's load
 .param rip=20m
 .param iq_load=12m
 .param isw=2m
+* dconly=1: the three dc points alone (a bench that needs VREG only, as handoff does)
+.param dconly=0
 .csparam vddc={vdd}
 .csparam vminc={vmin}
 .csparam rsupc={rsup}
 .csparam ripc={rip}
 .csparam iqc={iq_load}
 .csparam iswc={isw}
+.csparam dconlyc={dconly}
 * supply: ideal source behind the package and grid (rsup), ripple on it in the transient
 VSRC vsrc 0 dc {vdd} ac 0
 VRIP vsup vsrc dc 0 sin(0 0 5meg 0 0 0)
@@ -31,8 +34,13 @@ XL vddl 0 enl vref vreg ldo
 ILOAD vreg 0 dc 0
 ISW vreg 0 dc 0 pulse(0 {isw} 1n 0.1n 0.1n 1.5n 6.6667n)
 * IB1 and IB2 into their consumers' diodes
-XD1 ib1 ib1 vreg vreg sg13_lv_pmos w=4u l=0.5u ng=1
-XD2 ib2 ib2 vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
+XD1 ib1d ib1d vreg vreg sg13_lv_pmos w=4u l=0.5u ng=1
+XD2 ib2d ib2d vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
+* IB1 and IB2 read through 0 V sources, as 1 V per A on nib1, nib2 for the noise budget
+VIB1 ib1d ib1 dc 0
+VIB2 ib2d ib2 dc 0
+HIB1 nib1 0 VIB1 1
+HIB2 nib2 0 VIB2 1
 .option method=trap
 .control
 set num_threads=1
@@ -61,6 +69,24 @@ echo "noise_100k_nv = $&n100k"
 echo "noise_1m_nv = $&n1m"
 echo "noise_2m_nv = $&n2m"
 echo "noise_max_nv = $&nmax"
+* ---- noise spectra for the noise budget (model/budget.py), 6 mA, 10 kHz-100 MHz: VREG, VREF at
+* the tank's input, IB1 and IB2 into their consumers (A per root Hz as V on nib1, nib2) ----
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+noise v(vreg) VSRC dec 10 10k 100Meg
+setplot noise3
+wrdata noise_vreg.dat onoise_spectrum
+noise v(vref) VSRC dec 10 10k 100Meg
+setplot noise5
+wrdata noise_vref.dat onoise_spectrum
+noise v(nib1) VSRC dec 10 10k 100Meg
+setplot noise7
+wrdata noise_ib1.dat onoise_spectrum
+noise v(nib2) VSRC dec 10 10k 100Meg
+setplot noise9
+wrdata noise_ib2.dat onoise_spectrum
+echo "ldo.sp: noise spectra written: noise_vreg.dat noise_vref.dat noise_ib1.dat noise_ib2.dat"
 alter VSRC ac = 0
 * ---- dc: 0 and 12 mA at the corner's VDD, 12 mA at vmin ----
 alter ILOAD dc = 0
@@ -83,6 +109,10 @@ let vm12 = v(vreg)
 let vpinm = v(vdd)
 echo "vreg_vmin_12ma_v = $&vm12"
 echo "vdd_pin_vmin_v = $&vpinm"
+if $&dconlyc > 0
+  echo "ldo.sp: dc points only (dconly=1): no supply rejection, loop gain, start-up or ripple run"
+  quit
+end
 * ---- supply rejection at 12 mA: VREG over the VDD pin, at the corner's VDD and at vmin ----
 alter VSRC ac = 1
 alter VSRC dc = $&vddc + 12.3m*$&rsupc

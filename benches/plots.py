@@ -1,4 +1,4 @@
-"""deslo's plots: the tuning curves and the lock transient."""
+"""deslo's plots: the tuning curves, the lock transient, the phase noise by source."""
 import subprocess
 from pathlib import Path
 
@@ -58,6 +58,38 @@ def lock_plot(m, lk, corr, corr_m, corner, fcw, path):
     bx.set_ylabel("mean output frequency less lock, MHz")
     bx.legend(fontsize=7)
     fig.suptitle(f"deslo lock and step, {corner}, FCW {fcw} (make loop, {commit()})", fontsize=10)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
+PN_LABELS = {"reference": "reference (assumed -150 dBc/Hz floor)", "detector": "detector edges",
+             "dividers": "divider path edges (retime, CML /2)", "modulator": "modulator quantization",
+             "filter": "filter resistors", "regulator": "regulator (VREG)", "bias": "bias (VREF, IB1, IB2)"}
+
+
+def phase_noise_plot(r, corner, path, title_run=None):
+    """The output's phase noise by source at one word (model/budget.py's result), an estimate."""
+    import budget as B
+    fig, ax = plt.subplots(figsize=(9, 4.4), dpi=80)
+    f = r["f"]
+    order = sorted(r["sources"], key=lambda k: -r["by_source_ps"][k])
+    colours = plt.get_cmap("tab20").colors
+    for i, k in enumerate(order):
+        label = PN_LABELS.get(k, k.replace("vco_", "oscillator: ").replace("_", " "))
+        ax.semilogx(f, B.l_dbc(r["sources"][k]), lw=1, color=colours[(2 * i) % 20 + (2 * i) // 20],
+                    label=f"{label} ({r['by_source_ps'][k]:.3f} ps)")
+    ax.semilogx(f, B.l_dbc(r["total"]), "k", lw=2, label=f"total ({r['jitter_ps']:.3f} ps rms)")
+    top = float(np.max(B.l_dbc(r["total"])))
+    ax.set_ylim(top - 90, top + 10)
+    ax.set_xlim(f[0], f[-1])
+    ax.set_xlabel("offset from the carrier, Hz")
+    ax.set_ylabel("L(f), dBc/Hz")
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0), borderaxespad=0)
+    run = title_run or f"make budget CORNER={corner}, {commit()}"
+    ax.set_title(f"deslo phase noise by source, estimate: {corner}, FCW {r['word']}, "
+                 f"{r['f_out'] / 1e9:.4f} GHz\n({run}); jitter over 10 kHz-40 MHz", fontsize=8)
     fig.tight_layout()
     fig.savefig(path)
     plt.close(fig)

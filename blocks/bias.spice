@@ -1,13 +1,10 @@
 * bias: bandgap reference, two 20 uA sinks, VREF filter with start-up bypass
 .subckt bias VDD VSS EN VREF IB1 IB2
 
-* enable logic: ENB, start-up pulse P: high from EN rising until the follower has reached VREF_RAW
-* (HOLD) and then an RC delay of about 0.4-0.8 us more
+* enable logic: ENB, RC one-shot P (high from EN rising for about 0.8 us)
 XMI1P ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1  $ logic inverter, minimum size
 XMI1N ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ logic inverter, minimum size
-XRD EN DR VSS rhigh w=0.5u l=400u  $ 1.2 Mohm: with 1 pF, tau about 1.2 us -> about 0.8 us from HOLD to the end of P (0.4 us with bcs R and C at 125 C), time for the follower's overshoot to settle
-XMDC1 DR HOLDB DEL VDD sg13_lv_pmos w=1u l=0.13u ng=1  $ the delay charges only while HOLD is high (follower near balance): a fixed RC ended the pulse before VREF arrived at 125 C and bcs R/C
-XMDC2 DR P DEL VDD sg13_lv_pmos w=1u l=0.13u ng=1  $ and on once P is low: DEL never discharges while EN is high, so P ends once and stays low
+XRD EN DEL VSS rhigh w=0.5u l=400u  $ 1.2 Mohm: with 1 pF, tau about 1.2 us -> one-shot about 0.8 us (follower done by 0.65 us after EN)
 XCD DEL VSS cap_cmim w=26u l=26u  $ 1.0 pF delay cap
 XMDR DEL ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ resets the delay at once when EN falls
 XMI2P DELB DEL VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1  $ long devices: slow ramp on DEL, small crowbar current
@@ -68,20 +65,18 @@ XMIB1 IB1 NBI VSS VSS sg13_lv_nmos w=5u l=2u ng=1 m=2  $ 20 uA; saturated above 
 XMIB2 IB2 NBI VSS VSS sg13_lv_nmos w=5u l=2u ng=1 m=2  $ 20 uA
 
 * vREF filter
-XMFP VR P VRF VDD sg13_lv_pmos w=2u l=0.13u ng=1  $ filter switch, open while P is high: the empty filter would drag VREF_RAW to 0.64 V (125 C) and starve the follower's input tail; on in dc (no current through it)
-XMFN VR PB VRF VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ its nmos half: with EN low, VREF discharges to 0 V through XRF and R3
-XRF VRF VREF VSS rhigh w=0.5u l=100u  $ 300 kohm: corner 5 kHz with XCF; VREF stiff enough that leakage (nA at 125 C) moves it < 1 mV
+XRF VR VREF VSS rhigh w=0.5u l=100u  $ 300 kohm: corner 5 kHz with XCF; VREF stiff enough that leakage (nA at 125 C) moves it < 1 mV
 XCF VREF VSS cap_cmim w=70u l=70u m=14  $ 14 x 7.35 pF = 103 pF
 
 * start-up follower: charges VREF to VREF_RAW while P is high
 XMBA BD VREF BT VSS sg13_lv_nmos w=2u l=1u ng=1  $ inverting input (feedback from VREF); strong inversion for slew (I/gm 0.13 V)
 XMBB OB1 VR BT VSS sg13_lv_nmos w=2u l=1u ng=1  $ non-inverting input VREF_RAW; gate adds only 3 fF to VR
-XMBC BD BD VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8  $ mirror, 40 uA; 40 um: XMBO's current density at 1/10 of its width
-XMBD OB1 BD VDD VDD sg13_lv_pmos w=40u l=0.5u ng=8  $ mirror output, drives XMBO at the mirror's level
-XMBO OB OB1 VDD VDD sg13_lv_pmos w=400u l=0.5u ng=40  $ second stage: 10 x XMBD for 400 uA (no systematic offset); 400 um (was 200) so it stays saturated in the 0.24 V above VREF at VDD 1.14 V: follower offset 1.7-2.2 mV at 125 C (was 2.3-3.2)
-XMBT BT NBT VSS VSS sg13_lv_nmos w=5u l=2u ng=1 m=8  $ first-stage tail 80 uA, only while P is high: twice the slew of OB1 into the Miller cap (the follower's start was the slow part at ss)
+XMBC BD BD VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2  $ mirror, 20 uA; wide for Vov about 0.17 V
+XMBD OB1 BD VDD VDD sg13_lv_pmos w=10u l=0.5u ng=2  $ mirror output, drives XMBO at the mirror's level
+XMBO OB OB1 VDD VDD sg13_lv_pmos w=200u l=0.5u ng=20  $ second stage: 20 x XMBD for 400 uA (no systematic offset); Vov 0.17 V fits the 0.3 V above VREF; gm about 4.5 mS
+XMBT BT NBT VSS VSS sg13_lv_nmos w=5u l=2u ng=1 m=4  $ first-stage tail 40 uA, only while P is high
 XMBK OB NBT VSS VSS sg13_lv_nmos w=5u l=2u ng=1 m=40  $ second-stage sink 400 uA: p2 = gm/100 pF about 10 MHz
-XCBC OB1 OB cap_cmim w=63u l=63u  $ Miller 6 pF (kept with the 80 uA tail; settling read in benches/bias.sp at each corner and crossing)
+XCBC OB1 OB cap_cmim w=63u l=63u  $ Miller 6 pF: unity gain about 4 MHz, below p2 / 2
 XMBS1 NBT P NBI VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ P high: tail and sink gates to the IB diode
 XMBS2 NBT PB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ P low: tail and sink off
 XMBS3 OB1 PD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1  $ PD low: second stage off (after the T-switch has opened)
@@ -89,10 +84,4 @@ XMTP1 OB PB M VDD sg13_lv_pmos w=80u l=0.13u ng=8  $ T-switch, first gate (OB-M)
 XMTP2 M G2B VREF VDD sg13_lv_pmos w=80u l=0.13u ng=8  $ T-switch, second gate (M-VREF): on in the pulse, and with EN low (discharges VREF through XMBS4 and R3); off with no voltage across it
 XMBS4 M PD VR VDD sg13_lv_pmos w=1u l=0.13u ng=1  $ PD low: M held at VREF_RAW, so the off second gate sees no voltage and leaks nothing into VREF
 XMBS5 OB PDB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1  $ PD low: OB to VSS (else the Miller cap kicks it above VDD and it floats)
-* HOLD: high once the follower's VREF-side input carries 30 % of its tail (VREF close to VREF_RAW)
-XMBH HOLD BD VDD VDD sg13_lv_pmos w=20u l=0.5u ng=4  $ half of XMBC: half the VREF-side input's current (20 uA at balance)
-XMBJ HOLD NBT VSS VSS sg13_lv_nmos w=6u l=2u ng=1  $ 1.2 tail units, 12 uA: HOLD rises when the VREF side carries 24 uA of the 80
-XMBP HOLD P VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1  $ P low: HOLD high, so the inverter draws nothing in dc
-XMHP HOLDB HOLD VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1  $ HOLD inverter, minimum size
-XMHN HOLDB HOLD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ HOLD inverter, minimum size
 .ends bias

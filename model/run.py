@@ -1234,15 +1234,22 @@ def measure_blocks(corner, base, names=MODEL_DECKS):
     return out
 
 
+def grid_lock_point(blocks, fcw=0.58):
+    """The band and VCTRL where the oscillator grid's cubics put fcw (tuning.lock_point)."""
+    vreg = 0.5 * (figure(blocks, "vreg_0ma") + figure(blocks, "vreg_12ma"))
+    volts, grid, fits = band_fits(blocks, vreg)
+    f_out, _ = tuning.target(fcw)
+    band, v = tuning.lock_point(fits, f_out, vreg)[:2]
+    return band, v
+
+
 def tank_point(corner, base, blocks, fcw=0.58):
     """The loaded tank at the lock point of fcw (benches/osc_point.sp), at the bias bench's VREF,
     read once its bias has settled: its capacitance at VCTRL (cvctrl_ff) and its pushing with
     VCTRL held (push_mhz_per_v, the deck's own 20 mV step of VREG)."""
     import blocks as B
     vreg = 0.5 * (figure(blocks, "vreg_0ma") + figure(blocks, "vreg_12ma"))
-    volts, grid, fits = band_fits(blocks, vreg)
-    f_out, _ = tuning.target(fcw)
-    band, v = tuning.lock_point(fits, f_out, vreg)[:2]
+    band, v = grid_lock_point(blocks, fcw)
     try:
         pt = B.osc_point(corner, Path(base), band, v, vreg, "osc_point", B.bias_vref(blocks))
     except spice.BenchError as exc:

@@ -150,6 +150,7 @@ def make(*args):
     (["relock", "FCW=0.9"], "outside 0.368-0.789"),
     (["relock", "CORNER=nokit"], "unknown corner 'nokit'"),
     (["layout", "CORNER=nokit"], "unknown corner 'nokit'"),
+    (["budget", "CORNER=nokit"], "unknown corner 'nokit'"),
 ])
 def test_bad_input_runs_nothing(args, says, tmp_path):
     before = set((ROOT / "build").glob("bench/*/*")) if (ROOT / "build").exists() else set()
@@ -159,12 +160,6 @@ def test_bad_input_runs_nothing(args, says, tmp_path):
     assert "ngspice" not in r.stdout
     after = set((ROOT / "build").glob("bench/*/*")) if (ROOT / "build").exists() else set()
     assert after == before, "a bad input made a run folder"
-
-
-@pytest.mark.parametrize("target", ["budget", "datasheet"])
-def test_later_targets_say_not_built(target):
-    r = make(target)
-    assert r.returncode != 0 and "not built yet" in r.stderr
 
 
 def test_word_quantisation():

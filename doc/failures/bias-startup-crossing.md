@@ -77,3 +77,16 @@ Tried in a scratch copy on the way, not put in the block (same runs):
 
 Not run here: the regulator, model and loop benches with this cell (VREF's dc
 value is unchanged; its start-up was read only in benches/bias.sp).
+
+Not kept (found in the regulator's start-up with this cell): in the ldo
+bench at tt (benches/ldo.sp, start-up at VDD 1.12 V with 6 mA: EN_BIAS at 105 ns,
+EN_LDO at 1105 ns) VREF stood at 0.8799 V from 1.2 us and crept up by 0.7 mV to
+3.1 us, against 0.8949 V with the committed cell from 1.0 us: when the pulse ended
+on the follower at the low supply, the follower had left VREF 15 mV low, and the
+300 kohm filter (31 us) then brings it up. VREG followed it (0.9715 V at 3.1 us
+against its dc 0.9851 V), so the bench printed no vreg_settle_us and the model
+bench stopped (it needs that figure), tree of commit b59a009 at tt, run folder
+build/bench/model/tt/ldo; both cells side by side in a scratch copy of that deck.
+The cell went back to its committed text; the row stands on signoff/pending with
+this attempt. A next attempt would end the pulse on VREF reaching VREF_RAW
+within the band at the supply's low end, not on the follower's input current.
