@@ -92,16 +92,23 @@ Severity: *serious* stops a row of the specification or the loop itself;
        bypassed in start-up
      - ldo bench (benches/ldo.sp): VREG noise 398.5/63.4/34.9/32.0 nV/rtHz at
        10 kHz/100 kHz/1 MHz/2 MHz at tt (run of 1b89242): unmet below 1 MHz, on
-       signoff/pending (budget.ldo_noise); the jitter row it feeds is not built
-       yet
+       signoff/pending (budget.ldo_noise); the jitter row it feeds (the noise
+       budget, doc/noise_budget.md): the regulator gives 0.25/0.40/0.78 ps of
+       the 1.44/2.22/3.17 ps at ss/tt/ff (make budget at ss and ff, the model
+       bench at tt, tree of commit f5eb9b7), the oscillator's tail flicker the
+       most; jitter unmet at ff on signoff/pending
    * - R8
      - the divider signal reaches the logic faster and narrower than budgeted
      - serious
      - lshift passes 0.5 ns at 4.2 ns spacing at ss; the divider domain is its
        own 4.2 ns clock; the logic bench drives /16 with the narrowest pulse
      - lshift bench: no pulse missed, narrowest output 647.2 ps at ss (run of 1b89242);
-       logic bench case div_4p2ns (/16 with the narrowest pulse); the flow's 4.2 ns
-       clock is not built yet (rows logic_setup, logic_hold on signoff/pending)
+       logic bench case div_4p2ns (/16 with the narrowest pulse); the flow's
+       divider clock of 4.2 ns (flow/constraint.sdc): the divider domain and its
+       crossings keep 0.8-1.7 ns of setup slack after placement at the slow
+       corner, while the REF domain's band-table arithmetic misses by about
+       2.9 ns and the routed block's figures are not measured in CI (rows
+       logic_setup, logic_hold on signoff/pending; doc/failures/flow-setup-rtl-depth.md)
    * - R9
      - ripple and spine-edge budgets could not be met as first written
      - budget
