@@ -25,10 +25,10 @@ on each configuration: signoff/pfd.toml (the drawn detector) and
 signoff/deslo.toml (the loop and the logic). Only SIGNOFF PASS is signed
 off; SIGNOFF OPEN means that all that fails stands on signoff/pending, which
 CI prints. In the `.ci/run` of commit 279b0cb on a clean clone (72 min 2 s
-on 8 cores), pfd.toml ended SIGNOFF PASS and deslo.toml SIGNOFF OPEN. Unmet and standing on the pending list with their
-best figures and attempts: lock at ff (5.65 degree against 5) and
-model_match (27-46 % against 20 %) on transistors, supply_ripple (21-22 ps
-pp against 5 ps), jitter at ff (3.17 ps rms against 2.5, an estimate; 1.44
+on 8 cores), pfd.toml ended SIGNOFF PASS and deslo.toml SIGNOFF OPEN.
+Unmet and standing on the pending list with their best figures and
+attempts: lock at ff (5.69 degree against 5) and model_match (27-46 %
+against 20 %) on transistors, supply_ripple (21-23 ps pp against 5 ps), jitter at ff (3.17 ps rms against 2.5, an estimate; 1.44
 at ss, 2.22 at tt: the oscillator's tail flicker), and the four flow rows:
 the flow's detailed routing of the logic (about 8,800 cells) does not finish
 within its bench's 35 minutes, and the RTL misses setup at the slow corner
