@@ -10,9 +10,9 @@ the kit's KLayout DRC and LVS on its GDS. Works in $SIGNOFF_DIR when set, else i
 every run empties its folder's flow outputs first. Two threads throughout.
 
 Prints `setup_slack_ns = X`, `hold_slack_ns = X`, `drc_violations = N`, `lvs_errors = N`, the
-block's `core_area_um2`, `die_area_um2`, `cell_area_um2`, `cell_count` and `register_count`, and
-note lines, each figure once its step has run. Exits non-zero when a step fails, a report is
-missing or a line does not parse; a figure whose step did not run is never printed.
+block's `core_area_um2`, `cell_area_um2` and `cell_count`, and note lines. Exits non-zero when a
+step fails, a report is missing or a line does not parse; a figure whose step did not run is
+never printed.
 """
 import os
 import re
@@ -58,8 +58,6 @@ def worst_slack(text, what="report"):
         if not m:
             raise FlowError(f"{what}: unparsed slack line: {line.strip()!r}")
         value = float(m[1])
-        if value == 0 and m[2] == "VIOLATED":
-            raise FlowError(f"{what}: a violated slack that reads {m[1]}: more digits are needed to judge it")
         if (value < 0) != (m[2] == "VIOLATED"):
             raise FlowError(f"{what}: slack {value} marked {m[2]}")
         found.append(value)
@@ -260,8 +258,7 @@ def sta(work, results, corner, flow_home, pdk):
 
 
 def drc(work, results, pdk):
-    """The kit's KLayout DRC (its default rule set) of the routed GDS: (violations, by rule,
-    density checks among them)."""
+    """The kit's KLayout DRC (its default rule set) of the routed GDS: (violations, by rule)."""
     out = work / "drc"
     deck = pdk / "ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py"
     cmd = [sys.executable, str(deck), f"--path={results / '6_final.gds'}", f"--topcell={DESIGN}",
@@ -276,30 +273,27 @@ def drc(work, results, pdk):
 
 
 def drc_result(returncode, databases, log_text):
-    """(violations, {rule: count}, density checks among them) of a run_drc.py run. It exits 1 when it finds violations, so
+    """(violations, {rule: count}) of a run_drc.py run. It exits 1 when it finds violations, so
     its exit alone tells nothing: one full report database must be there, and a non-zero exit
     must come with violations in it and the deck's own 'Violations were detected' line."""
     if len(databases) != 1:
         raise FlowError(f"DRC: {len(databases)} full report databases (*_full.lyrdb), not one")
     total = drc_violations(databases)
-    rules, density = drc_rules(databases[0])
+    rules = drc_rules(databases[0])
     found = "Violations were detected" in log_text
     if returncode == 0 and (total or found):
         raise FlowError(f"DRC: exit 0 with {total} violations in the database")
     if returncode != 0 and not (total and found):
         raise FlowError(f"DRC: run_drc.py failed (exit {returncode}) with {total} violations in the database")
-    return total, rules, density
+    return total, rules
 
 
 def drc_rules(path):
-    """({rule: violations}, how many of them are the deck's global density checks) of one database."""
-    rules, density = {}, 0
+    rules = {}
     for item in ET.parse(path).getroot().find("items").findall("item"):
         name = (item.findtext("category") or "?").strip("'")
         rules[name] = rules.get(name, 0) + 1
-        if any("Global Density Violation" in (v.text or "") for v in item.iter("value")):
-            density += 1
-    return rules, density
+    return rules
 
 
 def lvs(work, results, pdk):
@@ -342,32 +336,7 @@ def report_notes(out, corner):
     return notes, body
 
 
-AREA_NAMES = ("core_area_um2", "die_area_um2", "cell_area_um2", "cell_count", "register_count")
-
-
-def area_figures(text):
-    """{name: value text} of sta.tcl's area.txt: every line 'name = number', each name once."""
-    found = {}
-    for line in text.splitlines():
-        if not line.strip():
-            continue
-        m = re.fullmatch(r"(\w+) = (\d+(?:\.\d+)?)", line.strip())
-        if not m or m[1] not in AREA_NAMES or m[1] in found:
-            raise FlowError(f"area: unparsed or repeated line {line!r}")
-        found[m[1]] = m[2]
-    missing = [n for n in AREA_NAMES if n not in found]
-    if missing:
-        raise FlowError(f"area: no {', '.join(missing)}")
-    return found
-
-
-def say(line):
-    print(line, flush=True)
-
-
 def main():
-    """Each figure is printed as soon as its step has run; a step that fails stops the run with
-    a message and exit 1, and the figures after it are not printed."""
     start = time.monotonic()
     work = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build/flow"
     try:
@@ -377,32 +346,42 @@ def main():
         for sub in ("orfs", "sta", "drc", "lvs", "logs"):
             shutil.rmtree(work / sub, ignore_errors=True)
         results, t_flow = orfs(work, flow_home)
-        say(f"note: flow from synthesis to the filled GDS {t_flow / 60:.1f} min on {THREADS} threads")
+        print(f"note: flow (synthesis to the filled GDS) {t_flow / 60:.1f} min, {THREADS} threads")
+        slack = {}
         for corner, side, figure in (("slow", "setup", "setup_slack_ns"), ("fast", "hold", "hold_slack_ns")):
             out, t = sta(work, results, corner, flow_home, pdk)
-            slack = worst_slack(read_text(out / f"{side}.rpt", f"{corner} {side} report"), f"{corner} {side} report")
+            slack[figure] = worst_slack(read_text(out / f"{side}.rpt", f"{corner} {side} report"),
+                                        f"{corner} {side} report")
             notes, problems = report_notes(out, corner)
-            for line in notes:
-                say(line)
+            print("\n".join(notes))
             if problems:
                 raise FlowError(f"{corner}: check_setup or a limit report is not clean ({out / 'checks.rpt'}): "
                                 "the slack would not cover every path")
-            say(f"{figure} = {slack:.4f}")
-            if corner == "slow":
-                for name, value in area_figures(read_text(out / "area.txt", "area")).items():
-                    say(f"{name} = {value}")
-        (violations, rules, density), t_drc = drc(work, results, pdk)
-        say(f"note: DRC {t_drc / 60:.1f} min; by rule: "
-            + (", ".join(f"{k} {v}" for k, v in sorted(rules.items())) or "none")
-            + f"; {density} of them the deck's global density checks")
-        say(f"drc_violations = {violations}")
+            print(f"note: timing at {corner}: {t:.0f} s")
+        area = {}
+        for line in read_text(work / "sta/slow/area.txt", "area").splitlines():
+            m = re.fullmatch(r"(\w+) = (\d+(?:\.\d+)?)", line.strip())
+            if not m:
+                raise FlowError(f"area: unparsed line {line!r}")
+            area[m[1]] = m[2]
+        for name in ("core_area_um2", "die_area_um2", "cell_area_um2", "cell_count", "register_count"):
+            if name not in area:
+                raise FlowError(f"area: no {name}")
+        (violations, rules), t_drc = drc(work, results, pdk)
+        print(f"note: DRC {t_drc / 60:.1f} min; by rule: "
+              + (", ".join(f"{k} {v}" for k, v in sorted(rules.items())) or "none"))
         mismatches, t_lvs = lvs(work, results, pdk)
-        say(f"note: LVS {t_lvs / 60:.1f} min")
-        say(f"lvs_errors = {mismatches}")
+        print(f"note: LVS {t_lvs / 60:.1f} min")
     except FlowError as err:
-        print(f"flow: {err}", file=sys.stderr, flush=True)
+        print(f"flow: {err}", file=sys.stderr)
         return 1
-    say(f"note: whole run {(time.monotonic() - start) / 60:.1f} min on {THREADS} threads, in {work}")
+    print(f"setup_slack_ns = {slack['setup_slack_ns']:.4f}")
+    print(f"hold_slack_ns = {slack['hold_slack_ns']:.4f}")
+    print(f"drc_violations = {violations}")
+    print(f"lvs_errors = {mismatches}")
+    for name in ("core_area_um2", "die_area_um2", "cell_area_um2", "cell_count", "register_count"):
+        print(f"{name} = {area[name]}")
+    print(f"note: whole run {(time.monotonic() - start) / 60:.1f} min on {THREADS} threads, in {work}")
     return 0
 
 

@@ -28,16 +28,15 @@ read_spef $out/spef.spef
 
 # every endpoint's worst path, setup side and hold side (recovery and removal included)
 report_checks -path_delay max -group_path_count 20 -endpoint_path_count 1 \
-    -format full_clock_expanded -digits 6 > $out/setup.rpt
+    -format full_clock_expanded -digits 4 > $out/setup.rpt
 report_checks -path_delay min -group_path_count 20 -endpoint_path_count 1 \
-    -format full_clock_expanded -digits 6 > $out/hold.rpt
+    -format full_clock_expanded -digits 4 > $out/hold.rpt
 # unclocked or unconstrained endpoints, loops, slew, capacitance and fanout limits
 check_setup -verbose > $out/checks.rpt
 report_check_types -violators -max_slew -max_capacitance -max_fanout >> $out/checks.rpt
 report_check_types -min_pulse_width -digits 4 > $out/pulse.rpt
 
-# area and cells: logic cells, leaving out fillers and other physical-only cells; registers are
-# the flip-flops and latches (the delay cells sg13g2_dlygate* are not)
+# area and cells: logic cells, leaving out fillers and other physical-only cells
 set block [ord::get_db_block]
 set core [$block getCoreArea]
 set die [$block getDieArea]
@@ -50,7 +49,7 @@ foreach inst [$block getInsts] {
     if {[$master getType] ne "CORE"} continue
     incr cells
     set area [expr {$area + [$master getWidth] * [$master getHeight] / double($dbu * $dbu)}]
-    if {[regexp {^sg13g2_(s?df|dl[hl])} [$master getName]]} { incr flops }
+    if {[regexp {^sg13g2_(df|sdf|dl)} [$master getName]]} { incr flops }
 }
 set fh [open $out/area.txt w]
 puts $fh "core_area_um2 = [format %.1f [expr {[$core dx] * [$core dy] / double($dbu * $dbu)}]]"

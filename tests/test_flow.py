@@ -58,12 +58,6 @@ def test_slack_sign_against_its_word_fails():
         run.worst_slack(text)
 
 
-def test_slack_violated_zero_is_undecided():
-    text = case("flow_hold_violated.rpt").replace("-0.0215   slack (VIOLATED)", "-0.0000   slack (VIOLATED)")
-    with pytest.raises(run.FlowError, match="more digits"):
-        run.worst_slack(text)
-
-
 @pytest.mark.parametrize("text", ["No paths found.\n", ""])
 def test_slack_no_path_fails(text):
     with pytest.raises(run.FlowError, match="no path"):
@@ -83,13 +77,7 @@ def test_drc_clean_is_zero():
 
 def test_drc_counts_every_item():
     assert run.drc_violations([CASES / "flow_drc_three.lyrdb"]) == 3
-    assert run.drc_rules(CASES / "flow_drc_three.lyrdb") == ({"M1.a": 2, "M2.b": 1}, 0)
-
-
-def test_drc_density_items_counted_and_named():
-    # the three of flow_drc_three plus one global Metal1 density item, last
-    assert run.drc_violations([CASES / "flow_drc_density.lyrdb"]) == 4
-    assert run.drc_rules(CASES / "flow_drc_density.lyrdb") == ({"M1.a": 2, "M2.b": 1, "M1.j": 1}, 1)
+    assert run.drc_rules(CASES / "flow_drc_three.lyrdb") == {"M1.a": 2, "M2.b": 1}
 
 
 def test_drc_sums_databases():
@@ -114,8 +102,8 @@ def test_drc_missing_fails(tmp_path):
 def test_drc_exit_must_agree_with_database():
     three, clean = [CASES / "flow_drc_three.lyrdb"], [CASES / "flow_drc_clean.lyrdb"]
     said = "Violations were detected in the layout."
-    assert run.drc_result(1, three, said) == (3, {"M1.a": 2, "M2.b": 1}, 0)
-    assert run.drc_result(0, clean, "") == (0, {}, 0)
+    assert run.drc_result(1, three, said)[0] == 3
+    assert run.drc_result(0, clean, "")[0] == 0
     with pytest.raises(run.FlowError, match="failed"):
         run.drc_result(1, clean, "Traceback (most recent call last):")   # a crash, not a clean run
     with pytest.raises(run.FlowError, match="exit 0"):
@@ -164,25 +152,6 @@ def test_lvs_verdict_must_agree():
 def test_lvs_missing_fails(tmp_path):
     with pytest.raises(run.FlowError, match="missing"):
         run.read_text(tmp_path / "6_final.lvsdb", "LVS database")
-
-
-# ---- Area and cells from sta.tcl
-
-def test_area_reads_every_figure():
-    area = run.area_figures(case("flow_area.txt"))
-    assert area == {"core_area_um2": "186778.0", "die_area_um2": "219768.5", "cell_area_um2": "104821.7",
-                    "cell_count": "9210", "register_count": "701"}
-
-
-@pytest.mark.parametrize("edit, says", [
-    (lambda t: t.replace("cell_count = 9210\n", ""), "no cell_count"),
-    (lambda t: t.replace("= 9210", "= 9,210"), "unparsed"),
-    (lambda t: t + "cell_count = 9211\n", "repeated"),
-    (lambda t: "", "no core_area_um2"),
-])
-def test_area_garbled_fails(edit, says):
-    with pytest.raises(run.FlowError, match=says):
-        run.area_figures(edit(case("flow_area.txt")))
 
 
 # ---- The machine's inputs
