@@ -119,13 +119,14 @@ test: cosim layout-extract
 # Bad input stops in model/run.py before anything runs.
 relock:
 	@$(MAKE) --no-print-directory args
+	@$(MAKE) --no-print-directory cosim layout-extract
 	$(PYTHON) model/run.py relock --corner $(CORNER) --fcw $(FCW)
 
 # The noise budget: the block benches it reads, the oscillator's impulse sensitivity and
 # .noise, the edges' and the regulator's noise, the loop's transfer from the same run's figures.
 budget:
 	@$(MAKE) --no-print-directory args
-	@$(MAKE) --no-print-directory layout-extract
+	@$(MAKE) --no-print-directory cosim layout-extract
 	$(PYTHON) benches/deslo.py budget --corner $(CORNER) --plot doc/phase_noise_$(CORNER).png
 
 flow:

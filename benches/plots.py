@@ -63,7 +63,7 @@ def lock_plot(m, lk, corr, corr_m, corner, fcw, path):
     plt.close(fig)
 
 
-PN_LABELS = {"reference": "reference (assumed -150 dBc/Hz floor)", "detector": "detector edges",
+PN_LABELS = {"detector": "detector edges",
              "dividers": "divider path edges (retime, CML /2)", "modulator": "modulator quantization",
              "filter": "filter resistors", "regulator": "regulator (VREG)", "bias": "bias (VREF, IB1, IB2)"}
 
@@ -76,7 +76,10 @@ def phase_noise_plot(r, corner, path, title_run=None):
     order = sorted(r["sources"], key=lambda k: -r["by_source_ps"][k])
     colours = plt.get_cmap("tab20").colors
     for i, k in enumerate(order):
-        label = PN_LABELS.get(k, k.replace("vco_", "oscillator: ").replace("_", " "))
+        if k == "reference":
+            label = f"reference (assumed {r.get('ref_floor_dbc', B.REF_FLOOR_DBC):.0f} dBc/Hz floor)"
+        else:
+            label = PN_LABELS.get(k, k.replace("vco_", "oscillator: ").replace("_", " "))
         ax.semilogx(f, B.l_dbc(r["sources"][k]), lw=1, color=colours[(2 * i) % 20 + (2 * i) // 20],
                     label=f"{label} ({r['by_source_ps'][k]:.3f} ps)")
     ax.semilogx(f, B.l_dbc(r["total"]), "k", lw=2, label=f"total ({r['jitter_ps']:.3f} ps rms)")
@@ -89,7 +92,8 @@ def phase_noise_plot(r, corner, path, title_run=None):
     ax.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0), borderaxespad=0)
     run = title_run or f"make budget CORNER={corner}, {commit()}"
     ax.set_title(f"deslo phase noise by source, estimate: {corner}, FCW {r['word']}, "
-                 f"{r['f_out'] / 1e9:.4f} GHz\n({run}); jitter over 10 kHz-40 MHz", fontsize=8)
+                 f"{r['f_out'] / 1e9:.4f} GHz\n({run}); jitter over 10 kHz-40 MHz; reference floor "
+                 f"assumed at {r.get('ref_floor_dbc', B.REF_FLOOR_DBC):.0f} dBc/Hz", fontsize=8)
     fig.tight_layout()
     fig.savefig(path)
     plt.close(fig)

@@ -120,7 +120,8 @@ LOGIC_PINS = {
 INNER_NETS = {
     "en_bias": "enables the bias (VREF, IB1, IB2)",
     "en_ldo": "enables the regulator (VREG 1.0 V)",
-    "search": "loop open for the band search: UP = REF/2, VCTRL to mid-rail",
+    "search": ("high from reset through the band search: loop open (UP = REF/2, VCTRL to mid-rail) "
+               "and the oscillator's tail filter bypassed"),
     "gate": "opens CK into the modulus divider (count windows in the search; always in closed loop)",
     "c": "modulus from the MASH 1-1-1 to mod_reg: the divider divides by 8 + C",
     "b": "oscillator band code (a higher code is a lower frequency)",
@@ -144,10 +145,12 @@ PULSE_TEXT = {
 
 # Sequencer states: what happens, which parameter sets the time (rtl/seq.sv).
 STATE_TEXT = {
-    "S_RESET": ("reset released (synchronised to REF): EN_BIAS rises", None),
+    "S_RESET": ("reset released (synchronised to REF): EN_BIAS rises; SEARCH is high from reset "
+                "(loop open, UP = REF/2; the oscillator's tail filter bypassed while VREG and the "
+                "bias start)", None),
     "S_BIAS": ("the bias starts (VREF, IB1, IB2); at the end EN_LDO rises", "T_BIAS"),
-    "S_LDO": ("the regulator brings VREG up; at the end SEARCH rises (loop open, UP = REF/2) "
-              "and CK is let through", "T_LDO"),
+    "S_LDO": ("the regulator brings VREG up, VCTRL rising with it at half of VREG; at the end "
+              "CK is let through", "T_LDO"),
     "S_PRESET": ("VCTRL goes to mid-rail; CK runs through the divider with C = 0 for T_PGATE "
                  "cycles so that mod_reg loads; then the band search starts", "T_PRESET"),
     "S_SEARCH": ("binary search of the band by counting divider edges in gated windows "

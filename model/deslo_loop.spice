@@ -12,14 +12,17 @@ Adata [w15 w14 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0] data
 .model data d_source input_file="data.txt"
 
 * regulator and bias: VREG = vreg once enabled, settling as their benches do;
-* the 5 MHz ripple that the regulator passes from VDD (rip_v, rip_deg)
+* the 5 MHz ripple that the regulator passes from VDD (rip_v, rip_deg), on the
+* oscillator's supply (vreg, weight rip_osc) and on UP's level and vwin's taps
+* (vregu, weight rip_up): the two paths weighed apart for their shares
 Aen [en_bias_d en_ldo_d] [en_bias en_ldo] dacen
 Rbias en_bias xb {tau_bias/1p}
 Cbias xb 0 1p
 Bldo ldo_in 0 V = v(en_ldo)*v(xb)
 Rldo ldo_in xl {tau_ldo/1p}
 Cldo xl 0 1p
-Bvreg vreg 0 V = {vreg}*v(xl) + {rip_v}*sin(2*pi*{rip_f}*time + {rip_deg}*pi/180)
+Bvreg vreg 0 V = {vreg}*v(xl) + {rip_osc}*{rip_v}*sin(2*pi*{rip_f}*time + {rip_deg}*pi/180)
+Bvregu vregu 0 V = {vreg}*v(xl) + {rip_up}*{rip_v}*sin(2*pi*{rip_f}*time + {rip_deg}*pi/180)
 
 * oscillator: f(VCTRL, B) + kpush (VREG - vreg); ph = output cycles less fref t,
 * phg = CK cycles (f/2) passed by the clock gate
@@ -87,15 +90,15 @@ Apu one pu
 Apd zero pd
 .model pd d_pulldown
 Aup_a [armed half] [armed_a half_a] dac1
-Bup up 0 V = {kup}*v(vreg)*(v(search)*v(half_a) + (1 - v(search))*v(armed_a)*(1 - v(divp)))
+Bup up 0 V = {kup}*v(vregu)*(v(search)*v(half_a) + (1 - v(search))*v(armed_a)*(1 - v(divp)))
 
 * filter: the lpf cell, with the tank's capacitance at VCTRL and vwin's input
 Xlpf up vctrl 0 lpf
 Cvar vctrl 0 {cvar}
 
 * window comparator: VCTRL against lo_frac and hi_frac of VREG
-Blo lo 0 V = 0.5*(1 - tanh((v(vctrl) - {lo_frac}*v(vreg))/1m))
-Bhi hi 0 V = 0.5*(1 + tanh((v(vctrl) - {hi_frac}*v(vreg))/1m))
+Blo lo 0 V = 0.5*(1 - tanh((v(vctrl) - {lo_frac}*v(vregu))/1m))
+Bhi hi 0 V = 0.5*(1 + tanh((v(vctrl) - {hi_frac}*v(vregu))/1m))
 Awin [lo hi] [lo_d hi_d] adc1
 
 * control logic: deslo_ctrl with the divider's count (Verilator)

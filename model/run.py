@@ -516,6 +516,8 @@ def deck_params(params, fcw, extra=None):
     q["wph"] = 0.03
     q["tthr"] = 200e-12
     q["rip_v"] = 0.0
+    q["rip_osc"] = 1.0                 # the ripple on the oscillator's supply (pushing)
+    q["rip_up"] = 1.0                  # the ripple on UP's level and vwin's taps
     q["rip_f"] = RIPPLE_F
     q["rip_deg"] = 0.0
     q["tank"] = 0.0
@@ -896,26 +898,49 @@ def lock_wander(params, fcw, band, workdir, corner="tt", cycles=450, skip=100):
 
 
 def ripple_jitter(params, fcw, band, workdir, corner="tt", cycles=300, skip=120):
-    """Peak-to-peak output jitter (ps) from 20 mV at 5 MHz on VDD: VREG carries it as the
-    regulator passes it (rip_gain) into UP's level and the oscillator's supply; the
-    output's phase with the ripple less the phase of the same run without it (same
-    modulator sequence) over the last cycles. Adds the output buffer's delay per volt
-    times the ripple's peak-to-peak where that figure exists."""
+    """Peak-to-peak output jitter (ps) from 20 mV at 5 MHz on VDD, by the three paths that
+    the architecture names (section Loop and its budgets, supply ripple):
+
+    push    VREG's ripple (the regulator's transfer rip_gain at the loop's draw) on the
+            oscillator's supply alone, through its pushing
+    level   the same ripple on UP's level (and vwin's taps) alone, through the filter and Kvco
+    osc     both at once, as the loop sees them (they add as complex numbers, not as peaks)
+    outbuf  the output buffer's delay per volt of VDD times VDD's ripple pp, plus its delay per
+            volt of VREG (its front's rail) times VREG's ripple pp, where those figures exist
+
+    Each model run's output phase less that of the same run without ripple (same modulator
+    sequence), over the last cycles. pp_ps = osc + outbuf (the buffer's delay adds to the
+    oscillator's phase at a phase this bench does not track: the sum bounds it)."""
     f_out, _ = tuning.target(fcw)
+    amp = RIPPLE_VDD_V * params["rip_gain"]
+    cases = (("quiet", 0.0, 1.0, 1.0), ("ripple", amp, 1.0, 1.0), ("push", amp, 1.0, 0.0),
+             ("level", amp, 0.0, 1.0))
     runs = {}
-    for tag, amp in (("quiet", 0.0), ("ripple", RIPPLE_VDD_V * params["rip_gain"])):
+    for tag, v, w_osc, w_up in cases:
         data, tref, secs = preset_run(params, fcw, band, Path(workdir) / tag, corner, cycles,
-                                      extra={"rip_v": amp})
+                                      extra={"rip_v": v, "rip_osc": w_osc, "rip_up": w_up})
         runs[tag] = (data, tref)
     t0 = runs["quiet"][1][skip]
     grid = np.linspace(t0, runs["quiet"][1][cycles - 1], 4000)
-    ph = [np.interp(grid, runs[k][0]["time"], runs[k][0]["ph"]) for k in ("quiet", "ripple")]
-    tie = (ph[1] - ph[0]) / f_out
-    osc_pp = float(np.ptp(tie) * 1e12)
-    buf = params.get("outbuf_dpv", float("nan"))
-    buf_pp = float(buf * 2 * RIPPLE_VDD_V * 1e12) if math.isfinite(buf) else 0.0
-    return {"osc_pp_ps": osc_pp, "outbuf_pp_ps": buf_pp, "pp_ps": osc_pp + buf_pp,
-            "outbuf_figure": math.isfinite(buf)}
+    ph = {k: np.interp(grid, runs[k][0]["time"], runs[k][0]["ph"]) for k, *_ in cases}
+    pp = {k: float(np.ptp((ph[k] - ph["quiet"]) / f_out) * 1e12) for k in ("ripple", "push", "level")}
+    out = outbuf_ripple_pp(params, amp)
+    out.update({"osc_pp_ps": pp["ripple"], "push_pp_ps": pp["push"], "level_pp_ps": pp["level"],
+                "pp_ps": pp["ripple"] + out["outbuf_pp_ps"], "vreg_ripple_mvpp": 2 * amp * 1e3})
+    return out
+
+
+def outbuf_ripple_pp(params, vreg_amp):
+    """The output buffer's share (ps pp): delay per volt of VDD x VDD's ripple pp, plus delay per
+    volt of VREG x VREG's ripple pp (2 vreg_amp); a part whose figure is missing is left out
+    and said so (outbuf_figure, outbuf_vreg_figure)."""
+    dv = params.get("outbuf_dpv", float("nan"))
+    dr = params.get("outbuf_dpv_vreg", float("nan"))
+    vdd_pp = dv * 2 * RIPPLE_VDD_V * 1e12 if math.isfinite(dv) else 0.0
+    vreg_pp = dr * 2 * vreg_amp * 1e12 if math.isfinite(dr) else 0.0
+    return {"outbuf_pp_ps": abs(vdd_pp) + abs(vreg_pp), "outbuf_vdd_pp_ps": abs(vdd_pp),
+            "outbuf_vreg_pp_ps": abs(vreg_pp), "outbuf_figure": math.isfinite(dv),
+            "outbuf_vreg_figure": math.isfinite(dr)}
 
 
 # ---------------------------------------------------------------------------
@@ -1324,13 +1349,22 @@ def model_figures(params, corner, base, stub=None, log=note, show=False):
     for fcw in WORDS:
         w, rj = done[fcw]
         wand.append(w)
-        rip.append(rj["pp_ps"])
+        rip.append(rj)
         log(f"{fcw}: 16-cycle wander {w['rms_ppm']:.2f} ppm rms, {w['max_ppm']:.2f} ppm largest; "
-            f"ripple jitter {rj['osc_pp_ps']:.2f} ps pp through VREG, {rj['outbuf_pp_ps']:.2f} ps pp "
-            f"output buffer ({'its bench figure' if rj['outbuf_figure'] else 'no figure: left out'})")
+            f"ripple jitter {rj['pp_ps']:.2f} ps pp: {rj['osc_pp_ps']:.2f} through VREG "
+            f"({rj['vreg_ripple_mvpp']:.2f} mV pp; pushing alone {rj['push_pp_ps']:.2f}, UP's level alone "
+            f"{rj['level_pp_ps']:.2f}), output buffer {rj['outbuf_pp_ps']:.2f} (VDD "
+            f"{rj['outbuf_vdd_pp_ps']:.2f}: {'its bench figure' if rj['outbuf_figure'] else 'no figure: left out'}"
+            f"; VREG {rj['outbuf_vreg_pp_ps']:.2f}: "
+            f"{'its bench figure' if rj['outbuf_vreg_figure'] else 'no figure: left out'})")
     fig["lock_wander_ppm"] = worst([w["rms_ppm"] for w in wand], max)
     fig["lock_wander_max_ppm"] = worst([w["max_ppm"] for w in wand], max)
-    fig["ripple_jitter_pp_ps"] = worst(rip, max)
+    fig["ripple_jitter_pp_ps"] = worst([r["pp_ps"] for r in rip], max)
+    # the three paths' shares at the word whose total is worst, so that they read against it
+    rw = max(rip, key=lambda r: r["pp_ps"])
+    fig["ripple_push_pp_ps"] = rw["push_pp_ps"]
+    fig["ripple_level_pp_ps"] = rw["level_pp_ps"]
+    fig["ripple_outbuf_pp_ps"] = rw["outbuf_pp_ps"]
     timing["preset"] = _time.time() - t1
     fig["model_seconds"] = _time.time() - t0
     log(f"run times: logic runs {timing['logic']:.0f} s, preset runs {timing['preset']:.0f} s, "
@@ -1341,7 +1375,7 @@ def model_figures(params, corner, base, stub=None, log=note, show=False):
 ORDER = ["lock_duty_min_pct", "lock_duty_max_pct", "bw_min_mhz", "bw_max_mhz", "peaking_db",
          "relock_us", "relock_tank_moved_us", "cold_start_us", "lock_flag_error_ppm",
          "lock_wander_ppm", "lock_wander_max_ppm", "ref_spur_dbc", "frac_spur_dbc",
-         "ripple_jitter_pp_ps", "filter_p1_mhz", "filter_p2_mhz", "kvco_lock_min_mhz_per_v",
+         "ripple_jitter_pp_ps", "ripple_push_pp_ps", "ripple_level_pp_ps", "ripple_outbuf_pp_ps", "filter_p1_mhz", "filter_p2_mhz", "kvco_lock_min_mhz_per_v",
          "kvco_lock_max_mhz_per_v", "model_seconds"]
 
 

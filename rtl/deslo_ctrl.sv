@@ -74,7 +74,7 @@ module deslo_ctrl (
     logic        tab_clear, tab_pick, tab_shift, tab_shift_up, tab_done, tab_ready;
     logic [3:0]  tab_band;
     logic        ld_run, ld_start, win_end, out_lo, out_hi, out_in, slip_dn, slip_up, det_lock;
-    logic        q_bias, q_ldo, q_search, pgate, closed, mash_ld, q_lock, cal_fail;
+    logic        q_bias, q_ldo, q_search, q_search_pin, pgate, closed, mash_ld, q_lock, cal_fail;
     logic [1:0]  why;
     logic [3:0]  state, band;
     logic [2:0]  mash_c;
@@ -97,7 +97,7 @@ module deslo_ctrl (
         .tab_band(tab_band), .ld_run(ld_run), .ld_start(ld_start), .win_end(win_end),
         .out_lo(out_lo), .out_hi(out_hi), .out_in(out_in), .slip_dn(slip_dn),
         .slip_up(slip_up), .det_lock(det_lock), .en_bias(q_bias),
-        .en_ldo(q_ldo), .search(q_search), .pgate(pgate), .closed(closed), .mash_ld(mash_ld),
+        .en_ldo(q_ldo), .search(q_search), .search_pin(q_search_pin), .pgate(pgate), .closed(closed), .mash_ld(mash_ld),
         .lock(q_lock), .band(band), .cal_fail(cal_fail), .why(why), .state(state));
 
     bandsearch u_search (
@@ -125,7 +125,7 @@ module deslo_ctrl (
         if (!rst_i) begin
             c       <= 3'd0;
             b       <= 4'd0;
-            search  <= 1'b0;
+            search  <= 1'b1;            // high from reset: the oscillator's tail filter bypassed
             gate    <= 1'b0;
             en_ldo  <= 1'b0;
             en_bias <= 1'b0;
@@ -133,7 +133,7 @@ module deslo_ctrl (
         end else begin
             c       <= closed ? mash_c : 3'd0;
             b       <= b_next;
-            search  <= q_search;
+            search  <= q_search_pin;
             gate    <= closed | pgate | srch_gate;
             en_ldo  <= q_ldo;
             en_bias <= q_bias;

@@ -37,7 +37,9 @@ module seq #(
     input  logic       det_lock,
     output logic       en_bias,
     output logic       en_ldo,
-    output logic       search,          // SEARCH pin: loop open, UP = REF/2
+    output logic       search,          // loop open for the band search: UP = REF/2, the band from the search
+    output logic       search_pin,      // SEARCH pin: high from reset through the search, so that the
+                                        // oscillator's tail filter is bypassed while VREG and the bias start
     output logic       pgate,           // gate open during the preset
     output logic       closed,          // C from the modulator, CK always through
     output logic       mash_ld,
@@ -68,6 +70,9 @@ module seq #(
     logic go_up, go_dn;                 // step to the next code up (slower) or down (faster)
 
     assign settled = (quiet == 9'(T_SETTLE));
+    // the pin rises at reset, not at the preset: the oscillator's tail gate (a low-pass of a few kHz in
+    // the closed loop) is bypassed while SEARCH is high, and must follow VREG as it starts
+    assign search_pin = search || state == S_RESET || state == S_BIAS || state == S_LDO;
     assign lock    = (state == S_TRACK) && det_lock && settled;
     assign ld_run  = (state == S_TRACK);
     assign go_up   = out_lo || (!det_lock && slip_up);

@@ -65,6 +65,39 @@ module tb_deslo_ctrl;
         f_word = 300.0e6 * (11.0 + w / 65536.0);
     endfunction
 
+    // the lock point (% of VREG) of band `code` at frequency f on the model's tank as it is now,
+    // by bisection of the band's curve; -1 if the band is too fast even at 0 V, 101 if too slow
+    // even at VREG
+    function automatic real lock_pct(input integer code, input real f);
+        real lo, hi, mid;
+        if (m.fosc(0.0, code) > f) return -1.0;
+        if (m.fosc(1.0, code) < f) return 101.0;
+        lo = 0.0;
+        hi = 1.0;
+        repeat (40) begin
+            mid = 0.5 * (lo + hi);
+            if (m.fosc(mid, code) < f) lo = mid;
+            else hi = mid;
+        end
+        return 100.0 * 0.5 * (lo + hi);
+    endfunction
+
+    // the band that the re-band rule reaches from b0 at frequency f: one step at a time toward
+    // vwin's window (above 73 %: next code down, faster; below 27 %: next code up) until the lock
+    // point lies inside it
+    function automatic integer band_after(input integer b0, input real f);
+        integer bb;
+        real    pct;
+        bb = b0;
+        repeat (16) begin
+            pct = lock_pct(bb, f);
+            if (pct >= 27.0 && pct <= 73.0) return bb;
+            bb = (pct > 73.0) ? bb - 1 : bb + 1;
+            if (bb < 0 || bb > 15) return -1;
+        end
+        return -1;
+    endfunction
+
     // the lock flag's rising edges: error of the output and the lock point then
     integer n_rise = 0;
     real    rise_t, rise_ppm, rise_pt;
@@ -91,6 +124,24 @@ module tb_deslo_ctrl;
                      n_win, dut.u_search.code, dut.u_search.cnt, m.win_count);
             case_fail = case_fail + 1;
         end
+    end
+
+    // the SEARCH pin is high from reset until the loop first closes, so that the oscillator's
+    // tail filter is bypassed while the bias and the regulator start: never low while EN_LDO is
+    // low, and high on the edge where EN_LDO rises
+    logic en_ldo_q = 1'b0;
+    bit   search_seen = 1'b0;           // one failure a case, not one a cycle
+    always @(posedge clk_ref) begin
+        if (!en_ldo && search !== 1'b1 && !search_seen) begin
+            $display("  FAIL SEARCH low while EN_LDO is low (%0t)", $realtime);
+            case_fail = case_fail + 1;
+            search_seen = 1'b1;
+        end
+        if (en_ldo === 1'b1 && en_ldo_q === 1'b0 && search !== 1'b1) begin
+            $display("  FAIL EN_LDO rises with SEARCH low (%0t)", $realtime);
+            case_fail = case_fail + 1;
+        end
+        en_ldo_q = en_ldo;
     end
 
     // shortest div period and pulse seen
@@ -232,11 +283,12 @@ module tb_deslo_ctrl;
 
     task automatic run_case(input string name);
         bit rose;
-        integer bs, b0, k, nf;
+        integer bs, b0, k, nf, exp_b, steps_taken;
         real t0;
         logic [3:0] bl;
         logic [15:0] st0, st1;
         case_fail = 0;
+        search_seen = 1'b0;
         $display("case %s", name);
         m.tank = 1.0; m.f_fixed = 0.0; m.slip = 0; m.v_start = 0; m.rank2_start = 7; m.div_pw = 500.0;
         for (k = 0; k < 16; k++) m.mis[k] = 0.0;
@@ -330,10 +382,14 @@ module tb_deslo_ctrl;
             rd(2'd2, st0);
             check(st0[1] && st0[3:2] == 2'd2, $sformatf("div_4p2ns: status %h", st0));
         end else if (name == "tank_drift") begin
-            // locked at word 43000 on band 5 (lock point 63 %), then the tank drifts 1.5 % slower
-            // over 15 us and holds: band 4 would lock at 77 %, band 3 at 57 %. while the tank moves
-            // 1000 ppm/us the loop trails it by about 200 ppm (rate over loop gain), which no count
-            // sees: the error is judged once the tank holds
+            // locked at word 43000, then the tank drifts 1.5 % slower over 15 us and holds: the
+            // loop steps down toward the window until the band's lock point lies inside it. Word
+            // 43000 lies near the middle between bands 4 and 5, where one count of the search
+            // decides (band 5 at 63 %, two steps after the drift; band 4 at 40 %, one step): the
+            // band expected after the drift is the re-band rule's from the band the search picked,
+            // on the model's own curves (band_after). while the tank moves 1000 ppm/us the loop
+            // trails it by about 200 ppm (rate over loop gain), which no count sees: the error is
+            // judged once the tank holds
             cold(43000, "tank_drift: cold 0.656");
             b0 = b;
             nf = n_rise;
@@ -347,13 +403,18 @@ module tb_deslo_ctrl;
             $display("  drift 1.5 %%: band %0d -> %0d, lock rose %0d times, last %.2f ppm; held 3 us: %.2f ppm, lock point %.1f %%",
                      b0, b, n_rise - nf, rise_ppm, (f16() / f_word(word_now) - 1.0) * 1.0e6, 100.0 * vsum / 64.0);
             check(rose && lock, "tank_drift: not locked after the drift");
-            check(b == b0 - 2, "tank_drift: not two band steps");
+            exp_b = band_after(b0, f_word(43000));
+            check(exp_b < b0, $sformatf("tank_drift: the drift needs no step from band %0d", b0));
+            check(b == exp_b, $sformatf("tank_drift: band %0d -> %0d, the re-band rule reaches %0d", b0, b, exp_b));
             check((f16() / f_word(word_now) - 1.0) * 1.0e6 < 10.0 && (f16() / f_word(word_now) - 1.0) * 1.0e6 > -10.0,
                   "tank_drift: ppm in lock after the drift");
             check(vsum / 64.0 >= 0.25 && vsum / 64.0 <= 0.75, "tank_drift: lock point");
-            // the table shifted by two: 0.58 lands on band 3 (lock point 44 % on the moved tank)
+            // the table shifted by the steps taken: 0.58 lands on its band in the table, 5, less
+            // those steps
+            steps_taken = b0 - exp_b;
             relock(38011, "tank_drift: then 0.58", 900);
-            check(b == 3, $sformatf("tank_drift: 0.58 on band %0d: 3 expected (its band in the table, 5, less the two steps)", b));
+            check(b == 5 - steps_taken, $sformatf("tank_drift: 0.58 on band %0d: %0d expected (its band in the table, 5, less the %0d steps)",
+                                                  b, 5 - steps_taken, steps_taken));
             check(dut.u_seq.steps == 0, "tank_drift: 0.58 needed a band step");
         end else if (name == "tank_drift_up") begin
             // locked at word 33500 on band 6 (lock point 46 %), then the tank drifts 1.5 % faster
@@ -391,14 +452,17 @@ module tb_deslo_ctrl;
                 check(rise_pt >= 25.0 && rise_pt <= 75.0, "word_in_search: lock point");
             end
         end else if (name == "tank_jump") begin
-            // the table filled at word 43000 on band 5; the tank then 1.5 % slower and the word
-            // written again: the table's band 5 cannot reach it, band 4 locks at 77 %, band 3 at 57 %
+            // the table filled at word 43000 (band 5 at 63 % or band 4 at 40 %: see tank_drift);
+            // the tank then 1.5 % slower and the word written again: the table's band cannot reach
+            // it, and the loop steps to the band that the re-band rule reaches from it
             cold(43000, "tank_jump: cold 0.656");
             b0 = b;
             m.advance();
             m.tank = 0.985;
+            exp_b = band_after(b0, f_word(43000));
             relock(43000, "tank_jump: the same word after the jump", 1500);
-            check(b == b0 - 2, $sformatf("tank_jump: band %0d -> %0d, not two steps", b0, b));
+            check(exp_b < b0, $sformatf("tank_jump: the jump needs no step from band %0d", b0));
+            check(b == exp_b, $sformatf("tank_jump: band %0d -> %0d, the re-band rule reaches %0d", b0, b, exp_b));
         end else if (name == "tank_beat") begin
             // the table filled at word 43000 on band 5; the tank then 2.5 % faster and the word
             // written again: the table's band 4 beats at about 3 MHz, above the loop's bandwidth,
