@@ -31,6 +31,8 @@ isf: the loaded tank's impulse sensitivity function from small charge kicks into
 .param tstop={tk0 + nkick*per}
 * 200 steps a cycle (the jitter rule) over the whole run: ngspice keeps one max step a run
 .param tmax={1/(200*fest)}
+* thold: the tail gate's hold lets go here, before the kicks
+.param thold={tset}
 .csparam tset={tset}
 .csparam tstop={tstop}
 .csparam tmax={tmax}
@@ -42,13 +44,22 @@ Vreg vreg 0 {vreg}
 Vdd vdd 0 {vdd}
 Vref vref 0 {vref}
 Vc vctrl 0 {vctrl}
+* SEARCH low, as in lock: the switch across the tail gate's filter open. The tail gate ptf starts
+* where lock leaves it, at pt plus its own leakage's offset through the filter's resistor (its time
+* constant, about 100 us, is far beyond the run): the operating point gives the offset with the hold
+* off; the hold (0.1 S from a source at pt + that offset) then keeps ptf there while the tank starts
+* and its bias settles, and lets go at thold
+Vsrch search 0 0
+Vhen hen 0 dc 0
+Vdl dl 0 dc 0
+Bhold xt.xvco.ptf 0 I = v(hen) * (time < {thold}) * 0.1 * (v(xt.xvco.ptf) - v(xt.xvco.pt) - v(dl))
 Vb0 b0 0 {vdd*(band - 2*floor(band/2))}
 Vb1 b1 0 {vdd*(floor(band/2) - 2*floor(band/4))}
 Vb2 b2 0 {vdd*(floor(band/4) - 2*floor(band/8))}
 Vb3 b3 0 {vdd*floor(band/8)}
 I1 ib1 0 {iq1}
 I2 ib2 0 {iq2}
-Xt vdd vreg 0 vctrl b0 b1 b2 b3 ib1 ib2 vref ck ckb clkout tank
+Xt vdd vreg 0 vctrl b0 b1 b2 b3 ib1 ib2 vref search ck ckb clkout tank
 * start: 46 mA for 16 ps across the tank, about the steady swing (as osc_point.sp)
 Ist xt.tn xt.tp pulse(0 46m 10p 2p 2p 16p 1)
 * kicks: 1 ps edges and a 3 ps top, qk in 4 ps, into TP from ground, one every per seconds
@@ -57,8 +68,20 @@ Ik 0 xt.tp pulse(0 {qk/4p} {tk0} 1p 1p 3p {per})
 .option method=trap
 .control
 set num_threads=1
-save xt.tp xt.tn
+* the tail gate's leakage offset at the operating point (hold off), then the hold on
+op
+let dleak = v(xt.xvco.ptf) - v(xt.xvco.pt)
+alter vdl dc = $&dleak
+set dleak = "$&dleak"
+alter vhen dc = 1
+let dleak_mv = 1e3*dleak
+echo "isf_ptf_leak_mv = $&dleak_mv"
+save xt.tp xt.tn xt.xvco.pt xt.xvco.ptf
 tran 1p $&tstop $&tset $&tmax
+* the tail gate's start offset where the measurement begins: ptf less pt and less its leakage offset
+let dhold = v(xt.xvco.ptf) - v(xt.xvco.pt) - $dleak
+let dhold0 = 1e3*dhold[0]
+echo "isf_ptf_start_mv = $&dhold0"
 let npts = length(time)
 set wr_singlescale
 set wr_vecnames

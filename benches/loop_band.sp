@@ -20,7 +20,12 @@ Vb2 b2 0 {vdd*(floor(band/4) - 2*floor(band/8))}
 Vb3 b3 0 {vdd*floor(band/8)}
 I1 ib1 0 {iq1}
 I2 ib2 0 {iq2}
-Xtank vdd vreg 0 vctrl b0 b1 b2 b3 ib1 ib2 vref ck ckb clkout tank
+* SEARCH high, as in the band search: the switch across the tail gate's filter closed, ptf at pt;
+* in the chip the mirror's node has had microseconds to settle ptf's 51 pF (1/gm of XB7: about
+* 150 ns), which this 25 ns run has not: ptf is held at pt (0.1 S from a source at pt) throughout
+Vsrch search 0 {vdd}
+Bhold xtank.xvco.ptf 0 I = 0.1 * (v(xtank.xvco.ptf) - v(xtank.xvco.pt))
+Xtank vdd vreg 0 vctrl b0 b1 b2 b3 ib1 ib2 vref search ck ckb clkout tank
 Ik xtank.tn xtank.tp pulse(0 46m 10p 2p 2p 16p 1)   ; 0.9 V across the tank, about its swing
 .include $ROOT/blocks/tank.spice
 .option method=trap

@@ -114,7 +114,7 @@ def report(results, meas):
     f = worst["f"]
     for fo in (1e5, 1e6, 1e7):
         emit(f"pn_{int(fo / 1e3)}k_dbc", float(B.l_dbc(np.interp(fo, f, worst["total"]))))
-    emit("vco_free_pn_1mhz_dbc", float(B.l_dbc(sum(B.vco_phase(g["white"], g["flicker"], 1e6)
+    emit("vco_free_pn_1mhz_dbc", float(B.l_dbc(sum(B.vco_phase(g, np.array([1e6]))[0]
                                                     for g in vco["groups"].values()))))
     emit("budget_seconds", meas["seconds"])
     return worst

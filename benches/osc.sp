@@ -9,6 +9,15 @@ Vreg vreg 0 {vreg}
 Vdd vdd 0 {vdd}
 Vref vref 0 {vref}
 Vhi hi 0 {vdd}
+* SEARCH high, as in the band search that the grid stands for: the switch across the tail gate's
+* filter closed, ptf at pt. The mirror's node pt drives ptf's 51 pF through 1/gm of XB7 (about
+* 150 ns); in the chip it has microseconds of start-up and search for that, so each tank's ptf is
+* held at pt (0.1 S from a source at pt) up to thold, while the tank starts, and let go there,
+* before the first read
+.param thold=100n
+Vsrch search 0 {vdd}
+Bhold0 xt0.xvco.ptf 0 I = (time < {thold}) * 0.1 * (v(xt0.xvco.ptf) - v(xt0.xvco.pt))
+Bhold8 xt8.xvco.ptf 0 I = (time < {thold}) * 0.1 * (v(xt8.xvco.ptf) - v(xt8.xvco.pt))
 * two tanks, B3 = 0 and 1; B2..B0 step through the gray code 0 1 3 2 6 7 5 4; VCTRL climbs
 * 15 25 35 45 50 55 65 75 85 % of VREG in each band; holds 110 ns first, 2 ns a point, 4 ns at a
 * band change, 5 ns where B1 turns off (written out below)
@@ -49,8 +58,8 @@ Vb2 b2 b2x pwl(0 0 186.000n 0 186.020n {vdd})
 Vb0x b0x 0 0
 Vb1x b1x 0 0
 Vb2x b2x 0 0
-Xt0 vdd vreg 0 vctrl b0 b1 b2 0 i1a i2a vref cka ckba outa tank
-Xt8 vdd vreg 0 vctrl b0 b1 b2 hi i1b i2b vref ckb ckbb outb tank
+Xt0 vdd vreg 0 vctrl b0 b1 b2 0 i1a i2a vref search cka ckba outa tank
+Xt8 vdd vreg 0 vctrl b0 b1 b2 hi i1b i2b vref search ckb ckbb outb tank
 I1a i1a 0 20u
 I2a i2a 0 20u
 I1b i1b 0 20u

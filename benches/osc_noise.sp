@@ -10,13 +10,15 @@ Vreg vreg 0 {vreg}
 Vdd vdd 0 {vdd}
 Vref vref 0 {vref}
 Vc vctrl 0 {vctrl}
+* SEARCH low, as in lock (every node of the tank, ptf with them, is held at the cycle's values)
+Vsrch search 0 0
 Vb0 b0 0 {vdd*(band - 2*floor(band/2))}
 Vb1 b1 0 {vdd*(floor(band/2) - 2*floor(band/4))}
 Vb2 b2 0 {vdd*(floor(band/4) - 2*floor(band/8))}
 Vb3 b3 0 {vdd*floor(band/8)}
 I1 ib1 0 {iq1}
 I2 ib2 0 {iq2}
-Xt vdd vreg 0 vctrl b0 b1 b2 b3 ib1 ib2 vref ck ckb clkout tank
+Xt vdd vreg 0 vctrl b0 b1 b2 b3 ib1 ib2 vref search ck ckb clkout tank
 * the pins: TP and TN at the cycle's values (phase_noise.py alters them point by point); a
 * current into TP from a device flows on into Vpp, so i(Vpp) carries it with the kick's sign
 Vpp xt.tp 0 dc 0.4 ac 1

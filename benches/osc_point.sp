@@ -7,6 +7,15 @@ osc_point: loaded tank at one band and one control voltage
 .param vctrl=0.5
 .param tset=15n
 .param dvreg=0.02
+* search: SEARCH's level. 0, as in lock: the switch across the tail gate's filter open; the tail
+* gate ptf starts where lock leaves it, at pt plus its own leakage's offset through the filter's
+* resistor (its time constant, about 100 us, far beyond the run): the operating point gives the
+* offset with the hold off, and the hold (0.1 S from a source at pt + that offset) keeps ptf there
+* while the tank starts and its bias settles, up to thold. 1, as in the band search: the switch
+* closed, no hold
+.param search=0
+.param thold={tset}
+.csparam search={search}
 .csparam tset={tset}
 .csparam dvreg={dvreg}
 * VREG steps by dvreg at tset + 50 ns (pushing, VCTRL held); VCTRL by 20 mV at tset + 96 ns (cvctrl)
@@ -14,20 +23,34 @@ Vreg vreg 0 pwl(0 {vreg} {tset+50n} {vreg} {tset+50.1n} {vreg+dvreg})
 Vdd vdd 0 {vdd}
 Vref vref 0 {vref}
 Vc vctrl 0 pwl(0 {vctrl} {tset+96n} {vctrl} {tset+96.1n} {vctrl+0.02})
+Vsrch search 0 {search*vdd}
+Vhen hen 0 dc 0
+Vdl dl 0 dc 0
+Bhold xt.xvco.ptf 0 I = v(hen) * (time < {thold}) * 0.1 * (v(xt.xvco.ptf) - v(xt.xvco.pt) - v(dl))
 Vb0 b0 0 {vdd*(band - 2*floor(band/2))}
 Vb1 b1 0 {vdd*(floor(band/2) - 2*floor(band/4))}
 Vb2 b2 0 {vdd*(floor(band/4) - 2*floor(band/8))}
 Vb3 b3 0 {vdd*floor(band/8)}
 I1 ib1 0 {iq1}
 I2 ib2 0 {iq2}
-Xt vdd vreg 0 vctrl b0 b1 b2 b3 ib1 ib2 vref ck ckb clkout tank
+Xt vdd vreg 0 vctrl b0 b1 b2 b3 ib1 ib2 vref search ck ckb clkout tank
 * kick: 46 mA for 16 ps, about the steady swing
 Ik xt.tn xt.tp pulse(0 46m 10p 2p 2p 16p 1)
 .include $ROOT/blocks/tank.spice
 .option method=trap
 .control
 set num_threads=1
-save vreg vctrl i(vc) xt.tp xt.tn @n.xt.xvco.xmt.nsg13_lv_pmos[ids] @n.xt.xvco.xd1.nsg13_lv_pmos[ids] @n.xt.xvco.xp2.nsg13_lv_pmos[ids] @n.xt.xvco.xn5.nsg13_lv_nmos[ids] @n.xt.xvco.xb7.nsg13_lv_pmos[ids] xt.xvco.x xt.xvco.th xt.xvco.tl xt.xvco.vbp
+* the tail gate's leakage offset at the operating point (hold off), then the hold on in lock
+op
+let dleak = v(xt.xvco.ptf) - v(xt.xvco.pt)
+set dleak = "$&dleak"
+let dleak_mv = 1e3*dleak
+echo "ptf_leak_mv = $&dleak_mv"
+if search = 0
+  alter vdl dc = $&dleak
+  alter vhen dc = 1
+end
+save vreg vctrl i(vc) xt.tp xt.tn xt.xvco.pt xt.xvco.ptf @n.xt.xvco.xmt.nsg13_lv_pmos[ids] @n.xt.xvco.xd1.nsg13_lv_pmos[ids] @n.xt.xvco.xp2.nsg13_lv_pmos[ids] @n.xt.xvco.xn5.nsg13_lv_nmos[ids] @n.xt.xvco.xb7.nsg13_lv_pmos[ids] xt.xvco.x xt.xvco.th xt.xvco.tl xt.xvco.vbp
 let tstop = tset + 108n
 * max step 5.2 ps: 50 steps a cycle up to 3.85 GHz
 tran 2p $&tstop 0 5.2p
@@ -55,6 +78,12 @@ if (t1 > tset) & (t2 > t1) & (t2 < tlim)
     let itank = 1e3*ip
     echo "itank_ma = $&itank"
   end
+  * the tail gate's start offset over the first window: ptf less pt (less its leakage offset in lock)
+  let dpt = v(xt.xvco.ptf) - v(xt.xvco.pt) - (1 - search)*$dleak
+  let dptw = 0
+  meas tran dptw avg dpt from=$&t1 to=$&t2
+  let dptw = 1e3*dptw
+  echo "ptf_start_mv = $&dptw"
   if (vmx > 0) & (vmn < 0) & (cm > 0)
     let vpp = vmx - vmn
     echo "vtank_pp_v = $&vpp"

@@ -3,7 +3,9 @@
 
     python3 benches/phase_noise.py --corner ss [--band B --vctrl V --vreg V --vref V] [--dir D]
 
-Four decks, each run at the corner by benches/spice.py, two at a time:
+Four decks, each run at the corner by benches/spice.py, two at a time, all with SEARCH low as
+in lock: the tail gate ptf held at pt plus its leakage offset until the measurement begins (the
+decks print the offset and ptf's start against it; vco_ptf_leak_mv, vco_ptf_start_mv):
 
   benches/isf.sp       one transient: settled, then 18 small charge kicks into TP; the phase
                        shift of each kick (crossing times before and after it) over its
@@ -21,29 +23,40 @@ Four decks, each run at the corner by benches/spice.py, two at a time:
                        small-signal circuit is the whole tank about it (a quasi-static view:
                        the devices' noise at each instant as if the cycle stood still there).
                        Three outputs a point: the short-circuit current of TP, of TN, and of
-                       both summed; from them the ISF-weighted noise h_p I_p + h_n I_n of
-                       every device, its cross term included. At the first point also the
-                       varactors' gate voltages at low frequency.
+                       both summed, each at f0 and at the offsets LF_FREQS; from them the
+                       ISF-weighted noise h_p I_p + h_n I_n of every device, its cross term
+                       included. At the first point also the varactors' gate voltages at the
+                       offsets.
 
 Per group of devices (core, coil, varactors, bank, tank_loads), the free-running tank's
-single-sided phase noise S_phi(f) = a / f^2 + b / f^3 (rad^2/Hz):
+single-sided phase noise S_phi(f) = a / f^2 + b(f) / f^3 (rad^2/Hz), b(f) read at the offsets
+LF_FREQS (10 kHz to 100 MHz, four a decade) and interpolated between them:
 
   white    a = mean_x |h_p T_p + h_n T_n|^2 S(x, f0) / (2 pi)^2   (Hajimiri and Lee,
            S_phi = <h_eff^2> S_i / (2 pi f)^2, S_i single-sided, at f0 for each device)
-  flicker  b = (mean_x g(x))^2 flow / (2 pi)^2, g = h_p A_p + h_n A_n with A the signed
-           flicker amplitudes at flow (the device's flicker components only). .noise gives
-           magnitudes; the sign of TN's transfer against TP's comes from the summed output
-           (|T_p + T_n|^2 - |T_p|^2 - |T_n|^2 = 2 T_p T_n), and a device's transfer to its
-           larger pin is taken to keep its sign over the cycle (the paths from a device to
-           the pinned nodes do not reverse in the quasi-static circuit). The bound with no
-           sign at all, (mean_x |g|)^2, is kept as flicker_bound. The tail's FM that this
-           predicts is checked against the measured one.
+  flicker  at each offset f: (mean_x g_f(x))^2 f / (2 pi)^2 in b(f), g_f = h_p A_p + h_n A_n
+           with A the signed flicker amplitudes at f (the device's flicker components only,
+           read by .noise at f itself, so a source behind a filter falls with the filter).
+           .noise gives magnitudes; the sign of TN's transfer against TP's comes from the
+           summed output (|T_p + T_n|^2 - |T_p|^2 - |T_n|^2 = 2 T_p T_n), and a device's
+           transfer to its larger pin is taken to keep its sign over the cycle (the paths
+           from a device to the pinned nodes do not reverse in the quasi-static circuit).
+  baseband white  a counts a device's white noise at f0, its baseband part (the ISF's dc,
+           (mean_x g)^2) included. Where the device's white noise reaches the pins more
+           strongly at the offset f than at f0 (a resistor or mirror behind a capacitance
+           that shunts it at f0: the tail's gate filter, the tail node), the excess
+           (mean_x g_w(f))^2 - (mean_x g_w(f0))^2 of its white parts is added at f, never
+           less than zero (a device that reaches the pins less at f keeps its count in a).
   gates    the currents at the pins miss what moves a capacitance: the varactors' gate
-           voltage noise at low frequency, times the taps' FM gains, S_f = |k_h v_h + k_l
-           v_l|^2, adds S_f to a (white below the taps' corner, gate_corner_hz) and its
-           flicker part times flow to b, in the group of each device.
+           voltage noise at each offset f, times the taps' FM gains, S_f(f) = |k_h v_h +
+           k_l v_l|^2 (all of its parts), adds S_f(f) f to b(f), in the group of each device.
 
-L(f) = 10 log10(S_phi(f) / 2). Every figure is an estimate from a linear view of the cycle.
+The earlier estimate, b / f^3 from the flicker at F_LOW alone and the gates' white noise at
+F_LOW taken as white at every offset, is kept beside it (f3_white, f3_flicker,
+flicker_bound: the bound with no sign at all, (mean_x |g|)^2, at F_LOW) and printed as
+vco_pn_1mhz_dbc_f3. The tail's FM that the transfers predict is checked against the
+measured one. L(f) = 10 log10(S_phi(f) / 2). Every figure is an estimate from a linear view
+of the cycle.
 """
 import argparse
 import math
@@ -67,6 +80,13 @@ SETTLE = 1.5e-9      # after a kick, crossings are read from here on (amplitude 
 GUARD = 5e-12        # and before a kick up to here (the kick's own 5 ps)
 KICK_CENTRE = 2.5e-12  # the kick's charge centroid after its start: 1 ps rise, 3 ps top, 1 ps fall
 F_LOW = 1e4          # .noise's low frequency, in the devices' flicker region
+# the offsets at which the low-frequency transfers are read (.noise dec 2 from F_LOW to LF_HI):
+# a device behind a filter (the tail gate's) reaches the pins with a transfer that falls above
+# the filter's corner, so its flicker is not b / f^3 from one frequency
+LF_HI = 1e8
+LF_PER_DEC = 4
+LF_FREQS = np.logspace(math.log10(F_LOW), math.log10(LF_HI),
+                       int(round(LF_PER_DEC * math.log10(LF_HI / F_LOW))) + 1)
 K_POINTS = 16        # bias points over the cycle
 L_FEED = "1e9"       # the dc feeds: 6e13 ohm at F_LOW, open at f0
 
@@ -183,8 +203,9 @@ def max_gap(x):
 # Instance paths inside the tank (xt.BLOCK.INSTANCE), by group. Every device of the tank
 # must land in exactly one group; an unknown one raises.
 VCO_GROUPS = {
-    # cross-coupled pairs, their coupling and gate bias, the tail, its mirror and reference
-    "core": r"xmn[12]|xmp[12]|xkp[12]|xrp[12]|xmt|xcs|xcv|xf|xrf|xd1|xp2|xn[345]|xb7|xr|xrv|xrvf",
+    # cross-coupled pairs, their coupling and gate bias, the tail, its mirror and reference, and
+    # the tail gate's filter (its resistor, switch and capacitor)
+    "core": r"xmn[12]|xmp[12]|xkp[12]|xrp[12]|xmt|xcs|xcv|xf|xrf|xd1|xp2|xn[345]|xb7|xr|xrv|xrvf|xrg|xsg|xcg\d*",
     # varactors, their coupling capacitors, gate resistors and taps
     "varactors": r"xv[hl][pn]|xc[hl][pn]|xr[hl][pn]|xrt[hl]|xct[hl]",
     # the band bank: its capacitors, switches, pull-downs and pull-ups, and the fixed capacitor
@@ -339,14 +360,53 @@ def flicker_amplitudes(sp, sn, ss):
     return sign * np.sqrt(sp), np.sqrt(sn)
 
 
-def flicker_coefficient(hp, hn, sp, sn, ss, flow=F_LOW):
-    """(b, b_bound): S_phi = b / f^3 from one device's flicker densities at flow, through the
-    dc of its effective ISF; b_bound ignores every sign (mean of magnitudes)."""
+def dc_power(hp, hn, sp, sn, ss):
+    """(c0^2, bound^2): the square of the dc of one device's effective ISF g = h_p A_p + h_n A_n
+    over the cycle, from its three densities at one frequency (rad^2/Hz x Hz^2: the phase's
+    S_phi times (2 pi f)^2); the bound ignores every sign (mean of magnitudes)."""
     ap, an = flicker_amplitudes(sp, sn, ss)
     g = np.asarray(hp) * ap + np.asarray(hn) * an
     c0 = float(np.mean(g))
     cb = float(np.mean(np.abs(g)))
-    return c0 * c0 * flow / (2 * math.pi) ** 2, cb * cb * flow / (2 * math.pi) ** 2
+    return c0 * c0, cb * cb
+
+
+def flicker_coefficient(hp, hn, sp, sn, ss, flow=F_LOW):
+    """(b, b_bound): S_phi = b / f^3 from one device's flicker densities at flow, through the
+    dc of its effective ISF; b_bound ignores every sign (mean of magnitudes)."""
+    c2, cb2 = dc_power(hp, hn, sp, sn, ss)
+    return c2 * flow / (2 * math.pi) ** 2, cb2 * flow / (2 * math.pi) ** 2
+
+
+def lf_coefficients(hp, hn, fl, wh, wh0, freqs):
+    """b(f) of one device at the offsets freqs (S_phi = b(f) / f^3 for its low-frequency part):
+    fl, wh: {"p"|"n"|"s": array [point, offset]} of its flicker and white densities at the
+    offsets, wh0: {"p"|"n"|"s": array [point]} of its white densities at f0. The flicker at f
+    through the dc of the effective ISF, and the white parts' excess at f over f0 (what a
+    counts already), never below zero. Returns (b_flicker, b_white_excess), arrays over freqs."""
+    freqs = np.asarray(freqs, float)
+    bf = np.zeros(len(freqs))
+    bw = np.zeros(len(freqs))
+    w0, _ = dc_power(hp, hn, wh0["p"], wh0["n"], wh0["s"])
+    for k, f in enumerate(freqs):
+        c2, _ = dc_power(hp, hn, fl["p"][:, k], fl["n"][:, k], fl["s"][:, k])
+        w2, _ = dc_power(hp, hn, wh["p"][:, k], wh["n"][:, k], wh["s"][:, k])
+        bf[k] = c2 * f / (2 * math.pi) ** 2
+        bw[k] = max(w2 - w0, 0.0) * f / (2 * math.pi) ** 2
+    return bf, bw
+
+
+def lf_at(lf_f, lf_b, f):
+    """b(f) between the offsets where it was read (linear in log f); f outside them raises."""
+    lf_f, lf_b = np.asarray(lf_f, float), np.asarray(lf_b, float)
+    f = np.asarray(f, float)
+    if lf_f.ndim != 1 or len(lf_f) < 2 or lf_b.shape != lf_f.shape:
+        raise BenchError(f"b(f): {lf_b.shape} values at {lf_f.shape} offsets")
+    if np.any(np.diff(lf_f) <= 0) or not np.all(np.isfinite(lf_b)) or np.any(lf_b < 0):
+        raise BenchError("b(f): offsets not ascending or a value that is not a noise")
+    if np.min(f) < lf_f[0] * (1 - 1e-9) or np.max(f) > lf_f[-1] * (1 + 1e-9):
+        raise BenchError(f"b(f) read at {lf_f[0]:.3g}-{lf_f[-1]:.3g} Hz, asked at {np.min(f):.3g}-{np.max(f):.3g}")
+    return np.interp(np.log(f), np.log(lf_f), lf_b)
 
 
 def pn_dbc(a, b, f):
@@ -355,6 +415,29 @@ def pn_dbc(a, b, f):
     if not s > 0:
         raise BenchError(f"no phase noise at {f:g} Hz (a={a}, b={b})")
     return 10 * math.log10(s / 2)
+
+
+def group_pn_dbc(groups, f, names=None):
+    """L(f) in dBc/Hz of the named groups together (all by default), each S_phi = a/f^2 +
+    b(f)/f^3 with b(f) from its offsets."""
+    names = list(groups) if names is None else names
+    a = sum(groups[g]["white"] for g in names)
+    b = sum(float(lf_at(groups[g]["lf_f"], groups[g]["lf_b"], f)) for g in names)
+    return pn_dbc(a, b, f)
+
+
+def lf_corner(a, lf_f, lf_b):
+    """The offset (Hz) below which the low-frequency part b(f)/f^3 exceeds the white a/f^2
+    (where b(f) = a f); nan when it does not cross inside the offsets."""
+    fs = np.logspace(math.log10(lf_f[0]), math.log10(lf_f[-1]), 401)
+    r = lf_at(lf_f, lf_b, fs) / (a * fs)
+    below = np.nonzero(r < 1)[0]
+    if a <= 0 or not len(below) or below[0] == 0:
+        return float("nan")
+    i = below[0]
+    lr = np.log(np.maximum(r[i - 1:i + 1], 1e-300))
+    lf = np.log(fs[i - 1:i + 1])
+    return float(np.exp(lf[0] - lr[0] * (lf[1] - lf[0]) / (lr[1] - lr[0])))
 
 
 # ---------------------------------------------------------------- the decks
@@ -377,14 +460,16 @@ def common(band, vctrl, vreg, vref, iq):
 def isf_run(corner, folder, p, fest, nkick=18, mkick=11, qk=8e-15):
     figs = spice.run(spice.deck_path("isf"), corner, folder,
                      dict(p, fest=f"{fest:.6e}", nkick=str(nkick), mkick=str(mkick), qk=f"{qk:.4e}"),
-                     want=("isf_points", "isf_tk0_s", "isf_per_s", "isf_qk_c", "isf_nkick"))
+                     want=("isf_points", "isf_tk0_s", "isf_per_s", "isf_qk_c", "isf_nkick",
+                           "isf_ptf_leak_mv", "isf_ptf_start_mv"))
     t, v = read_wave(Path(folder) / "isf_wave.dat")
     vd = v[TP] - v[TN]
     kicks = figs["isf_tk0_s"] + KICK_CENTRE + figs["isf_per_s"] * np.arange(int(figs["isf_nkick"]))
     tc = rising(t, vd)
     x, dphi, T, rms = kick_shifts(tc, kicks, spacing=figs["isf_per_s"])
     return {"x": x, "dphi": dphi, "T": T, "fit_rms_s": rms, "qk": figs["isf_qk_c"],
-            "vpp": float(np.max(vd[t > kicks[0] - 1e-9]) - np.min(vd[t > kicks[0] - 1e-9]))}
+            "vpp": float(np.max(vd[t > kicks[0] - 1e-9]) - np.min(vd[t > kicks[0] - 1e-9])),
+            "ptf_leak_mv": figs["isf_ptf_leak_mv"], "ptf_start_mv": figs["isf_ptf_start_mv"]}
 
 
 FM_PARAMS = {"dvref": 20e-3, "diq": 2e-6, "dit": 20e-6, "dis": 20e-6, "dith": 0.2e-6, "ditl": 0.5e-6,
@@ -448,18 +533,23 @@ def fm_gains(tc, q=FM_PARAMS, taps=None):
 
 def fm_run(corner, folder, p, fest):
     q = FM_PARAMS
-    spice.run(spice.deck_path("osc_fm"), corner, folder,
-              dict(p, fest=f"{fest:.6e}", **{k: f"{v:.6e}" for k, v in q.items()}), want=("fm_points",))
+    figs = spice.run(spice.deck_path("osc_fm"), corner, folder,
+                     dict(p, fest=f"{fest:.6e}", **{k: f"{v:.6e}" for k, v in q.items()}),
+                     want=("fm_points", "fm_ptf_leak_mv", "fm_ptf_start_mv"))
     t, v = read_wave(Path(folder) / "osc_fm_wave.dat", (TP, TN, TH, TL))
-    return fm_gains(rising(t, v[TP] - v[TN]), q, (t, v))
+    out = fm_gains(rising(t, v[TP] - v[TN]), q, (t, v))
+    out["ptf_leak_mv"], out["ptf_start_mv"] = figs["fm_ptf_leak_mv"], figs["fm_ptf_start_mv"]
+    return out
 
 
 def snap_run(corner, folder, p, fest):
-    spice.run(spice.deck_path("osc_snap"), corner, folder, dict(p, fest=f"{fest:.6e}"), want=("snap_points",))
+    """The snapshot's vectors, and its deck's figures (the tail gate's leakage and start offsets)."""
+    figs = spice.run(spice.deck_path("osc_snap"), corner, folder, dict(p, fest=f"{fest:.6e}"),
+                     want=("snap_points", "snap_ptf_leak_mv", "snap_ptf_start_mv"))
     snap = Path(folder) / "osc_snap.raw"
     if not snap.is_file():
         raise BenchError(f"{snap}: missing")
-    return spice.read_raw(snap)
+    return spice.read_raw(snap), figs
 
 
 def fed_nodes(snap):
@@ -531,10 +621,15 @@ def noise_points(nodes, k, f0):
             lines.append("setplot noise1")
             lines.append(f"write noise_{j}_{out}.raw")
             lines.append("destroy all")
+            # the same output at the offsets: the low-frequency transfers' shape
+            lines.append(f"noise v(nz{out}) vpp dec {LF_PER_DEC} {F_LOW:g} {LF_HI:g} 1")
+            lines.append("setplot noise1")
+            lines.append(f"write noise_{j}_{out}_lf.raw")
+            lines.append("destroy all")
         if j == 0:
             # the varactors' gates at low frequency (their tap noise moves the capacitance)
             for out in ("h", "l", "c"):
-                lines.append(f"noise v(nz{out}) vpp dec 2 {F_LOW:g} 1e8 1")
+                lines.append(f"noise v(nz{out}) vpp dec {LF_PER_DEC} {F_LOW:g} {LF_HI:g} 1")
                 lines.append("setplot noise1")
                 lines.append(f"write noise_gate_{out}.raw")
                 lines.append("destroy all")
@@ -553,11 +648,20 @@ def noise_deck(nodes, k, f0):
     return text.replace(MARKER, noise_points(nodes, k, f0))
 
 
+def check_offsets(freq, what):
+    """The frequencies of an offsets run must be LF_FREQS."""
+    if freq is None or len(freq) != len(LF_FREQS) or not np.allclose(freq, LF_FREQS, rtol=1e-6, atol=0):
+        raise BenchError(f"{what}: frequencies {freq} are not the {len(LF_FREQS)} offsets "
+                         f"{F_LOW:g}-{LF_HI:g} Hz")
+    return np.asarray(freq, float)
+
+
 def noise_run(corner, folder, p, x, nodes, f0):
     k = len(x)
     spice.run(noise_deck(nodes, k, f0), corner, folder, p, extra=noise_feeds(nodes)[1],
               want=("noise_points",))
     out = {o: [] for o in "pns"}
+    out["lf"] = {o: [] for o in "pns"}
     for j in range(k):
         for o in "pns":
             cols = read_ascii_raw(Path(folder) / f"noise_{j}_{o}.raw")
@@ -565,66 +669,145 @@ def noise_run(corner, folder, p, x, nodes, f0):
             if freq is None or len(freq) != 2 or not math.isclose(freq[1], f0, rel_tol=1e-6):
                 raise BenchError(f"noise_{j}_{o}.raw: frequencies {freq} are not {F_LOW:g} and {f0:g}")
             out[o].append(group_noise(cols)[1])
+            cols = read_ascii_raw(Path(folder) / f"noise_{j}_{o}_lf.raw")
+            check_offsets(dict(cols).get("frequency"), f"noise_{j}_{o}_lf.raw")
+            out["lf"][o].append(group_noise(cols)[1])
+    out["lf"]["freq"] = LF_FREQS.copy()
     out["gate"] = {}
     for o in "hlc":
         cols = read_ascii_raw(Path(folder) / f"noise_gate_{o}.raw")
-        freq = dict(cols).get("frequency")
-        if freq is None or len(freq) != 9 or not math.isclose(freq[0], F_LOW, rel_tol=1e-6):
-            raise BenchError(f"noise_gate_{o}.raw: frequencies {freq} are not 9 from {F_LOW:g}")
+        out["gate"]["freq"] = check_offsets(dict(cols).get("frequency"), f"noise_gate_{o}.raw")
         out["gate"][o] = group_noise(cols)[1]
-        out["gate"]["freq"] = np.asarray(freq)
     return out
 
 
-def combine(x, hp_fit, per_point):
-    """Groups' white and flicker coefficients from the per-device densities at each point.
-    per_point: {"p"|"n"|"s": [ {device: (total[flow, f0], flicker[flow, f0])} per point ]}."""
+# The core's devices by path to the tail, for the figures (the budget takes the core whole):
+# the gate chain (the reference, the mirror input, the tail gate's filter), the tail itself, and
+# the rest (the pairs, their coupling and their gate bias vbp)
+CORE_PARTS = {
+    "core_mirror": r"xf|xrf|xd1|xp2|xn[34]|xb7|xr|xrg|xsg|xcg\d*",
+    "core_tail": r"xmt|xcs",
+    "core_rest": r"xmn[12]|xmp[12]|xkp[12]|xrp[12]|xcv|xn5|xrv|xrvf",
+}
+
+
+def core_part(dev):
+    """The core part of a core device's vector (None for another group's)."""
+    parts = device_of(dev)
+    if group_of(dev) != "core":
+        return None
+    for name, pat in CORE_PARTS.items():
+        if re.fullmatch(pat, parts[2]):
+            return name
+    raise BenchError(f"noise contribution {dev!r}: a core device in no part of the core")
+
+
+def new_group(freqs):
+    return {"white": 0.0, "flicker": 0.0, "flicker_bound": 0.0, "f3_white": 0.0, "f3_flicker": 0.0,
+            "lf_f": np.array(freqs, float), "lf_b": np.zeros(len(freqs)), "lf_b_white": np.zeros(len(freqs))}
+
+
+def combine(x, hp_fit, per_point, parts=None):
+    """Groups' white a and low-frequency b(f) from the per-device densities at each point.
+    per_point: {"p"|"n"|"s": [ {device: (total[flow, f0], flicker[flow, f0])} per point ],
+    "lf": {"p"|"n"|"s": [ {device: (total, flicker) at the offsets} per point ], "freq": the
+    offsets}}. The earlier b / f^3 from F_LOW alone is kept in f3_white and f3_flicker. parts: a
+    dict that receives the core's parts (CORE_PARTS) in the same form."""
     hp = fourier_eval(hp_fit, x)
     hn = fourier_eval(hp_fit, x + math.pi)
+    lf = per_point.get("lf")
+    if not lf or "freq" not in lf or any(o not in lf for o in "pns"):
+        raise BenchError("the noise runs give no transfers at the offsets (the low-frequency runs)")
+    freqs = np.asarray(lf["freq"], float)
     devices = set(per_point["p"][0])
     for o in "pns":
-        for d in per_point[o]:
+        if len(per_point[o]) != len(x) or len(lf[o]) != len(x):
+            raise BenchError(f"the noise runs of output {o} hold {len(per_point[o])} and {len(lf[o])} "
+                             f"points, not {len(x)}")
+        for d in per_point[o] + lf[o]:
             if set(d) != devices:
                 raise BenchError("the noise runs list different devices at different points")
-    groups = {g: {"white": 0.0, "flicker": 0.0, "flicker_bound": 0.0} for g in GROUPS}
+            for dev, (tot, fl) in d.items():
+                if np.shape(tot) != np.shape(fl):
+                    raise BenchError(f"{dev}: total and flicker of unequal length")
+    for d in lf["p"] + lf["n"] + lf["s"]:
+        for dev, (tot, _) in d.items():
+            if len(tot) != len(freqs):
+                raise BenchError(f"{dev}: {len(tot)} values at the {len(freqs)} offsets")
+    groups = {g: new_group(freqs) for g in GROUPS}
+    if parts is not None:
+        parts.update({c: new_group(freqs) for c in CORE_PARTS})
     for dev in sorted(devices - {PROBE}):
         g = group_of(dev)
         s = {o: np.array([pt[dev][0][1] for pt in per_point[o]]) for o in "pns"}
         fl = {o: np.array([pt[dev][1][0] for pt in per_point[o]]) for o in "pns"}
-        groups[g]["white"] += white_coefficient(hp, hn, s["p"], s["n"], s["s"])
+        wh0 = {o: np.array([pt[dev][0][1] - pt[dev][1][1] for pt in per_point[o]]) for o in "pns"}
+        fl_lf = {o: np.array([pt[dev][1] for pt in lf[o]]) for o in "pns"}
+        wh_lf = {o: np.array([pt[dev][0] - pt[dev][1] for pt in lf[o]]) for o in "pns"}
+        a = white_coefficient(hp, hn, s["p"], s["n"], s["s"])
         b, bb = flicker_coefficient(hp, hn, fl["p"], fl["n"], fl["s"])
-        groups[g]["flicker"] += b
-        groups[g]["flicker_bound"] += bb
+        bf, bw = lf_coefficients(hp, hn, fl_lf, wh_lf, wh0, freqs)
+        targets = [groups[g]]
+        if parts is not None and g == "core":
+            targets.append(parts[core_part(dev)])
+        for tg in targets:
+            tg["white"] += a
+            tg["f3_white"] += a
+            tg["f3_flicker"] += b
+            tg["flicker_bound"] += bb
+            tg["lf_b"] = tg["lf_b"] + bf + bw
+            tg["lf_b_white"] = tg["lf_b_white"] + bw
+            tg["flicker"] = float(tg["lf_b"][0])
     return groups
 
 
-def gate_fm(gate, k_h, k_l, groups):
+def gate_fm(gate, k_h, k_l, groups, parts=None):
     """Adds to the groups the FM that the varactors' gate noise makes at low frequency: the
     gates' mean voltage, section h (nzh) and l (nzl), and their sum (nzc, for the cross term),
-    at F_LOW, times the taps' FM gains (Hz/V): S_f = |k_h v_h + k_l v_l|^2 (Hz^2/Hz), white
-    below the taps' corner, and S_phi = S_f / f^2. gate: {"h"|"l"|"c": {device: (total,
-    flicker) over frequency}, "freq": the frequencies (the first F_LOW)}. Returns the groups'
-    shares {group: (white, flicker)} and the corner (Hz) where the white S_f has fallen to half."""
+    at each offset, times the taps' FM gains (Hz/V): S_f(f) = |k_h v_h + k_l v_l|^2 (Hz^2/Hz),
+    S_phi = S_f / f^2, added to b(f) as S_f(f) f. The earlier estimate (f3_white: the white part
+    at F_LOW, taken as white at every offset; f3_flicker: the flicker part at F_LOW times
+    F_LOW) is kept beside it. gate: {"h"|"l"|"c": {device: (total, flicker) over frequency},
+    "freq": the offsets, the groups' lf_f}. Returns the groups' shares {group: (f3 white, f3
+    flicker, b(f) array)} and the corner (Hz) where the white S_f has fallen to half."""
     devices = set(gate["h"])
     if set(gate["l"]) != devices or set(gate["c"]) != devices:
         raise BenchError("the gates' noise runs list different devices")
-    share = {g: [0.0, 0.0] for g in GROUPS}
+    freq = np.asarray(gate.get("freq", []), float)
+    for g in GROUPS:
+        if np.shape(groups[g]["lf_f"]) != freq.shape or not np.allclose(groups[g]["lf_f"], freq, rtol=1e-6):
+            raise BenchError("the gates' noise runs are not at the pins' offsets")
+    share = {g: [0.0, 0.0, np.zeros(len(freq))] for g in GROUPS}
     white_f = 0.0
     for dev in sorted(devices - {PROBE}):
         g = group_of(dev)
+        for o in "hlc":
+            if len(gate[o][dev][0]) != len(freq) or len(gate[o][dev][1]) != len(freq):
+                raise BenchError(f"the gates' run {o}: {dev} not at the {len(freq)} offsets")
         sh, sl, sc = (np.asarray(gate[o][dev][0] - gate[o][dev][1], float) for o in "hlc")
         sw = np.clip(k_h * k_h * sh + k_l * k_l * sl + k_h * k_l * (sc - sh - sl), 0, None)
+        th, tl, tc = (np.asarray(gate[o][dev][0], float) for o in "hlc")
+        st = np.clip(k_h * k_h * th + k_l * k_l * tl + k_h * k_l * (tc - th - tl), 0, None)
         white_f = white_f + sw
         fh, fl, fc = (float(gate[o][dev][1][0]) for o in "hlc")
         sfl = max(k_h * k_h * fh + k_l * k_l * fl + k_h * k_l * (fc - fh - fl), 0.0)
         share[g][0] += float(sw[0])
         share[g][1] += sfl * F_LOW
+        share[g][2] = share[g][2] + st * freq
+        if parts is not None and g == "core":
+            pg = parts[core_part(dev)]
+            pg["f3_white"] += float(sw[0])
+            pg["f3_flicker"] += sfl * F_LOW
+            pg["flicker_bound"] += sfl * F_LOW
+            pg["lf_b"] = pg["lf_b"] + st * freq
+            pg["flicker"] = float(pg["lf_b"][0])
     for g in GROUPS:
-        groups[g]["white"] += share[g][0]
-        groups[g]["flicker"] += share[g][1]
+        groups[g]["f3_white"] += share[g][0]
+        groups[g]["f3_flicker"] += share[g][1]
         groups[g]["flicker_bound"] += share[g][1]
+        groups[g]["lf_b"] = groups[g]["lf_b"] + share[g][2]
+        groups[g]["flicker"] = float(groups[g]["lf_b"][0])
     corner = float("nan")
-    freq = np.asarray(gate.get("freq", []), float)
     if np.ndim(white_f) and len(freq) == len(white_f) and white_f[0] > 0:
         below = np.nonzero(white_f < 0.5 * white_f[0])[0]
         if len(below):
@@ -684,7 +867,7 @@ def vco_noise(corner, base, band, vctrl, vreg, vref, iq=(20e-6, 20e-6), fest=Non
 
     def isf_then_noise():
         isf = isf_run(corner, base / "isf", p, fest)
-        x, nodes, fsnap = bias_points(snapped.result(), k)
+        x, nodes, fsnap = bias_points(snapped.result()[0], k)
         if max_gap(isf["x"]) > 2 * math.pi / 6:
             # the guess was far from the tank's frequency and the kicks bunched: once more at it
             isf = isf_run(corner, base / "isf2", p, fsnap)
@@ -704,13 +887,22 @@ def vco_noise(corner, base, band, vctrl, vreg, vref, iq=(20e-6, 20e-6), fest=Non
     dc_kicks = float(coef[0])
     coef = coef.copy()
     coef[0] = 2 * math.pi * fm["tp_hz_per_a"]
-    groups = combine(x, coef, per_point)
-    gates, gate_corner = gate_fm(per_point["gate"], fm["th_hz_per_v"], fm["tl_hz_per_v"], groups)
+    parts = {}
+    groups = combine(x, coef, per_point, parts)
+    gates, gate_corner = gate_fm(per_point["gate"], fm["th_hz_per_v"], fm["tl_hz_per_v"], groups, parts)
     tail_pred, tail_sum = probe_fm(x, coef, per_point, probe_density(corner))
     f0 = fm["f0_hz"]
+    snap_figs = snapped.result()[1]
+    # the tail gate's start: its leakage offset at the operating point, and how far ptf stood from
+    # pt plus that offset where each run's measurement began (the hold's error), mV
+    ptf = {"leak_mv": snap_figs["snap_ptf_leak_mv"],
+           "start_mv": {"isf": isf["ptf_start_mv"], "snap": snap_figs["snap_ptf_start_mv"],
+                        "fm": fm.pop("ptf_start_mv")}}
+    fm.pop("ptf_leak_mv")
     qmax = 2.0 / ((2 * math.pi * f0) ** 2 * coil_inductance()) * isf["vpp"] / 4
     numbers = [f0, qmax, resid, tail_pred, *coef, *fm.values()]
-    numbers += [v for g in groups.values() for v in g.values()]
+    numbers += [v for g in list(groups.values()) + list(parts.values()) for val in g.values()
+                for v in np.atleast_1d(val)]
     if not all(math.isfinite(float(v)) for v in numbers):
         raise BenchError("a figure of the phase noise is not a number (see the run folders under "
                          f"{base})")
@@ -722,7 +914,7 @@ def vco_noise(corner, base, band, vctrl, vreg, vref, iq=(20e-6, 20e-6), fest=Non
                     "rms_rad_per_c": float(np.sqrt(np.mean(hs * hs))), "dc_rad_per_c": float(coef[0]),
                     "dc_kicks_rad_per_c": dc_kicks, "crossing_fit_rms_s": isf["fit_rms_s"],
                     "kicks": len(h), "gap_rad": max_gap(isf["x"])},
-            "groups": groups, "gate_share": gates, "gate_corner_hz": gate_corner,
+            "ptf": ptf, "groups": groups, "core_parts": parts, "gate_share": gates, "gate_corner_hz": gate_corner,
             "fm": {"th_hz_per_v": fm["th_hz_per_v"], "tl_hz_per_v": fm["tl_hz_per_v"],"vref_hz_per_v": fm["vref_hz_per_v"], "ib1_hz_per_a": fm["ib1_hz_per_a"],
                    "ib2_hz_per_a": fm["ib2_hz_per_a"], "tp_hz_per_a": fm["tp_hz_per_a"],
                    "tail_hz_per_a": fm["tail_hz_per_a"], "tail_predicted_hz_per_a": tail_pred,
@@ -751,37 +943,65 @@ def lock_point(corner, base):
 
 
 def figures(res):
-    """`name = number` figures of one result."""
+    """`name = number` figures of one result. L(f) from a / f^2 + b(f) / f^3 (b read at the
+    offsets); the names ending _f3 are the earlier estimate, b / f^3 from F_LOW alone."""
     out = {"vco_f0_ghz": res["f0_hz"] / 1e9, "vco_qmax_pc": res["qmax_c"] * 1e12,
            "vco_isf_rms_rad_per_pc": res["isf"]["rms_rad_per_c"] * 1e-12,
            "vco_isf_dc_rad_per_pc": res["isf"]["dc_rad_per_c"] * 1e-12,
            "vco_isf_fit_residual_pct": res["isf"]["fit_residual_pct"]}
-    ta = tb = 0.0
+    groups = res["groups"]
     for g in GROUPS:
-        a, b = res["groups"][g]["white"], res["groups"][g]["flicker"]
-        ta, tb = ta + a, tb + b
-        out[f"vco_pn_1mhz_dbc_{g}"] = pn_dbc(a, b, 1e6)
-        out[f"vco_white_{g}"] = a
-        out[f"vco_flicker_{g}"] = b
-    out["vco_pn_1mhz_dbc"] = pn_dbc(ta, tb, 1e6)
-    bound = sum(res["groups"][g]["flicker_bound"] for g in GROUPS)
-    out["vco_pn_1mhz_dbc_flicker_bound"] = pn_dbc(ta, bound, 1e6)
+        out[f"vco_pn_1mhz_dbc_{g}"] = group_pn_dbc(groups, 1e6, [g])
+        out[f"vco_white_{g}"] = groups[g]["white"]
+        out[f"vco_flicker_{g}"] = groups[g]["flicker"]
+    for c, part in res.get("core_parts", {}).items():
+        out[f"vco_pn_1mhz_dbc_{c}"] = group_pn_dbc(res["core_parts"], 1e6, [c])
+        out[f"vco_pn_100khz_dbc_{c}"] = group_pn_dbc(res["core_parts"], 1e5, [c])
+    ta = sum(groups[g]["white"] for g in GROUPS)
+    out["vco_pn_1mhz_dbc"] = group_pn_dbc(groups, 1e6)
+    out["vco_pn_100khz_dbc"] = group_pn_dbc(groups, 1e5)
+    out["vco_pn_10mhz_dbc"] = group_pn_dbc(groups, 1e7)
     out["vco_pn_1mhz_dbc_white_only"] = pn_dbc(ta, 0.0, 1e6)
-    out["vco_pn_100khz_dbc"] = pn_dbc(ta, tb, 1e5)
-    out["vco_flicker_corner_hz"] = tb / ta if ta > 0 else float("nan")
+    lf_b = sum(groups[g]["lf_b"] for g in GROUPS)
+    out["vco_flicker_corner_hz"] = lf_corner(ta, groups[GROUPS[0]]["lf_f"], lf_b)
+    # the earlier estimate: b / f^3 from F_LOW, the gates' white noise at F_LOW at every offset
+    f3a = sum(groups[g]["f3_white"] for g in GROUPS)
+    f3b = sum(groups[g]["f3_flicker"] for g in GROUPS)
+    out["vco_pn_1mhz_dbc_f3"] = pn_dbc(f3a, f3b, 1e6)
+    bound = sum(groups[g]["flicker_bound"] for g in GROUPS)
+    out["vco_pn_1mhz_dbc_flicker_bound"] = pn_dbc(f3a, bound, 1e6)
     out["vco_fm_vref_mhz_per_v"] = res["fm"]["vref_hz_per_v"] / 1e6
     out["vco_fm_ib1_mhz_per_ua"] = res["fm"]["ib1_hz_per_a"] / 1e12
     out["vco_fm_ib2_mhz_per_ua"] = res["fm"]["ib2_hz_per_a"] / 1e12
-    out["vco_gate_share_1mhz_dbc"] = pn_dbc(sum(v[0] for v in res["gate_share"].values()),
-                                            sum(v[1] for v in res["gate_share"].values()), 1e6)
+    gate_b = sum(float(lf_at(groups[g]["lf_f"], v[2], 1e6)) for g, v in res["gate_share"].items())
+    out["vco_gate_share_1mhz_dbc"] = pn_dbc(0.0, gate_b, 1e6) if gate_b > 0 else float("-inf")
     out["vco_gate_corner_mhz"] = res["gate_corner_hz"] / 1e6
     out["vco_fm_th_mhz_per_v"] = res["fm"]["th_hz_per_v"] / 1e6
     out["vco_fm_tl_mhz_per_v"] = res["fm"]["tl_hz_per_v"] / 1e6
     out["vco_fm_tail_mhz_per_ua"] = res["fm"]["tail_hz_per_a"] / 1e12
     out["vco_fm_tail_predicted_mhz_per_ua"] = res["fm"]["tail_predicted_hz_per_a"] / 1e12
     out["vco_isf_dc_kicks_rad_per_pc"] = res["isf"]["dc_kicks_rad_per_c"] * 1e-12
+    out["vco_ptf_leak_mv"] = res["ptf"]["leak_mv"]
+    out["vco_ptf_start_mv"] = max(res["ptf"]["start_mv"].values(), key=abs)
     out["vco_noise_seconds"] = res["seconds"]
     return out
+
+
+def save(res, path):
+    """The result as JSON (arrays as lists), for the docs' tables and a later look."""
+    import json
+
+    def plain(v):
+        if isinstance(v, dict):
+            return {str(k): plain(x) for k, x in v.items()}
+        if isinstance(v, (list, tuple)):
+            return [plain(x) for x in v]
+        if isinstance(v, np.ndarray):
+            return [float(x) for x in v]
+        if isinstance(v, (np.floating, np.integer)):
+            return float(v)
+        return v
+    Path(path).write_text(json.dumps(plain(res), indent=1))
 
 
 def main(argv=None):
@@ -811,6 +1031,8 @@ def main(argv=None):
                     raise BenchError(f"--{name} {v}: out of 0-1.3 V")
         spice.note(f"phase noise at {args.corner}: band {band}, VCTRL {vctrl:.4f} V, VREG {vreg:.4f} V, VREF {vref:.4f} V")
         res = vco_noise(args.corner, base, band, vctrl, vreg, vref, fest=args.fest)
+        save(dict(res, point={"band": band, "vctrl": vctrl, "vreg": vreg, "vref": vref}),
+             base / "phase_noise.json")
         for k, v in figures(res).items():
             spice.emit(k, v)
     except BenchError as exc:

@@ -306,7 +306,7 @@ def note(text):
 
 CHOICES = {"process": ("tt", "ss", "ff", "sf", "fs"), "res": ("typ", "bcs", "wcs"),
            "cap": ("typ", "bcs", "wcs"), "hbt": ("typ", "bcs", "wcs")}
-RANGES = {"temp": (-40.0, 125.0), "vdd": (1.14, 1.26)}
+RANGES = {"temp": (-40.0, 125.0), "vdd": (1.12, 1.26)}   # 1.12 V: the trough of 20 mV of ripple on 1.14 V
 
 
 def set_crossing(args):

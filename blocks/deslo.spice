@@ -8,7 +8,7 @@ Xbias  VDD VSS EN_BIAS vref ib1 ib2 bias
 Xldo   VDD VSS EN_LDO vref vreg ldo
 
 * oscillator, coil, /2, output buffer and spine
-Xtank  VDD vreg VSS VCTRL B0 B1 B2 B3 ib1 ib2 vref ck ckb CLKOUT tank
+Xtank  VDD vreg VSS VCTRL B0 B1 B2 B3 ib1 ib2 vref SEARCH ck ckb CLKOUT tank
 
 * divider path
 Xdiv   vreg VSS REF ck ckb GATE C0 C1 C2 divr s0r s1r s2r divpath

@@ -1,5 +1,5 @@
 * vco: lc oscillator core fed by a tail current, 4-bit mim band bank, mos varactors
-.subckt vco VREG VSS VCTRL B0 B1 B2 B3 TP TN VREF
+.subckt vco VREG VSS VCTRL B0 B1 B2 B3 TP TN VREF SEARCH
 
 * bias: a reference current from VREF that does not follow VREG, and vbp
 XF x VREF pd VSS sg13_lv_nmos w=4u l=4u ng=1            ; follower from VREF (gate only): x = VREF - vgs, 0.34 V at tt; its drain senses the current
@@ -14,7 +14,17 @@ XN5 pv nd VSS VSS sg13_lv_nmos w=60u l=3u ng=10         ; 1:1 with XN3: the refe
 XRV VREG pv VSS rppd w=0.5u l=90u                       ; 46 kohm: vbp = VREG - 0.7 V: s follows VREG, leaving the pmos pair headroom for the swing's top
 XRVF pv vbp VSS rppd w=0.5u l=9.6u                      ; 4.9 kohm with XCV: filters vbp
 * core: nmos pair cross-coupled, pmos pair ac-coupled, both fed by the tail
-XMT s pt VREG VREG sg13_lv_pmos w=1200u l=0.6u ng=240  ; tail, 110x XB7: 2.0 mA at tt; l = 0.6 um as XB7, which the replica holds at the same vds
+XMT s ptf VREG VREG sg13_lv_pmos w=1200u l=0.6u ng=240  ; tail, 110x XB7: 2.0 mA at tt; l = 0.6 um as XB7, which the replica holds at the same vds; its gate at the filtered ptf
+* the tail's gate filtered (SEARCH low, in lock): the noise of XB7 and of the reference behind it,
+* copied 110 times, is cut above 1.6 kHz; bypassed by XSG while SEARCH is high (start-up, band search)
+XRG pt ptf VREG rhigh w=0.5u l=680u     ; 2.0 Mohm (1.5-2.5 over rhigh's corners), body on VREG: with 51 pF at ptf a corner of 1.6 kHz, 2.3 kHz at R's and the MIM's low ends (under the 4 kHz the jitter band needs); XMT's gate leakage (0.6-4 nA, ss-ff, the same at -40 and 125 C) sets ptf 1.2-5.3 mV above pt in lock
+XCG1 ptf VREG cap_cmim w=70u l=70u      ; 7.6 pF, top plate on ptf, bottom on VREG: ptf follows VREG at 5 MHz (1.2 % of its ripple on XMT's vsg at tt, 7.4 % before), and R C^2 sets the resistor's own noise in the jitter band
+XCG2 ptf VREG cap_cmim w=70u l=70u      ; 7.6 pF, as XCG1 (six make 45.6 pF; XMT's gate adds 5 pF)
+XCG3 ptf VREG cap_cmim w=70u l=70u      ; 7.6 pF, as XCG1
+XCG4 ptf VREG cap_cmim w=70u l=70u      ; 7.6 pF, as XCG1
+XCG5 ptf VREG cap_cmim w=70u l=70u      ; 7.6 pF, as XCG1
+XCG6 ptf VREG cap_cmim w=70u l=70u      ; 7.6 pF, as XCG1
+XSG pt SEARCH ptf VSS sg13_lv_nmos w=2u l=0.13u ng=1   ; bypass while SEARCH is high: about 1 kohm at 0.6-0.8 V vgs (SEARCH 1.2 V, pt 0.41-0.58 V); off, its vds is the leakage offset; about 1 fC onto 51 pF when SEARCH falls
 XCS s VSS cap_cmim w=30u l=30u                         ; 1.4 pF: holds s at the tank's 2f
 XMN1 TP TN VSS VSS sg13_lv_nmos w=150u l=0.13u ng=75   ; 150 um: 1 mA a side near a 0.5 V common mode, loop gain >= 2 at start-up at ss
 XMN2 TN TP VSS VSS sg13_lv_nmos w=150u l=0.13u ng=75   ; matched to XMN1

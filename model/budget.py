@@ -11,7 +11,8 @@ single-sided phase noise is the sum of the sources' powers (they are independent
     S_out(f) = sum_x |T_x(f)|^2 S_x(f)                  rad^2/Hz at the output
     reference phase, detector and divider edges:   T = N G / (1 + G)     (S_x: rad^2/Hz at REF)
     the modulator's quantization (divider phase):  T = G / (1 + G)       (its own sequence)
-    the oscillator's own noise:                    T = 1 / (1 + G)       (S_x: free-running)
+    the oscillator's own noise:                    T = 1 / (1 + G)       (S_x: free-running,
+                                                   a / f^2 + b(f) / f^3, b read at offsets)
     a voltage at the oscillator's input, FM gain K_x(f) Hz/V:
                                                    T = K_x(f) / (j f (1 + G))
 
@@ -36,7 +37,8 @@ import mash_ref
 import tuning
 
 F_LO, F_HI = 10e3, 40e6          # the specification's integration band
-REF_FLOOR_DBC = -150.0           # assumed: the chip's 150 MHz reference, white floor (dBc/Hz)
+REF_FLOOR_DBC = -135.0           # assumed: the chip's 150 MHz reference, white floor (dBc/Hz): the plan's
+                                 # figure (the architecture, section Loop and its budgets: jitter; design review R26)
 F_GRID = np.logspace(np.log10(F_LO), np.log10(F_HI), 400)
 MASH_CYCLES = 1 << 17            # the modulator's own sequence, as model/run.py frac_spur
 
@@ -74,12 +76,33 @@ def ref_phase(f, floor_dbc=REF_FLOOR_DBC):
     return np.full(len(f), 2 * 10 ** (floor_dbc / 10))
 
 
-def vco_phase(white, flicker, f):
-    """Free-running S_phi = a / f^2 + b / f^3."""
-    if not (np.isfinite(white) and white >= 0 and np.isfinite(flicker) and flicker >= 0):
-        raise BudgetError(f"oscillator noise a {white}, b {flicker}: not a noise")
+def vco_phase(group, f):
+    """Free-running S_phi(f) = a / f^2 + b(f) / f^3 of one group of the oscillator's devices
+    (benches/phase_noise.py): a its white coefficient, b(f) its low-frequency coefficient read
+    at the offsets lf_f (the flicker and the baseband noise of each device through its transfer
+    at that offset, so that a source behind a filter falls with it), linear in log f between
+    them. group: {"white": a, "lf_f": offsets (Hz, ascending), "lf_b": b at each}. A group
+    without its offsets, or f outside them, is an error: b is never extrapolated from one
+    frequency."""
+    try:
+        a = float(group["white"])
+        lf_f = np.asarray(group["lf_f"], float)
+        lf_b = np.asarray(group["lf_b"], float)
+    except (KeyError, TypeError, ValueError) as exc:
+        raise BudgetError(f"oscillator noise {sorted(group) if isinstance(group, dict) else group!r}: "
+                          f"no white coefficient or no b(f) at its offsets ({exc})") from None
+    if not (np.isfinite(a) and a >= 0):
+        raise BudgetError(f"oscillator noise a {a}: not a noise")
+    if lf_f.ndim != 1 or len(lf_f) < 2 or lf_b.shape != lf_f.shape:
+        raise BudgetError(f"oscillator noise b(f): {lf_b.shape} values at {lf_f.shape} offsets")
+    if np.any(np.diff(lf_f) <= 0) or not np.all(np.isfinite(lf_b)) or np.any(lf_b < 0):
+        raise BudgetError("oscillator noise b(f): offsets not ascending or a value that is not a noise")
     f = np.asarray(f, float)
-    return white / f ** 2 + flicker / f ** 3
+    if np.min(f) < lf_f[0] * (1 - 1e-9) or np.max(f) > lf_f[-1] * (1 + 1e-9):
+        raise BudgetError(f"oscillator noise b(f) read at {lf_f[0]:.3g}-{lf_f[-1]:.3g} Hz, "
+                          f"asked at {np.min(f):.3g}-{np.max(f):.3g} Hz")
+    b = np.interp(np.log(f), np.log(lf_f), lf_b)
+    return a / f ** 2 + b / f ** 3
 
 
 def spectrum(path, f):
@@ -181,10 +204,11 @@ def budget(word, lock, gains, inputs, f=F_GRID):
     lock      {"kvco_hz_per_v", "vctrl_v", "vreg_v"}: the lock point's gain and VCTRL
     gains     {"vpd_v", "kpush_hz_per_v", "filt" (f -> H), "fm": {"vref_hz_per_v", "ib1_hz_per_a",
                "ib2_hz_per_a"}}
-    inputs    {"vco": {group: {"white", "flicker"}}, "edges": {name: {"sigma_s", "flicker_s2"}},
+    inputs    {"vco": {group: {"white", "lf_f", "lf_b"}}, "edges": {name: {"sigma_s", "flicker_s2"}},
                "spectra": {"vreg", "vref", "ib1", "ib2", "vctrl": power densities on f},
                "ref_floor_dbc"}
-    Returns {"f", "sources": {name: S_out}, "total", "jitter_ps", "by_source_ps", "f_out"}.
+    Returns {"f", "sources": {name: S_out}, "total", "jitter_ps", "by_source_ps", "f_out", "word",
+    "ref_floor_dbc"}.
     """
     f_out, n = tuning.target(word)
     kvco, vctrl, vreg = lock["kvco_hz_per_v"], lock["vctrl_v"], lock["vreg_v"]
@@ -194,7 +218,8 @@ def budget(word, lock, gains, inputs, f=F_GRID):
     t = transfers(kvco, gains["vpd_v"], n, filt, f)
     src = {}
     ref2 = np.abs(t["ref"]) ** 2
-    src["reference"] = ref2 * ref_phase(f, inputs.get("ref_floor_dbc", REF_FLOOR_DBC))
+    floor = inputs.get("ref_floor_dbc", REF_FLOOR_DBC)
+    src["reference"] = ref2 * ref_phase(f, floor)
     edges = inputs["edges"]
     det = [e for e in edges if e.startswith("pfd")]
     div = [e for e in edges if not e.startswith("pfd")]
@@ -204,7 +229,7 @@ def budget(word, lock, gains, inputs, f=F_GRID):
     src["dividers"] = ref2 * sum(edge_phase(edges[e]["sigma_s"], edges[e]["flicker_s2"], f) for e in div)
     vco2 = np.abs(t["vco"]) ** 2
     for g, ab in inputs["vco"].items():
-        src[f"vco_{g}"] = vco2 * vco_phase(ab["white"], ab["flicker"], f)
+        src[f"vco_{g}"] = vco2 * vco_phase(ab, f)
     fm2 = np.abs(t["fm"]) ** 2
     sp = inputs["spectra"]
     src["filter"] = fm2 * kvco ** 2 * sp["vctrl"]
@@ -223,7 +248,8 @@ def budget(word, lock, gains, inputs, f=F_GRID):
     random = sum(v for k, v in src.items() if k != "modulator")
     total_ps = math.sqrt(sum(x * x for x in by.values()))
     return {"f": f, "sources": src, "total": random + mdens, "jitter_ps": total_ps,
-            "random_ps": jitter_ps(random, f, f_out), "by_source_ps": by, "f_out": f_out, "word": word}
+            "random_ps": jitter_ps(random, f, f_out), "by_source_ps": by, "f_out": f_out, "word": word,
+            "ref_floor_dbc": floor}
 
 
 def l_dbc(s):

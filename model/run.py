@@ -69,8 +69,10 @@ FIGURES = {
 # the regulator's 5 MHz transfer (VREG over VDD, from a transient of 20 mV at 5 MHz on VDD),
 # where its bench prints it, is taken before the least PSRR to 10 MHz (a bound on it)
 RIPPLE_5M = ("ldo", "ripple_5mhz_gain")
-# output buffer: delay per volt of its own supply, where its bench prints it
+# output buffer: delay per volt of its own supply (VDD), and per volt of VREG (a front on the
+# regulated rail), where its bench prints them
 OUTBUF_DPV = ("outbuf", "delay_ps_per_v")
+OUTBUF_DPV_VREG = ("outbuf", "delay_ps_per_vreg")
 VWIN_INPUT_F = 25e-15       # vwin's two preamp gates on VCTRL (the lpf bench's stand-in)
 WIRE_VCTRL_F = 10e-15       # the top netlist's wire load on VCTRL
 RIPPLE_VDD_V = 0.020        # 20 mV at 5 MHz on VDD
@@ -136,10 +138,11 @@ def params_for(blocks, corner):
     else:
         p["rip_gain"] = 10 ** (-abs(figure(blocks, "ripple")) / 20)
         p["ripple_from_psrr"] = 1.0
-    try:
-        p["outbuf_dpv"] = figure(blocks, OUTBUF_DPV) * 1e-12
-    except ModelError:
-        p["outbuf_dpv"] = float("nan")
+    for key, fig in (("outbuf_dpv", OUTBUF_DPV), ("outbuf_dpv_vreg", OUTBUF_DPV_VREG)):
+        try:
+            p[key] = figure(blocks, fig) * 1e-12
+        except ModelError:
+            p[key] = float("nan")
     return p
 
 

@@ -37,13 +37,61 @@ def test_edge_white_and_flicker():
         B.edge_phase(float("nan"), 0.0, F)
 
 
+LF = np.logspace(4, 8, 9)           # the offsets benches/phase_noise.py reads b(f) at
+
+
+def group(a, b):
+    """One oscillator group: white a, b(f) at the offsets (a number: flat)."""
+    return {"white": a, "lf_f": LF, "lf_b": np.broadcast_to(np.asarray(b, float), LF.shape).copy()}
+
+
 def test_vco_phase_slopes():
-    s = B.vco_phase(1.0, 0.0, np.array([1e5, 1e6]))
+    s = B.vco_phase(group(1.0, 0.0), np.array([1e5, 1e6]))
     assert s[0] / s[1] == pytest.approx(100.0)                         # 1/f^2
-    s = B.vco_phase(0.0, 1.0, np.array([1e5, 1e6]))
+    s = B.vco_phase(group(0.0, 1.0), np.array([1e5, 1e6]))
     assert s[0] / s[1] == pytest.approx(1000.0)                        # 1/f^3
     # L(1 MHz) of S = a/f^2 with a = 2e-11 x 1e12: -110 dBc/Hz
-    assert float(B.l_dbc(B.vco_phase(2e-11 * 1e12, 0.0, np.array([1e6])))[0]) == pytest.approx(-110.0)
+    assert float(B.l_dbc(B.vco_phase(group(2e-11 * 1e12, 0.0), np.array([1e6])))[0]) == pytest.approx(-110.0)
+
+
+def test_vco_phase_behind_a_one_pole_filter():
+    # flicker behind a one-pole filter at 20 kHz: b(f) = b0 / (1 + (f/fc)^2), so S_phi falls
+    # 20 dB a decade faster than 1/f^3 above the corner (50 dB from 1 to 10 MHz), and at 1 MHz
+    # lies 10 log10(1 + (1e6/fc)^2) = 34.0 dB under the same source unfiltered
+    fc = 20e3
+    flat = B.vco_phase(group(0.0, 1e7), np.array([1e6, 1e7]))
+    filt = B.vco_phase(group(0.0, 1e7 / (1 + (LF / fc) ** 2)), np.array([1e6, 1e7]))
+    assert 10 * math.log10(filt[0] / filt[1]) == pytest.approx(50.0, abs=0.05)
+    assert 10 * math.log10(flat[0] / filt[0]) == pytest.approx(10 * math.log10(1 + (1e6 / fc) ** 2), abs=1e-9)
+    # between the offsets b is read linearly in log f
+    mid = math.sqrt(LF[4] * LF[5])
+    b = 1e7 / (1 + (LF / fc) ** 2)
+    s = B.vco_phase(group(0.0, b), np.array([mid]))[0]
+    assert s * mid ** 3 == pytest.approx(0.5 * (b[4] + b[5]), rel=1e-9)
+
+
+def test_vco_phase_twice_the_noise():
+    f = np.array([1e4, 3e5, 4e7])
+    assert np.allclose(B.vco_phase(group(2e3, 2e7), f), 2 * B.vco_phase(group(1e3, 1e7), f), rtol=1e-12)
+
+
+def test_vco_phase_refuses_a_group_without_its_offsets():
+    with pytest.raises(B.BudgetError):                   # the earlier form: a and b alone
+        B.vco_phase({"white": 1e3, "flicker": 1e7}, F)
+    g = group(1e3, 1e7)
+    del g["lf_b"]
+    with pytest.raises(B.BudgetError):
+        B.vco_phase(g, F)
+    with pytest.raises(B.BudgetError):                   # one value short
+        B.vco_phase(dict(group(1e3, 1e7), lf_b=np.full(8, 1e7)), F)
+    with pytest.raises(B.BudgetError):                   # f outside the offsets: no extrapolation
+        B.vco_phase(group(1e3, 1e7), np.array([1e3, 1e6]))
+    with pytest.raises(B.BudgetError):
+        B.vco_phase(group(1e3, -1e7), F)
+    with pytest.raises(B.BudgetError):
+        B.vco_phase(group(float("nan"), 1e7), F)
+    with pytest.raises(B.BudgetError):                   # offsets out of order
+        B.vco_phase(dict(group(1e3, 1e7), lf_f=LF[::-1]), F)
 
 
 def test_spectrum_reads_density_as_power():
@@ -80,7 +128,7 @@ def test_transfers_limits():
 
 def inputs(vreg_scale=1.0):
     flat = np.full(len(F), 1e-16)
-    return {"vco": {"core": {"white": 1e3, "flicker": 1e7}, "coil": {"white": 5e2, "flicker": 0.0}},
+    return {"vco": {"core": group(1e3, 1e7), "coil": group(5e2, 0.0)},
             "edges": {"pfd_ref": {"sigma_s": 100e-15, "flicker_s2": 0.0},
                       "pfd_div": {"sigma_s": 100e-15, "flicker_s2": 0.0},
                       "retime": {"sigma_s": 50e-15, "flicker_s2": 0.0}},
@@ -117,6 +165,21 @@ def test_budget_refuses_a_missing_edge_group_and_a_bad_lock():
         B.budget(0.58, LOCK, gains(-1e8), x)
     with pytest.raises(B.BudgetError):
         B.budget(0.58, dict(LOCK, vctrl_v=1.2), gains(-1e8), inputs())
+
+
+def test_budget_takes_the_oscillator_shape():
+    # the core's flicker (its white made small) behind a filter at 2 kHz, b(10 kHz) 1/26 of
+    # b0: its jitter falls about five times; a core group without its offsets stops the budget
+    x = inputs()
+    x["vco"]["core"] = group(1.0, 1e7)
+    a = B.budget(0.58, LOCK, gains(-1e8), x)
+    x["vco"]["core"] = group(1.0, 1e7 / (1 + (LF / 2e3) ** 2))
+    b = B.budget(0.58, LOCK, gains(-1e8), x)
+    assert 0.1 * a["by_source_ps"]["vco_core"] < b["by_source_ps"]["vco_core"] < 0.3 * a["by_source_ps"]["vco_core"]
+    assert b["by_source_ps"]["vco_coil"] == pytest.approx(a["by_source_ps"]["vco_coil"])
+    x["vco"]["core"] = {"white": 1e3, "flicker": 1e7}
+    with pytest.raises(B.BudgetError):
+        B.budget(0.58, LOCK, gains(-1e8), x)
 
 
 def test_modulator_part_is_its_sequence():

@@ -2,6 +2,7 @@
 capacitance at VCTRL) and benches/osc.sp (Kvco over the lock bands) run on a stand-in vco
 (tests/cases/osc_standin.spice) whose frequency is set by formula, with the real tank
 around it and the tt model header for the kit devices that the benches read currents from."""
+import math
 import re
 import shutil
 import sys
@@ -76,6 +77,55 @@ def test_point_control_relative_to_vreg(tmp_path):
 def test_point_no_oscillation_fails(tmp_path):
     with pytest.raises(spice.BenchError, match="push_mhz_per_v|out of interval"):
         run_standin(tmp_path, "osc_point.sp", POINT, amp="0")
+
+
+def test_point_tail_gate_held_at_its_leakage_offset(tmp_path):
+    # SEARCH low (lock): the stand-in's 1 nA into ptf through its 1 Mohm sets ptf 1 mV above pt at
+    # the operating point; the hold keeps it there, so the start offset (less the leakage's) is 0
+    f = run_standin(tmp_path, "osc_point.sp", POINT + ("ptf_leak_mv", "ptf_start_mv"), ileak="1n")
+    assert f["ptf_leak_mv"] == pytest.approx(1.0, rel=1e-3)
+    assert f["ptf_start_mv"] == pytest.approx(0.0, abs=0.01)
+    f2 = run_standin(tmp_path / "two", "osc_point.sp", ("ptf_leak_mv",), ileak="2n")
+    assert f2["ptf_leak_mv"] == pytest.approx(2.0, rel=1e-3)
+    # SEARCH high: the 1 kohm switch takes the offset down to 1 nA x 1 kohm
+    f3 = run_standin(tmp_path / "search", "osc_point.sp", ("ptf_leak_mv",), bench_params={"search": "1"},
+                     ileak="1n")
+    assert f3["ptf_leak_mv"] == pytest.approx(1e-3, rel=0.01)
+
+
+GATE = ("gate_leak_mv", "gate_vsg_per_vreg_5mhz", "gate_vsg_per_vreg_5mhz_search",
+        "gate_f_before_fall_mhz", "gate_f_after_fall_mhz", "gate_f_after_step_mhz")
+
+
+def first_order(r, c, f=5e6):
+    return 1 / math.hypot(1, 2 * math.pi * f * r * c)
+
+
+def test_gate_known(tmp_path):
+    # the stand-in's gate: 1 Mohm to a fixed pt and cg to VREG, so VREG's 5 MHz reaches the
+    # tail's vsg (VREG - ptf) as 1 / |1 + j w R C|; SEARCH high puts 1 kohm across the 1 Mohm
+    f = run_standin(tmp_path, "osc_gate.sp", GATE, ileak="1n", cg="10p")
+    assert f["gate_leak_mv"] == pytest.approx(1.0, rel=1e-3)
+    assert f["gate_vsg_per_vreg_5mhz"] == pytest.approx(first_order(1e6, 10e-12), rel=1e-3)
+    assert f["gate_vsg_per_vreg_5mhz_search"] == pytest.approx(first_order(1e6 * 1e3 / (1e6 + 1e3), 10e-12), rel=1e-3)
+    # band 8 before the step, band 9 after (bit 0 flips); the gate does not move the stand-in
+    assert f["gate_f_before_fall_mhz"] == pytest.approx(3400 * (1 - 8 * 0.007), rel=1e-4)
+    assert f["gate_f_after_fall_mhz"] == pytest.approx(3400 * (1 - 8 * 0.007), rel=1e-4)
+    assert f["gate_f_after_step_mhz"] == pytest.approx(3400 * (1 - 9 * 0.007), rel=1e-4)
+
+
+def test_gate_factor_two(tmp_path):
+    # twice the capacitance halves the 5 MHz share with SEARCH low (w R C >> 1); twice the leakage
+    # twice the offset
+    f1 = run_standin(tmp_path / "a", "osc_gate.sp", GATE, ileak="1n", cg="10p")
+    f2 = run_standin(tmp_path / "b", "osc_gate.sp", GATE, ileak="2n", cg="20p")
+    assert f2["gate_vsg_per_vreg_5mhz"] == pytest.approx(0.5 * f1["gate_vsg_per_vreg_5mhz"], rel=1e-3)
+    assert f2["gate_leak_mv"] == pytest.approx(2 * f1["gate_leak_mv"], rel=1e-3)
+
+
+def test_gate_no_oscillation_prints_no_frequency(tmp_path):
+    with pytest.raises(spice.BenchError, match="gate_f_|out of interval"):
+        run_standin(tmp_path, "osc_gate.sp", GATE, amp="0")
 
 
 GRID = ("kvco_lock_min_mhz_per_v", "kvco_lock_max_mhz_per_v", "kvco_lock_maxmean",

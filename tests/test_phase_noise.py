@@ -241,37 +241,213 @@ def test_tap_gain_per_volt_of_its_measured_move():
         pn.fm_gains(np.array(tc), q, (t, {pn.TH: 0 * t + 0.9, pn.TL: tl}))
 
 
+LF = pn.LF_FREQS
+
+
+def empty_groups():
+    return {g: pn.new_group(LF) for g in pn.GROUPS}
+
+
 def test_gate_noise_through_the_taps():
-    # white 1e-16 V^2/Hz on section h's gates from one resistor, flicker 1e-14 at F_LOW on
+    # white 1e-16 V^2/Hz on section h's gates from one resistor, flicker 1e-14 x F_LOW / f on
     # section l's from another, and one device on both (equal and alike)
-    z = np.zeros(2)
-    def dev(tot, fl):
-        return (np.array([tot, 0.0]), np.array([fl, 0.0]))
+    one = np.ones(len(LF))
+    fl = 1e-14 * pn.F_LOW / LF
+    def dev(tot, flk):
+        return (np.asarray(tot, float) * one, np.asarray(flk, float) * one)
     gate = {"h": {"onoise_n.xt.xvco.xrth.nr1": dev(1e-16, 0), "onoise_n.xt.xvco.xrtl.nr1": dev(0, 0),
                   "onoise_n.xt.xvco.xf.nsg13_lv_nmos": dev(1e-16, 0)},
-            "l": {"onoise_n.xt.xvco.xrth.nr1": dev(0, 0), "onoise_n.xt.xvco.xrtl.nr1": dev(1e-14, 1e-14),
+            "l": {"onoise_n.xt.xvco.xrth.nr1": dev(0, 0), "onoise_n.xt.xvco.xrtl.nr1": dev(fl, fl),
                   "onoise_n.xt.xvco.xf.nsg13_lv_nmos": dev(1e-16, 0)},
-            "c": {"onoise_n.xt.xvco.xrth.nr1": dev(1e-16, 0), "onoise_n.xt.xvco.xrtl.nr1": dev(1e-14, 1e-14),
-                  "onoise_n.xt.xvco.xf.nsg13_lv_nmos": dev(4e-16, 0)}}
-    groups = {g: {"white": 0.0, "flicker": 0.0, "flicker_bound": 0.0} for g in pn.GROUPS}
+            "c": {"onoise_n.xt.xvco.xrth.nr1": dev(1e-16, 0), "onoise_n.xt.xvco.xrtl.nr1": dev(fl, fl),
+                  "onoise_n.xt.xvco.xf.nsg13_lv_nmos": dev(4e-16, 0)}, "freq": LF}
+    groups = empty_groups()
     share, corner = pn.gate_fm(gate, 60e6, -20e6, groups)
+    # the earlier estimate: white at F_LOW, flicker at F_LOW times F_LOW
     assert share["varactors"][0] == pytest.approx(60e6 ** 2 * 1e-16)
     assert share["varactors"][1] == pytest.approx(20e6 ** 2 * 1e-14 * pn.F_LOW)
     # alike on both sections: |k_h + k_l|^2 S
     assert share["core"][0] == pytest.approx((60e6 - 20e6) ** 2 * 1e-16)
-    assert groups["varactors"]["white"] == share["varactors"][0]
+    assert groups["varactors"]["f3_white"] == share["varactors"][0]
+    # b(f) = S_f(f) f: the white resistor's share grows with f (S_phi = S_f / f^2), the
+    # flicker's is flat (S_phi ~ 1/f^3); the white coefficient a takes none of it
+    want = 60e6 ** 2 * 1e-16 * LF + 20e6 ** 2 * 1e-14 * pn.F_LOW
+    assert np.allclose(groups["varactors"]["lf_b"], want, rtol=1e-9)
+    assert groups["varactors"]["white"] == 0.0
+    assert np.allclose(groups["core"]["lf_b"], (60e6 - 20e6) ** 2 * 1e-16 * LF, rtol=1e-9)
+
+
+def test_gate_runs_off_the_offsets_raise():
+    def dev(v):
+        return (v, np.zeros_like(v))
+    f = np.logspace(4, 8, 5)
+    gate = {o: {"onoise_n.xt.xvco.xrth.nr1": dev(1e-16 * np.ones(5))} for o in "hlc"}
+    gate["freq"] = f
+    with pytest.raises(BenchError):
+        pn.gate_fm(gate, 60e6, 0.0, empty_groups())
+    gate = {o: {"onoise_n.xt.xvco.xrth.nr1": dev(1e-16 * np.ones(len(LF)))} for o in "hlc"}
+    with pytest.raises(BenchError):        # no frequencies at all
+        pn.gate_fm(gate, 60e6, 0.0, empty_groups())
 
 
 def test_gate_corner_where_the_white_halves():
-    f = np.logspace(4, 8, 9)
+    f = LF
     rc = 1 / (1 + (f / 2e6) ** 2)          # a first-order tap at 2 MHz
     def dev(v):
         return (v, np.zeros_like(v))
     gate = {"h": {"onoise_n.xt.xvco.xrth.nr1": dev(1e-16 * rc)}, "l": {"onoise_n.xt.xvco.xrth.nr1": dev(0 * rc)},
             "c": {"onoise_n.xt.xvco.xrth.nr1": dev(1e-16 * rc)}, "freq": f}
-    groups = {g: {"white": 0.0, "flicker": 0.0, "flicker_bound": 0.0} for g in pn.GROUPS}
+    groups = empty_groups()
     _, corner = pn.gate_fm(gate, 60e6, 0.0, groups)
     assert corner == pytest.approx(2e6, rel=0.25)
+    # b(f) follows the tap: above its corner S_phi falls 20 dB a decade faster than 1/f^2
+    b = groups["varactors"]["lf_b"]
+    assert np.allclose(b, 60e6 ** 2 * 1e-16 * rc * f, rtol=1e-9)
+
+
+# ---------------------------------------------------------------- the offsets (low-frequency transfers)
+
+def point_data(devs, k=16):
+    """per_point of combine() from {device: (sp, sn, ss) functions of (x, f) -> density, and
+    whether the density is flicker}: the f0 run at [F_LOW, f0] and the offsets run at LF."""
+    x = 2 * math.pi * np.arange(k) / k
+    f2 = np.array([pn.F_LOW, 3.47e9])
+    out = {o: [] for o in "pns"}
+    out["lf"] = {o: [] for o in "pns"}
+    out["lf"]["freq"] = LF
+    for j in range(k):
+        for i, o in enumerate("pns"):
+            pt, ptl = {}, {}
+            for dev, (fns, flick) in devs.items():
+                v2 = np.array([fns[i](x[j], f) for f in f2])
+                vl = np.array([fns[i](x[j], f) for f in LF])
+                pt[dev] = (v2, v2 if flick else 0 * v2)
+                ptl[dev] = (vl, vl if flick else 0 * vl)
+            out[o].append(pt)
+            out["lf"][o].append(ptl)
+    return x, out
+
+
+HP_FIT = np.array([0.0, H, 0.0, 0.0, 0.0, 0.0, 0.0])       # h_p = H cos x, h_n = -H cos x
+S0 = 1e-20
+
+
+def tp_only(shape):
+    """A device into TP alone, modulated by (1 + cos x) over the cycle: dc of g = H sqrt(S) / 2."""
+    return (lambda x, f: S0 * (1 + math.cos(x)) ** 2 * shape(f), lambda x, f: 0.0,
+            lambda x, f: S0 * (1 + math.cos(x)) ** 2 * shape(f))
+
+
+def test_flicker_behind_a_one_pole_filter_falls_with_it():
+    fc = 20e3
+    # flicker alone (nothing at f0, so that a is zero and L is the low-frequency part alone)
+    flat = tp_only(lambda f: pn.F_LOW / f if f < 1e9 else 0.0)
+    filt = tp_only(lambda f: pn.F_LOW / f / (1 + (f / fc) ** 2) if f < 1e9 else 0.0)
+    x, per = point_data({"onoise_n.xt.xvco.xmt.nsg13_lv_pmos": (flat, True),
+                         "onoise_n.xt.xvco.xb7.nsg13_lv_pmos": (filt, True)})
+    parts = {}
+    groups = pn.combine(x, HP_FIT, per, parts)
+    b0 = (H / 2) ** 2 * S0 * pn.F_LOW / (2 * math.pi) ** 2
+    # the unfiltered tail: b flat over the offsets (1/f^3), equal to the one-frequency estimate
+    assert np.allclose(parts["core_tail"]["lf_b"], b0, rtol=1e-9)
+    assert parts["core_tail"]["f3_flicker"] == pytest.approx(b0, rel=1e-9)
+    # the filtered mirror: b(f) = b0 / (1 + (f/fc)^2), 20 dB a decade faster above the corner
+    assert np.allclose(parts["core_mirror"]["lf_b"], b0 / (1 + (LF / fc) ** 2), rtol=1e-9)
+    l1 = pn.group_pn_dbc(parts, 1e6, ["core_mirror"])
+    l2 = pn.group_pn_dbc(parts, 1e7, ["core_mirror"])
+    assert l1 - l2 == pytest.approx(50.0, abs=0.1)            # 30 dB of 1/f^3 and 20 of the pole
+    assert pn.group_pn_dbc(parts, 1e6, ["core_tail"]) - l1 == pytest.approx(
+        10 * math.log10(1 + (1e6 / fc) ** 2), abs=1e-6)
+    # the earlier estimate counts the filtered source as if it were not filtered
+    assert parts["core_mirror"]["f3_flicker"] == pytest.approx(b0 / (1 + (pn.F_LOW / fc) ** 2), rel=1e-9)
+    # the core is the sum of its parts
+    assert np.allclose(groups["core"]["lf_b"], parts["core_tail"]["lf_b"] + parts["core_mirror"]["lf_b"])
+    assert groups["core"]["flicker"] == pytest.approx(groups["core"]["lf_b"][0])
+
+
+def test_twice_the_density_twice_the_coefficients():
+    a1 = tp_only(lambda f: pn.F_LOW / f + 1.0)
+    a2 = tuple((lambda fn: (lambda x, f: 2 * fn(x, f)))(fn) for fn in a1)
+    x, p1 = point_data({"onoise_n.xt.xvco.xmn1.nsg13_lv_nmos": (a1, False)})
+    _, p2 = point_data({"onoise_n.xt.xvco.xmn1.nsg13_lv_nmos": (a2, False)})
+    g1, g2 = pn.combine(x, HP_FIT, p1), pn.combine(x, HP_FIT, p2)
+    assert g2["core"]["white"] == pytest.approx(2 * g1["core"]["white"], rel=1e-9)
+    assert np.allclose(g2["core"]["lf_b"], 2 * g1["core"]["lf_b"], rtol=1e-9, atol=0)
+    assert pn.group_pn_dbc(g2, 1e5) - pn.group_pn_dbc(g1, 1e5) == pytest.approx(10 * math.log10(2))
+
+
+def test_baseband_white_counted_where_it_exceeds_f0():
+    # a resistor behind a capacitance: its white noise reaches TP at the offsets, not at f0
+    res = tp_only(lambda f: 1.0 if f < 1e9 else 0.0)
+    # a device white at every frequency: a counts it, the offsets add nothing
+    flat = tp_only(lambda f: 1.0)
+    # a device weaker at the offsets than at f0: nothing taken off
+    weak = tp_only(lambda f: 0.25 if f < 1e9 else 1.0)
+    x, per = point_data({"onoise_n.xt.xvco.xrg.nr1": (res, False),
+                         "onoise_n.xt.xvco.xmn1.nsg13_lv_nmos": (flat, False),
+                         "onoise_n.xt.xvco.xmt.nsg13_lv_pmos": (weak, False)})
+    parts = {}
+    pn.combine(x, HP_FIT, per, parts)
+    c02 = (H / 2) ** 2 * S0
+    assert np.allclose(parts["core_mirror"]["lf_b"], c02 * LF / (2 * math.pi) ** 2, rtol=1e-9)
+    assert parts["core_mirror"]["white"] == pytest.approx(0.0, abs=1e-30)
+    assert np.allclose(parts["core_rest"]["lf_b"], 0.0, atol=1e-12 * c02)
+    assert np.allclose(parts["core_tail"]["lf_b"], 0.0)
+    # the resistor at the offsets: S_phi = c0^2 S / (2 pi f)^2, as a white source through the dc
+    s_phi = c02 / (2 * math.pi * 1e6) ** 2
+    assert pn.group_pn_dbc(parts, 1e6, ["core_mirror"]) == pytest.approx(10 * math.log10(s_phi / 2), abs=1e-9)
+
+
+def test_missing_offsets_or_devices_raise():
+    dev = {"onoise_n.xt.xvco.xmt.nsg13_lv_pmos": (tp_only(lambda f: 1.0), True)}
+    x, per = point_data(dev)
+    no_lf = {o: per[o] for o in "pns"}
+    with pytest.raises(BenchError):
+        pn.combine(x, HP_FIT, no_lf)
+    # one point of the offsets run lacks the device
+    per2 = dict(per, lf=dict(per["lf"], p=[{}] + per["lf"]["p"][1:]))
+    with pytest.raises(BenchError):
+        pn.combine(x, HP_FIT, per2)
+    # the offsets run one frequency short
+    short = {o: [{d: (v[0][:-1], v[1][:-1]) for d, v in pt.items()} for pt in per["lf"][o]] for o in "pns"}
+    short["freq"] = LF
+    with pytest.raises(BenchError):
+        pn.combine(x, HP_FIT, dict(per, lf=short))
+    # an offsets run read at other frequencies is refused when read
+    with pytest.raises(BenchError):
+        pn.check_offsets(np.logspace(4, 8, 5), "noise_0_p_lf.raw")
+    with pytest.raises(BenchError):
+        pn.check_offsets(None, "noise_0_p_lf.raw")
+    assert np.allclose(pn.check_offsets(LF * (1 + 1e-9), "ok"), LF)
+
+
+def test_b_between_and_outside_the_offsets():
+    b = np.linspace(1.0, 9.0, len(LF))
+    # half-way in log f between two offsets: half-way between their b
+    assert float(pn.lf_at(LF, b, math.sqrt(LF[2] * LF[3]))) == pytest.approx(0.5 * (b[2] + b[3]))
+    with pytest.raises(BenchError):
+        pn.lf_at(LF, b, 1e3)
+    with pytest.raises(BenchError):
+        pn.lf_at(LF, b[:-1], 1e6)
+    with pytest.raises(BenchError):
+        pn.lf_at(LF, -b, 1e6)
+
+
+def test_corner_of_the_low_frequency_part():
+    a = 100.0
+    # flat b: the corner at b / a
+    assert pn.lf_corner(a, LF, np.full(len(LF), a * 1e6)) == pytest.approx(1e6, rel=1e-3)
+    # nothing at low frequency: no crossing inside the offsets
+    assert math.isnan(pn.lf_corner(a, LF, np.zeros(len(LF))))
+
+
+def test_core_parts():
+    assert pn.core_part("onoise_n.xt.xvco.xb7.nsg13_lv_pmos") == "core_mirror"
+    assert pn.core_part("onoise_n.xt.xvco.xrg.nr1") == "core_mirror"
+    assert pn.core_part("onoise_n.xt.xvco.xsg.nsg13_lv_nmos") == "core_mirror"
+    assert pn.core_part("onoise_n.xt.xvco.xmt.nsg13_lv_pmos") == "core_tail"
+    assert pn.core_part("onoise_n.xt.xvco.xmp2.nsg13_lv_pmos") == "core_rest"
+    assert pn.core_part("onoise_n.xt.xvco.xrth.nr1") is None
 
 
 def deck_params(name):
@@ -347,7 +523,10 @@ def test_noise_deck_holds_every_point_and_feed():
     text = pn.noise_deck(nodes, 2, 3.47e9)
     assert pn.MARKER not in text
     assert "alter vpp dc = 0.7" in text and "alter vpn dc = 0.7" in text
-    assert text.count("noise v(nzp)") == 2 and text.count("noise v(nzh)") == 1
+    # each point: f0's run and the offsets' run of each output
+    assert text.count("noise v(nzp)") == 4 and text.count("noise v(nzh)") == 1
+    assert text.count("noise v(nzs) vpp dec 4 10000 1e+08 1") == 2
+    assert "write noise_1_n_lf.raw" in text
     assert text.index("set num_threads=1") < text.index("alter vpp")
     feeds, lines = pn.noise_feeds(nodes)
     assert feeds == ["xt.xvco.s", "xt.xvco.gp1"]

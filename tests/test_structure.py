@@ -21,7 +21,7 @@ PORTS = {
     "bias": "VDD VSS EN VREF IB1 IB2",
     "ldo": "VDD VSS EN VREF VREG",
     "coil": "TP TN VSS",
-    "vco": "VREG VSS VCTRL B0 B1 B2 B3 TP TN VREF",
+    "vco": "VREG VSS VCTRL B0 B1 B2 B3 TP TN VREF SEARCH",
     "cml_div2": "VREG VSS IB1 INP INN CK CKB",
     "ckgate": "VREG VSS CK GATE CKG",
     "tspc_div23": "VREG VSS CKIN P MODIN CKOUT MODOUT",
@@ -30,7 +30,7 @@ PORTS = {
     "pfd": "VREG VSS REF DIV SEARCH UP",
     "lpf": "UP VCTRL VSS",
     "vwin": "VDD VSS REF VREG VCTRL LO HI",
-    "outbuf": "VDD VSS IB2 TP TN OUT",
+    "outbuf": "VDD VREG VSS IB2 TP TN OUT",
     "spine": "OUT FAR VSS",
     "lshift": "VDD VREG VSS A Y",
 }

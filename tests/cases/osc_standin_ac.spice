@@ -1,7 +1,11 @@
 * stand-in for the start-up part of the oscillator bench: a plain tank across TP-TN whose loss is rp,
 * kit pairs at a fixed bias whose gm the bench reads, and a divider setting the share kp of TN at gp1
 .param rp=500 kp=0.5 ctank=1p
-.subckt vco VREG VSS VCTRL B0 B1 B2 B3 TP TN VREF
+.subckt vco VREG VSS VCTRL B0 B1 B2 B3 TP TN VREF SEARCH
+* the tail gate's nodes that the benches hold and read: ptf on pt, no offset
+Rpt pt VSS 1meg
+Rptf ptf pt 1meg
+Rsrch SEARCH VSS 1meg
 L1 TP TN 2n
 C1 TP TN {ctank}
 R1 TP TN {rp}
@@ -23,7 +27,7 @@ Rib IB1 VREG 1k
 Rck CK VSS 1meg
 Rckb CKB VSS 1meg
 .ends cml_div2
-.subckt outbuf VDD VSS IB2 TP TN OUT
+.subckt outbuf VDD VREG VSS IB2 TP TN OUT
 Rib IB2 VDD 1k
 Rout OUT VSS 1meg
 .ends outbuf

@@ -1,7 +1,7 @@
 osc_standin_gm: the stand-in pairs' gm at the start-up bench's bias, for its known answer
 .param vreg=1.0
 Vreg vreg 0 {vreg}
-Xv vreg 0 vctrl 0 0 0 0 tp tn vref vco
+Xv vreg 0 vctrl 0 0 0 0 tp tn vref 0 vco
 Vc vctrl 0 0.15
 Vr vref 0 0.9
 .control

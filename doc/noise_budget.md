@@ -13,10 +13,14 @@ supply ripple's, the lock wander's) are not random jitter and do not enter it.
 - The oscillator (benches/phase_noise.py; doc/vco.md, section "Phase noise"):
   its impulse sensitivity function from 18 charge kicks of 8 fC into TP in
   one transient of the loaded tank, and .noise at 16 bias points of one
-  settled cycle, grouped by source (core, coil, varactors, bank switches,
-  tank loads), at the tank's lock point for word 0.58 on the oscillator
-  grid's cubics; its FM gains of VREF, IB1, IB2, the tail and the varactor
-  taps from dc steps in one settled run.
+  settled cycle, at f0 and at 17 offsets from 10 kHz to 100 MHz, grouped by
+  source (core, coil, varactors, bank switches, tank loads), at the tank's
+  lock point for word 0.58 on the oscillator grid's cubics, SEARCH low with
+  the tail gate held where lock leaves it; its FM gains of VREF, IB1, IB2,
+  the tail and the varactor taps from dc steps in one settled run. Each
+  group is S_phi(f) = a / f^2 + b(f) / f^3 with b(f) read at the offsets
+  (model/budget.py vco_phase; a group without them is an error), so that a
+  source behind a filter (the tail gate's) falls with it.
 - The detector and the divider path (benches/edge_noise.py): each edge's
   random timing noise (white per edge, flicker as c/f) from .noise at the
   bias points of its stages: UP's rise through the REF path, UP's fall through
@@ -73,6 +77,16 @@ sets it, and a type-I loop suppresses the oscillator's noise only to first
 order inside its 1.4 MHz bandwidth. The mirror input XB7 (10.9/0.6 um), whose
 noise the tail copies 110 times, is where a next round would start (a longer,
 wider mirror, or a filtered tail gate).
+
+The filtered tail gate (doc/vco.md, section "Tail gate filter") at tt, the
+budget's steps on the working tree after commit 415a6b0 with that change (a
+tree copy; the reference floor -135 dBc/Hz): 0.664 ps at the worst word
+(0.58); the oscillator core 0.448 ps (the filter's resistor and what is left
+of the mirror chain inside 10-100 kHz, and the tail's own noise), varactors
+0.196, coil 0.082, bank 0.031, tank loads 0.012; free-running L(1 MHz) -109.3
+dBc/Hz. The figures in the table above are the first build's, with the
+earlier estimate of the oscillator (flicker read at 10 kHz alone, b / f^3),
+which left out the mirror chain's thermal noise at baseband.
 
 ## Not covered
 

@@ -3,8 +3,10 @@
 ## outbuf
 
 CML-to-CMOS output buffer from the LC tank, supplied from VDD, driving the
-clock spine (OUT -> spine -> FAR). Ports VDD VSS IB2 TP TN OUT; the bias
-block sinks 20 uA out of IB2.
+clock spine (OUT -> spine -> FAR). Ports VDD VREG VSS IB2 TP TN OUT; the bias
+block sinks 20 uA out of IB2. VREG (the loop's regulated rail) is a port for
+the front that the supply note proposes, and is not connected inside: a front
+on it gave no clock at ss (Supply, below).
 
 Topology. The tank (common mode about 0.5 V, 0.2-0.5 V peak a side) is
 ac-coupled (MIM, about 100 fF) into a self-biased inverter: its input sits
@@ -38,13 +40,44 @@ built and measured in the second round (a flipped follower, the driver's
 PMOS gate ac-coupled and referred to VDD, the duty corrector on the
 pre-driver): 18-34 ps/V at tt and ff, but at ss 125 C the front at 1.04 V
 has no margin at 3.54 GHz and the rail cannot both stay stable and
-regulate at 80 mV of drop; it is not in the cell (failure
-note "outbuf: delay moves about 230 ps per volt of VDD", second round).
+regulate at 80 mV of drop. The third round put the front on VREG (the loop's
+regulated 1.0 V, as the page on the supply's paths proposes) with the driver
+on VDD: 13-20 ps/V of VDD where it runs, but no clock at ss with VREG at
+0.97-0.98 V (the kit's inverters have no gain at 3.5 GHz there: 0.92 at
+0.97 V against 1.75 at 1.14 V), and 472-622 ps per volt of VREG, which at the
+regulator's present 5 MHz transfer (0.15-0.18 at tt) gives about 3.8 ps pp
+against the buffer's 1.6 ps pp. Neither is in the cell (failure note
+"outbuf: delay moves about 230 ps per volt of VDD", second and third rounds).
+At ss and VDD 1.12 V, the ripple's trough, the cell gives a clock at
+3.41 GHz but none at 3.54 GHz (note on the ss chain stall).
 
 Current. The spine alone takes 1.47 mA at 3.54 GHz from 1.26 V behind an
 ideal driver, so the 3 mA budget leaves about 1.5 mA for the driver and
 everything before it (failure note "outbuf: 10-90 % edge at FAR stays at
 ~90 ps at 3.41 GHz").
+
+## Figures of the cell as built
+
+`python3 benches/deslo.py deck benches/outbuf.sp --corner C`, working tree after
+commit 415a6b0 (0.35 V peak a side; each corner at its own VDD: 1.2, 1.14,
+1.26 V; VREG 1.0 V, the deck's own, which this cell does not use); edges and
+duty the worse of 3.41 and 3.54 GHz, current the larger. (`deslo.py bench
+outbuf`, which passes the regulator's VREG, stopped in the regulator's deck as
+it stands uncommitted in the working tree.)
+
+| corner | delay ps/V of VDD (rise, fall) | ps/V of VREG | rise/fall ps at FAR | duty % | mA from VDD / VREG | tank TP/TN fF |
+|---|---|---|---|---|---|---|
+| tt | 227.6 (-225.9, -227.6) | 0.01 | 90.04/90.97 | 48.9 | 3.00 / 0 | 15.8/15.0 |
+| ss | 243.4 (-230.8, -243.4) | 0.01 | 87.96/89.74 | 49.1 | 2.31 / 0 | 14.2/13.7 |
+| ff | 181.3 (-179.3, -181.3) | 0.01 | 88.90/90.25 | 49.0 | 3.45 / 0 | 17.8/17.3 |
+
+At ss and VDD 1.12 V (`--corner ss --set vsup=1.12 --set vreg=0.97`, same
+tree): a clock at 3.41 GHz (rise/fall 87.78/89.21 ps, duty 49.2 %, 2.17 mA,
+FAR 0.74 V pp), none at 3.54 GHz nor at 1.10 V.
+
+Unmet: the delay per volt of VDD at every corner (40 ps/V), both edges at tt
+and the fall at ff (90 ps), the current at ff (3 mA); no clock at ss and 1.12 V at
+3.54 GHz, nor with slow devices at -40 C (failure notes).
 
 ## How the bench measures (benches/outbuf.sp)
 
@@ -55,10 +88,13 @@ everything before it (failure note "outbuf: 10-90 % edge at FAR stays at
   `amp` (0.35 V) peak a side at resonance. The cell's switching kicks back
   onto a real impedance, not onto an ideal source. OUT carries the top
   netlist's 5 fF and the spine; FAR carries the spine's 100 fF.
-- VDD is the corner's (1.2, 1.14, 1.26 V); the deck has no supply parameter
-  of its own.
-- Runs: 3.41 and 3.54 GHz, then 3.41 GHz at VDD -20 mV and +20 mV; each run
-  300 input cycles to settle and 40 measured, on a grid of 200 points a cycle.
+- VDD is the corner's (1.2, 1.14, 1.26 V) unless vsup is set: a supply below
+  the range that --vdd takes, such as ss's ripple trough (`--set vsup=1.12`);
+  vsup outside 1.0-1.4 V prints an error line and runs nothing. VREG is vreg,
+  the corner's from the regulator's bench when `deslo.py bench` runs it.
+- Runs: 3.41 and 3.54 GHz, then 3.41 GHz at VDD -20 mV and +20 mV with VREG
+  held, then at VREG -20 mV and +20 mV with VDD held; each run 300 input
+  cycles to settle and 40 measured, on a grid of 200 points a cycle.
 - Each time is the mean over the 40 cycles of the linearly interpolated
   crossings, so it is not quantised to the grid: duty at VDD/2, 10-90 % edges
   of FAR's own swing, the delay from the tank's differential zero crossing to
@@ -68,6 +104,10 @@ everything before it (failure note "outbuf: 10-90 % edge at FAR stays at
   threshold is VDD/2 of the run's own supply: a CMOS clock tree on the same
   supply switches there. (At a fixed threshold an unregulated driver's edges
   move a further +-47 ps/V from its swing alone.)
+- delay_ps_per_vreg: the same from the VREG -20/+20 mV runs, VDD held (the
+  threshold stays VDD/2).
+- i_vdd_ma, i_vreg_ma: the mean current from each rail over the 40 cycles;
+  i_ma their sum (VREG's current comes from VDD through the regulator).
 - cin_tp_ff, cin_tn_ff: the imaginary part of the fundamental of the current
   into the pin over the fundamental of its voltage, over omega.
 - toggles_ok: FAR makes one full swing (0.25 -> 0.75 VDD) per input cycle;

@@ -25,3 +25,13 @@ own); the input inverter is 3 um / 6 um with its coupling MIM 8 um x 8 um
 (about 100 fF), stage 2 kept at 4/8 um (fan-out 1.3 from the input). FAR then
 toggles at all three corners and at VDD +-20 mV (runs below). Cost: the tank
 sees 15.8 fF on TP at tt instead of 11.3 fF (+4.5 fF; 14.2 at ss, 17.8 at ff).
+
+At the ripple's trough (third round of the supply note, working tree after commit 415a6b0):
+the committed cell at ss with VDD 1.12 V (`python3 benches/deslo.py deck benches/outbuf.sp
+--corner ss --set vsup=1.12 --set vreg=0.97`; `--vdd 1.12` is refused by benches/spice.py,
+whose range starts at 1.14 V, so the bench takes the supply as vsup) gives a clock at
+3.41 GHz (rise/fall 87.8/89.2 ps, duty 49.2 %, 2.17 mA, far end 0.74 V pp) and none at
+3.54 GHz, nor at 3.41 GHz and 1.10 V. The chain stalls there for the cause above: at ss and
+125 C the kit's inverters have a small-signal gain at 3.5 GHz of 1.75 at 1.14 V and 0.92 at
+0.97 V (supply note, third round). Status: open; the bench at the corner's own VDD (1.14 V at
+both frequencies, 1.12 and 1.16 V at 3.41 GHz) does not show it.

@@ -150,3 +150,93 @@ pd; five inversions, so the corrector's pair has its inputs swapped):
     XCB  vb VDD cap_cmim w=20u l=20u
     XS5N OUT gd VSS VSS sg13_lv_nmos w=32u l=0.13u ng=32
     XS5P OUT gq VDD VDD sg13_lv_pmos w=64u l=0.13u ng=32
+
+## Third round: the front on VREG (the proposed change 2)
+
+Tried: the second change of the page on the supply's paths (doc/supply_noise_changes.md,
+section 2) and the review findings on it (C8-C14): the front on VREG, the loop's 1.0 V; the
+spine driver on VDD, its NMOS gate driven 0 to VREG by a VREG pre-driver, its PMOS gate
+through a MIM from the other pre-driver with its dc held at vb (a 1/0.13 um PMOS diode from
+VDD into 100 kohm of rhigh, 1.35 pF from vb to VDD) through 7.9 kohm; the duty corrector on
+the NMOS pre-driver's node gd against VREG/2; ports VDD VREG VSS IB2 TP TN OUT. Runs: a
+scratch runner (build/scratch/outbuf/run.py, not a project file) put each candidate in place
+of the outbuf subcircuit and ran a copy of the bench with a VREG source
+(build/scratch/outbuf/outbuf.sp, not a project file: 3.41 and 3.54 GHz, then 3.41 GHz at VDD
+-20/+20 mV with VREG held and at VREG -20/+20 mV with VDD held, the current of each rail;
+benches/outbuf.sp now makes the same runs), at the corner given, on the working tree after
+commit 415a6b0. VREG at ss and VDD 1.12 V is 0.971 V at the loop's draw and 0.962 V at 12 mA
+(`python3 benches/deslo.py deck benches/ldo.sp --corner ss --set dconly=1`, the same tree),
+so ss was run at VDD 1.12 V and VREG 0.97 V; the bench's own VREG at ss (`deslo.py bench`)
+would be 0.981 V.
+
+1. Five inversions: self-biased input inverter 3/6 um, stages 4/8 and 8/16 um, pre-drivers
+   12/24 (gd) and 16/32 um (pd), driver 36/80 um, 18 x 18 um MIM to the PMOS gate (candA2).
+   tt: 14.7 ps/V of VDD at 3.41 GHz, but no clock at 3.54 GHz, nor at VREG -20 mV: stage 3
+   (fan-out 3.5 into the pre-drivers) swings 0.24-0.99 or 0.03-0.77 V by turns.
+2. Six inversions at the sizes of the second round's attempt 6 (input 3/6, stages 4, 7 and
+   14 um NMOS, pre-drivers 12 and 16 um, P/N 2, driver 36/80 um; candB). tt: 15.3 ps/V of
+   VDD (rise -3.1, fall 15.3), 622 ps/V of VREG, rise/fall 95.7/89.0 ps, duty 49.8 %,
+   1.64 mA from VDD and 1.94 mA from VREG (3.58 mA), tank load 13.8/13.5 fF; ss at VDD
+   1.12 V and VREG 0.97 V: no clock. Probed (VREG 0.96 V): the input inverter's output
+   swings only 0.17-0.82 V for 0.18-0.80 V at its gate (no gain), stage 2 0.20-0.88 V, stage
+   3 stalls.
+3. A resistor-loaded NMOS input stage for gain (5 um, 200 uA from a 0.5 um replica diode fed
+   20 uA from the IB2 mirror, 1.6 kohm to VREG; the TN side an equal stage into an equal
+   load), ac-coupled into the self-biased inverter that takes the corrector's current, then
+   stages, pre-drivers and driver. First at P/N 2.5 with stages 3, 6, 12 um, pre-drivers 12
+   and 16 um and driver 36/96 um (candD): tt 14.7 ps/V, 4.09 mA (1.69 VDD + 2.40 VREG), no
+   clock at VREG -20 mV; ss 1.12 V with VREG 0.96-0.97 V no clock, nor with P/N 1.6, 2, 3 or
+   3.5, the corrector's tail from 0.2 to 6 uA, or wider stages. Then P/N 2, stages 3, 5,
+   9 um, pre-drivers 9 and 14 um, driver 32/80 um (candE), the best of the round:
+
+   | run (candE) | ps/V of VDD | ps/V of VREG | rise/fall ps | duty % | VDD/VREG mA | tank fF |
+   |---|---|---|---|---|---|---|
+   | tt | 16.6 | 521 | 95.2/86.6 | 53.9 | 1.58/2.05 | 10.6/10.6 |
+   | ff | 13.1 | 488 | 96.2/86.4 | 54.4 | 1.80/2.34 | 10.9/10.9 |
+   | ss, VDD 1.14 V, VREG 1.04 V | 20.3 | 475 | 93.2/87.5 | 52.6 | 1.40/1.88 | 10.1/10.2 |
+   | ss, VDD 1.12 V, VREG 1.04 V | 19.9 | 472 | 93.2/87.6 | 52.4 | 1.38/1.88 | 10.1/10.2 |
+   | ss, VDD 1.14 V, VREG 0.981 V | no clock | | | | | |
+   | ss, VDD 1.12 V, VREG 0.97 V | no clock | | | | | |
+   | ss at -40 C, VREG 1.0 V | no clock | | | | | |
+
+   With the tank still (its dc operating point, ff at VDD 1.26 V, VREG 1.03 V) the cell draws
+   0.40 mA from VDD and 0.91 mA from VREG at -40 C, 0.83 and 1.68 mA at 125 C (review C12:
+   the DC-coupled front sits at its trip points, the driver's PMOS partly on at vb). The
+   PMOS gate's hold (7.9 kohm, 24 x 24 um MIM) has its corner at 23 MHz, under the 50 MHz
+   that review C11 asks for; it was not raised, the cell failing at ss first.
+
+Cause: the kit's inverters have no gain at 3.5 GHz on 0.97 V at ss and 125 C. The
+small-signal gain at 3.5 GHz of a self-biased 3/6 um inverter into a 4/8 um one (ac run,
+build/scratch/outbuf/ac1, not a project bench) at 0.97/1.00/1.04/1.14 V: 0.92/1.05/1.23/1.75
+at ss (125 C), 0.29/0.36/0.48/0.96 at ss and -40 C, 1.00/1.16/1.39/2.05 at tt, 1.31/1.51/
+1.80/2.60 at ff. A chain of ac-coupled self-biased inverters (fan-out 1.5) from a 0.3 V sine
+at 3.54 GHz decays at 0.96 V at ss, decays more slowly at 1.04 V and grows at 1.14 V; a
+DC-coupled chain of fan-out 1.5 or 2 fed a full-swing square (20 ps edges) at 3.54 GHz loses
+its swing within three to five stages at 0.96 and 1.00 V at ss for every P/N from 2 to 4
+(build/scratch/outbuf/fo, not project benches). A CMOS front therefore needs about 1.04 V at
+ss and 125 C (attempt 3 runs there); VREG gives 0.97 V there. The committed cell on VDD is
+itself near this edge: at ss and VDD 1.12 V it gives a clock at 3.41 GHz and none at
+3.54 GHz (note on the ss chain stall). A resistor-loaded stage has gain on 0.97 V (the input
+stage of attempt 3 swings 0.15-0.87 V at ss), but one that slews the pre-drivers' 100-150 fF
+in 30 ps takes 2-5 mA.
+
+The supply ripple, beside the speed (review C8): the front's delay moves 472-622 ps per volt
+of VREG (candB and candE above), more than the review's 300-500 estimate. The regulator
+(benches/ldo.sp as it stands uncommitted in the working tree) passes 0.15-0.18 of VDD's
+5 MHz ripple at tt (6.0-7.1 mV pp of VREG for 40 mV pp of VDD; `python3 benches/deslo.py
+deck benches/ldo.sp --corner tt`) and its 5 MHz PSRR at tt and VDD 1.12 V is 6.4-9.1 dB, so
+the buffer's share would be 16.6 ps/V x 40 mV + 521 ps/V x 6.0 mV = 3.8 ps pp at tt against
+1.6 ps pp (the committed cell: 9.1 ps pp). Holding 1.6 ps pp at 500 ps/V needs VREG's 5 MHz
+ripple under 1.9 mV pp, a 5 MHz transfer under 0.047 (-26.5 dB), at every corner and at
+1.12 V.
+
+Status after the third round: unmet; the VREG route fails at ss (no clock at VREG 0.97 V,
+nor at the bench's 0.981 V) and misses the ripple share at the regulator's present 5 MHz
+transfer even where it runs. blocks/outbuf.spice keeps the committed cell (ports VDD VSS IB2
+TP TN OUT), since a cell with no clock at ss would be weaker than the one it replaces. Best
+figures of the round: candE, 13.1-20.3 ps/V of VDD at tt, ff and ss (ss only with VREG at
+1.04 V), 472-521 ps/V of VREG, edges 93-96 ps (rise), duty 52.4-54.4 %, 3.3-4.1 mA from
+both rails. What would close it needs a decision above the cell: a rail for the front of at
+least about 1.04 V at ss and VDD 1.12 V with its 5 MHz ripple under about 2 mV pp (80 mV of
+dropout: the second round's in-cell rail failed there), or a front that is not CMOS
+inverters.
