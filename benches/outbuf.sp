@@ -1,15 +1,12 @@
 outbuf bench: the buffer on a stand-in tank, driving the spine
-* Runs: 3.41 and 3.54 GHz; 3.41 GHz at VDD -20/+20 mV with VREG held (delay_ps_per_v); 3.41 GHz
-* at VREG -20/+20 mV with VDD held (delay_ps_per_vreg). VDD is the corner's, or vsup where given
-* (a crossing below the range of --vdd, e.g. ss's ripple trough: --set vsup=1.12); VREG is
-* the corner's as the regulator's bench gives it (vreg, passed by `deslo.py bench`).
+* Runs: 3.41 and 3.54 GHz; 3.41 GHz at VDD -20/+20 mV (delay_ps_per_v). The cell runs on VDD alone:
+* VDD is the corner's, or vsup where given (a crossing below the range of --vdd, e.g. ss's ripple
+* trough: --set vsup=1.12); i_ma is the current from VDD.
 .param fin=3.41e9
 .param amp=0.35
 .param vcm=0.5
-.param vreg=1.0
 .param vsup=0
 .param dvdd=0
-.param dvreg=0
 .param nset=300
 .param cell=12f
 * stand-in tank: the coil, a tuning capacitance per side and a current drive
@@ -18,7 +15,6 @@ outbuf bench: the buffer on a stand-in tank, driving the spine
 .param rpd={1/(4.36/(wt*2n)^2 + 1/13.2k + 1/40k)}
 .param i0={2*amp/rpd}
 VDD vdd 0 {(vsup > 0 ? vsup : vdd) + dvdd}
-VREG vrg 0 {vreg + dvreg}
 IIB2 ib2 0 20u
 VCM vcm 0 {vcm}
 Xcoil tp tn 0 coil
@@ -31,7 +27,7 @@ CWP tp 0 10f
 CWN tn 0 10f
 VAP tp tpb 0
 VAN tn tnb 0
-X1 vdd vrg 0 ib2 tpb tnb out outbuf
+X1 vdd 0 ib2 tpb tnb out outbuf
 CWO out 0 5f
 X2 out far 0 spine
 VPF pf 0 {fin}
@@ -46,13 +42,10 @@ set wduty = 50
 set wtr = 0
 set wtf = 0
 set wi = 0
-set wid = 0
-set wir = 0
 set wc = 0
 set wcn = 0
 set nok = 0
 set toglo = 0
-set togrlo = 0
 set idx = 0
 * vsup: 0 (the corner's VDD) or a supply within 1.0-1.4 V; anything else runs nothing
 op
@@ -62,13 +55,12 @@ if (vs ne 0) & ((vs lt 1.0) | (vs gt 1.4))
   echo "error: vsup = $&vs V: give 0 (the corner's VDD) or a supply within 1.0-1.4 V"
   set bad = 1
 end
-foreach lab 3p41 3p54 lo hi rlo rhi
+foreach lab 3p41 3p54 lo hi
   if $bad = 1
     break
   end
   alterparam fin = 3.41e9
   alterparam dvdd = 0
-  alterparam dvreg = 0
   if $idx = 1
     alterparam fin = 3.54e9
   end
@@ -77,12 +69,6 @@ foreach lab 3p41 3p54 lo hi rlo rhi
   end
   if $idx = 3
     alterparam dvdd = 0.02
-  end
-  if $idx = 4
-    alterparam dvreg = -0.02
-  end
-  if $idx = 5
-    alterparam dvreg = 0.02
   end
   let nx = $idx + 1
   set id = $idx
@@ -104,17 +90,12 @@ foreach lab 3p41 3p54 lo hi rlo rhi
   let t0 = $nst*tin
   let t1 = ($nst + $nmeas)*tin
   let idd = -i(VDD)
-  let ivr = -i(VREG)
-  let iavd = 1e99
-  let iavr = 1e99
-  meas tran iavd avg idd from=$&t0 to=$&t1
-  meas tran iavr avg ivr from=$&t0 to=$&t1
-  set iad = $&iavd
-  set iar = $&iavr
+  let iav = 1e99
+  meas tran iav avg idd from=$&t0 to=$&t1
+  set ia = $&iav
 * the window on a uniform grid
   linearize v(far) v(tp) v(tn) v(tpb) v(tnb) i(VAP) i(VAN)
-  let iavd = $iad
-  let iavr = $iar
+  let iav = $ia
   let vd0 = $vd0
   let tin = 1/$fc
   let w = 2*pi*$fc
@@ -190,22 +171,15 @@ foreach lab 3p41 3p54 lo hi rlo rhi
   let ii = -mean(i(VAN)[k0,kb]*sw)
   let cinn = (ii*vr - ir*vi)/(vr*vr + vi*vi)/w*1e15
   let pk = sqrt(mean(vd[k0,kb]*cw)^2 + mean(vd[k0,kb]*sw)^2)
-  let imd = iavd*1e3
-  let imr = iavr*1e3
-  let ima = imd + imr
-* supply slopes: delay change over the 40 mV between the low and the high run, folded to
+  let ima = iav*1e3
+* supply slope: delay change over the 40 mV between the low and the high run, folded to
 * within half a period, rise and fall, the larger magnitude
   if $id = 2
     set drlo = $&dr
     set dflo = $&df
     set toglo = $&tog
   end
-  if $id = 4
-    set drlo = $&dr
-    set dflo = $&df
-    set togrlo = $&tog
-  end
-  if (($id = 3) & ($toglo > 0.5) & (tog > 0.5)) | (($id = 5) & ($togrlo > 0.5) & (tog > 0.5))
+  if ($id = 3) & ($toglo > 0.5) & (tog > 0.5)
     let dvs = 0.04
     let x = dr - $drlo
     let sr = (x - tin*1e12*floor(x/(tin*1e12) + 0.5))/dvs
@@ -215,25 +189,17 @@ foreach lab 3p41 3p54 lo hi rlo rhi
     if abs(sf) > ws
       let ws = abs(sf)
     end
-    if $id = 3
-      echo "delay_rise_ps_per_v = $&sr"
-      echo "delay_fall_ps_per_v = $&sf"
-      echo "delay_ps_per_v = $&ws"
-    else
-      echo "delay_rise_ps_per_vreg = $&sr"
-      echo "delay_fall_ps_per_vreg = $&sf"
-      echo "delay_ps_per_vreg = $&ws"
-    end
+    echo "delay_rise_ps_per_v = $&sr"
+    echo "delay_fall_ps_per_v = $&sf"
+    echo "delay_ps_per_v = $&ws"
   end
   if $id < 2
     echo "tank_pk_v_$lab = $&pk"
-    if (iavd < 1e98) & (iavr < 1e98) & (tog > 0.5)
+    if (iav < 1e98) & (tog > 0.5)
       echo "delay_rise_ps_$lab = $&dr"
       echo "delay_fall_ps_$lab = $&df"
       let x = $nok + 1
       set nok = $&x
-      echo "i_vdd_ma_$lab = $&imd"
-      echo "i_vreg_ma_$lab = $&imr"
       echo "i_ma_$lab = $&ima"
       echo "cin_tp_ff_$lab = $&cin"
       echo "cin_tn_ff_$lab = $&cinn"
@@ -253,12 +219,6 @@ foreach lab 3p41 3p54 lo hi rlo rhi
       if ima > $wi
         set wi = $&ima
       end
-      if imd > $wid
-        set wid = $&imd
-      end
-      if imr > $wir
-        set wir = $&imr
-      end
       if cin > $wc
         set wc = $&cin
       end
@@ -273,8 +233,6 @@ if $nok = 2
   echo "trise_ps = $wtr"
   echo "tfall_ps = $wtf"
   echo "i_ma = $wi"
-  echo "i_vdd_ma = $wid"
-  echo "i_vreg_ma = $wir"
   echo "cin_tp_ff = $wc"
   echo "cin_tn_ff = $wcn"
 end

@@ -1,7 +1,5 @@
 * outbuf: cml-to-cmos output buffer from the tank to the clock spine
-.subckt outbuf VDD VREG VSS IB2 TP TN OUT
-* VREG: the loop's regulated rail, not connected inside: a front on it gave no clock at ss with VREG at
-* 0.97 V (doc/failures/outbuf-supply-sensitivity.md, third round), so the whole cell runs on VDD
+.subckt outbuf VDD VSS IB2 TP TN OUT
 
 * bias
 XMPB IB2 IB2 VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2     ; diode for IB2: 5 uA/um keeps the IB2 pin near 0.6 V, the sink saturated

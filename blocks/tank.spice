@@ -3,7 +3,7 @@
 Xvco   VREG VSS VCTRL B0 B1 B2 B3 TP TN VREF SEARCH vco
 Xcoil  TP TN VSS coil
 Xdiv   VREG VSS IB1 TP TN CK CKB cml_div2
-Xbuf   VDD VREG VSS IB2 TP TN OUT outbuf
+Xbuf   VDD VSS IB2 TP TN OUT outbuf
 Xspine OUT CLKOUT VSS spine
 XCW1 TP VSS cparasitic c=10f      ; tank node TP: coil, vco, divider and buffer inputs
 XCW2 TN VSS cparasitic c=10f      ; tank node TN

@@ -69,10 +69,8 @@ FIGURES = {
 # the regulator's 5 MHz transfer (VREG over VDD, from a transient of 20 mV at 5 MHz on VDD),
 # where its bench prints it, is taken before the least PSRR to 10 MHz (a bound on it)
 RIPPLE_5M = ("ldo", "ripple_5mhz_gain")
-# output buffer: delay per volt of its own supply (VDD), and per volt of VREG (a front on the
-# regulated rail), where its bench prints them
+# output buffer: delay per volt of its own supply (VDD), where its bench prints it
 OUTBUF_DPV = ("outbuf", "delay_ps_per_v")
-OUTBUF_DPV_VREG = ("outbuf", "delay_ps_per_vreg")
 VWIN_INPUT_F = 25e-15       # vwin's two preamp gates on VCTRL (the lpf bench's stand-in)
 WIRE_VCTRL_F = 10e-15       # the top netlist's wire load on VCTRL
 RIPPLE_VDD_V = 0.020        # 20 mV at 5 MHz on VDD
@@ -138,11 +136,10 @@ def params_for(blocks, corner):
     else:
         p["rip_gain"] = 10 ** (-abs(figure(blocks, "ripple")) / 20)
         p["ripple_from_psrr"] = 1.0
-    for key, fig in (("outbuf_dpv", OUTBUF_DPV), ("outbuf_dpv_vreg", OUTBUF_DPV_VREG)):
-        try:
-            p[key] = figure(blocks, fig) * 1e-12
-        except ModelError:
-            p[key] = float("nan")
+    try:
+        p["outbuf_dpv"] = figure(blocks, OUTBUF_DPV) * 1e-12
+    except ModelError:
+        p["outbuf_dpv"] = float("nan")
     return p
 
 
@@ -908,8 +905,8 @@ def ripple_jitter(params, fcw, band, workdir, corner="tt", cycles=300, skip=120)
             oscillator's supply alone, through its pushing
     level   the same ripple on UP's level (and vwin's taps) alone, through the filter and Kvco
     osc     both at once, as the loop sees them (they add as complex numbers, not as peaks)
-    outbuf  the output buffer's delay per volt of VDD times VDD's ripple pp, plus its delay per
-            volt of VREG (its front's rail) times VREG's ripple pp, where those figures exist
+    outbuf  the output buffer's delay per volt of VDD (its only supply) times VDD's ripple pp,
+            where its bench prints that figure
 
     Each model run's output phase less that of the same run without ripple (same modulator
     sequence), over the last cycles. pp_ps = osc + outbuf (the buffer's delay adds to the
@@ -927,23 +924,18 @@ def ripple_jitter(params, fcw, band, workdir, corner="tt", cycles=300, skip=120)
     grid = np.linspace(t0, runs["quiet"][1][cycles - 1], 4000)
     ph = {k: np.interp(grid, runs[k][0]["time"], runs[k][0]["ph"]) for k, *_ in cases}
     pp = {k: float(np.ptp((ph[k] - ph["quiet"]) / f_out) * 1e12) for k in ("ripple", "push", "level")}
-    out = outbuf_ripple_pp(params, amp)
+    out = outbuf_ripple_pp(params)
     out.update({"osc_pp_ps": pp["ripple"], "push_pp_ps": pp["push"], "level_pp_ps": pp["level"],
                 "pp_ps": pp["ripple"] + out["outbuf_pp_ps"], "vreg_ripple_mvpp": 2 * amp * 1e3})
     return out
 
 
-def outbuf_ripple_pp(params, vreg_amp):
-    """The output buffer's share (ps pp): delay per volt of VDD x VDD's ripple pp, plus delay per
-    volt of VREG x VREG's ripple pp (2 vreg_amp); a part whose figure is missing is left out
-    and said so (outbuf_figure, outbuf_vreg_figure)."""
+def outbuf_ripple_pp(params):
+    """The output buffer's share (ps pp): its delay per volt of VDD x VDD's ripple pp (40 mV);
+    left out, and said so (outbuf_figure), where its bench printed no figure."""
     dv = params.get("outbuf_dpv", float("nan"))
-    dr = params.get("outbuf_dpv_vreg", float("nan"))
-    vdd_pp = dv * 2 * RIPPLE_VDD_V * 1e12 if math.isfinite(dv) else 0.0
-    vreg_pp = dr * 2 * vreg_amp * 1e12 if math.isfinite(dr) else 0.0
-    return {"outbuf_pp_ps": abs(vdd_pp) + abs(vreg_pp), "outbuf_vdd_pp_ps": abs(vdd_pp),
-            "outbuf_vreg_pp_ps": abs(vreg_pp), "outbuf_figure": math.isfinite(dv),
-            "outbuf_vreg_figure": math.isfinite(dr)}
+    ok = math.isfinite(dv)
+    return {"outbuf_pp_ps": abs(dv) * 2 * RIPPLE_VDD_V * 1e12 if ok else 0.0, "outbuf_figure": ok}
 
 
 # ---------------------------------------------------------------------------
@@ -1356,10 +1348,8 @@ def model_figures(params, corner, base, stub=None, log=note, show=False):
         log(f"{fcw}: 16-cycle wander {w['rms_ppm']:.2f} ppm rms, {w['max_ppm']:.2f} ppm largest; "
             f"ripple jitter {rj['pp_ps']:.2f} ps pp: {rj['osc_pp_ps']:.2f} through VREG "
             f"({rj['vreg_ripple_mvpp']:.2f} mV pp; pushing alone {rj['push_pp_ps']:.2f}, UP's level alone "
-            f"{rj['level_pp_ps']:.2f}), output buffer {rj['outbuf_pp_ps']:.2f} (VDD "
-            f"{rj['outbuf_vdd_pp_ps']:.2f}: {'its bench figure' if rj['outbuf_figure'] else 'no figure: left out'}"
-            f"; VREG {rj['outbuf_vreg_pp_ps']:.2f}: "
-            f"{'its bench figure' if rj['outbuf_vreg_figure'] else 'no figure: left out'})")
+            f"{rj['level_pp_ps']:.2f}), output buffer {rj['outbuf_pp_ps']:.2f} "
+            f"({'its bench figure' if rj['outbuf_figure'] else 'no figure: left out'})")
     fig["lock_wander_ppm"] = worst([w["rms_ppm"] for w in wand], max)
     fig["lock_wander_max_ppm"] = worst([w["max_ppm"] for w in wand], max)
     fig["ripple_jitter_pp_ps"] = worst([r["pp_ps"] for r in rip], max)

@@ -1,7 +1,6 @@
 """Known answers for the outbuf bench's measurements: the bench (benches/outbuf.sp) run on
-ideal stand-ins (tests/cases/outbuf_fake.spice) whose duty, edges, delay, slopes on VDD and
-on VREG, current from each rail and tank load are set, so each printed figure must come back
-as set."""
+ideal stand-ins (tests/cases/outbuf_fake.spice) whose duty, edges, delay, slope on VDD,
+current from VDD and tank load are set, so each printed figure must come back as set."""
 import re
 import shutil
 import subprocess
@@ -51,18 +50,42 @@ def test_nominal_figures(tmp_path):
     # a linear 40 ps ramp is 32 ps from 10 % to 90 %
     assert f["trise_ps"] == pytest.approx(32, abs=1)
     assert f["tfall_ps"] == pytest.approx(32, abs=1)
-    # 2 mA from the stand-in plus the 20 uA bias sink through the IB2 pin from VDD, 1 mA
-    # from VREG, and their sum
-    assert f["i_vdd_ma"] == pytest.approx(2.02, abs=0.01)
-    assert f["i_vreg_ma"] == pytest.approx(1.0, abs=0.01)
-    assert f["i_ma"] == pytest.approx(3.02, abs=0.01)
+    # 2 mA from the stand-in plus the 20 uA bias sink through the IB2 pin, both from VDD
+    assert f["i_ma"] == pytest.approx(2.02, abs=0.01)
     assert f["cin_tp_ff"] == pytest.approx(12, abs=0.3)
     # the pulse's 50 % point is 100 ps + 20 ps after the drive's zero; the stand-in
     # tank's own phase at the tuned frequency moves it by a few ps at most
     assert f["delay_rise_ps_3p41"] == pytest.approx(120, abs=8)
     assert f["delay_ps_per_v"] == pytest.approx(0, abs=1)
-    assert f["delay_ps_per_vreg"] == pytest.approx(0, abs=1)
     assert f["far_vpp_v_3p41"] == pytest.approx(1.2, abs=0.01)
+    assert f["toggles_ok_lo"] == 1 and f["toggles_ok_hi"] == 1
+    # each frequency's own figures; the tank's peak a side is the bench's amp (0.35 V)
+    for lab in ("3p41", "3p54"):
+        assert f[f"tank_pk_v_{lab}"] == pytest.approx(0.35, abs=0.01)
+        assert f[f"delay_rise_ps_{lab}"] == pytest.approx(120, abs=8)
+        assert f[f"delay_fall_ps_{lab}"] == pytest.approx(120, abs=8)
+        assert f[f"i_ma_{lab}"] == pytest.approx(2.02, abs=0.01)
+        assert f[f"cin_tp_ff_{lab}"] == pytest.approx(12, abs=0.3)
+        assert f[f"cin_tn_ff_{lab}"] == pytest.approx(12, abs=0.3)
+        assert f[f"far_vpp_v_{lab}"] == pytest.approx(1.2, abs=0.01)
+        assert f[f"trise_ps_{lab}"] == pytest.approx(32, abs=1)
+        assert f[f"tfall_ps_{lab}"] == pytest.approx(32, abs=1)
+        assert f[f"duty_pct_{lab}"] == pytest.approx(50, abs=0.3)
+
+
+def test_current_twice_as_large_reads_twice(tmp_path):
+    # 4 mA from the stand-in plus the 20 uA bias sink, all from VDD
+    rc, f, _ = run_fake(tmp_path, idc="4m")
+    assert rc == 0
+    assert f["i_ma"] == pytest.approx(4.02, abs=0.01)
+    assert f["i_ma_3p41"] == pytest.approx(4.02, abs=0.01)
+
+
+def test_tank_swing_half_reads_half(tmp_path):
+    rc, f, _ = run_fake(tmp_path, bench={"amp": "0.175"})
+    assert rc == 0
+    assert f["tank_pk_v_3p41"] == pytest.approx(0.175, abs=0.005)
+    assert f["tank_pk_v_3p54"] == pytest.approx(0.175, abs=0.005)
 
 
 def test_duty_and_unequal_edges_not_swapped(tmp_path):
@@ -105,36 +128,6 @@ def test_no_full_swing_prints_no_figure(tmp_path, amp):
     assert f["toggles_ok_3p41"] == 0 and f["toggles_ok_3p54"] == 0
     for key in ("duty_pct", "trise_ps", "tfall_ps", "i_ma", "cin_tp_ff", "delay_ps_per_v"):
         assert key not in f
-
-
-@pytest.mark.parametrize("dkr, dwr, rise, fall", [
-    ("-300p", "100p", -300, -200),
-    ("-200p", "-100p", -200, -300),
-])
-def test_vreg_slope_worst_of_rise_and_fall_and_not_vdds(tmp_path, dkr, dwr, rise, fall):
-    rc, f, _ = run_fake(tmp_path, dkr=dkr, dwr=dwr)
-    assert rc == 0
-    assert f["delay_rise_ps_per_vreg"] == pytest.approx(rise, abs=2)
-    assert f["delay_fall_ps_per_vreg"] == pytest.approx(fall, abs=2)
-    assert f["delay_ps_per_vreg"] == pytest.approx(300, abs=2)
-    # VREG's slope does not leak into VDD's
-    assert f["delay_ps_per_v"] == pytest.approx(0, abs=1)
-
-
-def test_vdd_slope_does_not_leak_into_vregs(tmp_path):
-    rc, f, _ = run_fake(tmp_path, dk="-100p")
-    assert rc == 0
-    assert f["delay_ps_per_v"] == pytest.approx(100, abs=2)
-    assert f["delay_ps_per_vreg"] == pytest.approx(0, abs=1)
-
-
-@pytest.mark.parametrize("idc, idcr", [("4m", "0.5m"), ("0.5m", "4m")])
-def test_rail_currents_not_swapped(tmp_path, idc, idcr):
-    rc, f, _ = run_fake(tmp_path, idc=idc, idcr=idcr)
-    assert rc == 0
-    assert f["i_vdd_ma"] == pytest.approx(float(idc[:-1]) + 0.02, abs=0.01)
-    assert f["i_vreg_ma"] == pytest.approx(float(idcr[:-1]), abs=0.01)
-    assert f["i_ma"] == pytest.approx(float(idc[:-1]) + float(idcr[:-1]) + 0.02, abs=0.01)
 
 
 def test_supply_crossing_below_the_corner(tmp_path):

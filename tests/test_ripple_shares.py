@@ -13,26 +13,20 @@ import run as model  # noqa: E402
 import tuning  # noqa: E402
 
 
-def test_outbuf_share_vdd_and_vreg():
-    p = {"outbuf_dpv": 227.6e-12, "outbuf_dpv_vreg": 300e-12}
-    r = model.outbuf_ripple_pp(p, 2e-3)
-    assert r["outbuf_vdd_pp_ps"] == pytest.approx(227.6 * 0.040)         # 40 mV pp on VDD
-    assert r["outbuf_vreg_pp_ps"] == pytest.approx(300 * 0.004)           # 2 mV amplitude: 4 mV pp
-    assert r["outbuf_pp_ps"] == pytest.approx(227.6 * 0.040 + 1.2)
-    # twice the VREG ripple: twice its part, the VDD part unchanged
-    r2 = model.outbuf_ripple_pp(p, 4e-3)
-    assert r2["outbuf_vreg_pp_ps"] == pytest.approx(2 * r["outbuf_vreg_pp_ps"])
-    assert r2["outbuf_vdd_pp_ps"] == pytest.approx(r["outbuf_vdd_pp_ps"])
+def test_outbuf_share_of_vdd():
+    r = model.outbuf_ripple_pp({"outbuf_dpv": 227.6e-12})
+    assert r["outbuf_pp_ps"] == pytest.approx(227.6 * 0.040)            # 40 mV pp on VDD
+    assert r["outbuf_figure"]
+    # twice the delay per volt: twice the share
+    assert model.outbuf_ripple_pp({"outbuf_dpv": 455.2e-12})["outbuf_pp_ps"] == pytest.approx(2 * r["outbuf_pp_ps"])
     # a delay that falls with the supply counts as much as one that rises
-    r3 = model.outbuf_ripple_pp({"outbuf_dpv": -227.6e-12, "outbuf_dpv_vreg": -300e-12}, 2e-3)
-    assert r3["outbuf_pp_ps"] == pytest.approx(r["outbuf_pp_ps"])
+    assert model.outbuf_ripple_pp({"outbuf_dpv": -227.6e-12})["outbuf_pp_ps"] == pytest.approx(r["outbuf_pp_ps"])
 
 
 def test_outbuf_share_missing_figure_is_said():
-    r = model.outbuf_ripple_pp({"outbuf_dpv": 40e-12}, 2e-3)
-    assert r["outbuf_figure"] and not r["outbuf_vreg_figure"]
-    assert r["outbuf_vreg_pp_ps"] == 0.0
-    r = model.outbuf_ripple_pp({}, 2e-3)
+    r = model.outbuf_ripple_pp({})
+    assert not r["outbuf_figure"] and r["outbuf_pp_ps"] == 0.0
+    r = model.outbuf_ripple_pp({"outbuf_dpv": float("nan")})
     assert not r["outbuf_figure"] and r["outbuf_pp_ps"] == 0.0
 
 
@@ -55,12 +49,12 @@ def test_ripple_paths_not_swapped(monkeypatch):
         return {"time": t, "ph": ph}, tref, 0.0
 
     monkeypatch.setattr(model, "preset_run", fake)
-    params = {"rip_gain": 0.1, "outbuf_dpv": 40e-12, "outbuf_dpv_vreg": 100e-12}
+    params = {"rip_gain": 0.1, "outbuf_dpv": 40e-12}
     r = model.ripple_jitter(params, fcw, 8, "unused", cycles=300, skip=120)
     assert r["push_pp_ps"] == pytest.approx(6.0, rel=1e-3)
     assert r["level_pp_ps"] == pytest.approx(2.0, rel=1e-3)
     assert r["osc_pp_ps"] == pytest.approx(7.0, rel=1e-3)
-    buf = 40 * 0.040 + 100 * 2 * 0.020 * 0.1
+    buf = 40 * 0.040
     assert r["outbuf_pp_ps"] == pytest.approx(buf)
     assert r["pp_ps"] == pytest.approx(7.0 + buf, rel=1e-3)
     assert r["vreg_ripple_mvpp"] == pytest.approx(4.0)

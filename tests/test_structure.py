@@ -30,7 +30,7 @@ PORTS = {
     "pfd": "VREG VSS REF DIV SEARCH UP",
     "lpf": "UP VCTRL VSS",
     "vwin": "VDD VSS REF VREG VCTRL LO HI",
-    "outbuf": "VDD VREG VSS IB2 TP TN OUT",
+    "outbuf": "VDD VSS IB2 TP TN OUT",
     "spine": "OUT FAR VSS",
     "lshift": "VDD VREG VSS A Y",
 }

@@ -49,7 +49,7 @@ Rib IB1 VREG 1k
 Rck CK VSS 1meg
 Rckb CKB VSS 1meg
 .ends cml_div2
-.subckt outbuf VDD VREG VSS IB2 TP TN OUT
+.subckt outbuf VDD VSS IB2 TP TN OUT
 Rib IB2 VDD 1k
 Rout OUT VSS 1meg
 .ends outbuf

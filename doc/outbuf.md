@@ -3,10 +3,11 @@
 ## outbuf
 
 CML-to-CMOS output buffer from the LC tank, supplied from VDD, driving the
-clock spine (OUT -> spine -> FAR). Ports VDD VREG VSS IB2 TP TN OUT; the bias
-block sinks 20 uA out of IB2. VREG (the loop's regulated rail) is a port for
-the front that the supply note proposes, and is not connected inside: a front
-on it gave no clock at ss (Supply, below).
+clock spine (OUT -> spine -> FAR). Ports VDD VSS IB2 TP TN OUT (the
+architecture, section Blocks, row outbuf); the bias block sinks 20 uA out of
+IB2. The whole cell runs on VDD: the fronts on the loop's regulated rail VREG
+that the third and fourth rounds tried are not in it (Supply, below), so it
+has no VREG pin.
 
 Topology. The tank (common mode about 0.5 V, 0.2-0.5 V peak a side) is
 ac-coupled (MIM, about 100 fF) into a self-biased inverter: its input sits
@@ -48,6 +49,15 @@ on VDD: 13-20 ps/V of VDD where it runs, but no clock at ss with VREG at
 regulator's present 5 MHz transfer (0.15-0.18 at tt) gives about 3.8 ps pp
 against the buffer's 1.6 ps pp. Neither is in the cell (failure note
 "outbuf: delay moves about 230 ps per volt of VDD", second and third rounds).
+A fourth round (same note) tried fronts whose delay does not follow VDD: stages
+starved with a current proportional to VDD (even behind an ideal supply-independent
+front the driver with its gates swinging 0..VDD moves 24-36 ps/V and a pre-driver on VDD
+brings it to 70-76 ps/V), and a CML front into pre-drivers on VREG with the driver's
+gates at levels that do not follow VDD. That back end, behind an ideal front of fixed
+swing, moves 14-30 ps/V of VDD at tt, ff, ss and ss at 1.12 V and 133-205 ps per volt of
+VREG (73.5 at tt with both driver gates ac-coupled); behind a swing that follows VDD it
+moves 45 ps/V, and the CML fronts built (300-500 uA) gave no clock at tt. None is in the
+cell.
 At ss and VDD 1.12 V, the ripple's trough, the cell gives a clock at
 3.41 GHz but none at 3.54 GHz (note on the ss chain stall).
 
@@ -59,21 +69,21 @@ everything before it (failure note "outbuf: 10-90 % edge at FAR stays at
 ## Figures of the cell as built
 
 `python3 benches/deslo.py deck benches/outbuf.sp --corner C`, working tree after
-commit 415a6b0 (0.35 V peak a side; each corner at its own VDD: 1.2, 1.14,
-1.26 V; VREG 1.0 V, the deck's own, which this cell does not use); edges and
-duty the worse of 3.41 and 3.54 GHz, current the larger. (`deslo.py bench
-outbuf`, which passes the regulator's VREG, stopped in the regulator's deck as
-it stands uncommitted in the working tree.)
+commit 4451141 with the VREG port taken out of the cell, the tank and the bench
+(0.35 V peak a side; each corner at its own VDD: 1.2, 1.14, 1.26 V); edges and
+duty the worse of 3.41 and 3.54 GHz, current the larger. The figures are those
+that the bench with the VREG pin gave on the same devices (working tree after
+commit 415a6b0), to the digits shown.
 
-| corner | delay ps/V of VDD (rise, fall) | ps/V of VREG | rise/fall ps at FAR | duty % | mA from VDD / VREG | tank TP/TN fF |
-|---|---|---|---|---|---|---|
-| tt | 227.6 (-225.9, -227.6) | 0.01 | 90.04/90.97 | 48.9 | 3.00 / 0 | 15.8/15.0 |
-| ss | 243.4 (-230.8, -243.4) | 0.01 | 87.96/89.74 | 49.1 | 2.31 / 0 | 14.2/13.7 |
-| ff | 181.3 (-179.3, -181.3) | 0.01 | 88.90/90.25 | 49.0 | 3.45 / 0 | 17.8/17.3 |
+| corner | delay ps/V of VDD (rise, fall) | rise/fall ps at FAR | duty % | mA from VDD | tank TP/TN fF |
+|---|---|---|---|---|---|
+| tt | 227.6 (-225.9, -227.6) | 90.04/90.97 | 48.9 | 3.00 | 15.8/15.0 |
+| ss | 243.4 (-230.8, -243.4) | 87.96/89.74 | 49.1 | 2.31 | 14.2/13.7 |
+| ff | 181.3 (-179.3, -181.3) | 88.90/90.25 | 49.0 | 3.45 | 17.8/17.3 |
 
-At ss and VDD 1.12 V (`--corner ss --set vsup=1.12 --set vreg=0.97`, same
-tree): a clock at 3.41 GHz (rise/fall 87.78/89.21 ps, duty 49.2 %, 2.17 mA,
-FAR 0.74 V pp), none at 3.54 GHz nor at 1.10 V.
+At ss and VDD 1.12 V (`--corner ss --set vsup=1.12`, same tree): a clock at
+3.41 GHz (rise/fall 87.78/89.21 ps, duty 49.2 %, 2.17 mA, FAR 0.74 V pp), none
+at 3.54 GHz; at 1.10 V (`--set vsup=1.10`) none at either frequency.
 
 Unmet: the delay per volt of VDD at every corner (40 ps/V), both edges at tt
 and the fall at ff (90 ps), the current at ff (3 mA); no clock at ss and 1.12 V at
@@ -90,11 +100,9 @@ and the fall at ff (90 ps), the current at ff (3 mA); no clock at ss and 1.12 V 
   netlist's 5 fF and the spine; FAR carries the spine's 100 fF.
 - VDD is the corner's (1.2, 1.14, 1.26 V) unless vsup is set: a supply below
   the range that --vdd takes, such as ss's ripple trough (`--set vsup=1.12`);
-  vsup outside 1.0-1.4 V prints an error line and runs nothing. VREG is vreg,
-  the corner's from the regulator's bench when `deslo.py bench` runs it.
-- Runs: 3.41 and 3.54 GHz, then 3.41 GHz at VDD -20 mV and +20 mV with VREG
-  held, then at VREG -20 mV and +20 mV with VDD held; each run 300 input
-  cycles to settle and 40 measured, on a grid of 200 points a cycle.
+  vsup outside 1.0-1.4 V prints an error line and runs nothing.
+- Runs: 3.41 and 3.54 GHz, then 3.41 GHz at VDD -20 mV and +20 mV; each run
+  300 input cycles to settle and 40 measured, on a grid of 200 points a cycle.
 - Each time is the mean over the 40 cycles of the linearly interpolated
   crossings, so it is not quantised to the grid: duty at VDD/2, 10-90 % edges
   of FAR's own swing, the delay from the tank's differential zero crossing to
@@ -104,10 +112,8 @@ and the fall at ff (90 ps), the current at ff (3 mA); no clock at ss and 1.12 V 
   threshold is VDD/2 of the run's own supply: a CMOS clock tree on the same
   supply switches there. (At a fixed threshold an unregulated driver's edges
   move a further +-47 ps/V from its swing alone.)
-- delay_ps_per_vreg: the same from the VREG -20/+20 mV runs, VDD held (the
-  threshold stays VDD/2).
-- i_vdd_ma, i_vreg_ma: the mean current from each rail over the 40 cycles;
-  i_ma their sum (VREG's current comes from VDD through the regulator).
+- i_ma: the mean current from VDD over the 40 cycles (the cell's only
+  supply; it includes the 20 uA that the bias block sinks out of IB2).
 - cin_tp_ff, cin_tn_ff: the imaginary part of the fundamental of the current
   into the pin over the fundamental of its voltage, over omega.
 - toggles_ok: FAR makes one full swing (0.25 -> 0.75 VDD) per input cycle;

@@ -41,7 +41,11 @@ Proposed:
   the cold start and relock times, the band search's counts (the tail is set as now while
   SEARCH is high).
 
-## 2. The output buffer's front on VREG, its driver on VDD
+## 2. The output buffer's front on VREG, its driver on VDD (not adopted)
+
+Not built: the front on VREG gave no clock at ss with VREG at 0.97 V and moved 472-622 ps per
+volt of VREG (doc/failures/outbuf-supply-sensitivity.md, third round; review finding C8); the
+buffer stays on VDD with the ports `VDD VSS IB2 TP TN OUT`. The proposal as it was read:
 
 Now: the buffer (self-biased input inverter, two stages, spine driver, duty corrector) runs on
 VDD: delay moves 227.6/243.4/181.3 ps per volt of VDD at tt/ss/ff, 7.3-9.7 ps pp from 40 mV pp

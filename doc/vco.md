@@ -264,11 +264,10 @@ fall, after it and after the step.
 
 Runs. "Before": the first build's blocks (commit 8219f49, whose block and deck files are those
 of 415a6b0) with this change's benches/phase_noise.py. "After": the working tree after commit
-415a6b0 with this change, in a copy whose blocks/tank.spice keeps the buffer's instance without
-VREG (blocks/outbuf.spice had no VREG port yet; the committed tank.spice has
-`Xbuf   VDD VREG VSS IB2 TP TN OUT outbuf`; with blocks/outbuf.spice's VREG port in place
-later, the point run at tt's after lock point on the working tree itself read the same figures
-to the last printed digit). In both, the regulator's, bias's and grid's benches
+415a6b0 with this change (then 2.0 Mohm and 46 pF at ptf), in a copy whose blocks/tank.spice
+kept the buffer's instance as committed (a VREG port for the buffer was proposed at the time and
+not adopted; the point run at tt's after lock point on the working tree read the same figures to
+the last printed digit). In both, the regulator's, bias's and grid's benches
 (benches/blocks.py measure_blocks) and word 0.58's lock point on the grid's cubics
 (model/run.py grid_lock_point), as benches/deslo.py budget takes them, then at that point
 phase_noise.vco_noise and blocks.osc_point (tset 100 ns, as the model bench's point run),

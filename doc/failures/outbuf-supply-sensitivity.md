@@ -240,3 +240,102 @@ both rails. What would close it needs a decision above the cell: a rail for the 
 least about 1.04 V at ss and VDD 1.12 V with its 5 MHz ripple under about 2 mV pp (80 mV of
 dropout: the second round's in-cell rail failed there), or a front that is not CMOS
 inverters.
+
+## Fourth round: fronts whose delay does not follow VDD
+
+Tried: the three kinds the brief of this round named (stages on VDD whose current rises with
+VDD; a current-mode front; an own idea), three recorded attempts, at tt unless stated. Runs: a
+scratch runner (build/scratch/outbuf4/run.py, not a project file: round three's runner pointed
+at benches/outbuf.sp) put each candidate in place of the outbuf subcircuit and ran
+benches/outbuf.sp; probe.py and xing.py beside it (not project files) ran one 300-cycle
+transient and read internal nodes and their crossing times at VDD -20/+20 mV. Working tree
+after commit 4451141 (benches/outbuf.sp, benches/spice.py, blocks/coil.spice and
+blocks/spine.spice as committed there). Several runs replace part of the cell by an ideal
+stand-in (a B source), named as such; those bound what a real circuit could reach and are not
+candidates. Run folders are build/scratch/outbuf4/r_NAME (bench) and p_NAME, x_NAME (probes).
+
+1. Stages before the driver starved, their current made proportional to VDD (ideal bias:
+   a B source I = 100 uA x VDD/1.2 into NMOS and PMOS diodes, starvers 0.2 um long mirrored
+   from them). All three stages starved and DC-coupled (input inverter, stage 2, stage 3;
+   starver ratios 2/3/15 and 3/6/20, corrector tail 10 and 2.5 uA; r_a2x, r_a2y): no clock,
+   FAR sits at a rail for 20 to 40 input cycles by turns (p_a2y): the starved chain's duty
+   moves so steeply with the input offset that the corrector limit-cycles at about 25 ns.
+   Stage 3 alone starved, the stages before it on an ideal fixed 1.2 V rail (r_e3):
+   -36.5/-83.1 ps/V (rise/fall), no better than the same stage unstarved (-33.1/-73.4, r_d1).
+   What the stages after a perfect front cost: an ideal VDD-ratiometric square timed by the
+   tank (V = VDD x (1 + tanh(8 x (TP - TN)))/2, about 20 ps edges) straight into the committed
+   driver gives -24.4/-35.5 ps/V (r_i4), through an unstarved fan-out-3 pre-driver (30/70 um)
+   -69.7/-75.6 (r_i5), through the committed stages 2 and 3 -162.2/-154.2 (r_i1).
+   Cause: a driver whose gates swing 0..VDD moves 24-36 ps/V by itself, and each CMOS stage on
+   VDD before it adds 30-70 ps/V; starving with I ~ VDD keeps a stage's ramp ratiometric, but
+   the driver's turn-on and a starved pre-driver's edge are not, and a starved DC-coupled chain
+   is too steep for the corrector. Making the front ratiometric cannot reach 40 ps/V while the
+   driver's gates are driven from VDD.
+
+2. CML front on VDD (NMOS pair 2 x 4 um from the tank through 8 x 8 um MIMs, gates at a
+   replica level 0.94 V, tail 400 uA mirrored from IB2, 1.6 kohm rppd loads), a self-biased
+   CMOS converter on VDD (8/16 um) ac-coupled into self-biased pre-drivers on VREG (8/16 and
+   12/24 um), the driver's NMOS gate from VREG and its PMOS gate ac-coupled (28 x 28 um MIM,
+   7.9 kohm to the VDD-referred diode level vb), 40/100 um (B1; r_B1tt): no clock at tt. The
+   CML gives 0.42-0.53 V pp at 300-500 uA of tail as the converter grows from 4/8 to 8/16 um
+   (p_B1, p_B1b to p_B1e), under its I x R of 0.63-0.65 V and falling as the converter grows:
+   the load's RC limits it, not the tail; the converter swings 0.17-0.84 V, the pre-drivers
+   0.17-0.82 V (p_B1e).
+   The back end behind ideal fronts shows what this kind can reach (pre-drivers 12/24 and
+   16/32 um on VREG, driver 32/80 um, PMOS gate through 24 x 24 um):
+
+   | front (ideal stand-in), run | ps/V of VDD (rise, fall) | ps/V of VREG (rise, fall) | rise/fall ps | mA VDD/VREG |
+   |---|---|---|---|---|
+   | fixed-amplitude square (0..1.2 V at any VDD), tt, r_bA1f_tt | -3.1, 18.7 | -42.0, -156.9 | 93.2/94.2 | 1.65/0.86 |
+   | the same, ff, r_bA1f_ff | -1.2, 14.0 | -51.5, -132.7 | 91.2/93.1 | 1.82/0.91 |
+   | the same, ss (VREG 0.981 V), r_bA1f_ss | -12.9, 29.1 | -7.4, -195.0 | 93.3/95.0 | 1.41/0.80 |
+   | the same, ss at VDD 1.12 V, VREG 0.97 V, r_bA1f_ss112 | -14.1, 30.1 | -1.9, -205.0 | 93.4/95.0 | 1.38/0.79 |
+   | VDD-ratiometric square (0..VDD), tt, r_bA1 | -45.4, -9.1 | -42.0, -156.9 | 93.2/94.2 | 1.65/0.86 |
+   | ratiometric square through a VDD inverter (8/16 um), tt, r_bB1 | -105.2, -70.7 | -42.8, -155.2 | 91.9/93.8 | 2.17/0.85 |
+   | ratiometric square into a starved VREG stage (1.2 mA from IB2), tt, r_bA4 | -37.5, -17.3 | -118.7, -175.7 | 82.7/92.8 | 1.57/1.13 |
+
+   (The stand-in draws nothing; duty 49.5, 49.3, 51.4, 51.8, 49.5, 49.0, 42.8 % without a
+   corrector.) With a fixed-amplitude input the back end meets 40 ps/V of VDD at every corner
+   and runs at ss with VREG 0.97 V. Crossing times of internal nodes (x_bA1, x_bA1f) show why
+   a ratiometric input does not: the pre-drivers' outputs move -16 to -28 ps/V with a
+   ratiometric input and within 1 ps/V with a fixed one; a pre-driver's delay goes as the
+   inverse of its input's swing, and an ac-coupled swing from a VDD stage is VDD x the
+   coupling ratio. Cause: the front must hand the fixed-level stages a swing that does not
+   follow VDD; a CMOS converter on VDD cannot (and adds 60 ps/V of its own), a CML can but
+   not at the swing and load the pre-drivers need within the current (an estimate: 60-100 fF
+   of pre-driver gate behind a MIM needs 1.5-2.5 mA of tail for 0.6 V in 25 ps). And the
+   pre-drivers on VREG cost 133-205 ps per volt of VREG, 0.5-1.4 ps pp at 4-7 mV pp of VREG:
+   the bound's share at ss and 1.12 V is 30.1 x 0.040 + 205 x 0.004..0.007 = 2.0-2.6 ps pp
+   against 1.6.
+
+3. Own idea: the CML front into a differential converter on VREG, and both driver gates
+   ac-coupled to fixed levels, the NMOS gate through a MIM (20 x 20 um in bN1, 22 x 22 um in
+   C1-C4) and 7.9 kohm to an NMOS diode fed 20 uA from IB2 (0.54 V), so that VREG sets only
+   the pre-drivers' swing, not the driver's gate level. Behind the ideal fixed-amplitude square (bN1, r_bN1, tt): -2.4/17.0
+   ps/V of VDD, -67.9/-73.5 per volt of VREG (from -42.0/-156.9), rise/fall 91.9/95.7 ps,
+   1.67/0.87 mA: a share of 17.0 x 0.040 + 73.5 x 0.004..0.007 = 0.97-1.19 ps pp at tt.
+   The real front (CML 300-400 uA, 1.6-1.7 kohm, ac-coupled through 7-9 um MIMs into two
+   VREG inverters 4/8 or 5/10 um, cross-coupled keepers 0.6-1.5 um or none, a VREG stage
+   5/10 or 8/16 um, pre-drivers 8/16 and 12/24 um, driver 44/100 um; C1-C4, probes p_C1*,
+   p_C2*, p_C3*, p_C4*) gives no steady clock at tt: the CML's 0.4-0.5 V pp at the latch
+   inputs does not flip keepers strong enough to regenerate (C2: the latch stays put; C1, with
+   its inputs self-biased, relaxes every ~40 input cycles), and without keepers two VREG
+   inverters reach only 0.02-0.91 V (C4d), so the chain stalls and restarts every 80-100
+   input cycles. With both driver gates ac-coupled a stalled chain holds OUT at 0.83 V, which
+   a corrector on OUT reads as a high mean and keeps (C3); with the corrector on the last
+   VREG node against VREG/2 instead (C4) the chain still stalls and restarts.
+
+Also found: a candidate that sets a global `.param wt` (as a2 and A1c first did) silently
+retunes the bench's stand-in tank (the bench's own `wt` is its angular frequency) and the
+operating point fails; the scratch candidates were renamed (wtl). The committed cell sets no
+global parameter.
+
+Status after the fourth round: unmet; blocks/outbuf.spice keeps the committed cell (a
+candidate with no clock at tt would be weaker). Best figures of the round are those of the
+back end behind an ideal fixed-amplitude front (not a cell): 14.0-30.1 ps/V of VDD at tt, ff,
+ss and ss 1.12 V, 133-205 ps per volt of VREG with the NMOS gate from VREG, 73.5 with both
+gates ac-coupled (tt), edges 91-96 ps (a larger driver is needed for 90). What would close
+it: a front that hands the fixed-level pre-drivers a full swing that does not follow VDD
+(a front on a rail of its own with its 5 MHz ripple under about 2 mV pp, as the third round
+found, or a CML of 1.5-2.5 mA), and the pre-drivers on a rail quieter than VREG or with their
+swing ac-coupled as in attempt 3.
