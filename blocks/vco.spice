@@ -16,15 +16,18 @@ XRVF pv vbp VSS rppd w=0.5u l=9.6u                      ; 4.9 kohm with XCV: fil
 * core: nmos pair cross-coupled, pmos pair ac-coupled, both fed by the tail
 XMT s ptf VREG VREG sg13_lv_pmos w=1200u l=0.6u ng=240  ; tail, 110x XB7: 2.0 mA at tt; l = 0.6 um as XB7, which the replica holds at the same vds; its gate at the filtered ptf
 * the tail's gate filtered (SEARCH low, in lock): the noise of XB7 and of the reference behind it,
-* copied 110 times, is cut above 1.6 kHz; bypassed by XSG while SEARCH is high (start-up, band search)
-XRG pt ptf VREG rhigh w=0.5u l=680u     ; 2.0 Mohm (1.5-2.5 over rhigh's corners), body on VREG: with 51 pF at ptf a corner of 1.6 kHz, 2.3 kHz at R's and the MIM's low ends (under the 4 kHz the jitter band needs); XMT's gate leakage (0.6-4 nA, ss-ff, the same at -40 and 125 C) sets ptf 1.2-5.3 mV above pt in lock
-XCG1 ptf VREG cap_cmim w=70u l=70u      ; 7.6 pF, top plate on ptf, bottom on VREG: ptf follows VREG at 5 MHz (1.2 % of its ripple on XMT's vsg at tt, 7.4 % before), and R C^2 sets the resistor's own noise in the jitter band
-XCG2 ptf VREG cap_cmim w=70u l=70u      ; 7.6 pF, as XCG1 (six make 45.6 pF; XMT's gate adds 5 pF)
+* copied 110 times, is cut above 2.2 kHz; bypassed by XSG while SEARCH is high (start-up, band search)
+XRG pt ptf VREG rhigh w=0.5u l=340u     ; 1.0 Mohm (0.75-1.25 over rhigh's corners), body on VREG: with 73 pF at ptf a corner of 2.2 kHz, 3.2 kHz at R's and the MIM's low ends (under the 4 kHz the jitter band needs); XMT's gate leakage (0.6-4 nA, ss-ff, the same at -40 and 125 C) sets ptf 0.6-2.7 mV above pt in lock (2 Mohm gave 1.3-5.3 mV and an 11 MHz rise after lock at ff)
+XCG1 ptf VREG cap_cmim w=70u l=70u      ; 7.6 pF, top plate on ptf, bottom on VREG: ptf follows VREG at 5 MHz (about 1 % of its ripple on XMT's vsg), and R C^2 sets the resistor's own noise in the jitter band (held at the 2 Mohm / 46 pF value)
+XCG2 ptf VREG cap_cmim w=70u l=70u      ; 7.6 pF, as XCG1 (nine make 68 pF; XMT's gate adds 5 pF)
 XCG3 ptf VREG cap_cmim w=70u l=70u      ; 7.6 pF, as XCG1
 XCG4 ptf VREG cap_cmim w=70u l=70u      ; 7.6 pF, as XCG1
 XCG5 ptf VREG cap_cmim w=70u l=70u      ; 7.6 pF, as XCG1
 XCG6 ptf VREG cap_cmim w=70u l=70u      ; 7.6 pF, as XCG1
-XSG pt SEARCH ptf VSS sg13_lv_nmos w=2u l=0.13u ng=1   ; bypass while SEARCH is high: about 1 kohm at 0.6-0.8 V vgs (SEARCH 1.2 V, pt 0.41-0.58 V); off, its vds is the leakage offset; about 1 fC onto 51 pF when SEARCH falls
+XCG7 ptf VREG cap_cmim w=70u l=70u      ; 7.6 pF, as XCG1
+XCG8 ptf VREG cap_cmim w=70u l=70u      ; 7.6 pF, as XCG1
+XCG9 ptf VREG cap_cmim w=70u l=70u      ; 7.6 pF, as XCG1
+XSG pt SEARCH ptf VSS sg13_lv_nmos w=2u l=0.13u ng=1   ; bypass while SEARCH is high: about 1 kohm at 0.6-0.8 V vgs (SEARCH 1.2 V, pt 0.41-0.58 V); off, its vds is the leakage offset; about 1 fC onto 73 pF when SEARCH falls
 XCS s VSS cap_cmim w=30u l=30u                         ; 1.4 pF: holds s at the tank's 2f
 XMN1 TP TN VSS VSS sg13_lv_nmos w=150u l=0.13u ng=75   ; 150 um: 1 mA a side near a 0.5 V common mode, loop gain >= 2 at start-up at ss
 XMN2 TN TP VSS VSS sg13_lv_nmos w=150u l=0.13u ng=75   ; matched to XMN1

@@ -230,10 +230,17 @@ holds its tap and its reference together).
 ## Tail gate filter (issue 13; the proposal doc/supply_noise_changes.md, change 1)
 
 Design. The tail XMT's gate is the new node ptf, filtered from the mirror's node pt: XRG
-(rhigh 0.5/680 um, 2.0 Mohm, 1.5-2.5 over the kit's rhigh corners) from pt to ptf, XCG1-6
-(45.6 pF of MIM, top plates on ptf, bottom plates on VREG) beside XMT's own gate (about 5 pF,
-the kit's cgg at the operating point): a corner of 1.6 kHz, 2.3 kHz at rhigh's and the MIM's
-low ends (the review's C1 asked for 4 kHz or less: a corner inside the 10 kHz-40 MHz band lets
+(rhigh 0.5/340 um, 1.0 Mohm, 0.75-1.25 over the kit's rhigh corners) from pt to ptf, XCG1-9
+(68 pF of MIM, top plates on ptf, bottom plates on VREG) beside XMT's own gate (about 5 pF,
+the kit's cgg at the operating point): a corner of 2.2 kHz, 3.2 kHz at rhigh's and the MIM's
+low ends. The first value, 2.0 Mohm with 46 pF (corner 1.6 kHz), is the one the tables below
+were measured on; it set ptf 5.3 mV above pt at ff and 125 C through XMT's gate leakage, and
+the tank rose about 11 MHz after lock there (VCTRL 87-99 mV down). Half the resistance with
+R C^2 held (the resistor's noise in the jitter band) halves the offset: 2.69 mV at ff and
+125 C, 2.13 mV at ff (-40 C) (benches/osc_gate.sp gate_leak_mv, working tree after commit
+8a93618 with this value), and the noise budget at tt reads the same (jitter 0.673 ps at word 0.58,
+vco_core 0.463 ps, free-running L(1 MHz) -109.2 dBc/Hz: make budget CORNER=tt on the same tree;
+0.664 ps and -109.3 with 2.0 Mohm) (the review's C1 asked for 4 kHz or less: a corner inside the 10 kHz-40 MHz band lets
 the type-I loop keep most of the tail's noise). XSG (nmos 2/0.13 um) across XRG, its gate on
 SEARCH: closed (about 1 kohm) from reset through the band search, open in the closed loop.
 Sized by the resistor's own noise, which the filter adds at ptf: above the corner its density
@@ -254,8 +261,8 @@ SEARCH low as before). Each prints the offset (`*_ptf_leak_mv`) and how far ptf 
 plus the offset where the measurement began (`*_ptf_start_mv`; phase_noise.py prints the
 largest of its three decks as vco_ptf_start_mv). benches/osc_noise.sp holds every node, ptf
 with them, at the snapshot's values. benches/osc.sp (the grid and start-up) and loop_band.sp
-run SEARCH high, as in the band search; there pt drives ptf's 51 pF through 1/gm of XB7 (about
-150 ns; the chip has microseconds of start-up and search for it), so ptf is held at pt up to
+run SEARCH high, as in the band search; there pt drives ptf's 73 pF through 1/gm of XB7 (about
+200 ns; the chip has microseconds of start-up and search for it), so ptf is held at pt up to
 100 ns (osc.sp, before its first read) or throughout (loop_band.sp's 25 ns). benches/osc_gate.sp
 (new) checks the gate: the leakage offset at the operating point, XMT's vsg per volt of VREG at
 5 MHz with SEARCH low and high (ac), and a transient with SEARCH high to 150 ns, low after, and

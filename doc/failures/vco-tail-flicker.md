@@ -85,7 +85,9 @@ loaded tank, SEARCH low, band 8, VCTRL 0.5 V), ptf - pt read (mV):
 The nmos's leak grows far faster with temperature and with ptf's level (ptf 0.41-0.58 V over
 the corners) than XMT's: at ff and 125 C it over-corrects three times. Rejected. Left open: a
 smaller XRG with more MIM at the same R C^2 (the offset goes with R, the resistor's noise in the
-jitter band with 1 / (R C^2)), for example 1 Mohm and about 70 pF.
+jitter band with 1 / (R C^2)), for example 1 Mohm and about 70 pF. Taken after attempt 3:
+1.0 Mohm and 73 pF at ptf, offset 2.69 mV at ff and 125 C (was 5.3), jitter at tt 0.673 ps
+and L(1 MHz) -109.2 dBc/Hz (was 0.664 and -109.3; working tree after commit 8a93618).
 
 ## Status
 
@@ -95,4 +97,6 @@ Next sources in order: the pairs' white noise (-113.3/-114.2/-112.5 alone: an ar
 matter, the pmos pair's triode noise near the swing's top, doc/vco.md "What sets it"), the
 tail's own noise (a larger XMT for its flicker; its thermal noise at baseband goes with its gm,
 that is with the headroom a degenerated tail would need), the varactor tap with section h
-re-centred (attempt 2). Open: the leakage offset's drift after lock at ff (attempt 3).
+re-centred (attempt 2). Open: the leakage offset's drift after lock at ff, halved by the
+1.0 Mohm value (about 5 MHz and 45-50 mV of VCTRL at ff, scaled from the 2.0 Mohm run, not
+run again).
