@@ -70,6 +70,33 @@ def measure_blocks(corner, base, names=BLOCK_DECKS):
     return out
 
 
+def loop_draw_ma(blocks):
+    """The loop's own draw on VREG (mA) from the same run's block benches: the oscillator's
+    current (the grid's itank_ma), the CML /2's, the divider path's (ckgate, MMD, retime and
+    mod_reg in benches/mmd.sp) and the detector's."""
+    parts = (("osc", "itank_ma", 1.0), ("cml_div2", "i_ma", 1.0), ("mmd", "idd_ua", 1e-3),
+             ("pfd", "pfd_i_ua", 1e-3))
+    total = 0.0
+    for bench, name, scale in parts:
+        try:
+            value = float(blocks[bench][name])
+        except (KeyError, TypeError, ValueError):
+            raise BenchError(f"the loop's draw needs {bench}.{name}, which was not printed") from None
+        if not value > 0:
+            raise BenchError(f"{bench}.{name} = {value}: not a current")
+        total += value * scale
+    return total
+
+
+def measure_draw(corner, base, blocks):
+    """The regulator's bench again with the loop's own draw (loop_draw_ma) as its iq_draw: its
+    5 MHz supply transfer there (ripple_5mhz_draw_gain), which the supply-ripple row takes."""
+    draw = loop_draw_ma(blocks)
+    figs = run_block("ldo", corner, base / "draw", params={"iq_draw": f"{draw * 1e-3:.6e}"})
+    figs["iq_draw_ma"] = draw
+    return figs
+
+
 def bias_vref(blocks):
     """The corner's VREF from the bias bench (15 mV of VREF moves the loaded tank 0.24 % at ff)."""
     try:

@@ -19,7 +19,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 
-from blocks import LOOP_DECKS, measure_blocks, regulated, run_block
+from blocks import LOOP_DECKS, measure_blocks, measure_draw, regulated, run_block
 from spice import BenchError, check_corner, deck_arguments, deck_path, emit, note, run, run_deck, vdd_of, workroot
 from tuning import (BANDS, GRID_PCT, T_REF, band_duty, band_move, check_fcw, first_band, model_figures,
                     target, word_of)  # noqa: F401
@@ -43,10 +43,14 @@ def cmd_model(corner, fcw, plot=None):
     import noise_budget
     # the noise budget's decks run beside the tank's point run and the model's runs; its
     # figures print once the point run and its own decks are done
-    with ThreadPoolExecutor(max_workers=1) as pool:
+    # the regulator again at the loop's own draw (the supply-ripple row's transfer), beside the
+    # tank's point run
+    with ThreadPoolExecutor(max_workers=1) as pool, ThreadPoolExecutor(max_workers=1) as side:
         meas = noise_budget.start(corner, base, blocks, pool)
+        draw = side.submit(measure_draw, corner, base, blocks)
         try:
             blocks["osc_point"] = model.tank_point(corner, base, blocks)
+            blocks["ldo_draw"] = draw.result()
             params = model.params_for(blocks, corner)
             model.print_figures({}, params, model=False)
             model.model_figures(params, corner, base / "loop_model", show=True)

@@ -66,8 +66,12 @@ FIGURES = {
     "kpush": ("osc_point", "push_mhz_per_v"),
     "ripple": ("ldo", "psrr_10m_db"),
 }
-# the regulator's 5 MHz transfer (VREG over VDD, from a transient of 20 mV at 5 MHz on VDD),
-# where its bench prints it, is taken before the least PSRR to 10 MHz (a bound on it)
+# the regulator's 5 MHz transfer (VREG over VDD, from a transient of 20 mV at 5 MHz on VDD) at
+# the loop's own draw, from its bench run again at the draw that the same run's block benches
+# measured (ldo_draw, benches/blocks.py measure_draw); where that run is missing, the regulator
+# bench's own draw figure (its iq_draw, 5 mA) is taken and said so; the 12 mA figure is kept beside
+RIPPLE_5M_DRAW = ("ldo_draw", "ripple_5mhz_draw_gain")
+RIPPLE_5M_DRAW_DEFAULT = ("ldo", "ripple_5mhz_draw_gain")
 RIPPLE_5M = ("ldo", "ripple_5mhz_gain")
 # output buffer: delay per volt of its own supply (VDD), where its bench prints it
 OUTBUF_DPV = ("outbuf", "delay_ps_per_v")
@@ -130,12 +134,13 @@ def params_for(blocks, corner):
     # after the CK edge, or one and a half if the MMD is slower than that
     p["mmd_tpd"] = figure(blocks, "mmd_tpd") * 1e-12
     p["cvar"] = figure(blocks, "cvctrl") * 1e-15 + VWIN_INPUT_F + WIRE_VCTRL_F
-    if RIPPLE_5M[1] in blocks.get(RIPPLE_5M[0], {}):
-        p["rip_gain"] = abs(figure(blocks, RIPPLE_5M))
-        p["ripple_from_psrr"] = 0.0
+    p["rip_gain_12ma"] = abs(figure(blocks, RIPPLE_5M))
+    if RIPPLE_5M_DRAW[1] in blocks.get(RIPPLE_5M_DRAW[0], {}):
+        p["rip_gain"] = abs(figure(blocks, RIPPLE_5M_DRAW))
+        p["rip_draw_ma"] = figure(blocks, ("ldo_draw", "iq_draw_ma"))
     else:
-        p["rip_gain"] = 10 ** (-abs(figure(blocks, "ripple")) / 20)
-        p["ripple_from_psrr"] = 1.0
+        p["rip_gain"] = abs(figure(blocks, RIPPLE_5M_DRAW_DEFAULT))
+        p["rip_draw_ma"] = float("nan")           # the regulator bench's own iq_draw
     try:
         p["outbuf_dpv"] = figure(blocks, OUTBUF_DPV) * 1e-12
     except ModelError:
@@ -1223,7 +1228,7 @@ def logic_figures(params, workdir, corner, stub=None, schedule=SCHEDULE, log=Non
 # ---------------------------------------------------------------------------
 # The bench: block figures, parameters, every model run
 
-MODEL_DECKS = ["ldo", "bias", "osc", "pfd", "lpf", "vwin", "mmd", "outbuf"]
+MODEL_DECKS = ["ldo", "bias", "osc", "cml_div2", "pfd", "lpf", "vwin", "mmd", "outbuf"]
 
 
 def note(text):
@@ -1252,6 +1257,15 @@ def measure_blocks(corner, base, names=MODEL_DECKS):
         raise ModelError(str(exc)) from None
     out["osc_point"] = tank_point(corner, base, out)
     return out
+
+
+def regulator_at_draw(corner, base, blocks):
+    """The regulator's bench at the loop's own draw (benches/blocks.py measure_draw)."""
+    import blocks as B
+    try:
+        return B.measure_draw(corner, Path(base), blocks)
+    except spice.BenchError as exc:
+        raise ModelError(str(exc)) from None
 
 
 def grid_lock_point(blocks, fcw=0.58):
@@ -1380,6 +1394,12 @@ def print_figures(fig, params, model=True):
     emit("model_fit_err_max_pct", params["fit_err_pct"])
     emit("model_kpush_mhz_per_v", params["kpush"] / 1e6)
     emit("model_ripple_gain_db", 20 * math.log10(params["rip_gain"]))
+    emit("model_ripple_gain_12ma_db", 20 * math.log10(params["rip_gain_12ma"]))
+    if math.isfinite(params.get("rip_draw_ma", float("nan"))):
+        emit("model_ripple_draw_ma", params["rip_draw_ma"])
+    else:
+        note("the regulator's 5 MHz transfer is its bench's at its own iq_draw (5 mA), not at the "
+             "loop's draw measured in this run")
     emit("model_cvar_ff", params["cvar"] * 1e15)
     emit("model_trst_eff_ps", params["trst_eff"] * 1e12)
 
@@ -1438,6 +1458,8 @@ def main(argv=None):
         else:
             t0 = _time.time()
             blocks = measure_blocks(args.corner, base / "blocks")
+            if args.cmd == "bench":
+                blocks["ldo_draw"] = regulator_at_draw(args.corner, base / "blocks", blocks)
             note(f"block benches {_time.time() - t0:.0f} s")
         if args.blocks_out:
             import json

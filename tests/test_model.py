@@ -24,7 +24,8 @@ def blocks_case():
     (3.5 GHz less 0.8 % a band, 100 MHz/V about half of VREG), an ideal detector line."""
     osc = {f"f_b{b}_p{p}": 3.5 * (1 - 0.008 * b) + 0.1 * (p / 100 - 0.5) for b in range(16) for p in GRID}
     return {
-        "ldo": {"vreg_0ma_v": 1.01, "vreg_12ma_v": 0.99, "vreg_settle_us": 0.3, "psrr_10m_db": 20.0},
+        "ldo": {"vreg_0ma_v": 1.01, "vreg_12ma_v": 0.99, "vreg_settle_us": 0.3, "psrr_10m_db": 20.0,
+                "ripple_5mhz_gain": 0.18, "ripple_5mhz_draw_gain": 0.03},
         "bias": {"vref_settle_us": 0.8},
         "osc": osc,
         "pfd": {"up_dc_5": 0.05, "up_dc_95": 0.95, "tset_ps": 500.0, "trst_ps": 480.0},
@@ -45,8 +46,8 @@ def test_params_from_the_case_figures():
     assert p["tset"] == pytest.approx(500e-12)
     assert p["lo_frac"] == pytest.approx(0.27) and p["hi_frac"] == pytest.approx(0.73)
     assert p["kpush"] == pytest.approx(-20e6)
-    # 20 dB of rejection: a tenth of the ripple reaches VREG
-    assert p["rip_gain"] == pytest.approx(0.1)
+    # the regulator's 5 MHz transfer at the loop's draw (its own bench's iq_draw here)
+    assert p["rip_gain"] == pytest.approx(0.03)
     assert p["cvar"] == pytest.approx(250e-15 + M.VWIN_INPUT_F + M.WIRE_VCTRL_F)
     # the case's tank is linear: 3.5 GHz - 0.8 % a band, 100 MHz/V about 50 % of VREG
     assert M.f_of(p, 0, 0.5) == pytest.approx(3.5e9, rel=1e-9)
@@ -63,12 +64,26 @@ def test_detector_offset_moves_the_reset_delay():
     assert p["trst_eff"] - p["tset"] == pytest.approx(0.1 * M.T_REF)
 
 
-def test_ripple_5m_figure_is_taken_before_the_psrr_bound():
+def test_ripple_transfer_at_the_loops_draw():
+    """The regulator's run at the loop's own draw is taken before its bench's own iq_draw figure,
+    never the 12 mA one, which is kept beside; unequal values so that a swap shows."""
     b = blocks_case()
-    b["ldo"]["ripple_5mhz_gain"] = 0.05
     p = M.params_for(b, "tt")
-    assert p["rip_gain"] == pytest.approx(0.05)
-    assert p["ripple_from_psrr"] == 0.0
+    assert p["rip_gain"] == pytest.approx(0.03)                  # the bench's own iq_draw
+    assert p["rip_gain_12ma"] == pytest.approx(0.18)
+    assert not math.isfinite(p["rip_draw_ma"])
+    b["ldo_draw"] = {"ripple_5mhz_draw_gain": 0.021, "iq_draw_ma": 3.6}
+    p = M.params_for(b, "tt")
+    assert p["rip_gain"] == pytest.approx(0.021)
+    assert p["rip_draw_ma"] == pytest.approx(3.6)
+    assert p["rip_gain_12ma"] == pytest.approx(0.18)
+
+
+def test_a_garbled_draw_transfer_fails():
+    b = blocks_case()
+    b["ldo_draw"] = {"ripple_5mhz_draw_gain": "n/a", "iq_draw_ma": 3.6}
+    with pytest.raises(M.ModelError, match="ripple_5mhz_draw_gain"):
+        M.params_for(b, "tt")
 
 
 @pytest.mark.parametrize("bench,name", [("pfd", "tset_ps"), ("vwin", "lo_thresh_pct"),

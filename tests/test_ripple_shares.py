@@ -58,3 +58,19 @@ def test_ripple_paths_not_swapped(monkeypatch):
     assert r["outbuf_pp_ps"] == pytest.approx(buf)
     assert r["pp_ps"] == pytest.approx(7.0 + buf, rel=1e-3)
     assert r["vreg_ripple_mvpp"] == pytest.approx(4.0)
+
+
+def test_loop_draw_sums_the_blocks_in_their_units():
+    import blocks as BL
+    import spice
+    b = {"osc": {"itank_ma": 2.0}, "cml_div2": {"i_ma": 0.9}, "mmd": {"idd_ua": 500.0},
+         "pfd": {"pfd_i_ua": 170.0}}
+    assert BL.loop_draw_ma(b) == pytest.approx(3.57)
+    b["mmd"]["idd_ua"] = 1000.0                                         # twice the divider path
+    assert BL.loop_draw_ma(b) == pytest.approx(4.07)
+    del b["pfd"]
+    with pytest.raises(spice.BenchError, match="pfd_i_ua"):
+        BL.loop_draw_ma(b)
+    with pytest.raises(spice.BenchError, match="not a current"):
+        BL.loop_draw_ma({"osc": {"itank_ma": 0.0}, "cml_div2": {"i_ma": 0.9}, "mmd": {"idd_ua": 500.0},
+                         "pfd": {"pfd_i_ua": 170.0}})

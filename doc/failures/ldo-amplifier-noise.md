@@ -46,3 +46,9 @@ buffer of its own in the regulator (a few hundred uA for 0.5 us into 150 pF)
 was not built. Unmet; best 154 / 55 / 35 / 33 nV/rtHz at tt (not committed),
 committed 398 / 63 / 35 / 32 (tt), 453 / 119 / 72 / 66 (ss), 423 / 50 / 24 / 22
 (ff) (`python3 benches/deslo.py deck benches/ldo.sp --corner C`).
+
+Fifth round (doc/failures/ldo-gate-drive.md): 397 / 49 / 25 / 23 (tt), 385 / 62 / 34 / 32 (ss),
+433 / 42 / 20 / 18 (ff) nV/rtHz at 10 k / 100 k / 1 M / 2 MHz (`python3 benches/deslo.py deck
+benches/ldo.sp --corner C`, working tree after commit 8219f49). Lower than before everywhere but
+10 kHz at ff (433 against 423): there VREF's noise dominates and the divider's gain on it rose
+from 1.111 to 1.131 to hold VREG at ss. Unmet (<= 35) at 10 and 100 kHz.

@@ -85,3 +85,9 @@ needs is zero current while X is in range: the excess of the VREF side's
 output copy over the FB side's (a rectified difference, zero unless X sits on
 its floor), about 10 uA more; or the NMOS follower pass, whose gate has the
 whole pumped rail above it.
+
+Fifth round (doc/failures/ldo-gate-drive.md): the follower is gone; an NMOS common-source
+stage into a PMOS diode drives the gate, which now reaches 0.50 V. The cell alone at ss, -40 C,
+with an ideal 0.9 V VREF: 1.008 V at no load and 0.997 V at 12 mA, at 1.14 and 1.12 V (was 0.991
+and 0.584 V). The whole bench there still stops in the bias's operating point (its pnp), so no
+figure of the full bench at that crossing.

@@ -43,3 +43,10 @@ Unmet. Committed (with the bias's kick-leakage fix, bias-supply-headroom.md):
 Meeting it needs either more follower current (the gate pole; quiescent is
 already at 0.216 mA at ff) or a load-tracking compensation (lag zero or
 amplifier current following the pass current).
+
+Fifth round: the bench's loop gain was read from an ac source in series with VREF, which also
+moves the amplifier's common mode and bias line; read by two current injections (into FB and
+into VREG) the committed cell had 46.0 / 40.4 / 29.1 deg (tt / ss / ff, least over 0, 5, 6, 12 mA
+at the corner's VDD and 1.12 V), not 52.9 / 40.7 / 33.4. The cell of doc/failures/ldo-gate-drive.md
+has 52.6 / 54.6 / 52.0 deg on the same bench (`python3 benches/deslo.py deck benches/ldo.sp
+--corner C`, working tree after commit 8219f49): met.

@@ -112,3 +112,10 @@ without the loop at 1.12 V) are still all that is known of it; its gate
 voltage at ss -40 C was not measured (1.55 V at ss, 125 C, for 4000/0.13 um),
 and with a doubler's rail under 2.24 V at VDD 1.12 V, that is the first thing
 to check when it is built.
+
+Fifth round (doc/failures/ldo-gate-drive.md, the cell with the common-source gate drive and a
+supply feed-forward, `python3 benches/deslo.py deck benches/ldo.sp --corner C`): least over
+dc-10 MHz at 12 mA 26.2 / 14.6 / 24.6 dB (tt / ss / ff), at the loop's draw (5 mA) 27.4 / 16.6 /
+24.4 dB; at 1.12 V 14.1 / 12.1 / 15.9 and 17.2 / 14.1 / 19.9 dB; 5 MHz transfer at the draw
+0.028 / 0.128 / 0.017. Still unmet at ss and at 1.12 V; at dc the bias's VREF carries 0.10-0.12
+of VDD at ss.

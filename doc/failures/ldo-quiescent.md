@@ -21,3 +21,9 @@ Attempts (build/run/ldo2, same bench with the variant cell):
 Unmet: 0.217 mA at ff (committed cell; 0.184 / 0.155 at tt / ss). A bias current that does not follow
 the corner (VREF across the resistor by a loop, not less a VGS) would hold the
 tt currents (0.183 mA) at ff.
+
+Fifth round (doc/failures/ldo-gate-drive.md): without the 40 uA follower, with the divider at
+25 uA and 1 : 1 output mirrors, 0.164 / 0.138 / 0.195 mA at tt / ss / ff (`python3
+benches/deslo.py deck benches/ldo.sp --corner C`, working tree after commit 8219f49): met. The
+gate drive's current follows the load (0.71 mA of ground current at the 5 mA draw, 1.4-1.8 mA at
+12 mA), which the quiescent row does not count.
