@@ -88,3 +88,27 @@ frequency through the PMOS diode and the resistor, so ripple enters through the 
 device's output conductance, as now. The bench prints X's margin over its output devices'
 saturation voltage at each load and supply, and the 5 MHz transfer at the loop's own draw
 (measured in the same run) beside the 12 mA figure; the ripple row takes the former.
+
+## 3a. The regulator's gate drive as built, where it departs from change 3
+
+Built (blocks/ldo.spice; doc/ldo.md, section ldo; doc/failures/ldo-gate-drive.md), read by a
+second reviewer with no part in it after it was built (findings from C20 on in
+doc/design_review.rst):
+- As proposed: X drives an NMOS common-source stage (32/0.13 um) into a PMOS diode (the pass
+  device / 12) with 40 kohm in parallel at the pass gate; the amplifier's inputs swapped. X sits
+  at the stage's VGS, 0.28-0.68 V over the corners; the stage and the diode carry the pass
+  current / 12 (0.71 mA at the loop's draw, 1.4-1.5 mA at 12 mA); the no-load quiescent current
+  0.138-0.195 mA.
+- The amplifier's output mirrors 1 : 1 at 20 uA; a lag network at X (R_Z 7.4 kohm of silicided
+  poly, C_Z 33-68 pF of PMOS gate) to VSS rather than VDD (to VDD it put VDD's ripple into X);
+  R_Z's temperature coefficient follows the amplifier's weak-inversion G_m, so G_m R_Z holds over
+  the corners.
+- A 7.4 pF MIM across the divider's top resistor cancels the pole at the FB gate; the divider's
+  ratio 0.884 centres VREG over corners, loads and supply.
+- A supply feed-forward: a small NMOS whose gate follows VDD through its own PMOS diode takes
+  from X a current that rises with VDD, so the pass gate rises a little more than VDD and cancels
+  part of what the pass device's output conductance passes (5 MHz transfer at the draw at tt
+  from 0.064 to 0.023 in the sweep); its cancellation depends on the corner.
+- While EN is low the pass gate is held at VDD, the stage's source is open, and the lag node
+  rests on X0 from a replica of the stage at the 6 mA current density (200 uA, only while EN is
+  low). No current limit is built (the start's supply peak 28-33 mA).
