@@ -20,17 +20,27 @@ Vb2 b2 0 {vdd*(floor(band/4) - 2*floor(band/8))}
 Vb3 b3 0 {vdd*floor(band/8)}
 I1 ib1 0 {iq1}
 I2 ib2 0 {iq2}
-* SEARCH high, as in the band search: the switch across the tail gate's filter closed, ptf at pt;
-* in the chip the mirror's node has had microseconds to settle ptf's 51 pF (1/gm of XB7: about
-* 150 ns), which this 25 ns run has not: ptf is held at pt (0.1 S from a source at pt) throughout
-Vsrch search 0 {vdd}
-Bhold xtank.xvco.ptf 0 I = 0.1 * (v(xtank.xvco.ptf) - v(xtank.xvco.pt))
+* SEARCH low, as in lock (the loop bench's band is the closed loop's): ptf at pt plus its own
+* leakage's offset through the filter's resistor (an operating point with the hold off gives it);
+* the mirror's node would take about 200 ns to drive ptf's 73 pF through 1/gm of XB7, which this
+* 25 ns run has not: ptf is held there (0.1 S from a source at pt plus the offset) throughout
+Vsrch search 0 0
+Vhen hen 0 dc 0
+Vdl dl 0 dc 0
+Bhold xtank.xvco.ptf 0 I = v(hen) * 0.1 * (v(xtank.xvco.ptf) - v(xtank.xvco.pt) - v(dl))
 Xtank vdd vreg 0 vctrl b0 b1 b2 b3 ib1 ib2 vref search ck ckb clkout tank
 Ik xtank.tn xtank.tp pulse(0 46m 10p 2p 2p 16p 1)   ; 0.9 V across the tank, about its swing
 .include $ROOT/blocks/tank.spice
 .option method=trap
 .control
 set num_threads=1
+op
+let dleak = v(xtank.xvco.ptf) - v(xtank.xvco.pt)
+set dleak = "$&dleak"
+let dleak_mv = 1e3*dleak
+echo "band_ptf_leak_mv = $&dleak_mv"
+alter vdl dc = $dleak
+alter vhen dc = 1
 save xtank.tp xtank.tn
 tran 2p 25n 0 5.2p
 compose pct values 15 25 35 45 50 55 65 75 85

@@ -9,15 +9,22 @@ Vreg vreg 0 {vreg}
 Vdd vdd 0 {vdd}
 Vref vref 0 {vref}
 Vhi hi 0 {vdd}
-* SEARCH high, as in the band search that the grid stands for: the switch across the tail gate's
-* filter closed, ptf at pt. The mirror's node pt drives ptf's 51 pF through 1/gm of XB7 (about
-* 150 ns); in the chip it has microseconds of start-up and search for that, so each tank's ptf is
-* held at pt (0.1 S from a source at pt) up to thold, while the tank starts, and let go there,
-* before the first read
+* The start-up loop gain runs with SEARCH high, as the oscillator starts in the chip (the switch
+* across the tail gate's filter closed, ptf at pt). The grid runs with SEARCH low, as in lock,
+* since the model fitted to it runs the closed loop: ptf at pt plus its own leakage's offset
+* through the filter's resistor (an operating point with the hold off gives each tank's offset).
+* The mirror's node pt would take about 200 ns to drive ptf's 73 pF through 1/gm of XB7, so each
+* tank's ptf is held there (0.1 S from a source at pt plus the offset) up to thold, while the
+* tank starts, and let go before the first read (the filter's 100 us keeps it there). The band
+* search itself sees the tank with SEARCH high, faster or slower by the offset's share (about
+* 0.1 %, a seventh of a band step)
 .param thold=100n
 Vsrch search 0 {vdd}
-Bhold0 xt0.xvco.ptf 0 I = (time < {thold}) * 0.1 * (v(xt0.xvco.ptf) - v(xt0.xvco.pt))
-Bhold8 xt8.xvco.ptf 0 I = (time < {thold}) * 0.1 * (v(xt8.xvco.ptf) - v(xt8.xvco.pt))
+Vhen hen 0 dc 0
+Vdl0 dl0 0 dc 0
+Vdl8 dl8 0 dc 0
+Bhold0 xt0.xvco.ptf 0 I = v(hen) * (time < {thold}) * 0.1 * (v(xt0.xvco.ptf) - v(xt0.xvco.pt) - v(dl0))
+Bhold8 xt8.xvco.ptf 0 I = v(hen) * (time < {thold}) * 0.1 * (v(xt8.xvco.ptf) - v(xt8.xvco.pt) - v(dl8))
 * two tanks, B3 = 0 and 1; B2..B0 step through the gray code 0 1 3 2 6 7 5 4; VCTRL climbs
 * 15 25 35 45 50 55 65 75 85 % of VREG in each band; holds 110 ns first, 2 ns a point, 4 ns at a
 * band change, 5 ns where B1 turns off (written out below)
@@ -139,6 +146,20 @@ if nbad = 0
   echo "startgain_min = $&sgmin"
 end
 if grid > 0
+* the grid as in lock: SEARCH low, each tank's ptf held at pt plus its leakage offset
+alter vsrch dc = 0
+op
+let dleak0 = v(xt0.xvco.ptf) - v(xt0.xvco.pt)
+let dleak8 = v(xt8.xvco.ptf) - v(xt8.xvco.pt)
+set dleak0 = "$&dleak0"
+set dleak8 = "$&dleak8"
+let dl0_mv = 1e3*dleak0
+let dl8_mv = 1e3*dleak8
+echo "osc_ptf_leak_mv_b0 = $&dl0_mv"
+echo "osc_ptf_leak_mv_b8 = $&dl8_mv"
+alter vdl0 dc = $dleak0
+alter vdl8 dc = $dleak8
+alter vhen dc = 1
 save vctrl xt0.tp xt0.tn xt8.tp xt8.tn @n.xt8.xvco.xmt.nsg13_lv_pmos[ids] @n.xt8.xvco.xd1.nsg13_lv_pmos[ids] @n.xt8.xvco.xp2.nsg13_lv_pmos[ids] @n.xt8.xvco.xn5.nsg13_lv_nmos[ids] @n.xt8.xvco.xb7.nsg13_lv_pmos[ids]
 * max step 5.2 ps: 50 steps a cycle up to 3.85 GHz
 tran 2p 267.05n 0 5.2p

@@ -260,10 +260,16 @@ the tank starts and its bias settles, and lets go at thold (the measurement's st
 SEARCH low as before). Each prints the offset (`*_ptf_leak_mv`) and how far ptf stood from pt
 plus the offset where the measurement began (`*_ptf_start_mv`; phase_noise.py prints the
 largest of its three decks as vco_ptf_start_mv). benches/osc_noise.sp holds every node, ptf
-with them, at the snapshot's values. benches/osc.sp (the grid and start-up) and loop_band.sp
-run SEARCH high, as in the band search; there pt drives ptf's 73 pF through 1/gm of XB7 (about
-200 ns; the chip has microseconds of start-up and search for it), so ptf is held at pt up to
-100 ns (osc.sp, before its first read) or throughout (loop_band.sp's 25 ns). benches/osc_gate.sp
+with them, at the snapshot's values. benches/osc.sp runs its start-up loop gain with SEARCH
+high, as the oscillator starts in the chip, and its grid with SEARCH low, as in lock, since the
+model fitted to the grid runs the closed loop (each tank's ptf held at pt plus its offset up to
+100 ns, before the first read); benches/loop_band.sp (the loop bench's band) runs SEARCH low
+with ptf held there throughout its 25 ns. A first cut ran both grids with SEARCH high: the
+model's tank then sat below the transistor loop's by the offset's share (the loop run at tt
+drifted 1.34 degree over its ten lock cycles and its corrections after the step began 1.7 MHz
+off the model's; make loop CORNER=tt on the tree of commit e93fc74). The band search sees the
+tank with SEARCH high, faster or slower than the grid by the offset's share (1.39 mV at tt:
+about 0.1 %, a seventh of a band step). benches/osc_gate.sp
 (new) checks the gate: the leakage offset at the operating point, XMT's vsg per volt of VREG at
 5 MHz with SEARCH low and high (ac), and a transient with SEARCH high to 150 ns, low after, and
 bit 0 of the band flipped at 200 ns: ptf - pt and the frequency over 30 ns windows before the
