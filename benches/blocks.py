@@ -16,13 +16,14 @@ LOOP_DECKS = ["pfd"]
 # Per-corner settings of a deck. modreg: the CK delays that put the divider's
 # earliest judged edge at 7 % of T and its latest at 93 % at the corner's VREG
 # (the deck's own rule, tdck += (target - printed phase) x T, applied to the
-# placements that signoff's bench handoff printed: tt 6.978 %/92.921 %, ss
-# 7.389 %/93.382 %, ff 6.703 %/92.675 %).
+# placements that signoff's bench handoff printed in the .ci/run of commit c6eccb5, with the
+# regulator of design review R23: tt 7.011 %/93.014 %, ss 6.848 %/92.858 %, ff 7.124 %/93.136 %;
+# before it, tt 6.978 %/92.921 %, ss 7.389 %/93.382 %, ff 6.703 %/92.675 %).
 CORNER_PARAMS = {
     "modreg": {
-        "tt": {"tdck7": "14.18145e-9", "tdck93": "19.00528e-9"},
-        "ss": {"tdck7": "14.06974e-9", "tdck93": "18.89421e-9"},
-        "ff": {"tdck7": "14.27113e-9", "tdck93": "19.09606e-9"},
+        "tt": {"tdck7": "14.18070e-9", "tdck93": "19.00435e-9"},
+        "ss": {"tdck7": "14.07988e-9", "tdck93": "18.90366e-9"},
+        "ff": {"tdck7": "14.26288e-9", "tdck93": "19.08697e-9"},
     },
 }
 

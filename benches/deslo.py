@@ -116,6 +116,7 @@ def lead_cycles(fcw, e0, pre):
 
 K_LEAD = 40         # the model's REF periods from its restart to the transistor run's REF edge 1
 MODEL_PRE = (8, 5, 4, 3)   # the restarted model's modulator edges before its first REF edge, tried in turn
+SETTLE_PRE = (64, 48, 32)  # the settle's, tried in turn as the restart's (doc/failures/model-cosim-modulator-ahead.md)
 SETTLE_CYCLES = 240
 START_DEG = 30.0
 
@@ -135,11 +136,19 @@ def lock_model(params, fcw, corner, base, step_s):
     MODEL_PRE at which the co-simulated modulator stands where its clocks put it."""
     band = params["band"]
     f_out, _ = target(fcw)
-    try:
-        s = model.settle(params, fcw, band, base / "model_settle", corner, start_deg=START_DEG,
-                         cycles=SETTLE_CYCLES)
-    except model.ModelError as exc:
-        raise BenchError(f"model: {exc}") from None
+    missed = []
+    for pre in SETTLE_PRE:
+        try:
+            s = model.settle(params, fcw, band, base / f"model_settle{pre}", corner, start_deg=START_DEG,
+                             cycles=SETTLE_CYCLES, mash_cycles=pre)
+            break
+        except model.ModelError as exc:
+            if "modulator" not in str(exc):
+                raise BenchError(f"model: settle: {exc}") from None
+            missed.append(f"{pre}: {exc}")
+            note(f"model settle with {pre} modulator edges: {exc}")
+    else:
+        raise BenchError("model: the settle's modulator stood at none of the counts tried: " + "; ".join(missed))
     missed = []
     for pre in MODEL_PRE:
         e0 = s["e_dc_s"] - model.excursion_mean(fcw, pre) / (f_out / 2)
@@ -201,6 +210,9 @@ def next_band(b, duty, slope, f_out, vreg, f_mid=None):
     return min(BANDS - 1, max(0, b + move))
 
 
+NEAR_MIDDLE = 10.0        # % of VREG: a lock point farther from 50 % than this tries its neighbour toward it
+
+
 def lock_band(corner, base, f_out, vreg, vref, iq):
     """The band whose lock point for f_out lies nearest the middle of VREG, found on the
     loaded tank one band at a time (benches/loop_band.sp); its row and cubic fit."""
@@ -219,6 +231,11 @@ def lock_band(corner, base, f_out, vreg, vref, iq):
         tried[b] = (duty, coef, row)
         note(f"band {b}: lock point at {duty:.1f} % of VREG")
         nxt = next_band(b, duty, slope, f_out, vreg, row[GRID_PCT.index(50)])
+        if nxt in tried and 10.0 <= duty <= 90.0 and abs(duty - 50.0) > NEAR_MIDDLE:
+            # the move rounds to none, but the lock point sits far enough from the middle that
+            # the neighbour toward it may sit nearer: try it too (the settle starts 30 degree
+            # late, 8.3 % of T, on top of the modulator's +-17.6 %)
+            nxt = min(BANDS - 1, max(0, b + (1 if duty < 50.0 else -1)))
         if nxt in tried:
             break
         b = nxt

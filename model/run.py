@@ -660,13 +660,16 @@ def moduli(data):
 
 def modulator_lag(data, fcw, pre, count=48):
     """How many modulator edges the run's moduli lead mash_ref's sequence by: the period
-    after DIV edge j held 11 + y[pre - 1 + lag + j]. Raises if no lag fits."""
-    m = moduli(data)[:count] - 11
+    after DIV edge j held 11 + y[pre - 1 + lag + j]. The first period is left out of the
+    match: the run's start places its edge (the state and phase the run starts from), not a
+    modulus the divider took (seen at ss: 13 CK cycles where the sequence gave 9, every later
+    period matching). Raises if no lag fits the rest."""
+    m = moduli(data)[1:count + 1] - 11
     if len(m) < 16:
         raise ModelError(f"only {len(m)} divider periods to align the modulator on")
-    y = mash_ref.sequence(tuning.word_of(fcw)[0], pre + 64 + len(m))
+    y = mash_ref.sequence(tuning.word_of(fcw)[0], pre + 64 + len(m) + 1)
     for lag in range(-pre + 1, 64):
-        if np.array_equal(y[pre - 1 + lag:pre - 1 + lag + len(m)], m):
+        if np.array_equal(y[pre + lag:pre + lag + len(m)], m):
             return lag
     raise ModelError("the divider's moduli follow no stretch of the modulator's sequence")
 
