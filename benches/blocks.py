@@ -4,7 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 from spice import BenchError, deck_path, has_param, run
 
-BLOCK_DECKS = ["ldo", "bias", "osc", "cml_div2", "outbuf", "mmd", "lshift", "ckgate",
+BLOCK_DECKS = ["ldo", "bias", "osc", "osc_start", "cml_div2", "outbuf", "mmd", "lshift", "ckgate",
                "pfd", "lpf", "vwin"]
 # mod_reg and the modulus hand-off (benches/modreg.sp) are measured by
 # their own short bench, handoff (`deslo.py bench modreg`), which its planted fault reruns.

@@ -204,8 +204,8 @@ def max_gap(x):
 # must land in exactly one group; an unknown one raises.
 VCO_GROUPS = {
     # cross-coupled pairs, their coupling and gate bias, the tail, its mirror and reference, and
-    # the tail gate's filter (its resistor, switch and capacitor)
-    "core": r"xmn[12]|xmp[12]|xkp[12]|xrp[12]|xmt|xcs|xcv|xf|xrf|xd1|xp2|xn[345]|xb7|xr|xrv|xrvf|xrg|xsg|xcg\d*",
+    # the tail gate's filter (its resistor, switch and capacitor) and its start's pull-down
+    "core": r"xmn[12]|xmp[12]|xkp[12]|xrp[12]|xmt|xcs|xcv|xf|xrf|xd1|xp2|xn[3456]|xb[78]|xr|xrv|xrvf|xrg|xsg|xcg\d*|xi[pn]|xh[12]",
     # varactors, their coupling capacitors, gate resistors and taps
     "varactors": r"xv[hl][pn]|xc[hl][pn]|xr[hl][pn]|xrt[hl]|xct[hl]",
     # the band bank: its capacitors, switches, pull-downs and pull-ups, and the fixed capacitor
@@ -685,7 +685,7 @@ def noise_run(corner, folder, p, x, nodes, f0):
 # the gate chain (the reference, the mirror input, the tail gate's filter), the tail itself, and
 # the rest (the pairs, their coupling and their gate bias vbp)
 CORE_PARTS = {
-    "core_mirror": r"xf|xrf|xd1|xp2|xn[34]|xb7|xr|xrg|xsg|xcg\d*",
+    "core_mirror": r"xf|xrf|xd1|xp2|xn[346]|xb[78]|xr|xrg|xsg|xcg\d*|xi[pn]|xh[12]",
     "core_tail": r"xmt|xcs",
     "core_rest": r"xmn[12]|xmp[12]|xkp[12]|xrp[12]|xcv|xn5|xrv|xrvf",
 }

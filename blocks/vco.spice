@@ -28,6 +28,16 @@ XCG7 ptf VREG cap_cmim w=70u l=70u      ; 7.6 pF, as XCG1
 XCG8 ptf VREG cap_cmim w=70u l=70u      ; 7.6 pF, as XCG1
 XCG9 ptf VREG cap_cmim w=70u l=70u      ; 7.6 pF, as XCG1
 XSG pt SEARCH ptf VSS sg13_lv_nmos w=2u l=0.13u ng=1   ; bypass while SEARCH is high: about 1 kohm at 0.6-0.8 V vgs (SEARCH 1.2 V, pt 0.41-0.58 V); off, its vds is the leakage offset; about 1 fC onto 73 pF when SEARCH falls
+* the tail gate's start: XCG1-XCG9 carry ptf up with VREG as the regulator starts, and XN4's
+* reference current alone would pull it down to its bias in 2-4 us. While SEARCH is high a
+* comparator (XB8 against XN6) sees XMT's own gate drive at ptf, and while that is short of its
+* bias it pulls pt, and ptf through XSG, down; it lets go near the bias, where XB7's diode takes over
+XB8 e ptf VREG VREG sg13_lv_pmos w=5.45u l=0.6u ng=2     ; half of XB7, its gate at ptf: XMT's gate drive, copied
+XN6 e nd VSS VSS sg13_lv_nmos w=24u l=3u ng=4            ; 0.4 of XN3: sinks 0.8 of XB8's share, so e falls while ptf is more than about 10 mV short of its bias
+XIP eb e VREG VREG sg13_lv_pmos w=1u l=0.13u ng=1        ; inverter on VREG: eb high while XMT is starved
+XIN eb e VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1        ; inverter, pull-down
+XH1 pt eb h VSS sg13_lv_nmos w=4u l=0.13u ng=2           ; pull-down: about 0.5 mA at vgs 1.0 V, far above XB7's pull-up at that vsg; on pt, whose off-state leak the diode takes (on ptf a leak of nA would move the filtered gate by mV)
+XH2 h SEARCH VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2      ; in series: the pull-down only while SEARCH is high, never in lock
 XCS s VSS cap_cmim w=30u l=30u                         ; 1.4 pF: holds s at the tank's 2f
 XMN1 TP TN VSS VSS sg13_lv_nmos w=150u l=0.13u ng=75   ; 150 um: 1 mA a side near a 0.5 V common mode, loop gain >= 2 at start-up at ss
 XMN2 TN TP VSS VSS sg13_lv_nmos w=150u l=0.13u ng=75   ; matched to XMN1

@@ -25,9 +25,14 @@ Bvreg vreg 0 V = {vreg}*v(xl) + {rip_osc}*{rip_v}*sin(2*pi*{rip_f}*time + {rip_d
 Bvregu vregu 0 V = {vreg}*v(xl) + {rip_up}*{rip_v}*sin(2*pi*{rip_f}*time + {rip_deg}*pi/180)
 
 * oscillator: f(VCTRL, B) + kpush (VREG - vreg); ph = output cycles less fref t,
-* phg = CK cycles (f/2) passed by the clock gate
+* phg = CK cycles (f/2) passed by the clock gate. It runs tosc after EN_LDO rises (the loaded
+* tank's start from its start bench, osc_start): no CK, so no divider edge, before that
 Aband [b0_d b1_d b2_d b3_d gate_d search_d lock_d] [b0 b1 b2 b3 gate search lock] dac1
-Nosc vctrl vreg b0 b1 b2 b3 gate ph phg fo osc
+Aoscd en_ldo_d osc_on_d oscdly
+.model oscdly d_buffer rise_delay={tosc} fall_delay=1p
+Aoscon [osc_on_d] [osc_on] dacen
+Bvrego vrego 0 V = v(vreg)*v(osc_on)
+Nosc vctrl vrego b0 b1 b2 b3 gate ph phg fo osc
 .model osc deslo_osc vreg0={vreg} kpush={kpush} fref={fref} tank={tank} tank_t={tank_t} ph0={ph0} phg0={phg0}
 + a0_0={a0_0} a1_0={a1_0} a2_0={a2_0} a3_0={a3_0} a0_1={a0_1} a1_1={a1_1} a2_1={a2_1} a3_1={a3_1}
 + a0_2={a0_2} a1_2={a1_2} a2_2={a2_2} a3_2={a3_2} a0_3={a0_3} a1_3={a1_3} a2_3={a2_3} a3_3={a3_3}

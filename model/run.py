@@ -55,6 +55,7 @@ FIGURES = {
     "vreg_12ma": ("ldo", "vreg_12ma_v"),
     "vreg_settle": ("ldo", "vreg_settle_us"),
     "vref_settle": ("bias", "vref_settle_us"),
+    "osc_start": ("osc_start", "run_us"),
     "up_dc_5": ("pfd", "up_dc_5"),
     "up_dc_95": ("pfd", "up_dc_95"),
     "tset": ("pfd", "tset_ps"),
@@ -121,6 +122,11 @@ def params_for(blocks, corner):
     # settling to 1 % of a first-order rise: 4.6 time constants
     p["tau_ldo"] = figure(blocks, "vreg_settle") * 1e-6 / math.log(100)
     p["tau_bias"] = figure(blocks, "vref_settle") * 1e-6 / math.log(100)
+    # the oscillator runs this long after EN_LDO: the loaded tank's start with its bias and
+    # regulator from the supply's ramp (a 0.3 V swing)
+    p["tosc"] = figure(blocks, "osc_start") * 1e-6
+    if not p["tosc"] > 0:
+        raise ModelError(f"osc_start.run_us = {p['tosc'] * 1e6}: not a start time")
     volts, grid, fits = band_fits(blocks, vreg)
     for b in range(BANDS):
         c3, c2, c1, c0 = fits[b]
@@ -204,6 +210,7 @@ def params_for_band(blocks, corner):
     detector_params(blocks, p["vreg"], p)
     p["cvar"] = figure(blocks, "cvctrl") * 1e-15 + VWIN_INPUT_F + WIRE_VCTRL_F
     p["tau_ldo"] = p["tau_bias"] = T_REF
+    p["tosc"] = 1e-12                   # the enables stand high: the oscillator runs from the start
     p["lo_frac"], p["hi_frac"] = 0.0, 1.0
     p["mmd_tpd"] = 0.0
     p["preset_only"] = 1.0
@@ -484,7 +491,7 @@ def stimulus(path, t_stop, t_release, writes=(), pre=0, step_at=None, step_s=0.0
 RELTOL = 1e-6
 
 SAVE = ["ph", "phg", "thr", "vctrl", "vreg", "up", "lock", "search", "gate", "b0", "b1", "b2", "b3",
-        "xlpf.n1", "xlpf.n2"]
+        "xlpf.n1", "xlpf.n2", "en_ldo", "osc_on"]
 
 
 def corner_header(corner):
@@ -511,7 +518,7 @@ def lpf_subckt():
 def deck_params(params, fcw, extra=None):
     """The .param values of one run: the corner's, the word's phase reference and offsets."""
     f_out, _ = tuning.target(fcw)
-    q = {k: v for k, v in params.items() if re.fullmatch(r"a\d_\d+|vreg|tau_ldo|tau_bias|kpush|kup|tset|cvar|lo_frac|hi_frac", k)}
+    q = {k: v for k, v in params.items() if re.fullmatch(r"a\d_\d+|vreg|tau_ldo|tau_bias|tosc|kpush|kup|tset|cvar|lo_frac|hi_frac", k)}
     q["fref"] = f_out
     f_ck = f_out / 2
     # the retimed edge: the next CKB edge after the MMD's output (half a CK period on, or
@@ -1231,7 +1238,7 @@ def logic_figures(params, workdir, corner, stub=None, schedule=SCHEDULE, log=Non
 # ---------------------------------------------------------------------------
 # The bench: block figures, parameters, every model run
 
-MODEL_DECKS = ["ldo", "bias", "osc", "cml_div2", "pfd", "lpf", "vwin", "mmd", "outbuf"]
+MODEL_DECKS = ["ldo", "bias", "osc", "osc_start", "cml_div2", "pfd", "lpf", "vwin", "mmd", "outbuf"]
 
 
 def note(text):

@@ -28,6 +28,7 @@ def blocks_case():
                 "ripple_5mhz_gain": 0.18, "ripple_5mhz_draw_gain": 0.03},
         "bias": {"vref_settle_us": 0.8},
         "osc": osc,
+        "osc_start": {"run_us": 0.25},
         "pfd": {"up_dc_5": 0.05, "up_dc_95": 0.95, "tset_ps": 500.0, "trst_ps": 480.0},
         "vwin": {"lo_thresh_pct": 27.0, "hi_thresh_pct": 73.0},
         "mmd": {"tpd_ck_to_out_ps": 100.0},
@@ -46,6 +47,7 @@ def test_params_from_the_case_figures():
     assert p["tset"] == pytest.approx(500e-12)
     assert p["lo_frac"] == pytest.approx(0.27) and p["hi_frac"] == pytest.approx(0.73)
     assert p["kpush"] == pytest.approx(-20e6)
+    assert p["tosc"] == pytest.approx(0.25e-6)
     # the regulator's 5 MHz transfer at the loop's draw (its own bench's iq_draw here)
     assert p["rip_gain"] == pytest.approx(0.03)
     assert p["cvar"] == pytest.approx(250e-15 + M.VWIN_INPUT_F + M.WIRE_VCTRL_F)
@@ -88,7 +90,7 @@ def test_a_garbled_draw_transfer_fails():
 
 @pytest.mark.parametrize("bench,name", [("pfd", "tset_ps"), ("vwin", "lo_thresh_pct"),
                                         ("osc_point", "push_mhz_per_v"), ("osc", "f_b7_p45"),
-                                        ("ldo", "vreg_12ma_v")])
+                                        ("ldo", "vreg_12ma_v"), ("osc_start", "run_us")])
 def test_a_missing_figure_is_named(bench, name):
     b = blocks_case()
     del b[bench][name]
@@ -343,6 +345,39 @@ def test_preset_run_holds_the_word(tmp_path):
     # the divider's mean ratio: one threshold step per REF period, 2 (11 + FCW) VCO cycles
     tdiv = M.div_edges(data, p, fcw)
     assert len(tdiv) == pytest.approx(160, abs=2)
+
+
+@pytest.mark.parametrize("value", [0.0, -0.1])
+def test_a_start_time_that_is_not_one_fails(value):
+    b = blocks_case()
+    b["osc_start"]["run_us"] = value
+    with pytest.raises(M.ModelError, match="run_us"):
+        M.params_for(b, "tt")
+
+
+@pytest.mark.skipif(not (shutil.which("ngspice") and shutil.which("openvaf") and shutil.which("verilator")),
+                    reason="needs ngspice, openvaf and verilator")
+def test_the_oscillator_starts_tosc_after_en_ldo(tmp_path):
+    """From reset with the logic: the oscillator stands (f = 0, so no CK and no divider edge)
+    until tosc after EN_LDO rises, and runs at the tank's rate from then on; two start times,
+    so that a swapped or halved delay shows."""
+    p = M.params_for(blocks_case(), "tt")
+    fref = M.tuning.target(0.58)[0]
+    for tosc in (0.25e-6, 0.5e-6):
+        p["tosc"] = tosc
+        data, tref, t_rel, writes, secs = M.logic_run(p, tmp_path / f"r{tosc:.2e}", "tt", 2.0e-6, [],
+                                                      0.58)
+        t, ph = data["time"], data["ph"]
+        t_en = M.rising(t, data["en_ldo"])[0]
+        t_on = M.rising(t, data["osc_on"])[0]
+        assert t_on - t_en == pytest.approx(tosc, abs=1e-9)
+
+        def f_at(a, b):
+            return fref + (np.interp(b, t, ph) - np.interp(a, t, ph)) / (b - a)
+        # ph = output cycles less fref t: it falls at fref while the oscillator stands
+        assert f_at(t_en + 10e-9, t_on - 10e-9) == pytest.approx(0.0, abs=1e6)
+        assert f_at(t_on + 20e-9, t_on + 120e-9) > 3.2e9
+        assert np.ptp(data["phg"][t < t_on]) < 1e-6
 
 
 def test_a_band_that_does_not_tune_in_order_fails():
