@@ -318,6 +318,12 @@ Severity: *serious* stops a row of the specification or the loop itself;
        run of the final .ci/run: README, section Results); the reference's share at tt 0.321 ps of 0.673 (make budget CORNER=tt,
        tree of commit e93fc74); doc/phase_noise_ss.png names its floor
 
+   * - cold start
+     - ptf rode VREG up at EN_LDO: the tank ran 2.18/3.81 us after it (tt/ss), past the first search window
+     - serious
+     - pull pt down while XMT is starved and SEARCH high (XB8, XN6, XH1, XH2)
+     - rows osc_start, osc_start_gate, cold_start
+
 .. list-table:: Review of the changes for R23 and R26 (C1-C19): doc/supply_noise_changes.md, read before they were built by a reviewer with no part in them, from the specification, the architecture and that page alone
    :header-rows: 1
    :widths: 6 28 8 30 28

@@ -250,6 +250,32 @@ through R (below). Capacitance to VREG, not to VSS, so that ptf rides VREG with 
 (tank ... VREF SEARCH CK CKB CLKOUT, 5 fF of wire), the top netlist takes it from its SEARCH pin
 (deslo_ctrl's, which goes to the detector too).
 
+Start. XCG1-9 carry ptf up with VREG when EN_LDO starts the regulator, so XMT's vsg starts near
+0 V, and XN4's reference current alone (9-15 uA into 73 pF) would take 2-4 us to pull ptf to its
+bias. While SEARCH is high a comparator sees XMT's own gate drive: XB8 (half of XB7, its gate at
+ptf) against XN6 (0.4 of XN3, so 0.8 of XB8's share); while the drive is short, e falls, an
+inverter on VREG (XIP, XIN) raises eb, and XH1 with XH2 on SEARCH in series pulls pt, and ptf
+through XSG, down at about 3 mV/ns; it lets go about 10 mV short of the bias, where XB7's diode
+takes over. The pull-down sits on pt, whose off-state leak the diode takes (an off NMOS leaks up
+to about 200 nA at ff and 125 C, 200 mV on ptf's 1 Mohm), and XH2 keeps it off in lock, so the
+dc point, the filter and its noise are those of the tables below. benches/osc_start.sp runs the
+chip's start: bias, regulator and loaded tank on transistors from a 10 ns VDD ramp, EN_BIAS 70
+ns later and EN_LDO 1.0 us after it, SEARCH high, band 8, VCTRL at half of VREG, 1 kohm on VREG,
+1 fC into TP every 50 ns; the band search's first window opens 2.0 us after EN_LDO. Figures
+(`python3 benches/spice.py benches/osc_start.sp --corner C [--temp -40]`, tree of commit bb8ad13):
+
+| figure | tt | ss | ff | ss, -40 C, 1.14 V |
+|---|---|---|---|---|
+| EN_LDO to a 0.3 V swing / to 90 % of the swing (us) | 0.116 / 0.122 | 0.171 / 0.177 | 0.085 / 0.087 | 0.263 / 0.264 |
+| XMT's vsg at the first window, less its settled value (mV) | +0.70 | -1.54 | +0.88 | no dc point (vsg 0.5835 V) |
+| ptf - pt at the first window (mV) | -0.03 | +0.41 | -0.10 | +0.42 |
+| swing at the first window (V, differential peak) | 0.79 | 0.71 | 0.82 | 0.88 |
+
+The model bench runs it at every corner (rows osc_start and osc_start_gate), and the model's
+oscillator starts that long after EN_LDO (doc/failures/vco-tail-gate-cold-start.md has the
+fault it mends). At ss and -40 C the dc point with the supply up finds the bias's state without
+current, so that crossing has no settled figure; ptf stands 0.42 mV above pt at the window.
+
 The decks. With SEARCH low the tail gate keeps its value for about 100 us, far beyond a run,
 so a run must start it where lock leaves it (the review's C7b): at pt plus the offset of XMT's
 gate leakage through XRG. benches/isf.sp, osc_snap.sp, osc_fm.sp, osc_point.sp (search=0, the
