@@ -978,6 +978,17 @@ def load_run(sdir, name, cfg):
             "dir": base}
 
 
+# Met rows judged on part of what they cover, while the finding that would judge the rest
+# stands on signoff/pending (its key): the status says where the row was judged and what is known
+# beyond it; once that key is gone from the list the row reads "met" again.
+PARTLY_JUDGED = {
+    "bandwidth_max": ("review.R25",
+                      "met at the words 0.368, 0.58 and 0.789; over the word range not measured "
+                      "(review R25), and missed at lock points near the top of the Kvco spread "
+                      "(budget.vco_kvco_spread)"),
+}
+
+
 def row_line(spec, run, pending, corners, tag):
     name = spec["name"]
     entries = run["values"].get(name, [])
@@ -1003,6 +1014,8 @@ def row_line(spec, run, pending, corners, tag):
     key = f"{run['name']}:spec:{name}"
     if t["status"] == "met":
         status = "met"
+        if name in PARTLY_JUDGED and PARTLY_JUDGED[name][0] in pending:
+            status = PARTLY_JUDGED[name][1]
     elif t["status"] == "unmet":
         if spec.get("stretch"):
             status = "missed (a stretch row: it gates nothing)"

@@ -112,6 +112,24 @@ def test_unmet_row_points_to_pending(cfg):
     assert "| 0 | (tt only) | (tt only) |" in line
 
 
+def test_a_partly_judged_row_says_where_while_its_finding_is_open(cfg, monkeypatch):
+    """A met row named in PARTLY_JUDGED carries its text while the finding's key stands on the
+    pending list, and reads plain "met" once the key is gone."""
+    run = DS.load_run(RUN_CASE, "deslo", cfg)
+    pending = DS.parse_pending(REPO_CASE / "signoff" / "pending")
+    monkeypatch.setattr(DS, "PARTLY_JUDGED", {"relock": ("bench.flow", "met at two words only")})
+    line = DS.row_line(spec(cfg, "relock"), run, pending, cfg["corners"], "r")
+    assert line.endswith("| met at two words only |")
+    pending.pop("bench.flow")
+    line = DS.row_line(spec(cfg, "relock"), run, pending, cfg["corners"], "r")
+    assert line.endswith("| met |")
+    # an unmet row is never relabelled
+    monkeypatch.setattr(DS, "PARTLY_JUDGED", {"lock": ("deslo:spec:jitter", "met at two words only")})
+    line = DS.row_line(spec(cfg, "lock"), run, DS.parse_pending(REPO_CASE / "signoff" / "pending"),
+                       cfg["corners"], "r")
+    assert "unmet, see signoff/pending" in line
+
+
 def test_unmet_row_missing_from_pending_fails(cfg):
     run = DS.load_run(RUN_CASE, "deslo", cfg)
     with pytest.raises(DS.DatasheetError, match="signoff/pending has no deslo:spec:lock"):

@@ -287,7 +287,7 @@ SEARCH low as before). Each prints the offset (`*_ptf_leak_mv`) and how far ptf 
 plus the offset where the measurement began (`*_ptf_start_mv`; phase_noise.py prints the
 largest of its three decks as vco_ptf_start_mv). benches/osc_noise.sp holds every node, ptf
 with them, at the snapshot's values. benches/osc.sp runs its start-up loop gain with SEARCH
-high, as the oscillator starts in the chip, and its grid with SEARCH low, as in lock, since the
+high, with VREG already up and ptf held at pt, and its grid with SEARCH low, as in lock, since the
 model fitted to the grid runs the closed loop (each tank's ptf held at pt plus its offset up to
 100 ns, before the first read); benches/loop_band.sp (the loop bench's band) runs SEARCH low
 with ptf held there throughout its 25 ns. A first cut ran both grids with SEARCH high: the
