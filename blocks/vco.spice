@@ -36,7 +36,7 @@ XB8 e ptf VREG VREG sg13_lv_pmos w=5.45u l=0.6u ng=2     ; half of XB7, its gate
 XN6 e nd VSS VSS sg13_lv_nmos w=24u l=3u ng=4            ; 0.4 of XN3: sinks 0.8 of XB8's share, so e falls while ptf is more than about 10 mV short of its bias
 XIP eb e VREG VREG sg13_lv_pmos w=1u l=0.13u ng=1        ; inverter on VREG: eb high while XMT is starved
 XIN eb e VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1        ; inverter, pull-down
-XH1 pt eb h VSS sg13_lv_nmos w=4u l=0.13u ng=2           ; pull-down: about 0.5 mA at vgs 1.0 V, far above XB7's pull-up at that vsg; on pt, whose off-state leak the diode takes (on ptf a leak of nA would move the filtered gate by mV)
+XH1 pt eb h VSS sg13_lv_nmos w=4u l=0.13u ng=2           ; pull-down: 0.28-0.54 mA (ss-ff, ptf at 0.8 V) against XB7's 36-85 uA, so ptf falls about 3 mV/ns through XSG; on pt, whose off-state leak the diode takes (on ptf a leak of nA would move the filtered gate by mV)
 XH2 h SEARCH VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2      ; in series: the pull-down only while SEARCH is high, never in lock
 XCS s VSS cap_cmim w=30u l=30u                         ; 1.4 pF: holds s at the tank's 2f
 XMN1 TP TN VSS VSS sg13_lv_nmos w=150u l=0.13u ng=75   ; 150 um: 1 mA a side near a 0.5 V common mode, loop gain >= 2 at start-up at ss

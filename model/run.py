@@ -542,6 +542,10 @@ def deck_params(params, fcw, extra=None):
 
 def write_deck(workdir, params, fcw, corner, t_stop, kind, ic=None, extra=None, tmax=0.5e-9):
     q = deck_params(params, fcw, extra)
+    if kind == "preset":
+        # a run on a preset band starts in lock with its enables high: the oscillator runs
+        # from its first step, whatever start the corner's tank has from reset
+        q["tosc"] = 1e-12
     lines = [f"deslo behavioural loop ({kind}, FCW {fcw}, {corner})", corner_header(corner),
              lpf_subckt()]
     lines += [f".param {k}={v:.12g}" for k, v in q.items()]
