@@ -29,7 +29,8 @@ for every cell of the library); in signoff/deslo.toml only pfd is drawn.
   - a bench with no_corners (logic, mash): RTL.
   - bench model: the figures the behavioural model prints are "model"; the figures that the
     model bench takes from one of its transistor block benches (BLOCK_FIGURES below: the
-    oscillator bench's frequency rows, the detector-and-filter bench's reference spur) are
+    oscillator bench's frequency rows, the detector-and-filter bench's reference spur, the
+    start bench's rows) are
     "extracted" if a cell of that block bench is drawn, else "schematic".
   - bench loop (the whole loop on transistors) and every other block bench (handoff,
     vwin_mismatch): "extracted" if a cell the bench simulates is drawn, else "schematic".
@@ -75,6 +76,10 @@ BLOCK_FIGURES = {
     "model.window_cover_pct": ("oscillator bench", TANK),
     "model.ref_spur_dbc": ("detector-and-filter bench with the oscillator's gain at the lock point",
                            ["pfd", "lpf"]),
+    "model.osc_start_run_us": ("start bench: bias, regulator and loaded tank from the supply's ramp",
+                               ["bias", "ldo"] + TANK),
+    "model.osc_start_vsg_window_err_mv": ("start bench: bias, regulator and loaded tank from the "
+                                          "supply's ramp", ["bias", "ldo"] + TANK),
 }
 
 MODEL_TEXT = {"model.jitter_ps": "the noise budget's estimate"}
@@ -358,9 +363,13 @@ def parse_table(path, specs):
 
 def worst_of(entries, spec):
     """The worst (value, where) of a row's figures by its limit's side: the largest for a
-    row with a maximum, the smallest for a row with a minimum."""
+    row with a maximum, the smallest for a row with a minimum, and for a row with both the
+    one with the least margin to either bound."""
     if not entries:
         return None, None
+    if "max" in spec and "min" in spec:
+        best = min(entries, key=lambda e: min(spec["max"] - e[2], e[2] - spec["min"]))
+        return best[2], best[0]
     if "max" in spec:
         pick = max
     elif "min" in spec:
@@ -373,7 +382,9 @@ def worst_of(entries, spec):
 
 def limit_text(spec):
     unit = spec.get("unit", "")
-    if "max" in spec:
+    if "max" in spec and "min" in spec:
+        t = f"{spec['min']:g} to {spec['max']:g}"
+    elif "max" in spec:
         t = f"<= {spec['max']:g}"
     else:
         t = f">= {spec['min']:g}"

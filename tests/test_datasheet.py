@@ -42,6 +42,18 @@ def test_worst_in_both_orders(cfg, case):
     assert DS.worst_of(vals["relock"], spec(cfg, "relock")) == (2.5, "ff")
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_a_row_with_both_bounds_in_both_orders(order):
+    """A row held between -3 and 3: the worst is the figure nearest either bound (-1.5 at ss,
+    1.5 from -3, before 0.9 at ff, 2.1 from 3), in either order of the figures; its limit reads
+    as the range."""
+    row = {"name": "gate", "min": -3.0, "max": 3.0, "unit": "mV"}
+    entries = [("tt", "tt", 0.7), ("ss", "ss", -1.5), ("ff", "ff", 0.9)][::order]
+    assert DS.worst_of(entries, row) == (-1.5, "ss")
+    assert DS.worst_of([("tt", "tt", 2.9), ("ss", "ss", -2.0)][::order], row) == (2.9, "tt")
+    assert DS.limit_text(row) == "-3 to 3 mV"
+
+
 def test_garbled_line_fails(cfg):
     with pytest.raises(DS.DatasheetError, match="line 3: 4 fields"):
         DS.parse_values(CASES / "datasheet_values_garbled.csv", cfg["specs"], cfg["corners"])
@@ -78,6 +90,14 @@ def test_source_rule(cfg):
     # the drawn detector's own configuration
     cp = DS.load_config(REPO_CASE, "pfd")
     assert DS.source_of(cp["specs"][0], cp, "layout")[0] == "extracted"
+
+
+def test_the_start_benchs_rows_are_transistor_figures(cfg):
+    """The model bench's start rows come from its transistor start bench (bias, regulator and
+    tank, none drawn): schematic, not the behavioural model."""
+    for fig in ("model.osc_start_run_us", "model.osc_start_vsg_window_err_mv"):
+        row = {"name": "start", "figure": fig, "max": 1.0}
+        assert DS.source_of(row, cfg, "schematic") == ("schematic", DS.BLOCK_FIGURES[fig][0])
 
 
 def test_source_rule_without_a_drawn_cell(cfg):

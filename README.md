@@ -20,20 +20,25 @@ PCells) and signed off as a drawn block, and its extraction (capacitance
 only) stands in the loop and model benches in place of its schematic. The
 noise budget (`make budget`, doc/noise_budget.md) and the logic's OpenROAD
 flow (`make flow`, flow/) are built, and `make datasheet` writes
-doc/datasheet.md from the last sign-off run. `make test` runs `signoff run`
-on each configuration: signoff/pfd.toml (the drawn detector) and
-signoff/deslo.toml (the loop and the logic). Only SIGNOFF PASS is signed
-off; SIGNOFF OPEN means that all that fails stands on signoff/pending, which
-CI prints. In the `.ci/run` of commit 279b0cb on a clean clone (72 min 2 s
-on 8 cores), pfd.toml ended SIGNOFF PASS and deslo.toml SIGNOFF OPEN.
-Unmet and standing on the pending list with their best figures and
-attempts: lock at ff (5.69 degree against 5) and model_match (27-46 %
-against 20 %) on transistors, supply_ripple (21-23 ps pp against 5 ps), jitter at ff (3.17 ps rms against 2.5, an estimate; 1.44
-at ss, 2.22 at tt: the oscillator's tail flicker), and the four flow rows:
-the flow's detailed routing of the logic (about 8,800 cells) does not finish
-within its bench's 35 minutes, and the RTL misses setup at the slow corner
-by about 2.9 ns in the band table's arithmetic. The block budgets that miss
-are listed there too.
+doc/datasheet.md from the last sign-off run. The oscillator's tail gate is
+filtered (2.2 kHz, bypassed while SEARCH is high from reset through the band
+search) and pulled to its bias by a comparator-driven pull-down while the
+regulator starts, so the tank runs 0.09-0.17 us after EN_LDO, well before the
+band search's first window 2.0 us after it (benches/osc_start.sp, rows
+osc_start and osc_start_gate; doc/vco.md, section Tail gate filter). `make
+test` runs `signoff run` on each configuration: signoff/pfd.toml (the drawn
+detector) and signoff/deslo.toml (the loop and the logic). Only SIGNOFF PASS
+is signed off; SIGNOFF OPEN means that all that fails stands on
+signoff/pending, which CI prints. In the `.ci/run` of commit 1391d5a on a
+clean clone (48 min 49 s on 8 cores) pfd.toml ended SIGNOFF PASS and
+deslo.toml SIGNOFF OPEN. Unmet and standing on the pending list with their
+best figures and attempts: model_match on transistors (40.2/16.4/93.1 % at
+tt/ss/ff against 20 %: the transistor loop's start, design review R22),
+supply_ripple (8.2-11.3 ps pp against 5: the output buffer's supply delay
+alone is 7.3-9.7 ps pp, fourteen recorded attempts), and the four flow rows
+(the logic routes, but its slow corner misses setup by 4.5 ns and its
+check_setup report is not clean, so the flow prints no figure). The block
+budgets that miss are listed there too.
 
 ## Block diagram
 
@@ -61,61 +66,62 @@ divider path with its modulus hand-off.
 ## Results
 
 Each figure is the worst over the words and starts its row names, from the
-sign-off runs of `.ci/run` on a clean clone of commit 279b0cb on 2026-12-21
+sign-off runs of `.ci/run` on a clean clone of commit 1391d5a on 2026-12-23
 (`make test`: `signoff run signoff/deslo.toml`, build/signoff/deslo/spec/values.csv,
 SIGNOFF OPEN; `signoff run signoff/pfd.toml`, SIGNOFF PASS; the whole `.ci/run`
-took 72 min 2 s on 8 cores, over the 60 minutes aimed at: signoff/pending,
-budget.bench_runtime). In both, the phase detector is its drawn layout's
-extraction (capacitance only); every other block is its schematic. In
-brackets, the row's figure in the sign-off run of commit 1b89242 on the
-detector's schematic, where it differs. Source: *model* is the behavioural
-loop (model/) with the logic co-simulated, its parameters measured by the
-block benches in the same run at the same corner (the detector's from its
-extraction); the jitter rows are the noise budget's estimate in the same
-bench; *extracted* is a transistor simulation of the schematics with the
+took 48 min 49 s on 8 cores). In both, the phase detector is its drawn layout's
+extraction (capacitance only); every other block is its schematic. Source:
+*model* is the behavioural loop (model/) with the logic co-simulated, its
+parameters measured by the block benches in the same run at the same corner
+(the detector's from its extraction, the oscillator's start from the loaded
+tank's start bench); the jitter rows are the noise budget's estimate in the
+same bench; *extracted* is a transistor simulation of the schematics with the
 detector's extraction (the whole loop for the loop rows, the detector alone
-for linearity); *schematic* is a transistor simulation of schematics alone;
-*RTL* is the logic's simulation. Rows marked unmet stand on signoff/pending
-with their reasons. doc/lock_transient_tt.png is from the loop bench at tt
-on the tree of commit 7a81685, outside signoff.
+for linearity); *schematic* is a transistor simulation of schematics alone
+(the start rows: bias, regulator and loaded tank from the supply's ramp);
+*RTL* is the logic's simulation. Rows marked unmet stand on
+signoff/pending with their reasons. doc/lock_transient_tt.png is from the
+loop bench at tt on the tree of commit 7a81685, outside signoff.
 
 | row | limit | tt | ss | ff | source |
 |---|---|---|---|---|---|
-| fosc_low, GHz | <= 3.41 | 3.27 | 3.22 | 3.28 | model (oscillator bench) |
-| fosc_high, GHz | >= 3.54 | 3.71 | 3.69 | 3.68 | model (oscillator bench) |
-| band_overlap, % | >= 1.0 | 1.37 | 1.14 | 1.49 | model (oscillator bench) |
+| fosc_low, GHz | <= 3.41 | 3.27 | 3.23 | 3.29 | model (oscillator bench) |
+| fosc_high, GHz | >= 3.54 | 3.71 | 3.70 | 3.69 | model (oscillator bench) |
+| band_overlap, % | >= 1.0 | 1.36 | 1.13 | 1.48 | model (oscillator bench) |
 | lock_window_cover, % | >= 100 | 100 | 100 | 100 | model (oscillator bench) |
-| lock_point_low, % of VREG | >= 25 | 45.3 | 42.9 | 47.7 | model |
-| lock_point_high, % of VREG | <= 75 | 59.8 | 56.2 | 52.0 | model |
-| bandwidth_min, MHz | >= 0.6 | 1.35 | 1.33 | 1.36 | model |
-| bandwidth_max, MHz | <= 1.5 | 1.46 | 1.42 | 1.43 | model |
-| peaking, dB | <= 2.0 | 0.136 | 0.712 (0.688) | 0 | model |
-| peaking_typical (project row for the planted filter fault), dB | <= 2.0 | 0.136 | - | - | model |
-| relock, us | <= 4.0 | 1.83 (1.89) | 2.36 (2.37) | 1.78 (1.87) | model |
-| cold_start, us | <= 20 | 8.56 | 9.07 | 9.07 | model |
-| lock_flag, ppm | <= 10 | 6.25 (6.36) | 6.11 (5.91) | 6.81 (6.83) | model |
-| jitter (estimate), ps rms 10 kHz-40 MHz | <= 2.5 | 2.22 | 1.44 | 3.17 | model (the noise budget: ISF and .noise, doc/noise_budget.md); unmet at ff |
-| reference_spur, dBc | <= -40 | -77.3 | -81.3 | -73.9 | extracted (detector and filter bench at the lock point, the oscillator gain there) |
-| fractional_spur, dBc | <= -45 | -68.6 | -70.8 | -67.5 | model |
-| supply_ripple, ps pp | <= 5 | 21.0 | 22.5 | 21.6 | model (unmet) |
-| lock, degree | <= 5 | 0.912 (0.869) | 0.851 (0.698) | 5.69 (5.65) | extracted; unmet at ff |
-| lock_typical, degree | <= 5 | 0.912 (0.869) | - | - | extracted |
+| lock_point_low, % of VREG | >= 25 | 43.2 | 41.7 | 42.3 | model |
+| lock_point_high, % of VREG | <= 75 | 57.8 | 55.4 | 57.4 | model |
+| bandwidth_min, MHz | >= 0.6 | 1.38 | 1.35 | 1.32 | model |
+| bandwidth_max, MHz | <= 1.5 | 1.47 | 1.43 | 1.39 | model; met at the words 0.368, 0.58 and 0.789; over the word range not measured (review R25), and missed at lock points near the top of the Kvco spread (budget.vco_kvco_spread) |
+| peaking, dB | <= 2.0 | 0.155 | 0.745 | 0 | model |
+| peaking_typical (project row for the planted filter fault), dB | <= 2.0 | 0.155 | - | - | model |
+| relock, us | <= 4.0 | 1.91 | 2.37 | 1.78 | model |
+| cold_start, us | <= 20 | 8.56 | 9.07 | 8.56 | model, its oscillator started as the start bench's tank |
+| osc_start (project row), EN_LDO to a 0.3 V swing, us | <= 1.0 | 0.116 | 0.171 | 0.085 | schematic (benches/osc_start.sp) |
+| osc_start_gate (project row), XMT's vsg at the first window less its settled value, mV | -3 to 3 | 0.70 | -1.54 | 0.88 | schematic (benches/osc_start.sp) |
+| lock_flag, ppm | <= 10 | 6.18 | 6.10 | 6.59 | model |
+| jitter (estimate), ps rms 10 kHz-40 MHz | <= 2.5 | 0.668 | 0.659 | 0.843 | model (the noise budget: ISF and .noise, doc/noise_budget.md) |
+| reference_spur, dBc | <= -40 | -77.4 | -81.3 | -74.7 | extracted (detector and filter bench at the lock point, the oscillator gain there) |
+| fractional_spur, dBc | <= -45 | -68.9 | -70.6 | -67.7 | model |
+| supply_ripple, ps pp | <= 5 | 9.66 | 11.25 | 8.16 | model (unmet) |
+| lock, degree | <= 5 | 0.890 | 0.180 | 4.47 | extracted |
+| lock_typical, degree | <= 5 | 0.890 | - | - | extracted |
 | lock_count, periods | 0 | 0 | 0 | 0 | extracted |
-| model_match, % | <= 20 | 26.8 (25.1) | 45.5 (41.6) | 35.2 (33.8) | extracted, whole loop against the model; unmet |
-| power, mW | <= 32 | 8.32 | - | - | extracted |
-| linearity (pfd.lin_err_pct), % | <= 1 | 0.060 | 0.400 | 0.097 | extracted (the drawn detector alone) |
+| model_match, % | <= 20 | 40.2 | 16.4 | 93.1 | extracted, whole loop against the model; unmet |
+| power, mW | <= 32 | 8.73 | - | - | extracted |
+| linearity (pfd.lin_err_pct), % | <= 1 | 0.079 | 0.345 | 0.090 | extracted (the drawn detector alone) |
 | pfd.area_um2, um2 | | 615.1 | - | - | layout (31.16 x 19.74 um) |
 | pfd DRC errors, LVS | 0, match | 0, match | - | - | layout (signoff's drc, the kit's KLayout deck; its lvs, Magic and Netgen) |
 | logic_bench, failures | 0 | 0 | - | - | RTL |
 | logic_reset, unknown outputs | 0 | 0 | - | - | RTL |
-| logic_setup, logic_hold, logic_drc, logic_lvs | >= 0 ns, >= 0 ns, 0, 0 | not measured | - | - | routed logic (bench flow): its detailed routing does not finish within the bench's 35 minutes; setup about -2.9 ns after placement, outside CI; unmet |
+| logic_setup, logic_hold, logic_drc, logic_lvs | >= 0 ns, >= 0 ns, 0, 0 | not measured | - | - | routed logic (bench flow): routed in 32.3 min; the slow corner's STA reads -4.50 ns of setup slack and its check_setup report is not clean, so the bench prints no figure; unmet |
 | mod_handoff, wrong moduli | 0 | 0 | 0 | 0 | schematic (divider path) |
 | mash_spur, dBc | <= -60 | -68.4 | - | - | RTL |
 | vwin_threshold_mismatch, % (worst of 30 samples) | <= 1.0 | 0.775 | - | - | schematic, 30 fixed-seed mismatch samples at tt |
-| stretch: jitter_stretch (estimate), ps rms | <= 1.5 | 2.22 | 1.44 | 3.17 | model; missed at tt and ff |
-| stretch: relock_stretch, us | <= 2.0 | 1.83 (1.89) | 2.36 (2.37) | 1.78 (1.87) | model; missed at ss |
-| stretch: power_stretch, mW | <= 12 | 8.32 | - | - | extracted |
-| stretch: reference_spur_stretch, dBc | <= -60 | -77.3 | -81.3 | -73.9 | extracted, as reference_spur |
+| stretch: jitter_stretch (estimate), ps rms | <= 1.5 | 0.668 | 0.659 | 0.843 | model |
+| stretch: relock_stretch, us | <= 2.0 | 1.91 | 2.37 | 1.78 | model; missed at ss |
+| stretch: power_stretch, mW | <= 12 | 8.73 | - | - | extracted |
+| stretch: reference_spur_stretch, dBc | <= -60 | -77.4 | -81.3 | -74.7 | extracted, as reference_spur |
 
 Plots: doc/tuning_curves_tt.png (the oscillator bench's grid, `make model`),
 doc/lock_transient_tt.png (the loop bench at tt with the extracted detector,
