@@ -1,12 +1,11 @@
 osc_start: bias, regulator and loaded tank from the supply's ramp, with the sequencer's enables
-* The chip's cold start up to the band search's first window: VDD ramps from 0 in 10 ns,
-* EN_BIAS rises 70 ns later and EN_LDO T_BIAS (150 REF cycles, 1.0 us) after it; SEARCH is high
-* from reset (the tail filter's switch closed), B = 8 (the search's first code) and VCTRL at half
-* of VREG (UP = REF/2 in the preset). The rest of the macro's draw on VREG stands as 1 kohm
-* (1 mA at 1.0 V; a fixed sink would pull VREG below VSS while the regulator is off). ngspice has
-* no noise: 1 fC goes into TP every 50 ns from EN_LDO. The first window opens T_LDO + T_PRESET
-* (300 REF cycles, 2.0 us) after EN_LDO. Every node starts at zero with the supply: the run starts
-* at its own operating point, the settled one is the dc point with the supply and enables up.
+* the cold start up to the band search's first window: VDD from 0 in 10 ns, EN_BIAS 70 ns later,
+* EN_LDO T_BIAS (150 REF cycles, 1.0 us) after it; SEARCH high from reset, band 8 (the search's
+* first code), VCTRL at half of VREG (UP = REF/2 in the preset); 1 kohm on VREG for the rest of
+* the macro (1 mA at 1.0 V: a fixed sink would pull VREG below VSS while the regulator is off);
+* 1 fC into TP every 50 ns from EN_LDO (ngspice has no noise); the first window opens T_LDO +
+* T_PRESET (300 REF cycles, 2.0 us) after EN_LDO. the run starts at its own point, every node at
+* zero with the supply; the settled point is the dc point with supply and enables up
 .param tramp=10n
 .param tenb=80n
 .param tenl=1080n
