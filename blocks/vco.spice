@@ -34,8 +34,8 @@ XSG pt SEARCH ptf VSS sg13_lv_nmos w=2u l=0.13u ng=1   ; bypass while SEARCH is 
 * bias it pulls pt, and ptf through XSG, down; it lets go near the bias, where XB7's diode takes over
 XB8 e ptf VREG VREG sg13_lv_pmos w=5.45u l=0.6u ng=2     ; half of XB7, its gate at ptf: XMT's gate drive, copied
 XN6 e nd VSS VSS sg13_lv_nmos w=24u l=3u ng=4            ; 0.4 of XN3: sinks 0.8 of XB8's share, so e falls while ptf is more than about 10 mV short of its bias
-XIP eb e VREG VREG sg13_lv_pmos w=1u l=0.13u ng=1        ; inverter on VREG: eb high while XMT is starved
-XIN eb e VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1        ; inverter, pull-down
+XIP eb e VREG VREG sg13_lv_pmos w=1u l=0.13u ng=1        ; inverter on VREG: eb high while XMT is starved; minimum size: its load is XH1's gate alone
+XIN eb e VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1        ; inverter, pull-down; minimum size, holds eb at VSS in lock
 XH1 pt eb h VSS sg13_lv_nmos w=4u l=0.13u ng=2           ; pull-down: 0.28-0.54 mA (ss-ff, ptf at 0.8 V) against XB7's 36-85 uA, so ptf falls about 3 mV/ns through XSG; on pt, whose off-state leak the diode takes (on ptf a leak of nA would move the filtered gate by mV)
 XH2 h SEARCH VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2      ; in series: the pull-down only while SEARCH is high, never in lock
 XCS s VSS cap_cmim w=30u l=30u                         ; 1.4 pF: holds s at the tank's 2f

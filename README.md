@@ -23,9 +23,10 @@ flow (`make flow`, flow/) are built, and `make datasheet` writes
 doc/datasheet.md from the last sign-off run. The oscillator's tail gate is
 filtered (2.2 kHz, bypassed while SEARCH is high from reset through the band
 search) and pulled to its bias by a comparator-driven pull-down while the
-regulator starts, so the tank runs 0.09-0.17 us after EN_LDO, well before the
-band search's first window 2.0 us after it (benches/osc_start.sp, rows
-osc_start and osc_start_gate; doc/vco.md, section Tail gate filter). `make
+regulator starts, so the tank runs 0.09-0.17 us after EN_LDO (the .ci/run
+of commit 1391d5a), well before the band search's first window 2.0 us after
+it (benches/osc_start.sp, rows osc_start and osc_start_gate; doc/vco.md,
+section Tail gate filter). `make
 test` runs `signoff run` on each configuration: signoff/pfd.toml (the drawn
 detector) and signoff/deslo.toml (the loop and the logic). Only SIGNOFF PASS
 is signed off; SIGNOFF OPEN means that all that fails stands on
